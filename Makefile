@@ -1,0 +1,51 @@
+# ============================================================================
+# Makefile : Helvo build, tests, sign-off and plots
+# ============================================================================
+SHELL    := /bin/bash
+BUILD    := build
+CXX      ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+SIGNOFF  := signoff
+CONFIG   := signoff/helvo.toml
+
+.PHONY: all setup test check signoff pending loop-tt dco-tt divider-tt plots clean
+
+all: meas cosim
+
+include meas/meas.mk
+include rtl/rtl.mk
+
+# ---------------------------------------------------------------- set-up
+setup:
+	bash scripts/setup.sh
+
+# ---------------------------------------------------------------- tests and sign-off
+test: meas-test
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+check: all test
+	$(MAKE) --no-print-directory pending
+	$(SIGNOFF) run $(CONFIG)
+
+# ---------------------------------------------------------------- single benches at tt
+loop-tt: all
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+dco-tt: all
+	$(SIGNOFF) sim $(CONFIG) dco --corner tt
+
+divider-tt: all
+	$(SIGNOFF) sim $(CONFIG) divider --corner tt
+
+# ---------------------------------------------------------------- plots
+plots:
+	bash scripts/plots.sh
+
+clean:
+	rm -rf $(BUILD)
