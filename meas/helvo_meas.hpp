@@ -1,0 +1,85 @@
+// ============================================================================
+// helvo_meas.hpp : waveform reading and clock measurements
+// ============================================================================
+#pragma once
+
+#include <optional>
+#include <ostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace helvo {
+
+struct MeasError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// ---------------------------------------------------------------- waveforms
+
+struct Table {
+    std::string source;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& column(const std::string& name) const;
+    const std::vector<double>& time() const { return columns.front(); }
+};
+
+Table read_table(const std::string& path);
+Table parse_table(const std::string& text, const std::string& source);
+
+struct Window {
+    double from = -1e300;
+    double to   =  1e300;
+};
+
+// ---------------------------------------------------------------- edges
+
+std::vector<double> rising_edges(const std::vector<double>& time,
+                                 const std::vector<double>& value,
+                                 double level, const Window& window);
+std::vector<double> falling_edges(const std::vector<double>& time,
+                                  const std::vector<double>& value,
+                                  double level, const Window& window);
+
+// ---------------------------------------------------------------- measurements
+
+struct DutyRange {
+    double min_pct;
+    double max_pct;
+};
+
+struct TimeError {
+    double pp_s;
+    double rms_s;
+};
+
+double mean_frequency_hz(const std::vector<double>& rising);
+std::vector<double> periods(const std::vector<double>& rising);
+DutyRange duty_range(const std::vector<double>& rising,
+                     const std::vector<double>& falling);
+TimeError time_error(const std::vector<double>& rising, double period);
+double frequency_error_ppm(double measured_hz, double target_hz);
+double mean_value(const std::vector<double>& time,
+                  const std::vector<double>& value, const Window& window);
+double mean_power_mw(const std::vector<double>& time,
+                     const std::vector<double>& current, double volts,
+                     const Window& window);
+long shortest_period_eighths(const std::vector<double>& rising, double unit);
+
+struct EdgeError {
+    double reference_s;
+    double signal_s;
+    double error_s;    // positive when the signal edge is late
+};
+
+std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
+                                   const std::vector<double>& signal);
+
+// ---------------------------------------------------------------- command line
+
+int run(const std::vector<std::string>& args, std::ostream& out,
+        std::ostream& err);
+
+}  // namespace helvo

@@ -1,0 +1,100 @@
+// ============================================================================
+// helvo_ctrl_cosim.sv : helvo_ctrl packed into words for d_cosim
+// ============================================================================
+
+// The d_cosim shim keeps Verilator's port order, which is sorted by width,
+// and reads each port bit by bit with an int mask. The outputs therefore go
+// out as three words of at most 32 bits, named so that their sorted order is
+// also their order here. The first net of the instance is the MSB of each word.
+
+module helvo_ctrl_cosim #(
+    parameter logic [2:0]  PRESET_BAND   = 3'd4,
+    parameter logic [5:0]  PRESET_COARSE = 6'd32,
+    parameter logic [5:0]  PRESET_FINE   = 6'd16,
+    parameter logic [2:0]  N_DIV         = 3'd6,
+    parameter logic [31:0] DIV_WORDS     = 32'h64_83_11_04,
+    parameter int          RUN_DELAY     = 8
+) (
+    input  logic [17:0] in_word,
+    output logic [31:0] out_word_a,
+    output logic [31:0] out_word_b,
+    output logic [26:0] out_word_c
+);
+
+    logic        clk_ref, rst_n, bb_late, reg_we;
+    logic [3:0]  reg_addr;
+    logic [7:0]  reg_wdata;
+    logic [1:0]  level_sync;
+    logic        dco_en, div_run, out_run, prop, lock, lost, cal_fail;
+    logic [2:0]  n_div, band;
+    logic [5:0]  coarse;
+    logic [31:0] fine, div_words;
+    logic [7:0]  reg_rdata;
+
+    // ------------------------------------------------------------ input word
+    // Buses arrive LSB first on the SPICE side, so each one is reversed.
+    logic [3:0] reg_addr_swapped;
+    logic [7:0] reg_wdata_swapped;
+    logic [1:0] level_sync_swapped;
+
+    assign {clk_ref, rst_n, bb_late, reg_addr_swapped, reg_wdata_swapped,
+            reg_we, level_sync_swapped} = in_word;
+
+    always_comb begin
+        for (int i = 0; i < 4; i++) reg_addr[i]   = reg_addr_swapped[3 - i];
+        for (int i = 0; i < 8; i++) reg_wdata[i]  = reg_wdata_swapped[7 - i];
+        for (int i = 0; i < 2; i++) level_sync[i] = level_sync_swapped[1 - i];
+    end
+
+    // ------------------------------------------------------------ output words
+    logic [2:0]  n_div_swapped, band_swapped;
+    logic [5:0]  coarse_swapped;
+    logic [31:0] fine_swapped, div_words_swapped;
+    logic [7:0]  reg_rdata_swapped;
+
+    always_comb begin
+        for (int i = 0; i < 3;  i++) n_div_swapped[i]     = n_div[2 - i];
+        for (int i = 0; i < 3;  i++) band_swapped[i]      = band[2 - i];
+        for (int i = 0; i < 6;  i++) coarse_swapped[i]    = coarse[5 - i];
+        for (int i = 0; i < 32; i++) fine_swapped[i]      = fine[31 - i];
+        for (int i = 0; i < 8;  i++) reg_rdata_swapped[i] = reg_rdata[7 - i];
+        for (int i = 0; i < 32; i++) div_words_swapped[i] = div_words[31 - i];
+    end
+
+    assign {out_word_a, out_word_b, out_word_c} =
+        {dco_en, div_run, out_run, n_div_swapped, band_swapped, coarse_swapped,
+         fine_swapped, prop, lock, lost, cal_fail, reg_rdata_swapped,
+         div_words_swapped};
+
+    // ------------------------------------------------------------ core
+    helvo_ctrl #(
+        .PRESET_BAND   (PRESET_BAND),
+        .PRESET_COARSE (PRESET_COARSE),
+        .PRESET_FINE   (PRESET_FINE),
+        .N_DIV         (N_DIV),
+        .DIV_WORDS     (DIV_WORDS),
+        .RUN_DELAY     (RUN_DELAY)
+    ) ctrl (
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .bb_late    (bb_late),
+        .dco_en     (dco_en),
+        .div_run    (div_run),
+        .out_run    (out_run),
+        .n_div      (n_div),
+        .band       (band),
+        .coarse     (coarse),
+        .fine       (fine),
+        .prop       (prop),
+        .lock       (lock),
+        .lost       (lost),
+        .cal_fail   (cal_fail),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_we     (reg_we),
+        .reg_rdata  (reg_rdata),
+        .level_sync (level_sync),
+        .div_words  (div_words)
+    );
+
+endmodule

@@ -1,0 +1,48 @@
+#!/usr/bin/env bash
+# ============================================================================
+# plots.sh : tuning-curve and lock-transient plots from bench runs
+# ============================================================================
+set -euo pipefail
+
+dco_runs=${DCO_RUNS:-build/signoff/helvo.sim.dco/spec/dco}
+loop_run=${LOOP_RUN:-build/signoff/helvo.sim.loop/spec/loop/tt}
+out=${PLOT_DIR:-doc/img}
+mkdir -p "$out"
+
+command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (make setup)" >&2; exit 1; }
+
+# ---------------------------------------------------------------- tuning curves
+cold=$dco_runs/tt_temp_-40/dco_table.csv
+hot=$dco_runs/tt_temp_125/dco_table.csv
+for table in "$cold" "$hot"; do
+    [[ -s $table ]] || { echo "plots: $table is missing, run 'make dco-tt'" >&2; exit 1; }
+done
+gnuplot <<PLOT
+set terminal pngcairo size 800,500 font "sans,10"
+set output "$out/tuning_tt.png"
+set datafile separator ","
+set title "DCO tuning at tt, fine 0 (transistors, dco bench)"
+set xlabel "band * 64 + coarse"
+set ylabel "f (MHz)"
+set grid
+set key top left
+set arrow from graph 0, first 480 to graph 1, first 480 nohead dt 2
+set arrow from graph 0, first 720 to graph 1, first 720 nohead dt 2
+plot "$cold" using (\$3 == 0 ? \$1 * 64 + \$2 : 1/0):4 every ::1 with lines lw 2 title "-40 °C", \
+     "$hot"  using (\$3 == 0 ? \$1 * 64 + \$2 : 1/0):4 every ::1 with lines lw 2 title "125 °C"
+PLOT
+
+# ---------------------------------------------------------------- lock transient
+errors=$loop_run/time_error.txt
+[[ -s $errors ]] || { echo "plots: $errors is missing, run 'make loop-tt'" >&2; exit 1; }
+gnuplot <<PLOT
+set terminal pngcairo size 800,500 font "sans,10"
+set output "$out/lock_tt.png"
+set title "Closed loop at tt from a 500 ps phase error (transistors, loop bench)"
+set xlabel "reference cycle"
+set ylabel "divided clock late by (ps)"
+set grid
+set key off
+plot "$errors" using 1:(\$4 * 1e12) with linespoints pt 7 ps 0.5 lw 1.5
+PLOT
+echo "plots: $out/tuning_tt.png $out/lock_tt.png"
