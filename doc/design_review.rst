@@ -85,3 +85,47 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - The transistor loop had too little CPU time for its rows.
      - One settling from a 500 ps preset error, about 80 reference cycles.
      - ``loop`` bench prints its own run time ``loop.run_s`` at each corner.
+
+2. Second review cases
+======================
+
+A second reading of the plan against the specification gave the four cases below. Nothing was simulated for them.
+Each is listed with what the design does about it now and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - Locked at −40 °C and heated to 125 °C, the ring drifts by 1.5 to 2.2 at a fixed code while one band spans
+       1.31, so the loop must carry across a band edge. The carry uses a band ratio that the search never
+       measures, and a 1 % ratio error is about 33 fine steps, enough to slip a cycle.
+     - The band-edge carry is not built. Its rule is recorded with the carry part on the pending list: the band is
+       held once locked, the temperature correction in the bias is made binding, and the coarse range is widened
+       until one band covers the rest of the drift both ways.
+     - Not built yet (a model run from −40 to 125 °C and back, pending under ``carry_ratio`` and ``model``).
+   * - C2
+     - During the coarse search the DCO can reach 1,170 MHz. The rotator and the router clock run unprotected
+       there, a missed step can leave a one-hot ring with no bit or two bits set, and nothing re-initialises it.
+     - ``helvo_ctrl`` has an ``out_run`` output. While it is low the rotator is held at one set bit (phase 0) and
+       the router clock is held low, in ``helvo_rdiv``. Its release on lock waits for the lock detector.
+     - ``divider`` bench starts every run from ``out_run`` low. The release on lock is not built yet (pending
+       under ``lock_detector``).
+   * - C3
+     - Successive approximation leaves a frequency error of up to 16 fine steps, which the acquisition gear takes
+       512 cycles to remove, so cold-start lock can exceed 20 µs. One model run at one target hides it.
+     - The acquisition proportional step was raised to two fine units either way. The worst lock time over
+       targets spread across one coarse step and start phases across one DCO period is a rule of the model bench.
+     - Not built yet (model, row ``lock_time``).
+   * - C4
+     - A coarse step of 26 fine units, which the plan allowed, makes the carry land 10 units off, so the loop
+       hunts between two coarse codes and sets ``lost``.
+     - Every coarse step must lie between 12 and 20 fine units. The ``dco`` bench prints the largest and the
+       smallest step at each corner as goals of the configuration. The spread under mismatch and the model case
+       that carries across the worst step are not built yet.
+     - ``dco`` bench, figures ``dco.coarse_step_max_fine`` and ``dco.coarse_step_min_fine``. Mismatch run pending
+       under ``phases``, model case under ``model``.

@@ -10,16 +10,23 @@
 *
 * Keep tmax from dividing the reference period. Time points that creep onto
 * a reference edge by rounding stop ngspice with "timestep too small".
-.subckt helvo_ctrl_cosim
-+ clk_ref rst_n bb_late dco_en div_run out_run n_div0 n_div1 n_div2 band0
-+ band1 band2 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12
-+ f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30
-+ f31 prop lock lost cal_fail div_words0 div_words1 div_words2 div_words3
-+ div_words4 div_words5 div_words6 div_words7 div_words8 div_words9
-+ div_words10 div_words11 div_words12 div_words13 div_words14 div_words15
-+ div_words16 div_words17 div_words18 div_words19 div_words20 div_words21
-+ div_words22 div_words23 div_words24 div_words25 div_words26 div_words27
-+ div_words28 div_words29 div_words30 div_words31 vdd vss
+
+* ---------------------------------------------------------------- logic core
+* The digital outputs leave as event-driven nodes, and each wrapper below
+* bridges the ones it needs.
+.subckt helvo_ctrl_cosim_logic clk_ref rst_n bb_late
++ d_dco_en d_div_run d_out_run d_n_div0 d_n_div1 d_n_div2 d_band0 d_band1
++ d_band2 d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6
++ d_f7 d_f8 d_f9 d_f10 d_f11 d_f12 d_f13 d_f14 d_f15 d_f16 d_f17 d_f18 d_f19
++ d_f20 d_f21 d_f22 d_f23 d_f24 d_f25 d_f26 d_f27 d_f28 d_f29 d_f30 d_f31
++ d_prop d_lock d_lost d_cal_fail d_div_words0 d_div_words1 d_div_words2
++ d_div_words3 d_div_words4 d_div_words5 d_div_words6 d_div_words7
++ d_div_words8 d_div_words9 d_div_words10 d_div_words11 d_div_words12
++ d_div_words13 d_div_words14 d_div_words15 d_div_words16 d_div_words17
++ d_div_words18 d_div_words19 d_div_words20 d_div_words21 d_div_words22
++ d_div_words23 d_div_words24 d_div_words25 d_div_words26 d_div_words27
++ d_div_words28 d_div_words29 d_div_words30 d_div_words31
++ vdd vss
 
 * ---------------------------------------------------------------- input bridges
 * Thresholds at 40 and 60 % of vdd. The logic samples only on clean clk_ref
@@ -57,119 +64,234 @@ Actrl
 .model helvo_ctrl_cosim_logic d_cosim simulation="./helvo_ctrl_cosim.so" delay=20p
 
 * ---------------------------------------------------------------- output bridges
+.ends helvo_ctrl_cosim_logic
+
+* ---------------------------------------------------------------- every output
+.subckt helvo_ctrl_cosim
++ clk_ref rst_n bb_late dco_en div_run out_run n_div0 n_div1 n_div2 band0
++ band1 band2 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13
++ f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
++ prop lock lost cal_fail div_words0 div_words1 div_words2 div_words3
++ div_words4 div_words5 div_words6 div_words7 div_words8 div_words9
++ div_words10 div_words11 div_words12 div_words13 div_words14 div_words15
++ div_words16 div_words17 div_words18 div_words19 div_words20 div_words21
++ div_words22 div_words23 div_words24 div_words25 div_words26 div_words27
++ div_words28 div_words29 div_words30 div_words31 vdd vss
+Xlogic clk_ref rst_n bb_late
++ d_dco_en d_div_run d_out_run d_n_div0 d_n_div1 d_n_div2 d_band0 d_band1
++ d_band2 d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6
++ d_f7 d_f8 d_f9 d_f10 d_f11 d_f12 d_f13 d_f14 d_f15 d_f16 d_f17 d_f18 d_f19
++ d_f20 d_f21 d_f22 d_f23 d_f24 d_f25 d_f26 d_f27 d_f28 d_f29 d_f30 d_f31
++ d_prop d_lock d_lost d_cal_fail d_div_words0 d_div_words1 d_div_words2
++ d_div_words3 d_div_words4 d_div_words5 d_div_words6 d_div_words7
++ d_div_words8 d_div_words9 d_div_words10 d_div_words11 d_div_words12
++ d_div_words13 d_div_words14 d_div_words15 d_div_words16 d_div_words17
++ d_div_words18 d_div_words19 d_div_words20 d_div_words21 d_div_words22
++ d_div_words23 d_div_words24 d_div_words25 d_div_words26 d_div_words27
++ d_div_words28 d_div_words29 d_div_words30 d_div_words31
++ vdd vss helvo_ctrl_cosim_logic
+
+* ---------------------------------------------------------------- output bridges
 * Outputs are referred to ground, because %vd on this many dac_bridge ports
 * crashes ngspice-45 while it reads the deck. The kit buffers restore vss.
 Aout
 + [ d_dco_en d_div_run d_out_run d_n_div0 d_n_div1 d_n_div2 d_band0 d_band1
 + d_band2 d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6
-+ d_f7 d_f8 d_f9 d_f10 d_f11 d_f12 d_f13 d_f14 d_f15 d_f16 d_f17 d_f18
-+ d_f19 d_f20 d_f21 d_f22 d_f23 d_f24 d_f25 d_f26 d_f27 d_f28 d_f29 d_f30
-+ d_f31 d_prop d_lock d_lost d_cal_fail d_div_words0 d_div_words1
-+ d_div_words2 d_div_words3 d_div_words4 d_div_words5 d_div_words6
-+ d_div_words7 d_div_words8 d_div_words9 d_div_words10 d_div_words11
-+ d_div_words12 d_div_words13 d_div_words14 d_div_words15 d_div_words16
-+ d_div_words17 d_div_words18 d_div_words19 d_div_words20 d_div_words21
-+ d_div_words22 d_div_words23 d_div_words24 d_div_words25 d_div_words26
-+ d_div_words27 d_div_words28 d_div_words29 d_div_words30 d_div_words31 ]
++ d_f7 d_f8 d_f9 d_f10 d_f11 d_f12 d_f13 d_f14 d_f15 d_f16 d_f17 d_f18 d_f19
++ d_f20 d_f21 d_f22 d_f23 d_f24 d_f25 d_f26 d_f27 d_f28 d_f29 d_f30 d_f31
++ d_prop d_lock d_lost d_cal_fail d_div_words0 d_div_words1 d_div_words2
++ d_div_words3 d_div_words4 d_div_words5 d_div_words6 d_div_words7
++ d_div_words8 d_div_words9 d_div_words10 d_div_words11 d_div_words12
++ d_div_words13 d_div_words14 d_div_words15 d_div_words16 d_div_words17
++ d_div_words18 d_div_words19 d_div_words20 d_div_words21 d_div_words22
++ d_div_words23 d_div_words24 d_div_words25 d_div_words26 d_div_words27
++ d_div_words28 d_div_words29 d_div_words30 d_div_words31 ]
 + [ a_dco_en a_div_run a_out_run a_n_div0 a_n_div1 a_n_div2 a_band0 a_band1
 + a_band2 a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_f0 a_f1 a_f2 a_f3 a_f4 a_f5 a_f6
-+ a_f7 a_f8 a_f9 a_f10 a_f11 a_f12 a_f13 a_f14 a_f15 a_f16 a_f17 a_f18
-+ a_f19 a_f20 a_f21 a_f22 a_f23 a_f24 a_f25 a_f26 a_f27 a_f28 a_f29 a_f30
-+ a_f31 a_prop a_lock a_lost a_cal_fail a_div_words0 a_div_words1
-+ a_div_words2 a_div_words3 a_div_words4 a_div_words5 a_div_words6
-+ a_div_words7 a_div_words8 a_div_words9 a_div_words10 a_div_words11
-+ a_div_words12 a_div_words13 a_div_words14 a_div_words15 a_div_words16
-+ a_div_words17 a_div_words18 a_div_words19 a_div_words20 a_div_words21
-+ a_div_words22 a_div_words23 a_div_words24 a_div_words25 a_div_words26
-+ a_div_words27 a_div_words28 a_div_words29 a_div_words30 a_div_words31 ]
++ a_f7 a_f8 a_f9 a_f10 a_f11 a_f12 a_f13 a_f14 a_f15 a_f16 a_f17 a_f18 a_f19
++ a_f20 a_f21 a_f22 a_f23 a_f24 a_f25 a_f26 a_f27 a_f28 a_f29 a_f30 a_f31
++ a_prop a_lock a_lost a_cal_fail a_div_words0 a_div_words1 a_div_words2
++ a_div_words3 a_div_words4 a_div_words5 a_div_words6 a_div_words7
++ a_div_words8 a_div_words9 a_div_words10 a_div_words11 a_div_words12
++ a_div_words13 a_div_words14 a_div_words15 a_div_words16 a_div_words17
++ a_div_words18 a_div_words19 a_div_words20 a_div_words21 a_div_words22
++ a_div_words23 a_div_words24 a_div_words25 a_div_words26 a_div_words27
++ a_div_words28 a_div_words29 a_div_words30 a_div_words31 ]
 + helvo_ctrl_cosim_dac
 .model helvo_ctrl_cosim_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=30p t_fall=30p
 
 * ---------------------------------------------------------------- output buffers
 * buf_2 on the loop and tuning lines, buf_1 on static words and status
-Xbuf_dco_en        a_dco_en        vss vss vdd vdd dco_en        sky130_fd_sc_hd__buf_2
-Xbuf_div_run       a_div_run       vss vss vdd vdd div_run       sky130_fd_sc_hd__buf_2
-Xbuf_out_run       a_out_run       vss vss vdd vdd out_run       sky130_fd_sc_hd__buf_2
-Xbuf_n_div0        a_n_div0        vss vss vdd vdd n_div0        sky130_fd_sc_hd__buf_1
-Xbuf_n_div1        a_n_div1        vss vss vdd vdd n_div1        sky130_fd_sc_hd__buf_1
-Xbuf_n_div2        a_n_div2        vss vss vdd vdd n_div2        sky130_fd_sc_hd__buf_1
-Xbuf_band0         a_band0         vss vss vdd vdd band0         sky130_fd_sc_hd__buf_2
-Xbuf_band1         a_band1         vss vss vdd vdd band1         sky130_fd_sc_hd__buf_2
-Xbuf_band2         a_band2         vss vss vdd vdd band2         sky130_fd_sc_hd__buf_2
-Xbuf_c0            a_c0            vss vss vdd vdd c0            sky130_fd_sc_hd__buf_2
-Xbuf_c1            a_c1            vss vss vdd vdd c1            sky130_fd_sc_hd__buf_2
-Xbuf_c2            a_c2            vss vss vdd vdd c2            sky130_fd_sc_hd__buf_2
-Xbuf_c3            a_c3            vss vss vdd vdd c3            sky130_fd_sc_hd__buf_2
-Xbuf_c4            a_c4            vss vss vdd vdd c4            sky130_fd_sc_hd__buf_2
-Xbuf_c5            a_c5            vss vss vdd vdd c5            sky130_fd_sc_hd__buf_2
-Xbuf_f0            a_f0            vss vss vdd vdd f0            sky130_fd_sc_hd__buf_2
-Xbuf_f1            a_f1            vss vss vdd vdd f1            sky130_fd_sc_hd__buf_2
-Xbuf_f2            a_f2            vss vss vdd vdd f2            sky130_fd_sc_hd__buf_2
-Xbuf_f3            a_f3            vss vss vdd vdd f3            sky130_fd_sc_hd__buf_2
-Xbuf_f4            a_f4            vss vss vdd vdd f4            sky130_fd_sc_hd__buf_2
-Xbuf_f5            a_f5            vss vss vdd vdd f5            sky130_fd_sc_hd__buf_2
-Xbuf_f6            a_f6            vss vss vdd vdd f6            sky130_fd_sc_hd__buf_2
-Xbuf_f7            a_f7            vss vss vdd vdd f7            sky130_fd_sc_hd__buf_2
-Xbuf_f8            a_f8            vss vss vdd vdd f8            sky130_fd_sc_hd__buf_2
-Xbuf_f9            a_f9            vss vss vdd vdd f9            sky130_fd_sc_hd__buf_2
-Xbuf_f10           a_f10           vss vss vdd vdd f10           sky130_fd_sc_hd__buf_2
-Xbuf_f11           a_f11           vss vss vdd vdd f11           sky130_fd_sc_hd__buf_2
-Xbuf_f12           a_f12           vss vss vdd vdd f12           sky130_fd_sc_hd__buf_2
-Xbuf_f13           a_f13           vss vss vdd vdd f13           sky130_fd_sc_hd__buf_2
-Xbuf_f14           a_f14           vss vss vdd vdd f14           sky130_fd_sc_hd__buf_2
-Xbuf_f15           a_f15           vss vss vdd vdd f15           sky130_fd_sc_hd__buf_2
-Xbuf_f16           a_f16           vss vss vdd vdd f16           sky130_fd_sc_hd__buf_2
-Xbuf_f17           a_f17           vss vss vdd vdd f17           sky130_fd_sc_hd__buf_2
-Xbuf_f18           a_f18           vss vss vdd vdd f18           sky130_fd_sc_hd__buf_2
-Xbuf_f19           a_f19           vss vss vdd vdd f19           sky130_fd_sc_hd__buf_2
-Xbuf_f20           a_f20           vss vss vdd vdd f20           sky130_fd_sc_hd__buf_2
-Xbuf_f21           a_f21           vss vss vdd vdd f21           sky130_fd_sc_hd__buf_2
-Xbuf_f22           a_f22           vss vss vdd vdd f22           sky130_fd_sc_hd__buf_2
-Xbuf_f23           a_f23           vss vss vdd vdd f23           sky130_fd_sc_hd__buf_2
-Xbuf_f24           a_f24           vss vss vdd vdd f24           sky130_fd_sc_hd__buf_2
-Xbuf_f25           a_f25           vss vss vdd vdd f25           sky130_fd_sc_hd__buf_2
-Xbuf_f26           a_f26           vss vss vdd vdd f26           sky130_fd_sc_hd__buf_2
-Xbuf_f27           a_f27           vss vss vdd vdd f27           sky130_fd_sc_hd__buf_2
-Xbuf_f28           a_f28           vss vss vdd vdd f28           sky130_fd_sc_hd__buf_2
-Xbuf_f29           a_f29           vss vss vdd vdd f29           sky130_fd_sc_hd__buf_2
-Xbuf_f30           a_f30           vss vss vdd vdd f30           sky130_fd_sc_hd__buf_2
-Xbuf_f31           a_f31           vss vss vdd vdd f31           sky130_fd_sc_hd__buf_2
-Xbuf_prop          a_prop          vss vss vdd vdd prop          sky130_fd_sc_hd__buf_2
-Xbuf_lock          a_lock          vss vss vdd vdd lock          sky130_fd_sc_hd__buf_1
-Xbuf_lost          a_lost          vss vss vdd vdd lost          sky130_fd_sc_hd__buf_1
-Xbuf_cal_fail      a_cal_fail      vss vss vdd vdd cal_fail      sky130_fd_sc_hd__buf_1
-Xbuf_div_words0    a_div_words0    vss vss vdd vdd div_words0    sky130_fd_sc_hd__buf_1
-Xbuf_div_words1    a_div_words1    vss vss vdd vdd div_words1    sky130_fd_sc_hd__buf_1
-Xbuf_div_words2    a_div_words2    vss vss vdd vdd div_words2    sky130_fd_sc_hd__buf_1
-Xbuf_div_words3    a_div_words3    vss vss vdd vdd div_words3    sky130_fd_sc_hd__buf_1
-Xbuf_div_words4    a_div_words4    vss vss vdd vdd div_words4    sky130_fd_sc_hd__buf_1
-Xbuf_div_words5    a_div_words5    vss vss vdd vdd div_words5    sky130_fd_sc_hd__buf_1
-Xbuf_div_words6    a_div_words6    vss vss vdd vdd div_words6    sky130_fd_sc_hd__buf_1
-Xbuf_div_words7    a_div_words7    vss vss vdd vdd div_words7    sky130_fd_sc_hd__buf_1
-Xbuf_div_words8    a_div_words8    vss vss vdd vdd div_words8    sky130_fd_sc_hd__buf_1
-Xbuf_div_words9    a_div_words9    vss vss vdd vdd div_words9    sky130_fd_sc_hd__buf_1
-Xbuf_div_words10   a_div_words10   vss vss vdd vdd div_words10   sky130_fd_sc_hd__buf_1
-Xbuf_div_words11   a_div_words11   vss vss vdd vdd div_words11   sky130_fd_sc_hd__buf_1
-Xbuf_div_words12   a_div_words12   vss vss vdd vdd div_words12   sky130_fd_sc_hd__buf_1
-Xbuf_div_words13   a_div_words13   vss vss vdd vdd div_words13   sky130_fd_sc_hd__buf_1
-Xbuf_div_words14   a_div_words14   vss vss vdd vdd div_words14   sky130_fd_sc_hd__buf_1
-Xbuf_div_words15   a_div_words15   vss vss vdd vdd div_words15   sky130_fd_sc_hd__buf_1
-Xbuf_div_words16   a_div_words16   vss vss vdd vdd div_words16   sky130_fd_sc_hd__buf_1
-Xbuf_div_words17   a_div_words17   vss vss vdd vdd div_words17   sky130_fd_sc_hd__buf_1
-Xbuf_div_words18   a_div_words18   vss vss vdd vdd div_words18   sky130_fd_sc_hd__buf_1
-Xbuf_div_words19   a_div_words19   vss vss vdd vdd div_words19   sky130_fd_sc_hd__buf_1
-Xbuf_div_words20   a_div_words20   vss vss vdd vdd div_words20   sky130_fd_sc_hd__buf_1
-Xbuf_div_words21   a_div_words21   vss vss vdd vdd div_words21   sky130_fd_sc_hd__buf_1
-Xbuf_div_words22   a_div_words22   vss vss vdd vdd div_words22   sky130_fd_sc_hd__buf_1
-Xbuf_div_words23   a_div_words23   vss vss vdd vdd div_words23   sky130_fd_sc_hd__buf_1
-Xbuf_div_words24   a_div_words24   vss vss vdd vdd div_words24   sky130_fd_sc_hd__buf_1
-Xbuf_div_words25   a_div_words25   vss vss vdd vdd div_words25   sky130_fd_sc_hd__buf_1
-Xbuf_div_words26   a_div_words26   vss vss vdd vdd div_words26   sky130_fd_sc_hd__buf_1
-Xbuf_div_words27   a_div_words27   vss vss vdd vdd div_words27   sky130_fd_sc_hd__buf_1
-Xbuf_div_words28   a_div_words28   vss vss vdd vdd div_words28   sky130_fd_sc_hd__buf_1
-Xbuf_div_words29   a_div_words29   vss vss vdd vdd div_words29   sky130_fd_sc_hd__buf_1
-Xbuf_div_words30   a_div_words30   vss vss vdd vdd div_words30   sky130_fd_sc_hd__buf_1
-Xbuf_div_words31   a_div_words31   vss vss vdd vdd div_words31   sky130_fd_sc_hd__buf_1
-
+Xbuf_dco_en          a_dco_en          vss vss vdd vdd dco_en          sky130_fd_sc_hd__buf_2
+Xbuf_div_run         a_div_run         vss vss vdd vdd div_run         sky130_fd_sc_hd__buf_2
+Xbuf_out_run         a_out_run         vss vss vdd vdd out_run         sky130_fd_sc_hd__buf_2
+Xbuf_n_div0          a_n_div0          vss vss vdd vdd n_div0          sky130_fd_sc_hd__buf_1
+Xbuf_n_div1          a_n_div1          vss vss vdd vdd n_div1          sky130_fd_sc_hd__buf_1
+Xbuf_n_div2          a_n_div2          vss vss vdd vdd n_div2          sky130_fd_sc_hd__buf_1
+Xbuf_band0           a_band0           vss vss vdd vdd band0           sky130_fd_sc_hd__buf_2
+Xbuf_band1           a_band1           vss vss vdd vdd band1           sky130_fd_sc_hd__buf_2
+Xbuf_band2           a_band2           vss vss vdd vdd band2           sky130_fd_sc_hd__buf_2
+Xbuf_c0              a_c0              vss vss vdd vdd c0              sky130_fd_sc_hd__buf_2
+Xbuf_c1              a_c1              vss vss vdd vdd c1              sky130_fd_sc_hd__buf_2
+Xbuf_c2              a_c2              vss vss vdd vdd c2              sky130_fd_sc_hd__buf_2
+Xbuf_c3              a_c3              vss vss vdd vdd c3              sky130_fd_sc_hd__buf_2
+Xbuf_c4              a_c4              vss vss vdd vdd c4              sky130_fd_sc_hd__buf_2
+Xbuf_c5              a_c5              vss vss vdd vdd c5              sky130_fd_sc_hd__buf_2
+Xbuf_f0              a_f0              vss vss vdd vdd f0              sky130_fd_sc_hd__buf_2
+Xbuf_f1              a_f1              vss vss vdd vdd f1              sky130_fd_sc_hd__buf_2
+Xbuf_f2              a_f2              vss vss vdd vdd f2              sky130_fd_sc_hd__buf_2
+Xbuf_f3              a_f3              vss vss vdd vdd f3              sky130_fd_sc_hd__buf_2
+Xbuf_f4              a_f4              vss vss vdd vdd f4              sky130_fd_sc_hd__buf_2
+Xbuf_f5              a_f5              vss vss vdd vdd f5              sky130_fd_sc_hd__buf_2
+Xbuf_f6              a_f6              vss vss vdd vdd f6              sky130_fd_sc_hd__buf_2
+Xbuf_f7              a_f7              vss vss vdd vdd f7              sky130_fd_sc_hd__buf_2
+Xbuf_f8              a_f8              vss vss vdd vdd f8              sky130_fd_sc_hd__buf_2
+Xbuf_f9              a_f9              vss vss vdd vdd f9              sky130_fd_sc_hd__buf_2
+Xbuf_f10             a_f10             vss vss vdd vdd f10             sky130_fd_sc_hd__buf_2
+Xbuf_f11             a_f11             vss vss vdd vdd f11             sky130_fd_sc_hd__buf_2
+Xbuf_f12             a_f12             vss vss vdd vdd f12             sky130_fd_sc_hd__buf_2
+Xbuf_f13             a_f13             vss vss vdd vdd f13             sky130_fd_sc_hd__buf_2
+Xbuf_f14             a_f14             vss vss vdd vdd f14             sky130_fd_sc_hd__buf_2
+Xbuf_f15             a_f15             vss vss vdd vdd f15             sky130_fd_sc_hd__buf_2
+Xbuf_f16             a_f16             vss vss vdd vdd f16             sky130_fd_sc_hd__buf_2
+Xbuf_f17             a_f17             vss vss vdd vdd f17             sky130_fd_sc_hd__buf_2
+Xbuf_f18             a_f18             vss vss vdd vdd f18             sky130_fd_sc_hd__buf_2
+Xbuf_f19             a_f19             vss vss vdd vdd f19             sky130_fd_sc_hd__buf_2
+Xbuf_f20             a_f20             vss vss vdd vdd f20             sky130_fd_sc_hd__buf_2
+Xbuf_f21             a_f21             vss vss vdd vdd f21             sky130_fd_sc_hd__buf_2
+Xbuf_f22             a_f22             vss vss vdd vdd f22             sky130_fd_sc_hd__buf_2
+Xbuf_f23             a_f23             vss vss vdd vdd f23             sky130_fd_sc_hd__buf_2
+Xbuf_f24             a_f24             vss vss vdd vdd f24             sky130_fd_sc_hd__buf_2
+Xbuf_f25             a_f25             vss vss vdd vdd f25             sky130_fd_sc_hd__buf_2
+Xbuf_f26             a_f26             vss vss vdd vdd f26             sky130_fd_sc_hd__buf_2
+Xbuf_f27             a_f27             vss vss vdd vdd f27             sky130_fd_sc_hd__buf_2
+Xbuf_f28             a_f28             vss vss vdd vdd f28             sky130_fd_sc_hd__buf_2
+Xbuf_f29             a_f29             vss vss vdd vdd f29             sky130_fd_sc_hd__buf_2
+Xbuf_f30             a_f30             vss vss vdd vdd f30             sky130_fd_sc_hd__buf_2
+Xbuf_f31             a_f31             vss vss vdd vdd f31             sky130_fd_sc_hd__buf_2
+Xbuf_prop            a_prop            vss vss vdd vdd prop            sky130_fd_sc_hd__buf_2
+Xbuf_lock            a_lock            vss vss vdd vdd lock            sky130_fd_sc_hd__buf_1
+Xbuf_lost            a_lost            vss vss vdd vdd lost            sky130_fd_sc_hd__buf_1
+Xbuf_cal_fail        a_cal_fail        vss vss vdd vdd cal_fail        sky130_fd_sc_hd__buf_1
+Xbuf_div_words0      a_div_words0      vss vss vdd vdd div_words0      sky130_fd_sc_hd__buf_1
+Xbuf_div_words1      a_div_words1      vss vss vdd vdd div_words1      sky130_fd_sc_hd__buf_1
+Xbuf_div_words2      a_div_words2      vss vss vdd vdd div_words2      sky130_fd_sc_hd__buf_1
+Xbuf_div_words3      a_div_words3      vss vss vdd vdd div_words3      sky130_fd_sc_hd__buf_1
+Xbuf_div_words4      a_div_words4      vss vss vdd vdd div_words4      sky130_fd_sc_hd__buf_1
+Xbuf_div_words5      a_div_words5      vss vss vdd vdd div_words5      sky130_fd_sc_hd__buf_1
+Xbuf_div_words6      a_div_words6      vss vss vdd vdd div_words6      sky130_fd_sc_hd__buf_1
+Xbuf_div_words7      a_div_words7      vss vss vdd vdd div_words7      sky130_fd_sc_hd__buf_1
+Xbuf_div_words8      a_div_words8      vss vss vdd vdd div_words8      sky130_fd_sc_hd__buf_1
+Xbuf_div_words9      a_div_words9      vss vss vdd vdd div_words9      sky130_fd_sc_hd__buf_1
+Xbuf_div_words10     a_div_words10     vss vss vdd vdd div_words10     sky130_fd_sc_hd__buf_1
+Xbuf_div_words11     a_div_words11     vss vss vdd vdd div_words11     sky130_fd_sc_hd__buf_1
+Xbuf_div_words12     a_div_words12     vss vss vdd vdd div_words12     sky130_fd_sc_hd__buf_1
+Xbuf_div_words13     a_div_words13     vss vss vdd vdd div_words13     sky130_fd_sc_hd__buf_1
+Xbuf_div_words14     a_div_words14     vss vss vdd vdd div_words14     sky130_fd_sc_hd__buf_1
+Xbuf_div_words15     a_div_words15     vss vss vdd vdd div_words15     sky130_fd_sc_hd__buf_1
+Xbuf_div_words16     a_div_words16     vss vss vdd vdd div_words16     sky130_fd_sc_hd__buf_1
+Xbuf_div_words17     a_div_words17     vss vss vdd vdd div_words17     sky130_fd_sc_hd__buf_1
+Xbuf_div_words18     a_div_words18     vss vss vdd vdd div_words18     sky130_fd_sc_hd__buf_1
+Xbuf_div_words19     a_div_words19     vss vss vdd vdd div_words19     sky130_fd_sc_hd__buf_1
+Xbuf_div_words20     a_div_words20     vss vss vdd vdd div_words20     sky130_fd_sc_hd__buf_1
+Xbuf_div_words21     a_div_words21     vss vss vdd vdd div_words21     sky130_fd_sc_hd__buf_1
+Xbuf_div_words22     a_div_words22     vss vss vdd vdd div_words22     sky130_fd_sc_hd__buf_1
+Xbuf_div_words23     a_div_words23     vss vss vdd vdd div_words23     sky130_fd_sc_hd__buf_1
+Xbuf_div_words24     a_div_words24     vss vss vdd vdd div_words24     sky130_fd_sc_hd__buf_1
+Xbuf_div_words25     a_div_words25     vss vss vdd vdd div_words25     sky130_fd_sc_hd__buf_1
+Xbuf_div_words26     a_div_words26     vss vss vdd vdd div_words26     sky130_fd_sc_hd__buf_1
+Xbuf_div_words27     a_div_words27     vss vss vdd vdd div_words27     sky130_fd_sc_hd__buf_1
+Xbuf_div_words28     a_div_words28     vss vss vdd vdd div_words28     sky130_fd_sc_hd__buf_1
+Xbuf_div_words29     a_div_words29     vss vss vdd vdd div_words29     sky130_fd_sc_hd__buf_1
+Xbuf_div_words30     a_div_words30     vss vss vdd vdd div_words30     sky130_fd_sc_hd__buf_1
+Xbuf_div_words31     a_div_words31     vss vss vdd vdd div_words31     sky130_fd_sc_hd__buf_1
 .ends helvo_ctrl_cosim
+
+* ---------------------------------------------------------------- loop outputs
+* The settling run bridges the loop outputs only, because every buffer costs
+* time at every step. The status, out_run and the ratio words stay digital.
+.subckt helvo_ctrl_cosim_loop
++ clk_ref rst_n bb_late dco_en div_run n_div0 n_div1 n_div2 band0 band1 band2
++ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16
++ f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 prop vdd vss
+Xlogic clk_ref rst_n bb_late
++ d_dco_en d_div_run d_out_run d_n_div0 d_n_div1 d_n_div2 d_band0 d_band1
++ d_band2 d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6
++ d_f7 d_f8 d_f9 d_f10 d_f11 d_f12 d_f13 d_f14 d_f15 d_f16 d_f17 d_f18 d_f19
++ d_f20 d_f21 d_f22 d_f23 d_f24 d_f25 d_f26 d_f27 d_f28 d_f29 d_f30 d_f31
++ d_prop d_lock d_lost d_cal_fail d_div_words0 d_div_words1 d_div_words2
++ d_div_words3 d_div_words4 d_div_words5 d_div_words6 d_div_words7
++ d_div_words8 d_div_words9 d_div_words10 d_div_words11 d_div_words12
++ d_div_words13 d_div_words14 d_div_words15 d_div_words16 d_div_words17
++ d_div_words18 d_div_words19 d_div_words20 d_div_words21 d_div_words22
++ d_div_words23 d_div_words24 d_div_words25 d_div_words26 d_div_words27
++ d_div_words28 d_div_words29 d_div_words30 d_div_words31
++ vdd vss helvo_ctrl_cosim_logic
+
+* ---------------------------------------------------------------- output bridges
+* Outputs are referred to ground, because %vd on this many dac_bridge ports
+* crashes ngspice-45 while it reads the deck. The kit buffers restore vss.
+Aout
++ [ d_dco_en d_div_run d_n_div0 d_n_div1 d_n_div2 d_band0 d_band1 d_band2
++ d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6 d_f7 d_f8
++ d_f9 d_f10 d_f11 d_f12 d_f13 d_f14 d_f15 d_f16 d_f17 d_f18 d_f19 d_f20
++ d_f21 d_f22 d_f23 d_f24 d_f25 d_f26 d_f27 d_f28 d_f29 d_f30 d_f31 d_prop ]
++ [ a_dco_en a_div_run a_n_div0 a_n_div1 a_n_div2 a_band0 a_band1 a_band2
++ a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_f0 a_f1 a_f2 a_f3 a_f4 a_f5 a_f6 a_f7 a_f8
++ a_f9 a_f10 a_f11 a_f12 a_f13 a_f14 a_f15 a_f16 a_f17 a_f18 a_f19 a_f20
++ a_f21 a_f22 a_f23 a_f24 a_f25 a_f26 a_f27 a_f28 a_f29 a_f30 a_f31 a_prop ]
++ helvo_ctrl_cosim_loop_dac
+.model helvo_ctrl_cosim_loop_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1f t_rise=30p t_fall=30p
+
+* ---------------------------------------------------------------- output buffers
+* buf_1 everywhere, the smallest kit buffer, to keep the step time down
+Xbuf_dco_en          a_dco_en          vss vss vdd vdd dco_en          sky130_fd_sc_hd__buf_1
+Xbuf_div_run         a_div_run         vss vss vdd vdd div_run         sky130_fd_sc_hd__buf_1
+Xbuf_n_div0          a_n_div0          vss vss vdd vdd n_div0          sky130_fd_sc_hd__buf_1
+Xbuf_n_div1          a_n_div1          vss vss vdd vdd n_div1          sky130_fd_sc_hd__buf_1
+Xbuf_n_div2          a_n_div2          vss vss vdd vdd n_div2          sky130_fd_sc_hd__buf_1
+Xbuf_band0           a_band0           vss vss vdd vdd band0           sky130_fd_sc_hd__buf_1
+Xbuf_band1           a_band1           vss vss vdd vdd band1           sky130_fd_sc_hd__buf_1
+Xbuf_band2           a_band2           vss vss vdd vdd band2           sky130_fd_sc_hd__buf_1
+Xbuf_c0              a_c0              vss vss vdd vdd c0              sky130_fd_sc_hd__buf_1
+Xbuf_c1              a_c1              vss vss vdd vdd c1              sky130_fd_sc_hd__buf_1
+Xbuf_c2              a_c2              vss vss vdd vdd c2              sky130_fd_sc_hd__buf_1
+Xbuf_c3              a_c3              vss vss vdd vdd c3              sky130_fd_sc_hd__buf_1
+Xbuf_c4              a_c4              vss vss vdd vdd c4              sky130_fd_sc_hd__buf_1
+Xbuf_c5              a_c5              vss vss vdd vdd c5              sky130_fd_sc_hd__buf_1
+Xbuf_f0              a_f0              vss vss vdd vdd f0              sky130_fd_sc_hd__buf_1
+Xbuf_f1              a_f1              vss vss vdd vdd f1              sky130_fd_sc_hd__buf_1
+Xbuf_f2              a_f2              vss vss vdd vdd f2              sky130_fd_sc_hd__buf_1
+Xbuf_f3              a_f3              vss vss vdd vdd f3              sky130_fd_sc_hd__buf_1
+Xbuf_f4              a_f4              vss vss vdd vdd f4              sky130_fd_sc_hd__buf_1
+Xbuf_f5              a_f5              vss vss vdd vdd f5              sky130_fd_sc_hd__buf_1
+Xbuf_f6              a_f6              vss vss vdd vdd f6              sky130_fd_sc_hd__buf_1
+Xbuf_f7              a_f7              vss vss vdd vdd f7              sky130_fd_sc_hd__buf_1
+Xbuf_f8              a_f8              vss vss vdd vdd f8              sky130_fd_sc_hd__buf_1
+Xbuf_f9              a_f9              vss vss vdd vdd f9              sky130_fd_sc_hd__buf_1
+Xbuf_f10             a_f10             vss vss vdd vdd f10             sky130_fd_sc_hd__buf_1
+Xbuf_f11             a_f11             vss vss vdd vdd f11             sky130_fd_sc_hd__buf_1
+Xbuf_f12             a_f12             vss vss vdd vdd f12             sky130_fd_sc_hd__buf_1
+Xbuf_f13             a_f13             vss vss vdd vdd f13             sky130_fd_sc_hd__buf_1
+Xbuf_f14             a_f14             vss vss vdd vdd f14             sky130_fd_sc_hd__buf_1
+Xbuf_f15             a_f15             vss vss vdd vdd f15             sky130_fd_sc_hd__buf_1
+Xbuf_f16             a_f16             vss vss vdd vdd f16             sky130_fd_sc_hd__buf_1
+Xbuf_f17             a_f17             vss vss vdd vdd f17             sky130_fd_sc_hd__buf_1
+Xbuf_f18             a_f18             vss vss vdd vdd f18             sky130_fd_sc_hd__buf_1
+Xbuf_f19             a_f19             vss vss vdd vdd f19             sky130_fd_sc_hd__buf_1
+Xbuf_f20             a_f20             vss vss vdd vdd f20             sky130_fd_sc_hd__buf_1
+Xbuf_f21             a_f21             vss vss vdd vdd f21             sky130_fd_sc_hd__buf_1
+Xbuf_f22             a_f22             vss vss vdd vdd f22             sky130_fd_sc_hd__buf_1
+Xbuf_f23             a_f23             vss vss vdd vdd f23             sky130_fd_sc_hd__buf_1
+Xbuf_f24             a_f24             vss vss vdd vdd f24             sky130_fd_sc_hd__buf_1
+Xbuf_f25             a_f25             vss vss vdd vdd f25             sky130_fd_sc_hd__buf_1
+Xbuf_f26             a_f26             vss vss vdd vdd f26             sky130_fd_sc_hd__buf_1
+Xbuf_f27             a_f27             vss vss vdd vdd f27             sky130_fd_sc_hd__buf_1
+Xbuf_f28             a_f28             vss vss vdd vdd f28             sky130_fd_sc_hd__buf_1
+Xbuf_f29             a_f29             vss vss vdd vdd f29             sky130_fd_sc_hd__buf_1
+Xbuf_f30             a_f30             vss vss vdd vdd f30             sky130_fd_sc_hd__buf_1
+Xbuf_f31             a_f31             vss vss vdd vdd f31             sky130_fd_sc_hd__buf_1
+Xbuf_prop            a_prop            vss vss vdd vdd prop            sky130_fd_sc_hd__buf_1
+.ends helvo_ctrl_cosim_loop

@@ -1,0 +1,109 @@
+=====================
+Helvo design notes
+=====================
+
+1. Design failures
+==================
+
+Each failure met while designing is kept here with its cause and its fix, in the order it was met.
+
+1.1 No library from vlnggen
+---------------------------
+
+ngspice's ``vlnggen`` names its library after the first argument that ends in ``.v``, so the SystemVerilog wrapper
+gave a hidden ``.so`` file. ``rtl/build_cosim.sh`` now links the wrapper as ``helvo_ctrl_cosim.v`` in a private build
+folder. Verilator still parses it as SystemVerilog.
+
+1.2 Output word wider than 32 bits
+----------------------------------
+
+The d_cosim shim reads each port bit by bit through an ``int`` mask, and Verilator sorts ports by width, so one
+91-bit output vector came out scrambled. The wrapper now has three output words of at most 32 bits, named so that
+their sorted order is their order on the instance, and ``build_cosim.sh`` checks that order in the generated
+headers.
+
+1.3 Supply node read as a parameter
+-----------------------------------
+
+With the whole register port on the subcircuit, the instance had 111 nodes. From the 100th node on, ngspice 45
+replaced a node named ``vdd`` by the parameter ``{vdd}``, so the kit buffers were left unpowered and the run stopped
+with "timestep too small". The register inputs are tied low inside ``ctrl_cosim.spice`` until the register block is
+built, which keeps the subcircuit at 88 nodes.
+
+1.4 Parse crash on many differential bridges
+--------------------------------------------
+
+``%vd`` on 83 or more ``dac_bridge`` outputs crashed ngspice 45 while reading the deck (a negative ``realloc``). The
+outputs are now referred to ground, and the kit buffers restore ``vss``.
+
+1.5 Time step stuck on a reference edge
+---------------------------------------
+
+A ``tmax`` of 20 ps divides the 25 ns reference period, so rounding let the time points creep onto a source edge and
+ngspice stopped with "timestep too small" next to the bridges. The loop decks use a ``tmax`` that does not divide the
+reference period (27.3 ps in the transistor loop).
+
+1.6 Slow settling from a 500 ps error
+-------------------------------------
+
+With the acquisition gear at one fine unit either way and Ki of 1/8 unit, the behavioural loop took 90 to 117
+reference cycles to settle a 500 ps phase error, so the 80-cycle transistor loop would have ended before its 20
+settled cycles. A discrete-time check of the same filter showed 35 to 55 cycles with two units either way, so the
+acquisition proportional step is now two fine units, and the transistor loop starts from the searched fine code
+(``PRESET_FINE``) instead of 16.
+
+1.7 Slow rotator clock edges
+----------------------------
+
+The rotator clock passed through a transmission gate into twelve flip-flops and had 0.5 ns edges, so the flip-flops
+mis-sampled. The gates now only select, and a strong inverter drives the clock.
+
+1.8 Step counter never reloaded
+-------------------------------
+
+The even divider's ``last`` output had the wrong polarity, so the rotator's step counter never reloaded. The polarity
+was corrected.
+
+1.9 Rotating even divider without a clock in reset
+--------------------------------------------------
+
+The rotating even divider got no clock while ``helvo_div23`` was held in reset, so its output kept its power-up state.
+``helvo_div23`` now keeps dividing by 2 in reset, which clocks the even divider into its reset state.
+
+1.10 Multiplexer delay depending on the phase
+---------------------------------------------
+
+The position of each input in the 4-input NOR's series stack made the multiplexer delay depend on the phase. Steps
+came out at 0.10 to 0.19 T instead of 0.125 T, and ratio 4.25 alternated between 4.20 and 4.30 T. The gate now has one
+series stack for each input order.
+
+1.11 Missed reverse steps at ss
+-------------------------------
+
+At ss, 125 °C and 720 MHz, back-to-back reverse steps of two eighths missed the new phase's sampling edge, and ratio 3
+lost multiplexer cycles (5.25 T instead of 3). Each select bit is now sampled one eighth after its phase falls, on
+p(k+5), which widens the rotator's window from 4/8 to 5/8 T.
+
+1.12 Divider load pulling the DCO
+---------------------------------
+
+The divider's load moved the DCO about 1 % from the frequency found by the code search, so ratio 3 read 2.966 T. The
+divider bench now takes T from p0 in the same run.
+
+1.13 Mode change longer than a setting
+--------------------------------------
+
+A change of mode takes about four cycles of the clock switch, which is longer than one setting of the bench, so the
+bench waits longer at mode changes.
+
+1.14 No lvt PMOS at minimum length
+----------------------------------
+
+``sky130_fd_pr__pfet_01v8_lvt`` has no model at L = 0.15 µm, so the divider uses standard PMOS devices there.
+
+1.15 First divided edge at the release
+--------------------------------------
+
+The feedback divider's Johnson counter was held at 000, so its output rose one prescaler cycle after ``div_run`` and
+the detector's first comparison was 23 ns off, a whole reference cycle of phase to slip. The first stage is now a
+set flip-flop, so the counter starts at 100 and its first rising edge comes one whole division after the release.

@@ -1,0 +1,75 @@
+* ============================================================================
+* helvo_ring.spice : eight-phase current-starved ring oscillator
+* ============================================================================
+
+* ----------------------------------------------------------------- half stage
+* The one-third cross-coupled inverter shares the starved rails of the main
+* inverter, so the latch strength follows the tune current.
+.subckt helvo_ring_half in other out tunep tunen vdd_dco vss
+XMps    rp       tunep    vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8_lvt  w=12.6  l=0.35 ad=3.654  as=3.654  pd=25.78  ps=25.78  m=1  $ 2x tune diode current
+XMns    rn       tunen    vss      vss      sky130_fd_pr__nfet_01v8      w=6.3   l=0.35 ad=1.827  as=1.827  pd=13.18  ps=13.18  m=1  $ 4x NMOS diode current
+XMpi    out      in       rp       vdd_dco  sky130_fd_pr__pfet_01v8_lvt  w=4.5   l=0.35 ad=1.305  as=1.305  pd=9.58   ps=9.58   m=1  $ lvt minimum, over 2x Lmin
+XMni    out      in       rn       vss      sky130_fd_pr__nfet_01v8_lvt  w=2.25  l=0.15 ad=0.6525 as=0.6525 pd=5.08   ps=5.08   m=1  $ Lmin, 2x Lmin is too slow at ss 125 C
+XMpx    out      other    rp       vdd_dco  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35 ad=0.435  as=0.435  pd=3.58   ps=3.58   m=1
+XMnx    out      other    rn       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.75  l=0.15 ad=0.2175 as=0.2175 pd=2.08   ps=2.08   m=1
+.ends helvo_ring_half
+
+* --------------------------------------------------------------- phase buffer
+.subckt helvo_ring_buf a y vdd_dco vss
+XMp     y        a        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+XMn     y        a        vss      vss      sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
+.ends helvo_ring_buf
+
+* ----------------------------------------------------------------------- ring
+.subckt helvo_ring tunep tunen en p0 p1 p2 p3 p4 p5 p6 p7 vdd_dco vss
+
+* enable
+XMep    en_n     en       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMen    en_n     en       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+
+* tune line clamps
+XMcp    tunep    en       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+XMcn    tunen    en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+Cw_tunep tunep vss 10f  $ wire load, estimate
+Cw_tunen tunen vss 10f  $ wire load, estimate
+
+* stages, stage 3 fed back crossed
+Xha0    b3   b0   a0   tunep tunen vdd_dco vss helvo_ring_half
+Xhb0    a3   a0   b0   tunep tunen vdd_dco vss helvo_ring_half
+Xha1    a0   b1   a1   tunep tunen vdd_dco vss helvo_ring_half
+Xhb1    b0   a1   b1   tunep tunen vdd_dco vss helvo_ring_half
+Xha2    a1   b2   a2   tunep tunen vdd_dco vss helvo_ring_half
+Xhb2    b1   a2   b2   tunep tunen vdd_dco vss helvo_ring_half
+Xha3    a2   b3   a3   tunep tunen vdd_dco vss helvo_ring_half
+Xhb3    b2   a3   b3   tunep tunen vdd_dco vss helvo_ring_half
+
+* power-down state a = 1010, b = 0101
+* Every node carries one clamp of each type, one of them held off, so that
+* all eight nodes see the same load and the phase spacing stays even.
+XMkua0  a0       en       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkda0  a0       vss      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkua1  a1       vdd_dco  vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkda1  a1       en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkua2  a2       en       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkda2  a2       vss      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkua3  a3       vdd_dco  vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkda3  a3       en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkub0  b0       vdd_dco  vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkdb0  b0       en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkub1  b1       en       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkdb1  b1       vss      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkub2  b2       vdd_dco  vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkdb2  b2       en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkub3  b3       en       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMkdb3  b3       vss      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+
+* phase buffers
+Xbuf0   b0   p0 vdd_dco vss helvo_ring_buf
+Xbuf1   a1   p1 vdd_dco vss helvo_ring_buf
+Xbuf2   b2   p2 vdd_dco vss helvo_ring_buf
+Xbuf3   a3   p3 vdd_dco vss helvo_ring_buf
+Xbuf4   a0   p4 vdd_dco vss helvo_ring_buf
+Xbuf5   b1   p5 vdd_dco vss helvo_ring_buf
+Xbuf6   a2   p6 vdd_dco vss helvo_ring_buf
+Xbuf7   b3   p7 vdd_dco vss helvo_ring_buf
+.ends helvo_ring

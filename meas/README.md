@@ -29,6 +29,8 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `ppm` | `--sig NAME --level V --target-mhz F --from T0 --to T1` | (f − F) / F in ppm, positive when fast |
 | `power` | `--cur NAME --volts V [--from T0 --to T1]` | mean power in mW |
 | `minperiod` | `--sig NAME --level V --unit T [--from T0 --to T1]` | shortest period in eighths of T, as an integer |
+| `edges` | `--sig NAME --level V [--from T0 --to T1]` | one rising-edge time a line, in s |
+| `errors` | `--sig NAME --ref NAME --level V [--from T0 --to T1]` | one line `cycle t_ref t_sig error_s` for each rising edge of the signal |
 
 ## 4. Methods
 
@@ -42,6 +44,9 @@ over the residuals.
 The power is −V times the time-weighted mean of the current column, because ngspice prints `i(vsource)` as the current
 into the source's positive terminal. The mean uses the trapezoidal rule with the window ends interpolated, since the
 time steps of a transient are uneven.
+
+`errors` pairs each rising edge of the signal with the nearest rising edge of the reference column. The error is
+positive when the signal is late, and it is right only while it stays within half a reference period.
 
 `minperiod` rounds the shortest period to the nearest eighth of T. A divider output whose half periods are 12 eighths
 of a DCO period, for example, reports 24 for a clean clock and less when a runt pulse appears.
