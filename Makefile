@@ -7,6 +7,9 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF  := signoff
 CONFIG   := signoff/helvo.toml
+# Twelve bench runs at once on eight cores: the loop and DCO runs are the
+# longest, and starting all of them together ends CI soonest.
+JOBS     ?= 12
 
 .PHONY: all setup test check signoff pending loop-tt dco-tt divider-tt plots clean
 
@@ -23,7 +26,7 @@ setup:
 test: meas-test
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending"
@@ -31,7 +34,7 @@ pending:
 
 check: all test
 	$(MAKE) --no-print-directory pending
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 # ---------------------------------------------------------------- single benches at tt
 loop-tt: all

@@ -24,7 +24,7 @@ bit_settle=4e-9             # added for every further coarse bit that changes, b
 jump_settle=20e-9           # after the jump from the fine 32 sweep to the fine 0 sweep, band 7
 periods=2.2                 # slowest periods held in each measured window
 steps=50                    # least time steps a period, at the fastest code of a band
-jobs=${DCO_JOBS:-2}         # ngspice runs at once
+jobs=${DCO_JOBS:-1}         # ngspice runs at once
 level=$(awk -v v="$SIGNOFF_VDD_DCO" 'BEGIN { print v / 2 }')
 vdd=$SIGNOFF_VDD
 
@@ -41,10 +41,11 @@ pwl_plan() {
         END { printf " %.6e %s\n", stop, last }' "$plan"
 }
 
-# run_deck DECK LOG: one ngspice run, failing on any error line
+# run_deck DECK LOG: one ngspice run in the deck's folder, where it leaves
+# its model check files, failing on any error line
 run_deck() {
     local deck=$1 log=$2
-    if ! ngspice -b "$deck" >"$log" 2>&1; then
+    if ! (cd "$(dirname "$deck")" && ngspice -b "$deck" >"$log" 2>&1); then
         echo "dco: ngspice failed on $deck, see $log" >&2
         return 1
     fi

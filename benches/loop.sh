@@ -81,7 +81,7 @@ deck_head() {
 .include $root/spice/helvo_rdiv.spice
 .include $root/spice/helvo_top.spice
 .include $root/benches/lib/ctrl_cosim.spice
-.option method=trap
+.option method=trap klu
 
 * ---------------------------------------------------------------- supplies
 Vdd       vdd       0  {vdd}

@@ -113,8 +113,8 @@ Each is listed with what the design does about it now and the test or run that c
        there, a missed step can leave a one-hot ring with no bit or two bits set, and nothing re-initialises it.
      - ``helvo_ctrl`` has an ``out_run`` output. While it is low the rotator is held at one set bit (phase 0) and
        the router clock is held low, in ``helvo_rdiv``. Its release on lock waits for the lock detector.
-     - ``divider`` bench starts every run from ``out_run`` low. The release on lock is not built yet (pending
-       under ``lock_detector``).
+     - The ``divider`` bench starts from ``out_run`` low, but it does not finish within its limit yet (pending
+       under ``divider_size``). The release on lock is not built yet (pending under ``lock_detector``).
    * - C3
      - Successive approximation leaves a frequency error of up to 16 fine steps, which the acquisition gear takes
        512 cycles to remove, so cold-start lock can exceed 20 µs. One model run at one target hides it.
@@ -124,8 +124,9 @@ Each is listed with what the design does about it now and the test or run that c
    * - C4
      - A coarse step of 26 fine units, which the plan allowed, makes the carry land 10 units off, so the loop
        hunts between two coarse codes and sets ``lost``.
-     - Every coarse step must lie between 12 and 20 fine units. The ``dco`` bench prints the largest and the
-       smallest step at each corner as goals of the configuration. The spread under mismatch and the model case
-       that carries across the worst step are not built yet.
+     - Every coarse step must lie between 12 and 20 fine units. The schematic DAC steps by exactly 16 units, and
+       the ``dco`` bench prints the largest and the smallest step that it measures at each corner. Its figures
+       still carry the DAC's settling (pending under ``dac_settling``), so they are not yet a gate. The spread
+       under mismatch and the model case that carries across the worst step are not built yet.
      - ``dco`` bench, figures ``dco.coarse_step_max_fine`` and ``dco.coarse_step_min_fine``. Mismatch run pending
        under ``phases``, model case under ``model``.

@@ -107,3 +107,24 @@ bench waits longer at mode changes.
 The feedback divider's Johnson counter was held at 000, so its output rose one prescaler cycle after ``div_run`` and
 the detector's first comparison was 23 ns off, a whole reference cycle of phase to slip. The first stage is now a
 set flip-flop, so the counter starts at 100 and its first rising edge comes one whole division after the release.
+
+1.16 Divider edge lost at a cycle slip
+--------------------------------------
+
+In the detector's frequency test (divider 10 % slow, then 10 % fast) a divider edge that arrived within about 0.5 ns
+of the detector's reset was ignored, so one decision in 22 was wrong at tt and ss. The reset delay was shortened from
+a ``dlygate4sd3_1`` to a ``buf_1``, which did not remove it. The window is about 2 % of a reference cycle, and the
+coarse search's agreement filter is meant to absorb it. It stays open until the logic bench shows that it does.
+
+1.17 Sense amplifier outputs drooping
+-------------------------------------
+
+While armed and waiting up to a whole reference cycle, the sense amplifier's outputs floated high and drooped
+through leakage. Pull-ups driven by ``up`` and ``dn`` now hold them, and both outputs drive identical inverters so
+that their loads add no offset.
+
+1.18 Feedback divider mode bit too late
+---------------------------------------
+
+With the counter clocked on the rising prescaler output, the mode bit had one prescaler cycle to settle. The counter
+is now clocked on the falling edge and the mode bit is registered, which gives it two cycles.

@@ -69,7 +69,10 @@ module helvo_ctrl #(
             reset_done <= reset_meta;
         end
 
-    assign dco_en = reset_done;
+    // The start-up sequencer is not built yet, so the bias and ring stay powered
+    // through reset. The bias line takes about a microsecond to charge, and a
+    // loop that restarts from preset codes must not wait for it.
+    assign dco_en = 1'b1;
 
     // ------------------------------------------------------------ start-up sequence
     // The loop is armed one full reference cycle after div_run rises, so the
