@@ -26,7 +26,6 @@ run_delay=1                   # reference cycles from reset release to div_run
 phase_error=500e-12           # divided clock late at the first comparison
 cycles_after_release=64
 settled_cycles=20
-power_run_delay=1
 level=0.9
 # 50 steps a period at 720 MHz, and no divisor of the reference period, so
 # that time points never creep onto a reference edge
@@ -98,18 +97,20 @@ Vrst      rst_src   0  PWL(0 0 $reset_release 0 $(calc "$reset_release + 100e-12
 Rrst      rst_src   rst_in   1k
 Xrstbuf   rst_in    0 0 vbench vbench rst_n    sky130_fd_sc_hd__buf_1
 
+$(code_ic "$6" "$7" "$8")
+DECK
+    if [[ -n $5 ]]; then
+        cat <<DECK
 * The ring is held in its power-down state for the operating point only.
 .ic v($5.a0)=$vdd_dco v($5.a1)=0 v($5.a2)=$vdd_dco v($5.a3)=0
 .ic v($5.b0)=0 v($5.b1)=$vdd_dco v($5.b2)=0 v($5.b3)=$vdd_dco
-$(code_ic "$6" "$7" "$8")
 DECK
+    fi
 }
 
 codes="band0 band1 band2 c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 prop"
-words="w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
-+ w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31"
 fine_sum="(v(f0)+v(f1)+v(f2)+v(f3)+v(f4)+v(f5)+v(f6)+v(f7)+v(f8)+v(f9)+v(f10)+v(f11)+v(f12)+v(f13)+v(f14)+v(f15)+v(f16)+v(f17)+v(f18)+v(f19)+v(f20)+v(f21)+v(f22)+v(f23)+v(f24)+v(f25)+v(f26)+v(f27)+v(f28)+v(f29)+v(f30)+v(f31))/$vdd"
 coarse_sum="(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5))/$vdd"
 
@@ -153,52 +154,6 @@ quit
 .end
 DECK
     } >"$3"
-}
-
-# power_deck STOP DECK WAVE: every block, the router clock at ratio 3
-power_deck() {
-    {
-        deck_head "helvo power at ratio 3" "$1" 0 0 x1.xcore.xdco.xring "$band" "$settled_coarse" "$settled_fine"
-        cat <<DECK
-
-* ---------------------------------------------------------------- router level
-Vlevel    level_src 0  0
-Rlevel    level_src level_in 1k
-Xlevel0   level_in  0 0 vbench vbench level0   sky130_fd_sc_hd__buf_1
-Xlevel1   level_in  0 0 vbench vbench level1   sky130_fd_sc_hd__buf_1
-
-* ---------------------------------------------------------------- logic
-Xctrl clk_ref rst_n bb_late dco_en div_run out_run n_div0 n_div1 n_div2
-+ $codes
-+ lock lost cal_fail
-+ $words
-+ vbench 0 helvo_ctrl_cosim
-
-* ---------------------------------------------------------------- Helvo
-X1 clk_ref bb_late dco_en div_run out_run n_div0 n_div1 n_div2
-+ $codes
-+ $words
-+ level0 level1 clk_router vdd_dco vdd 0 helvo_top
-
-* ---------------------------------------------------------------- router clock load
-Xload     clk_router 0 0 vbench vbench router_tree sky130_fd_sc_hd__clkbuf_16
-Cwire     clk_router 0  60f  $ wire load, estimate
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-tran 5p $1 0 $tmax
-let i_vdd = i(vdd)
-let i_vdco = i(vdco)
-wrdata $3 v(clk_ref) v(out_run) v(clk_router) v(x1.p0) i_vdd i_vdco
-rusage all
-quit
-.endc
-.end
-DECK
-    } >"$2"
 }
 
 # simulate DIR NAME: the logic library is loaded from DIR
@@ -251,39 +206,11 @@ read -r tie_pp tie_rms < <("$meas" tie "$run/settle.dat" --sig "v(x1.div)" --lev
 p_core=$("$meas" power "$run/settle.dat" --cur i_vdd --volts "$vdd" --from "$window_from" --to "$window_to")
 p_ring=$("$meas" power "$run/settle.dat" --cur i_vdco --volts "$vdd_dco" --from "$window_from" --to "$window_to")
 
-# settled codes for the power run
-settled_code() {
-    awk -v column="$1" -v from="$window_from" 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == column) c = i; next }
-        $1 >= from { sum += $c; n++ } END { if (!c || !n) exit 1; printf "%d", sum / n + 0.5 }' "$run/settle.dat"
-}
-settled_fine=$(settled_code fine_code)
-settled_coarse=$(settled_code coarse_code)
-
-# ---------------------------------------------------------------- power run
-# Every block with the router clock at ratio 3, from the settled code, over
-# one reference cycle once out_run has released the rotating divider.
-power_start=$(date +%s)
-bash rtl/build_cosim.sh "$run/power" -GPRESET_BAND="$band" -GPRESET_COARSE="$settled_coarse" \
-    -GPRESET_FINE="$settled_fine" -GN_DIV="$n_div" -GRUN_DELAY="$power_run_delay" >"$run/power_cosim.log"
-t_power_to=$(calc "$ref_start + ($power_run_delay + 3.4) * $ref_period")
-t_power_from=$(calc "$t_power_to - $ref_period")
-power_deck "$t_power_to" "$run/power/power.sp" "$run/power/power.dat"
-simulate "$run/power" power
-power_s=$(( $(date +%s) - power_start ))
-t_out_run=$("$meas" edges "$run/power/power.dat" --sig "v(out_run)" --level "$level" | head -n 1)
-[[ -n $t_out_run ]] && awk -v a="$t_out_run" -v b="$t_power_from" 'BEGIN { exit !(a < b) }' \
-    || { echo "loop: out_run did not rise before the power window" >&2; exit 1; }
-router_mhz=$("$meas" freq "$run/power/power.dat" --sig "v(clk_router)" --level "$level" --from "$t_power_from" --to "$t_power_to")
-p_all=$("$meas" power "$run/power/power.dat" --cur i_vdd --volts "$vdd" --from "$t_power_from" --to "$t_power_to")
-p_all_ring=$("$meas" power "$run/power/power.dat" --cur i_vdco --volts "$vdd_dco" --from "$t_power_from" --to "$t_power_to")
-
 # ---------------------------------------------------------------- figures
-echo "loop: settled code band $band coarse $settled_coarse fine $settled_fine, router clock $router_mhz MHz"
 awk -v v="$ppm"    'BEGIN { printf "freq_error_ppm = %.3f\n", (v < 0 ? -v : v) }'
 awk -v v="$tie_pp" 'BEGIN { printf "limit_cycle_pp_ps = %.3f\n", v * 1e12 }'
-awk -v a="$p_all" -v b="$p_all_ring" 'BEGIN { printf "power_mw = %.4f\npower_ring_mw = %.4f\n", a + b, b }'
-awk -v a="$p_core" -v b="$p_ring" 'BEGIN { printf "power_core_mw = %.4f\n", a + b }'
-awk -v v="$router_mhz" 'BEGIN { printf "router_mhz = %.3f\n", v }'
+# Power of the loop core only: the rotating divider is not in this run, so
+# the power row at ratio 3 is not printed here.
+awk -v a="$p_core" -v b="$p_ring" 'BEGIN { printf "power_core_mw = %.4f\npower_ring_mw = %.4f\n", a + b, b }'
 echo "settle_s = $settle_s"
-echo "power_s = $power_s"
 echo "run_s = $(( $(date +%s) - start_s ))"

@@ -28,7 +28,38 @@ in quarter-period steps, changeable at any output cycle. A plain even divider on
 
 ## Results
 
-RESULTS_TABLE
+Release 1 is the loop on first-cut transistors, every analog block a hand-written SPICE subcircuit on the SKY130 PDK
+and the loop logic in SystemVerilog, co-simulated in ngspice through d_cosim. Every figure below comes from the
+schematic (no layout is drawn yet), from the run named beside it. Rows still open are listed in `signoff/pending`,
+with their reasons.
+
+The results so far are summarised in the table below.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+LOOP_ROWS| DCO range, f(band 0, coarse 0, fine 0) | 174 to 425 MHz over tt, ss, ff at −40 and 125 °C | ≤ 480 MHz | short DCO runs from the operating point, one code each (schematic) |
+| DCO range, f(band 7, coarse 63, fine 32) | 907 to 1397 MHz over the same points | ≥ 720 MHz | same runs (schematic) |
+| DCO bench at tt, 125 °C | fmin 329.1 MHz, fmax 1066.6 MHz, least overlap 23 % | see rows | `benches/dco.sh` run outside `signoff` with its header (schematic) |
+| Detector dead zone, offset | ≤ 0.5 ps, −0.75 to −1.25 ps over tt, ss, ff | 5 ps, 10 ps | `benches/pfd.sh` through `signoff sim` (schematic) |
+| Feedback divider, highest input frequency | 2.4 GHz at ss, 2.2 GHz at ss −40 °C, above 3.2 GHz at tt and ff | counts every N | `benches/fbdiv.sh` through `signoff sim` (schematic) |
+| Rotating divider, 4-setting subset at tt | ratios 3, 4.25, 10.75 and fallback 4 right, duty 48.85 to 49.65 %, shortest period 24 eighths | 47 to 53 %, ≥ 24 | scratch copy of `benches/divider.sh` (schematic) |
+
+The DCO figures outside the `dco` bench come from runs made while the blocks were designed, before the bench itself
+was complete, and the `signoff run` of CI prints the bench's own.
+
+## Layout of the repository
+
+The project's folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file as a SPICE subcircuit, and the levels above (`helvo_dco`, `helvo_rdiv`, `helvo_top`) |
+| `rtl/` | `helvo_ctrl` in SystemVerilog, its d_cosim wrapper and build script |
+| `benches/` | the command benches that `signoff` runs (`dco`, `divider`, `loop`, `pfd`, `fbdiv`) and the logic's ngspice wrapper |
+| `meas/` | the C++17 measurement tool `helvo_meas` and its tests |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes, the design review record and plots |
+| `tests/cases/` | test inputs written for the project |
 
 ## Set-up and use
 
