@@ -128,3 +128,61 @@ that their loads add no offset.
 
 With the counter clocked on the rising prescaler output, the mode bit had one prescaler cycle to settle. The counter
 is now clocked on the falling edge and the mode bit is registered, which gives it two cycles.
+
+1.19 Weak PMOS in the tune path
+-------------------------------
+
+``pfet_01v8`` has a threshold near 1 V (about 16 µA at 1.2 V of gate drive for W = 4 µm, L = 0.5 µm), so the tune
+lines ran out of headroom. The starve, diode and mirror PMOS devices are now ``pfet_01v8_lvt``, which has no model
+below L = 0.35 µm, so every lvt PMOS has L of 0.35 µm or more.
+
+1.20 Tune diode ringing
+-----------------------
+
+With the enable switch closing the tune diode's gate against the DAC drain capacitance, the tune line rang with a
+period of about 30 ns. The switch now sits in series with the DAC current.
+
+1.21 Slow bias start
+--------------------
+
+The DAC gate line (tens of pF) was charged by a few µA and took microseconds. The units were shortened to
+L = 0.5 µm and the unit diode raised to m = 5300, which brings the gate line to 90 % in 140 to 440 ns over the corners.
+It is still too slow for a loop that restarts from reset, so the loop bench starts from an operating point with the
+bias enabled, and ``dco_en`` stays high through reset until the sequencer is built.
+
+1.22 Source-switched DAC units
+------------------------------
+
+A unit opened at its source charges its own source node, so its current died only as 1/t and the major carries were
+not monotonic. The switches were moved back to the drains.
+
+1.23 DAC settling in the DCO bench
+----------------------------------
+
+The DAC and tune lines settle in a time inverse to the unit current, about 2.3 ns at band 7 and 10 ns at band 0 at tt,
+and units switched on draw their drain charge from the sum line. At ss and −40 °C, with 8 nA units, the bench's
+windows at the major carries of bands 4 and 5 read a large negative overlap although the schematic DAC is monotonic.
+It is open (``dac_settling`` and the ``dco_overlap`` row on the pending list).
+
+1.24 Fixed time step a band
+---------------------------
+
+Band 6 reached 1088 MHz against a plan of 1085 MHz, so its fixed time step gave fewer than 50 steps a period. Each
+deck of the DCO bench now measures its fastest code first and sets its own step, and the pilot windows were
+lengthened to catch two periods at the slowest corner.
+
+1.25 Loop bench past its limit
+------------------------------
+
+The first settling run of the transistor loop (about 2,300 devices with the rotating divider and every logic output
+buffered) took 87 ms a time step, and the kit's models expand per instance, so the deck alone took two and a half
+minutes to set up. The settling run now holds the loop core and only the logic outputs that reach it, on ``buf_1``
+buffers, with KLU, at about 35 ms a step. Its first run at this size still passed the bench's 40-minute limit under
+the load of other runs, so the limit was raised to 100 minutes and the run time is printed.
+
+1.26 Whole top without an operating point
+-----------------------------------------
+
+The operating point of the whole top (loop core, rotating divider and every logic output) did not converge through
+gmin and source stepping. Started with ``uic`` from the loop core's operating point, the DCO came up at 79 MHz and the
+router clock stuck high. The power run was taken out of the loop bench, so the ``power`` row is open.

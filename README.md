@@ -69,9 +69,10 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fail
 which CI prints. `scripts/setup.sh` installs the Debian packages that the build and the plots use and checks for the
 rest.
 
-The main job runs the closed loop on transistors at the typical corner and draws its plots:
+The main job runs the closed loop on transistors and the DCO bench at the typical corner, and draws the lock
+transient and the tuning curves into `doc/img/`:
 
-    make setup loop-tt plots
+    make setup loop-tt dco-tt plots
 
 The tests (the C++ measurement tests, then `signoff run` on every configuration in `signoff/`) are run by
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-helvo_ctrl is the loop logic of the ADPLL, written in synthesisable SystemVerilog and clocked by the 40 MHz reference. This release contains the start-up sequence and the fine loop. The coarse search, the lock and loss-of-lock detectors and the register block are not implemented yet. Their ports are present, the status outputs are held low and every register reads as zero. Band and coarse start from preset parameters and the fine integral starts at 16.0.
+helvo_ctrl is the loop logic of the ADPLL, written in synthesisable SystemVerilog and clocked by the 40 MHz reference. This release contains the start-up sequence and the fine loop. The coarse search, the lock and loss-of-lock detectors and the register block are not implemented yet. Their ports are present, the status outputs are held low and every register reads as zero. Band, coarse and the fine integral start from preset parameters.
 
 The detector decision `bb_late` is sampled on the falling edge of `clk_ref`, and the new code is loaded on that same edge, half a reference cycle after the detector has latched. A decision registered one edge later would add a full cycle of latency and triple the limit cycle.
 
@@ -15,7 +15,7 @@ The ports are listed below. Buses are little-endian.
 | clk_ref | in | 1 | 40 MHz reference |
 | rst_n | in | 1 | asynchronous assert, release synchronised to the rising edge of clk_ref |
 | bb_late | in | 1 | detector decision, 1 when the divided clock is late |
-| dco_en | out | 1 | 0 holds the ring in power-down |
+| dco_en | out | 1 | 0 holds the ring in power-down; held at 1 in this release |
 | div_run | out | 1 | clears the detector and releases the feedback divider |
 | out_run | out | 1 | releases the rotator and the router clock |
 | n_div | out | 3 | N − 12 |
@@ -37,6 +37,7 @@ The parameters below are set at elaboration and passed through the co-simulation
 |---|---|---|
 | PRESET_BAND | 4 | band after reset |
 | PRESET_COARSE | 32 | coarse code after reset |
+| PRESET_FINE | 16 | integer part of the fine integral after reset |
 | N_DIV | 6 | n_div output (N = 18) |
 | DIV_WORDS | 32'h6483_1104 | ratio words |
 | RUN_DELAY | 8 | reference cycles from reset release to div_run |
@@ -52,7 +53,7 @@ The default ratio words are decoded as in the table below.
 
 ## 4. Start-up
 
-The rising edge of clk_ref that ends the reset synchroniser raises `dco_en`. `div_run` rises on the rising edge RUN_DELAY cycles later. The loop is armed on the next rising edge, so that the first decision, taken on the falling edge that follows, belongs to the first divided edge and not to the restart. `out_run` rises on that same edge as the arming. It will move to the lock event once the lock detector exists.
+`dco_en` is held high, reset included, because the start-up sequencer is not built and the bias line takes a few hundred nanoseconds to charge from power-down. The rising edge of clk_ref that ends the reset synchroniser starts the count, and `div_run` rises on the rising edge RUN_DELAY cycles later. The loop is armed on the next rising edge, so that the first decision, taken on the falling edge that follows, belongs to the first divided edge and not to the restart. `out_run` rises on that same edge as the arming. It will move to the lock event once the lock detector exists.
 
 ## 5. Fine loop
 
@@ -60,7 +61,7 @@ The fine loop is a proportional-integral bang-bang filter. The integral holds 8 
 
 | Quantity | Tracking | Acquisition |
 |---|---|---|
-| proportional swing | prop toggles (0.5 unit) | fine ±1 with prop held at 1 (2 units) |
+| proportional swing | prop toggles (0.5 unit) | fine ±2 with prop held at 1 (4 units) |
 | integral step | 1/32 | 1/8 |
 | carry up when integral ≥ | 30.0 | 28.0 |
 | carry down when integral < | 3.0 | 5.0 |
@@ -92,7 +93,7 @@ The bridges are set as in the table below.
 | dac_bridge out | 0 to vdd, 30 ps edges, referred to ground |
 | output drivers | sky130_fd_sc_hd__buf_2 on dco_en, div_run, out_run, band, coarse, fine, prop; buf_1 on the rest |
 
-The 83 output buffers cost about 10 ms of CPU a time point at tt. The maximum time step of a deck must not divide the reference period, otherwise ngspice can stop with "timestep too small" on a reference edge.
+The 83 output buffers of `helvo_ctrl_cosim` cost about 10 ms of CPU a time point at tt. The loop bench's settling run therefore uses `helvo_ctrl_cosim_loop`, which bridges only the 47 outputs that reach the loop core, each into a `buf_1`. Both wrappers share the logic core `helvo_ctrl_cosim_logic`, whose outputs are event-driven nodes. The maximum time step of a deck must not divide the reference period, otherwise ngspice can stop with "timestep too small" on a reference edge.
 
 ## 7. Checks
 
