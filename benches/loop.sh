@@ -165,18 +165,35 @@ simulate() {
     fi
 }
 
-# ---------------------------------------------------------------- logic
-bash rtl/build_cosim.sh "$run" -GPRESET_BAND="$band" -GPRESET_COARSE="$coarse" -GPRESET_FINE="$fine" \
-    -GN_DIV="$n_div" -GRUN_DELAY="$run_delay" >"$run/cosim.log"
-
-# ---------------------------------------------------------------- first divided edge
-# A short run with no shift finds where the first divided edge lands, so that
-# the settling run can place the reference 500 ps ahead of it.
+# ---------------------------------------------------------------- logic and first divided edge
+# probe: builds the logic with the preset code and runs the deck up to the
+# first divided edge with no shift
 t_release=$(calc "$ref_start + ($run_delay + 1) * $ref_period")
 t_probe=$(calc "$t_release + 2 * $ref_period")
 release_edge=0
-settle_deck "$t_probe" 0 "$run/probe.sp" "$run/probe.dat"
-simulate "$run" probe
+probe() {
+    bash rtl/build_cosim.sh "$run" -GPRESET_BAND="$band" -GPRESET_COARSE="$coarse" -GPRESET_FINE="$fine" \
+        -GN_DIV="$n_div" -GRUN_DELAY="$run_delay" >"$run/cosim.log"
+    settle_deck "$t_probe" 0 "$run/probe.sp" "$run/probe.dat"
+    simulate "$run" probe
+}
+
+# The DCO search runs the DCO alone, and the feedback divider's load on p0
+# moves it by a few fine steps, which the loop would take most of its run to
+# remove. The probe run measures the DCO before the release, and the fine
+# code is moved by the difference, taking a fine step as one unit of the
+# DAC's whole current.
+probe
+probe_mhz=$("$meas" freq "$run/probe.dat" --sig "v(p0)" --level "$level" --from 20e-9 --to "$(calc "$t_release - 1e-9")")
+step=$(awk -v f="$probe_mhz" -v t="$target_mhz" -v c="$coarse" -v u="$fine" \
+    'BEGIN { d = (t / f - 1) * (3300 + 16 * c + u); printf "%d", (d < 0 ? d - 0.5 : d + 0.5) }')
+echo "loop: DCO at $probe_mhz MHz in the loop deck, fine code moved by $step"
+if (( step != 0 )); then
+    fine=$(( fine + step ))
+    (( fine >= 4 && fine <= 28 )) || { echo "loop: corrected fine code $fine is outside 4 to 28" >&2; exit 1; }
+    probe
+fi
+
 t_div1=$("$meas" edges "$run/probe.dat" --sig "v(x1.div)" --level "$level" --from "$(calc "$t_release - $ref_period")" | head -n 1)
 t_run=$("$meas" edges "$run/probe.dat" --sig "v(div_run)" --level "$level" | head -n 1)
 [[ -n $t_div1 && -n $t_run ]] || { echo "loop: no divided edge in the probe run" >&2; exit 1; }
@@ -186,7 +203,7 @@ t_compare=$(calc "$ref_start + ($release_edge + 1) * $ref_period")
 shift_s=$(calc "$t_div1 - $t_compare - $phase_error")
 awk -v s="$shift_s" -v tp="$ref_period" 'BEGIN { exit !(s > -tp / 4 && s < tp / 4) }' \
     || { echo "loop: the first divided edge is $shift_s s away from its reference edge" >&2; exit 1; }
-echo "loop: div_run at $t_run s, first divided edge at $t_div1 s, reference shift $shift_s s"
+echo "loop: preset fine $fine, div_run at $t_run s, first divided edge at $t_div1 s, reference shift $shift_s s"
 
 # ---------------------------------------------------------------- settling run
 settle_start=$(date +%s)
