@@ -190,7 +190,11 @@ step=$(awk -v f="$probe_mhz" -v t="$target_mhz" -v c="$coarse" -v u="$fine" \
 echo "loop: DCO at $probe_mhz MHz in the loop deck, fine code moved by $step"
 if (( step != 0 )); then
     fine=$(( fine + step ))
-    (( fine >= 4 && fine <= 28 )) || { echo "loop: corrected fine code $fine is outside 4 to 28" >&2; exit 1; }
+    # A fine code near either end moves by a coarse step, 16 units, as a
+    # carry would.
+    while (( fine > 24 && coarse < 63 )); do fine=$(( fine - 16 )); coarse=$(( coarse + 1 )); done
+    while (( fine < 8 && coarse > 0 )); do fine=$(( fine + 16 )); coarse=$(( coarse - 1 )); done
+    (( fine >= 0 && fine <= 32 )) || { echo "loop: corrected fine code $fine is outside the DAC" >&2; exit 1; }
     probe
 fi
 
@@ -203,7 +207,7 @@ t_compare=$(calc "$ref_start + ($release_edge + 1) * $ref_period")
 shift_s=$(calc "$t_div1 - $t_compare - $phase_error")
 awk -v s="$shift_s" -v tp="$ref_period" 'BEGIN { exit !(s > -tp / 4 && s < tp / 4) }' \
     || { echo "loop: the first divided edge is $shift_s s away from its reference edge" >&2; exit 1; }
-echo "loop: preset fine $fine, div_run at $t_run s, first divided edge at $t_div1 s, reference shift $shift_s s"
+echo "loop: preset coarse $coarse fine $fine, div_run at $t_run s, first divided edge at $t_div1 s, reference shift $shift_s s"
 
 # ---------------------------------------------------------------- settling run
 settle_start=$(date +%s)
