@@ -186,3 +186,19 @@ the load of other runs, so the limit was raised to 100 minutes and the run time 
 The operating point of the whole top (loop core, rotating divider and every logic output) did not converge through
 gmin and source stepping. Started with ``uic`` from the loop core's operating point, the DCO came up at 79 MHz and the
 router clock stuck high. The power run was taken out of the loop bench, so the ``power`` row is open.
+
+1.27 Preset code off in the loop deck
+-------------------------------------
+
+The DCO search runs the DCO alone, and in the loop deck the feedback divider's load on p0 slowed the DCO by 0.1 to
+0.4 % (5 to 14 fine steps at the three corners). From a 500 ps phase error the first transistor loop then took about
+60 reference cycles to turn round at tt and did not turn round at ss within its 64 cycles, so it ended 679 ppm off at
+tt. The loop bench now measures the DCO in its own probe run before the release and moves the preset fine code by the
+difference, carrying into the next coarse code near either end of the fine range.
+
+1.28 Pilot run too short at ss and −40 °C
+-----------------------------------------
+
+Each band's deck sets its time step from a pilot run that measures two periods of its fastest code. At ss and
+−40 °C the fastest codes of bands 0 and 1 run at about 200 MHz, and the 12 ns pilot held fewer than three rising
+edges after its 3 ns start, so the measure failed and the band had no time step. The pilot now runs for 24 ns.

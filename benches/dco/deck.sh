@@ -95,7 +95,7 @@ dco_deck() {
         if [[ $tmax == auto ]]; then
             local level
             level=$(awk -v v="$SIGNOFF_VDD_DCO" 'BEGIN { print v / 2 }')
-            echo "tran 5p 12n 0 5p"
+            echo "tran 5p 24n 0 5p"
             echo "meas tran pilot_a when v(p0)=$level rise=1 td=3n"
             echo "meas tran pilot_b when v(p0)=$level rise=3 td=3n"
             echo "let tmax_auto = (pilot_b - pilot_a) / 2 / 55"
