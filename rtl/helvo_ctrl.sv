@@ -39,7 +39,10 @@ module helvo_ctrl #(
     localparam int INTEGRAL_START = int'(PRESET_FINE) * ONE;
     localparam int CARRY_RATIO    = 16;
     localparam int KI_TRACK       = ONE / 32;
-    localparam int KI_ACQUIRE     = 4 * KI_TRACK;
+    // With the preset code within a fine step the integral has little to
+    // acquire, and a faster integral overshot a 500 ps error by 160 ps in the
+    // transistor loop. The acquisition gear therefore raises Kp alone.
+    localparam int KI_ACQUIRE     = KI_TRACK;
     localparam int KP_ACQUIRE     = 2;
     localparam int CARRY_LOW      = 2;
     localparam int CARRY_HIGH     = 30;

@@ -12,24 +12,29 @@ mkdir -p "$out"
 command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (make setup)" >&2; exit 1; }
 
 # ---------------------------------------------------------------- tuning curves
-cold=$dco_runs/tt_temp_-40/dco_table.csv
-hot=$dco_runs/tt_temp_125/dco_table.csv
-for table in "$cold" "$hot"; do
-    [[ -s $table ]] || { echo "plots: $table is missing, run 'make dco-tt'" >&2; exit 1; }
+curves=()
+for temp in -40 125; do
+    table=$dco_runs/tt_temp_$temp/dco_table.csv
+    if [[ -s $table ]]; then
+        curves+=("\"$table\" using (\$3 == 0 ? \$1 * 64 + \$2 : 1/0):4 every ::1 with points pt 7 ps 0.4 title \"$temp °C\"")
+    else
+        echo "plots: $table is missing, so its curve is left out" >&2
+    fi
 done
+(( ${#curves[@]} )) || { echo "plots: no DCO table at tt, run 'make dco-tt'" >&2; exit 1; }
+plot_list=$(IFS=,; echo "${curves[*]}")
 gnuplot <<PLOT
 set terminal pngcairo size 800,500 font "sans,10"
 set output "$out/tuning_tt.png"
 set datafile separator ","
-set title "DCO tuning at tt, fine 0 (transistors, dco bench)"
+set title "DCO tuning at tt, fine 0 (schematic, dco bench)"
 set xlabel "band * 64 + coarse"
 set ylabel "f (MHz)"
 set grid
 set key top left
 set arrow from graph 0, first 480 to graph 1, first 480 nohead dt 2
 set arrow from graph 0, first 720 to graph 1, first 720 nohead dt 2
-plot "$cold" using (\$3 == 0 ? \$1 * 64 + \$2 : 1/0):4 every ::1 with lines lw 2 title "-40 °C", \
-     "$hot"  using (\$3 == 0 ? \$1 * 64 + \$2 : 1/0):4 every ::1 with lines lw 2 title "125 °C"
+plot $plot_list
 PLOT
 
 # ---------------------------------------------------------------- lock transient
@@ -38,7 +43,7 @@ errors=$loop_run/time_error.txt
 gnuplot <<PLOT
 set terminal pngcairo size 800,500 font "sans,10"
 set output "$out/lock_tt.png"
-set title "Closed loop at tt from a 500 ps phase error (transistors, loop bench)"
+set title "Closed loop at tt from a 500 ps phase error (schematic, loop bench)"
 set xlabel "reference cycle"
 set ylabel "divided clock late by (ps)"
 set grid

@@ -62,7 +62,7 @@ The fine loop is a proportional-integral bang-bang filter. The integral holds 8 
 | Quantity | Tracking | Acquisition |
 |---|---|---|
 | proportional swing | prop toggles (0.5 unit) | fine ±2 with prop held at 1 (4 units) |
-| integral step | 1/32 | 1/8 |
+| integral step | 1/32 | 1/32 |
 | carry up when integral ≥ | 30.0 | 28.0 |
 | carry down when integral < | 3.0 | 5.0 |
 
