@@ -202,3 +202,38 @@ difference, carrying into the next coarse code near either end of the fine range
 Each band's deck sets its time step from a pilot run that measures two periods of its fastest code. At ss and
 −40 °C the fastest codes of bands 0 and 1 run at about 200 MHz, and the 12 ns pilot held fewer than three rising
 edges after its 3 ns start, so the measure failed and the band had no time step. The pilot now runs for 24 ns.
+
+1.29 Integral overshoot in the acquisition gear
+-----------------------------------------------
+
+With the preset corrected, the transistor loop at tt crossed zero phase error after 14 reference cycles but
+overshot to −158 ps, because the acquisition gear's integral (1/8 unit a decision) had run on through the slew. It
+came back only after 56 cycles, so the last 20 cycles still carried 269 ppm of frequency error. With the preset
+within a fine step the integral has little to acquire, so the acquisition gear now raises the proportional step
+alone and keeps the integral at 1/32 unit a decision.
+
+2. Closed-loop attempts
+=======================
+
+The transistor loop (``loop`` bench, schematic, every loop block as transistors and the logic through d_cosim) was
+run three times against the ``lock_typical``, ``lock_corners`` and ``limit_cycle`` rows. The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Frequency error, last 20 cycles (ppm)
+     - Limit cycle, last 20 cycles (ps pp)
+   * - 1
+     - preset code from the DCO search, acquisition Kp 2 units and Ki 1/8 unit (CI run of the whole configuration)
+     - tt 678.9, ss 111.2, ff 67.1
+     - tt 328.5, ss 43.9, ff 38.8
+   * - 2
+     - preset fine code corrected from the probe run (ff stopped before its end)
+     - tt 269.2, ss 49.9
+     - tt 136.4, ss 30.7
+   * - 3
+     - acquisition Ki 1/32 unit
+     - ATTEMPT3_PPM
+     - ATTEMPT3_LC

@@ -37,15 +37,26 @@ The results so far are summarised in the table below.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-LOOP_ROWS| DCO range, f(band 0, coarse 0, fine 0) | 174 to 425 MHz over tt, ss, ff at −40 and 125 °C | ≤ 480 MHz | short DCO runs from the operating point, one code each (schematic) |
+| Closed loop, frequency error over the last 20 of 64 reference cycles from a 500 ps phase error | LOOP_PPM | ≤ 200 ppm | `loop` bench, settling run (schematic) |
+| Bang-bang limit cycle, time error pp over the same cycles | LOOP_LC | ≤ 30 ps | `loop` bench, settling run (schematic) |
+| Power of the loop core (DCO, feedback divider, detector) at 720 MHz, tt | LOOP_PW | (34 mW with the divider) | `loop` bench, settling run (schematic) |
+| DCO bench at tt, 125 °C | fmin 329.1 MHz, fmax 1066.6 MHz, least overlap 23 % | ≤ 480, ≥ 720 MHz, ≥ 0 % | `dco` bench in the CI run of `signoff run` (schematic) |
+| DCO bench at ss, 125 °C | fmin 279.7 MHz, fmax 909.9 MHz, least overlap −6544 % | same | same run (schematic); the overlap is the bench's settling, see `signoff/pending` |
+| DCO range, f(band 0, coarse 0, fine 0) | 174 to 425 MHz over tt, ss, ff at −40 and 125 °C | ≤ 480 MHz | short DCO runs from the operating point, one code each (schematic) |
 | DCO range, f(band 7, coarse 63, fine 32) | 907 to 1397 MHz over the same points | ≥ 720 MHz | same runs (schematic) |
-| DCO bench at tt, 125 °C | fmin 329.1 MHz, fmax 1066.6 MHz, least overlap 23 % | see rows | `benches/dco.sh` run outside `signoff` with its header (schematic) |
 | Detector dead zone, offset | ≤ 0.5 ps, −0.75 to −1.25 ps over tt, ss, ff | 5 ps, 10 ps | `benches/pfd.sh` through `signoff sim` (schematic) |
 | Feedback divider, highest input frequency | 2.4 GHz at ss, 2.2 GHz at ss −40 °C, above 3.2 GHz at tt and ff | counts every N | `benches/fbdiv.sh` through `signoff sim` (schematic) |
 | Rotating divider, 4-setting subset at tt | ratios 3, 4.25, 10.75 and fallback 4 right, duty 48.85 to 49.65 %, shortest period 24 eighths | 47 to 53 %, ≥ 24 | scratch copy of `benches/divider.sh` (schematic) |
 
-The DCO figures outside the `dco` bench come from runs made while the blocks were designed, before the bench itself
-was complete, and the `signoff run` of CI prints the bench's own.
+The DCO range figures come from short runs made while the blocks were designed, one code a run. The rotating divider's
+figures come from a 4-setting subset of its bench, because the whole bench does not yet finish within its limit. No
+figure here is of random jitter, which is not estimated yet.
+
+The tuning curve at tt and 125 °C (fine 0, every band and coarse code, from the CI run of the `dco` bench, whose −40 °C run stopped in its pilot before the fix in section 1.28 of the design notes) and the lock transient at tt are plotted below.
+
+![DCO tuning at tt](doc/img/tuning_tt.png)
+
+![Lock transient at tt](doc/img/lock_tt.png)
 
 ## Layout of the repository
 
