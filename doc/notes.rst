@@ -235,5 +235,11 @@ run three times against the ``lock_typical``, ``lock_corners`` and ``limit_cycle
      - tt 136.4, ss 30.7
    * - 3
      - acquisition Ki 1/32 unit
-     - ATTEMPT3_PPM
-     - ATTEMPT3_LC
+     - tt 73.7, ss 103.3, ff 2569.3
+     - tt 31.7, ss 39.8, ff 1219.7
+
+The third attempt met ``lock_typical`` at tt. At ff it ran away: the preset correction carried the code from coarse
+27, fine 30 to coarse 28, fine 14, which runs about 10 fine steps fast because a coarse step is not exactly 16 fine
+steps in frequency there, and with the acquisition integral at 1/32 unit the loop pulls in only about 4 steps in 64
+cycles. The second attempt's integral (1/8 unit) pulls in far more but overshot at tt. The preset should avoid the
+carry, or the integral gain in acquisition should depend on how far the preset is from the target.

@@ -43,7 +43,7 @@ errors=$loop_run/time_error.txt
 gnuplot <<PLOT
 set terminal pngcairo size 800,500 font "sans,10"
 set output "$out/lock_tt.png"
-set title "Closed loop at tt from a 500 ps phase error (schematic, loop bench)"
+set title "Closed loop at tt from a preset phase error (schematic, loop bench)"
 set xlabel "reference cycle"
 set ylabel "divided clock late by (ps)"
 set grid
