@@ -37,9 +37,9 @@ The results so far are summarised in the table below.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Closed loop, frequency error over the last 20 of 64 reference cycles, from a preset phase error (343 ps at the detector at tt) | 73.7 ppm at tt (ss 103.3, ff 2569.3) | ≤ 200 ppm | `loop` bench, settling run (schematic) |
-| Bang-bang limit cycle, time error pp over the same cycles | 31.7 ps at tt (ss 39.8, ff 1219.7) | ≤ 30 ps | `loop` bench, settling run (schematic) |
-| Power of the loop core (DCO, feedback divider, detector) at 720 MHz, tt | 1.84 mW at tt, 1.44 mW of it in the ring | (34 mW with the divider) | `loop` bench, settling run (schematic) |
+| Closed loop, frequency error over the last 20 of 64 reference cycles, from a preset phase error (343 ps at the detector at tt) | 73.7 ppm at tt (ss 103.3, ff 2569.3) | ≤ 200 ppm | `loop` bench through `signoff sim` at each corner, third attempt of the design notes, section 2 (schematic) |
+| Bang-bang limit cycle, time error pp over the same cycles | 31.7 ps at tt (ss 39.8, ff 1219.7) | ≤ 30 ps | `loop` bench through `signoff sim` at each corner, third attempt of the design notes, section 2 (schematic) |
+| Power of the loop core (DCO, feedback divider, detector) at 720 MHz, tt | 1.84 mW at tt, 1.44 mW of it in the ring | (34 mW with the divider) | `loop` bench through `signoff sim` at each corner, third attempt of the design notes, section 2 (schematic) |
 | DCO bench at tt, 125 °C | fmin 329.1 MHz, fmax 1066.6 MHz, least overlap 23 % | ≤ 480, ≥ 720 MHz, ≥ 0 % | `dco` bench in the CI run of `signoff run` (schematic) |
 | DCO bench at ss, 125 °C | fmin 279.7 MHz, fmax 909.9 MHz, least overlap −6544 % | same | same run (schematic); the overlap is the bench's settling, see `signoff/pending` |
 | DCO range, f(band 0, coarse 0, fine 0) | 174 to 425 MHz over tt, ss, ff at −40 and 125 °C | ≤ 480 MHz | short DCO runs from the operating point, one code each (schematic) |
