@@ -112,7 +112,6 @@ codes="band0 band1 band2 c0 c1 c2 c3 c4 c5
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 prop"
 fine_sum="(v(f0)+v(f1)+v(f2)+v(f3)+v(f4)+v(f5)+v(f6)+v(f7)+v(f8)+v(f9)+v(f10)+v(f11)+v(f12)+v(f13)+v(f14)+v(f15)+v(f16)+v(f17)+v(f18)+v(f19)+v(f20)+v(f21)+v(f22)+v(f23)+v(f24)+v(f25)+v(f26)+v(f27)+v(f28)+v(f29)+v(f30)+v(f31))/$vdd"
-coarse_sum="(v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5))/$vdd"
 
 # settle_deck STOP SHIFT DECK WAVE: the loop core with its logic. The
 # rotating divider is left out, because it is not in the loop and would
@@ -144,10 +143,9 @@ set wr_vecnames
 option numdgt=9
 tran 5p $1 0 $tmax
 let fine_code = $fine_sum
-let coarse_code = $coarse_sum
 let i_vdd = i(vdd)
 let i_vdco = i(vdco)
-wrdata $4 v(clk_ref) v(x1.div) v(p0) v(bb_late) v(div_run) v(prop) fine_code coarse_code i_vdd i_vdco
+wrdata $4 v(clk_ref) v(x1.div) v(p0) v(bb_late) v(div_run) v(prop) fine_code i_vdd i_vdco
 rusage all
 quit
 .endc
