@@ -40,8 +40,8 @@ module helvo_ctrl #(
     localparam int CARRY_RATIO    = 16;
     localparam int KI_TRACK       = ONE / 32;
     // With the preset code within a fine step the integral has little to
-    // acquire, and a faster integral overshot a 500 ps error by 160 ps in the
-    // transistor loop. The acquisition gear therefore raises Kp alone.
+    // acquire, and a faster integral overshot by 160 ps in the transistor
+    // loop at tt. The acquisition gear therefore raises Kp alone.
     localparam int KI_ACQUIRE     = KI_TRACK;
     localparam int KP_ACQUIRE     = 2;
     localparam int CARRY_LOW      = 2;
@@ -149,8 +149,9 @@ module helvo_ctrl #(
 
         // proportional path
         // The acquisition gear swings the fine code by two units either way and
-        // holds the half-weight unit on. One unit either way took 60 to 120
-        // cycles to settle a 500 ps error, two units take 35 to 55.
+        // holds the half-weight unit on. In a discrete-time estimate of this
+        // filter, one unit either way took 60 to 120 cycles to settle a
+        // 500 ps error and two units 35 to 55.
         code_sum = 8'(integral_next[13:FRAC_BITS]) + 8'(dsm_sum[FRAC_BITS]);
         if (acquire) begin
             code_sum  = bb_late ? code_sum + 8'(KP_ACQUIRE) : code_sum - 8'(KP_ACQUIRE);
