@@ -136,8 +136,8 @@ tmax=$(awk -v t="$period" 'BEGIN { printf "%.4e", t / 50 }')
     printf "+"
     for k in $(seq 0 31); do if (( k < fine )); then printf " hi"; else printf " lo"; fi; done
     echo ""
-    echo "+ lo hi p0 p1 p2 p3 p4 p5 p6 p7 vdd_dco vdd 0 helvo_dco"
-    echo "Cfb      p0       0  2.4f  \$ feedback divider input"
+    echo "+ lo hi p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd_dco vdd 0 helvo_dco"
+    echo "Cfb      pdiv     0  2.4f  \$ feedback divider input"
     for k in 0 1 2 3 4 5 6 7; do echo "Cw_p$k    p$k       0  5f    \$ wire load, estimate"; done
     echo ""
     echo "* ---------------------------------------------------------------- router inputs"
@@ -156,7 +156,7 @@ tmax=$(awk -v t="$period" 'BEGIN { printf "%.4e", t / 50 }')
     done
     echo ""
     echo "* ---------------------------------------------------------------- divider"
-    printf "Xrdiv p0 p1 p2 p3 p4 p5 p6 p7 out_run level0 level1\n+"
+    printf "Xrdiv p0 p1 p2 p3 p4 p5 p6 p7 pdiv out_run level0 level1\n+"
     for k in $(seq 0 31); do printf " w%d" "$k"; done
     echo ""
     echo "+ clk_out vdd 0 helvo_rdiv"

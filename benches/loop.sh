@@ -130,7 +130,7 @@ Xctrl clk_ref rst_n bb_late dco_en div_run n_div0 n_div1 n_div2
 * ---------------------------------------------------------------- loop core
 X1 clk_ref bb_late dco_en div_run n_div0 n_div1 n_div2
 + $codes
-+ p0 p1 p2 p3 p4 p5 p6 p7 vdd_dco vdd 0 helvo_core
++ p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd_dco vdd 0 helvo_core
 
 * ---------------------------------------------------------------- phase loads
 * the input of a kit inv_1 (2.4 fF) and routing on every phase

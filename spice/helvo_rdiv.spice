@@ -2,10 +2,10 @@
 * helvo_rdiv.spice : phase-rotating divider, fallback and output buffer
 * ============================================================================
 
-* Ports: the eight DCO phases p0..p7, out_run, the router's level0 and
-* level1, the four ratio words w0..w31 (word k in bits 8k..8k+7), the
-* buffered router clock clk_out, then vdd and vss.
-.subckt helvo_rdiv p0 p1 p2 p3 p4 p5 p6 p7 out_run level0 level1
+* Ports: the eight DCO phases p0..p7, the divider phase pdiv, out_run, the
+* router's level0 and level1, the four ratio words w0..w31 (word k in bits
+* 8k..8k+7), the buffered router clock clk_out, then vdd and vss.
+.subckt helvo_rdiv p0 p1 p2 p3 p4 p5 p6 p7 pdiv out_run level0 level1
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 
 + clk_out vdd vss
 
@@ -18,7 +18,7 @@ Xeven  div23 run level0 level1
 +      rot_out mlast wq0 wq1 wq2 wq3 wq4 wq5 wq6 wq7 vdd vss helvo_evendiv
 
 * ------------------------------------------------------------- fallback path
-Xfall  p0 run level0 level1
+Xfall  pdiv run level0 level1
 +      w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 
 +      fb_out fb_last fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 vdd vss helvo_evendiv
 

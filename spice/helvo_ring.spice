@@ -21,7 +21,7 @@ XMn     y        a        vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  
 .ends helvo_ring_buf
 
 * ----------------------------------------------------------------------- ring
-.subckt helvo_ring tunep tunen en p0 p1 p2 p3 p4 p5 p6 p7 vdd_dco vss
+.subckt helvo_ring tunep tunen en p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd_dco vss
 
 * enable
 XMep    en_n     en       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
@@ -72,4 +72,16 @@ Xbuf4   a0   p4 vdd_dco vss helvo_ring_buf
 Xbuf5   b1   p5 vdd_dco vss helvo_ring_buf
 Xbuf6   a2   p6 vdd_dco vss helvo_ring_buf
 Xbuf7   b3   p7 vdd_dco vss helvo_ring_buf
+
+* divider buffer on the phase-0 node, and its dummies
+* The feedback and fallback dividers have their own buffer, so that their
+* load stays off p0. Every other node carries an identical buffer.
+Xdiv0   b0   pdiv vdd_dco vss helvo_ring_buf
+Xdum1   a1   d1   vdd_dco vss helvo_ring_buf
+Xdum2   b2   d2   vdd_dco vss helvo_ring_buf
+Xdum3   a3   d3   vdd_dco vss helvo_ring_buf
+Xdum4   a0   d4   vdd_dco vss helvo_ring_buf
+Xdum5   b1   d5   vdd_dco vss helvo_ring_buf
+Xdum6   a2   d6   vdd_dco vss helvo_ring_buf
+Xdum7   b3   d7   vdd_dco vss helvo_ring_buf
 .ends helvo_ring

@@ -74,7 +74,7 @@ dco_deck() {
         echo "* ---------------------------------------------------------------- DCO"
         echo "Xdco $n0 $n1 $n2 c0 c1 c2 c3 c4 c5"
         echo "+ $fine_ports"
-        echo "+ lo hi p0 p1 p2 p3 p4 p5 p6 p7 vdd_dco vdd 0 helvo_dco"
+        echo "+ lo hi p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd_dco vdd 0 helvo_dco"
         echo ""
         echo "* ---------------------------------------------------------------- phase loads"
         echo "* the input of a kit inv_1 (2.4 fF) and routing on every phase"
@@ -82,6 +82,7 @@ dco_deck() {
             echo "Cl$k  p$k  0  2.4f"
             echo "Cw$k  p$k  0  5f  \$ wire load, estimate"
         done
+        echo "Cl_div  pdiv  0  2.4f  \$ feedback divider input"
         echo ""
         echo "* The bias line takes about a microsecond to charge from power-down, so"
         echo "* the run starts enabled from its operating point, with the ring held in"
