@@ -7,9 +7,9 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF  := signoff
 CONFIG   := signoff/helvo.toml
-# Twelve bench runs at once on eight cores: the loop and DCO runs are the
-# longest, and starting all of them together ends CI soonest.
-JOBS     ?= 12
+# One bench run a core. The divider, DCO and loop benches run two or three
+# ngspice jobs of their own for part of their time.
+JOBS     ?= $(shell nproc)
 
 .PHONY: all setup test check signoff pending loop-tt dco-tt divider-tt plots clean
 

@@ -161,8 +161,9 @@ not monotonic. The switches were moved back to the drains.
 
 The DAC and tune lines settle in a time inverse to the unit current, about 2.3 ns at band 7 and 10 ns at band 0 at tt,
 and units switched on draw their drain charge from the sum line. At ss and −40 °C, with 8 nA units, the bench's
-windows at the major carries of bands 4 and 5 read a large negative overlap although the schematic DAC is monotonic.
-It is open (``dac_settling`` and the ``dco_overlap`` row on the pending list).
+windows at the major carries of bands 4 and 5 read a large negative overlap. No bench showed whether the DAC itself
+is monotonic there, since the windows mix the DAC with its settling. It is open (``dac_settling`` and the
+``dco_overlap`` row on the pending list).
 
 1.24 Fixed time step a band
 ---------------------------
@@ -238,8 +239,12 @@ run three times against the ``lock_typical``, ``lock_corners`` and ``limit_cycle
      - tt 73.7, ss 103.3, ff 2569.3
      - tt 31.7, ss 39.8, ff 1219.7
 
+The limit-cycle column is the peak-to-peak time error over the last 20 of 64 cycles. In every attempt the loop was
+still drifting back from the acquisition gear there (at tt from −74 to −43 ps), so the column measures that drift
+and not the settled limit cycle.
+
 The third attempt met ``lock_typical`` at tt. At ff it ran away: the preset correction carried the code from coarse
 27, fine 30 to coarse 28, fine 14, which runs about 10 fine steps fast because a coarse step is not exactly 16 fine
-steps in frequency there, and with the acquisition integral at 1/32 unit the loop pulls in only about 4 steps in 64
+steps in frequency there, and with the acquisition integral at 1/32 unit the loop pulls in at most 2 steps in 64
 cycles. The second attempt's integral (1/8 unit) pulls in far more but overshot at tt. The preset should avoid the
 carry, or the integral gain in acquisition should depend on how far the preset is from the target.

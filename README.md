@@ -38,15 +38,15 @@ The results so far are summarised in the table below.
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Closed loop, frequency error over the last 20 of 64 reference cycles, from a preset phase error (343 ps at the detector at tt) | 73.7 ppm at tt (ss 103.3, ff 2569.3) | ≤ 200 ppm | `loop` bench through `signoff sim` at each corner, third attempt of the design notes, section 2 (schematic) |
-| Bang-bang limit cycle, time error pp over the same cycles | 31.7 ps at tt (ss 39.8, ff 1219.7) | ≤ 30 ps | `loop` bench through `signoff sim` at each corner, third attempt of the design notes, section 2 (schematic) |
-| Power of the loop core (DCO, feedback divider, detector) at 720 MHz, tt | 1.84 mW at tt, 1.44 mW of it in the ring | (34 mW with the divider) | `loop` bench through `signoff sim` at each corner, third attempt of the design notes, section 2 (schematic) |
+| Time error pp over the same cycles, the drift of a loop not yet settled rather than its limit cycle | 31.7 ps at tt (ss 39.8, ff 1219.7) | ≤ 30 ps | `loop` bench through `signoff sim` at each corner, third attempt of the design notes, section 2 (schematic) |
+| Power of the loop core (DCO, feedback divider, detector) at 720 MHz, tt | 1.84 mW at tt, 1.44 mW of it from `vdd_dco` (ring, tune path and phase buffers) | (34 mW with the divider) | `loop` bench through `signoff sim` at each corner, third attempt of the design notes, section 2 (schematic) |
 | DCO bench at tt, 125 °C | fmin 329.1 MHz, fmax 1066.6 MHz, least overlap 23 % | ≤ 480, ≥ 720 MHz, ≥ 0 % | `dco` bench in the CI run of `signoff run` (schematic) |
 | DCO bench at ss, 125 °C | fmin 279.7 MHz, fmax 909.9 MHz, least overlap −6544 % | same | same run (schematic); the overlap is the bench's settling, see `signoff/pending` |
 | DCO range, f(band 0, coarse 0, fine 0) | 174 to 425 MHz over tt, ss, ff at −40 and 125 °C | ≤ 480 MHz | short DCO runs from the operating point, one code each (schematic) |
 | DCO range, f(band 7, coarse 63, fine 32) | 907 to 1397 MHz over the same points | ≥ 720 MHz | same runs (schematic) |
 | Detector dead zone, offset | ≤ 0.5 ps, −0.75 to −1.25 ps over tt, ss, ff | 5 ps, 10 ps | `benches/pfd.sh` through `signoff sim` (schematic) |
 | Feedback divider, highest input frequency | 2.4 GHz at ss, 2.2 GHz at ss −40 °C, above 3.2 GHz at tt and ff | counts every N | `benches/fbdiv.sh` through `signoff sim` (schematic) |
-| Rotating divider, 4-setting subset at tt | ratios 3, 4.25, 10.75 and fallback 4 right, duty 48.85 to 49.65 %, shortest period 24 eighths | 47 to 53 %, ≥ 24 | scratch copy of `benches/divider.sh` (schematic) |
+| Rotating divider, 4-setting subset at tt, with about a tenth of the real phase-0 load | ratios 3, 4.25, 10.75 and fallback 4 right, duty 48.85 to 49.65 %, shortest period 24 eighths | 47 to 53 %, ≥ 24 | scratch copy of `benches/divider.sh` (schematic) |
 
 The DCO range figures come from short runs made while the blocks were designed, one code a run. The rotating divider's
 figures come from a 4-setting subset of its bench, because the whole bench does not yet finish within its limit. No
