@@ -11,7 +11,7 @@ CONFIG   := signoff/helvo.toml
 # ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell nproc)
 
-.PHONY: all setup test check signoff pending loop-tt dco-tt divider-tt plots clean
+.PHONY: all setup test check signoff pending loop-tt dco-tt divider-tt fbdiv-sweep plots clean
 
 all: meas cosim
 
@@ -45,6 +45,14 @@ dco-tt: all
 
 divider-tt: all
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt
+
+# ---------------------------------------------------------------- sweeps outside CI
+# Feedback divider up to 3.2 GHz at every corner, recorded in the design notes
+FBDIV_GRID := 1200 1600 2000 2400 2800 3200
+fbdiv-sweep: all
+	for corner in tt ss ff; do \
+		FBDIV_MHZ="$(FBDIV_GRID)" $(SIGNOFF) sim $(CONFIG) fbdiv --corner $$corner || exit 1; \
+	done
 
 # ---------------------------------------------------------------- plots
 plots:
