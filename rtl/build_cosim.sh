@@ -46,7 +46,7 @@ ln -s "$root/rtl/helvo_ctrl_cosim.sv" helvo_ctrl_cosim.v
 log="$work/vlnggen.log"
 if ! HOME="$work" ngspice vlnggen -- \
         --top-module helvo_ctrl_cosim --build-jobs 2 \
-        -Wno-fatal -Wno-UNUSEDSIGNAL \
+        -Wno-fatal -Werror-USERFATAL -Wno-UNUSEDSIGNAL \
         "$@" \
         helvo_ctrl_cosim.v "$root/rtl/helvo_ctrl.sv" \
         </dev/null >"$log" 2>&1; then

@@ -3,12 +3,16 @@
 // ============================================================================
 
 module helvo_ctrl #(
-    parameter logic [2:0]  PRESET_BAND   = 3'd4,
-    parameter logic [5:0]  PRESET_COARSE = 6'd32,
-    parameter logic [5:0]  PRESET_FINE   = 6'd16,
-    parameter logic [2:0]  N_DIV         = 3'd6,
-    parameter logic [31:0] DIV_WORDS     = 32'h64_83_11_04,
-    parameter int          RUN_DELAY     = 8
+    parameter logic [2:0]  PRESET_BAND     = 3'd4,
+    parameter logic [5:0]  PRESET_COARSE   = 6'd32,
+    parameter logic [5:0]  PRESET_FINE     = 6'd16,
+    parameter int          PRESET_INTEGRAL = int'(PRESET_FINE) * 256,
+    parameter logic [7:0]  PRESET_DSM      = 8'd0,
+    parameter bit          PRESET_LOCKED   = 1'b0,
+    parameter logic [2:0]  N_DIV           = 3'd6,
+    parameter logic [31:0] DIV_WORDS       = 32'h64_83_11_04,
+    parameter int          RUN_DELAY       = 8,
+    parameter int          GEAR_CYCLES     = 48
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -36,27 +40,27 @@ module helvo_ctrl #(
     localparam int FRAC_BITS      = 8;
     localparam int ONE            = 1 << FRAC_BITS;
     localparam int INTEGRAL_MAX   = 32 * ONE;
-    localparam int INTEGRAL_START = int'(PRESET_FINE) * ONE;
     localparam int CARRY_RATIO    = 16;
     localparam int KI_TRACK       = ONE / 32;
-    // With the preset code within a fine step the integral has little to
-    // acquire, and a faster integral overshot by 160 ps in the transistor
-    // loop at tt. The acquisition gear therefore raises Kp alone.
-    localparam int KI_ACQUIRE     = KI_TRACK;
-    localparam int KP_ACQUIRE     = 2;
+    localparam int KI_ACQUIRE     = ONE / 4;
+    localparam int KP_ACQUIRE     = 4;
     localparam int CARRY_LOW      = 2;
     localparam int CARRY_HIGH     = 30;
     localparam int CARRY_LOW_ACQ  = 4;
     localparam int CARRY_HIGH_ACQ = 28;
-    localparam int SIGN_CHANGES   = 16;
-    localparam int CARRY_HOLD     = 64;
+    localparam int LOCK_CYCLES    = 64;
+    localparam int QUIET_RUN      = 6;
+    localparam int LOST_RUN       = 64;
     localparam int RUN_COUNT_BITS = $clog2(RUN_DELAY + 1) + 1;
+
+    if (PRESET_INTEGRAL < 0 || PRESET_INTEGRAL > INTEGRAL_MAX)
+        $fatal(1, "PRESET_INTEGRAL must lie within 0 to 32 units");
+    if (GEAR_CYCLES < 1 || GEAR_CYCLES > 127)
+        $fatal(1, "GEAR_CYCLES must lie within 1 to 127");
 
     // ------------------------------------------------------------ static outputs
     assign n_div     = N_DIV;
     assign div_words = DIV_WORDS;
-    assign lock      = 1'b0;
-    assign lost      = 1'b0;
     assign cal_fail  = 1'b0;
     assign reg_rdata = 8'd0;
 
@@ -80,8 +84,9 @@ module helvo_ctrl #(
     // ------------------------------------------------------------ start-up sequence
     // The loop is armed one full reference cycle after div_run rises, so the
     // first decision belongs to the first divided edge and not to the restart.
-    logic [RUN_COUNT_BITS-1:0]run_count;
-    logic                     loop_armed;
+    // The rotator and router clock wait for lock, unless the logic starts in it.
+    logic [RUN_COUNT_BITS-1:0] run_count;
+    logic                      loop_armed;
 
     always_ff @(posedge clk_ref or negedge reset_done)
         if (!reset_done) begin
@@ -95,33 +100,36 @@ module helvo_ctrl #(
             if (run_count == RUN_COUNT_BITS'(RUN_DELAY - 1))
                 div_run <= 1'b1;
             loop_armed <= div_run;
-            out_run    <= div_run;
+            out_run    <= PRESET_LOCKED ? div_run : (out_run | lock);
         end
 
     // ------------------------------------------------------------ loop state
-    logic [13:0]              integral;
-    logic [FRAC_BITS-1:0]     dsm_accum;
-    logic                     previous_decision;
-    logic                     have_previous;
-    logic [4:0]               sign_changes;
-    logic [6:0]               carry_hold;
-    logic [5:0]               fine_code;
+    logic [13:0]          integral;
+    logic [FRAC_BITS-1:0] dsm_accum;
+    logic [5:0]           fine_code;
+    logic                 previous_decision;
+    logic                 have_previous;
+    logic                 acquire;
+    logic [6:0]           gear_count;
+    logic [6:0]           run_length;
+    logic [6:0]           quiet_count;
 
     // ------------------------------------------------------------ next state
-    logic                     acquire;
-    logic signed [15:0]       integral_step;
-    logic signed [15:0]       integral_sum;
-    logic signed [15:0]       integral_next;
-    logic [5:0]               integer_part;
-    logic                     carry_up;
-    logic                     carry_down;
-    logic [FRAC_BITS:0]       dsm_sum;
-    logic signed [7:0]        code_sum;
-    logic [5:0]               fine_next;
-    logic                     prop_next;
+    logic                 sign_change;
+    logic signed [15:0]   integral_step;
+    logic signed [15:0]   integral_sum;
+    logic signed [15:0]   integral_next;
+    logic [5:0]           integer_part;
+    logic                 carry_up;
+    logic                 carry_down;
+    logic [FRAC_BITS:0]   dsm_sum;
+    logic signed [7:0]    code_sum;
+    logic [5:0]           fine_next;
+    logic [6:0]           run_next;
+    logic                 word_at_end;
 
     always_comb begin
-        acquire = (sign_changes < 5'(SIGN_CHANGES)) || (carry_hold != 0);
+        sign_change = have_previous && bb_late != previous_decision;
 
         // integral path
         integral_step = acquire ? 16'(KI_ACQUIRE) : 16'(KI_TRACK);
@@ -148,23 +156,27 @@ module helvo_ctrl #(
         dsm_sum = {1'b0, dsm_accum} + {1'b0, integral_next[FRAC_BITS-1:0]};
 
         // proportional path
-        // The acquisition gear swings the fine code by two units either way and
-        // holds the half-weight unit on. In a discrete-time estimate of this
-        // filter, one unit either way took 60 to 120 cycles to settle a
-        // 500 ps error and two units 35 to 55.
+        // The half-weight unit follows the decision in both gears, so the code
+        // keeps its centre when the gear changes.
         code_sum = 8'(integral_next[13:FRAC_BITS]) + 8'(dsm_sum[FRAC_BITS]);
-        if (acquire) begin
-            code_sum  = bb_late ? code_sum + 8'(KP_ACQUIRE) : code_sum - 8'(KP_ACQUIRE);
-            prop_next = 1'b1;
-        end else begin
-            prop_next = bb_late;
-        end
+        if (acquire)
+            code_sum = bb_late ? code_sum + 8'(KP_ACQUIRE) : code_sum - 8'(KP_ACQUIRE);
         if (code_sum < 0)
             fine_next = 6'd0;
         else if (code_sum > 32)
             fine_next = 6'd32;
         else
             fine_next = code_sum[5:0];
+
+        // run of equal decisions, saturating
+        if (!have_previous || sign_change)
+            run_next = 7'd1;
+        else if (run_length != 7'(LOST_RUN))
+            run_next = run_length + 1'b1;
+        else
+            run_next = run_length;
+
+        word_at_end = {band, coarse} == 9'h000 || {band, coarse} == 9'h1ff;
     end
 
     // ------------------------------------------------------------ fine loop
@@ -173,36 +185,69 @@ module helvo_ctrl #(
     // triple the limit cycle.
     always_ff @(negedge clk_ref or negedge reset_done)
         if (!reset_done) begin
-            integral          <= 14'(INTEGRAL_START);
-            dsm_accum         <= '0;
-            fine_code         <= 6'(PRESET_FINE);
+            integral          <= 14'(PRESET_INTEGRAL);
+            dsm_accum         <= PRESET_DSM;
+            fine_code         <= PRESET_FINE;
             prop              <= 1'b0;
             band              <= PRESET_BAND;
             coarse            <= PRESET_COARSE;
             previous_decision <= 1'b0;
             have_previous     <= 1'b0;
-            sign_changes      <= '0;
-            carry_hold        <= '0;
+            acquire           <= !PRESET_LOCKED;
+            gear_count        <= '0;
         end else if (loop_armed) begin
             integral          <= integral_next[13:0];
             dsm_accum         <= dsm_sum[FRAC_BITS-1:0];
             fine_code         <= fine_next;
-            prop              <= prop_next;
+            prop              <= bb_late;
             previous_decision <= bb_late;
             have_previous     <= 1'b1;
 
-            if (have_previous && bb_late != previous_decision
-                && sign_changes < 5'(SIGN_CHANGES))
-                sign_changes <= sign_changes + 1'b1;
+            if (carry_up)
+                coarse <= coarse + 1'b1;
+            else if (carry_down)
+                coarse <= coarse - 1'b1;
 
-            if (carry_up) begin
-                coarse     <= coarse + 1'b1;
-                carry_hold <= 7'(CARRY_HOLD);
-            end else if (carry_down) begin
-                coarse     <= coarse - 1'b1;
-                carry_hold <= 7'(CARRY_HOLD);
-            end else if (carry_hold != 0) begin
-                carry_hold <= carry_hold - 1'b1;
+            // A run longer than the limit cycle's means the phase is still
+            // slewing, so the hand-over count starts again.
+            if (carry_up || carry_down) begin
+                acquire    <= 1'b1;
+                gear_count <= '0;
+            end else if (acquire) begin
+                if (run_next > 7'(QUIET_RUN))
+                    gear_count <= '0;
+                else if (gear_count == 7'(GEAR_CYCLES - 1))
+                    acquire <= 1'b0;
+                else
+                    gear_count <= gear_count + 1'b1;
+            end
+        end
+
+    // ------------------------------------------------------------ lock detector
+    // Lock is counted in the tracking gear only, because the acquisition's
+    // proportional step keeps the runs short while the integral is still far
+    // from the target.
+    always_ff @(negedge clk_ref or negedge reset_done)
+        if (!reset_done) begin
+            run_length  <= '0;
+            quiet_count <= '0;
+            lock        <= PRESET_LOCKED;
+            lost        <= 1'b0;
+        end else if (loop_armed) begin
+            run_length <= run_next;
+
+            if (acquire || run_next > 7'(QUIET_RUN))
+                quiet_count <= '0;
+            else if (quiet_count != 7'(LOCK_CYCLES))
+                quiet_count <= quiet_count + 1'b1;
+
+            if (lock && (run_next == 7'(LOST_RUN) || word_at_end)) begin
+                lock        <= 1'b0;
+                lost        <= 1'b1;
+                quiet_count <= '0;
+            end else if (!acquire && run_next <= 7'(QUIET_RUN)
+                         && quiet_count == 7'(LOCK_CYCLES - 1)) begin
+                lock <= 1'b1;
             end
         end
 

@@ -8,12 +8,15 @@
 // also their order here. The first net of the instance is the MSB of each word.
 
 module helvo_ctrl_cosim #(
-    parameter logic [2:0]  PRESET_BAND   = 3'd4,
-    parameter logic [5:0]  PRESET_COARSE = 6'd32,
-    parameter logic [5:0]  PRESET_FINE   = 6'd16,
-    parameter logic [2:0]  N_DIV         = 3'd6,
-    parameter logic [31:0] DIV_WORDS     = 32'h64_83_11_04,
-    parameter int          RUN_DELAY     = 8
+    parameter logic [2:0]  PRESET_BAND     = 3'd4,
+    parameter logic [5:0]  PRESET_COARSE   = 6'd32,
+    parameter logic [5:0]  PRESET_FINE     = 6'd16,
+    parameter int          PRESET_INTEGRAL = int'(PRESET_FINE) * 256,
+    parameter logic [7:0]  PRESET_DSM      = 8'd0,
+    parameter bit          PRESET_LOCKED   = 1'b0,
+    parameter logic [2:0]  N_DIV           = 3'd6,
+    parameter logic [31:0] DIV_WORDS       = 32'h64_83_11_04,
+    parameter int          RUN_DELAY       = 8
 ) (
     input  logic [17:0] in_word,
     output logic [31:0] out_word_a,
@@ -68,12 +71,15 @@ module helvo_ctrl_cosim #(
 
     // ------------------------------------------------------------ core
     helvo_ctrl #(
-        .PRESET_BAND   (PRESET_BAND),
-        .PRESET_COARSE (PRESET_COARSE),
-        .PRESET_FINE   (PRESET_FINE),
-        .N_DIV         (N_DIV),
-        .DIV_WORDS     (DIV_WORDS),
-        .RUN_DELAY     (RUN_DELAY)
+        .PRESET_BAND     (PRESET_BAND),
+        .PRESET_COARSE   (PRESET_COARSE),
+        .PRESET_FINE     (PRESET_FINE),
+        .PRESET_INTEGRAL (PRESET_INTEGRAL),
+        .PRESET_DSM      (PRESET_DSM),
+        .PRESET_LOCKED   (PRESET_LOCKED),
+        .N_DIV           (N_DIV),
+        .DIV_WORDS       (DIV_WORDS),
+        .RUN_DELAY       (RUN_DELAY)
     ) ctrl (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),

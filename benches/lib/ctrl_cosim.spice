@@ -208,13 +208,14 @@ Xbuf_div_words30     a_div_words30     vss vss vdd vdd div_words30     sky130_fd
 Xbuf_div_words31     a_div_words31     vss vss vdd vdd div_words31     sky130_fd_sc_hd__buf_1
 .ends helvo_ctrl_cosim
 
-* ---------------------------------------------------------------- loop outputs
-* The settling run bridges the loop outputs only, because every buffer costs
-* time at every step. The status, out_run and the ratio words stay digital.
-.subckt helvo_ctrl_cosim_loop
+* ---------------------------------------------------------------- loop outputs and status
+* The settling run bridges the loop outputs and the status only, because every
+* buffer costs time at every step. out_run and the ratio words stay digital.
+.subckt helvo_ctrl_cosim_status
 + clk_ref rst_n bb_late dco_en div_run n_div0 n_div1 n_div2 band0 band1 band2
 + c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16
-+ f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 prop vdd vss
++ f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 prop lock lost
++ vdd vss
 Xlogic clk_ref rst_n bb_late
 + d_dco_en d_div_run d_out_run d_n_div0 d_n_div1 d_n_div2 d_band0 d_band1
 + d_band2 d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6
@@ -236,11 +237,13 @@ Aout
 + [ d_dco_en d_div_run d_n_div0 d_n_div1 d_n_div2 d_band0 d_band1 d_band2
 + d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_f0 d_f1 d_f2 d_f3 d_f4 d_f5 d_f6 d_f7 d_f8
 + d_f9 d_f10 d_f11 d_f12 d_f13 d_f14 d_f15 d_f16 d_f17 d_f18 d_f19 d_f20
-+ d_f21 d_f22 d_f23 d_f24 d_f25 d_f26 d_f27 d_f28 d_f29 d_f30 d_f31 d_prop ]
++ d_f21 d_f22 d_f23 d_f24 d_f25 d_f26 d_f27 d_f28 d_f29 d_f30 d_f31 d_prop
++ d_lock d_lost ]
 + [ a_dco_en a_div_run a_n_div0 a_n_div1 a_n_div2 a_band0 a_band1 a_band2
 + a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_f0 a_f1 a_f2 a_f3 a_f4 a_f5 a_f6 a_f7 a_f8
 + a_f9 a_f10 a_f11 a_f12 a_f13 a_f14 a_f15 a_f16 a_f17 a_f18 a_f19 a_f20
-+ a_f21 a_f22 a_f23 a_f24 a_f25 a_f26 a_f27 a_f28 a_f29 a_f30 a_f31 a_prop ]
++ a_f21 a_f22 a_f23 a_f24 a_f25 a_f26 a_f27 a_f28 a_f29 a_f30 a_f31 a_prop
++ a_lock a_lost ]
 + helvo_ctrl_cosim_loop_dac
 .model helvo_ctrl_cosim_loop_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=30p t_fall=30p
@@ -294,4 +297,19 @@ Xbuf_f29             a_f29             vss vss vdd vdd f29             sky130_fd
 Xbuf_f30             a_f30             vss vss vdd vdd f30             sky130_fd_sc_hd__buf_1
 Xbuf_f31             a_f31             vss vss vdd vdd f31             sky130_fd_sc_hd__buf_1
 Xbuf_prop            a_prop            vss vss vdd vdd prop            sky130_fd_sc_hd__buf_1
+Xbuf_lock            a_lock            vss vss vdd vdd lock            sky130_fd_sc_hd__buf_1
+Xbuf_lost            a_lost            vss vss vdd vdd lost            sky130_fd_sc_hd__buf_1
+.ends helvo_ctrl_cosim_status
+
+* ---------------------------------------------------------------- loop outputs
+* The same without the status ports, with lock and lost on their buffers' own
+* load.
+.subckt helvo_ctrl_cosim_loop
++ clk_ref rst_n bb_late dco_en div_run n_div0 n_div1 n_div2 band0 band1 band2
++ c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16
++ f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 prop vdd vss
+Xstatus clk_ref rst_n bb_late dco_en div_run n_div0 n_div1 n_div2 band0 band1
++ band2 c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
++ f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 prop
++ lock lost vdd vss helvo_ctrl_cosim_status
 .ends helvo_ctrl_cosim_loop

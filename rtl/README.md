@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-helvo_ctrl is the loop logic of the ADPLL, written in synthesisable SystemVerilog and clocked by the 40 MHz reference. This release contains the start-up sequence and the fine loop. The coarse search, the lock and loss-of-lock detectors and the register block are not implemented yet. Their ports are present, the status outputs are held low and every register reads as zero. Band, coarse and the fine integral start from preset parameters.
+helvo_ctrl is the loop logic of the ADPLL, written in synthesisable SystemVerilog and clocked by the 40 MHz reference. This release contains the start-up sequence, the fine loop with its two gears, and the lock and loss-of-lock detectors. The coarse search and the register block are not implemented yet. Their ports are present, `cal_fail` is held low and every register reads as zero. Band, coarse and the fine loop's state start from preset parameters, so a run can also begin in lock where an earlier run left off.
 
 The detector decision `bb_late` is sampled on the falling edge of `clk_ref`, and the new code is loaded on that same edge, half a reference cycle after the detector has latched. A decision registered one edge later would add a full cycle of latency and triple the limit cycle.
 
@@ -23,7 +23,9 @@ The ports are listed below. Buses are little-endian.
 | coarse | out | 6 | coarse code |
 | fine | out | 32 | fine thermometer code, bits 0 up |
 | prop | out | 1 | half-weight proportional unit |
-| lock, lost, cal_fail | out | 1 each | status, held at 0 in this release |
+| lock | out | 1 | lock declared |
+| lost | out | 1 | loss of lock, sticky until reset (until read once the register block exists) |
+| cal_fail | out | 1 | calibration failure, held at 0 in this release |
 | reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register write port, ignored in this release |
 | reg_rdata | out | 8 | register read data, 0 in this release |
 | level_sync | in | 2 | synchronised router level, ignored in this release |
@@ -37,7 +39,11 @@ The parameters below are set at elaboration and passed through the co-simulation
 |---|---|---|
 | PRESET_BAND | 4 | band after reset |
 | PRESET_COARSE | 32 | coarse code after reset |
-| PRESET_FINE | 16 | integer part of the fine integral after reset |
+| PRESET_FINE | 16 | fine code after reset |
+| PRESET_INTEGRAL | PRESET_FINE × 256 | fine integral after reset, 8 fractional bits (0 to 8192) |
+| PRESET_DSM | 0 | delta-sigma accumulator after reset |
+| PRESET_LOCKED | 0 | 1 starts in the tracking gear with lock asserted and loss of lock armed |
+| GEAR_CYCLES | 48 | quiet decisions that end the acquisition gear (not passed by the co-simulation wrapper) |
 | N_DIV | 6 | n_div output (N = 18) |
 | DIV_WORDS | 32'h6483_1104 | ratio words |
 | RUN_DELAY | 8 | reference cycles from reset release to div_run |
@@ -53,22 +59,26 @@ The default ratio words are decoded as in the table below.
 
 ## 4. Start-up
 
-`dco_en` is held high, reset included, because the start-up sequencer is not built and the bias line takes a few hundred nanoseconds to charge from power-down. The rising edge of clk_ref that ends the reset synchroniser starts the count, and `div_run` rises on the rising edge RUN_DELAY cycles later. The loop is armed on the next rising edge, so that the first decision, taken on the falling edge that follows, belongs to the first divided edge and not to the restart. `out_run` rises on that same edge as the arming. It will move to the lock event once the lock detector exists.
+`dco_en` is held high, reset included, because the start-up sequencer is not built and the bias line takes a few hundred nanoseconds to charge from power-down. The rising edge of clk_ref that ends the reset synchroniser starts the count, and `div_run` rises on the rising edge RUN_DELAY cycles later. The loop is armed on the next rising edge, so that the first decision, taken on the falling edge that follows, belongs to the first divided edge and not to the restart. `out_run` rises on the first rising edge after `lock` and then stays high, so the rotator and the router clock are held through acquisition. A logic started in lock (`PRESET_LOCKED`) raises `out_run` together with the arming instead.
 
 ## 5. Fine loop
 
-The fine loop is a proportional-integral bang-bang filter. The integral holds 8 fractional bits and is reduced to the fine code by a first-order delta-sigma modulator on the fraction. Its gains are given below, in fine units per decision.
+The fine loop is a proportional-integral bang-bang filter. The integral holds 8 fractional bits and is reduced to the fine code by a first-order delta-sigma modulator on the fraction. The half-weight unit `prop` follows the decision in both gears, so the centre of the code does not move at a gear change. The gains are given below, in fine units per decision.
 
 | Quantity | Tracking | Acquisition |
 |---|---|---|
-| proportional swing | prop toggles (0.5 unit) | fine ±2 with prop held at 1 (4 units) |
-| integral step | 1/32 | 1/32 |
+| proportional swing | prop (0.5 unit) | fine ±4 and prop (8.5 units) |
+| integral step | 1/32 | 1/4 |
 | carry up when integral ≥ | 30.0 | 28.0 |
 | carry down when integral < | 3.0 | 5.0 |
 
-The acquisition gear runs from the first decision until 16 sign changes have been seen, and again for 64 decisions after every carry. A carry moves coarse by one and the integral by 16 units the other way. At coarse 0 and 63 the carry is suppressed and the integral saturates at 0 and 32.0. The band does not move in this release.
+The acquisition gear runs from the first decision until GEAR_CYCLES (48) decisions in a row have come with no run of more than 6 equal decisions, and it hands over to tracking with the integral kept. The count starts again after any longer run, because a long run means the phase is still slewing, and a hand-over then leaves the slow tracking integral to remove the rest of the frequency error. In the acquisition gear the integral settles with a time constant of Kp/Ki, about 17 decisions, so 48 quiet decisions leave a few tenths of a unit at most. A carry moves coarse by one and the integral by 16 units the other way, and starts the acquisition gear again. At coarse 0 and 63 the carry is suppressed and the integral saturates at 0 and 32.0. The band does not move in this release.
 
-## 6. Co-simulation
+## 6. Lock and loss of lock
+
+Both detectors count the decisions of the fine loop. Lock is declared after 64 decisions in the tracking gear with no run of more than 6 equal decisions. Lock is counted in the tracking gear only, because the acquisition's proportional step keeps the runs short while the integral is still far from the target. Once lock is declared, a run of 64 equal decisions or a band-and-coarse word of all zeros or all ones clears `lock` and sets `lost`. `lost` stays set until reset, and `lock` may be declared again by the same rule.
+
+## 7. Co-simulation
 
 `rtl/build_cosim.sh OUTDIR [-GNAME=VALUE ...]` builds `OUTDIR/helvo_ctrl_cosim.so` through ngspice's vlnggen script, for example
 
@@ -93,8 +103,8 @@ The bridges are set as in the table below.
 | dac_bridge out | 0 to vdd, 30 ps edges, referred to ground |
 | output drivers | sky130_fd_sc_hd__buf_2 on dco_en, div_run, out_run, band, coarse, fine, prop; buf_1 on the rest |
 
-The 83 output buffers of `helvo_ctrl_cosim` cost about 10 ms of CPU a time point at tt. The loop bench's settling run therefore uses `helvo_ctrl_cosim_loop`, which bridges only the 47 outputs that reach the loop core, each into a `buf_1`. Both wrappers share the logic core `helvo_ctrl_cosim_logic`, whose outputs are event-driven nodes. The maximum time step of a deck must not divide the reference period, otherwise ngspice can stop with "timestep too small" on a reference edge.
+The 83 output buffers of `helvo_ctrl_cosim` cost about 10 ms of CPU a time point at tt. For the settling run, `helvo_ctrl_cosim_status` bridges only the 47 outputs that reach the loop core, with `lock` and `lost`, each into a `buf_1`. Its port list is that of `helvo_ctrl_cosim_loop` with `lock lost` inserted after `prop`, ahead of `vdd vss`. `helvo_ctrl_cosim_loop` keeps its port list and leaves the two status outputs on their buffers. The wrappers share the logic core `helvo_ctrl_cosim_logic`, whose outputs are event-driven nodes. The maximum time step of a deck must not divide the reference period, otherwise ngspice can stop with "timestep too small" on a reference edge.
 
-## 7. Checks
+## 8. Checks
 
-`make rtl-check` runs Verilator lint, an Icarus elaboration and a Yosys synthesis that fails on any latch. `benches/loop_behav.sh` closes the loop on a behavioural DCO, divider and detector and prints the settling and the limit cycle.
+`make rtl-check` runs Verilator lint, an Icarus elaboration and a Yosys synthesis mapped to sky130_fd_sc_hd at tt that fails on any latch, generic or from the kit. `benches/loop_behav.sh` closes the loop on a behavioural DCO, divider and detector and prints the settling and the limit cycle.
