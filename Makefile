@@ -13,17 +13,18 @@ JOBS     ?= 12
 
 .PHONY: all setup test check signoff pending loop-tt dco-tt divider-tt plots clean
 
-all: meas cosim
+all: meas cosim model
 
 include meas/meas.mk
 include rtl/rtl.mk
+include model/model.mk
 
 # ---------------------------------------------------------------- set-up
 setup:
 	bash scripts/setup.sh
 
 # ---------------------------------------------------------------- tests and sign-off
-test: meas-test
+test: meas-test model-test rtl-check
 
 signoff: all
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)

@@ -1,0 +1,284 @@
+// ============================================================================
+// loop.cpp : DCO, detector and the reference-edge loop
+// ============================================================================
+#include "loop_model.hpp"
+
+#include "Vhelvo_ctrl.h"
+#include "verilated.h"
+
+#include <algorithm>
+#include <bitset>
+#include <cmath>
+#include <memory>
+
+namespace helvo {
+
+// ---------------------------------------------------------------- tuning word
+
+double code_units(const LoopParams& params, const Code& code)
+{
+    return params.coarse_step_units * code.coarse + code.fine
+           + params.prop_weight_units * code.prop;
+}
+
+// ---------------------------------------------------------------- oscillator and divider
+
+Dco::Dco(const LoopParams& params, const Code& preset)
+    : params_(params), preset_(preset), preset_units_(code_units(params, preset))
+{
+    hz_ = frequency(preset);
+}
+
+double Dco::frequency(const Code& code) const
+{
+    if (code.band != preset_.band)
+        throw ModelError("the band moved from " + std::to_string(preset_.band) + " to "
+                         + std::to_string(code.band) + ", and the model has no band ratio");
+    const double units = code_units(params_, code) - preset_units_;
+    return params_.dco_mhz * 1e6 * (1 + params_.fine_gain_ppm * 1e-6 * units);
+}
+
+void Dco::release(double time_s, double first_edge_s)
+{
+    advance(time_s);
+    running_ = true;
+    edge_times_.clear();
+    phase_ = params_.n_div - hz_ * (first_edge_s - time_s);
+}
+
+void Dco::schedule(double time_s, const Code& code)
+{
+    if (time_s < time_s_)
+        throw ModelError("a code change was scheduled in the past");
+    const Change change{time_s, frequency(code)};
+    const auto place = std::upper_bound(pending_.begin(), pending_.end(), change,
+        [](const Change& a, const Change& b) { return a.time_s < b.time_s; });
+    pending_.insert(place, change);
+}
+
+void Dco::advance(double time_s)
+{
+    while (!pending_.empty() && pending_.front().time_s <= time_s) {
+        advance_segment(pending_.front().time_s);
+        hz_ = pending_.front().hz;
+        pending_.erase(pending_.begin());
+    }
+    advance_segment(time_s);
+}
+
+void Dco::advance_segment(double time_s)
+{
+    if (running_) {
+        double target = params_.n_div * (edges() + 1.0);
+        while (phase_ + hz_ * (time_s - time_s_) >= target) {
+            edge_times_.push_back(time_s_ + (target - phase_) / hz_);
+            target += params_.n_div;
+        }
+    }
+    phase_ += hz_ * (time_s - time_s_);
+    time_s_ = time_s;
+}
+
+double Dco::edge_time(int m) const
+{
+    if (m < 1 || m > edges())
+        return -1;
+    return edge_times_[m - 1];
+}
+
+// ---------------------------------------------------------------- detector
+
+Detector::Detector(const LoopParams& params)
+    : dead_zone_s_(params.dead_zone_ps * 1e-12), offset_s_(params.offset_ps * 1e-12)
+{
+}
+
+bool Detector::decide(double error_s)
+{
+    const double beyond = error_s - offset_s_;
+    if (beyond > dead_zone_s_ / 2)
+        last_ = true;
+    else if (beyond < -dead_zone_s_ / 2)
+        last_ = false;
+    return last_;
+}
+
+// ---------------------------------------------------------------- loop run
+
+namespace {
+
+Code read_code(const Vhelvo_ctrl& top)
+{
+    Code code;
+    code.band   = top.band;
+    code.coarse = top.coarse;
+    code.fine   = static_cast<int>(std::bitset<32>(top.fine).count());
+    code.prop   = top.prop;
+    return code;
+}
+
+}  // namespace
+
+CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
+{
+    if (settings.cycles < 1)
+        throw ModelError("a run needs at least one cycle");
+    if (settings.latency_cycles < 0)
+        throw ModelError("the added latency must not be negative");
+
+    const double ref_period = 1e-6 / params.ref_mhz;
+    const double first_error = params.phase_error_ps * 1e-12;
+    const int    reset_cycles = 2;
+
+    auto context = std::make_unique<VerilatedContext>();
+    auto top = std::make_unique<Vhelvo_ctrl>(context.get());
+    top->bb_late = 0;
+    top->reg_addr = 0;
+    top->reg_wdata = 0;
+    top->reg_we = 0;
+    top->level_sync = 0;
+
+    // Verilator starts every flop at 0 and sees no falling edge on the
+    // internal reset, so reset is released for two cycles and asserted again.
+    top->rst_n = 1;
+    for (int i = 0; i < 2; ++i) {
+        top->clk_ref = 0;
+        top->eval();
+        top->clk_ref = 1;
+        top->eval();
+    }
+    top->clk_ref = 0;
+    top->rst_n = 0;
+    top->eval();
+
+    // The case moves the DCO off the target at the preset code.
+    const Code preset = read_code(*top);
+    LoopParams shifted = params;
+    shifted.dco_mhz = params.dco_mhz * (1 - settings.offset_units * params.fine_gain_ppm * 1e-6);
+    Dco dco(shifted, preset);
+    Detector detector(params);
+
+    CaseResult result;
+    Code loaded = preset;
+    int release_cycle = -1;
+    std::vector<double> reference_edges;
+
+    for (int k = 0; ; ++k) {
+        // rising edge
+        const double rise = k * ref_period;
+        dco.advance(rise);
+        if (k == reset_cycles)
+            top->rst_n = 1;
+        top->clk_ref = 1;
+        top->eval();
+        if (release_cycle < 0 && top->div_run) {
+            release_cycle = k;
+            dco.release(rise, rise + ref_period + first_error);
+        }
+
+        // falling edge, decision and load
+        const double fall = rise + ref_period / 2;
+        dco.advance(fall);
+        const int m = release_cycle < 0 ? 0 : k - release_cycle;
+        if (m >= 1) {
+            reference_edges.push_back(rise);
+            // An edge that has not come by now is at least half a period late.
+            const double edge = dco.edge_time(m);
+            const bool late = detector.decide(edge < 0 ? ref_period / 2 : edge - rise);
+            result.decisions.push_back(late);
+            const int seen = m - 1 - settings.latency_cycles;
+            top->bb_late = seen >= 0 ? result.decisions[seen] : 0;
+        }
+        top->clk_ref = 0;
+        top->eval();
+
+        const Code code = read_code(*top);
+        if (code != loaded) {
+            dco.schedule(fall + params.dac_delay_ns * 1e-9, code);
+            loaded = code;
+        }
+        if (m >= 1) {
+            result.lock.push_back(top->lock);
+            result.lost.push_back(top->lost);
+            result.codes.push_back(code);
+            if (static_cast<int>(result.decisions.size()) == settings.cycles)
+                break;
+        }
+        if (k > settings.cycles + 1000)
+            throw ModelError("the logic never released the divider");
+    }
+    top->final();
+
+    // time error of every comparison, once its edge is known
+    dco.advance(reference_edges.back() + ref_period);
+    for (std::size_t i = 0; i < reference_edges.size(); ++i) {
+        const double edge = dco.edge_time(static_cast<int>(i) + 1);
+        if (edge < 0)
+            throw ModelError("divided edge " + std::to_string(i + 1) + " never came");
+        result.error_ps.push_back((edge - reference_edges[i]) * 1e12);
+    }
+
+    // figures
+    const int held = settle_index(result.error_ps, settings.settle_window_ps);
+    result.settle_cycle = held < 0 ? -1 : held + 1;
+    for (std::size_t i = 0; i < result.lock.size(); ++i)
+        if (result.lock[i]) {
+            result.lock_cycle = static_cast<int>(i) + 1;
+            break;
+        }
+    result.lost_seen = std::find(result.lost.begin(), result.lost.end(), 1) != result.lost.end();
+    if (result.lock_cycle > 0 && result.lock_cycle < settings.cycles) {
+        const std::size_t from = result.lock_cycle;
+        result.limit_cycle_pp_ps = peak_to_peak(result.error_ps, from);
+        result.run_lengths = run_length_histogram(result.decisions, from);
+    }
+    const std::size_t span = std::min<std::size_t>(100, result.error_ps.size() - 1);
+    if (span > 0) {
+        const double drift = result.error_ps.back() - result.error_ps[result.error_ps.size() - 1 - span];
+        result.final_error_ppm = drift * 1e-12 / (span * ref_period) * 1e6;
+    }
+    return result;
+}
+
+// ---------------------------------------------------------------- figures
+
+int settle_index(const std::vector<double>& values, double window)
+{
+    if (values.empty())
+        throw ModelError("no samples to settle");
+    for (std::size_t i = values.size(); i-- > 0;)
+        if (std::fabs(values[i]) > window)
+            return i + 1 == values.size() ? -1 : static_cast<int>(i) + 1;
+    return 0;
+}
+
+double peak_to_peak(const std::vector<double>& values, std::size_t from)
+{
+    if (from >= values.size())
+        throw ModelError("no samples for the peak-to-peak");
+    const auto [low, high] = std::minmax_element(values.begin() + from, values.end());
+    return *high - *low;
+}
+
+std::map<int, int> run_length_histogram(const std::vector<int>& decisions, std::size_t from)
+{
+    // The run cut by the start of the window and the unfinished last run are
+    // left out.
+    std::map<int, int> histogram;
+    std::size_t start = from;
+    while (start < decisions.size() && start > 0 && decisions[start] == decisions[start - 1])
+        ++start;
+    std::size_t i = start;
+    while (i < decisions.size()) {
+        std::size_t j = i;
+        while (j < decisions.size() && decisions[j] == decisions[i])
+            ++j;
+        if (j == decisions.size())
+            break;
+        ++histogram[static_cast<int>(j - i)];
+        i = j;
+    }
+    return histogram;
+}
+
+}  // namespace helvo

@@ -1,0 +1,143 @@
+// ============================================================================
+// loop_model.hpp : event-driven loop model around the Verilated logic
+// ============================================================================
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace helvo {
+
+struct ModelError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// ---------------------------------------------------------------- parameters
+
+struct LoopParams {
+    double ref_mhz           = 0;   // reference
+    int    n_div             = 0;   // feedback division
+    double dco_mhz           = 0;   // DCO at the logic's preset code
+    double fine_gain_ppm     = 0;   // frequency step of one fine unit
+    double coarse_step_units = 0;   // coarse step in fine units
+    double prop_weight_units = 0;   // proportional unit in fine units
+    double dac_delay_ns      = 0;   // code load to new frequency
+    double dead_zone_ps      = 0;   // detector keeps its last decision inside
+    double offset_ps         = 0;   // time error at which the decision flips
+    double phase_error_ps    = 0;   // divided clock late at the first comparison
+};
+
+LoopParams read_params(const std::string& path);
+LoopParams parse_params(const std::string& text, const std::string& source);
+
+// ---------------------------------------------------------------- tuning word
+
+struct Code {
+    int band   = 0;
+    int coarse = 0;
+    int fine   = 0;
+    int prop   = 0;
+
+    bool operator==(const Code& other) const
+    {
+        return band == other.band && coarse == other.coarse && fine == other.fine
+               && prop == other.prop;
+    }
+    bool operator!=(const Code& other) const { return !(*this == other); }
+};
+
+// Position of a code on the tuning curve, in fine units
+double code_units(const LoopParams& params, const Code& code);
+
+// ---------------------------------------------------------------- oscillator and divider
+
+class Dco {
+public:
+    Dco(const LoopParams& params, const Code& preset);
+
+    double frequency(const Code& code) const;
+
+    // Divided edge m lands at first_edge_s, at the present frequency.
+    void release(double time_s, double first_edge_s);
+
+    void schedule(double time_s, const Code& code);
+    void advance(double time_s);
+
+    // Time of divided edge m (1 is the first after release), or a negative
+    // value when it has not occurred yet.
+    double edge_time(int m) const;
+    int    edges() const { return static_cast<int>(edge_times_.size()); }
+    double now_hz() const { return hz_; }
+
+private:
+    struct Change {
+        double time_s;
+        double hz;
+    };
+
+    void advance_segment(double time_s);
+
+    LoopParams          params_;
+    Code                preset_;
+    double              preset_units_;
+    double              time_s_  = 0;
+    double              phase_   = 0;   // DCO cycles since release
+    double              hz_      = 0;
+    bool                running_ = false;
+    std::vector<Change> pending_;
+    std::vector<double> edge_times_;
+};
+
+// ---------------------------------------------------------------- detector
+
+class Detector {
+public:
+    explicit Detector(const LoopParams& params);
+
+    // Decision for a time error (divided edge minus reference edge), 1 when late
+    bool decide(double error_s);
+
+private:
+    double dead_zone_s_;
+    double offset_s_;
+    bool   last_ = false;
+};
+
+// ---------------------------------------------------------------- loop run
+
+struct CaseSettings {
+    double offset_units     = 0;    // DCO this many fine units slow at the preset
+    int    latency_cycles   = 0;    // added decision latency
+    int    cycles           = 600;  // decisions after the loop is armed
+    double settle_window_ps = 30;
+};
+
+struct CaseResult {
+    std::vector<double> error_ps;    // time error at each comparison
+    std::vector<int>    decisions;
+    std::vector<int>    lock;        // lock after each decision
+    std::vector<int>    lost;
+    std::vector<Code>   codes;
+    int                 settle_cycle = -1;  // first cycle of the held window
+    int                 lock_cycle   = -1;
+    bool                lost_seen    = false;
+    double              limit_cycle_pp_ps = 0;
+    std::map<int, int>  run_lengths;        // in lock
+    double              final_error_ppm = 0;
+};
+
+CaseResult run_case(const LoopParams& params, const CaseSettings& settings);
+
+// ---------------------------------------------------------------- figures
+
+// Index of the first sample from which every later one is within the
+// window, or -1
+int settle_index(const std::vector<double>& values, double window);
+
+double peak_to_peak(const std::vector<double>& values, std::size_t from);
+
+std::map<int, int> run_length_histogram(const std::vector<int>& decisions, std::size_t from);
+
+}  // namespace helvo

@@ -1,0 +1,137 @@
+// ============================================================================
+// main.cpp : helvo_model command line
+// ============================================================================
+#include "loop_model.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <string>
+#include <vector>
+
+using namespace helvo;
+
+namespace {
+
+void usage()
+{
+    std::cerr << "usage: helvo_model PARAMS [--offset UNITS] [--latency CYCLES] [--cycles N]\n"
+                 "                   [--window PS] [--trace FILE]\n"
+                 "Without --offset or --latency the standard cases are run.\n";
+}
+
+double number(const std::string& option, const char* word)
+{
+    char* end = nullptr;
+    const double value = std::strtod(word, &end);
+    if (end == word || *end != '\0' || !std::isfinite(value))
+        throw ModelError(option + " needs a number, got '" + word + "'");
+    return value;
+}
+
+struct Case {
+    std::string  name;
+    CaseSettings settings;
+};
+
+void print(const std::string& name, const CaseResult& result)
+{
+    auto line = [&](const std::string& figure, double value) {
+        std::cout << std::left << std::setw(32) << name + "." + figure << " = " << value << "\n";
+    };
+    line("settle_cycles", result.settle_cycle);
+    line("lock_cycle", result.lock_cycle);
+    line("lost", result.lost_seen);
+    if (result.lock_cycle > 0) {
+        line("limit_cycle_pp_ps", result.limit_cycle_pp_ps);
+        for (const auto& [length, count] : result.run_lengths)
+            line("runs_of_" + std::to_string(length), count);
+    }
+    line("final_error_ppm", result.final_error_ppm);
+}
+
+void trace(const std::string& path, const CaseResult& result)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw ModelError(path + ": cannot write the trace");
+    file << "cycle error_ps late coarse fine prop lock lost\n";
+    for (std::size_t i = 0; i < result.error_ps.size(); ++i) {
+        const Code& code = result.codes[i];
+        file << i + 1 << ' ' << result.error_ps[i] << ' ' << result.decisions[i] << ' '
+             << code.coarse << ' ' << code.fine << ' ' << code.prop << ' '
+             << result.lock[i] << ' ' << result.lost[i] << "\n";
+    }
+    if (!file)
+        throw ModelError(path + ": write failed");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        if (argc < 2) {
+            usage();
+            return 2;
+        }
+        const LoopParams params = read_params(argv[1]);
+
+        CaseSettings single;
+        bool one_case = false;
+        std::string trace_path;
+        for (int i = 2; i < argc; ++i) {
+            const std::string option = argv[i];
+            if (i + 1 >= argc)
+                throw ModelError(option + " needs a value");
+            const char* value = argv[++i];
+            if (option == "--offset") {
+                single.offset_units = number(option, value);
+                one_case = true;
+            } else if (option == "--latency") {
+                single.latency_cycles = static_cast<int>(number(option, value));
+                one_case = true;
+            } else if (option == "--cycles") {
+                single.cycles = static_cast<int>(number(option, value));
+            } else if (option == "--window") {
+                single.settle_window_ps = number(option, value);
+            } else if (option == "--trace") {
+                trace_path = value;
+            } else {
+                usage();
+                throw ModelError("unknown option " + option);
+            }
+        }
+
+        std::vector<Case> cases;
+        if (one_case || !trace_path.empty()) {
+            cases.push_back({"case", single});
+        } else {
+            cases.push_back({"off_0", single});
+            for (int units : {4, 8, 16}) {
+                CaseSettings slow = single;
+                slow.offset_units = units;
+                cases.push_back({"slow_" + std::to_string(units), slow});
+                CaseSettings fast = single;
+                fast.offset_units = -units;
+                cases.push_back({"fast_" + std::to_string(units), fast});
+            }
+            CaseSettings late = single;
+            late.latency_cycles = 1;
+            cases.push_back({"latency_1", late});
+        }
+
+        for (const Case& one : cases) {
+            const CaseResult result = run_case(params, one.settings);
+            print(one.name, result);
+            if (!trace_path.empty())
+                trace(trace_path, result);
+        }
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "helvo_model: " << error.what() << "\n";
+        return 1;
+    }
+}

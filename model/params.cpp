@@ -1,0 +1,125 @@
+// ============================================================================
+// params.cpp : loop model parameter file
+// ============================================================================
+#include "loop_model.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace helvo {
+
+namespace {
+
+struct Field {
+    const char* name;
+    double LoopParams::*value;
+};
+
+const Field fields[] = {
+    {"ref_mhz",           &LoopParams::ref_mhz},
+    {"dco_mhz",           &LoopParams::dco_mhz},
+    {"fine_gain_ppm",     &LoopParams::fine_gain_ppm},
+    {"coarse_step_units", &LoopParams::coarse_step_units},
+    {"prop_weight_units", &LoopParams::prop_weight_units},
+    {"dac_delay_ns",      &LoopParams::dac_delay_ns},
+    {"dead_zone_ps",      &LoopParams::dead_zone_ps},
+    {"offset_ps",         &LoopParams::offset_ps},
+    {"phase_error_ps",    &LoopParams::phase_error_ps},
+};
+
+double parse_number(const std::string& word, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != word.size() || !std::isfinite(value))
+        throw ModelError(where + ": '" + word + "' is not a number");
+    return value;
+}
+
+}  // namespace
+
+LoopParams parse_params(const std::string& text, const std::string& source)
+{
+    LoopParams params;
+    std::set<std::string> seen;
+    std::istringstream lines(text);
+    std::string line;
+    int number = 0;
+
+    while (std::getline(lines, line)) {
+        ++number;
+        const std::string where = source + ":" + std::to_string(number);
+        const auto hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+
+        std::istringstream words(line);
+        std::string key, value, extra;
+        if (!(words >> key))
+            continue;
+        if (!(words >> value))
+            throw ModelError(where + ": '" + key + "' has no value");
+        if (words >> extra)
+            throw ModelError(where + ": more than one value for '" + key + "'");
+        if (!seen.insert(key).second)
+            throw ModelError(where + ": '" + key + "' is given twice");
+
+        if (key == "n_div") {
+            const double n = parse_number(value, where);
+            if (n != std::floor(n) || n < 12 || n > 18)
+                throw ModelError(where + ": n_div must be a whole number from 12 to 18");
+            params.n_div = static_cast<int>(n);
+            continue;
+        }
+        bool known = false;
+        for (const Field& field : fields)
+            if (key == field.name) {
+                params.*field.value = parse_number(value, where);
+                known = true;
+            }
+        if (!known)
+            throw ModelError(where + ": unknown parameter '" + key + "'");
+    }
+
+    // every parameter once
+    if (!seen.count("n_div"))
+        throw ModelError(source + ": parameter 'n_div' is missing");
+    for (const Field& field : fields)
+        if (!seen.count(field.name))
+            throw ModelError(source + ": parameter '" + field.name + "' is missing");
+
+    // physical ranges
+    auto positive = [&](double value, const char* name) {
+        if (value <= 0)
+            throw ModelError(source + ": " + name + " must be positive");
+    };
+    positive(params.ref_mhz, "ref_mhz");
+    positive(params.dco_mhz, "dco_mhz");
+    positive(params.fine_gain_ppm, "fine_gain_ppm");
+    positive(params.coarse_step_units, "coarse_step_units");
+    positive(params.prop_weight_units, "prop_weight_units");
+    if (params.dac_delay_ns < 0 || params.dac_delay_ns >= 0.5e3 / params.ref_mhz)
+        throw ModelError(source + ": dac_delay_ns must lie within half a reference period");
+    if (params.dead_zone_ps < 0)
+        throw ModelError(source + ": dead_zone_ps must not be negative");
+    return params;
+}
+
+LoopParams read_params(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ModelError(path + ": cannot open the parameter file");
+    std::ostringstream text;
+    text << file.rdbuf();
+    return parse_params(text.str(), path);
+}
+
+}  // namespace helvo

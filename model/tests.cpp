@@ -1,0 +1,261 @@
+// ============================================================================
+// tests.cpp : known-answer tests for the loop model
+// ============================================================================
+#include "loop_model.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <sys/wait.h>
+
+using namespace helvo;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+std::string cases;
+std::string binary;
+
+void check(bool condition, const std::string& name, const std::string& detail = "")
+{
+    if (condition) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+void near(double got, double want, double tolerance, const std::string& name)
+{
+    std::ostringstream detail;
+    detail.precision(12);
+    detail << "got " << got << ", want " << want << " +- " << tolerance;
+    check(std::fabs(got - want) <= tolerance, name, detail.str());
+}
+
+void expect_error(const std::function<void()>& body, const std::string& fragment,
+                  const std::string& name)
+{
+    try {
+        body();
+        check(false, name, "no error raised");
+    } catch (const ModelError& error) {
+        const std::string message = error.what();
+        check(message.find(fragment) != std::string::npos, name,
+              "message '" + message + "' lacks '" + fragment + "'");
+    }
+}
+
+const char* typical =
+    "ref_mhz 40\n"
+    "n_div 18\n"
+    "dco_mhz 720\n"
+    "fine_gain_ppm 300\n"
+    "coarse_step_units 16\n"
+    "prop_weight_units 0.5\n"
+    "dac_delay_ns 5\n"
+    "dead_zone_ps 0.5\n"
+    "offset_ps -1\n"
+    "phase_error_ps 500\n";
+
+std::string replaced(const std::string& key, const std::string& line)
+{
+    std::istringstream lines(typical);
+    std::string out, one;
+    while (std::getline(lines, one))
+        out += (one.rfind(key + " ", 0) == 0 ? line : one) + "\n";
+    return out;
+}
+
+// ---------------------------------------------------------------- parameter file
+
+void test_params()
+{
+    const LoopParams params = read_params(cases + "/tt.params");
+    near(params.ref_mhz, 40, 0, "params ref_mhz");
+    check(params.n_div == 18, "params n_div");
+    near(params.fine_gain_ppm, 300, 0, "params fine_gain_ppm");
+    near(params.prop_weight_units, 0.5, 0, "params prop_weight_units");
+    near(params.offset_ps, -1, 0, "params offset_ps sign");
+
+    expect_error([] { read_params(cases + "/none.params"); }, "cannot open", "params missing file");
+    expect_error([] { parse_params(replaced("fine_gain_ppm", "fine_gain_ppm 3x0"), "t"); },
+                 "t:4: '3x0' is not a number", "params garbled number");
+    expect_error([] { parse_params(replaced("dac_delay_ns", ""), "t"); },
+                 "'dac_delay_ns' is missing", "params missing key");
+    expect_error([] { parse_params(replaced("dac_delay_ns", "dac_delay 5"), "t"); },
+                 "unknown parameter 'dac_delay'", "params unknown key");
+    expect_error([] { parse_params(std::string(typical) + "n_div 12\n", "t"); },
+                 "given twice", "params repeated key");
+    expect_error([] { parse_params(replaced("n_div", "n_div 19"), "t"); },
+                 "12 to 18", "params n_div range");
+    expect_error([] { parse_params(replaced("dco_mhz", "dco_mhz 720 MHz"), "t"); },
+                 "more than one value", "params trailing word");
+    expect_error([] { parse_params(replaced("dco_mhz", "dco_mhz"), "t"); },
+                 "has no value", "params no value");
+    expect_error([] { parse_params(replaced("dac_delay_ns", "dac_delay_ns 13"), "t"); },
+                 "half a reference period", "params delay range");
+}
+
+// ---------------------------------------------------------------- oscillator and divider
+
+void test_dco()
+{
+    const LoopParams params = parse_params(typical, "t");
+    const Code preset{4, 32, 16, 0};
+
+    near(code_units(params, Code{4, 32, 16, 1}), 32 * 16 + 16 + 0.5, 1e-12, "code units");
+
+    Dco dco(params, preset);
+    near(dco.frequency(Code{4, 32, 26, 0}), 720e6 * (1 + 10 * 300e-6), 1e-3, "frequency 10 units up");
+    near(dco.frequency(Code{4, 31, 16, 1}), 720e6 * (1 - 15.5 * 300e-6), 1e-3,
+         "frequency coarse down, prop on");
+    expect_error([&] { dco.frequency(Code{5, 32, 16, 0}); }, "band moved", "band change refused");
+
+    // A DCO one unit slow makes each divided edge 7.5 ps later than the last.
+    LoopParams slow = params;
+    slow.dco_mhz = 720 * (1 - 300e-6);
+    Dco late(slow, preset);
+    late.release(0, 25.5e-9);
+    late.advance(100.1e-9);
+    near(late.edge_time(1), 25.5e-9, 1e-18, "first divided edge");
+    near(late.edge_time(2) - late.edge_time(1) - 25e-9, 25e-9 * 300e-6 / (1 - 300e-6), 1e-17,
+         "divided period of a slow DCO");
+    check(late.edge_time(4) < 0, "edge not yet come");
+
+    // A code 10 units up from 10 ns on: 18 cycles take 10 ns at the old
+    // frequency and the rest at the new one.
+    Dco step(params, preset);
+    step.release(0, 25e-9);
+    step.schedule(10e-9, Code{4, 32, 26, 0});
+    step.advance(30e-9);
+    const double f1 = 720e6, f2 = 720e6 * (1 + 10 * 300e-6);
+    near(step.edge_time(1), 10e-9 + (18 - f1 * 10e-9) / f2, 1e-17, "edge after a code change");
+    check(step.edge_time(1) < 25e-9, "faster code gives an earlier edge");
+}
+
+// ---------------------------------------------------------------- detector
+
+void test_detector()
+{
+    const LoopParams params = parse_params(typical, "t");
+    Detector detector(params);
+    check(detector.decide(-0.5e-12), "late above the offset");
+    check(!detector.decide(-1.5e-12), "early below the offset");
+    check(!detector.decide(-0.9e-12), "dead zone keeps early");
+    check(detector.decide(-0.7e-12), "late beyond the dead zone");
+    check(detector.decide(-1.1e-12), "dead zone keeps late");
+    check(detector.decide(200e-12) && !detector.decide(-200e-12), "large errors");
+}
+
+// ---------------------------------------------------------------- figures
+
+void test_figures()
+{
+    check(settle_index({50, 40, 10, -20, 5}, 30) == 2, "settle index");
+    check(settle_index({5, -20, 10, 40, 50}, 30) == -1, "settle index, last sample out");
+    check(settle_index({5, -31, 10, 29, -29}, 30) == 2, "settle index, negative excursion");
+    check(settle_index({1, 2}, 30) == 0, "settle index, settled throughout");
+    expect_error([] { settle_index({}, 30); }, "no samples", "settle index, empty");
+
+    near(peak_to_peak({3, -2, 7}, 0), 9, 0, "peak to peak");
+    near(peak_to_peak({7, -2, 3}, 0), 9, 0, "peak to peak, other order");
+    near(peak_to_peak({100, 7, -2, 3}, 1), 9, 0, "peak to peak from an index");
+    expect_error([] { peak_to_peak({1, 2}, 2); }, "no samples", "peak to peak, empty window");
+
+    const std::vector<int> decisions{1, 1, 0, 1, 1, 1, 0, 0};
+    const auto whole = run_length_histogram(decisions, 0);
+    check(whole.size() == 3 && whole.at(1) == 1 && whole.at(2) == 1 && whole.at(3) == 1,
+          "run lengths");
+    const auto cut = run_length_histogram(decisions, 4);
+    check(cut.empty(), "run lengths, cut and unfinished runs left out");
+    const auto later = run_length_histogram({0, 1, 1, 1, 0, 0, 1}, 1);
+    check(later.size() == 2 && later.at(3) == 1 && later.at(2) == 1, "run lengths from an index");
+}
+
+// ---------------------------------------------------------------- closed loop
+
+void test_loop()
+{
+    const LoopParams params = read_params(cases + "/tt.params");
+
+    // Limit cycle with the code loaded 0.3 of a cycle before the next
+    // comparison: runs of 2 and (2 - 2a) beta, beta = 3.75 ps.
+    CaseSettings settings;
+    const CaseResult base = run_case(params, settings);
+    check(base.lock_cycle > 0 && !base.lost_seen, "loop locks at the preset");
+    near(base.limit_cycle_pp_ps, (2 - 2 * 0.3) * 3.75, 0.2, "limit cycle without latency");
+    check(base.run_lengths.size() == 1 && base.run_lengths.count(2), "runs of 2 without latency");
+    near(base.error_ps.front(), params.phase_error_ps, 1e-6, "first comparison at the preset error");
+
+    // One cycle of added latency: (4 - 2a) beta.
+    settings.latency_cycles = 1;
+    const CaseResult late = run_case(params, settings);
+    near(late.limit_cycle_pp_ps, (4 - 2 * 0.3) * 3.75, 0.2, "limit cycle with a cycle of latency");
+    check(!late.run_lengths.empty() && late.run_lengths.begin()->first >= 4,
+          "longer runs with latency");
+
+    // A DCO 8 units slow is pulled in, with the code 8 units up.
+    settings.latency_cycles = 0;
+    settings.offset_units = 8;
+    const CaseResult slow = run_case(params, settings);
+    check(slow.settle_cycle > 0 && slow.lock_cycle > slow.settle_cycle, "slow DCO settles, then locks");
+    const Code& last = slow.codes.back();
+    near(code_units(params, last) - code_units(params, Code{4, 32, 16, 0}), 8, 1.6,
+         "code moved up by the offset");
+    near(slow.final_error_ppm, 0, 5, "slow DCO ends on frequency");
+
+    settings.offset_units = -8;
+    const CaseResult fast = run_case(params, settings);
+    near(code_units(params, fast.codes.back()) - code_units(params, Code{4, 32, 16, 0}), -8, 1.6,
+         "code moved down by the offset");
+}
+
+// ---------------------------------------------------------------- command line
+
+int run(const std::string& command)
+{
+    const int status = std::system((command + " >/dev/null 2>&1").c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+void test_cli()
+{
+    check(run(binary + " " + cases + "/tt.params --offset 4 --cycles 300") == 0, "cli one case");
+    check(run(binary + " " + cases + "/none.params") == 1, "cli missing file fails");
+    check(run(binary + " " + cases + "/garbled.params") == 1, "cli garbled file fails");
+    check(run(binary + " " + cases + "/tt.params --offset four") == 1, "cli garbled option fails");
+    check(run(binary) == 2, "cli without arguments");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cerr << "usage: helvo_model_test CASES_DIR HELVO_MODEL\n";
+        return 2;
+    }
+    cases = argv[1];
+    binary = argv[2];
+
+    const std::vector<std::pair<const char*, void (*)()>> groups{
+        {"params", test_params}, {"dco", test_dco},   {"detector", test_detector},
+        {"figures", test_figures}, {"loop", test_loop}, {"cli", test_cli},
+    };
+    for (const auto& [name, body] : groups) {
+        try {
+            body();
+        } catch (const std::exception& error) {
+            ++failed;
+            std::cout << "FAIL " << name << ": " << error.what() << "\n";
+        }
+    }
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
