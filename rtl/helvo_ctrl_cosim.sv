@@ -16,7 +16,8 @@ module helvo_ctrl_cosim #(
     parameter bit          PRESET_LOCKED   = 1'b0,
     parameter logic [2:0]  N_DIV           = 3'd6,
     parameter logic [31:0] DIV_WORDS       = 32'h64_83_11_04,
-    parameter int          RUN_DELAY       = 8
+    parameter int          RUN_DELAY       = 8,
+    parameter bit          TRACE_STATE     = 1'b0
 ) (
     input  logic [17:0] in_word,
     output logic [31:0] out_word_a,
@@ -102,5 +103,22 @@ module helvo_ctrl_cosim #(
         .level_sync (level_sync),
         .div_words  (div_words)
     );
+
+    // ------------------------------------------------------------ state trace
+    // With TRACE_STATE set, the loop state after each decision goes to the
+    // simulator's log on the next rising edge, where it is settled. A later
+    // run takes its PRESET_ values from the last line. The line starts on a
+    // new line because ngspice's progress output has no line end.
+    if (TRACE_STATE) begin : trace
+        int decisions = 0;
+
+        always @(posedge clk_ref)
+            if (ctrl.loop_armed) begin
+                decisions <= decisions + 1;
+                $display("\nhelvo_ctrl_state decision=%0d band=%0d coarse=%0d fine=%0d prop=%0d integral=%0d dsm=%0d acquire=%0d lock=%0d lost=%0d",
+                         decisions + 1, band, coarse, ctrl.fine_code, prop, ctrl.integral,
+                         ctrl.dsm_accum, ctrl.acquire, lock, lost);
+            end
+    end
 
 endmodule

@@ -84,7 +84,13 @@ Both detectors count the decisions of the fine loop. Lock is declared after 64 d
 
     rtl/build_cosim.sh build/cosim_b3c40 -GPRESET_BAND=3 -GPRESET_COARSE=40
 
-`make cosim` builds the default library in `build/cosim`. One build takes about 10 s of wall time with two compile jobs. The script checks the port order that Verilator produced and fails if it differs.
+`make cosim` builds the default library in `build/cosim`. One build takes about 10 s of wall time with two compile jobs. The script checks the port order that Verilator produced and fails if it differs, and it stops on a preset out of range.
+
+The wrapper has one parameter of its own, `TRACE_STATE` (default 0). When it is set, every decision writes one line to the ngspice log on the next rising edge of `clk_ref`, for example
+
+    helvo_ctrl_state decision=2 band=4 coarse=32 fine=16 prop=1 integral=4100 dsm=33 acquire=0 lock=1 lost=0
+
+A run that continues in lock from a settling run takes the last such line as its presets: `PRESET_BAND`, `PRESET_COARSE`, `PRESET_FINE` from `fine`, `PRESET_INTEGRAL`, `PRESET_DSM`, and `PRESET_LOCKED=1` when `lock` is 1 and `acquire` is 0. `prop` is not preset and starts at 0.
 
 The wrapper `helvo_ctrl_cosim` packs the ports into one 18-bit input word and three output words of 32, 32 and 27 bits, because the d_cosim shim handles at most 32 bits a port. The SPICE side is `benches/lib/ctrl_cosim.spice`. Its port order is:
 
