@@ -24,7 +24,7 @@ double code_units(const LoopParams& params, const Code& code)
 // ---------------------------------------------------------------- oscillator and divider
 
 Dco::Dco(const LoopParams& params, const Code& preset)
-    : params_(params), preset_(preset), preset_units_(code_units(params, preset))
+    : params_(params), preset_(preset), preset_units_(code_units(params, preset)), code_(preset)
 {
     hz_ = frequency(preset);
 }
@@ -34,7 +34,7 @@ double Dco::frequency(const Code& code) const
     if (code.band != preset_.band)
         throw ModelError("the band moved from " + std::to_string(preset_.band) + " to "
                          + std::to_string(code.band) + ", and the model has no band ratio");
-    const double units = code_units(params_, code) - preset_units_;
+    const double units = code_units(params_, code) - preset_units_ - detune_units_;
     return params_.dco_mhz * 1e6 * (1 + params_.fine_gain_ppm * 1e-6 * units);
 }
 
@@ -50,7 +50,9 @@ void Dco::schedule(double time_s, const Code& code)
 {
     if (time_s < time_s_)
         throw ModelError("a code change was scheduled in the past");
-    const Change change{time_s, frequency(code)};
+    // A band change is refused when it is scheduled.
+    frequency(code);
+    const Change change{time_s, code};
     const auto place = std::upper_bound(pending_.begin(), pending_.end(), change,
         [](const Change& a, const Change& b) { return a.time_s < b.time_s; });
     pending_.insert(place, change);
@@ -60,10 +62,18 @@ void Dco::advance(double time_s)
 {
     while (!pending_.empty() && pending_.front().time_s <= time_s) {
         advance_segment(pending_.front().time_s);
-        hz_ = pending_.front().hz;
+        code_ = pending_.front().code;
+        hz_ = frequency(code_);
         pending_.erase(pending_.begin());
     }
     advance_segment(time_s);
+}
+
+void Dco::detune(double time_s, double units)
+{
+    advance(time_s);
+    detune_units_ = units;
+    hz_ = frequency(code_);
 }
 
 void Dco::advance_segment(double time_s)
@@ -192,6 +202,9 @@ CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
         top->clk_ref = 0;
         top->eval();
 
+        if (m == settings.jump_cycle)
+            dco.detune(fall, settings.jump_units);
+
         const Code code = read_code(*top);
         if (code != loaded) {
             dco.schedule(fall + params.dac_delay_ns * 1e-9, code);
@@ -210,11 +223,15 @@ CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
     top->final();
 
     // time error of every comparison, once its edge is known
-    dco.advance(reference_edges.back() + ref_period);
+    const double tail = reference_edges.back() + 64 * ref_period;
+    for (double t = reference_edges.back(); dco.edges() < static_cast<int>(reference_edges.size())
+                                            && t < tail; t += ref_period)
+        dco.advance(t + ref_period);
     for (std::size_t i = 0; i < reference_edges.size(); ++i) {
         const double edge = dco.edge_time(static_cast<int>(i) + 1);
         if (edge < 0)
-            throw ModelError("divided edge " + std::to_string(i + 1) + " never came");
+            throw ModelError("divided edge " + std::to_string(i + 1)
+                             + " never came, because the model pairs edges by count and holds no cycle slip");
         result.error_ps.push_back((edge - reference_edges[i]) * 1e12);
     }
 
@@ -227,10 +244,15 @@ CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
             break;
         }
     result.lost_seen = std::find(result.lost.begin(), result.lost.end(), 1) != result.lost.end();
-    if (result.lock_cycle > 0 && result.lock_cycle < settings.cycles) {
+    // The limit cycle ends at a frequency jump.
+    const int end = settings.jump_cycle > 0 ? std::min(settings.jump_cycle, settings.cycles)
+                                            : settings.cycles;
+    if (result.lock_cycle > 0 && result.lock_cycle < end) {
         const std::size_t from = result.lock_cycle;
-        result.limit_cycle_pp_ps = peak_to_peak(result.error_ps, from);
-        result.run_lengths = run_length_histogram(result.decisions, from);
+        const std::vector<double> error(result.error_ps.begin(), result.error_ps.begin() + end);
+        const std::vector<int> decisions(result.decisions.begin(), result.decisions.begin() + end);
+        result.limit_cycle_pp_ps = peak_to_peak(error, from);
+        result.run_lengths = run_length_histogram(decisions, from);
     }
     const std::size_t span = std::min<std::size_t>(100, result.error_ps.size() - 1);
     if (span > 0) {

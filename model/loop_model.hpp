@@ -65,6 +65,9 @@ public:
     void schedule(double time_s, const Code& code);
     void advance(double time_s);
 
+    // From time_s on, the DCO runs this many fine units slow at every code.
+    void detune(double time_s, double units);
+
     // Time of divided edge m (1 is the first after release), or a negative
     // value when it has not occurred yet.
     double edge_time(int m) const;
@@ -74,7 +77,7 @@ public:
 private:
     struct Change {
         double time_s;
-        double hz;
+        Code   code;
     };
 
     void advance_segment(double time_s);
@@ -82,6 +85,8 @@ private:
     LoopParams          params_;
     Code                preset_;
     double              preset_units_;
+    Code                code_;
+    double              detune_units_ = 0;
     double              time_s_  = 0;
     double              phase_   = 0;   // DCO cycles since release
     double              hz_      = 0;
@@ -110,6 +115,8 @@ private:
 struct CaseSettings {
     double offset_units     = 0;    // DCO this many fine units slow at the preset
     int    latency_cycles   = 0;    // added decision latency
+    int    jump_cycle       = 0;    // DCO detuned after this decision, 0 for none
+    double jump_units       = 0;    // fine units slow from then on
     int    cycles           = 600;  // decisions after the loop is armed
     double settle_window_ps = 30;
 };

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "loop_model.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -17,9 +18,10 @@ namespace {
 
 void usage()
 {
-    std::cerr << "usage: helvo_model PARAMS [--offset UNITS] [--latency CYCLES] [--cycles N]\n"
-                 "                   [--window PS] [--trace FILE]\n"
-                 "Without --offset or --latency the standard cases are run.\n";
+    std::cerr << "usage: helvo_model PARAMS [--offset UNITS] [--latency CYCLES]\n"
+                 "                   [--jump UNITS --jump-cycle N] [--cycles N] [--window PS]\n"
+                 "                   [--trace FILE]\n"
+                 "Without --offset, --latency or --jump the standard cases are run.\n";
 }
 
 double number(const std::string& option, const char* word)
@@ -93,6 +95,11 @@ int main(int argc, char** argv)
             } else if (option == "--latency") {
                 single.latency_cycles = static_cast<int>(number(option, value));
                 one_case = true;
+            } else if (option == "--jump") {
+                single.jump_units = number(option, value);
+                one_case = true;
+            } else if (option == "--jump-cycle") {
+                single.jump_cycle = static_cast<int>(number(option, value));
             } else if (option == "--cycles") {
                 single.cycles = static_cast<int>(number(option, value));
             } else if (option == "--window") {
@@ -121,6 +128,11 @@ int main(int argc, char** argv)
             CaseSettings late = single;
             late.latency_cycles = 1;
             cases.push_back({"latency_1", late});
+            CaseSettings jump = single;
+            jump.jump_cycle = 300;
+            jump.jump_units = 8;
+            jump.cycles = std::max(single.cycles, 600);
+            cases.push_back({"jump_8", jump});
         }
 
         for (const Case& one : cases) {

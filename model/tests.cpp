@@ -214,6 +214,15 @@ void test_loop()
     const CaseResult fast = run_case(params, settings);
     near(code_units(params, fast.codes.back()) - code_units(params, Code{4, 32, 16, 0}), -8, 1.6,
          "code moved down by the offset");
+
+    // Loss of lock after a jump of 8 units, none without it
+    settings.offset_units = 0;
+    settings.jump_cycle = 300;
+    settings.jump_units = 8;
+    const CaseResult jump = run_case(params, settings);
+    check(!base.lost_seen && jump.lost_seen, "a large frequency jump sets lost");
+    check(!jump.lost[299] && jump.lost.back(), "lost only after the jump, and sticky");
+    check(jump.lock[299] && !jump.lock.back(), "lock cleared by the loss");
 }
 
 // ---------------------------------------------------------------- command line

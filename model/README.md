@@ -13,7 +13,7 @@ where `u_preset` is the position of the logic's code after reset. The band must 
 
 Each reference cycle runs as follows. On the rising edge the logic is clocked, and the divider is released on the edge where `div_run` is first seen high, with its first edge placed `phase_error_ps` after the next reference edge. On the falling edge the detector compares divided edge m with reference edge m, the decision goes to `bb_late` and the logic is clocked. A new code reaches the DCO `dac_delay_ns` after that edge. The detector flips at `offset_ps` and keeps its last decision inside a dead zone of `dead_zone_ps` around it. A divided edge that has not come by the falling edge counts as late.
 
-The model has no noise and no temperature drift yet.
+The model pairs divided and reference edges by count, so it holds no cycle slip, and a run whose divided edge never comes stops with a message. It has no noise and no temperature drift yet.
 
 ## 2. Parameter file
 
@@ -36,7 +36,7 @@ The typical file is `tests/cases/model/tt.params`.
 
 ## 3. Cases and figures
 
-`build/bin/helvo_model PARAMS` runs the standard cases below, and `make model-run` runs them on the typical file. `--offset UNITS` or `--latency CYCLES` runs one case instead, and `--trace FILE` writes its cycle-by-cycle table.
+`build/bin/helvo_model PARAMS` runs the standard cases below, and `make model-run` runs them on the typical file. `--offset UNITS`, `--latency CYCLES` or `--jump UNITS --jump-cycle N` runs one case instead, and `--trace FILE` writes its cycle-by-cycle table.
 
 | Case | DCO at the preset | Decision latency |
 |---|---|---|
@@ -44,6 +44,7 @@ The typical file is `tests/cases/model/tt.params`.
 | slow_4, slow_8, slow_16 | 4, 8, 16 fine units slow | none |
 | fast_4, fast_8, fast_16 | 4, 8, 16 fine units fast | none |
 | latency_1 | on target | one reference cycle added |
+| jump_8 | on target, then 8 fine units slow from decision 300 | none |
 
 Each case runs 600 decisions and prints the figures below as `case.figure = value`. Cycles are counted from the first decision.
 
@@ -52,8 +53,8 @@ Each case runs 600 decisions and prints the figures below as `case.figure = valu
 | settle_cycles | first cycle from which the time error stays within ±30 ps to the end (`--window`), −1 if never |
 | lock_cycle | cycle on which `lock` is first high, −1 if never |
 | lost | 1 if `lost` was ever high |
-| limit_cycle_pp_ps | peak-to-peak time error from the lock cycle to the end |
-| runs_of_N | runs of N equal decisions after lock, the first and last runs left out |
+| limit_cycle_pp_ps | peak-to-peak time error from the lock cycle to the end, or to the jump |
+| runs_of_N | runs of N equal decisions over the same cycles, the first and last runs left out |
 | final_error_ppm | mean frequency error over the last 100 cycles |
 
 ## 4. Building and tests
