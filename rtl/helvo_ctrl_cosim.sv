@@ -8,12 +8,16 @@
 // also their order here. The first net of the instance is the MSB of each word.
 
 module helvo_ctrl_cosim #(
-    parameter logic [2:0]  PRESET_BAND   = 3'd4,
-    parameter logic [5:0]  PRESET_COARSE = 6'd32,
-    parameter logic [5:0]  PRESET_FINE   = 6'd16,
-    parameter logic [2:0]  N_DIV         = 3'd6,
-    parameter logic [31:0] DIV_WORDS     = 32'h64_83_11_04,
-    parameter int          RUN_DELAY     = 8
+    parameter logic [2:0]  PRESET_BAND     = 3'd4,
+    parameter logic [5:0]  PRESET_COARSE   = 6'd32,
+    parameter logic [5:0]  PRESET_FINE     = 6'd16,
+    parameter int          PRESET_INTEGRAL = int'(PRESET_FINE) * 256,
+    parameter logic [7:0]  PRESET_DSM      = 8'd0,
+    parameter bit          PRESET_LOCKED   = 1'b0,
+    parameter logic [2:0]  N_DIV           = 3'd6,
+    parameter logic [31:0] DIV_WORDS       = 32'h64_83_11_04,
+    parameter int          RUN_DELAY       = 8,
+    parameter bit          TRACE_STATE     = 1'b0
 ) (
     input  logic [17:0] in_word,
     output logic [31:0] out_word_a,
@@ -68,12 +72,15 @@ module helvo_ctrl_cosim #(
 
     // ------------------------------------------------------------ core
     helvo_ctrl #(
-        .PRESET_BAND   (PRESET_BAND),
-        .PRESET_COARSE (PRESET_COARSE),
-        .PRESET_FINE   (PRESET_FINE),
-        .N_DIV         (N_DIV),
-        .DIV_WORDS     (DIV_WORDS),
-        .RUN_DELAY     (RUN_DELAY)
+        .PRESET_BAND     (PRESET_BAND),
+        .PRESET_COARSE   (PRESET_COARSE),
+        .PRESET_FINE     (PRESET_FINE),
+        .PRESET_INTEGRAL (PRESET_INTEGRAL),
+        .PRESET_DSM      (PRESET_DSM),
+        .PRESET_LOCKED   (PRESET_LOCKED),
+        .N_DIV           (N_DIV),
+        .DIV_WORDS       (DIV_WORDS),
+        .RUN_DELAY       (RUN_DELAY)
     ) ctrl (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
@@ -96,5 +103,22 @@ module helvo_ctrl_cosim #(
         .level_sync (level_sync),
         .div_words  (div_words)
     );
+
+    // ------------------------------------------------------------ state trace
+    // With TRACE_STATE set, the loop state after each decision goes to the
+    // simulator's log on the next rising edge, where it is settled. A later
+    // run takes its PRESET_ values from the last line. The line starts on a
+    // new line because ngspice's progress output has no line end.
+    if (TRACE_STATE) begin : trace
+        int decisions = 0;
+
+        always @(posedge clk_ref)
+            if (ctrl.loop_armed) begin
+                decisions <= decisions + 1;
+                $display("\nhelvo_ctrl_state decision=%0d band=%0d coarse=%0d fine=%0d prop=%0d integral=%0d dsm=%0d acquire=%0d lock=%0d lost=%0d",
+                         decisions + 1, band, coarse, ctrl.fine_code, prop, ctrl.integral,
+                         ctrl.dsm_accum, ctrl.acquire, lock, lost);
+            end
+    end
 
 endmodule
