@@ -3,6 +3,7 @@
 // ============================================================================
 #include "helvo_meas.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cstdio>
 #include <cstdlib>
@@ -25,7 +26,14 @@ const char* const usage =
     "  power     FILE --cur NAME --volts V [--from T0 --to T1]\n"
     "  minperiod FILE --sig NAME --level V --unit T [--from T0 --to T1]\n"
     "  edges     FILE --sig NAME --level V [--from T0 --to T1]\n"
-    "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n";
+    "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  settle    FILE --sig NAME --from T0 --to T1 --tol X\n"
+    "  reach     FILE --sig NAME --from T0 --to T1 --frac X\n"
+    "  dacsteps  TABLE --sig NAME\n"
+    "  dacunit   TABLE --sig NAME --band B --coarse C [--frac X]\n"
+    "  dcopoints TABLE --sig NAME --count N --gain-low G --gain-high G\n"
+    "  dcofreq   TABLE --sig NAME --points PFILE --lock-min F --lock-max F\n"
+    "  dcotune   TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G\n";
 
 std::string number(double value)
 {
@@ -81,7 +89,10 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
 {
     static const char* const known[] = {"sig",    "level", "from",       "to",
                                         "windows", "period", "target-mhz",
-                                        "cur",    "volts", "unit",       "ref"};
+                                        "cur",    "volts", "unit",       "ref",
+                                        "tol",    "frac",  "count",      "gain-low",
+                                        "gain-high", "points", "lock-min", "lock-max",
+                                        "max-step", "band", "coarse"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -141,6 +152,29 @@ std::vector<Window> read_windows(const std::string& path)
     return windows;
 }
 
+// ---------------------------------------------------------------- transient points
+
+// One line "point band coarse fine isum from stop step" for the transient
+// deck, the point coded band * 4096 + fine * 64 + coarse. The step gives 55
+// points a period at the fastest frequency that the gain range allows, and
+// the window four periods at the slowest.
+std::string point_line(int band, int coarse, int fine, double isum,
+                       const Options& options)
+{
+    const double gain_low = options.real("gain-low");
+    const double gain_high = options.real("gain-high");
+    if (!(gain_low > 0) || !(gain_high >= gain_low))
+        throw MeasError("--gain-low and --gain-high must be positive and ordered");
+    const double f_low = gain_low * isum;
+    const double f_high = gain_high * isum;
+    const double from = std::max(2e-9, 1.5 / f_low);
+    std::ostringstream line;
+    line << band * 4096 + fine * 64 + coarse << " " << band << " " << coarse << " "
+         << fine << " " << number(isum) << " " << number(from) << " "
+         << number(from + 4 / f_low) << " " << number(1 / (55 * f_high)) << "\n";
+    return line.str();
+}
+
 // ---------------------------------------------------------------- subcommands
 
 void dispatch(const std::string& command, const Table& table,
@@ -148,7 +182,11 @@ void dispatch(const std::string& command, const Table& table,
 {
     if (command == "freq") {
         const auto rising = rising_of(table, options, options.window(true));
-        out << number(mean_frequency_hz(rising) / 1e6) << "\n";
+        const double f_hz = mean_frequency_hz(rising);
+        if (options.has("max-step") && f_hz * options.real("max-step") > 1.0 / 50)
+            throw MeasError("fewer than 50 time steps a period at " +
+                            number(f_hz / 1e6) + " MHz");
+        out << number(f_hz / 1e6) << "\n";
 
     } else if (command == "windows") {
         const auto windows = read_windows(options.text("windows"));
@@ -208,6 +246,57 @@ void dispatch(const std::string& command, const Table& table,
             out << cycle++ << " " << number(pair.reference_s) << " "
                 << number(pair.signal_s) << " " << number(pair.error_s) << "\n";
 
+    } else if (command == "settle") {
+        const Window window = options.window(true);
+        const double t = settle_time(table.time(), table.column(options.text("sig")),
+                                     window, options.real("tol"));
+        out << number(t * 1e9) << "\n";
+
+    } else if (command == "reach") {
+        const Window window = options.window(true);
+        const double t = reach_time(table.time(), table.column(options.text("sig")),
+                                    window, options.real("frac"));
+        out << number(t * 1e9) << "\n";
+
+    } else if (command == "dacsteps") {
+        const auto steps = coarse_steps(dac_table(table, options.text("sig")));
+        out << "coarse_step_min_fine = " << number(steps.min_fine) << "\n"
+            << "coarse_step_max_fine = " << number(steps.max_fine) << "\n";
+
+    } else if (command == "dacunit") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        const int band = static_cast<int>(options.real("band"));
+        const int coarse = static_cast<int>(options.real("coarse"));
+        const double share = options.has("frac") ? options.real("frac") : 1.0;
+        out << number(share * (dac.at(band, coarse, DacTable::fine_units) -
+                               dac.at(band, coarse, 0)) / DacTable::fine_units) << "\n";
+
+    } else if (command == "dcopoints") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        for (int code : spread_codes(dac, static_cast<int>(options.real("count")))) {
+            const int fine = (code / 64) % 2 * DacTable::fine_units;
+            out << point_line(code / 128, code % 64, fine, dac.isum[code], options);
+        }
+    } else if (command == "dcofreq") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        const MonotoneCurve curve(read_points(options.text("points")));
+        const auto figures = dco_figures(dac, curve, options.real("lock-min"),
+                                         options.real("lock-max"));
+        out << "fmin_mhz = " << number(figures.fmin_mhz) << "\n"
+            << "fmax_mhz = " << number(figures.fmax_mhz) << "\n"
+            << "overlap_min_pct = " << number(figures.overlap_min_pct) << "\n"
+            << "coarse_step_max_fine = " << number(figures.coarse_step_max_fine) << "\n"
+            << "coarse_step_min_fine = " << number(figures.coarse_step_min_fine) << "\n"
+            << "fine_step_max_ppm = " << number(figures.fine_ppm_lock) << "\n"
+            << "fine_step_max_ppm_all = " << number(figures.fine_ppm_all) << "\n";
+
+    } else if (command == "dcotune") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        const MonotoneCurve curve(read_points(options.text("points")));
+        const auto choice = tune_code(dac, curve, options.real("target-mhz"));
+        out << point_line(choice.band, choice.coarse, choice.fine,
+                          dac.at(choice.band, choice.coarse, choice.fine), options);
+
     } else {
         throw MeasError("unknown command '" + command + "'");
     }
@@ -216,7 +305,8 @@ void dispatch(const std::string& command, const Table& table,
 bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
-                             "power", "minperiod", "edges", "errors"})
+                             "power", "minperiod", "edges", "errors", "settle",
+                             "reach", "dacsteps", "dacunit", "dcopoints", "dcofreq", "dcotune"})
         if (command == name)
             return true;
     return false;

@@ -77,6 +77,81 @@ struct EdgeError {
 std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
                                    const std::vector<double>& signal);
 
+// ---------------------------------------------------------------- DCO tables
+
+// DAC sum of every band and coarse code at fine 0 and at the full fine
+// range, indexed band * 128 + (fine / 32) * 64 + coarse as the DC sweep
+// counts them.
+struct DacTable {
+    static constexpr int bands        = 8;
+    static constexpr int coarse_codes = 64;
+    static constexpr int fine_units   = 32;
+    static constexpr int codes        = 1024;
+
+    std::vector<double> isum;
+
+    static int index(int band, int coarse, int fine_high);
+    double at(int band, int coarse, int fine) const;
+};
+
+DacTable dac_table(const Table& table, const std::string& column);
+
+struct CoarseSteps {
+    double min_fine;
+    double max_fine;
+};
+
+CoarseSteps coarse_steps(const DacTable& table);
+
+struct CurvePoint {
+    double x;
+    double y;
+};
+
+// Monotonic cubic through the points in log-log coordinates.
+class MonotoneCurve {
+public:
+    explicit MonotoneCurve(std::vector<CurvePoint> points);
+    double operator()(double x) const;
+
+private:
+    std::vector<double> x_;
+    std::vector<double> y_;
+    std::vector<double> slope_;
+};
+
+struct DcoFigures {
+    double fmin_mhz;
+    double fmax_mhz;
+    double overlap_min_pct;
+    double coarse_step_max_fine;
+    double coarse_step_min_fine;
+    double fine_ppm_lock;
+    double fine_ppm_all;
+};
+
+DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,
+                       double lock_min_mhz, double lock_max_mhz);
+std::vector<int> spread_codes(const DacTable& table, int count);
+
+struct TuneChoice {
+    int band;
+    int coarse;
+    int fine;
+    double f_mhz;
+};
+
+TuneChoice tune_code(const DacTable& table, const MonotoneCurve& curve,
+                     double target_mhz);
+std::vector<CurvePoint> read_points(const std::string& path);
+
+double settle_time(const std::vector<double>& time,
+                   const std::vector<double>& value, const Window& window,
+                   double tolerance);
+double reach_time(const std::vector<double>& time,
+                  const std::vector<double>& value, const Window& window,
+                  double fraction);
+
 // ---------------------------------------------------------------- command line
 
 int run(const std::vector<std::string>& args, std::ostream& out,

@@ -422,6 +422,151 @@ void test_failures()
 
 // ---------------------------------------------------------------- runner
 
+// ---------------------------------------------------------------- DCO tables
+
+// A DAC whose sum is i0 * 1.25^band * (base + 16 coarse + fine) / base, with
+// one coarse step per band optionally moved.
+Table make_dac(double base, double band_ratio, int wide_band = -1, double wide = 16,
+               int narrow_band = -1, double narrow = 16)
+{
+    Table table;
+    table.source = "synthetic DAC";
+    table.names = {"v-sweep", "i(vsense)"};
+    table.columns.assign(2, {});
+    for (int code = 0; code < DacTable::codes; ++code) {
+        const int band = code / 128;
+        const int fine = (code / 64) % 2 * 32;
+        const int coarse = code % 64;
+        double units = base + 16.0 * coarse + fine;
+        if (band == wide_band && coarse >= 32)
+            units += wide - 16;
+        if (band == narrow_band && coarse >= 32)
+            units += narrow - 16;
+        table.columns[0].push_back(code);
+        table.columns[1].push_back(200e-6 * std::pow(band_ratio, band) * units / base);
+    }
+    return table;
+}
+
+void test_dac_table()
+{
+    const DacTable plain = dac_table(make_dac(4000, 1.25), "vsense");
+    near(plain.at(2, 10, 16), 200e-6 * 1.5625 * 4176 / 4000, 1e-15, "DAC sum at a mid fine count");
+    const auto even = coarse_steps(plain);
+    near(even.min_fine, 16, 1e-9, "even coarse steps, narrowest");
+    near(even.max_fine, 16, 1e-9, "even coarse steps, widest");
+
+    // The wide step first in one table and last in the other.
+    const auto early = coarse_steps(dac_table(make_dac(4000, 1.25, 1, 20, 6, 12), "vsense"));
+    near(early.max_fine, 20, 1e-9, "widest major carry, wide band first");
+    near(early.min_fine, 12, 1e-9, "narrowest major carry, wide band first");
+    const auto late = coarse_steps(dac_table(make_dac(4000, 1.25, 6, 20, 1, 12), "vsense"));
+    near(late.max_fine, 20, 1e-9, "widest major carry, wide band last");
+    near(late.min_fine, 12, 1e-9, "narrowest major carry, wide band last");
+
+    Table short_table = make_dac(4000, 1.25);
+    short_table.columns[0].pop_back();
+    short_table.columns[1].pop_back();
+    expect_error([&] { dac_table(short_table, "vsense"); }, "rows, expected 1024",
+                 "DAC table with a row missing");
+    Table skipped = make_dac(4000, 1.25);
+    skipped.columns[0][5] = 6;
+    expect_error([&] { dac_table(skipped, "vsense"); }, "expected 5",
+                 "DAC table with a code out of order");
+    Table negative = make_dac(4000, 1.25);
+    negative.columns[1][7] = -1e-6;
+    expect_error([&] { dac_table(negative, "vsense"); }, "not positive",
+                 "DAC table with a negative sum");
+}
+
+void test_curve()
+{
+    // A power law is a straight line in log-log, so the cubic is exact.
+    const MonotoneCurve square({{1, 1}, {2, 4}, {4, 16}, {8, 64}});
+    near(square(3), 9, 1e-9, "curve through a power law");
+    near(square(1), 1, 1e-12, "curve at its first point");
+    near(square(8), 64, 1e-9, "curve at its last point");
+    const MonotoneCurve unordered({{4, 16}, {1, 1}, {8, 64}, {2, 4}});
+    near(unordered(6), 36, 1e-9, "curve from unordered points");
+
+    expect_error([] { MonotoneCurve({{1, 2}, {2, 1}}); }, "does not rise",
+                 "falling frequency");
+    expect_error([] { MonotoneCurve({{1, 2}}); }, "at least two", "one curve point");
+    expect_error([&] { square(9); }, "outside", "curve beyond its last point");
+    expect_error([&] { square(0.5); }, "outside", "curve below its first point");
+}
+
+void test_dco_figures()
+{
+    // f in MHz equals the DAC sum in uA.
+    const MonotoneCurve linear({{100e-6, 100}, {10e-3, 10000}});
+    const DacTable table = dac_table(make_dac(4000, 1.25), "vsense");
+    const auto figures = dco_figures(table, linear, 480, 720);
+    near(figures.fmin_mhz, 200, 1e-6, "lowest frequency");
+    near(figures.fmax_mhz, 200 * std::pow(1.25, 7) * 5040 / 4000, 1e-6, "highest frequency");
+    near(figures.overlap_min_pct, 100, 1e-6, "least overlap, fine range of two steps");
+    near(figures.fine_ppm_all, 1e6 / 4000, 1e-6, "largest fine step, every code");
+    near(figures.coarse_step_max_fine, 16, 1e-9, "coarse step in the figures");
+
+    // Bands of 1.3 leave a gap at each band edge, which reads negative.
+    const auto gapped = dco_figures(dac_table(make_dac(4000, 1.3), "vsense"), linear, 480, 720);
+    near(gapped.overlap_min_pct, (1.26 - 1.3) / (1.3 * 16 / 4000) * 100, 1e-6,
+         "band edge gap");
+
+    // Inside the lock range only bands 4 and 5 count.
+    const double lowest_locked = 200 * std::pow(1.25, 4);
+    bool found = false;
+    for (int coarse = 0; coarse < 64 && !found; ++coarse)
+        found = 200 * std::pow(1.25, 3) * (4000 + 16.0 * coarse + 32) / 4000 >= 480;
+    check(found, "band 3 reaches the lock range");
+    check(figures.fine_ppm_lock < figures.fine_ppm_all + 1e-9 && figures.fine_ppm_lock > 0,
+          "fine step in the lock range");
+    check(lowest_locked > 480, "band 4 lies inside the lock range");
+}
+
+void test_points_and_tune()
+{
+    const DacTable table = dac_table(make_dac(4000, 1.25), "vsense");
+    const auto codes = spread_codes(table, 4);
+    check(codes.size() == 4, "four transient points", std::to_string(codes.size()));
+    check(codes.front() == 0, "first point at the lowest sum");
+    check(codes.back() == 7 * 128 + 64 + 63, "last point at the highest sum");
+
+    const MonotoneCurve linear({{100e-6, 100}, {10e-3, 10000}});
+    const auto choice = tune_code(table, linear, 720);
+    near(choice.f_mhz, 720, 720 * 2 / 4000.0, "tuned frequency within half a fine step");
+    check(choice.fine >= 8 && choice.fine <= 24, "tuned fine count near mid-range",
+          std::to_string(choice.fine));
+    expect_error([&] { tune_code(table, linear, 5000); }, "no code", "target out of reach");
+}
+
+void test_settling()
+{
+    // First-order step of 1 ns time constant from t = 10 ns.
+    std::vector<double> time, value, ramp;
+    for (int i = 0; i <= 4000; ++i) {
+        const double t = i * 10e-12;
+        time.push_back(t);
+        value.push_back(t < 10e-9 ? 0 : 1 - std::exp(-(t - 10e-9) / 1e-9));
+        ramp.push_back(t < 10e-9 ? 0 : std::min(1.0, (t - 10e-9) / 10e-9));
+    }
+    near(settle_time(time, value, Window{10e-9, 40e-9}, 0.01), std::log(100) * 1e-9,
+         20e-12, "settling to 1 %");
+    near(reach_time(time, ramp, Window{10e-9, 40e-9}, 0.9), 9e-9, 20e-12, "ramp at 90 %");
+
+    std::vector<double> falling;
+    for (double v : ramp)
+        falling.push_back(1 - v);
+    near(reach_time(time, falling, Window{10e-9, 40e-9}, 0.9), 9e-9, 20e-12,
+         "falling ramp at 90 %");
+
+    // A signal still moving at the end of the window has not settled.
+    expect_error([&] { settle_time(time, ramp, Window{0, 15e-9}, 0.01); }, "not settled",
+                 "settling past the window");
+    expect_error([&] { settle_time(time, value, Window{10e-9, 40e-9}, 0); }, "positive",
+                 "zero tolerance");
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -436,7 +581,10 @@ int main(int argc, char** argv)
         {"periods", test_periods},     {"duty", test_duty},
         {"time error", test_time_error}, {"edge pairs", test_edge_errors},
         {"power", test_power},
-        {"reference file", test_reference_file}, {"failures", test_failures}};
+        {"reference file", test_reference_file}, {"failures", test_failures},
+        {"DAC table", test_dac_table},   {"curve", test_curve},
+        {"DCO figures", test_dco_figures}, {"points and tune", test_points_and_tune},
+        {"settling", test_settling}};
 
     for (const auto& group : groups) {
         try {

@@ -2,25 +2,44 @@
 * helvo_cdac.spice : 6-bit binary coarse current DAC over a base
 * ============================================================================
 
-.subckt helvo_cdac c0 c1 c2 c3 c4 c5 nbias isum vss
+.subckt helvo_cdac c0 c1 c2 c3 c4 c5 nbias nbase isum idump vdd vss
 
 * fixed base
-XMbase  isum     nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=3300
+XMbase  isum     nbase    vss      vss      sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58   m=29 mult=29  $ 3712 fine units
+
+* bit inverters
+XMi0p   c0_n     c0       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMi0n   c0_n     c0       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMi1p   c1_n     c1       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMi1n   c1_n     c1       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMi2p   c2_n     c2       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMi2n   c2_n     c2       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMi3p   c3_n     c3       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMi3n   c3_n     c3       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMi4p   c4_n     c4       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMi4n   c4_n     c4       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMi5p   c5_n     c5       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMi5n   c5_n     c5       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 
 * binary bits, 16 fine units per LSB
-* The switches sit at the drains. A source switch leaves the unit to charge
-* its own source when it opens, and its current then dies only as 1/t,
-* still about 4 % of a 512-unit bit after 4 ns.
+* Each bit is steered between isum and idump, so its drain never collapses
+* and the long unit devices kick no charge into the gate line.
 XMs0    isum     c0       x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
-XMu0    x0       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=16
+XMd0    idump    c0_n     x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMu0    x0       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=1 mult=1
 XMs1    isum     c1       x1       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
-XMu1    x1       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=32
+XMd1    idump    c1_n     x1       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMu1    x1       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=2 mult=2
 XMs2    isum     c2       x2       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
-XMu2    x2       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=64
+XMd2    idump    c2_n     x2       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMu2    x2       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=4 mult=4
 XMs3    isum     c3       x3       vss      sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
-XMu3    x3       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=128
+XMd3    idump    c3_n     x3       vss      sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMu3    x3       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=8 mult=8
 XMs4    isum     c4       x4       vss      sky130_fd_pr__nfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   m=1
-XMu4    x4       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=256
+XMd4    idump    c4_n     x4       vss      sky130_fd_pr__nfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   m=1
+XMu4    x4       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=16 mult=16
 XMs5    isum     c5       x5       vss      sky130_fd_pr__nfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3    ps=7.3    m=1
-XMu5    x5       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=512
+XMd5    idump    c5_n     x5       vss      sky130_fd_pr__nfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3    ps=7.3    m=1
+XMu5    x5       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=32 mult=32
 .ends helvo_cdac

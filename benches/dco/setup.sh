@@ -1,0 +1,84 @@
+# ============================================================================
+# setup.sh : run folder and deck helpers of the DCO benches
+# ============================================================================
+# Sourced by dco.sh, tune_dco.sh and steps.sh.
+
+dco_root=${dco_root:-$PWD}
+dco_cells=(sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_4)
+
+# dco_folder DIR: links the sign-off header, netlist and the DCO's own files
+# into DIR, where the decks include them by plain names
+dco_folder() {
+    local dir=$1 cell lib
+    : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+    : "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+    mkdir -p "$dir"
+    ln -sf "$SIGNOFF_HEADER" "$dir/header.spice"
+    ln -sf "$SIGNOFF_NETLIST" "$dir/netlist.spice"
+    ln -sf "$dco_root/spice/helvo_dco.spice" "$dir/helvo_dco.spice"
+    ln -sf "$dco_root/benches/lib/phase_load.spice" "$dir/phase_load.spice"
+
+    # The sign-off netlist carries the kit cells only when it found them in
+    # use, so the library is read when any of the drivers is missing.
+    echo "* kit cells" >"$dir/kit_cells.spice"
+    for cell in "${dco_cells[@]}"; do
+        if ! grep -qi "^\.subckt $cell " "$SIGNOFF_NETLIST"; then
+            lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+            [[ -r $lib ]] || { echo "dco: kit cell library $lib is missing" >&2; return 1; }
+            echo ".include $lib" >>"$dir/kit_cells.spice"
+            break
+        fi
+    done
+}
+
+# dco_deck NAME DIR: copies benches/dco/NAME into DIR with the corner's supplies
+dco_deck() {
+    local name=$1 dir=$2
+    : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
+    : "${SIGNOFF_VDD_DCO:?SIGNOFF_VDD_DCO is not set}"
+    sed -e "s/^\.param vdd_v  = .*/.param vdd_v  = $SIGNOFF_VDD/" \
+        -e "s/^\.param vdco_v = .*/.param vdco_v = $SIGNOFF_VDD_DCO/" \
+        -e "s/^let vdd_v = .*/let vdd_v = $SIGNOFF_VDD/" \
+        "$dco_root/benches/dco/$name" >"$dir/$name"
+}
+
+# dco_run DIR DECK: one ngspice run in DIR, failing on any error line
+dco_run() {
+    local dir=$1 deck=$2 log=${2%.cir}.log
+    if ! (cd "$dir" && ngspice -b "$deck" >"$log" 2>&1); then
+        echo "dco: ngspice failed on $dir/$deck, see $dir/$log" >&2
+        return 1
+    fi
+    if grep -qiE "^(error|.*fatal)" "$dir/$log"; then
+        echo "dco: ngspice reported an error in $dir/$log" >&2
+        return 1
+    fi
+}
+
+# dco_points DIR POINTS: sets the transient deck's lists from lines
+# "point band coarse fine isum from stop step"
+dco_points() {
+    local dir=$1 points=$2
+    local codes steps stops
+    codes=$(cut -d' ' -f1 "$points" | tr '\n' ' ')
+    stops=$(cut -d' ' -f7 "$points" | tr '\n' ' ')
+    steps=$(cut -d' ' -f8 "$points" | tr '\n' ' ')
+    sed -i -e "s/^set points = .*/set points = ( $codes)/" \
+        -e "s/^set steps  = .*/set steps  = ( $steps)/" \
+        -e "s/^set stops  = .*/set stops  = ( $stops)/" "$dir/tran.cir"
+}
+
+# dco_curve DIR POINTS CURVE: writes "isum f_mhz" for each transient point
+dco_curve() {
+    local dir=$1 points=$2 curve=$3
+    local meas=$dco_root/build/bin/helvo_meas level point band coarse fine isum from stop step f
+    level=$(echo "$SIGNOFF_VDD_DCO" | sed 's/$/ \/ 2/' | bc -l)
+    : >"$curve"
+    while read -r point band coarse fine isum from stop step; do
+        f=$("$meas" freq "$dir/wave_$point" --sig p0 --level "$level" \
+            --from "$from" --to "$stop" --max-step "$step") ||
+            { echo "dco: no frequency at band $band coarse $coarse fine $fine" >&2; return 1; }
+        echo "$isum $f" >>"$curve"
+        echo "dco: band $band coarse $coarse fine $fine at $isum A: $f MHz" >&2
+    done <"$points"
+}

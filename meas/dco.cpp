@@ -1,0 +1,365 @@
+// ============================================================================
+// dco.cpp : DCO code tables, frequency curve and settling
+// ============================================================================
+#include "helvo_meas.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace helvo {
+
+// ---------------------------------------------------------------- codes
+
+int DacTable::index(int band, int coarse, int fine_high)
+{
+    return band * 128 + fine_high * 64 + coarse;
+}
+
+double DacTable::at(int band, int coarse, int fine) const
+{
+    if (band < 0 || band >= bands || coarse < 0 || coarse >= coarse_codes ||
+        fine < 0 || fine > fine_units)
+        throw MeasError("code out of range: band " + std::to_string(band) +
+                        " coarse " + std::to_string(coarse) + " fine " +
+                        std::to_string(fine));
+    const double low = isum[index(band, coarse, 0)];
+    const double high = isum[index(band, coarse, 1)];
+    return low + (high - low) * fine / fine_units;
+}
+
+DacTable dac_table(const Table& table, const std::string& column)
+{
+    const auto& code = table.time();
+    const auto& current = table.column(column);
+    if (code.size() != DacTable::codes)
+        throw MeasError(table.source + ": " + std::to_string(code.size()) +
+                        " rows, expected " +
+                        std::to_string(DacTable::codes));
+
+    DacTable result;
+    result.isum.assign(DacTable::codes, 0.0);
+    for (size_t i = 0; i < code.size(); ++i) {
+        if (std::fabs(code[i] - static_cast<double>(i)) > 1e-6)
+            throw MeasError(table.source + ": row " + std::to_string(i + 1) +
+                            " holds code " + std::to_string(code[i]) +
+                            ", expected " + std::to_string(i));
+        if (!(current[i] > 0))
+            throw MeasError(table.source + ": DAC sum at code " +
+                            std::to_string(i) + " is not positive");
+        result.isum[i] = current[i];
+    }
+    return result;
+}
+
+// ---------------------------------------------------------------- coarse steps
+
+CoarseSteps coarse_steps(const DacTable& table)
+{
+    CoarseSteps steps{1e300, -1e300};
+    for (int band = 0; band < DacTable::bands; ++band)
+        for (int coarse = 0; coarse + 1 < DacTable::coarse_codes; ++coarse) {
+            const double unit = (table.at(band, coarse, DacTable::fine_units) -
+                                 table.at(band, coarse, 0)) /
+                                DacTable::fine_units;
+            if (!(unit > 0))
+                throw MeasError("fine range is not positive at band " +
+                                std::to_string(band) + " coarse " +
+                                std::to_string(coarse));
+            const double step =
+                (table.at(band, coarse + 1, 0) - table.at(band, coarse, 0)) / unit;
+            steps.min_fine = std::min(steps.min_fine, step);
+            steps.max_fine = std::max(steps.max_fine, step);
+        }
+    return steps;
+}
+
+// ---------------------------------------------------------------- frequency curve
+
+MonotoneCurve::MonotoneCurve(std::vector<CurvePoint> points)
+{
+    std::sort(points.begin(), points.end(),
+              [](const CurvePoint& a, const CurvePoint& b) { return a.x < b.x; });
+    if (points.size() < 2)
+        throw MeasError("the frequency curve needs at least two points");
+    for (const auto& point : points) {
+        if (!(point.x > 0) || !(point.y > 0))
+            throw MeasError("the frequency curve needs positive points");
+        x_.push_back(std::log(point.x));
+        y_.push_back(std::log(point.y));
+    }
+    for (size_t i = 0; i + 1 < x_.size(); ++i) {
+        if (!(x_[i + 1] > x_[i]))
+            throw MeasError("two curve points share one DAC sum");
+        if (!(y_[i + 1] > y_[i]))
+            throw MeasError("the frequency does not rise with the DAC sum between "
+                            "points " + std::to_string(i) + " and " +
+                            std::to_string(i + 1));
+    }
+
+    // Fritsch-Carlson slopes keep the cubic monotonic between points.
+    const size_t n = x_.size();
+    std::vector<double> secant(n - 1);
+    for (size_t i = 0; i + 1 < n; ++i)
+        secant[i] = (y_[i + 1] - y_[i]) / (x_[i + 1] - x_[i]);
+    slope_.assign(n, 0.0);
+    slope_[0] = secant[0];
+    slope_[n - 1] = secant[n - 2];
+    for (size_t i = 1; i + 1 < n; ++i)
+        slope_[i] = (secant[i - 1] + secant[i]) / 2;
+    for (size_t i = 0; i + 1 < n; ++i) {
+        const double a = slope_[i] / secant[i];
+        const double b = slope_[i + 1] / secant[i];
+        const double norm = a * a + b * b;
+        if (norm > 9) {
+            const double scale = 3 / std::sqrt(norm);
+            slope_[i] = scale * a * secant[i];
+            slope_[i + 1] = scale * b * secant[i];
+        }
+    }
+}
+
+double MonotoneCurve::operator()(double x) const
+{
+    const double u = std::log(x);
+    const double span = 1e-6;
+    if (u < x_.front() - span || u > x_.back() + span)
+        throw MeasError("DAC sum " + std::to_string(x) +
+                        " lies outside the measured curve");
+    size_t i = std::upper_bound(x_.begin(), x_.end(), u) - x_.begin();
+    i = std::min(std::max<size_t>(i, 1), x_.size() - 1) - 1;
+    const double h = x_[i + 1] - x_[i];
+    const double t = std::min(std::max((u - x_[i]) / h, 0.0), 1.0);
+    const double t2 = t * t;
+    const double t3 = t2 * t;
+    const double y = (2 * t3 - 3 * t2 + 1) * y_[i] + (t3 - 2 * t2 + t) * h * slope_[i] +
+                     (-2 * t3 + 3 * t2) * y_[i + 1] + (t3 - t2) * h * slope_[i + 1];
+    return std::exp(y);
+}
+
+// ---------------------------------------------------------------- figures
+
+DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,
+                       double lock_min_mhz, double lock_max_mhz)
+{
+    const int fine = DacTable::fine_units;
+    auto f = [&](int band, int coarse, int units) {
+        return curve(table.at(band, coarse, units));
+    };
+
+    DcoFigures figures{};
+    figures.fmin_mhz = 1e300;
+    figures.fmax_mhz = -1e300;
+    figures.overlap_min_pct = 1e300;
+    figures.fine_ppm_lock = 0;
+    figures.fine_ppm_all = 0;
+    const CoarseSteps steps = coarse_steps(table);
+    figures.coarse_step_min_fine = steps.min_fine;
+    figures.coarse_step_max_fine = steps.max_fine;
+
+    for (int band = 0; band < DacTable::bands; ++band)
+        for (int coarse = 0; coarse < DacTable::coarse_codes; ++coarse) {
+            const double low = f(band, coarse, 0);
+            const double high = f(band, coarse, fine);
+            figures.fmin_mhz = std::min(figures.fmin_mhz, low);
+            figures.fmax_mhz = std::max(figures.fmax_mhz, high);
+
+            const double ppm = (high - low) / fine / low * 1e6;
+            figures.fine_ppm_all = std::max(figures.fine_ppm_all, ppm);
+            if (high >= lock_min_mhz && low <= lock_max_mhz)
+                figures.fine_ppm_lock = std::max(figures.fine_ppm_lock, ppm);
+
+            // The band edge is taken against the first coarse step of the
+            // band above.
+            double next = 0;
+            double step = 0;
+            if (coarse + 1 < DacTable::coarse_codes) {
+                next = f(band, coarse + 1, 0);
+                step = next - low;
+            } else if (band + 1 < DacTable::bands) {
+                next = f(band + 1, 0, 0);
+                step = f(band + 1, 1, 0) - next;
+            } else {
+                continue;
+            }
+            if (!(step > 0))
+                throw MeasError("coarse step not positive above band " +
+                                std::to_string(band) + " coarse " +
+                                std::to_string(coarse));
+            figures.overlap_min_pct =
+                std::min(figures.overlap_min_pct, (high - next) / step * 100);
+        }
+    return figures;
+}
+
+// ---------------------------------------------------------------- transient points
+
+std::vector<int> spread_codes(const DacTable& table, int count)
+{
+    if (count < 2)
+        throw MeasError("at least two transient points are needed");
+    int low = 0;
+    int high = 0;
+    for (int i = 0; i < DacTable::codes; ++i) {
+        if (table.isum[i] < table.isum[low])
+            low = i;
+        if (table.isum[i] > table.isum[high])
+            high = i;
+    }
+
+    // Points spaced evenly in log(DAC sum), each taken as the nearest code.
+    std::vector<int> chosen{low};
+    const double span = std::log(table.isum[high] / table.isum[low]);
+    for (int k = 1; k + 1 < count; ++k) {
+        const double target = std::log(table.isum[low]) + span * k / (count - 1);
+        int best = low;
+        for (int i = 0; i < DacTable::codes; ++i)
+            if (std::fabs(std::log(table.isum[i]) - target) <
+                std::fabs(std::log(table.isum[best]) - target))
+                best = i;
+        if (std::find(chosen.begin(), chosen.end(), best) == chosen.end())
+            chosen.push_back(best);
+    }
+    if (std::find(chosen.begin(), chosen.end(), high) == chosen.end())
+        chosen.push_back(high);
+    return chosen;
+}
+
+TuneChoice tune_code(const DacTable& table, const MonotoneCurve& curve,
+                     double target_mhz)
+{
+    const int fine = DacTable::fine_units;
+    TuneChoice best{-1, 0, 0, 0};
+    double best_score = 1e300;
+    for (int band = 0; band < DacTable::bands; ++band)
+        for (int coarse = 0; coarse < DacTable::coarse_codes; ++coarse) {
+            const double low = curve(table.at(band, coarse, 0));
+            const double high = curve(table.at(band, coarse, fine));
+            if (target_mhz < low || target_mhz > high)
+                continue;
+
+            // f is monotonic in the fine count, so bisect the count.
+            int lo = 0;
+            int hi = fine;
+            while (hi - lo > 1) {
+                const int mid = (lo + hi) / 2;
+                (curve(table.at(band, coarse, mid)) < target_mhz ? lo : hi) = mid;
+            }
+            const double f_lo = curve(table.at(band, coarse, lo));
+            const double f_hi = curve(table.at(band, coarse, hi));
+            const int count = (target_mhz - f_lo < f_hi - target_mhz) ? lo : hi;
+
+            // The count nearest mid-range leaves the loop room both ways.
+            const double score = std::abs(count - fine / 2);
+            if (score < best_score) {
+                best_score = score;
+                best = {band, coarse, count, curve(table.at(band, coarse, count))};
+            }
+        }
+    if (best.band < 0)
+        throw MeasError("no code reaches " + std::to_string(target_mhz) + " MHz");
+    return best;
+}
+
+// ---------------------------------------------------------------- settling
+
+double settle_time(const std::vector<double>& time,
+                   const std::vector<double>& value, const Window& window,
+                   double tolerance)
+{
+    if (!(tolerance > 0))
+        throw MeasError("settling tolerance must be positive");
+    std::vector<size_t> inside;
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= window.from && time[i] <= window.to)
+            inside.push_back(i);
+    if (inside.size() < 10)
+        throw MeasError("too few samples in the settling window");
+
+    // The final value is the mean of the last tenth of the window.
+    const double tail_start = window.to - (window.to - window.from) / 10;
+    const double final_value =
+        mean_value(time, value, Window{tail_start, window.to});
+    double last_out = window.from;
+    for (size_t i : inside)
+        if (std::fabs(value[i] - final_value) > tolerance)
+            last_out = time[i];
+    if (last_out >= tail_start)
+        throw MeasError("the signal has not settled before the last tenth of "
+                        "the window");
+    return last_out - window.from;
+}
+
+double reach_time(const std::vector<double>& time,
+                  const std::vector<double>& value, const Window& window,
+                  double fraction)
+{
+    size_t last = time.size();
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] <= window.to)
+            last = i;
+    if (last == time.size() || time[last] < window.from)
+        throw MeasError("no samples in the window");
+    double start = value[last];
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] >= window.from) {
+            start = value[i];
+            break;
+        }
+    const double final_value = value[last];
+    const double level = start + fraction * (final_value - start);
+    const bool rising = final_value > start;
+    for (size_t i = 1; i <= last; ++i) {
+        if (time[i] < window.from)
+            continue;
+        const bool crossed = rising ? value[i] >= level : value[i] <= level;
+        if (crossed) {
+            const double t0 = time[i - 1];
+            const double v0 = value[i - 1];
+            if (t0 < window.from || value[i] == v0)
+                return time[i] - window.from;
+            return t0 + (level - v0) / (value[i] - v0) * (time[i] - t0) -
+                   window.from;
+        }
+    }
+    throw MeasError("the signal never reaches its final value");
+}
+
+// ---------------------------------------------------------------- points file
+
+std::vector<CurvePoint> read_points(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError(path + ": cannot open points file");
+    std::vector<CurvePoint> points;
+    std::string line;
+    long line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream stream(line);
+        std::vector<std::string> fields;
+        std::string field;
+        while (stream >> field)
+            fields.push_back(field);
+        if (fields.empty() || fields[0][0] == '#')
+            continue;
+        const std::string where = path + ":" + std::to_string(line_number);
+        if (fields.size() != 2)
+            throw MeasError(where + ": expected 'isum_a f_mhz'");
+        char* end = nullptr;
+        const double x = std::strtod(fields[0].c_str(), &end);
+        if (*end != '\0')
+            throw MeasError(where + ": not a number: '" + fields[0] + "'");
+        const double y = std::strtod(fields[1].c_str(), &end);
+        if (*end != '\0')
+            throw MeasError(where + ": not a number: '" + fields[1] + "'");
+        points.push_back({x, y});
+    }
+    if (points.empty())
+        throw MeasError(path + ": no points");
+    return points;
+}
+
+}  // namespace helvo
