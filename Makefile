@@ -11,7 +11,7 @@ CONFIG   := signoff/helvo.toml
 # longest, and starting all of them together ends CI soonest.
 JOBS     ?= 12
 
-.PHONY: all setup test check signoff pending loop-tt dco-tt divider-tt plots clean
+.PHONY: all setup test check signoff pending loop-tt dco-tt dco-sweep divider-tt plots clean
 
 all: meas cosim
 
@@ -42,6 +42,11 @@ loop-tt: all
 
 dco-tt: all
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
+
+# Transient of every band and coarse end code at tt and 125 C, on the header
+# and netlist of a fresh dco-tt run. It takes hours and stays out of CI.
+dco-sweep: dco-tt
+	bash benches/dco/sweep.sh $(BUILD)/signoff/helvo.sim.dco/spec/dco/tt_temp_125 $(BUILD)/dco_sweep
 
 divider-tt: all
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt

@@ -21,7 +21,7 @@ gain_high=1.6e12      # most f over DAC sum, Hz/A, sizes the time steps
 lock_min=480          # lock range, MHz
 lock_max=720
 t_en=2.05e-9          # settle.cir: dco_en edge at its driver
-t_codes=400e-9        # settle.cir: first code change
+t_codes=800e-9        # settle.cir: first code change
 
 # ---------------------------------------------------------------- DC table and settling
 dco_folder "$run"
@@ -51,12 +51,12 @@ start_ns=$(for line in nbias nfine nbase; do
 done | sort -g | tail -n 1)
 echo "bias_start_ns = $start_ns"
 
-# DAC settling at band 0 is the worst of four steps (coarse 31 to 32 and back,
-# fine 14 to 18 and back, 40 ns apart): the time from the source edge to the
-# last excursion of the DAC sum beyond half a fine unit from its mean 36 to
-# 40 ns after the edge.
+# DAC settling at band 0 is the worst of four steps, 40 ns apart once the bias
+# has run for 800 ns: coarse 31 to 32 and back, fine 14 to 18 and back. Each
+# is the time from the source edge to the last excursion of the DAC sum
+# beyond half a fine unit from its mean 36 to 40 ns after the edge.
 tolerance=$("$meas" dacunit "$run/dc_table.txt" --sig vsense --band 0 --coarse 31 --frac 0.5)
-settle_ns=$(for edge in 400e-9 440e-9 480e-9 520e-9; do
+settle_ns=$(for edge in 800e-9 840e-9 880e-9 920e-9; do
     stop=$(echo "$edge" | sed 's/e-9$//')
     "$meas" settle "$run/settle.txt" --sig vsense --from "$edge" --to "$((stop + 40))e-9" \
         --tol "$tolerance"

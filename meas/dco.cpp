@@ -199,6 +199,12 @@ std::vector<int> spread_codes(const DacTable& table, int count)
 {
     if (count < 2)
         throw MeasError("at least two transient points are needed");
+    if (count >= DacTable::codes) {
+        std::vector<int> every(DacTable::codes);
+        for (int i = 0; i < DacTable::codes; ++i)
+            every[i] = i;
+        return every;
+    }
     int low = 0;
     int high = 0;
     for (int i = 0; i < DacTable::codes; ++i) {

@@ -513,15 +513,11 @@ void test_dco_figures()
     near(gapped.overlap_min_pct, (1.26 - 1.3) / (1.3 * 16 / 4000) * 100, 1e-6,
          "band edge gap");
 
-    // Inside the lock range only bands 4 and 5 count.
-    const double lowest_locked = 200 * std::pow(1.25, 4);
-    bool found = false;
-    for (int coarse = 0; coarse < 64 && !found; ++coarse)
-        found = 200 * std::pow(1.25, 3) * (4000 + 16.0 * coarse + 32) / 4000 >= 480;
-    check(found, "band 3 reaches the lock range");
-    check(figures.fine_ppm_lock < figures.fine_ppm_all + 1e-9 && figures.fine_ppm_lock > 0,
-          "fine step in the lock range");
-    check(lowest_locked > 480, "band 4 lies inside the lock range");
+    // Only band 4, coarse 5 to 8 meets a lock range of 501 to 505 MHz, and
+    // coarse 5 has the largest fine step of those.
+    const auto narrow = dco_figures(table, linear, 501, 505);
+    near(narrow.fine_ppm_lock, 1e6 / 4080, 1e-6, "largest fine step in the lock range");
+    near(narrow.fine_ppm_all, 1e6 / 4000, 1e-6, "largest fine step outside the lock range");
 }
 
 void test_points_and_tune()

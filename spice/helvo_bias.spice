@@ -18,6 +18,7 @@ XMp2    pg       pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4    
 XMn1    ng       ng       vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
 XMn2    pg       ng       rs       vss      sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=4  $ K = 4
 XR1     rs       vss      vss      sky130_fd_pr__res_high_po_0p35 l=16 mult=1
+XMcpg   vdd      pg       vdd      vdd      sky130_fd_pr__pfet_01v8      w=10    l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=1  $ loop compensation, rings at ss -40 C without it
 
 * start-up
 * The weak pull-up holds st high while ng is low, so XMst pulls pg down and
@@ -34,7 +35,7 @@ XMst    pg       st       vss      vss      sky130_fd_pr__nfet_01v8      w=1    
 XRk     en_n     kd       vss      sky130_fd_pr__res_high_po_0p35 l=100 mult=1
 XMkc    vss      kd       vss      vss      sky130_fd_pr__nfet_01v8      w=5     l=5    ad=1.45   as=1.45   pd=10.58  ps=10.58  m=1  $ kick timing capacitor
 XMka    p2       en       ka       vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
-XMkb    ka       kd       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1  $ sets the kick current
+XMkb    ka       kd       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1  $ sets the kick current
 
 * power-down clamps
 XMcp    pg       en       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
@@ -83,7 +84,7 @@ XMob1s  nbase    b2_n     yob1     vdd      sky130_fd_pr__pfet_01v8      w=1.44 
 * ----------------------------------------------------------------- DAC diodes
 XMdc    nbias    nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=32 mult=32  $ coarse unit, 32 in parallel
 XMdf    nfine    nfine    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=3    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=66 mult=66  $ fine unit, 66 in parallel for a 1:16 step
-XMdb    nbase    nbase    vss      vss      sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58   m=1  $ 1/29 of the base
+XMdb    nbase    nbase    vss      vss      sky130_fd_pr__nfet_01v8      w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1  $ 1/29 of the base
 Cw_nbias nbias    vss      20f  $ wire load, estimate
 Cw_nfine nfine    vss      20f  $ wire load, estimate
 Cw_nbase nbase    vss      10f  $ wire load, estimate

@@ -6,11 +6,11 @@
 .param vdd_v  = 1.8
 .param vdco_v = 1.8
 .param t_en   = 2n
-.param t_up   = 400n
-.param t_down = 440n
-.param t_fup  = 480n
-.param t_fdn  = 520n
-.param t_stop = 560n
+.param t_up   = 800n
+.param t_down = 840n
+.param t_fup  = 880n
+.param t_fdn  = 920n
+.param t_stop = 960n
 .param t_edge = 100p
 .csparam t_stop = {t_stop}
 
@@ -84,7 +84,7 @@ Cw_tunen tunen    0        10f  $ wire load, estimate
 .option method=gear klu
 .control
 set num_threads=1
-tran 500p $&t_stop 0 500p
+tran 1n $&t_stop 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt i(vsense) v(nbias) v(nfine) v(nbase) v(en)

@@ -31,6 +31,15 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `minperiod` | `--sig NAME --level V --unit T [--from T0 --to T1]` | shortest period in eighths of T, as an integer |
 | `edges` | `--sig NAME --level V [--from T0 --to T1]` | one rising-edge time a line, in s |
 | `errors` | `--sig NAME --ref NAME --level V [--from T0 --to T1]` | one line `cycle t_ref t_sig error_s` for each rising edge of the signal |
+| `settle` | `--sig NAME --from T0 --to T1 --tol X` | settling time in ns after T0 |
+| `reach` | `--sig NAME --from T0 --to T1 --frac X` | time in ns after T0 at which the signal first covers the fraction X of its change |
+| `dacsteps` | `TABLE --sig NAME` | `coarse_step_min_fine = N` and `coarse_step_max_fine = N` |
+| `dacunit` | `TABLE --sig NAME --band B --coarse C [--frac X]` | X times the fine unit current at that code, in A |
+| `dcopoints` | `TABLE --sig NAME --count N --gain-low G --gain-high G` | one transient point a line, `point band coarse fine isum from stop step` |
+| `dcofreq` | `TABLE --sig NAME --points PFILE --lock-min F --lock-max F` | the DCO figures as `name = number` lines |
+| `dcotune` | `TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G` | the point line of the code nearest F |
+
+`freq` also takes `--max-step T` and then fails when the run had fewer than 50 time steps a period.
 
 ## 4. Methods
 
@@ -51,7 +60,28 @@ positive when the signal is late, and it is right only while it stays within hal
 `minperiod` rounds the shortest period to the nearest eighth of T. A divider output whose half periods are 12 eighths
 of a DCO period, for example, reports 24 for a clean clock and less when a runt pulse appears.
 
-## 5. Errors
+## 5. DCO tables
+
+A DAC table is the `wrdata` file of the DC sweep, whose sweep column counts band × 128 + (fine / 32) × 64 + coarse
+from 0 to 1023 and whose `--sig` column holds the DAC sum. The sum of a fine count between 0 and 32 is interpolated
+linearly, since the fine DAC is a thermometer. A coarse step in fine units is the sum's step to the next coarse code
+at fine 0, divided by one thirty-second of the fine range at the lower code.
+
+A points file holds lines `isum_a f_mhz` from the transients. The frequency of any code is read from a monotonic
+cubic (Fritsch and Carlson) through these points in log-log coordinates, so the points must rise in both columns, and
+a code whose sum lies outside them fails. The overlap of a code is (f(c, 32) − f(c + 1, 0)) / (f(c + 1, 0) − f(c, 0))
+in percent, and at a band edge it is taken against the first coarse step of the band above. `fine_step_max_ppm`
+counts the codes whose fine range meets the lock range, and `fine_step_max_ppm_all` every code.
+
+`dcopoints` spreads its points evenly in log(DAC sum) from the lowest to the highest sum. Its time step gives 55 steps
+a period at gain-high × isum, and its window runs from max(2 ns, 1.5 periods) for four periods, both at gain-low ×
+isum. `dcotune` takes, among the codes whose fine range holds the target, the one whose fine count lies nearest 16.
+
+`settle` takes the final value as the mean of the last tenth of the window and reports the last time the signal lies
+farther than the tolerance from it. It fails when that time falls inside the last tenth. `reach` interpolates the
+crossing and starts from the value at T0.
+
+## 6. Errors
 
 The program exits with status 1 and a message on standard error, and prints no result, when the file or window file
 cannot be opened, a column is missing, a number cannot be read (the message gives the file and line), a row has the
