@@ -56,7 +56,7 @@ XMa0    ya0      pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    
 XMa0s   n1       en_n     ya0      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
 XMa1    ya1      pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
 XMa1s   n1       b0_n     ya1      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
-XMn1d   n1       n1       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=16
+XMn1d   n1       n1       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=16  $ same device as the band legs
 
 * x1.5625 on band1
 XMb0    yb0      n1       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=16
@@ -68,7 +68,7 @@ XMp2d   p2       p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    
 * output legs, x2.44 on band2
 * The band2 legs are 1.44 times wider, so the three lines keep their
 * ratios in every band.
-XMoc0   yoc0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=32 mult=32
+XMoc0   yoc0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=32 mult=32  $ L = 2 for the fine to coarse ratio; 2 % a leg
 XMoc0s  nbias    en_n     yoc0     vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
 XMoc1   yoc1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=32 mult=32
 XMoc1s  nbias    b2_n     yoc1     vdd      sky130_fd_pr__pfet_01v8      w=1.44  l=0.35 ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=4

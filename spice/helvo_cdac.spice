@@ -26,7 +26,7 @@ XMi5n   c5_n     c5       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 
 * and the long unit devices kick no charge into the gate line.
 XMs0    isum     c0       x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMd0    idump    c0_n     x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
-XMu0    x0       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=1 mult=1
+XMu0    x0       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=1 mult=1  $ L = 8 keeps the unit in strong inversion; 1 % a unit
 XMs1    isum     c1       x1       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMd1    idump    c1_n     x1       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMu1    x1       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=2 mult=2
@@ -39,7 +39,7 @@ XMu3    x3       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5  
 XMs4    isum     c4       x4       vss      sky130_fd_pr__nfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   m=1
 XMd4    idump    c4_n     x4       vss      sky130_fd_pr__nfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   m=1
 XMu4    x4       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=16 mult=16
-XMs5    isum     c5       x5       vss      sky130_fd_pr__nfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3    ps=7.3    m=1
+XMs5    isum     c5       x5       vss      sky130_fd_pr__nfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3    ps=7.3    m=1  $ drop under 0.1 V at band 7
 XMd5    idump    c5_n     x5       vss      sky130_fd_pr__nfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3    ps=7.3    m=1
 XMu5    x5       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=32 mult=32
 .ends helvo_cdac

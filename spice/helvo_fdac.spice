@@ -8,9 +8,9 @@
 * thermometer units, steered between isum and idump
 XMi0p   f0_n     f0       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
 XMi0n   f0_n     f0       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
-XMs0    isum     f0       x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMs0    isum     f0       x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1  $ minimum, a fine unit is under 0.4 uA
 XMd0    idump    f0_n     x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
-XMu0    x0       nfine    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=3    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMu0    x0       nfine    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=3    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1  $ moderate inversion at band 0; shorter L starts too slowly
 XMi1p   f1_n     f1       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
 XMi1n   f1_n     f1       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMs1    isum     f1       x1       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1

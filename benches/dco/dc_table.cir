@@ -73,6 +73,7 @@ Cw_idump idump    0        20f  $ wire load, estimate
 * ============================================================================
 * sweep
 * ============================================================================
+.option klu
 .control
 set num_threads=1
 dc vcode 0 1023 1
