@@ -47,7 +47,7 @@ dco_curve "$run" "$run/points.txt" "$run/curve.txt"
 # Bias start is the latest of the three gate lines to reach 90 % of its value
 # at the first code change.
 start_ns=$(for line in nbias nfine nbase; do
-    "$meas" reach "$run/settle.txt" --sig "$line" --from "$t_en" --to "$t_codes" --frac 0.9
+    "$meas" reach "$run/settle.txt" --sig "$line" --from "$t_en" --to "$t_codes" --frac 0.9 || exit 1
 done | sort -g | tail -n 1)
 echo "bias_start_ns = $start_ns"
 
@@ -59,7 +59,7 @@ tolerance=$("$meas" dacunit "$run/dc_table.txt" --sig vsense --band 0 --coarse 3
 settle_ns=$(for edge in 800e-9 840e-9 880e-9 920e-9; do
     stop=$(echo "$edge" | sed 's/e-9$//')
     "$meas" settle "$run/settle.txt" --sig vsense --from "$edge" --to "$((stop + 40))e-9" \
-        --tol "$tolerance"
+        --tol "$tolerance" || exit 1
 done | sort -g | tail -n 1)
 echo "dac_settle_ns = $settle_ns"
 
