@@ -76,15 +76,15 @@ XMof0   yof0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    
 XMof0s  nfine    en_n     yof0     vdd      sky130_fd_pr__pfet_01v8      w=0.5   l=0.35 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
 XMof1   yof1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=4 mult=4
 XMof1s  nfine    b2_n     yof1     vdd      sky130_fd_pr__pfet_01v8      w=0.72  l=0.35 ad=0.2088 as=0.2088 pd=2.02   ps=2.02   m=1
-XMob0   yob0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=8 mult=8
-XMob0s  nbase    en_n     yob0     vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
-XMob1   yob1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=8 mult=8
-XMob1s  nbase    b2_n     yob1     vdd      sky130_fd_pr__pfet_01v8      w=1.44  l=0.35 ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=1
+XMob0   yob0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=32 mult=32
+XMob0s  nbase    en_n     yob0     vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
+XMob1   yob1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=32 mult=32
+XMob1s  nbase    b2_n     yob1     vdd      sky130_fd_pr__pfet_01v8      w=1.44  l=0.35 ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=4
 
 * ----------------------------------------------------------------- DAC diodes
 XMdc    nbias    nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=32 mult=32  $ coarse unit, 32 in parallel
 XMdf    nfine    nfine    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=3    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=66 mult=66  $ fine unit, 66 in parallel for a 1:16 step
-XMdb    nbase    nbase    vss      vss      sky130_fd_pr__nfet_01v8      w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1  $ 1/29 of the base
+XMdb    nbase    nbase    vss      vss      sky130_fd_pr__nfet_01v8      w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4  $ 4/29 of the base, so that code steps barely move nbase
 Cw_nbias nbias    vss      20f  $ wire load, estimate
 Cw_nfine nfine    vss      20f  $ wire load, estimate
 Cw_nbase nbase    vss      10f  $ wire load, estimate
