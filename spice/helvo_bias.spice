@@ -18,7 +18,7 @@ XMp2    pg       pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4    
 XMn1    ng       ng       vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
 XMn2    pg       ng       rs       vss      sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=4  $ K = 4
 XR1     rs       vss      vss      sky130_fd_pr__res_high_po_0p35 l=16 mult=1
-XMcpg   vdd      pg       vdd      vdd      sky130_fd_pr__pfet_01v8      w=10    l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=1  $ loop compensation, rings at ss -40 C without it
+XMcpg   vdd      pg       vdd      vdd      sky130_fd_pr__pfet_01v8      w=20    l=20   ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1  $ loop compensation, the bias rings at -40 C with less
 
 * start-up
 * The weak pull-up holds st high while ng is low, so XMst pulls pg down and
