@@ -16,9 +16,30 @@ XMnx    out      other    rn       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.75 
 
 * --------------------------------------------------------------- phase buffer
 .subckt helvo_ring_buf a y vdd_dco vss
-XMp     y        a        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
-XMn     y        a        vss      vss      sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
+XMp1    m        a        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1  $ small, it loads the ring node
+XMn1    m        a        vss      vss      sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
+XMp2    y        m        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=2.4   l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1  $ fan-out 2.5 each stage into 14 fF
+XMn2    y        m        vss      vss      sky130_fd_pr__nfet_01v8      w=1.2   l=0.15 ad=0.348  as=0.348  pd=2.98   ps=2.98   m=1
 .ends helvo_ring_buf
+
+* ------------------------------------------------------------- divider buffer
+* The first stage is the phase buffer's, so that every ring node carries one
+* of each first stage.
+.subckt helvo_ring_divbuf a y vdd_dco vss
+XMp1    m        a        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+XMn1    m        a        vss      vss      sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
+XMp2    y        m        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=4.8   l=0.15 ad=1.392  as=1.392  pd=10.18  ps=10.18  m=1  $ 35 fF of divider clock inputs and route
+XMn2    y        m        vss      vss      sky130_fd_pr__nfet_01v8      w=2.4   l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+.ends helvo_ring_divbuf
+
+* --------------------------------------------------------------- dummy load
+* Gate area of the feedback divider's three clocked flip-flops and the
+* fallback divider's clock inverter, with their route.
+.subckt helvo_ring_dload y vdd_dco vss
+XMp     vdd_dco  y        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=8.4   l=0.15 ad=2.436  as=2.436  pd=17.38  ps=17.38  m=1
+XMn     vss      y        vss      vss      sky130_fd_pr__nfet_01v8      w=5.46  l=0.15 ad=1.5834 as=1.5834 pd=11.5   ps=11.5   m=1
+Cw      y        vss      13f  $ wire load, estimate
+.ends helvo_ring_dload
 
 * ----------------------------------------------------------------------- ring
 .subckt helvo_ring tunep tunen en p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd_dco vss
@@ -72,16 +93,32 @@ Xbuf4   a0   p4 vdd_dco vss helvo_ring_buf
 Xbuf5   b1   p5 vdd_dco vss helvo_ring_buf
 Xbuf6   a2   p6 vdd_dco vss helvo_ring_buf
 Xbuf7   b3   p7 vdd_dco vss helvo_ring_buf
+Cw_p0   p0   vss 5f  $ wire load, estimate
+Cw_p1   p1   vss 5f  $ wire load, estimate
+Cw_p2   p2   vss 5f  $ wire load, estimate
+Cw_p3   p3   vss 5f  $ wire load, estimate
+Cw_p4   p4   vss 5f  $ wire load, estimate
+Cw_p5   p5   vss 5f  $ wire load, estimate
+Cw_p6   p6   vss 5f  $ wire load, estimate
+Cw_p7   p7   vss 5f  $ wire load, estimate
 
 * divider buffer on the phase-0 node, and its dummies
 * The feedback and fallback dividers have their own buffer, so that their
-* load stays off p0. Every other node carries an identical buffer.
-Xdiv0   b0   pdiv vdd_dco vss helvo_ring_buf
-Xdum1   a1   d1   vdd_dco vss helvo_ring_buf
-Xdum2   b2   d2   vdd_dco vss helvo_ring_buf
-Xdum3   a3   d3   vdd_dco vss helvo_ring_buf
-Xdum4   a0   d4   vdd_dco vss helvo_ring_buf
-Xdum5   b1   d5   vdd_dco vss helvo_ring_buf
-Xdum6   a2   d6   vdd_dco vss helvo_ring_buf
-Xdum7   b3   d7   vdd_dco vss helvo_ring_buf
+* load stays off p0. Every other node carries an identical buffer and load.
+Xdiv0   b0   pdiv vdd_dco vss helvo_ring_divbuf
+Xdum1   a1   d1   vdd_dco vss helvo_ring_divbuf
+Xdum2   b2   d2   vdd_dco vss helvo_ring_divbuf
+Xdum3   a3   d3   vdd_dco vss helvo_ring_divbuf
+Xdum4   a0   d4   vdd_dco vss helvo_ring_divbuf
+Xdum5   b1   d5   vdd_dco vss helvo_ring_divbuf
+Xdum6   a2   d6   vdd_dco vss helvo_ring_divbuf
+Xdum7   b3   d7   vdd_dco vss helvo_ring_divbuf
+Cw_pdiv pdiv vss 10f  $ wire load, estimate
+Xld1    d1   vdd_dco vss helvo_ring_dload
+Xld2    d2   vdd_dco vss helvo_ring_dload
+Xld3    d3   vdd_dco vss helvo_ring_dload
+Xld4    d4   vdd_dco vss helvo_ring_dload
+Xld5    d5   vdd_dco vss helvo_ring_dload
+Xld6    d6   vdd_dco vss helvo_ring_dload
+Xld7    d7   vdd_dco vss helvo_ring_dload
 .ends helvo_ring
