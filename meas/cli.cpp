@@ -3,6 +3,7 @@
 // ============================================================================
 #include "helvo_meas.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cstdio>
 #include <cstdlib>
@@ -25,7 +26,10 @@ const char* const usage =
     "  power     FILE --cur NAME --volts V [--from T0 --to T1]\n"
     "  minperiod FILE --sig NAME --level V --unit T [--from T0 --to T1]\n"
     "  edges     FILE --sig NAME --level V [--from T0 --to T1]\n"
-    "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n";
+    "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  spacing   FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
+    "  swing     FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
+    "  interpolate FILE --target-mhz F\n";
 
 std::string number(double value)
 {
@@ -98,6 +102,21 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
         options.values[key] = args[i + 1];
     }
     return options;
+}
+
+std::vector<std::string> name_list(const std::string& text)
+{
+    std::vector<std::string> names;
+    std::string name;
+    std::istringstream stream(text);
+    while (std::getline(stream, name, ','))
+        names.push_back(name);
+    if (text.empty() || text.back() == ',')
+        names.push_back("");
+    for (const auto& each : names)
+        if (each.empty())
+            throw MeasError("--sig: empty name in '" + text + "'");
+    return names;
 }
 
 std::vector<double> rising_of(const Table& table, const Options& options,
@@ -208,6 +227,32 @@ void dispatch(const std::string& command, const Table& table,
             out << cycle++ << " " << number(pair.reference_s) << " "
                 << number(pair.signal_s) << " " << number(pair.error_s) << "\n";
 
+    } else if (command == "spacing") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        std::vector<std::vector<double>> rising;
+        for (const auto& name : name_list(options.text("sig")))
+            rising.push_back(rising_edges(table.time(), table.column(name), level, window));
+        const auto spacing = phase_spacing(rising);
+        out << number(spacing.rms_error_s * 1e12) << " "
+            << number(spacing.max_error_s * 1e12) << "\n";
+
+    } else if (command == "swing") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        double smallest = 1e300;
+        for (const auto& name : name_list(options.text("sig"))) {
+            const auto& signal = table.column(name);
+            const auto rising = rising_edges(table.time(), signal, level, window);
+            smallest = std::min(smallest, smallest_swing(table.time(), signal, rising));
+        }
+        out << number(smallest) << "\n";
+
+    } else if (command == "interpolate") {
+        const auto step = interpolate_word(table.column("word"), table.column("f_mhz"),
+                                           options.real("target-mhz"));
+        out << step.side << " " << step.word << "\n";
+
     } else {
         throw MeasError("unknown command '" + command + "'");
     }
@@ -216,7 +261,8 @@ void dispatch(const std::string& command, const Table& table,
 bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
-                             "power", "minperiod", "edges", "errors"})
+                             "power", "minperiod", "edges", "errors", "spacing",
+                             "swing", "interpolate"})
         if (command == name)
             return true;
     return false;

@@ -77,6 +77,30 @@ struct EdgeError {
 std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
                                    const std::vector<double>& signal);
 
+// ---------------------------------------------------------------- multiphase clocks
+
+struct Spacing {
+    std::vector<double> mean_s;    // phase k to phase k + 1, the last to the next phase 0
+    double period_s;
+    double rms_error_s;
+    double max_error_s;            // largest magnitude against T / phases
+};
+
+Spacing phase_spacing(const std::vector<std::vector<double>>& rising);
+double smallest_swing(const std::vector<double>& time,
+                      const std::vector<double>& value,
+                      const std::vector<double>& rising);
+
+// ---------------------------------------------------------------- code search
+
+struct CodeStep {
+    int side;      // -1 target below the measured words, +1 above, 0 inside
+    long word;     // nearest word inside, or the end word on that side
+};
+
+CodeStep interpolate_word(const std::vector<double>& word,
+                          const std::vector<double>& f_mhz, double target_mhz);
+
 // ---------------------------------------------------------------- command line
 
 int run(const std::vector<std::string>& args, std::ostream& out,

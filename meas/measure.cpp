@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 
 namespace helvo {
 
@@ -34,6 +35,13 @@ void need_edges(const std::vector<double>& edges, size_t count,
         throw MeasError(std::string("too few edges for ") + what + ": " +
                         std::to_string(edges.size()) + " found, " +
                         std::to_string(count) + " needed");
+}
+
+std::string number_text(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
 }
 
 }  // namespace
@@ -250,6 +258,121 @@ std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
         pairs.push_back({*nearest, t, t - *nearest});
     }
     return pairs;
+}
+
+// ---------------------------------------------------------------- multiphase clocks
+
+// Each whole cycle of phase 0 must hold exactly one rising edge of every
+// other phase, so a missing, doubled or reordered edge is an error rather
+// than a wrong spacing.
+Spacing phase_spacing(const std::vector<std::vector<double>>& rising)
+{
+    const size_t phases = rising.size();
+    if (phases < 2)
+        throw MeasError("spacing needs at least two phases");
+    const auto& anchor = rising.front();
+    need_edges(anchor, 2, "a phase spacing");
+
+    const size_t cycles = anchor.size() - 1;
+    std::vector<double> sum(phases, 0.0);
+    for (size_t i = 0; i < cycles; ++i) {
+        std::vector<double> edge(phases + 1);
+        edge[0] = anchor[i];
+        edge[phases] = anchor[i + 1];
+        for (size_t k = 1; k < phases; ++k) {
+            const auto first = std::lower_bound(rising[k].begin(), rising[k].end(), anchor[i]);
+            const auto last = std::lower_bound(rising[k].begin(), rising[k].end(), anchor[i + 1]);
+            if (last - first != 1)
+                throw MeasError("phase " + std::to_string(k) + " has " +
+                                std::to_string(last - first) +
+                                " rising edges in cycle " + std::to_string(i) +
+                                " of phase 0, 1 expected");
+            edge[k] = *first;
+        }
+        for (size_t k = 0; k < phases; ++k)
+            sum[k] += edge[k + 1] - edge[k];
+    }
+
+    Spacing result;
+    result.period_s = (anchor.back() - anchor.front()) / static_cast<double>(cycles);
+    const double ideal = result.period_s / static_cast<double>(phases);
+    double square = 0;
+    result.max_error_s = 0;
+    for (size_t k = 0; k < phases; ++k) {
+        const double mean = sum[k] / static_cast<double>(cycles);
+        const double error = mean - ideal;
+        result.mean_s.push_back(mean);
+        square += error * error / static_cast<double>(phases);
+        result.max_error_s = std::max(result.max_error_s, std::fabs(error));
+    }
+    result.rms_error_s = std::sqrt(square);
+    return result;
+}
+
+// Swing of the samples between consecutive rising edges, the smallest over
+// the periods.
+double smallest_swing(const std::vector<double>& time,
+                      const std::vector<double>& value,
+                      const std::vector<double>& rising)
+{
+    check_sizes(time, value);
+    need_edges(rising, 2, "a swing");
+    double smallest = 1e300;
+    for (size_t k = 1; k < rising.size(); ++k) {
+        const auto first = std::lower_bound(time.begin(), time.end(), rising[k - 1]);
+        const auto last = std::upper_bound(time.begin(), time.end(), rising[k]);
+        if (first == last)
+            throw MeasError("no sample inside a period for a swing");
+        const auto range = std::minmax_element(value.begin() + (first - time.begin()),
+                                               value.begin() + (last - time.begin()));
+        smallest = std::min(smallest, *range.second - *range.first);
+    }
+    return smallest;
+}
+
+// ---------------------------------------------------------------- code search
+
+// Linear between the two measured words around the target. Within one band
+// the frequency is close to linear in the word, because the DAC sum is.
+CodeStep interpolate_word(const std::vector<double>& word,
+                          const std::vector<double>& f_mhz, double target_mhz)
+{
+    if (word.size() != f_mhz.size())
+        throw MeasError("word and frequency columns differ in length");
+    if (word.size() < 2)
+        throw MeasError("interpolation needs at least two words");
+    if (!(target_mhz > 0))
+        throw MeasError("target frequency must be positive");
+
+    std::vector<size_t> order(word.size());
+    for (size_t i = 0; i < order.size(); ++i)
+        order[i] = i;
+    std::sort(order.begin(), order.end(),
+              [&](size_t a, size_t b) { return word[a] < word[b]; });
+    for (size_t i = 1; i < order.size(); ++i) {
+        if (!(word[order[i]] > word[order[i - 1]]))
+            throw MeasError("word " + number_text(word[order[i]]) + " is given twice");
+        if (!(f_mhz[order[i]] > f_mhz[order[i - 1]]))
+            throw MeasError("frequency does not rise from word " +
+                            number_text(word[order[i - 1]]) + " to word " +
+                            number_text(word[order[i]]));
+    }
+
+    const size_t low = order.front();
+    const size_t high = order.back();
+    if (target_mhz < f_mhz[low])
+        return {-1, std::lround(word[low])};
+    if (target_mhz > f_mhz[high])
+        return {+1, std::lround(word[high])};
+
+    size_t i = 1;
+    while (f_mhz[order[i]] < target_mhz)
+        ++i;
+    const size_t a = order[i - 1];
+    const size_t b = order[i];
+    const double w = word[a] + (target_mhz - f_mhz[a]) * (word[b] - word[a]) /
+                                   (f_mhz[b] - f_mhz[a]);
+    return {0, std::lround(w)};
 }
 
 }  // namespace helvo

@@ -5,11 +5,13 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <functional>
 #include <iostream>
 #include <sstream>
 #include <sys/wait.h>
+#include <unistd.h>
 
 using namespace helvo;
 
@@ -263,6 +265,188 @@ void test_edge_errors()
     expect_error([&] { edge_errors({}, signal); }, "too few edges", "errors: no reference edge");
 }
 
+// ---------------------------------------------------------------- multiphase clocks
+
+// Eight phases of period T, phase k rising at k T / 8 plus its offset.
+std::vector<std::vector<double>> eight_phases(double period, int cycles,
+                                              const std::vector<double>& offset)
+{
+    std::vector<std::vector<double>> rising(8);
+    for (int i = 0; i < cycles; ++i)
+        for (int k = 0; k < 8; ++k)
+            rising[k].push_back(1e-9 + i * period + k * period / 8 + offset[k]);
+    return rising;
+}
+
+void test_spacing()
+{
+    const double period = 1.4e-9;
+    const double ps = 1e-12;
+
+    const auto even = phase_spacing(eight_phases(period, 12, std::vector<double>(8, 0.0)));
+    near(even.rms_error_s, 0, 1e-18, "spacing: even phases");
+    near(even.period_s, period, 1e-18, "spacing: period");
+
+    // errors 0, 3, -3, 0, 0, -2, 2, 0 ps
+    const auto bumped = phase_spacing(eight_phases(period, 12, {0, 0, 3 * ps, 0, 0, 0, -2 * ps, 0}));
+    near(bumped.rms_error_s, std::sqrt(26.0 / 8) * ps, 1e-18, "spacing: rms");
+    near(bumped.max_error_s, 3 * ps, 1e-18, "spacing: max");
+    near(bumped.mean_s[1], period / 8 + 3 * ps, 1e-18, "spacing: p1 to p2 is long");
+    near(bumped.mean_s[2], period / 8 - 3 * ps, 1e-18, "spacing: p2 to p3 is short");
+
+    // the largest error negative and first, positive and first, positive and last
+    const auto early = phase_spacing(eight_phases(period, 6, {0, -4 * ps, -1 * ps, 0, 0, 0, 0, 0}));
+    near(early.max_error_s, 4 * ps, 1e-18, "spacing: max, negative first");
+    const auto late = phase_spacing(eight_phases(period, 6, {0, 4 * ps, 1 * ps, 0, 0, 0, 0, 0}));
+    near(late.max_error_s, 4 * ps, 1e-18, "spacing: max, positive first");
+    const auto last = phase_spacing(eight_phases(period, 6, {0, 0, 0, 0, 0, 0, -1 * ps, -4 * ps}));
+    near(last.max_error_s, 4 * ps, 1e-18, "spacing: max, positive last");
+    near(last.mean_s[7], period / 8 + 4 * ps, 1e-18, "spacing: p7 to the next p0");
+
+    // p2 and p3 swapped: errors 0, T/8, -T/4, T/8, 0, 0, 0, 0
+    auto swapped = eight_phases(period, 6, std::vector<double>(8, 0.0));
+    std::swap(swapped[2], swapped[3]);
+    const auto crossed = phase_spacing(swapped);
+    near(crossed.max_error_s, period / 4, 1e-18, "spacing: swapped phases, max");
+    near(crossed.rms_error_s, period / 8 * std::sqrt(6.0 / 8), 1e-18, "spacing: swapped phases, rms");
+
+    auto missing = eight_phases(period, 6, std::vector<double>(8, 0.0));
+    missing[3].erase(missing[3].begin() + 2);
+    expect_error([&] { phase_spacing(missing); }, "phase 3 has 0 rising edges in cycle 2",
+                 "spacing: missing edge");
+    auto doubled = eight_phases(period, 6, std::vector<double>(8, 0.0));
+    doubled[5].insert(doubled[5].begin() + 1, doubled[5][1] - 0.1 * period);
+    expect_error([&] { phase_spacing(doubled); }, "phase 5 has 2 rising edges in cycle 1",
+                 "spacing: runt edge");
+    expect_error([&] { phase_spacing({{1e-9, 2e-9}}); }, "at least two phases",
+                 "spacing: one phase");
+}
+
+void test_swing()
+{
+    // the second of three periods reaches only 1.5 V, then the first does
+    const std::vector<double> time = {0, 1, 2, 3, 4, 5, 6, 7, 8};
+    const std::vector<double> middle = {0, 1.8, 0, 1.5, 0.1, 1.8, 0, 1.8, 0};
+    const std::vector<double> first = {0, 1.5, 0.2, 1.8, 0, 1.8, 0, 1.8, 0};
+    near(smallest_swing(time, middle, {0.5, 2.5, 4.5, 6.5}), 1.4, 1e-12, "swing: low period in the middle");
+    near(smallest_swing(time, first, {0.5, 2.5, 4.5, 6.5}), 1.3, 1e-12, "swing: low period first");
+    near(smallest_swing(time, first, {2.5, 4.5, 6.5}), 1.8, 1e-12, "swing: full swing");
+    expect_error([&] { smallest_swing(time, first, {2.5}); }, "too few edges", "swing: one edge");
+}
+
+// ---------------------------------------------------------------- code search
+
+void test_interpolate()
+{
+    const auto inside = interpolate_word({0, 1040}, {600, 780}, 720);
+    check(inside.side == 0 && inside.word == 693, "interpolate: 720 MHz between two words",
+          std::to_string(inside.side) + " " + std::to_string(inside.word));
+    const auto reversed = interpolate_word({1040, 0}, {780, 600}, 720);
+    check(reversed.side == 0 && reversed.word == 693, "interpolate: rows in either order");
+
+    const auto three = interpolate_word({0, 520, 1040}, {600, 700, 780}, 720);
+    check(three.word == 650, "interpolate: nearest pair of words", std::to_string(three.word));
+
+    const auto above = interpolate_word({0, 1040}, {600, 780}, 800);
+    check(above.side == 1 && above.word == 1040, "interpolate: target above the band");
+    const auto below = interpolate_word({0, 1040}, {600, 780}, 500);
+    check(below.side == -1 && below.word == 0, "interpolate: target below the band");
+
+    expect_error([] { interpolate_word({0, 1040}, {780, 600}, 720); }, "does not rise",
+                 "interpolate: falling frequency");
+    expect_error([] { interpolate_word({0}, {600}, 720); }, "at least two", "interpolate: one word");
+}
+
+// ---------------------------------------------------------------- phase file
+
+std::string temporary_file(const std::string& text)
+{
+    char name[] = "/tmp/helvo_meas_test_XXXXXX";
+    const int handle = mkstemp(name);
+    if (handle < 0)
+        throw std::runtime_error("cannot make a temporary file");
+    const ssize_t written = write(handle, text.data(), text.size());
+    close(handle);
+    if (written != static_cast<ssize_t>(text.size()))
+        throw std::runtime_error("cannot write a temporary file");
+    return name;
+}
+
+// Trapezoids with 20 ps ramps on a 1 ps grid, phase 2 late by 3 ps.
+std::string phase_table(double period, int cycles)
+{
+    const double ps = 1e-12;
+    const double ramp = 20 * ps;
+    std::ostringstream text;
+    text.precision(12);
+    text << "time p0 p1 p2 p3 p4 p5 p6 p7\n";
+    const long samples = std::lround((1e-9 + cycles * period) / ps);
+    for (long n = 0; n <= samples; ++n) {
+        const double t = n * ps;
+        text << t;
+        for (int k = 0; k < 8; ++k) {
+            const double delay = 0.5e-9 + k * period / 8 + (k == 2 ? 3 * ps : 0);
+            const double x = std::fmod(t - delay + 10 * period, period);
+            double v;
+            if (x < ramp / 2)
+                v = 0.9 + 1.8 * x / ramp;
+            else if (x < period / 2 - ramp / 2)
+                v = 1.8;
+            else if (x < period / 2 + ramp / 2)
+                v = 1.8 - 1.8 * (x - (period / 2 - ramp / 2)) / ramp;
+            else if (x < period - ramp / 2)
+                v = 0;
+            else
+                v = 1.8 * (x - (period - ramp / 2)) / ramp;
+            text << " " << v;
+        }
+        text << "\n";
+    }
+    return text.str();
+}
+
+void test_phase_file()
+{
+    const std::string file = temporary_file(phase_table(1.4e-9, 6));
+    const std::string phases = "p0,p1,p2,p3,p4,p5,p6,p7";
+
+    auto spacing = cli({"spacing", file, "--sig", phases, "--level", "0.9"});
+    double rms = 0, max = 0;
+    std::istringstream(spacing.out) >> rms >> max;
+    check(spacing.status == 0, "cli spacing: status", spacing.err);
+    near(rms, std::sqrt(18.0 / 8), 1e-6, "cli spacing: rms in ps");
+    near(max, 3, 1e-6, "cli spacing: max in ps");
+
+    auto swing = cli({"swing", file, "--sig", phases, "--level", "0.9", "--from", "1e-9"});
+    check(swing.status == 0, "cli swing: status", swing.err);
+    near(std::atof(swing.out.c_str()), 1.8, 1e-9, "cli swing: rail to rail");
+
+    auto column = cli({"spacing", file, "--sig", "p0,p1,p2,p3,p4,p5,p6,p8", "--level", "0.9"});
+    check(column.status != 0 && column.err.find("no column 'p8'") != std::string::npos,
+          "fail: spacing of a missing phase", column.err);
+    auto empty = cli({"spacing", file, "--sig", "p0,,p2", "--level", "0.9"});
+    check(empty.status != 0 && empty.err.find("empty name") != std::string::npos,
+          "fail: garbled phase list", empty.err);
+    auto trailing = cli({"swing", file, "--sig", "p0,", "--level", "0.9"});
+    check(trailing.status != 0 && trailing.out.empty(), "fail: phase list ending in a comma", trailing.err);
+    std::remove(file.c_str());
+
+    const std::string words = temporary_file("word f_mhz\n0 600\n1040 780\n");
+    auto interpolate = cli({"interpolate", words, "--target-mhz", "720"});
+    check(interpolate.status == 0 && interpolate.out == "0 693\n", "cli interpolate",
+          interpolate.out + interpolate.err);
+    auto no_target = cli({"interpolate", words});
+    check(no_target.status != 0 && no_target.err.find("missing option --target-mhz") != std::string::npos,
+          "fail: interpolate without a target", no_target.err);
+    std::remove(words.c_str());
+
+    const std::string garbled = temporary_file("word f_mhz\n0 600\n1040 x780\n");
+    auto bad = cli({"interpolate", garbled, "--target-mhz", "720"});
+    check(bad.status != 0 && bad.err.find(":3: not a number") != std::string::npos,
+          "fail: garbled word file", bad.err);
+    std::remove(garbled.c_str());
+}
+
 // ---------------------------------------------------------------- averages and power
 
 void test_power()
@@ -435,7 +619,9 @@ int main(int argc, char** argv)
         {"edges", test_edges},         {"frequency", test_frequency},
         {"periods", test_periods},     {"duty", test_duty},
         {"time error", test_time_error}, {"edge pairs", test_edge_errors},
-        {"power", test_power},
+        {"power", test_power},         {"spacing", test_spacing},
+        {"swing", test_swing},         {"interpolate", test_interpolate},
+        {"phase file", test_phase_file},
         {"reference file", test_reference_file}, {"failures", test_failures}};
 
     for (const auto& group : groups) {

@@ -31,6 +31,9 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `minperiod` | `--sig NAME --level V --unit T [--from T0 --to T1]` | shortest period in eighths of T, as an integer |
 | `edges` | `--sig NAME --level V [--from T0 --to T1]` | one rising-edge time a line, in s |
 | `errors` | `--sig NAME --ref NAME --level V [--from T0 --to T1]` | one line `cycle t_ref t_sig error_s` for each rising edge of the signal |
+| `spacing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | `rms_ps max_ps` of the phase spacing errors against T / phases |
+| `swing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | smallest swing in V of any period of any phase |
+| `interpolate` | `--target-mhz F` | `side word`, the word for F from a file of `word f_mhz` rows |
 
 ## 4. Methods
 
@@ -47,6 +50,19 @@ time steps of a transient are uneven.
 
 `errors` pairs each rising edge of the signal with the nearest rising edge of the reference column. The error is
 positive when the signal is late, and it is right only while it stays within half a reference period.
+
+`spacing` takes the phases in their order of rising edges. Each whole cycle of the first phase must hold exactly one
+rising edge of every other phase, or the command fails. The spacing from phase k to phase k + 1, and from the last
+phase to the next edge of the first, is averaged over the cycles. The errors are taken against T divided by the
+number of phases, with T the mean period of the first phase, so they sum to zero. The result is their RMS and the
+largest magnitude, in ps.
+
+`swing` takes the lowest and highest sample between consecutive rising edges of each phase.
+
+`interpolate` reads a file whose columns are named `word` and `f_mhz`, with the words rising, and interpolates the
+word for the target linearly between the two measured words around it. The frequency must rise with the word. The
+side is 0 inside the measured range, and −1 or +1 when the target lies below or above it, with the end word on that
+side.
 
 `minperiod` rounds the shortest period to the nearest eighth of T. A divider output whose half periods are 12 eighths
 of a DCO period, for example, reports 24 for a clean clock and less when a runt pulse appears.
