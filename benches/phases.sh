@@ -1,0 +1,121 @@
+#!/usr/bin/env bash
+# ============================================================================
+# phases.sh : DCO phase spacing at 720 MHz
+# ============================================================================
+set -euo pipefail
+
+start_s=$(date +%s)
+root=$PWD
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+: "${SIGNOFF_VDD_DCO:?SIGNOFF_VDD_DCO is not set}"
+meas=$root/build/bin/helvo_meas
+deck=$root/benches/phases/phases.cir
+
+[[ -x $meas ]] || { echo "phases: $meas is missing, run 'make meas'" >&2; exit 1; }
+command -v ngspice >/dev/null || { echo "phases: ngspice is not on the path" >&2; exit 1; }
+
+# ---------------------------------------------------------------- settings
+target=720                  # MHz
+band=${PHASES_BAND:-4}      # first band searched
+tolerance=30000             # ppm of the target the run may end at
+settle=3e-9                 # ring start from its power-down state
+stop=31e-9                  # 20 periods at 720 MHz after the settling
+step=6.5e-12                # 200 steps a period up to 769 MHz
+level=$(awk -v v="$SIGNOFF_VDD_DCO" 'BEGIN { print v / 2 }')
+phases=p0,p1,p2,p3,p4,p5,p6,p7
+
+# ---------------------------------------------------------------- work folder
+# The deck reads its includes from its own folder.
+work=$run/phases
+mkdir -p "$work"
+ln -sf "$SIGNOFF_HEADER" "$work/header.spice"
+ln -sf "$SIGNOFF_NETLIST" "$work/cells.spice"
+ln -sf "$root/spice/helvo_dco.spice" "$work/helvo_dco.spice"
+ln -sf "$root/benches/lib/phase_load.spice" "$work/phase_load.spice"
+
+# The sign-off netlist holds the kit cells only when it found them in use.
+kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+if grep -qi '^\.subckt sky130_fd_sc_hd__buf_1 ' "$SIGNOFF_NETLIST"; then
+    echo "* kit cells are in the netlist" >"$work/kit_cells.spice"
+else
+    [[ -r $kit ]] || { echo "phases: kit cell library $kit is missing" >&2; exit 1; }
+    echo ".include $kit" >"$work/kit_cells.spice"
+fi
+
+# ---------------------------------------------------------------- helpers
+# run_deck NAME LOAD PARAM=VALUE ..: the deck with those .param lines
+# changed and with the phase load or without it, run in the work folder,
+# failing on any error line
+run_deck() {
+    local name=$1 load=$2 edit=() pair
+    shift 2
+    [[ $load == unloaded ]] && edit+=(-e '/^Xload /d')
+    for pair in "$@"; do
+        edit+=(-e "s/^\.param ${pair%%=*} .*/.param ${pair%%=*} = ${pair#*=}/")
+    done
+    sed "${edit[@]}" "$deck" >"$work/$name.cir"
+    if ! (cd "$work" && ngspice -b "$name.cir" >"$name.log" 2>&1); then
+        echo "phases: ngspice failed on $name, see $work/$name.log" >&2
+        return 1
+    fi
+    if grep -qiE "^(error|.*fatal)" "$work/$name.log"; then
+        echo "phases: ngspice reported an error in $work/$name.log" >&2
+        return 1
+    fi
+    mv "$work/wave.txt" "$work/$name.txt"
+}
+
+# ---------------------------------------------------------------- code search
+# Each pilot runs the top code of a band, then its bottom code, with the
+# phases unloaded. The measure reads the words in rising order. The word 16 coarse + fine for the target is interpolated
+# between them, or the next band is tried.
+side=1
+for pilot in 1 2 3 4 5 6 7 8; do
+    run_deck "pilot$pilot" unloaded band="$band" coarse=63 fine=32 coarse_next=0 fine_next=0 \
+        t_next=7n t_stop=19n t_step=20p
+    printf '3e-9 7e-9\n13e-9 19e-9\n' >"$work/pilot$pilot.windows"
+    "$meas" windows "$work/pilot$pilot.txt" --sig p0 --level "$level" \
+        --windows "$work/pilot$pilot.windows" >"$work/pilot$pilot.f"
+    {
+        echo "word f_mhz"
+        paste -d' ' <(printf '1040\n0\n') <(cut -d' ' -f3 "$work/pilot$pilot.f") | sort -n
+    } >"$work/pilot$pilot.words"
+    read -r side word < <("$meas" interpolate "$work/pilot$pilot.words" --target-mhz "$target")
+    echo "phases: band $band: $(tr '\n' ' ' <"$work/pilot$pilot.words")" >&2
+    (( side == 0 )) && break
+    band=$(( band + side ))
+    (( band >= 0 && band <= 7 )) || break
+done
+(( side == 0 )) || { echo "phases: no band holds $target MHz" >&2; exit 1; }
+
+# fine kept in 8 to 24 away from the ends of the coarse range
+coarse=$(( word < 8 ? 0 : (word - 8) / 16 ))
+(( coarse > 63 )) && coarse=63
+fine=$(( word - 16 * coarse ))
+echo "phases: band $band coarse $coarse fine $fine" >&2
+
+# ---------------------------------------------------------------- spacing run
+run_deck main loaded band="$band" coarse="$coarse" fine="$fine" coarse_next="$coarse" \
+    fine_next="$fine" t_stop="$stop" t_step="$step"
+wave=$work/main.txt
+f_mhz=$("$meas" freq "$wave" --sig p0 --level "$level" --from "$settle" --to "$stop")
+ppm=$("$meas" ppm "$wave" --sig p0 --level "$level" --target-mhz "$target" --from "$settle" --to "$stop")
+read -r rms max < <("$meas" spacing "$wave" --sig "$phases" --level "$level" --from "$settle" --to "$stop")
+swing=$("$meas" swing "$wave" --sig "$phases" --level "$level" --from "$settle" --to "$stop")
+
+echo "f_mhz = $f_mhz"
+echo "spacing_rms_ps = $rms"
+echo "spacing_max_ps = $max"
+echo "swing_min_v = $swing"
+awk -v p="$ppm" -v t="$tolerance" 'BEGIN { exit !(p < t && -p < t) }' ||
+    { echo "phases: the run ended at $f_mhz MHz, off the target by $ppm ppm" >&2; exit 1; }
+
+# ---------------------------------------------------------------- coarse steps
+# The DAC's DC table at the same mismatch sample, where that bench exists.
+if [[ -f $root/benches/dco/steps.sh ]]; then
+    bash "$root/benches/dco/steps.sh" || { echo "phases: benches/dco/steps.sh failed" >&2; exit 1; }
+fi
+
+echo "run_s = $(( $(date +%s) - start_s ))"
