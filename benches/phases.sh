@@ -68,32 +68,50 @@ run_deck() {
 }
 
 # ---------------------------------------------------------------- code search
-# Each pilot runs the top code of a band, then its bottom code, with the
-# phases unloaded. The measure reads the words in rising order. The word 16 coarse + fine for the target is interpolated
-# between them, or the next band is tried.
+# Each band pilot runs the top code of a band, then its bottom code, with the
+# phases unloaded, and the next band is tried while the target lies outside.
+# Under mismatch the DAC is far from linear, so two more pilots at the
+# interpolated word narrow the bracket. The measure reads the words rising.
+words=$work/words.txt
 side=1
 for pilot in 1 2 3 4 5 6 7 8; do
-    run_deck "pilot$pilot" unloaded band="$band" coarse=63 fine=32 coarse_next=0 fine_next=0 \
+    run_deck "band$pilot" unloaded band="$band" coarse=63 fine=32 coarse_next=0 fine_next=0 \
         t_next=7n t_stop=19n t_step=20p
-    printf '3e-9 7e-9\n13e-9 19e-9\n' >"$work/pilot$pilot.windows"
-    "$meas" windows "$work/pilot$pilot.txt" --sig p0 --level "$level" \
-        --windows "$work/pilot$pilot.windows" >"$work/pilot$pilot.f"
+    printf '3e-9 7e-9\n13e-9 19e-9\n' >"$work/band$pilot.windows"
+    "$meas" windows "$work/band$pilot.txt" --sig p0 --level "$level" \
+        --windows "$work/band$pilot.windows" >"$work/band$pilot.f"
     {
         echo "word f_mhz"
-        paste -d' ' <(printf '1040\n0\n') <(cut -d' ' -f3 "$work/pilot$pilot.f") | sort -n
-    } >"$work/pilot$pilot.words"
-    read -r side word < <("$meas" interpolate "$work/pilot$pilot.words" --target-mhz "$target")
-    echo "phases: band $band: $(tr '\n' ' ' <"$work/pilot$pilot.words")" >&2
+        paste -d' ' <(printf '1040\n0\n') <(cut -d' ' -f3 "$work/band$pilot.f") | sort -n
+    } >"$words"
+    echo "phases: band $band: $(tail -n +2 "$words" | tr '\n' ' ')" >&2
+    read -r side word < <("$meas" interpolate "$words" --target-mhz "$target")
     (( side == 0 )) && break
+    (( band + side >= 0 && band + side <= 7 )) || break
     band=$(( band + side ))
-    (( band >= 0 && band <= 7 )) || break
 done
-(( side == 0 )) || { echo "phases: no band holds $target MHz" >&2; exit 1; }
 
-# fine kept in 8 to 24 away from the ends of the coarse range
-coarse=$(( word < 8 ? 0 : (word - 8) / 16 ))
-(( coarse > 63 )) && coarse=63
-fine=$(( word - 16 * coarse ))
+# code_of WORD: coarse and fine, with fine kept 8 to 24 where it can be
+code_of() {
+    local word=$1 coarse
+    coarse=$(( word < 8 ? 0 : (word - 8) / 16 ))
+    (( coarse > 63 )) && coarse=63
+    echo "$coarse $(( word - 16 * coarse ))"
+}
+
+for pilot in 1 2; do
+    (( side == 0 )) || break
+    grep -q "^$word " "$words" && break
+    read -r coarse fine < <(code_of "$word")
+    run_deck "word$pilot" unloaded band="$band" coarse="$coarse" fine="$fine" \
+        coarse_next="$coarse" fine_next="$fine" t_stop=9n t_step=20p
+    f=$("$meas" freq "$work/word$pilot.txt" --sig p0 --level "$level" --from 3e-9 --to 9e-9)
+    echo "phases: band $band word $word: $f MHz" >&2
+    { echo "word f_mhz"; { tail -n +2 "$words"; echo "$word $f"; } | sort -n; } >"$work/words.next"
+    mv "$work/words.next" "$words"
+    read -r side word < <("$meas" interpolate "$words" --target-mhz "$target")
+done
+read -r coarse fine < <(code_of "$word")
 echo "phases: band $band coarse $coarse fine $fine" >&2
 
 # ---------------------------------------------------------------- spacing run
@@ -104,11 +122,13 @@ f_mhz=$("$meas" freq "$wave" --sig p0 --level "$level" --from "$settle" --to "$s
 ppm=$("$meas" ppm "$wave" --sig p0 --level "$level" --target-mhz "$target" --from "$settle" --to "$stop")
 read -r rms max < <("$meas" spacing "$wave" --sig "$phases" --level "$level" --from "$settle" --to "$stop")
 swing=$("$meas" swing "$wave" --sig "$phases" --level "$level" --from "$settle" --to "$stop")
+pdiv_swing=$("$meas" swing "$wave" --sig pdiv --level "$level" --from "$settle" --to "$stop")
 
 echo "f_mhz = $f_mhz"
 echo "spacing_rms_ps = $rms"
 echo "spacing_max_ps = $max"
 echo "swing_min_v = $swing"
+echo "pdiv_swing_min_v = $pdiv_swing"
 awk -v p="$ppm" -v t="$tolerance" 'BEGIN { exit !(p < t && -p < t) }' ||
     { echo "phases: the run ended at $f_mhz MHz, off the target by $ppm ppm" >&2; exit 1; }
 

@@ -332,46 +332,43 @@ double smallest_swing(const std::vector<double>& time,
 
 // ---------------------------------------------------------------- code search
 
-// Linear between the two measured words around the target. Within one band
-// the frequency is close to linear in the word, because the DAC sum is.
+// Linear between the nearest measured frequencies on either side of the
+// target. The DAC need not be linear or monotonic under mismatch, so the
+// words are not assumed to be in the order of their frequencies.
 CodeStep interpolate_word(const std::vector<double>& word,
                           const std::vector<double>& f_mhz, double target_mhz)
 {
     if (word.size() != f_mhz.size())
         throw MeasError("word and frequency columns differ in length");
-    if (word.size() < 2)
-        throw MeasError("interpolation needs at least two words");
+    if (word.empty())
+        throw MeasError("interpolation needs at least one word");
     if (!(target_mhz > 0))
         throw MeasError("target frequency must be positive");
 
-    std::vector<size_t> order(word.size());
-    for (size_t i = 0; i < order.size(); ++i)
-        order[i] = i;
-    std::sort(order.begin(), order.end(),
-              [&](size_t a, size_t b) { return word[a] < word[b]; });
-    for (size_t i = 1; i < order.size(); ++i) {
-        if (!(word[order[i]] > word[order[i - 1]]))
-            throw MeasError("word " + number_text(word[order[i]]) + " is given twice");
-        if (!(f_mhz[order[i]] > f_mhz[order[i - 1]]))
-            throw MeasError("frequency does not rise from word " +
-                            number_text(word[order[i - 1]]) + " to word " +
-                            number_text(word[order[i]]));
+    size_t lowest = 0, highest = 0;
+    long below = -1, above = -1;
+    for (size_t i = 0; i < word.size(); ++i) {
+        if (!(f_mhz[i] > 0))
+            throw MeasError("frequency at word " + number_text(word[i]) + " is not positive");
+        if (f_mhz[i] == target_mhz)
+            return {0, std::lround(word[i])};
+        if (f_mhz[i] < f_mhz[lowest])
+            lowest = i;
+        if (f_mhz[i] > f_mhz[highest])
+            highest = i;
+        if (f_mhz[i] < target_mhz && (below < 0 || f_mhz[i] > f_mhz[below]))
+            below = static_cast<long>(i);
+        if (f_mhz[i] > target_mhz && (above < 0 || f_mhz[i] < f_mhz[above]))
+            above = static_cast<long>(i);
     }
+    if (above < 0)
+        return {+1, std::lround(word[highest])};
+    if (below < 0)
+        return {-1, std::lround(word[lowest])};
 
-    const size_t low = order.front();
-    const size_t high = order.back();
-    if (target_mhz < f_mhz[low])
-        return {-1, std::lround(word[low])};
-    if (target_mhz > f_mhz[high])
-        return {+1, std::lround(word[high])};
-
-    size_t i = 1;
-    while (f_mhz[order[i]] < target_mhz)
-        ++i;
-    const size_t a = order[i - 1];
-    const size_t b = order[i];
-    const double w = word[a] + (target_mhz - f_mhz[a]) * (word[b] - word[a]) /
-                                   (f_mhz[b] - f_mhz[a]);
+    const double w = word[below] + (target_mhz - f_mhz[below]) *
+                                       (word[above] - word[below]) /
+                                       (f_mhz[above] - f_mhz[below]);
     return {0, std::lround(w)};
 }
 

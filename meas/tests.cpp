@@ -352,9 +352,18 @@ void test_interpolate()
     const auto below = interpolate_word({0, 1040}, {600, 780}, 500);
     check(below.side == -1 && below.word == 0, "interpolate: target below the band");
 
-    expect_error([] { interpolate_word({0, 1040}, {780, 600}, 720); }, "does not rise",
-                 "interpolate: falling frequency");
-    expect_error([] { interpolate_word({0}, {600}, 720); }, "at least two", "interpolate: one word");
+    // word 500 runs faster than word 520, so the bracket is 520 to 500
+    const auto folded = interpolate_word({0, 500, 520, 1040}, {600, 730, 700, 780}, 720);
+    check(folded.side == 0 && folded.word == 507, "interpolate: non-monotonic words",
+          std::to_string(folded.word));
+    const auto exact = interpolate_word({0, 400, 1040}, {600, 720, 780}, 720);
+    check(exact.word == 400, "interpolate: a word on the target");
+    const auto top = interpolate_word({1040}, {719.9}, 720);
+    check(top.side == 1 && top.word == 1040, "interpolate: one word below the target");
+
+    expect_error([] { interpolate_word({}, {}, 720); }, "at least one", "interpolate: no word");
+    expect_error([] { interpolate_word({0, 1040}, {0, 780}, 720); }, "not positive",
+                 "interpolate: zero frequency");
 }
 
 // ---------------------------------------------------------------- phase file

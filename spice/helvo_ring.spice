@@ -15,21 +15,22 @@ XMnx    out      other    rn       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.75 
 .ends helvo_ring_half
 
 * --------------------------------------------------------------- phase buffer
-.subckt helvo_ring_buf a y vdd_dco vss
-XMp1    m        a        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1  $ small, it loads the ring node
-XMn1    m        a        vss      vss      sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
-XMp2    y        m        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=2.4   l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1  $ fan-out 2.5 each stage into 14 fF
+* The ring node's slow edge makes the first stage's threshold mismatch the
+* main spacing error, so that stage is sized for matching rather than for
+* the least load on the ring.
+.subckt helvo_ring_buf a m y vdd_dco vss
+XMp1    m        a        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=2.8   l=0.15 ad=0.812  as=0.812  pd=6.18   ps=6.18   m=1  $ 4.5 ps rms spacing in one mismatch sample, 13.6 at minimum size
+XMn1    m        a        vss      vss      sky130_fd_pr__nfet_01v8      w=1.4   l=0.15 ad=0.406  as=0.406  pd=3.38   ps=3.38   m=1
+XMp2    y        m        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=2.4   l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1  $ 14 fF of multiplexer inputs and route
 XMn2    y        m        vss      vss      sky130_fd_pr__nfet_01v8      w=1.2   l=0.15 ad=0.348  as=0.348  pd=2.98   ps=2.98   m=1
 .ends helvo_ring_buf
 
 * ------------------------------------------------------------- divider buffer
-* The first stage is the phase buffer's, so that every ring node carries one
-* of each first stage.
-.subckt helvo_ring_divbuf a y vdd_dco vss
-XMp1    m        a        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
-XMn1    m        a        vss      vss      sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
-XMp2    y        m        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=4.8   l=0.15 ad=1.392  as=1.392  pd=10.18  ps=10.18  m=1  $ 35 fF of divider clock inputs and route
-XMn2    y        m        vss      vss      sky130_fd_pr__nfet_01v8      w=2.4   l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1
+* It hangs on the phase buffer's first stage rather than on the ring node,
+* which keeps a second gate load off every ring node.
+.subckt helvo_ring_divbuf m y vdd_dco vss
+XMp     y        m        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=2.4   l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1  $ 35 fF of divider clock inputs and route
+XMn     y        m        vss      vss      sky130_fd_pr__nfet_01v8      w=1.2   l=0.15 ad=0.348  as=0.348  pd=2.98   ps=2.98   m=1
 .ends helvo_ring_divbuf
 
 * --------------------------------------------------------------- dummy load
@@ -85,14 +86,14 @@ XMkub3  b3       en       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=0.42 
 XMkdb3  b3       vss      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 
 * phase buffers
-Xbuf0   b0   p0 vdd_dco vss helvo_ring_buf
-Xbuf1   a1   p1 vdd_dco vss helvo_ring_buf
-Xbuf2   b2   p2 vdd_dco vss helvo_ring_buf
-Xbuf3   a3   p3 vdd_dco vss helvo_ring_buf
-Xbuf4   a0   p4 vdd_dco vss helvo_ring_buf
-Xbuf5   b1   p5 vdd_dco vss helvo_ring_buf
-Xbuf6   a2   p6 vdd_dco vss helvo_ring_buf
-Xbuf7   b3   p7 vdd_dco vss helvo_ring_buf
+Xbuf0   b0   m0 p0 vdd_dco vss helvo_ring_buf
+Xbuf1   a1   m1 p1 vdd_dco vss helvo_ring_buf
+Xbuf2   b2   m2 p2 vdd_dco vss helvo_ring_buf
+Xbuf3   a3   m3 p3 vdd_dco vss helvo_ring_buf
+Xbuf4   a0   m4 p4 vdd_dco vss helvo_ring_buf
+Xbuf5   b1   m5 p5 vdd_dco vss helvo_ring_buf
+Xbuf6   a2   m6 p6 vdd_dco vss helvo_ring_buf
+Xbuf7   b3   m7 p7 vdd_dco vss helvo_ring_buf
 Cw_p0   p0   vss 5f  $ wire load, estimate
 Cw_p1   p1   vss 5f  $ wire load, estimate
 Cw_p2   p2   vss 5f  $ wire load, estimate
@@ -102,17 +103,17 @@ Cw_p5   p5   vss 5f  $ wire load, estimate
 Cw_p6   p6   vss 5f  $ wire load, estimate
 Cw_p7   p7   vss 5f  $ wire load, estimate
 
-* divider buffer on the phase-0 node, and its dummies
-* The feedback and fallback dividers have their own buffer, so that their
-* load stays off p0. Every other node carries an identical buffer and load.
-Xdiv0   b0   pdiv vdd_dco vss helvo_ring_divbuf
-Xdum1   a1   d1   vdd_dco vss helvo_ring_divbuf
-Xdum2   b2   d2   vdd_dco vss helvo_ring_divbuf
-Xdum3   a3   d3   vdd_dco vss helvo_ring_divbuf
-Xdum4   a0   d4   vdd_dco vss helvo_ring_divbuf
-Xdum5   b1   d5   vdd_dco vss helvo_ring_divbuf
-Xdum6   a2   d6   vdd_dco vss helvo_ring_divbuf
-Xdum7   b3   d7   vdd_dco vss helvo_ring_divbuf
+* divider buffer and its dummies
+* The feedback and fallback dividers have their own stage, so that their load
+* stays off p0. Every other phase buffer carries an identical stage and load.
+Xdiv0   m0   pdiv vdd_dco vss helvo_ring_divbuf
+Xdum1   m1   d1   vdd_dco vss helvo_ring_divbuf
+Xdum2   m2   d2   vdd_dco vss helvo_ring_divbuf
+Xdum3   m3   d3   vdd_dco vss helvo_ring_divbuf
+Xdum4   m4   d4   vdd_dco vss helvo_ring_divbuf
+Xdum5   m5   d5   vdd_dco vss helvo_ring_divbuf
+Xdum6   m6   d6   vdd_dco vss helvo_ring_divbuf
+Xdum7   m7   d7   vdd_dco vss helvo_ring_divbuf
 Cw_pdiv pdiv vss 10f  $ wire load, estimate
 Xld1    d1   vdd_dco vss helvo_ring_dload
 Xld2    d2   vdd_dco vss helvo_ring_dload

@@ -99,6 +99,6 @@ set num_threads=1
 tran $&t_step $&t_stop 0 $&t_step
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)
+wrdata wave.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(pdiv)
 .endc
 .end

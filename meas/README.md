@@ -60,9 +60,10 @@ largest magnitude, in ps.
 `swing` takes the lowest and highest sample between consecutive rising edges of each phase.
 
 `interpolate` reads a file whose columns are named `word` and `f_mhz`, with the words rising, and interpolates the
-word for the target linearly between the two measured words around it. The frequency must rise with the word. The
-side is 0 inside the measured range, and −1 or +1 when the target lies below or above it, with the end word on that
-side.
+word for the target linearly between the nearest measured frequencies below and above it. The words need not be in
+the order of their frequencies, because a DAC under mismatch may be neither linear nor monotonic. The side is 0
+inside the measured range, and −1 or +1 when the target lies below or above every measured frequency, with the
+word of the lowest or highest frequency.
 
 `minperiod` rounds the shortest period to the nearest eighth of T. A divider output whose half periods are 12 eighths
 of a DCO period, for example, reports 24 for a clean clock and less when a runt pulse appears.
