@@ -20,6 +20,7 @@ command -v ngspice >/dev/null || { echo "phases: ngspice is not on the path" >&2
 target=720                  # MHz
 band=${PHASES_BAND:-4}      # first band searched
 tolerance=30000             # ppm of the target the run may end at
+near_enough=10000           # ppm of the target at which a measured code is taken
 settle=3e-9                 # ring start from its power-down state
 stop=31e-9                  # 20 periods at 720 MHz after the settling
 step=6.5e-12                # 200 steps a period up to 769 MHz
@@ -70,14 +71,19 @@ run_deck() {
 # ---------------------------------------------------------------- code search
 # Each band pilot runs the top code of a band, then its bottom code, with the
 # phases unloaded, and the next band is tried while the target lies outside.
+# Its windows hold two periods down to 250 MHz, which mismatch samples reach.
 # Under mismatch the DAC is far from linear, so two more pilots at the
 # interpolated word narrow the bracket. The measure reads the words rising.
+# A DAC gap at a major carry can leave the interpolated word far off, so a
+# code already measured near enough the target is taken instead.
 words=$work/words.txt
+tried=$work/tried.txt
+echo "n band word f_mhz" >"$tried"
 side=1
 for pilot in 1 2 3 4 5 6 7 8; do
     run_deck "band$pilot" unloaded band="$band" coarse=63 fine=32 coarse_next=0 fine_next=0 \
-        t_next=7n t_stop=19n t_step=20p
-    printf '3e-9 7e-9\n13e-9 19e-9\n' >"$work/band$pilot.windows"
+        t_next=11n t_stop=27n t_step=20p
+    printf '3e-9 11e-9\n17e-9 27e-9\n' >"$work/band$pilot.windows"
     "$meas" windows "$work/band$pilot.txt" --sig p0 --level "$level" \
         --windows "$work/band$pilot.windows" >"$work/band$pilot.f"
     {
@@ -85,6 +91,7 @@ for pilot in 1 2 3 4 5 6 7 8; do
         paste -d' ' <(printf '1040\n0\n') <(cut -d' ' -f3 "$work/band$pilot.f") | sort -n
     } >"$words"
     echo "phases: band $band: $(tail -n +2 "$words" | tr '\n' ' ')" >&2
+    tail -n +2 "$words" | while read -r w f; do echo "$(( $(wc -l <"$tried") )) $band $w $f" >>"$tried"; done
     read -r side word < <("$meas" interpolate "$words" --target-mhz "$target")
     (( side == 0 )) && break
     (( band + side >= 0 && band + side <= 7 )) || break
@@ -107,10 +114,16 @@ for pilot in 1 2; do
         coarse_next="$coarse" fine_next="$fine" t_stop=9n t_step=20p
     f=$("$meas" freq "$work/word$pilot.txt" --sig p0 --level "$level" --from 3e-9 --to 9e-9)
     echo "phases: band $band word $word: $f MHz" >&2
+    echo "$(( $(wc -l <"$tried") )) $band $word $f" >>"$tried"
     { echo "word f_mhz"; { tail -n +2 "$words"; echo "$word $f"; } | sort -n; } >"$work/words.next"
     mv "$work/words.next" "$words"
     read -r side word < <("$meas" interpolate "$words" --target-mhz "$target")
 done
+read -r near_band near_word near_ppm < <("$meas" nearest "$tried" --target-mhz "$target")
+if awk -v p="$near_ppm" -v t="$near_enough" 'BEGIN { exit !(p < t && -p < t) }'; then
+    band=$near_band
+    word=$near_word
+fi
 read -r coarse fine < <(code_of "$word")
 echo "phases: band $band coarse $coarse fine $fine" >&2
 

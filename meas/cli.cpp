@@ -29,7 +29,8 @@ const char* const usage =
     "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  spacing   FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
     "  swing     FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
-    "  interpolate FILE --target-mhz F\n";
+    "  interpolate FILE --target-mhz F\n"
+    "  nearest   FILE --target-mhz F\n";
 
 std::string number(double value)
 {
@@ -253,6 +254,13 @@ void dispatch(const std::string& command, const Table& table,
                                            options.real("target-mhz"));
         out << step.side << " " << step.word << "\n";
 
+    } else if (command == "nearest") {
+        const auto& f_mhz = table.column("f_mhz");
+        const double target_mhz = options.real("target-mhz");
+        const size_t row = nearest_row(f_mhz, target_mhz);
+        out << number(table.column("band")[row]) << " " << number(table.column("word")[row])
+            << " " << number(frequency_error_ppm(f_mhz[row] * 1e6, target_mhz * 1e6)) << "\n";
+
     } else {
         throw MeasError("unknown command '" + command + "'");
     }
@@ -262,7 +270,7 @@ bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
                              "power", "minperiod", "edges", "errors", "spacing",
-                             "swing", "interpolate"})
+                             "swing", "interpolate", "nearest"})
         if (command == name)
             return true;
     return false;

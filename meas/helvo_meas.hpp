@@ -100,6 +100,7 @@ struct CodeStep {
 
 CodeStep interpolate_word(const std::vector<double>& word,
                           const std::vector<double>& f_mhz, double target_mhz);
+size_t nearest_row(const std::vector<double>& f_mhz, double target_mhz);
 
 // ---------------------------------------------------------------- command line
 

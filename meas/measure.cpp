@@ -372,4 +372,16 @@ CodeStep interpolate_word(const std::vector<double>& word,
     return {0, std::lround(w)};
 }
 
+// Row whose frequency lies nearest the target, the first of equals.
+size_t nearest_row(const std::vector<double>& f_mhz, double target_mhz)
+{
+    if (f_mhz.empty())
+        throw MeasError("no frequency to choose from");
+    size_t best = 0;
+    for (size_t i = 1; i < f_mhz.size(); ++i)
+        if (std::fabs(f_mhz[i] - target_mhz) < std::fabs(f_mhz[best] - target_mhz))
+            best = i;
+    return best;
+}
+
 }  // namespace helvo

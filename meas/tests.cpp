@@ -362,6 +362,11 @@ void test_interpolate()
     check(top.side == 1 && top.word == 1040, "interpolate: one word below the target");
 
     expect_error([] { interpolate_word({}, {}, 720); }, "at least one", "interpolate: no word");
+
+    check(nearest_row({618, 718, 786}, 720) == 1, "nearest: below the target");
+    check(nearest_row({786, 722, 718}, 720) == 1, "nearest: above the target, listed first");
+    check(nearest_row({700, 745}, 720) == 0, "nearest: first of two sides");
+    expect_error([] { nearest_row({}, 720); }, "no frequency", "nearest: empty");
     expect_error([] { interpolate_word({0, 1040}, {0, 780}, 720); }, "not positive",
                  "interpolate: zero frequency");
 }
@@ -448,6 +453,16 @@ void test_phase_file()
     check(no_target.status != 0 && no_target.err.find("missing option --target-mhz") != std::string::npos,
           "fail: interpolate without a target", no_target.err);
     std::remove(words.c_str());
+
+    const std::string tried = temporary_file("n band word f_mhz\n1 6 0 435.6\n2 6 1040 718.0\n"
+                                             "3 7 640 785.7\n4 7 476 619.7\n");
+    auto nearest = cli({"nearest", tried, "--target-mhz", "720"});
+    std::istringstream nearest_fields(nearest.out);
+    double band = 0, word = 0, ppm = 0;
+    nearest_fields >> band >> word >> ppm;
+    check(nearest.status == 0 && band == 6 && word == 1040, "cli nearest: band 6 top", nearest.out + nearest.err);
+    near(ppm, (718.0 - 720) / 720 * 1e6, 1e-3, "cli nearest: ppm, negative when slow");
+    std::remove(tried.c_str());
 
     const std::string garbled = temporary_file("word f_mhz\n0 600\n1040 x780\n");
     auto bad = cli({"interpolate", garbled, "--target-mhz", "720"});

@@ -34,6 +34,7 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `spacing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | `rms_ps max_ps` of the phase spacing errors against T / phases |
 | `swing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | smallest swing in V of any period of any phase |
 | `interpolate` | `--target-mhz F` | `side word`, the word for F from a file of `word f_mhz` rows |
+| `nearest` | `--target-mhz F` | `band word ppm` of the row of `band word f_mhz` nearest F |
 
 ## 4. Methods
 
