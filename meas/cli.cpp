@@ -33,7 +33,11 @@ const char* const usage =
     "  dacunit   TABLE --sig NAME --band B --coarse C [--frac X]\n"
     "  dcopoints TABLE --sig NAME --count N --gain-low G --gain-high G\n"
     "  dcofreq   TABLE --sig NAME --points PFILE --lock-min F --lock-max F\n"
-    "  dcotune   TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G\n";
+    "  dcotune   TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G\n"
+    "  spacing   FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
+    "  swing     FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
+    "  interpolate FILE --target-mhz F\n"
+    "  nearest   FILE --target-mhz F\n";
 
 std::string number(double value)
 {
@@ -109,6 +113,21 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
         options.values[key] = args[i + 1];
     }
     return options;
+}
+
+std::vector<std::string> name_list(const std::string& text)
+{
+    std::vector<std::string> names;
+    std::string name;
+    std::istringstream stream(text);
+    while (std::getline(stream, name, ','))
+        names.push_back(name);
+    if (text.empty() || text.back() == ',')
+        names.push_back("");
+    for (const auto& each : names)
+        if (each.empty())
+            throw MeasError("--sig: empty name in '" + text + "'");
+    return names;
 }
 
 std::vector<double> rising_of(const Table& table, const Options& options,
@@ -296,6 +315,38 @@ void dispatch(const std::string& command, const Table& table,
         const auto choice = tune_code(dac, curve, options.real("target-mhz"));
         out << point_line(choice.band, choice.coarse, choice.fine,
                           dac.at(choice.band, choice.coarse, choice.fine), options);
+    } else if (command == "spacing") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        std::vector<std::vector<double>> rising;
+        for (const auto& name : name_list(options.text("sig")))
+            rising.push_back(rising_edges(table.time(), table.column(name), level, window));
+        const auto spacing = phase_spacing(rising);
+        out << number(spacing.rms_error_s * 1e12) << " "
+            << number(spacing.max_error_s * 1e12) << "\n";
+
+    } else if (command == "swing") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        double smallest = 1e300;
+        for (const auto& name : name_list(options.text("sig"))) {
+            const auto& signal = table.column(name);
+            const auto rising = rising_edges(table.time(), signal, level, window);
+            smallest = std::min(smallest, smallest_swing(table.time(), signal, rising));
+        }
+        out << number(smallest) << "\n";
+
+    } else if (command == "interpolate") {
+        const auto step = interpolate_word(table.column("word"), table.column("f_mhz"),
+                                           options.real("target-mhz"));
+        out << step.side << " " << step.word << "\n";
+
+    } else if (command == "nearest") {
+        const auto& f_mhz = table.column("f_mhz");
+        const double target_mhz = options.real("target-mhz");
+        const size_t row = nearest_row(f_mhz, target_mhz);
+        out << number(table.column("band")[row]) << " " << number(table.column("word")[row])
+            << " " << number(frequency_error_ppm(f_mhz[row] * 1e6, target_mhz * 1e6)) << "\n";
 
     } else {
         throw MeasError("unknown command '" + command + "'");
@@ -306,7 +357,8 @@ bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
                              "power", "minperiod", "edges", "errors", "settle",
-                             "reach", "dacsteps", "dacunit", "dcopoints", "dcofreq", "dcotune"})
+                             "reach", "dacsteps", "dacunit", "dcopoints", "dcofreq", "dcotune",
+                             "spacing", "swing", "interpolate", "nearest"})
         if (command == name)
             return true;
     return false;

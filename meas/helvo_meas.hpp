@@ -151,6 +151,30 @@ double settle_time(const std::vector<double>& time,
 double reach_time(const std::vector<double>& time,
                   const std::vector<double>& value, const Window& window,
                   double fraction);
+// ---------------------------------------------------------------- multiphase clocks
+
+struct Spacing {
+    std::vector<double> mean_s;    // phase k to phase k + 1, the last to the next phase 0
+    double period_s;
+    double rms_error_s;
+    double max_error_s;            // largest magnitude against T / phases
+};
+
+Spacing phase_spacing(const std::vector<std::vector<double>>& rising);
+double smallest_swing(const std::vector<double>& time,
+                      const std::vector<double>& value,
+                      const std::vector<double>& rising);
+
+// ---------------------------------------------------------------- code search
+
+struct CodeStep {
+    int side;      // -1 target below the measured words, +1 above, 0 inside
+    long word;     // nearest word inside, or the end word on that side
+};
+
+CodeStep interpolate_word(const std::vector<double>& word,
+                          const std::vector<double>& f_mhz, double target_mhz);
+size_t nearest_row(const std::vector<double>& f_mhz, double target_mhz);
 
 // ---------------------------------------------------------------- command line
 

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 
 namespace helvo {
 
@@ -34,6 +35,13 @@ void need_edges(const std::vector<double>& edges, size_t count,
         throw MeasError(std::string("too few edges for ") + what + ": " +
                         std::to_string(edges.size()) + " found, " +
                         std::to_string(count) + " needed");
+}
+
+std::string number_text(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
 }
 
 }  // namespace
@@ -250,6 +258,130 @@ std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
         pairs.push_back({*nearest, t, t - *nearest});
     }
     return pairs;
+}
+
+// ---------------------------------------------------------------- multiphase clocks
+
+// Each whole cycle of phase 0 must hold exactly one rising edge of every
+// other phase, so a missing, doubled or reordered edge is an error rather
+// than a wrong spacing.
+Spacing phase_spacing(const std::vector<std::vector<double>>& rising)
+{
+    const size_t phases = rising.size();
+    if (phases < 2)
+        throw MeasError("spacing needs at least two phases");
+    const auto& anchor = rising.front();
+    need_edges(anchor, 2, "a phase spacing");
+
+    const size_t cycles = anchor.size() - 1;
+    std::vector<double> sum(phases, 0.0);
+    for (size_t i = 0; i < cycles; ++i) {
+        std::vector<double> edge(phases + 1);
+        edge[0] = anchor[i];
+        edge[phases] = anchor[i + 1];
+        for (size_t k = 1; k < phases; ++k) {
+            const auto first = std::lower_bound(rising[k].begin(), rising[k].end(), anchor[i]);
+            const auto last = std::lower_bound(rising[k].begin(), rising[k].end(), anchor[i + 1]);
+            if (last - first != 1)
+                throw MeasError("phase " + std::to_string(k) + " has " +
+                                std::to_string(last - first) +
+                                " rising edges in cycle " + std::to_string(i) +
+                                " of phase 0, 1 expected");
+            edge[k] = *first;
+        }
+        for (size_t k = 0; k < phases; ++k)
+            sum[k] += edge[k + 1] - edge[k];
+    }
+
+    Spacing result;
+    result.period_s = (anchor.back() - anchor.front()) / static_cast<double>(cycles);
+    const double ideal = result.period_s / static_cast<double>(phases);
+    double square = 0;
+    result.max_error_s = 0;
+    for (size_t k = 0; k < phases; ++k) {
+        const double mean = sum[k] / static_cast<double>(cycles);
+        const double error = mean - ideal;
+        result.mean_s.push_back(mean);
+        square += error * error / static_cast<double>(phases);
+        result.max_error_s = std::max(result.max_error_s, std::fabs(error));
+    }
+    result.rms_error_s = std::sqrt(square);
+    return result;
+}
+
+// Swing of the samples between consecutive rising edges, the smallest over
+// the periods.
+double smallest_swing(const std::vector<double>& time,
+                      const std::vector<double>& value,
+                      const std::vector<double>& rising)
+{
+    check_sizes(time, value);
+    need_edges(rising, 2, "a swing");
+    double smallest = 1e300;
+    for (size_t k = 1; k < rising.size(); ++k) {
+        const auto first = std::lower_bound(time.begin(), time.end(), rising[k - 1]);
+        const auto last = std::upper_bound(time.begin(), time.end(), rising[k]);
+        if (first == last)
+            throw MeasError("no sample inside a period for a swing");
+        const auto range = std::minmax_element(value.begin() + (first - time.begin()),
+                                               value.begin() + (last - time.begin()));
+        smallest = std::min(smallest, *range.second - *range.first);
+    }
+    return smallest;
+}
+
+// ---------------------------------------------------------------- code search
+
+// Linear between the nearest measured frequencies on either side of the
+// target. The DAC need not be linear or monotonic under mismatch, so the
+// words are not assumed to be in the order of their frequencies.
+CodeStep interpolate_word(const std::vector<double>& word,
+                          const std::vector<double>& f_mhz, double target_mhz)
+{
+    if (word.size() != f_mhz.size())
+        throw MeasError("word and frequency columns differ in length");
+    if (word.empty())
+        throw MeasError("interpolation needs at least one word");
+    if (!(target_mhz > 0))
+        throw MeasError("target frequency must be positive");
+
+    size_t lowest = 0, highest = 0;
+    long below = -1, above = -1;
+    for (size_t i = 0; i < word.size(); ++i) {
+        if (!(f_mhz[i] > 0))
+            throw MeasError("frequency at word " + number_text(word[i]) + " is not positive");
+        if (f_mhz[i] == target_mhz)
+            return {0, std::lround(word[i])};
+        if (f_mhz[i] < f_mhz[lowest])
+            lowest = i;
+        if (f_mhz[i] > f_mhz[highest])
+            highest = i;
+        if (f_mhz[i] < target_mhz && (below < 0 || f_mhz[i] > f_mhz[below]))
+            below = static_cast<long>(i);
+        if (f_mhz[i] > target_mhz && (above < 0 || f_mhz[i] < f_mhz[above]))
+            above = static_cast<long>(i);
+    }
+    if (above < 0)
+        return {+1, std::lround(word[highest])};
+    if (below < 0)
+        return {-1, std::lround(word[lowest])};
+
+    const double w = word[below] + (target_mhz - f_mhz[below]) *
+                                       (word[above] - word[below]) /
+                                       (f_mhz[above] - f_mhz[below]);
+    return {0, std::lround(w)};
+}
+
+// Row whose frequency lies nearest the target, the first of equals.
+size_t nearest_row(const std::vector<double>& f_mhz, double target_mhz)
+{
+    if (f_mhz.empty())
+        throw MeasError("no frequency to choose from");
+    size_t best = 0;
+    for (size_t i = 1; i < f_mhz.size(); ++i)
+        if (std::fabs(f_mhz[i] - target_mhz) < std::fabs(f_mhz[best] - target_mhz))
+            best = i;
+    return best;
 }
 
 }  // namespace helvo

@@ -40,6 +40,10 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `dcotune` | `TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G` | the point line of the code nearest F |
 
 `freq` also takes `--max-step T` and then fails when the run had fewer than 50 time steps a period.
+| `spacing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | `rms_ps max_ps` of the phase spacing errors against T / phases |
+| `swing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | smallest swing in V of any period of any phase |
+| `interpolate` | `--target-mhz F` | `side word`, the word for F from a file of `word f_mhz` rows |
+| `nearest` | `--target-mhz F` | `band word ppm` of the row of `band word f_mhz` nearest F |
 
 ## 4. Methods
 
@@ -56,6 +60,20 @@ time steps of a transient are uneven.
 
 `errors` pairs each rising edge of the signal with the nearest rising edge of the reference column. The error is
 positive when the signal is late, and it is right only while it stays within half a reference period.
+
+`spacing` takes the phases in their order of rising edges. Each whole cycle of the first phase must hold exactly one
+rising edge of every other phase, or the command fails. The spacing from phase k to phase k + 1, and from the last
+phase to the next edge of the first, is averaged over the cycles. The errors are taken against T divided by the
+number of phases, with T the mean period of the first phase, so they sum to zero. The result is their RMS and the
+largest magnitude, in ps.
+
+`swing` takes the lowest and highest sample between consecutive rising edges of each phase.
+
+`interpolate` reads a file whose columns are named `word` and `f_mhz`, with the words rising, and interpolates the
+word for the target linearly between the nearest measured frequencies below and above it. The words need not be in
+the order of their frequencies, because a DAC under mismatch may be neither linear nor monotonic. The side is 0
+inside the measured range, and −1 or +1 when the target lies below or above every measured frequency, with the
+word of the lowest or highest frequency.
 
 `minperiod` rounds the shortest period to the nearest eighth of T. A divider output whose half periods are 12 eighths
 of a DCO period, for example, reports 24 for a clean clock and less when a runt pulse appears.
