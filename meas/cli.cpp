@@ -3,11 +3,15 @@
 // ============================================================================
 #include "helvo_meas.hpp"
 
+#include <algorithm>
 #include <cerrno>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 
 namespace helvo {
@@ -25,7 +29,10 @@ const char* const usage =
     "  power     FILE --cur NAME --volts V [--from T0 --to T1]\n"
     "  minperiod FILE --sig NAME --level V --unit T [--from T0 --to T1]\n"
     "  edges     FILE --sig NAME --level V [--from T0 --to T1]\n"
-    "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n";
+    "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  divplan   SEQUENCE --period T --release T0 --workers N --vdd V --out DIR\n"
+    "  divcheck  FILE --schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]\n"
+    "  divworst  RESULT...\n";
 
 std::string number(double value)
 {
@@ -81,7 +88,9 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
 {
     static const char* const known[] = {"sig",    "level", "from",       "to",
                                         "windows", "period", "target-mhz",
-                                        "cur",    "volts", "unit",       "ref"};
+                                        "cur",    "volts", "unit",       "ref",
+                                        "release", "workers", "vdd", "out",
+                                        "schedule", "position"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -139,6 +148,167 @@ std::vector<Window> read_windows(const std::string& path)
     if (windows.empty())
         throw MeasError(path + ": no windows");
     return windows;
+}
+
+// ---------------------------------------------------------------- divider bench
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError(path + ": cannot open file");
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    if (!file || !(file << text))
+        throw MeasError(path + ": cannot write file");
+}
+
+void divider_plan(const std::string& sequence_path, const Options& options,
+                  std::ostream& out)
+{
+    const auto sequence = parse_sequence(read_text(sequence_path), sequence_path);
+    const double workers = options.real("workers");
+    if (workers != std::floor(workers) || workers < 1 || workers > 64)
+        throw MeasError("--workers: expected a whole number from 1 to 64");
+    const double release = options.real("release");
+    const double vdd = options.real("vdd");
+    if (!(vdd > 0))
+        throw MeasError("--vdd must be positive");
+    const auto plans = plan_workers(sequence, options.real("period"), release,
+                                    static_cast<int>(workers));
+
+    const std::string dir = options.text("out");
+    for (size_t w = 0; w < plans.size(); ++w) {
+        const std::string folder = dir + "/w" + std::to_string(w);
+        std::error_code error;
+        std::filesystem::create_directories(folder, error);
+        if (error)
+            throw MeasError(folder + ": cannot create folder");
+        write_text(folder + "/schedule.txt", schedule_text(plans[w]));
+        write_text(folder + "/drive.spice", drive_text(plans[w], vdd, release));
+        out << "w" << w << " " << number(plans[w].back().stop) << "\n";
+    }
+}
+
+std::vector<std::string> split_names(const std::string& text)
+{
+    std::vector<std::string> names;
+    std::string name;
+    std::istringstream stream(text);
+    while (std::getline(stream, name, ','))
+        if (!name.empty())
+            names.push_back(name);
+    return names;
+}
+
+void divider_check(const Table& table, const Options& options, std::ostream& out)
+{
+    const std::string schedule_path = options.text("schedule");
+    const auto plan = parse_schedule(read_text(schedule_path), schedule_path);
+    const double level = options.real("level");
+    const Window run_window{plan.front().start, plan.back().stop};
+
+    const auto reference = rising_edges(table.time(), table.column(options.text("ref")),
+                                        level, run_window);
+    const double period = 1 / mean_frequency_hz(reference);
+    const auto& signal = table.column(options.text("sig"));
+    const auto rising = rising_edges(table.time(), signal, level, run_window);
+    const auto falling = falling_edges(table.time(), signal, level, run_window);
+
+    std::vector<const std::vector<double>*> position;
+    if (options.has("position")) {
+        const auto names = split_names(options.text("position"));
+        if (names.size() != 3)
+            throw MeasError("--position: expected three column names");
+        for (const auto& name : names)
+            position.push_back(&table.column(name));
+    }
+
+    out << "period " << number(period) << "\n";
+    for (size_t k = 0; k < plan.size(); ++k) {
+        const auto& setting = plan[k];
+        if (k > 0)
+            out << "change " << setting.index << " " << change_eighth(rising, setting.start) << "\n";
+        if (k > 0 && !position.empty() && plan[k - 1].fallback != setting.fallback) {
+            const auto& time = table.time();
+            const size_t row = static_cast<size_t>(
+                std::lower_bound(time.begin(), time.end(), setting.start) - time.begin());
+            if (row >= time.size())
+                throw MeasError("no sample at the change of mode " + std::to_string(setting.index));
+            int phase = 0;
+            for (int bit = 0; bit < 3; ++bit)
+                phase |= ((*position[bit])[row] >= level ? 1 : 0) << bit;
+            out << "mode " << setting.index << " " << phase << "\n";
+        }
+        if (!setting.judged)
+            continue;
+        const auto result = judge_setting(setting, rising, falling, period);
+        out << "setting " << setting.index << " " << (setting.fallback ? "fb" : "rot") << " "
+            << number(setting.ratio) << " " << number(result.ratio) << " "
+            << number(result.duty_pct) << " " << (result.error ? 1 : 0) << "\n";
+    }
+    out << "shortest " << shortest_period_eighths(rising, period) << "\n";
+}
+
+void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
+{
+    if (paths.empty())
+        throw MeasError("no result files");
+    std::vector<SettingResult> results;
+    std::set<long> seen;
+    long shortest = -1;
+    for (const auto& path : paths) {
+        std::istringstream text(read_text(path));
+        std::string line;
+        long line_number = 0;
+        bool has_shortest = false;
+        while (std::getline(text, line)) {
+            ++line_number;
+            std::istringstream fields(line);
+            std::string key;
+            if (!(fields >> key))
+                continue;
+            const std::string where = path + ":" + std::to_string(line_number);
+            std::vector<std::string> rest;
+            std::string field;
+            while (fields >> field)
+                rest.push_back(field);
+            if (key == "setting") {
+                if (rest.size() != 6)
+                    throw MeasError(where + ": expected a setting line of 6 fields");
+                const long index = std::lround(to_double(rest[0], where));
+                if (!seen.insert(index).second)
+                    throw MeasError(where + ": setting " + rest[0] + " is judged twice");
+                SettingResult result;
+                result.ratio = to_double(rest[3], where);
+                result.duty_pct = to_double(rest[4], where);
+                result.error = to_double(rest[5], where) != 0;
+                results.push_back(result);
+            } else if (key == "shortest") {
+                if (rest.size() != 1)
+                    throw MeasError(where + ": expected 'shortest N'");
+                const long eighths = std::lround(to_double(rest[0], where));
+                shortest = shortest < 0 ? eighths : std::min(shortest, eighths);
+                has_shortest = true;
+            } else if (key != "period" && key != "change" && key != "mode") {
+                throw MeasError(where + ": unknown line '" + key + "'");
+            }
+        }
+        if (!has_shortest)
+            throw MeasError(path + ": no 'shortest' line");
+    }
+    const auto summary = summarise(results, shortest);
+    out << "duty_min_pct = " << number(summary.duty_min_pct) << "\n";
+    out << "duty_max_pct = " << number(summary.duty_max_pct) << "\n";
+    out << "min_period_eighths = " << summary.shortest_eighths << "\n";
+    out << "ratio_errors = " << summary.ratio_errors << "\n";
+    out << "settings = " << results.size() << "\n";
 }
 
 // ---------------------------------------------------------------- subcommands
@@ -208,6 +378,9 @@ void dispatch(const std::string& command, const Table& table,
             out << cycle++ << " " << number(pair.reference_s) << " "
                 << number(pair.signal_s) << " " << number(pair.error_s) << "\n";
 
+    } else if (command == "divcheck") {
+        divider_check(table, options, out);
+
     } else {
         throw MeasError("unknown command '" + command + "'");
     }
@@ -216,7 +389,8 @@ void dispatch(const std::string& command, const Table& table,
 bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
-                             "power", "minperiod", "edges", "errors"})
+                             "power", "minperiod", "edges", "errors",
+                             "divplan", "divcheck", "divworst"})
         if (command == name)
             return true;
     return false;
@@ -245,10 +419,16 @@ int run(const std::vector<std::string>& args, std::ostream& out,
 
     // Results are collected first so a failure prints no partial answer.
     try {
-        const Options options = parse_options(args, 2);
-        const Table table = read_table(args[1]);
         std::ostringstream result;
-        dispatch(args[0], table, options, result);
+        if (args[0] == "divworst") {
+            divider_worst({args.begin() + 1, args.end()}, result);
+        } else if (args[0] == "divplan") {
+            divider_plan(args[1], parse_options(args, 2), result);
+        } else {
+            const Options options = parse_options(args, 2);
+            const Table table = read_table(args[1]);
+            dispatch(args[0], table, options, result);
+        }
         out << result.str();
         return 0;
     } catch (const MeasError& error) {

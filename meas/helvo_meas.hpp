@@ -77,6 +77,50 @@ struct EdgeError {
 std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
                                    const std::vector<double>& signal);
 
+// ---------------------------------------------------------------- divider bench
+
+struct DividerSetting {
+    int index = 0;
+    bool fallback = false;
+    double ratio = 0;
+    int word = 0;
+    int slot = 0;
+    double start = 0;
+    double stop = 0;
+    bool judged = true;
+};
+
+struct SettingResult {
+    double ratio = 0;       // last whole period in DCO periods
+    double duty_pct = 0;
+    bool error = false;     // more than T/16 from the set ratio
+};
+
+struct DividerSummary {
+    double duty_min_pct;
+    double duty_max_pct;
+    long shortest_eighths;
+    long ratio_errors;
+};
+
+int ratio_word(bool fallback, double ratio);
+std::vector<DividerSetting> parse_sequence(const std::string& text,
+                                           const std::string& source);
+std::vector<std::vector<DividerSetting>> plan_workers(
+    const std::vector<DividerSetting>& sequence, double period, double release,
+    int workers);
+std::string schedule_text(const std::vector<DividerSetting>& plan);
+std::vector<DividerSetting> parse_schedule(const std::string& text,
+                                           const std::string& source);
+std::string drive_text(const std::vector<DividerSetting>& plan, double vdd,
+                       double release);
+SettingResult judge_setting(const DividerSetting& setting,
+                            const std::vector<double>& rising,
+                            const std::vector<double>& falling, double period);
+int change_eighth(const std::vector<double>& rising, double change);
+DividerSummary summarise(const std::vector<SettingResult>& results,
+                         long shortest_eighths);
+
 // ---------------------------------------------------------------- command line
 
 int run(const std::vector<std::string>& args, std::ostream& out,

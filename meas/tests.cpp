@@ -418,6 +418,128 @@ void test_failures()
           "fail: program exit status on a missing file");
 }
 
+// ---------------------------------------------------------------- divider bench
+
+void test_ratio_words()
+{
+    check(ratio_word(false, 3.0) == 0x04, "word: ratio 3 is D 2, M 1, back 4");
+    check(ratio_word(false, 4.25) == 0x11, "word: ratio 4.25 is forward 1");
+    check(ratio_word(false, 5.25) == 0x43, "word: ratio 5.25 is D 3, back 3");
+    check(ratio_word(false, 7.75) == 0x21, "word: ratio 7.75 is M 2, back 1");
+    check(ratio_word(false, 10.0) == 0x38, "word: ratio 10 is M 2, forward 8");
+    check(ratio_word(false, 10.75) == 0x65, "word: ratio 10.75 is D 3, M 2, back 5");
+    check(ratio_word(false, 11.0) == 0x64, "word: ratio 11 is D 3, M 2, back 4");
+    check(ratio_word(true, 6.0) == 0x83, "word: fallback 6 is M 3");
+    check(ratio_word(true, 10.0) == 0x85, "word: fallback 10 is M 5");
+    expect_error([] { ratio_word(false, 2.75); }, "not 3 to 11", "word: ratio below 3");
+    expect_error([] { ratio_word(false, 3.1); }, "quarter steps", "word: ratio off the quarter steps");
+    expect_error([] { ratio_word(true, 5.0); }, "not 4, 6, 8 or 10", "word: odd fallback ratio");
+}
+
+void test_divider_plan()
+{
+    const auto sequence = parse_sequence("# two changes\nrot 3\nrot 11\n\nfb 6\n", "seq");
+    check(sequence.size() == 3 && sequence[2].fallback && sequence[2].word == 0x83,
+          "plan: sequence read with comments and blank lines");
+
+    const double t = 1e-9;
+    const auto one = plan_workers(sequence, t, 8e-9, 1);
+    check(one.size() == 1 && one[0].size() == 3, "plan: one worker takes all");
+    near(one[0][0].stop - one[0][0].start, 18.6 * t, 1e-15, "plan: first setting waits 6.2 R");
+    near(one[0][1].stop - one[0][1].start, 34.2 * t, 1e-15, "plan: change from 3 to 11");
+    near(one[0][2].stop - one[0][2].start, 44.2 * t, 1e-15, "plan: change of mode waits longer");
+    near(one[0][1].start, one[0][0].stop, 1e-18, "plan: settings follow on");
+
+    const auto two = plan_workers(sequence, t, 8e-9, 2);
+    std::vector<int> judged;
+    for (const auto& plan : two)
+        for (const auto& setting : plan)
+            if (setting.judged)
+                judged.push_back(setting.index);
+    std::sort(judged.begin(), judged.end());
+    check(judged == std::vector<int>({0, 1, 2}), "plan: every setting judged once");
+    check(two[1].front().judged == false && two[1].front().index + 1 == two[1][1].index,
+          "plan: second share starts with the last setting of the first");
+    check(two[1].front().slot == 0 && two[1][1].slot == 1, "plan: slots restart in each share");
+
+    expect_error([&] { plan_workers(sequence, t, 8e-9, 4); }, "more workers", "plan: too many workers");
+    expect_error([] { parse_sequence("rot 3\nrotate 4\n", "seq"); }, "seq:2", "plan: garbled line named");
+    expect_error([] { parse_sequence("rot 3\nrot x\n", "seq"); }, "not a number", "plan: garbled ratio");
+
+    const auto text = schedule_text(one[0]);
+    const auto back = parse_schedule(text, "schedule");
+    check(back.size() == 3 && back[2].word == 0x83 && back[2].fallback, "plan: schedule read back");
+    expect_error([] { parse_schedule("0 rot 3 4 0 1e-9\n", "schedule"); }, "schedule:1", "plan: short schedule line");
+
+    const auto drive = drive_text(one[0], 1.8, 8e-9);
+    check(drive.find("Rw2      w2       hi") != std::string::npos, "drive: ratio 3 sets bit 2 of word 0");
+    check(drive.find("Rw8      w8       lo") != std::string::npos, "drive: ratio 11 clears bit 0 of word 1");
+    check(drive.find("Rw23      w23       hi") != std::string::npos, "drive: fallback sets bit 7 of word 2");
+    check(drive.find("Xd_l0") != std::string::npos && drive.find("Xd_l1") != std::string::npos,
+          "drive: both level bits through kit buffers");
+}
+
+void test_divider_checks()
+{
+    // Three periods of 3 ns with 1.2 ns high, then a short one.
+    const double t = 1e-9;
+    const auto wave = make_clock({1e-9, 4e-9, 7e-9, 10e-9}, {2.2e-9, 5.2e-9, 8.2e-9, 11.2e-9});
+    DividerSetting setting;
+    setting.ratio = 3;
+    setting.start = 0;
+    setting.stop = 10.5e-9;
+    const auto good = judge_setting(setting, rising(wave), falling(wave), t);
+    near(good.ratio, 3.0, 1e-6, "check: last period is 3 T");
+    near(good.duty_pct, 40.0, 1e-6, "check: duty is the high time, not the low time");
+    check(!good.error, "check: 3 T meets ratio 3");
+
+    setting.ratio = 3.125;
+    check(judge_setting(setting, rising(wave), falling(wave), t).error, "check: an eighth off is an error");
+    setting.ratio = 1.5;
+    check(judge_setting(setting, rising(wave), falling(wave), 2 * t).error == false,
+          "check: the period scales with T");
+    setting.stop = 3e-9;
+    expect_error([&] { judge_setting(setting, rising(wave), falling(wave), t); }, "no whole output period",
+                 "check: a window without a whole period fails");
+
+    check(change_eighth(rising(wave), 8.5e-9) == 4, "check: change half way through a cycle");
+    check(change_eighth(rising(wave), 7.4e-9) == 1, "check: change early in a cycle");
+    expect_error([&] { change_eighth(rising(wave), 2e-9); }, "no output period", "check: change before two edges");
+
+    SettingResult low{3, 48, false}, high{3, 52, true};
+    const auto up = summarise({low, high}, 24);
+    const auto down = summarise({high, low}, 24);
+    check(up.duty_min_pct == 48 && up.duty_max_pct == 52 && up.ratio_errors == 1, "summary: worst of, rising order");
+    check(down.duty_min_pct == 48 && down.duty_max_pct == 52 && down.ratio_errors == 1, "summary: worst of, falling order");
+    expect_error([] { summarise({}, 24); }, "no judged setting", "summary: nothing judged");
+}
+
+void test_divider_cli()
+{
+    const std::string a = cases + "/divider_a.txt";
+    const std::string b = cases + "/divider_b.txt";
+    const auto both = cli({"divworst", a, b});
+    check(both.status == 0, "cli divworst: status", both.err);
+    check(both.out.find("duty_min_pct = 48.5\n") != std::string::npos &&
+              both.out.find("duty_max_pct = 51.5\n") != std::string::npos,
+          "cli divworst: duty over both shares", both.out);
+    check(both.out.find("min_period_eighths = 22\n") != std::string::npos,
+          "cli divworst: shortest of both shares", both.out);
+    check(both.out.find("ratio_errors = 1\n") != std::string::npos, "cli divworst: errors summed", both.out);
+
+    const auto twice = cli({"divworst", a, a});
+    check(twice.status != 0 && twice.err.find("judged twice") != std::string::npos,
+          "cli divworst: a setting judged twice fails", twice.err);
+    const auto missing = cli({"divworst", a, cases + "/absent.txt"});
+    check(missing.status != 0 && missing.out.empty(), "cli divworst: missing share fails", missing.err);
+    const auto garbled = cli({"divworst", cases + "/divider_garbled.txt"});
+    check(garbled.status != 0 && garbled.err.find("divider_garbled.txt:2") != std::string::npos,
+          "cli divworst: garbled line named", garbled.err);
+    const auto plan = cli({"divplan", cases + "/garbled.txt", "--period", "1e-9", "--release", "8e-9",
+                           "--workers", "2", "--vdd", "1.8", "--out", "/tmp"});
+    check(plan.status != 0, "cli divplan: garbled sequence fails", plan.err);
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------- runner
@@ -436,7 +558,9 @@ int main(int argc, char** argv)
         {"periods", test_periods},     {"duty", test_duty},
         {"time error", test_time_error}, {"edge pairs", test_edge_errors},
         {"power", test_power},
-        {"reference file", test_reference_file}, {"failures", test_failures}};
+        {"reference file", test_reference_file}, {"failures", test_failures},
+        {"ratio words", test_ratio_words},   {"divider plan", test_divider_plan},
+        {"divider checks", test_divider_checks}, {"divider cli", test_divider_cli}};
 
     for (const auto& group : groups) {
         try {

@@ -31,6 +31,9 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `minperiod` | `--sig NAME --level V --unit T [--from T0 --to T1]` | shortest period in eighths of T, as an integer |
 | `edges` | `--sig NAME --level V [--from T0 --to T1]` | one rising-edge time a line, in s |
 | `errors` | `--sig NAME --ref NAME --level V [--from T0 --to T1]` | one line `cycle t_ref t_sig error_s` for each rising edge of the signal |
+| `divplan` | `SEQUENCE --period T --release T0 --workers N --vdd V --out DIR` | writes `DIR/wK/schedule.txt` and `DIR/wK/drive.spice` for each share, and prints `wK t_stop` a share |
+| `divcheck` | `--schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]` | one line a setting, change and change of mode, then `shortest N` |
+| `divworst` | `RESULT...` (files written by `divcheck`) | `duty_min_pct`, `duty_max_pct`, `min_period_eighths`, `ratio_errors` and `settings` as `name = value` lines |
 
 ## 4. Methods
 
@@ -50,6 +53,24 @@ positive when the signal is late, and it is right only while it stays within hal
 
 `minperiod` rounds the shortest period to the nearest eighth of T. A divider output whose half periods are 12 eighths
 of a DCO period, for example, reports 24 for a clean clock and less when a runt pulse appears.
+
+The divider bench decodes each ratio into its word as in the table below, with n = 4R and d = n − 8·D·M. The fallback
+word is 128 + M for the even ratio 2M.
+
+| n | D | M | word |
+|---|---|---|---|
+| 12 to 20 | 2 | 1 | 16 if d > 0, plus \|d\| |
+| 21 to 27 | 3 | 1 | 64, plus 16 if d > 0, plus \|d\| |
+| 28 to 40 | 2 | 2 | 32, plus 16 if d > 0, plus \|d\| |
+| 41 to 44 | 3 | 2 | 96 plus \|d\| |
+
+`divplan` shares the sequence out by length among the workers. Every share after the first starts with the last
+setting of the share before it, unjudged, so that every change of the sequence is made in some run. A setting lasts
+long enough for the new level to be taken on the next rising output edge, for one mixed cycle and for one clean
+period, and a change of mode also waits for the clock switch. `divcheck` takes T from the mean period of the
+reference column over the share, and judges each setting on the last whole output period before its stop: its
+length against R·T within T/16, and its duty cycle. The shortest period is taken over the whole share, from the
+release, and rounded to eighths of T as in `minperiod`.
 
 ## 5. Errors
 
