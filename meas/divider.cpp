@@ -264,12 +264,12 @@ std::string drive_text(const std::vector<DividerSetting>& plan, double vdd,
             << "  sky130_fd_sc_hd__buf_1\n";
     }
 
-    // Bits that never change share the static drivers hi and lo.
+    // Bits that never change share the static drivers whi and wlo.
     for (int b = 0; b < 32; ++b) {
         const int slot = b / 8;
         const int bit = b % 8;
         if (static_cast<size_t>(slot) >= plan.size()) {
-            out << "Rw" << b << "      w" << b << "       lo  1  $ wire\n";
+            out << "Rw" << b << "      w" << b << "       wlo  1  $ wire\n";
             continue;
         }
         int value = (plan[slot].word >> bit) & 1;
@@ -287,7 +287,7 @@ std::string drive_text(const std::vector<DividerSetting>& plan, double vdd,
             value = next;
         }
         if (!changes) {
-            out << "Rw" << b << "      w" << b << "       " << (value ? "hi" : "lo") << "  1  $ wire\n";
+            out << "Rw" << b << "      w" << b << "       " << (value ? "whi" : "wlo") << "  1  $ wire\n";
             continue;
         }
         out << "Vs_w" << b << "   s_w" << b << "    0  pwl(" << points.str() << ")\n";

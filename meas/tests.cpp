@@ -472,9 +472,9 @@ void test_divider_plan()
     expect_error([] { parse_schedule("0 rot 3 4 0 1e-9\n", "schedule"); }, "schedule:1", "plan: short schedule line");
 
     const auto drive = drive_text(one[0], 1.8, 8e-9);
-    check(drive.find("Rw2      w2       hi") != std::string::npos, "drive: ratio 3 sets bit 2 of word 0");
-    check(drive.find("Rw8      w8       lo") != std::string::npos, "drive: ratio 11 clears bit 0 of word 1");
-    check(drive.find("Rw23      w23       hi") != std::string::npos, "drive: fallback sets bit 7 of word 2");
+    check(drive.find("Rw2      w2       whi") != std::string::npos, "drive: ratio 3 sets bit 2 of word 0");
+    check(drive.find("Rw8      w8       wlo") != std::string::npos, "drive: ratio 11 clears bit 0 of word 1");
+    check(drive.find("Rw23      w23       whi") != std::string::npos, "drive: fallback sets bit 7 of word 2");
     check(drive.find("Xd_l0") != std::string::npos && drive.find("Xd_l1") != std::string::npos,
           "drive: both level bits through kit buffers");
 }

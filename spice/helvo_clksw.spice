@@ -2,25 +2,53 @@
 * helvo_clksw.spice : glitch-free clock switch, rotating path or fallback
 * ============================================================================
 
-* Each side is enabled through two falling-edge flip-flops on its own clock
-* and only once the other side is disabled, so the switch waits for both
-* clocks to be low. Static kit flip-flops hold their state while the
-* dividers are stopped in reset.
-.subckt helvo_clksw a b sel run y vdd vss
+* ---------------------------------------------------------------------- gates
 
-* ------------------------------------------------------------- enable, side a
-Xselb  sel              vss vss vdd vdd sel_b  sky130_fd_sc_hd__inv_1
-Xda    sel    en_b      vss vss vdd vdd da     sky130_fd_sc_hd__nor2_1
-Xfa1   a      da   run  vss vss vdd vdd qa1    sky130_fd_sc_hd__dfrtn_1
-Xfa2   a      qa1  run  vss vss vdd vdd en_a   sky130_fd_sc_hd__dfrtn_1
+.subckt helvo_clksw_inv a y vdd vss
+XMp   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ twice the NMOS for equal edges
+XMn   y     a     vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum
+.ends helvo_clksw_inv
 
-* ------------------------------------------------------------- enable, side b
-Xdb    sel_b  en_a      vss vss vdd vdd db     sky130_fd_sc_hd__nor2_1
-Xfb1   b      db   run  vss vss vdd vdd qb1    sky130_fd_sc_hd__dfrtn_1
-Xfb2   b      qb1  run  vss vss vdd vdd en_b   sky130_fd_sc_hd__dfrtn_1
+.subckt helvo_clksw_nand2 a b y vdd vss
+XMpa  y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ parallel, drives the output buffer
+XMpb  y     b     vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ parallel, drives the output buffer
+XMna  y     a     n1    vss  sky130_fd_pr__nfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ two in series
+XMnb  n1    b     vss   vss  sky130_fd_pr__nfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ two in series
+.ends helvo_clksw_nand2
 
-* ------------------------------------------------------------- output gate
-Xga    a      en_a      vss vss vdd vdd ga_b   sky130_fd_sc_hd__nand2_1
-Xgb    b      en_b      vss vss vdd vdd gb_b   sky130_fd_sc_hd__nand2_1
-Xy     ga_b   gb_b      vss vss vdd vdd y      sky130_fd_sc_hd__nand2_1
+* Rising-edge dynamic flip-flop with a NOR2 input stage and a reset, so
+* q = !(a | b) after each edge, and q is held low while nrun is high.
+.subckt helvo_clksw_ff a b clk nrun q vdd vss
+XMpa  n1    a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   m=1  $ three in series
+XMpb  n0    b     n1    vdd  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   m=1  $ three in series
+XMp2  x     clk   n0    vdd  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   m=1  $ three in series
+XMna  x     a     vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum
+XMnb  x     b     vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum
+XMp3  y     clk   vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ precharge
+XMn2  y     x     n2    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
+XMn3  n2    clk   vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
+XMp4  q     y     n4    vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ two in series, doubled
+XMpr  n4    nrun  vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ two in series, doubled
+XMn4  q     clk   n3    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
+XMn5  n3    y     vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
+XMnr  q     nrun  vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ reset only
+.ends helvo_clksw_ff
+
+* --------------------------------------------------------------------- switch
+.subckt helvo_clksw a b sel_a sel_b run y vdd vss
+* a is the rotating path and b the fallback. sel_a and sel_b are the mode
+* bits of the word each side has taken on its own clock. Each side is
+* enabled on a falling edge of its own clock and only once the other side
+* is disabled, so the switch waits for both clocks to be low.
+Xrunb          run     nrun     vdd vss helvo_clksw_inv
+Xselb          sel_b   nsel_b   vdd vss helvo_clksw_inv
+Xna            a       na       vdd vss helvo_clksw_inv
+Xnb            b       nb       vdd vss helvo_clksw_inv
+Xff_a          sel_a   en_b    na      nrun    en_a     vdd vss helvo_clksw_ff
+Xff_b          nsel_b  en_a    nb      nrun    en_b     vdd vss helvo_clksw_ff
+
+* ---------------------------------------------------------------- output gate
+Xga            a       en_a    ga_b     vdd vss helvo_clksw_nand2
+Xgb            b       en_b    gb_b     vdd vss helvo_clksw_nand2
+Xy             ga_b    gb_b    y        vdd vss helvo_clksw_nand2
 .ends helvo_clksw

@@ -8,8 +8,7 @@
 .subckt helvo_phase_load p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd vss
 
 * ---------------------------------------------------------------- multiplexer
-Xpmux   p0 p1 p2 p3 p4 p5 p6 p7 vdd vss vss vss vss vss vss vss vdd mux_out
-+       vdd vss helvo_pmux
+Xpmux   p0 p1 p2 p3 p4 p5 p6 p7 vss vss vss vdd vdd vdd mux_out vdd vss helvo_pmux
 Cw_mux  mux_out vss 5f  $ wire load, estimate
 
 * ---------------------------------------------------------------- feedback divider
@@ -19,6 +18,5 @@ Cw_div  div_out vss 4f  $ wire load, estimate
 * ---------------------------------------------------------------- fallback divider
 Xfall   pdiv vss vss vss
 +       vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+       vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+       fb_out fb_last fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 vdd vss helvo_evendiv
++       fb_out fb_last fg0 fg1 fg2 fg3 fb_mode vdd vss helvo_evendiv
 .ends helvo_phase_load
