@@ -1,6 +1,6 @@
 * helvo divider bench, one worker's share of the sequence
 * ============================================================================
-* divider.cir : DCO and rotating divider for one share of the sequence
+* divider.cir : DCO and rotating divider, one share of the sequence
 * ============================================================================
 
 * setup.spice holds the corner's models, the cells, the DCO with its code
