@@ -527,6 +527,10 @@ void test_divider_cli()
           "cli divworst: shortest of both shares", both.out);
     check(both.out.find("ratio_errors = 1\n") != std::string::npos, "cli divworst: errors summed", both.out);
 
+    const auto reversed = cli({"divworst", b, a});
+    check(reversed.status == 0 && reversed.out == both.out, "cli divworst: same worst in either order",
+          reversed.out + reversed.err);
+
     const auto twice = cli({"divworst", a, a});
     check(twice.status != 0 && twice.err.find("judged twice") != std::string::npos,
           "cli divworst: a setting judged twice fails", twice.err);
