@@ -39,11 +39,15 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `dcofreq` | `TABLE --sig NAME --points PFILE --lock-min F --lock-max F` | the DCO figures as `name = number` lines |
 | `dcotune` | `TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G` | the point line of the code nearest F |
 
-`freq` also takes `--max-step T` and then fails when the run had fewer than 50 time steps a period.
 | `spacing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | `rms_ps max_ps` of the phase spacing errors against T / phases |
 | `swing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | smallest swing in V of any period of any phase |
 | `interpolate` | `--target-mhz F` | `side word`, the word for F from a file of `word f_mhz` rows |
 | `nearest` | `--target-mhz F` | `band word ppm` of the row of `band word f_mhz` nearest F |
+| `divplan` | `SEQUENCE --period T --release T0 --workers N --vdd V --out DIR` | writes `DIR/wK/schedule.txt` and `DIR/wK/drive.spice` for each share, and prints `wK t_stop` a share |
+| `divcheck` | `--schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]` | one line a setting, change and change of mode, then `shortest N` |
+| `divworst` | `RESULT...` (files written by `divcheck`) | `duty_min_pct`, `duty_max_pct`, `min_period_eighths`, `ratio_errors` and `settings` as `name = value` lines |
+
+`freq` also takes `--max-step T` and then fails when the run had fewer than 50 time steps a period.
 
 ## 4. Methods
 
@@ -100,6 +104,25 @@ farther than the tolerance from it. It fails when that time falls inside the las
 crossing and starts from the value at T0.
 
 ## 6. Errors
+The divider bench decodes each ratio into its word as in the table below, with n = 4R and d = n − 8·D·M. The fallback
+word is 128 + M for the even ratio 2M.
+
+| n | D | M | word |
+|---|---|---|---|
+| 12 to 20 | 2 | 1 | 16 if d > 0, plus \|d\| |
+| 21 to 27 | 3 | 1 | 64, plus 16 if d > 0, plus \|d\| |
+| 28 to 40 | 2 | 2 | 32, plus 16 if d > 0, plus \|d\| |
+| 41 to 44 | 3 | 2 | 96 plus \|d\| |
+
+`divplan` shares the sequence out by length among the workers. Every share after the first starts with the last
+setting of the share before it, unjudged, so that every change of the sequence is made in some run. A setting lasts
+long enough for the new level to be taken on the next rising output edge, for one mixed cycle and for one clean
+period, and a change of mode also waits for the clock switch. `divcheck` takes T from the mean period of the
+reference column over the share, and judges each setting on the last whole output period before its stop: its
+length against R·T within T/16, and its duty cycle. The shortest period is taken over the whole share, from the
+release, and rounded to eighths of T as in `minperiod`.
+
+## 5. Errors
 
 The program exits with status 1 and a message on standard error, and prints no result, when the file or window file
 cannot be opened, a column is missing, a number cannot be read (the message gives the file and line), a row has the
