@@ -4,6 +4,7 @@
 #include "helvo_meas.hpp"
 
 #include <cerrno>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -25,7 +26,15 @@ const char* const usage =
     "  power     FILE --cur NAME --volts V [--from T0 --to T1]\n"
     "  minperiod FILE --sig NAME --level V --unit T [--from T0 --to T1]\n"
     "  edges     FILE --sig NAME --level V [--from T0 --to T1]\n"
-    "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n";
+    "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  skew      FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  lag       FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  sample    FILE --sig NAME --clock NAME --level V --edge rise|fall [--from T0 --to T1]\n"
+    "  code      FILE --target-mhz F\n"
+    "  mean      FILE --sig NAME [--from T0 --to T1]\n"
+    "  count     FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  settled   FILE --sig NAME --mark NAME --ref NAME --level V --periods N --target-mhz F\n"
+    "  correction FILE --sig NAME --clock NAME --decision NAME --level V --delay T [--from T0 --to T1]\n";
 
 std::string number(double value)
 {
@@ -81,7 +90,9 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
 {
     static const char* const known[] = {"sig",    "level", "from",       "to",
                                         "windows", "period", "target-mhz",
-                                        "cur",    "volts", "unit",       "ref"};
+                                        "cur",    "volts", "unit",       "ref",
+                                        "clock",  "edge",  "mark", "periods",
+                                        "decision", "delay"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -208,6 +219,79 @@ void dispatch(const std::string& command, const Table& table,
             out << cycle++ << " " << number(pair.reference_s) << " "
                 << number(pair.signal_s) << " " << number(pair.error_s) << "\n";
 
+    } else if (command == "skew") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        const auto reference = rising_edges(
+            table.time(), table.column(options.text("ref")), level, window);
+        const auto result = skew(edge_errors(reference, rising_of(table, options, window)));
+        out << number(result.pp_s) << " " << number(result.mean_s) << " "
+            << number(result.first_s) << " " << number(result.last_s) << " "
+            << result.count << "\n";
+
+    } else if (command == "lag") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        const auto reference = rising_edges(
+            table.time(), table.column(options.text("ref")), level, window);
+        for (double lag : lags(reference, rising_of(table, options, window)))
+            out << number(lag) << "\n";
+
+    } else if (command == "sample") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        const std::string& edge = options.text("edge");
+        if (edge != "rise" && edge != "fall")
+            throw MeasError("--edge must be rise or fall, not '" + edge + "'");
+        const auto& clock = table.column(options.text("clock"));
+        const auto edges = edge == "rise"
+                               ? rising_edges(table.time(), clock, level, window)
+                               : falling_edges(table.time(), clock, level, window);
+        const auto bits = sample_bits(table.time(), table.column(options.text("sig")),
+                                      level, edges);
+        for (size_t k = 0; k < bits.size(); ++k)
+            out << number(edges[k]) << " " << bits[k] << "\n";
+
+    } else if (command == "mean") {
+        out << number(mean_value(table.time(), table.column(options.text("sig")),
+                                 options.window(false)))
+            << "\n";
+
+    } else if (command == "count") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        const auto reference = rising_edges(
+            table.time(), table.column(options.text("ref")), level, window);
+        const auto range = edges_per_period(reference, rising_of(table, options, window));
+        out << range.fewest << " " << range.most << "\n";
+
+    } else if (command == "settled") {
+        const double level = options.real("level");
+        const double periods = options.real("periods");
+        if (periods != std::floor(periods))
+            throw MeasError("--periods must be a whole number");
+        const Window all;
+        const auto result = settled(
+            rising_edges(table.time(), table.column(options.text("mark")), level, all),
+            rising_edges(table.time(), table.column(options.text("sig")), level, all),
+            rising_edges(table.time(), table.column(options.text("ref")), level, all),
+            static_cast<long>(periods), options.real("target-mhz") * 1e6);
+        out << number(result.ppm) << " " << result.cycles << " " << number(result.marker_s)
+            << "\n";
+
+    } else if (command == "correction") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        const auto& clock = table.column(options.text("clock"));
+        const auto falling = falling_edges(table.time(), clock, level, window);
+        const auto bits = sample_bits(table.time(), table.column(options.text("decision")),
+                                      level, falling);
+        const auto result = correction(rising_of(table, options, window), falling, bits,
+                                       rising_edges(table.time(), clock, level, window),
+                                       options.real("delay"));
+        out << number(result.late_mhz) << " " << number(result.early_mhz) << " "
+            << result.late << " " << result.early << "\n";
+
     } else {
         throw MeasError("unknown command '" + command + "'");
     }
@@ -216,7 +300,9 @@ void dispatch(const std::string& command, const Table& table,
 bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
-                             "power", "minperiod", "edges", "errors"})
+                             "power", "minperiod", "edges", "errors", "skew",
+                             "lag", "sample", "code", "count", "settled", "mean",
+                             "correction"})
         if (command == name)
             return true;
     return false;
@@ -246,6 +332,13 @@ int run(const std::vector<std::string>& args, std::ostream& out,
     // Results are collected first so a failure prints no partial answer.
     try {
         const Options options = parse_options(args, 2);
+        if (args[0] == "code") {
+            const auto choice = nearest_code(read_gain_table(args[1]),
+                                             options.real("target-mhz"));
+            out << choice.coarse << " " << choice.fine << " "
+                << number(choice.fine_exact) << "\n";
+            return 0;
+        }
         const Table table = read_table(args[1]);
         std::ostringstream result;
         dispatch(args[0], table, options, result);

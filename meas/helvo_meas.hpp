@@ -77,6 +77,77 @@ struct EdgeError {
 std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
                                    const std::vector<double>& signal);
 
+struct Skew {
+    double pp_s;
+    double mean_s;
+    double first_s;
+    double last_s;
+    size_t count;
+};
+
+Skew skew(const std::vector<EdgeError>& pairs);
+
+// Time from the latest reference edge at or before each signal edge.
+std::vector<double> lags(const std::vector<double>& reference,
+                         const std::vector<double>& signal);
+
+// Logic level of a signal at each clock edge, 1 when at or above the level.
+std::vector<int> sample_bits(const std::vector<double>& time,
+                             const std::vector<double>& value, double level,
+                             const std::vector<double>& clock_edges);
+
+// Rising edges of a signal in each period of a reference, as the fewest and
+// the most over the periods.
+struct CountRange {
+    long fewest;
+    long most;
+};
+
+CountRange edges_per_period(const std::vector<double>& reference,
+                            const std::vector<double>& signal);
+
+// Frequency error over the given number of whole periods that follow the
+// first edge of a marker, and the reference edges from a start to the marker.
+struct Settled {
+    double ppm;
+    long cycles;
+    double marker_s;
+};
+
+Settled settled(const std::vector<double>& marker, const std::vector<double>& signal,
+                const std::vector<double>& reference, long periods, double target_hz);
+
+// Mean frequency of a clock after late and after early decisions, from each
+// decision edge plus a delay up to the next reference edge.
+struct Correction {
+    double late_mhz;
+    double early_mhz;
+    long late;
+    long early;
+};
+
+Correction correction(const std::vector<double>& clock_rising,
+                      const std::vector<double>& decision_edges,
+                      const std::vector<int>& decisions,
+                      const std::vector<double>& reference_rising, double delay);
+
+// ---------------------------------------------------------------- DCO code
+
+struct GainRow {
+    long coarse;
+    double f0_mhz;     // fine code 0
+    double f32_mhz;    // fine code 32
+};
+
+struct CodeChoice {
+    long coarse;
+    long fine;
+    double fine_exact;
+};
+
+std::vector<GainRow> read_gain_table(const std::string& path);
+CodeChoice nearest_code(const std::vector<GainRow>& rows, double target_mhz);
+
 // ---------------------------------------------------------------- command line
 
 int run(const std::vector<std::string>& args, std::ostream& out,

@@ -4,7 +4,11 @@
 #include "helvo_meas.hpp"
 
 #include <algorithm>
+#include <cerrno>
 #include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
 
 namespace helvo {
 
@@ -250,6 +254,201 @@ std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
         pairs.push_back({*nearest, t, t - *nearest});
     }
     return pairs;
+}
+
+Skew skew(const std::vector<EdgeError>& pairs)
+{
+    if (pairs.empty())
+        throw MeasError("no edge pairs for a skew");
+    Skew result{0, 0, pairs.front().error_s, pairs.back().error_s, pairs.size()};
+    double low = 1e300, high = -1e300;
+    for (const auto& pair : pairs) {
+        low = std::min(low, pair.error_s);
+        high = std::max(high, pair.error_s);
+        result.mean_s += pair.error_s / static_cast<double>(pairs.size());
+    }
+    result.pp_s = high - low;
+    return result;
+}
+
+std::vector<double> lags(const std::vector<double>& reference,
+                         const std::vector<double>& signal)
+{
+    need_edges(reference, 1, "the reference");
+    need_edges(signal, 1, "the signal");
+
+    std::vector<double> result;
+    for (double t : signal) {
+        const auto after = std::upper_bound(reference.begin(), reference.end(), t);
+        if (after == reference.begin())
+            continue;
+        result.push_back(t - *(after - 1));
+    }
+    if (result.empty())
+        throw MeasError("no signal edge after a reference edge");
+    return result;
+}
+
+// ---------------------------------------------------------------- sampling
+
+std::vector<int> sample_bits(const std::vector<double>& time,
+                             const std::vector<double>& value, double level,
+                             const std::vector<double>& clock_edges)
+{
+    check_sizes(time, value);
+    need_edges(clock_edges, 1, "sampling");
+    std::vector<int> bits;
+    for (double t : clock_edges) {
+        const auto upper = std::upper_bound(time.begin(), time.end(), t);
+        if (upper == time.begin() || upper == time.end())
+            throw MeasError("clock edge outside the signal's time span");
+        const size_t i = upper - time.begin();
+        const double v = time[i] == time[i - 1]
+                             ? value[i]
+                             : value[i - 1] + (value[i] - value[i - 1]) *
+                                                  (t - time[i - 1]) /
+                                                  (time[i] - time[i - 1]);
+        bits.push_back(v >= level ? 1 : 0);
+    }
+    return bits;
+}
+
+// ---------------------------------------------------------------- loop checks
+
+CountRange edges_per_period(const std::vector<double>& reference,
+                            const std::vector<double>& signal)
+{
+    need_edges(reference, 2, "a count");
+    CountRange range{-1, -1};
+    for (size_t k = 1; k < reference.size(); ++k) {
+        const auto first = std::lower_bound(signal.begin(), signal.end(), reference[k - 1]);
+        const auto last = std::lower_bound(signal.begin(), signal.end(), reference[k]);
+        const long count = static_cast<long>(last - first);
+        range.fewest = range.fewest < 0 ? count : std::min(range.fewest, count);
+        range.most = std::max(range.most, count);
+    }
+    return range;
+}
+
+Settled settled(const std::vector<double>& marker, const std::vector<double>& signal,
+                const std::vector<double>& reference, long periods, double target_hz)
+{
+    if (periods < 1)
+        throw MeasError("periods must be at least 1");
+    need_edges(marker, 1, "the marker");
+    const double t_mark = marker.front();
+    const auto first = std::upper_bound(signal.begin(), signal.end(), t_mark);
+    const long after = static_cast<long>(signal.end() - first);
+    if (after < periods + 1)
+        throw MeasError("only " + std::to_string(after < 1 ? 0 : after - 1) +
+                        " whole periods after the marker, " + std::to_string(periods) +
+                        " needed");
+    const std::vector<double> window(first, first + periods + 1);
+    const double ppm = frequency_error_ppm(mean_frequency_hz(window), target_hz);
+    const long cycles = static_cast<long>(
+        std::upper_bound(reference.begin(), reference.end(), t_mark) - reference.begin());
+    return {ppm, cycles, t_mark};
+}
+
+Correction correction(const std::vector<double>& clock_rising,
+                      const std::vector<double>& decision_edges,
+                      const std::vector<int>& decisions,
+                      const std::vector<double>& reference_rising, double delay)
+{
+    if (decision_edges.size() != decisions.size())
+        throw MeasError("decisions and their edges differ in number");
+    double late_sum = 0, early_sum = 0;
+    Correction result{0, 0, 0, 0};
+    for (size_t k = 0; k < decisions.size(); ++k) {
+        const double from = decision_edges[k] + delay;
+        const auto next = std::upper_bound(reference_rising.begin(), reference_rising.end(), from);
+        if (next == reference_rising.end())
+            break;
+        std::vector<double> inside;
+        for (double t : clock_rising)
+            if (t >= from && t <= *next)
+                inside.push_back(t);
+        if (inside.size() < 2)
+            throw MeasError("too few clock edges after decision " + std::to_string(k));
+        const double mhz = mean_frequency_hz(inside) / 1e6;
+        if (decisions[k]) {
+            late_sum += mhz;
+            ++result.late;
+        } else {
+            early_sum += mhz;
+            ++result.early;
+        }
+    }
+    if (result.late == 0 || result.early == 0)
+        throw MeasError("a correction needs both late and early decisions");
+    result.late_mhz = late_sum / result.late;
+    result.early_mhz = early_sum / result.early;
+    return result;
+}
+
+// ---------------------------------------------------------------- DCO code
+
+std::vector<GainRow> read_gain_table(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError(path + ": cannot open gain table");
+
+    std::vector<GainRow> rows;
+    std::string line;
+    long line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream stream(line);
+        std::vector<std::string> fields;
+        std::string field;
+        while (stream >> field)
+            fields.push_back(field);
+        if (fields.empty() || fields[0][0] == '#')
+            continue;
+
+        const std::string where = path + ":" + std::to_string(line_number);
+        if (fields.size() != 3)
+            throw MeasError(where + ": expected 'coarse f0_mhz f32_mhz'");
+        double numbers[3];
+        for (int k = 0; k < 3; ++k) {
+            errno = 0;
+            char* end = nullptr;
+            numbers[k] = std::strtod(fields[k].c_str(), &end);
+            if (*end != '\0' || errno == ERANGE)
+                throw MeasError(where + ": not a number: '" + fields[k] + "'");
+        }
+        if (numbers[0] != std::floor(numbers[0]) || numbers[0] < 0 || numbers[0] > 63)
+            throw MeasError(where + ": coarse code must be a whole number from 0 to 63");
+        rows.push_back({static_cast<long>(numbers[0]), numbers[1], numbers[2]});
+    }
+    if (rows.empty())
+        throw MeasError(path + ": no rows");
+    return rows;
+}
+
+// The code nearest the middle of the fine range is chosen, so that the loop
+// has the most room either way before a carry.
+CodeChoice nearest_code(const std::vector<GainRow>& rows, double target_mhz)
+{
+    if (rows.empty())
+        throw MeasError("no gain rows");
+    bool found = false;
+    CodeChoice best{0, 0, 0};
+    for (const auto& row : rows) {
+        if (!(row.f32_mhz > row.f0_mhz))
+            throw MeasError("fine range does not rise at coarse " + std::to_string(row.coarse));
+        const double u = 32.0 * (target_mhz - row.f0_mhz) / (row.f32_mhz - row.f0_mhz);
+        if (u < 0 || u > 32)
+            continue;
+        if (!found || std::fabs(u - 16) < std::fabs(best.fine_exact - 16)) {
+            best = {row.coarse, std::lround(u), u};
+            found = true;
+        }
+    }
+    if (!found)
+        throw MeasError("target outside the fine range of every measured coarse code");
+    return best;
 }
 
 }  // namespace helvo

@@ -263,6 +263,164 @@ void test_edge_errors()
     expect_error([&] { edge_errors({}, signal); }, "too few edges", "errors: no reference edge");
 }
 
+// ---------------------------------------------------------------- skew, lag and sampling
+
+void test_skew()
+{
+    const double period = 25e-9;
+    const std::vector<double> late = {12e-12, -3e-12, 5e-12, -8e-12};
+    std::vector<double> reference, signal, reversed;
+    for (size_t k = 0; k < late.size(); ++k) {
+        reference.push_back(5e-9 + k * period);
+        signal.push_back(5e-9 + k * period + late[k]);
+        reversed.push_back(5e-9 + k * period + late[late.size() - 1 - k]);
+    }
+    const auto forward = skew(edge_errors(reference, signal));
+    const auto backward = skew(edge_errors(reference, reversed));
+    near(forward.pp_s, 20e-12, 1e-17, "skew: pp, peak first");
+    near(backward.pp_s, 20e-12, 1e-17, "skew: pp, peak last");
+    near(forward.mean_s, 1.5e-12, 1e-17, "skew: mean keeps its sign");
+    near(forward.first_s, 12e-12, 1e-17, "skew: first is late");
+    near(forward.last_s, -8e-12, 1e-17, "skew: last is early");
+    check(forward.count == 4, "skew: count");
+    expect_error([] { skew({}); }, "no edge pairs", "skew: empty");
+}
+
+void test_lag()
+{
+    // divider edges 300 ps after the second and fourth phase edges
+    const std::vector<double> phase = {1e-9, 2.4e-9, 3.8e-9, 5.2e-9};
+    const auto delays = lags(phase, {2.7e-9, 5.5e-9});
+    check(delays.size() == 2, "lag: one an edge");
+    near(delays[0], 300e-12, 1e-16, "lag: first");
+    near(delays[1], 300e-12, 1e-16, "lag: second");
+
+    // an edge before any reference edge is skipped, not paired backwards
+    const auto early = lags(phase, {0.5e-9, 1.2e-9});
+    check(early.size() == 1, "lag: early edge skipped");
+    near(early[0], 200e-12, 1e-16, "lag: latest edge before, not the nearest");
+    expect_error([&] { lags(phase, {0.5e-9}); }, "no signal edge", "lag: none after");
+}
+
+void test_sample()
+{
+    const auto wave = make_clock({1e-9, 5e-9}, {3e-9});
+    const auto bits = sample_bits(wave.time, wave.value, 0.9, {0.5e-9, 2e-9, 4e-9, 5.5e-9});
+    const std::vector<int> want = {0, 1, 0, 1};
+    check(bits == want, "sample: low high low high");
+    const auto reverse = sample_bits(wave.time, wave.value, 0.9, {2e-9, 4e-9});
+    check(reverse == std::vector<int>({1, 0}), "sample: high then low");
+    expect_error([&] { sample_bits(wave.time, wave.value, 0.9, {9e-9}); },
+                 "outside", "sample: edge after the data");
+}
+
+// ---------------------------------------------------------------- loop checks
+
+void test_count()
+{
+    // 18 then 17 then 19 fast edges in three reference periods
+    const double t_fast = 1.0 / 720e6;
+    std::vector<double> fast;
+    const double period = 25e-9;
+    const std::vector<double> reference = {0, period, 2 * period, 3 * period};
+    const int counts[3] = {18, 17, 19};
+    for (int k = 0; k < 3; ++k)
+        for (int i = 0; i < counts[k]; ++i)
+            fast.push_back(reference[k] + 0.1e-9 + i * (period - 0.2e-9) / counts[k]);
+    const auto range = edges_per_period(reference, fast);
+    check(range.fewest == 17 && range.most == 19, "count: fewest and most",
+          std::to_string(range.fewest) + " " + std::to_string(range.most));
+    std::vector<double> even;
+    for (int i = 0; i < 54; ++i)
+        even.push_back(0.05e-9 + i * t_fast);
+    const auto steady = edges_per_period(reference, even);
+    check(steady.fewest == 18 && steady.most == 18, "count: 18 a period");
+    expect_error([&] { edges_per_period({0}, fast); }, "too few edges", "count: one reference edge");
+}
+
+void test_settled()
+{
+    // divided clock 40 MHz plus 100 ppm after the marker at 52 ns
+    const double period = 25e-9 / (1 + 100e-6);
+    std::vector<double> divided, reference;
+    for (int k = 0; k < 30; ++k) {
+        reference.push_back(5e-9 + k * 25e-9);
+        divided.push_back(5.3e-9 + (k < 2 ? k * 25e-9 : 50e-9 + (k - 2) * period));
+    }
+    const auto fast = settled({52e-9}, divided, reference, 20, 40e6);
+    near(fast.ppm, 100, 1e-3, "settled: 100 ppm fast is positive");
+    check(fast.cycles == 2, "settled: reference edges up to the marker", std::to_string(fast.cycles));
+    near(fast.marker_s, 52e-9, 1e-18, "settled: marker time");
+
+    std::vector<double> slow;
+    for (int k = 0; k < 30; ++k)
+        slow.push_back(5.3e-9 + k * 25e-9 * (1 + 50e-6));
+    near(settled({52e-9}, slow, reference, 20, 40e6).ppm, -50 / (1 + 50e-6), 1e-3,
+         "settled: slow is negative");
+    expect_error([&] { settled({600e-9}, divided, reference, 20, 40e6); }, "whole periods after",
+                 "settled: run too short after the marker");
+    expect_error([&] { settled({}, divided, reference, 20, 40e6); }, "too few edges",
+                 "settled: no marker");
+}
+
+void test_correction()
+{
+    // 730 MHz after a late decision, 710 MHz after an early one
+    const double period = 25e-9;
+    std::vector<double> reference, falls, clock;
+    const std::vector<int> decisions = {1, 0, 0, 1};
+    for (int k = 0; k < 5; ++k)
+        reference.push_back(k * period);
+    for (int k = 0; k < 4; ++k) {
+        falls.push_back(k * period + period / 2);
+        const double f = decisions[k] ? 730e6 : 710e6;
+        for (int i = 0; i < 8; ++i)
+            clock.push_back(falls[k] + 1e-9 + i / f);
+    }
+    const auto result = correction(clock, falls, decisions, reference, 0.5e-9);
+    near(result.late_mhz, 730, 1e-6, "correction: late");
+    near(result.early_mhz, 710, 1e-6, "correction: early");
+    check(result.late == 2 && result.early == 2, "correction: counts");
+
+    std::vector<int> swapped = {0, 1, 1, 0};
+    const auto reverse = correction(clock, falls, swapped, reference, 0.5e-9);
+    near(reverse.late_mhz, 710, 1e-6, "correction: swapped decisions show the wrong sign");
+    expect_error([&] { correction(clock, falls, {1, 1, 1, 1}, reference, 0.5e-9); },
+                 "both late and early", "correction: one kind only");
+    expect_error([&] { correction(clock, falls, {1, 0}, reference, 0.5e-9); },
+                 "differ in number", "correction: garbled decisions");
+}
+
+// ---------------------------------------------------------------- DCO code
+
+void test_code()
+{
+    const std::vector<GainRow> rows = {{27, 690, 730}, {28, 705, 745}, {29, 720.5, 760.5}};
+    const auto choice = nearest_code(rows, 720);
+    check(choice.coarse == 28 && choice.fine == 12, "code: middle coarse, fine 12",
+          std::to_string(choice.coarse) + " " + std::to_string(choice.fine));
+    near(choice.fine_exact, 12, 1e-9, "code: exact fine");
+
+    // the same rows in the other order pick the same code
+    const std::vector<GainRow> reversed(rows.rbegin(), rows.rend());
+    const auto again = nearest_code(reversed, 720);
+    check(again.coarse == 28 && again.fine == 12, "code: order of rows");
+
+    const auto upper = nearest_code(rows, 735);
+    check(upper.coarse == 29 && upper.fine == 12, "code: next coarse nearer the middle");
+
+    expect_error([&] { nearest_code(rows, 800); }, "outside", "code: target too high");
+    expect_error([] { nearest_code({{5, 700, 690}}, 695); }, "does not rise", "code: falling row");
+
+    auto cli_code = cli({"code", cases + "/gain.txt", "--target-mhz", "720"});
+    check(cli_code.status == 0 && cli_code.out.rfind("28 12 ", 0) == 0, "cli code", cli_code.out + cli_code.err);
+    auto garbled = cli({"code", cases + "/gain_garbled.txt", "--target-mhz", "720"});
+    check(garbled.status != 0 && garbled.err.find("gain_garbled.txt:2: not a number") != std::string::npos,
+          "fail: garbled gain table", garbled.err);
+    auto missing = cli({"code", cases + "/absent.txt", "--target-mhz", "720"});
+    check(missing.status != 0 && missing.out.empty(), "fail: missing gain table", missing.err);
+}
+
 // ---------------------------------------------------------------- averages and power
 
 void test_power()
@@ -343,6 +501,9 @@ void test_reference_file()
     auto power = cli({"power", file, "--cur", "vsup", "--volts", "1.8", "--from", "2e-9", "--to", "12e-9"});
     near(std::atof(power.out.c_str()), 1.8, 1e-9, "cli power: 1.8 mW");
 
+    auto mean = cli({"mean", file, "--sig", "vsup", "--from", "2e-9", "--to", "12e-9"});
+    near(std::atof(mean.out.c_str()), -1e-3, 1e-12, "cli mean: -1 mA");
+
     auto ppm = cli({"ppm", file, "--sig", "clk", "--level", "0.9", "--target-mhz", "249.75",
                     "--from", "0", "--to", "20e-9"});
     near(std::atof(ppm.out.c_str()), 0.25 / 249.75 * 1e6, 1e-3, "cli ppm");
@@ -406,6 +567,11 @@ void test_failures()
     check(unknown.status != 0 && unknown.err.find("unknown command") != std::string::npos,
           "fail: unknown command", unknown.err);
 
+    auto edge = cli({"sample", file, "--sig", "clk", "--clock", "clk", "--level", "0.9",
+                     "--edge", "both"});
+    check(edge.status != 0 && edge.err.find("--edge must be") != std::string::npos,
+          "fail: garbled edge", edge.err);
+
     auto windows = cli({"windows", file, "--sig", "clk", "--level", "0.9", "--windows",
                         cases + "/garbled.txt"});
     check(windows.status != 0, "fail: garbled window file", windows.err);
@@ -435,7 +601,10 @@ int main(int argc, char** argv)
         {"edges", test_edges},         {"frequency", test_frequency},
         {"periods", test_periods},     {"duty", test_duty},
         {"time error", test_time_error}, {"edge pairs", test_edge_errors},
-        {"power", test_power},
+        {"power", test_power},         {"skew", test_skew},
+        {"lag", test_lag},             {"sample", test_sample},
+        {"code", test_code},           {"count", test_count},
+        {"settled", test_settled},     {"correction", test_correction},
         {"reference file", test_reference_file}, {"failures", test_failures}};
 
     for (const auto& group : groups) {

@@ -31,6 +31,14 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `minperiod` | `--sig NAME --level V --unit T [--from T0 --to T1]` | shortest period in eighths of T, as an integer |
 | `edges` | `--sig NAME --level V [--from T0 --to T1]` | one rising-edge time a line, in s |
 | `errors` | `--sig NAME --ref NAME --level V [--from T0 --to T1]` | one line `cycle t_ref t_sig error_s` for each rising edge of the signal |
+| `skew` | `--sig NAME --ref NAME --level V [--from T0 --to T1]` | `pp_s mean_s first_s last_s count` of the errors above |
+| `lag` | `--sig NAME --ref NAME --level V [--from T0 --to T1]` | one line a signal edge, the time since the latest reference edge |
+| `sample` | `--sig NAME --clock NAME --level V --edge rise\|fall [--from T0 --to T1]` | one line `t bit` at each clock edge |
+| `mean` | `--sig NAME [--from T0 --to T1]` | time-weighted mean of the column |
+| `count` | `--sig NAME --ref NAME --level V [--from T0 --to T1]` | `fewest most` signal edges in one reference period |
+| `settled` | `--sig NAME --mark NAME --ref NAME --level V --periods N --target-mhz F` | `ppm cycles t_mark` after the marker's first rising edge |
+| `correction` | `--sig NAME --clock NAME --decision NAME --level V --delay T [--from T0 --to T1]` | `late_mhz early_mhz late early` |
+| `code` | `--target-mhz F` on a gain table | `coarse fine fine_exact` nearest the target |
 
 ## 4. Methods
 
@@ -47,6 +55,18 @@ time steps of a transient are uneven.
 
 `errors` pairs each rising edge of the signal with the nearest rising edge of the reference column. The error is
 positive when the signal is late, and it is right only while it stays within half a reference period.
+
+`settled` takes the first rising edge of the marker (the lock output) and the N whole periods of the signal that
+follow it, and gives their frequency error against the target in ppm. It also counts the reference edges up to the
+marker. It fails when the run holds fewer than N periods after the marker.
+
+`correction` samples the decision on each falling clock edge, and measures the signal's mean frequency from that
+edge plus the delay to the next rising clock edge. The means after late and after early decisions are given
+separately, so a loop that corrects in the right direction shows the higher frequency after late decisions.
+
+`code` reads a gain table with one line `coarse f0_mhz f32_mhz` a measured coarse code (f at fine codes 0 and 32),
+interpolates the fine code for the target linearly, and picks the coarse code whose fine code lies nearest the middle
+of the range.
 
 `minperiod` rounds the shortest period to the nearest eighth of T. A divider output whose half periods are 12 eighths
 of a DCO period, for example, reports 24 for a clean clock and less when a runt pulse appears.
