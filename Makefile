@@ -11,7 +11,7 @@ CONFIG   := signoff/helvo.toml
 # longest, and starting all of them together ends CI soonest.
 JOBS     ?= 12
 
-.PHONY: all setup test check signoff pending loop-tt dco-tt divider-tt plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt divider-tt plots clean
 
 all: meas cosim
 
@@ -39,6 +39,12 @@ check: all test
 # ---------------------------------------------------------------- single benches at tt
 loop-tt: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# The whole loop core on transistors from the preset error to a settled lock,
+# outside CI because it takes 25 to 40 minutes a corner.
+CORNER ?= tt
+loop-full: all
+	LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 dco-tt: all
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt

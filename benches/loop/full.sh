@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# loop.sh : closed loop on transistors, locked from preset codes
+# full.sh : whole loop core on transistors, locked from presets
 # ============================================================================
 set -euo pipefail
 
