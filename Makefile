@@ -11,7 +11,7 @@ CONFIG   := signoff/helvo.toml
 # ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell nproc)
 
-.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt dco-sweep divider-tt fbdiv-sweep plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt dco-sweep divider-tt pfd-char fbdiv-sweep plots clean
 
 all: meas cosim model
 
@@ -59,12 +59,15 @@ divider-tt: all
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt
 
 # ---------------------------------------------------------------- sweeps outside CI
-# Feedback divider up to 3.2 GHz at every corner, recorded in the design notes
-FBDIV_GRID := 1200 1600 2000 2400 2800 3200
+# Characterisation benches with no row, on their own configuration. The
+# results are recorded in the design notes.
+SWEEPS := benches/sweeps.toml
+
+pfd-char: all
+	for corner in tt ss ff; do $(SIGNOFF) sim $(SWEEPS) pfd --corner $$corner || exit 1; done
+
 fbdiv-sweep: all
-	for corner in tt ss ff; do \
-		FBDIV_MHZ="$(FBDIV_GRID)" $(SIGNOFF) sim $(CONFIG) fbdiv --corner $$corner || exit 1; \
-	done
+	for corner in tt ss ff; do $(SIGNOFF) sim $(SWEEPS) fbdiv --corner $$corner || exit 1; done
 
 # ---------------------------------------------------------------- plots
 plots:

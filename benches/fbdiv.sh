@@ -9,9 +9,7 @@ run="$SIGNOFF_DIR"
 meas="$PWD/build/bin/helvo_meas"
 [ -x "$meas" ] || { echo "fbdiv: $meas missing, run make meas first" >&2; exit 1; }
 
-# CI checks one frequency above the fastest DCO code of every corner;
-# `make fbdiv-sweep` runs the whole grid.
-frequencies_mhz=${FBDIV_MHZ:-1600}
+frequencies_mhz="1200 1600 2000 2400 2800 3200"
 run_at=2e-9
 
 # ---------------------------------------------------------------- one deck
@@ -104,7 +102,7 @@ check() {
 errors=$(check 720 0 1 2 3 4 5 6)
 
 # the TSPC nodes are dynamic, so a slow clock is checked as well
-errors_250=$(check 250 0 6)
+errors_250=$(check 250 0 3 6)
 
 # ---------------------------------------------------------------- fmax search
 # Above 720 MHz only n = 0, 3 and 6 are run: all divide-by-2, mixed, and all

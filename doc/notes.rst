@@ -213,6 +213,138 @@ came back only after 56 cycles, so the last 20 cycles still carried 269 ppm of f
 within a fine step the integral has little to acquire, so the acquisition gear now raises the proportional step
 alone and keeps the integral at 1/32 unit a decision.
 
+1.30 Hand-over on a count after the first sign change
+-----------------------------------------------------
+
+The acquisition gear first handed over to tracking a fixed 24 decisions after the first sign change of the
+decision. That change comes during the slew from a 500 ps error, long before the integral has moved, so in the loop
+model a preset 8 fine units fast never settled in 600 cycles and one 16 units fast ended 1,847 ppm off. The count
+now restarts after any run of more than 6 equal decisions, so it counts only while the loop cycles, and tracking
+starts after 48 such decisions.
+
+1.31 Integral residue at the hand-over
+--------------------------------------
+
+A residue of r fine units left in the integral at the hand-over makes a tracking excursion of about 120·r² ps (with
+a count of 24 the model showed −115 ps and 117 cycles to settle). In acquisition the integral settles with a time
+constant of Kp/Ki, about 17 decisions, so the 48 quiet decisions leave a few tenths of a unit.
+
+1.32 Preset range check passed by Verilator
+-------------------------------------------
+
+An ``$error`` at elaboration is only a warning under Verilator's ``-Wno-fatal``, so presets out of range built
+anyway. The check is now ``$fatal``, and both Verilator builds pass ``-Werror-USERFATAL``.
+
+1.33 No reset in Verilator at time zero
+---------------------------------------
+
+Verilator starts every flop at 0 and sees no falling edge on the internal reset, so the asynchronous reset never
+fired in the model. The model releases reset for two cycles and asserts it again. Under d_cosim the outputs stay 0
+until the first falling edge of ``clk_ref``, and the loop decks cover that with ``.ic`` lines.
+
+1.34 State trace printed nothing under d_cosim
+----------------------------------------------
+
+A ``$display`` with a concatenated format string printed nothing under d_cosim. It now uses one literal that starts
+with a line break, because ngspice's progress output ends without one.
+
+1.35 Start-up cost of the DCO decks
+-----------------------------------
+
+Each ngspice process with the phase load spends about 22 s setting up the kit cells, and a control loop of ``op``
+calls took 80 ms a code. The DCO bench therefore takes its DC table from one DC sweep of a counting source decoded
+into the code bits, and runs all its transients in one process by altering sources.
+
+1.36 Leaking band switches
+--------------------------
+
+Off lvt PMOS band switches leaked about 0.4 µA, a fifth of a leg, at ff and 125 °C. The band ratio fell to 1.17
+and a band edge read −2.2 coarse steps of overlap. The band switches are now standard-threshold devices.
+
+1.37 Fine units strong at 125 °C
+--------------------------------
+
+Fine units of L = 2 µm with their drains on the tune line at 1.2 V, while their diode sat at 0.55 V, ran about
+15 % strong through drain-induced barrier lowering, and the coarse step fell to 13.6 fine units. The fine units are
+now L = 3 µm and the fine diode has 66 devices.
+
+1.38 Slow bias start after the repair
+-------------------------------------
+
+The repaired bias took 130 to 175 ns to start, because the beta multiplier started slowly and the ``p2`` line
+(0.9 pF) discharged at about 9 µA. A stronger start-up and a 25 ns kick that pulls ``p2`` down bring it to 33 to
+101 ns.
+
+1.39 Bias ringing at −40 °C
+---------------------------
+
+The beta multiplier rang with a period of 12 to 14 ns at −40 °C, first at ss and again at tt once ``nbase`` was
+made stiffer. A 20/20 µm capacitor on ``pg`` stops it, but it slows the start at 125 °C.
+
+1.40 Code steps kicking the base line
+-------------------------------------
+
+Code steps kicked ``nbase`` through the drain capacitance of the base devices, and a diode of 1/29 of the base
+took 15 to 30 ns to recover. The diode is now 4/29 of the base.
+
+1.41 Coarse units out of saturation at high bands
+-------------------------------------------------
+
+Coarse units of W = 1 µm lost saturation at bands 6 and 7 when hot, and the coarse step dropped to 10.7 fine units.
+They are now 1.5/8 µm.
+
+1.42 Ammeter ringing under trap
+-------------------------------
+
+The trapezoidal method rang on the ammeter current of the settling deck, so that deck integrates with gear.
+
+1.43 Sign-off netlist overwritten
+---------------------------------
+
+In a command bench's run folder ``$SIGNOFF_NETLIST`` is ``cells.spice``, and the DCO bench's own cell include first
+overwrote it. The DCO decks now work in a ``dco/`` subfolder and write ``kit_cells.spice``.
+
+1.44 Word ports shorted to the counter
+--------------------------------------
+
+In the rebuilt even divider the word-bit ports had the same names as the counter bits, so the two were shorted and
+M was wrong (ratio 11 read 5.0). The ports were renamed.
+
+1.45 Clock switch never enabled
+-------------------------------
+
+The series PMOS in the output stage of the clock switch's flip-flops was gated by ``run`` rather than its
+complement, so the enable could never rise. It is now gated by ``nrun``.
+
+1.46 Fallback divider stuck at start
+------------------------------------
+
+The fallback divider's level register was clocked by its own output. At start-up several words were selected at
+once, M was undefined and the counter never toggled. The register now runs on the input clock, takes the level at
+the rising toggle and follows it in reset.
+
+1.47 Code driver shared with the word bits
+------------------------------------------
+
+In the divider bench the static code driver was shared with the ratio word bits, and contention in the word select
+pulled it to 0.13 V, which left the bias at zero current. The code now has its own driver pair.
+
+1.48 Divider operating point
+----------------------------
+
+The divider's floating dynamic nodes stopped the operating point. A 1 TΩ shunt made it converge but left the bias at
+zero current. The divider's supply now rises over the first nanosecond in the bench, so the operating point is the
+DCO's alone.
+
+1.49 Binary select glitch at ss
+-------------------------------
+
+The rebuilt rotator keeps its position as 3 binary bits, decoded by the eight multiplexer latches. At ss the position
+changes 0.45 to 0.5 ns after each step edge, close to the moment the latch of the phase opposite the current one
+closes. A step of two eighths that changes two bits switched them 84 ps apart, the code read as the opposite phase
+for that instant, that latch closed on the wrong value, and one multiplexer edge was swallowed (ratios 3.25, 5.25 and
+10.75 read 3.512, 6.239 and 11.722 T at ss).
+
 2. Closed-loop attempts
 =======================
 
