@@ -43,6 +43,7 @@ dco_curve "$run" "$run/points.txt" "$run/curve.txt"
 # the transient points.
 "$meas" dcofreq "$run/dc_table.txt" --sig vsense --points "$run/curve.txt" \
     --lock-min "$lock_min" --lock-max "$lock_max"
+"$meas" dcotable "$run/dc_table.txt" --sig vsense --points "$run/curve.txt" >"$run/dco_table.txt"
 
 # Bias start is the latest of the three gate lines to reach 90 % of its value
 # at the first code change.

@@ -36,6 +36,7 @@ const char* const usage =
     "  dacunit   TABLE --sig NAME --band B --coarse C [--frac X]\n"
     "  dcopoints TABLE --sig NAME --count N --gain-low G --gain-high G\n"
     "  dcofreq   TABLE --sig NAME --points PFILE --lock-min F --lock-max F\n"
+    "  dcotable  TABLE --sig NAME --points PFILE\n"
     "  dcotune   TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G\n"
     "  spacing   FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
     "  swing     FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
@@ -488,6 +489,14 @@ void dispatch(const std::string& command, const Table& table,
             << "fine_step_max_ppm = " << number(figures.fine_ppm_lock) << "\n"
             << "fine_step_max_ppm_all = " << number(figures.fine_ppm_all) << "\n";
 
+    } else if (command == "dcotable") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        const MonotoneCurve curve(read_points(options.text("points")));
+        out << "band coarse fine f_mhz\n";
+        for (const auto& code : code_frequencies(dac, curve))
+            out << code.band << " " << code.coarse << " " << code.fine << " "
+                << number(code.f_mhz) << "\n";
+
     } else if (command == "dcotune") {
         const DacTable dac = dac_table(table, options.text("sig"));
         const MonotoneCurve curve(read_points(options.text("points")));
@@ -611,7 +620,7 @@ bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
                              "power", "minperiod", "edges", "errors", "settle",
-                             "reach", "dacsteps", "dacunit", "dcopoints", "dcofreq", "dcotune",
+                             "reach", "dacsteps", "dacunit", "dcopoints", "dcofreq", "dcotable", "dcotune",
                              "spacing", "swing", "interpolate", "nearest",
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",

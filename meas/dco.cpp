@@ -140,6 +140,16 @@ double MonotoneCurve::operator()(double x) const
 
 // ---------------------------------------------------------------- figures
 
+std::vector<CodeFrequency> code_frequencies(const DacTable& table, const MonotoneCurve& curve)
+{
+    std::vector<CodeFrequency> codes;
+    for (int band = 0; band < DacTable::bands; ++band)
+        for (int coarse = 0; coarse < DacTable::coarse_codes; ++coarse)
+            for (int fine : {0, DacTable::fine_units})
+                codes.push_back({band, coarse, fine, curve(table.at(band, coarse, fine))});
+    return codes;
+}
+
 DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,
                        double lock_min_mhz, double lock_max_mhz)
 {

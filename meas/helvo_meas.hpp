@@ -132,6 +132,15 @@ struct DcoFigures {
 
 DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,
                        double lock_min_mhz, double lock_max_mhz);
+
+struct CodeFrequency {
+    int    band;
+    int    coarse;
+    int    fine;
+    double f_mhz;
+};
+
+std::vector<CodeFrequency> code_frequencies(const DacTable& table, const MonotoneCurve& curve);
 std::vector<int> spread_codes(const DacTable& table, int count);
 
 struct TuneChoice {

@@ -1018,6 +1018,16 @@ void test_dco_figures()
     const auto narrow = dco_figures(table, linear, 501, 505);
     near(narrow.fine_ppm_lock, 1e6 / 4080, 1e-6, "largest fine step in the lock range");
     near(narrow.fine_ppm_all, 1e6 / 4000, 1e-6, "largest fine step outside the lock range");
+
+    // One row an end code, fine 0 before fine 32, band by band.
+    const auto codes = code_frequencies(table, linear);
+    check(codes.size() == 1024, "a row for every end code", std::to_string(codes.size()));
+    near(codes.front().f_mhz, figures.fmin_mhz, 1e-9, "first row, band 0 coarse 0 fine 0");
+    near(codes.back().f_mhz, figures.fmax_mhz, 1e-9, "last row, band 7 coarse 63 fine 32");
+    check(codes[1].fine == 32 && codes[1].coarse == 0, "fine 32 follows fine 0");
+    near(codes[1].f_mhz - codes[0].f_mhz, 2 * (codes[2].f_mhz - codes[0].f_mhz), 1e-6,
+         "fine range of two coarse steps");
+    check(codes[128].band == 1 && codes[128].coarse == 0, "band 1 starts at row 128");
 }
 
 void test_points_and_tune()

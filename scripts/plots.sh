@@ -14,7 +14,7 @@ command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (make s
 # ---------------------------------------------------------------- tuning curves
 curves=()
 for temp in -40 125; do
-    table=$dco_runs/tt_temp_$temp/dco_table.csv
+    table=$dco_runs/tt_temp_$temp/dco/dco_table.txt
     if [[ -s $table ]]; then
         curves+=("\"$table\" using (\$3 == 0 ? \$1 * 64 + \$2 : 1/0):4 every ::1 with points pt 7 ps 0.4 title \"$temp °C\"")
     else
@@ -26,8 +26,7 @@ plot_list=$(IFS=,; echo "${curves[*]}")
 gnuplot <<PLOT
 set terminal pngcairo size 800,500 font "sans,10"
 set output "$out/tuning_tt.png"
-set datafile separator ","
-set title "DCO tuning at tt, fine 0 (schematic, dco bench)"
+set title "DCO tuning at tt, fine 0 (schematic, dco bench: DC table and transients)"
 set xlabel "band * 64 + coarse"
 set ylabel "f (MHz)"
 set grid

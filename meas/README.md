@@ -45,6 +45,7 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `dacunit` | `TABLE --sig NAME --band B --coarse C [--frac X]` | X times the fine unit current at that code, in A |
 | `dcopoints` | `TABLE --sig NAME --count N --gain-low G --gain-high G` | one transient point a line, `point band coarse fine isum from stop step` |
 | `dcofreq` | `TABLE --sig NAME --points PFILE --lock-min F --lock-max F` | the DCO figures as `name = number` lines |
+| `dcotable` | `TABLE --sig NAME --points PFILE` | `band coarse fine f_mhz` for every band, coarse and fine end code, after a header line |
 | `dcotune` | `TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G` | the point line of the code nearest F |
 | `spacing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | `rms_ps max_ps` of the phase spacing errors against T / phases |
 | `swing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | smallest swing in V of any period of any phase |
