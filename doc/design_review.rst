@@ -25,8 +25,10 @@ covering test belongs to a part that is still on ``signoff/pending``.
        period 6 and 3 fine steps of amplitude (22.5 ps pp), 35 ps with the delta-sigma and the dead zone.
      - The decision is taken and the new code loaded on the falling edge of the reference. The proportional path
        is its own half-weight unit.
-     - ``loop`` bench, figure ``loop.limit_cycle_pp_ps`` (row ``limit_cycle``, transistors, every corner). The
-       model case with one cycle of latency is not built yet.
+     - Row ``limit_cycle`` on the ten-cycle run of the whole top on transistors (``make loop-top``, outside CI,
+       pending). The loop model prints the limit cycle and the run-length histogram. Its case with one cycle of
+       added latency gives 12.75 ps pp in runs of 6, against 5.25 ps in runs of 2 without it. That is the larger
+       cycle the finding predicts, but not its exact pattern of runs of 3 (design notes, section 3).
    * - R2
      - serious
      - A stale detector state and the restart offset make the search end one to three codes high.
@@ -69,7 +71,8 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - moderate
      - A run of 16 equal decisions raised ``lost`` during a phase step and after start-up.
      - Loss of lock is armed after lock only, on a run of 64.
-     - Not built yet (lock detector, logic bench).
+     - Lock detector built. In the loop model an 8-unit frequency jump after lock sets ``lost``. The logic bench
+       cases (a 500 ps step, a stopped reference) are not built yet.
    * - R9
      - moderate
      - Ratio changes only between 3 and 11 never change the step pattern.
@@ -86,7 +89,66 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - One settling from a 500 ps preset error, about 80 reference cycles.
      - ``loop`` bench prints its own run time ``loop.run_s`` at each corner.
 
-2. Second review cases
+2. Review of the first loop
+===========================
+
+The first landed loop was reviewed by reading its netlists, benches and lock transient, with two short single-block
+transients and a discrete-time model of the fine loop, and its CI run was timed on a clean clone. The findings are
+listed below with the fix taken and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R12
+     - serious
+     - The phase-0 buffer also drove the feedback and fallback dividers, so the rising-edge spacings read 107 to
+       306 ps at tt (49.7 ps rms), while every bench loaded each phase with 7.4 fF.
+     - Each phase buffer has two stages, the first sized for matching. The dividers have their own buffer
+       (``pdiv``) on the phase-0 buffer's first stage, with loaded dummies on the other seven. Every bench loads
+       the phases with their real next stages (``benches/lib/phase_load.spice``).
+     - ``phases`` bench, row ``phase_spacing`` (20 mismatch samples at tt); ``divider`` bench with the real loads.
+   * - R13
+     - serious
+     - The acquisition gear ended on sign changes with the tracking integral, so presets 4 to 16 fine units off
+       took 119 to 1,955 cycles, and the ff loop ended 2,569 ppm away.
+     - Acquisition Kp of 4 fine units plus the half unit and Ki of 1/4 unit a decision. Tracking starts after 48
+       decisions with no run over 6, with the integral kept (a count from the first sign change failed, design
+       notes 1.30), and the gear runs again after each carry.
+     - Loop model cases with presets 0, 4, 8 and 16 units off (``make model-test`` and ``build/bin/helvo_model``);
+       ``loop`` bench, rows ``lock_typical`` and ``lock_corners``. ``lock_time`` waits for the coarse search.
+   * - R14
+     - serious
+     - DAC units in weak inversion matched to about 20 %, giving σ ≈ 6.5 fine units on the major carry, and the
+       5,300-unit bias diode took 140 to 440 ns to start.
+     - Units out of weak inversion on three gate lines (coarse, fine, base), the base from its own mirror, the
+       mirror into the ring lowered from 16 to 4, every unit steered between the sum and a dump node.
+     - ``dco`` bench (``bias_start_ns``, ``dac_settle_ns``, coarse steps, row ``dco_overlap``); ``phases`` bench
+       prints the widest and narrowest coarse step at every mismatch sample (``benches/dco/steps.sh``).
+   * - R15
+     - serious
+     - The loop's figures came from the last 20 of 64 cycles, where the integral was still draining.
+     - Figures come from 20 cycles that start after the logic's lock detector asserts lock, and a run that ends
+       without lock fails. The preset comes from the DCO gain measured at the corner with the real loads.
+     - ``loop`` bench, rows ``lock_typical`` and ``lock_corners``.
+   * - R16
+     - serious
+     - CI took 87 minutes on eight cores and 538 CPU-minutes.
+     - The DCO bench takes its figures from a DC table of every code and a few transients. The loop bench follows
+       the specification's split. Characterisation benches and sweeps are make targets outside CI.
+     - ``.ci/run`` prints its CPU and wall time, and every bench prints ``run_s``.
+   * - R17
+     - moderate
+     - Five statements of the landed documents were untrue or unsupported.
+     - Corrected in the README, the pending list and the design notes.
+     - Read against the runs named beside each figure.
+
+3. Second review cases
 ======================
 
 A second reading of the plan against the specification gave the four cases below. Nothing was simulated for them.

@@ -380,3 +380,61 @@ The third attempt met ``lock_typical`` at tt. At ff it ran away: the preset corr
 steps in frequency there, and with the acquisition integral at 1/32 unit the loop pulls in at most 2 steps in 64
 cycles. The second attempt's integral (1/8 unit) pulls in far more but overshot at tt. The preset should avoid the
 carry, or the integral gain in acquisition should depend on how far the preset is from the target.
+
+3. Loop model cases
+===================
+
+The loop model (``model/``, the Verilated logic with a DCO advanced from a table of its gains) was run with the
+typical parameter file ``tests/cases/model/tt.params``: a fine step of 300 ppm of f, a coarse step of 16 fine steps,
+a dead zone of 0.5 ps, an offset of −1 ps, and a start error of 500 ps. Its parameters are typed in from the
+schematic blocks at tt and are not yet taken from the benches at each corner. The cases are listed below, counted
+in reference cycles from the first decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Settled within ±30 ps
+     - Lock
+     - Limit cycle (ps pp)
+     - Runs in lock (length: count)
+   * - on target
+     - 75
+     - 162
+     - 5.25
+     - 2: 218
+   * - 4 units slow / fast
+     - 72 / 78
+     - 135 / 141
+     - 11.06 / 11.09
+     - 1: 4, 2: 211, 3: 12 / 1: 4, 2: 207, 3: 13
+   * - 8 units slow / fast
+     - 91 / 102
+     - 168 / 165
+     - 10.79 / 10.83
+     - 1: 17, 2: 130, 3: 51 / 1: 16, 2: 136, 3: 48
+   * - 16 units slow / fast
+     - 211 / 203
+     - 310 / 279
+     - 11.41 / 11.59
+     - 2: 19, 3: 71, 4: 9 / 2: 22, 3: 79, 4: 9
+   * - one cycle of added latency
+     - 75
+     - 155
+     - 12.75
+     - 6: 73
+
+The settling counts miss the 36, 49, 64 and 171 cycles that a discrete-time estimate of the same gains gave in
+review, because the acquisition step of ±4.25 units swings the phase by more than 30 ps, so the ±30 ps window is
+reached only after the hand-over. Sweeps of the start offset from −16 to +16 units in half-unit steps, with the fine
+gain at 300, 125 and 400 ppm, all settle and lock with ``lost`` low, the worst lock at 310, 307 and 272 cycles. Start
+errors from −1000 to +1000 ps with offsets 0, ±4, ±8 and ±16 units also lock, the worst after 310 cycles (7.8 µs).
+
+Without added latency the limit cycle is (2 − 2a)β with runs of 2 (a = 0.3, β = 3.75 ps). With one cycle added it
+grows to 12.75 ps, which is (4 − 2a)β for this timing, but in runs of 6 rather than the runs of 3 of the review's
+3β case: the delta-sigma's period-4 dither shapes the cycle, and the review's case loads the code right at the next
+comparison, which is a different timing from a cycle added at the decision.
+
+A sudden frequency step after lock of 1 fine unit gives 93 ps pp, and 1.5 units or more sets ``lost``, because the
+tracking runs grow (23, 51 and 81 decisions) with Kp/Ki at 8. A stopped reference cannot set ``lost``, because the
+logic is clocked by the reference. Both are open on the pending list.
