@@ -345,6 +345,74 @@ closes. A step of two eighths that changes two bits switched them 84 ps apart, t
 for that instant, that latch closed on the wrong value, and one multiplexer edge was swallowed (ratios 3.25, 5.25 and
 10.75 read 3.512, 6.239 and 11.722 T at ss).
 
+1.50 Phase buffer threshold mismatch
+------------------------------------
+
+With minimum first stages in the two-stage phase buffers the spacing read 10.6 and 14.6 ps rms on two mismatch
+samples, although the ring nodes themselves were within 2.4 ps rms. The ring nodes rise slowly (225 ps from 20 to
+80 %), so each first stage's threshold mismatch becomes 72 to 101 ps of delay spread. The first stage is now
+2.8/1.4 µm, which gave 4.5 and 5.2 ps on the same samples.
+
+1.51 Second gate load on the ring nodes
+---------------------------------------
+
+A divider buffer or dummy on every ring node, beside the phase buffer, cost about 11 % of ring frequency. The
+divider buffer and its dummies now hang on the phase buffers' first-stage outputs, so each ring node carries one
+gate load, and the cost fell to about 5 %.
+
+1.52 Code search on a mismatched DAC
+------------------------------------
+
+Under mismatch the DAC was far from linear in the code word, so one straight line across a band put the phases
+bench's code 6.8 % fast, and in one sample the DAC jumped over 720 MHz at a major carry (620 to 786 MHz). The bench
+refines the code with two pilots at the interpolated code and takes a measured code within 1 % of the target.
+Pilot windows that held one edge at 280 MHz were lengthened to hold two periods down to 250 MHz.
+
+1.53 Select-dependent phase load
+--------------------------------
+
+With nominal devices p4 is about 3 ps late, because the multiplexer's selected path loads its phase more. It moves
+with the select and is what the real next stage does, so it is kept in the spacing figure.
+
+1.54 Loop settling run on buffered codes
+----------------------------------------
+
+The behavioural settling run first bridged every logic output into a kit buffer and ran at 10 ms a time point (78 s
+for 20 cycles). The codes now reach the behavioural DCO through their bridges alone, since no transistor block
+reads them there, and only ``div_run`` goes through a ``buf_2`` into the detector and divider, which gives about
+0.45 s a reference cycle.
+
+1.55 Preset off with the real loads
+-----------------------------------
+
+The code search's result (coarse 12, fine 18, 719.98 MHz with 2.4 fF loads) ran at about 718.7 MHz with the loop
+core's loads. The loop bench now interpolates its preset from the DCO gain measured around the searched code with
+the real loads.
+
+1.56 Whole-top operating point
+------------------------------
+
+Gmin stepping fails on the whole top, and source stepping takes 6 to 8 minutes, only when the rotating divider is in
+the deck. Holding the ratio words and run lines did not help, nor did ``rshunt``. ``optran`` was fast but left the
+bias line unsettled, so the DCO started 20 % fast. The full operating point is kept.
+
+1.57 Bypass moving the DCO
+--------------------------
+
+``.option bypass`` saved a quarter of the loop's run time but moved the DCO by 590 ppm, so it is not used.
+
+1.58 Icarus reset from a low start
+----------------------------------
+
+With ``rst_n`` starting low Icarus sees no falling edge, so the replayed logic state stayed unknown. The replay
+testbench pulses reset.
+
+1.59 Floating node in the gain runs
+-----------------------------------
+
+A leftover shared fine driver with no source left a floating node, and the loop bench's gain runs did not converge.
+It was removed.
+
 2. Closed-loop attempts
 =======================
 
