@@ -11,7 +11,7 @@ CONFIG   := signoff/helvo.toml
 # ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell nproc)
 
-.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt dco-sweep divider-tt fbdiv-sweep plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt dco-sweep divider-tt divider-sweep fbdiv-sweep plots clean
 
 all: meas cosim model
 
@@ -57,6 +57,11 @@ dco-sweep: dco-tt
 
 divider-tt: all
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt
+
+# Every ratio and fallback ratio in one run, which alone gives the duty
+# figures. It takes about 35 minutes a corner on three cores and stays out of CI.
+divider-sweep: all
+	DIVIDER_SEQUENCE=benches/divider/sequence.txt $(SIGNOFF) sim $(CONFIG) divider --corner $(CORNER)
 
 # ---------------------------------------------------------------- sweeps outside CI
 # Feedback divider up to 3.2 GHz at every corner, recorded in the design notes

@@ -12,29 +12,39 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 vdd_dco=${SIGNOFF_VDD_DCO:?SIGNOFF_VDD_DCO is not set}
 meas=$root/build/bin/helvo_meas
 bench=$root/benches/divider
+sequence=${DIVIDER_SEQUENCE:-benches/divider/changes.txt}
+[[ $sequence == /* ]] || sequence=$root/$sequence
 start_s=$(date +%s)
 
 fail() { echo "divider: $*" >&2; exit 1; }
 [[ -x $meas ]] || fail "$meas is missing, run 'make meas'"
-[[ -r $bench/sequence.txt && -r $bench/divider.cir ]] || fail "the bench files in $bench are missing"
+[[ -r $bench/divider.cir ]] || fail "$bench/divider.cir is missing"
+[[ -r $sequence ]] || fail "sequence $sequence is missing"
 command -v ngspice >/dev/null || fail "ngspice is not on the path"
 
 # ---------------------------------------------------------------- settings
+# One share for every seven settings, because each share repeats a setting
+# and starts the DCO again.
 target_mhz=720
-workers=6
+settings=$(grep -cE '^(rot|fb) ' "$sequence") || fail "no settings in $sequence"
+workers=$(( (settings + 6) / 7 ))
+(( workers <= 6 )) || workers=6
 parallel=3
-release=8e-9
+release=3e-9
 level=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
 # ---------------------------------------------------------------- DCO code
-read -r band coarse fine dco_mhz < <(bash benches/tune_dco.sh "$target_mhz" "$run/tune" | tail -n 1)
+# The code comes from the DCO's curve unconfirmed, and each share measures
+# the DCO's period in its own run. The time step keeps 52 steps to the
+# target period, so a DCO slightly fast of it still gets 50.
+read -r band coarse fine dco_mhz < <(bash benches/tune_dco.sh "$target_mhz" "$run/tune" curve | tail -n 1)
 [[ -n ${dco_mhz:-} ]] || fail "the DCO search gave no code"
-echo "divider: band $band coarse $coarse fine $fine at $dco_mhz MHz" >&2
+echo "divider: band $band coarse $coarse fine $fine for $dco_mhz MHz" >&2
 period=$(awk -v f="$dco_mhz" 'BEGIN { printf "%.6e", 1 / (f * 1e6) }')
-tstep=$(awk -v t="$period" 'BEGIN { printf "%.4e", t / 50 }')
+tstep=$(awk -v t="$period" 'BEGIN { printf "%.4e", t / 52 }')
 
 # ---------------------------------------------------------------- shares
-"$meas" divplan "$bench/sequence.txt" --period "$period" --release "$release" \
+"$meas" divplan "$sequence" --period "$period" --release "$release" \
     --workers "$workers" --vdd "$vdd" --out "$run" >"$run/shares.txt" ||
     fail "cannot plan the sequence"
 

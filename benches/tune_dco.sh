@@ -2,7 +2,7 @@
 # ============================================================================
 # tune_dco.sh : DCO code for a target frequency
 # ============================================================================
-# usage: tune_dco.sh TARGET_MHZ WORKDIR
+# usage: tune_dco.sh TARGET_MHZ WORKDIR [curve]
 # prints: band coarse fine f_mhz
 set -euo pipefail
 
@@ -51,6 +51,16 @@ confirm() {
     dco_run "$work/$name" tran.cir
     dco_curve "$work/$name" "$work/$name/points.txt" "$work/$name/curve.txt"
 }
+# A bench that measures the DCO in its own run may take the code from the
+# curve unconfirmed. The frequency it prints is then the target.
+if [[ ${3:-} == curve ]]; then
+    "$meas" dcotune "$work/dc_table.txt" --sig vsense --points "$work/curve.txt" \
+        --target-mhz "$target" --gain-low "$gain_low" --gain-high "$gain_high" >"$work/code.txt"
+    read -r _ band coarse fine _ <"$work/code.txt"
+    echo "$band $coarse $fine $target"
+    exit 0
+fi
+
 confirm first
 cat "$work/first/curve.txt" >>"$work/curve.txt"
 read -r point band coarse fine _ <"$work/first/points.txt"

@@ -324,6 +324,7 @@ void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
         throw MeasError("no result files");
     std::vector<SettingResult> results;
     std::set<long> seen;
+    std::set<int> words;
     long shortest = -1;
     for (const auto& path : paths) {
         std::istringstream text(read_text(path));
@@ -347,6 +348,13 @@ void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
                 const long index = std::lround(to_double(rest[0], where));
                 if (!seen.insert(index).second)
                     throw MeasError(where + ": setting " + rest[0] + " is judged twice");
+                if (rest[1] != "rot" && rest[1] != "fb")
+                    throw MeasError(where + ": expected 'rot' or 'fb', not '" + rest[1] + "'");
+                try {
+                    words.insert(ratio_word(rest[1] == "fb", to_double(rest[2], where)));
+                } catch (const MeasError& error) {
+                    throw MeasError(where + ": " + error.what());
+                }
                 SettingResult result;
                 result.ratio = to_double(rest[3], where);
                 result.duty_pct = to_double(rest[4], where);
@@ -366,8 +374,10 @@ void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
             throw MeasError(path + ": no 'shortest' line");
     }
     const auto summary = summarise(results, shortest);
-    out << "duty_min_pct = " << number(summary.duty_min_pct) << "\n";
-    out << "duty_max_pct = " << number(summary.duty_max_pct) << "\n";
+    if (every_ratio_judged(words)) {
+        out << "duty_min_pct = " << number(summary.duty_min_pct) << "\n";
+        out << "duty_max_pct = " << number(summary.duty_max_pct) << "\n";
+    }
     out << "min_period_eighths = " << summary.shortest_eighths << "\n";
     out << "ratio_errors = " << summary.ratio_errors << "\n";
     out << "settings = " << results.size() << "\n";

@@ -88,6 +88,19 @@ int ratio_word(bool fallback, double ratio)
     return (by3 ? 64 : 0) + (m2 ? 32 : 0) + (d > 0 ? 16 : 0) + static_cast<int>(std::labs(d));
 }
 
+// The duty rows cover every rotating ratio and every fallback ratio, so a
+// run that judged fewer settings gives no duty figure.
+bool every_ratio_judged(const std::set<int>& words)
+{
+    for (long quarters = 12; quarters <= 44; ++quarters)
+        if (!words.count(ratio_word(false, quarters / 4.0)))
+            return false;
+    for (int even : {4, 6, 8, 10})
+        if (!words.count(ratio_word(true, even)))
+            return false;
+    return true;
+}
+
 // ---------------------------------------------------------------- sequence
 
 std::vector<DividerSetting> parse_sequence(const std::string& text,

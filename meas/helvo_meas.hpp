@@ -4,6 +4,7 @@
 #pragma once
 
 #include <optional>
+#include <set>
 #include <ostream>
 #include <stdexcept>
 #include <string>
@@ -202,6 +203,7 @@ struct DividerSummary {
 };
 
 int ratio_word(bool fallback, double ratio);
+bool every_ratio_judged(const std::set<int>& words);
 std::vector<DividerSetting> parse_sequence(const std::string& text,
                                            const std::string& source);
 std::vector<std::vector<DividerSetting>> plan_workers(

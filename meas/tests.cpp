@@ -894,9 +894,7 @@ void test_divider_cli()
     const std::string b = cases + "/divider_b.txt";
     const auto both = cli({"divworst", a, b});
     check(both.status == 0, "cli divworst: status", both.err);
-    check(both.out.find("duty_min_pct = 48.5\n") != std::string::npos &&
-              both.out.find("duty_max_pct = 51.5\n") != std::string::npos,
-          "cli divworst: duty over both shares", both.out);
+    check(both.out.find("duty_") == std::string::npos, "cli divworst: no duty from three settings", both.out);
     check(both.out.find("min_period_eighths = 22\n") != std::string::npos,
           "cli divworst: shortest of both shares", both.out);
     check(both.out.find("ratio_errors = 1\n") != std::string::npos, "cli divworst: errors summed", both.out);
@@ -904,6 +902,41 @@ void test_divider_cli()
     const auto reversed = cli({"divworst", b, a});
     check(reversed.status == 0 && reversed.out == both.out, "cli divworst: same worst in either order",
           reversed.out + reversed.err);
+
+    // Every ratio in two shares, with the lowest duty in one and the highest in the other.
+    std::string low = "period 1.389e-09\n", high = low;
+    for (int quarters = 12; quarters <= 44; ++quarters) {
+        const double ratio = quarters / 4.0;
+        const double duty = quarters == 17 ? 47.25 : quarters == 40 ? 52.5 : 50;
+        (quarters % 2 ? low : high) += "setting " + std::to_string(quarters) + " rot " +
+                                       std::to_string(ratio) + " " + std::to_string(ratio) +
+                                       " " + std::to_string(duty) + " 0\n";
+    }
+    std::string all_fallback;
+    for (int even : {4, 6, 8, 10})
+        all_fallback += "setting " + std::to_string(100 + even) + " fb " + std::to_string(even) +
+                        " " + std::to_string(even) + " 50 0\n";
+    low += all_fallback + "shortest 24\n";
+    high += "shortest 24\n";
+    const std::string low_file = temporary_file(low);
+    const std::string high_file = temporary_file(high);
+    const auto sweep = cli({"divworst", low_file, high_file});
+    check(sweep.status == 0 && sweep.out.find("duty_min_pct = 47.25\n") != std::string::npos &&
+              sweep.out.find("duty_max_pct = 52.5\n") != std::string::npos,
+          "cli divworst: duty over every ratio", sweep.out + sweep.err);
+    const auto swapped = cli({"divworst", high_file, low_file});
+    check(swapped.status == 0 && swapped.out == sweep.out, "cli divworst: duty in either order",
+          swapped.out + swapped.err);
+    const std::string last_line = "setting 44 rot 11.000000 11.000000 50.000000 0\n";
+    check(high.find(last_line) != std::string::npos, "cli divworst: ratio 11 in the test share", high);
+    std::string without_11 = high;
+    without_11.erase(without_11.find(last_line), last_line.size());
+    const auto partial = cli({"divworst", low_file, temporary_file(without_11)});
+    check(partial.status == 0 && partial.out.find("duty_") == std::string::npos,
+          "cli divworst: no duty when a ratio is missing", partial.out);
+    const auto odd_kind = cli({"divworst", cases + "/divider_kind.txt"});
+    check(odd_kind.status != 0 && odd_kind.err.find("divider_kind.txt:2") != std::string::npos,
+          "cli divworst: unknown kind named", odd_kind.err);
 
     const auto twice = cli({"divworst", a, a});
     check(twice.status != 0 && twice.err.find("judged twice") != std::string::npos,

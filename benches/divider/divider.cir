@@ -59,7 +59,8 @@ Cwire    clk_out  0  60f  $ router clock wire, estimate
 .ic v(xdco.xring.a0)={vdd_dco} v(xdco.xring.a1)=0 v(xdco.xring.a2)={vdd_dco} v(xdco.xring.a3)=0
 .ic v(xdco.xring.b0)=0 v(xdco.xring.b1)={vdd_dco} v(xdco.xring.b2)=0 v(xdco.xring.b3)={vdd_dco}
 
-.option method=trap
+* KLU solves this deck about a tenth faster than the default solver.
+.option method=trap klu
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
