@@ -112,7 +112,7 @@ done
 results=()
 for name in "${shares[@]}"; do
     "$meas" divcheck "$run/$name/divider.dat" --schedule "$run/$name/schedule.txt" \
-        --sig "v(clk_out)" --ref "v(p0)" --level "$level" \
+        --sig "v(clk_out)" --ref "v(p0)" --level "$level" --max-step "$tstep" \
         --position "v(xrdiv.s0),v(xrdiv.s1),v(xrdiv.s2)" >"$run/$name/result.txt" ||
         fail "cannot judge share $name"
     results+=("$run/$name/result.txt")

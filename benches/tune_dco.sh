@@ -51,6 +51,7 @@ confirm() {
     dco_run "$work/$name" tran.cir
     dco_curve "$work/$name" "$work/$name/points.txt" "$work/$name/curve.txt"
 }
+
 # A bench that measures the DCO in its own run may take the code from the
 # curve unconfirmed. The frequency it prints is then the target.
 if [[ ${3:-} == curve ]]; then

@@ -43,6 +43,7 @@ const char* const usage =
     "  nearest   FILE --target-mhz F\n"
     "  divplan   SEQUENCE --period T --release T0 --workers N --vdd V --out DIR\n"
     "  divcheck  FILE --schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]\n"
+    "            [--max-step T]\n"
     "  divworst  RESULT...\n"
     "  skew      FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  lag       FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
@@ -279,6 +280,8 @@ void divider_check(const Table& table, const Options& options, std::ostream& out
     const auto reference = rising_edges(table.time(), table.column(options.text("ref")),
                                         level, run_window);
     const double period = 1 / mean_frequency_hz(reference);
+    if (options.has("max-step") && period < 50 * options.real("max-step"))
+        throw MeasError("fewer than 50 time steps a DCO period of " + number(period) + " s");
     const auto& signal = table.column(options.text("sig"));
     const auto rising = rising_edges(table.time(), signal, level, run_window);
     const auto falling = falling_edges(table.time(), signal, level, run_window);

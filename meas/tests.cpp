@@ -938,6 +938,32 @@ void test_divider_cli()
     check(odd_kind.status != 0 && odd_kind.err.find("divider_kind.txt:2") != std::string::npos,
           "cli divworst: unknown kind named", odd_kind.err);
 
+    // A 1 ns DCO and an output of three periods, 5 ps samples.
+    std::ostringstream wave;
+    wave << "time v(clk_out) v(p0)\n";
+    for (long n = 0; n <= 4000; ++n) {
+        const double t = n * 5e-12;
+        const bool dco = std::fmod(t + 0.75e-9, 1e-9) < 0.5e-9;
+        const bool out = std::fmod(t + 2.75e-9, 3e-9) < 1.5e-9;
+        wave << t << " " << (out ? 1.8 : 0) << " " << (dco ? 1.8 : 0) << "\n";
+    }
+    const std::string wave_file = temporary_file(wave.str());
+    const std::string schedule = temporary_file("0 rot 3 4 0 1e-9 2e-8 1\n");
+    const std::vector<std::string> check_args = {"divcheck", wave_file, "--schedule", schedule,
+                                                  "--sig", "v(clk_out)", "--ref", "v(p0)",
+                                                  "--level", "0.9", "--max-step"};
+    auto fine_steps = check_args;
+    fine_steps.push_back("2e-11");
+    const auto checked = cli(fine_steps);
+    check(checked.status == 0 && checked.out.find("setting 0 rot 3 2.99") != std::string::npos &&
+              checked.out.find(" 50 0\n") != std::string::npos,
+          "cli divcheck: ratio 3 at half duty", checked.out + checked.err);
+    auto coarse_steps = check_args;
+    coarse_steps.push_back("2.1e-11");
+    const auto coarse = cli(coarse_steps);
+    check(coarse.status != 0 && coarse.err.find("fewer than 50 time steps") != std::string::npos,
+          "cli divcheck: coarse time step fails", coarse.err);
+
     const auto twice = cli({"divworst", a, a});
     check(twice.status != 0 && twice.err.find("judged twice") != std::string::npos,
           "cli divworst: a setting judged twice fails", twice.err);
