@@ -59,7 +59,8 @@ divider-tt: all
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt
 
 # Every ratio and fallback ratio in one run, which alone gives the duty
-# figures. It takes about 35 minutes a corner on three cores and stays out of CI.
+# figures. It takes about 25 minutes and 65 CPU-minutes a corner on three
+# cores, and stays out of CI.
 divider-sweep: all
 	DIVIDER_SEQUENCE=benches/divider/sequence.txt $(SIGNOFF) sim $(CONFIG) divider --corner $(CORNER)
 
