@@ -7,11 +7,12 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF  := signoff
 CONFIG   := signoff/helvo.toml
+CORNER   ?= tt
 # One bench run a core. The divider, DCO and loop benches run two or three
 # ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell nproc)
 
-.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt dco-sweep divider-tt pfd-char fbdiv-sweep plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt dco-sweep divider-tt divider-sweep pfd-char fbdiv-sweep plots clean
 
 all: meas cosim model
 
@@ -57,6 +58,12 @@ dco-sweep: dco-tt
 
 divider-tt: all
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt
+
+# Every ratio and fallback ratio in one run, which alone gives the duty
+# figures. It takes about 25 minutes and 65 CPU-minutes a corner on three
+# cores, and stays out of CI.
+divider-sweep: all
+	DIVIDER_SEQUENCE=benches/divider/sequence.txt $(SIGNOFF) sim $(CONFIG) divider --corner $(CORNER)
 
 # ---------------------------------------------------------------- sweeps outside CI
 # Characterisation benches with no row, on their own configuration. The

@@ -44,6 +44,7 @@ const char* const usage =
     "  nearest   FILE --target-mhz F\n"
     "  divplan   SEQUENCE --period T --release T0 --workers N --vdd V --out DIR\n"
     "  divcheck  FILE --schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]\n"
+    "            [--max-step T]\n"
     "  divworst  RESULT...\n"
     "  skew      FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  lag       FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
@@ -280,6 +281,8 @@ void divider_check(const Table& table, const Options& options, std::ostream& out
     const auto reference = rising_edges(table.time(), table.column(options.text("ref")),
                                         level, run_window);
     const double period = 1 / mean_frequency_hz(reference);
+    if (options.has("max-step") && period < 50 * options.real("max-step"))
+        throw MeasError("fewer than 50 time steps a DCO period of " + number(period) + " s");
     const auto& signal = table.column(options.text("sig"));
     const auto rising = rising_edges(table.time(), signal, level, run_window);
     const auto falling = falling_edges(table.time(), signal, level, run_window);
@@ -325,6 +328,7 @@ void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
         throw MeasError("no result files");
     std::vector<SettingResult> results;
     std::set<long> seen;
+    std::set<int> words;
     long shortest = -1;
     for (const auto& path : paths) {
         std::istringstream text(read_text(path));
@@ -348,6 +352,13 @@ void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
                 const long index = std::lround(to_double(rest[0], where));
                 if (!seen.insert(index).second)
                     throw MeasError(where + ": setting " + rest[0] + " is judged twice");
+                if (rest[1] != "rot" && rest[1] != "fb")
+                    throw MeasError(where + ": expected 'rot' or 'fb', not '" + rest[1] + "'");
+                try {
+                    words.insert(ratio_word(rest[1] == "fb", to_double(rest[2], where)));
+                } catch (const MeasError& error) {
+                    throw MeasError(where + ": " + error.what());
+                }
                 SettingResult result;
                 result.ratio = to_double(rest[3], where);
                 result.duty_pct = to_double(rest[4], where);
@@ -367,8 +378,10 @@ void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
             throw MeasError(path + ": no 'shortest' line");
     }
     const auto summary = summarise(results, shortest);
-    out << "duty_min_pct = " << number(summary.duty_min_pct) << "\n";
-    out << "duty_max_pct = " << number(summary.duty_max_pct) << "\n";
+    if (every_ratio_judged(words)) {
+        out << "duty_min_pct = " << number(summary.duty_min_pct) << "\n";
+        out << "duty_max_pct = " << number(summary.duty_max_pct) << "\n";
+    }
     out << "min_period_eighths = " << summary.shortest_eighths << "\n";
     out << "ratio_errors = " << summary.ratio_errors << "\n";
     out << "settings = " << results.size() << "\n";
