@@ -44,7 +44,6 @@ loop-tt: all
 
 # The whole loop core on transistors from the preset error to a settled lock,
 # outside CI because it takes 25 to 40 minutes a corner.
-CORNER ?= tt
 loop-full: all
 	LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 

@@ -343,7 +343,19 @@ The rebuilt rotator keeps its position as 3 binary bits, decoded by the eight mu
 changes 0.45 to 0.5 ns after each step edge, close to the moment the latch of the phase opposite the current one
 closes. A step of two eighths that changes two bits switched them 84 ps apart, the code read as the opposite phase
 for that instant, that latch closed on the wrong value, and one multiplexer edge was swallowed (ratios 3.25, 5.25 and
-10.75 read 3.512, 6.239 and 11.722 T at ss).
+10.75 read 3.512, 6.239 and 11.722 T at ss). The position changes 374 to 458 ps after its phase's rising edge at ff,
+481 to 588 ps at tt and 668 to 801 ps at ss (720 MHz), and the opposite latch closes at 694 ps, so moving the update
+in time cannot clear every corner. A one-hot select, which has no false intermediate code, leaves a window of 347 to
+1042 ps at 720 MHz, with 27 ps of margin at ff and less at 480 MHz. It is open (``divider_select``).
+
+1.60 Forward steps after a fallback setting
+-------------------------------------------
+
+In the whole divider sweep at tt, after the bench's release moved from 8 to 3 ns, five settings that take forward
+steps of two eighths read wrong (4.5 read 4.067 T, 5 read 3.996, 6.5 read 5.490, 9.5 read 7.865, 9.75 read 8.489),
+each after a fallback setting. The same settings started fresh from position 0 were right with either solver. The
+rotator is sensitive to the position it resumes from and to timing, already at tt. The mechanism is not found, and
+it is open (``divider_select``).
 
 1.50 Phase buffer threshold mismatch
 ------------------------------------
