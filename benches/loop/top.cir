@@ -83,9 +83,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-* Gmin and source stepping take minutes on the rotating divider's latches and
-* then converge, so the operating point is taken by a short transient at once.
-optran 0 0 0 50p 3n 0
+* Gmin stepping fails on the rotating divider's latches and source stepping
+* takes about six minutes. A short transient operating point (optran) is
+* quicker but leaves the bias line unsettled, and the DCO then starts about
+* 20 % fast, so the full operating point is kept.
 tran $&t_max $&t_stop 0 $&t_max
 let p_total_mw = -1e3 * (v(vdd) * i(vdd) + v(vdd_dco) * i(vdco))
 let p_dco_mw   = -1e3 * v(vdd_dco) * i(vdco)
