@@ -340,10 +340,13 @@ top_s=$(( $(date +%s) - top_start ))
 # ---------------------------------------------------------------- top figures
 read -r _ top_compare _ top_first_error < <("$meas" errors "$top/top.dat" --sig "xtop.xcore.div" \
     --ref clk_ref --level "$level" | head -n 1) || fail "no divided edge in the top run"
+# The divided clock may lead the reference, so pairs are taken from the
+# release on.
+top_release=$("$meas" edges "$top/top.dat" --sig div_run --level "$level" | head -n 1)
 read -r cycle_pp _ < <("$meas" skew "$top/top.dat" --sig "xtop.xcore.div" --ref clk_ref --level "$level" \
-    --from "$top_compare") || fail "no time error in the top run"
+    --from "$top_release") || fail "no time error in the top run"
 read -r count_min count_max < <("$meas" count "$top/top.dat" --sig xtop.p0 --ref "xtop.xcore.div" \
-    --level "$level" --from "$top_compare") || fail "no DCO count in the top run"
+    --level "$level" --from "$top_release") || fail "no DCO count in the top run"
 read -r late_mhz early_mhz _ _ < <("$meas" correction "$top/top.dat" --sig xtop.p0 --clock clk_ref \
     --decision bb_late --level "$level" --delay 2e-9 --from "$top_compare") ||
     fail "no correction in the top run"
