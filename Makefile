@@ -7,23 +7,24 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF  := signoff
 CONFIG   := signoff/helvo.toml
-# Twelve bench runs at once on eight cores: the loop and DCO runs are the
-# longest, and starting all of them together ends CI soonest.
-JOBS     ?= 12
+# One bench run a core. The divider, DCO and loop benches run two or three
+# ngspice jobs of their own for part of their time.
+JOBS     ?= $(shell nproc)
 
-.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt divider-tt plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt dco-sweep divider-tt fbdiv-sweep plots clean
 
-all: meas cosim
+all: meas cosim model
 
 include meas/meas.mk
 include rtl/rtl.mk
+include model/model.mk
 
 # ---------------------------------------------------------------- set-up
 setup:
 	bash scripts/setup.sh
 
 # ---------------------------------------------------------------- tests and sign-off
-test: meas-test
+test: meas-test model-test rtl-check
 
 signoff: all
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
@@ -49,8 +50,21 @@ loop-full: all
 dco-tt: all
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt
 
+# Transient of every band and coarse end code at tt and 125 C, on the header
+# and netlist of a fresh dco-tt run. It takes hours and stays out of CI.
+dco-sweep: dco-tt
+	bash benches/dco/sweep.sh $(BUILD)/signoff/helvo.sim.dco/spec/dco/tt_temp_125 $(BUILD)/dco_sweep
+
 divider-tt: all
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt
+
+# ---------------------------------------------------------------- sweeps outside CI
+# Feedback divider up to 3.2 GHz at every corner, recorded in the design notes
+FBDIV_GRID := 1200 1600 2000 2400 2800 3200
+fbdiv-sweep: all
+	for corner in tt ss ff; do \
+		FBDIV_MHZ="$(FBDIV_GRID)" $(SIGNOFF) sim $(CONFIG) fbdiv --corner $$corner || exit 1; \
+	done
 
 # ---------------------------------------------------------------- plots
 plots:

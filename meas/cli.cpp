@@ -3,12 +3,15 @@
 // ============================================================================
 #include "helvo_meas.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 
 namespace helvo {
@@ -27,6 +30,20 @@ const char* const usage =
     "  minperiod FILE --sig NAME --level V --unit T [--from T0 --to T1]\n"
     "  edges     FILE --sig NAME --level V [--from T0 --to T1]\n"
     "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  settle    FILE --sig NAME --from T0 --to T1 --tol X\n"
+    "  reach     FILE --sig NAME --from T0 --to T1 --frac X\n"
+    "  dacsteps  TABLE --sig NAME\n"
+    "  dacunit   TABLE --sig NAME --band B --coarse C [--frac X]\n"
+    "  dcopoints TABLE --sig NAME --count N --gain-low G --gain-high G\n"
+    "  dcofreq   TABLE --sig NAME --points PFILE --lock-min F --lock-max F\n"
+    "  dcotune   TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G\n"
+    "  spacing   FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
+    "  swing     FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
+    "  interpolate FILE --target-mhz F\n"
+    "  nearest   FILE --target-mhz F\n"
+    "  divplan   SEQUENCE --period T --release T0 --workers N --vdd V --out DIR\n"
+    "  divcheck  FILE --schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]\n"
+    "  divworst  RESULT...\n"
     "  skew      FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  lag       FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  sample    FILE --sig NAME --clock NAME --level V --edge rise|fall [--from T0 --to T1]\n"
@@ -91,6 +108,11 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
     static const char* const known[] = {"sig",    "level", "from",       "to",
                                         "windows", "period", "target-mhz",
                                         "cur",    "volts", "unit",       "ref",
+                                        "tol",    "frac",  "count",      "gain-low",
+                                        "gain-high", "points", "lock-min", "lock-max",
+                                        "max-step", "band", "coarse",
+                                        "release", "workers", "vdd", "out",
+                                        "schedule", "position",
                                         "clock",  "edge",  "mark", "periods",
                                         "decision", "delay"};
     Options options;
@@ -109,6 +131,21 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
         options.values[key] = args[i + 1];
     }
     return options;
+}
+
+std::vector<std::string> name_list(const std::string& text)
+{
+    std::vector<std::string> names;
+    std::string name;
+    std::istringstream stream(text);
+    while (std::getline(stream, name, ','))
+        names.push_back(name);
+    if (text.empty() || text.back() == ',')
+        names.push_back("");
+    for (const auto& each : names)
+        if (each.empty())
+            throw MeasError("--sig: empty name in '" + text + "'");
+    return names;
 }
 
 std::vector<double> rising_of(const Table& table, const Options& options,
@@ -152,6 +189,190 @@ std::vector<Window> read_windows(const std::string& path)
     return windows;
 }
 
+// ---------------------------------------------------------------- transient points
+
+// One line "point band coarse fine isum from stop step" for the transient
+// deck, the point coded band * 4096 + fine * 64 + coarse. The step gives 55
+// points a period at the fastest frequency that the gain range allows, and
+// the window four periods at the slowest.
+std::string point_line(int band, int coarse, int fine, double isum,
+                       const Options& options)
+{
+    const double gain_low = options.real("gain-low");
+    const double gain_high = options.real("gain-high");
+    if (!(gain_low > 0) || !(gain_high >= gain_low))
+        throw MeasError("--gain-low and --gain-high must be positive and ordered");
+    const double f_low = gain_low * isum;
+    const double f_high = gain_high * isum;
+    const double from = std::max(2e-9, 1.5 / f_low);
+    std::ostringstream line;
+    line << band * 4096 + fine * 64 + coarse << " " << band << " " << coarse << " "
+         << fine << " " << number(isum) << " " << number(from) << " "
+         << number(from + 4 / f_low) << " " << number(1 / (55 * f_high)) << "\n";
+    return line.str();
+}
+
+// ---------------------------------------------------------------- divider bench
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError(path + ": cannot open file");
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    if (!file || !(file << text))
+        throw MeasError(path + ": cannot write file");
+}
+
+void divider_plan(const std::string& sequence_path, const Options& options,
+                  std::ostream& out)
+{
+    const auto sequence = parse_sequence(read_text(sequence_path), sequence_path);
+    const double workers = options.real("workers");
+    if (workers != std::floor(workers) || workers < 1 || workers > 64)
+        throw MeasError("--workers: expected a whole number from 1 to 64");
+    const double release = options.real("release");
+    const double vdd = options.real("vdd");
+    if (!(vdd > 0))
+        throw MeasError("--vdd must be positive");
+    const auto plans = plan_workers(sequence, options.real("period"), release,
+                                    static_cast<int>(workers));
+
+    const std::string dir = options.text("out");
+    for (size_t w = 0; w < plans.size(); ++w) {
+        const std::string folder = dir + "/w" + std::to_string(w);
+        std::error_code error;
+        std::filesystem::create_directories(folder, error);
+        if (error)
+            throw MeasError(folder + ": cannot create folder");
+        write_text(folder + "/schedule.txt", schedule_text(plans[w]));
+        write_text(folder + "/drive.spice", drive_text(plans[w], vdd, release));
+        out << "w" << w << " " << number(plans[w].back().stop) << "\n";
+    }
+}
+
+std::vector<std::string> split_names(const std::string& text)
+{
+    std::vector<std::string> names;
+    std::string name;
+    std::istringstream stream(text);
+    while (std::getline(stream, name, ','))
+        if (!name.empty())
+            names.push_back(name);
+    return names;
+}
+
+void divider_check(const Table& table, const Options& options, std::ostream& out)
+{
+    const std::string schedule_path = options.text("schedule");
+    const auto plan = parse_schedule(read_text(schedule_path), schedule_path);
+    const double level = options.real("level");
+    const Window run_window{plan.front().start, plan.back().stop};
+
+    const auto reference = rising_edges(table.time(), table.column(options.text("ref")),
+                                        level, run_window);
+    const double period = 1 / mean_frequency_hz(reference);
+    const auto& signal = table.column(options.text("sig"));
+    const auto rising = rising_edges(table.time(), signal, level, run_window);
+    const auto falling = falling_edges(table.time(), signal, level, run_window);
+
+    std::vector<const std::vector<double>*> position;
+    if (options.has("position")) {
+        const auto names = split_names(options.text("position"));
+        if (names.size() != 3)
+            throw MeasError("--position: expected three column names");
+        for (const auto& name : names)
+            position.push_back(&table.column(name));
+    }
+
+    out << "period " << number(period) << "\n";
+    for (size_t k = 0; k < plan.size(); ++k) {
+        const auto& setting = plan[k];
+        if (k > 0)
+            out << "change " << setting.index << " " << change_eighth(rising, setting.start) << "\n";
+        if (k > 0 && !position.empty() && plan[k - 1].fallback != setting.fallback) {
+            const auto& time = table.time();
+            const size_t row = static_cast<size_t>(
+                std::lower_bound(time.begin(), time.end(), setting.start) - time.begin());
+            if (row >= time.size())
+                throw MeasError("no sample at the change of mode " + std::to_string(setting.index));
+            int phase = 0;
+            for (int bit = 0; bit < 3; ++bit)
+                phase |= ((*position[bit])[row] >= level ? 1 : 0) << bit;
+            out << "mode " << setting.index << " " << phase << "\n";
+        }
+        if (!setting.judged)
+            continue;
+        const auto result = judge_setting(setting, rising, falling, period);
+        out << "setting " << setting.index << " " << (setting.fallback ? "fb" : "rot") << " "
+            << number(setting.ratio) << " " << number(result.ratio) << " "
+            << number(result.duty_pct) << " " << (result.error ? 1 : 0) << "\n";
+    }
+    out << "shortest " << shortest_period_eighths(rising, period) << "\n";
+}
+
+void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
+{
+    if (paths.empty())
+        throw MeasError("no result files");
+    std::vector<SettingResult> results;
+    std::set<long> seen;
+    long shortest = -1;
+    for (const auto& path : paths) {
+        std::istringstream text(read_text(path));
+        std::string line;
+        long line_number = 0;
+        bool has_shortest = false;
+        while (std::getline(text, line)) {
+            ++line_number;
+            std::istringstream fields(line);
+            std::string key;
+            if (!(fields >> key))
+                continue;
+            const std::string where = path + ":" + std::to_string(line_number);
+            std::vector<std::string> rest;
+            std::string field;
+            while (fields >> field)
+                rest.push_back(field);
+            if (key == "setting") {
+                if (rest.size() != 6)
+                    throw MeasError(where + ": expected a setting line of 6 fields");
+                const long index = std::lround(to_double(rest[0], where));
+                if (!seen.insert(index).second)
+                    throw MeasError(where + ": setting " + rest[0] + " is judged twice");
+                SettingResult result;
+                result.ratio = to_double(rest[3], where);
+                result.duty_pct = to_double(rest[4], where);
+                result.error = to_double(rest[5], where) != 0;
+                results.push_back(result);
+            } else if (key == "shortest") {
+                if (rest.size() != 1)
+                    throw MeasError(where + ": expected 'shortest N'");
+                const long eighths = std::lround(to_double(rest[0], where));
+                shortest = shortest < 0 ? eighths : std::min(shortest, eighths);
+                has_shortest = true;
+            } else if (key != "period" && key != "change" && key != "mode") {
+                throw MeasError(where + ": unknown line '" + key + "'");
+            }
+        }
+        if (!has_shortest)
+            throw MeasError(path + ": no 'shortest' line");
+    }
+    const auto summary = summarise(results, shortest);
+    out << "duty_min_pct = " << number(summary.duty_min_pct) << "\n";
+    out << "duty_max_pct = " << number(summary.duty_max_pct) << "\n";
+    out << "min_period_eighths = " << summary.shortest_eighths << "\n";
+    out << "ratio_errors = " << summary.ratio_errors << "\n";
+    out << "settings = " << results.size() << "\n";
+}
+
 // ---------------------------------------------------------------- subcommands
 
 void dispatch(const std::string& command, const Table& table,
@@ -159,7 +380,11 @@ void dispatch(const std::string& command, const Table& table,
 {
     if (command == "freq") {
         const auto rising = rising_of(table, options, options.window(true));
-        out << number(mean_frequency_hz(rising) / 1e6) << "\n";
+        const double f_hz = mean_frequency_hz(rising);
+        if (options.has("max-step") && f_hz * options.real("max-step") > 1.0 / 50)
+            throw MeasError("fewer than 50 time steps a period at " +
+                            number(f_hz / 1e6) + " MHz");
+        out << number(f_hz / 1e6) << "\n";
 
     } else if (command == "windows") {
         const auto windows = read_windows(options.text("windows"));
@@ -218,6 +443,91 @@ void dispatch(const std::string& command, const Table& table,
         for (const auto& pair : edge_errors(reference, signal))
             out << cycle++ << " " << number(pair.reference_s) << " "
                 << number(pair.signal_s) << " " << number(pair.error_s) << "\n";
+
+    } else if (command == "settle") {
+        const Window window = options.window(true);
+        const double t = settle_time(table.time(), table.column(options.text("sig")),
+                                     window, options.real("tol"));
+        out << number(t * 1e9) << "\n";
+
+    } else if (command == "reach") {
+        const Window window = options.window(true);
+        const double t = reach_time(table.time(), table.column(options.text("sig")),
+                                    window, options.real("frac"));
+        out << number(t * 1e9) << "\n";
+
+    } else if (command == "dacsteps") {
+        const auto steps = coarse_steps(dac_table(table, options.text("sig")));
+        out << "coarse_step_min_fine = " << number(steps.min_fine) << "\n"
+            << "coarse_step_max_fine = " << number(steps.max_fine) << "\n";
+
+    } else if (command == "dacunit") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        const int band = static_cast<int>(options.real("band"));
+        const int coarse = static_cast<int>(options.real("coarse"));
+        const double share = options.has("frac") ? options.real("frac") : 1.0;
+        out << number(share * (dac.at(band, coarse, DacTable::fine_units) -
+                               dac.at(band, coarse, 0)) / DacTable::fine_units) << "\n";
+
+    } else if (command == "dcopoints") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        for (int code : spread_codes(dac, static_cast<int>(options.real("count")))) {
+            const int fine = (code / 64) % 2 * DacTable::fine_units;
+            out << point_line(code / 128, code % 64, fine, dac.isum[code], options);
+        }
+    } else if (command == "dcofreq") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        const MonotoneCurve curve(read_points(options.text("points")));
+        const auto figures = dco_figures(dac, curve, options.real("lock-min"),
+                                         options.real("lock-max"));
+        out << "fmin_mhz = " << number(figures.fmin_mhz) << "\n"
+            << "fmax_mhz = " << number(figures.fmax_mhz) << "\n"
+            << "overlap_min_pct = " << number(figures.overlap_min_pct) << "\n"
+            << "coarse_step_max_fine = " << number(figures.coarse_step_max_fine) << "\n"
+            << "coarse_step_min_fine = " << number(figures.coarse_step_min_fine) << "\n"
+            << "fine_step_max_ppm = " << number(figures.fine_ppm_lock) << "\n"
+            << "fine_step_max_ppm_all = " << number(figures.fine_ppm_all) << "\n";
+
+    } else if (command == "dcotune") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        const MonotoneCurve curve(read_points(options.text("points")));
+        const auto choice = tune_code(dac, curve, options.real("target-mhz"));
+        out << point_line(choice.band, choice.coarse, choice.fine,
+                          dac.at(choice.band, choice.coarse, choice.fine), options);
+    } else if (command == "spacing") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        std::vector<std::vector<double>> rising;
+        for (const auto& name : name_list(options.text("sig")))
+            rising.push_back(rising_edges(table.time(), table.column(name), level, window));
+        const auto spacing = phase_spacing(rising);
+        out << number(spacing.rms_error_s * 1e12) << " "
+            << number(spacing.max_error_s * 1e12) << "\n";
+
+    } else if (command == "swing") {
+        const Window window = options.window(false);
+        const double level = options.real("level");
+        double smallest = 1e300;
+        for (const auto& name : name_list(options.text("sig"))) {
+            const auto& signal = table.column(name);
+            const auto rising = rising_edges(table.time(), signal, level, window);
+            smallest = std::min(smallest, smallest_swing(table.time(), signal, rising));
+        }
+        out << number(smallest) << "\n";
+
+    } else if (command == "interpolate") {
+        const auto step = interpolate_word(table.column("word"), table.column("f_mhz"),
+                                           options.real("target-mhz"));
+        out << step.side << " " << step.word << "\n";
+
+    } else if (command == "nearest") {
+        const auto& f_mhz = table.column("f_mhz");
+        const double target_mhz = options.real("target-mhz");
+        const size_t row = nearest_row(f_mhz, target_mhz);
+        out << number(table.column("band")[row]) << " " << number(table.column("word")[row])
+            << " " << number(frequency_error_ppm(f_mhz[row] * 1e6, target_mhz * 1e6)) << "\n";
+    } else if (command == "divcheck") {
+        divider_check(table, options, out);
 
     } else if (command == "skew") {
         const Window window = options.window(false);
@@ -300,7 +610,10 @@ void dispatch(const std::string& command, const Table& table,
 bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
-                             "power", "minperiod", "edges", "errors", "skew",
+                             "power", "minperiod", "edges", "errors", "settle",
+                             "reach", "dacsteps", "dacunit", "dcopoints", "dcofreq", "dcotune",
+                             "spacing", "swing", "interpolate", "nearest",
+                             "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",
                              "correction"})
         if (command == name)
@@ -331,8 +644,14 @@ int run(const std::vector<std::string>& args, std::ostream& out,
 
     // Results are collected first so a failure prints no partial answer.
     try {
-        const Options options = parse_options(args, 2);
-        if (args[0] == "code") {
+        std::ostringstream result;
+        if (args[0] == "divworst") {
+            divider_worst({args.begin() + 1, args.end()}, result);
+        } else if (args[0] == "divplan") {
+            divider_plan(args[1], parse_options(args, 2), result);
+        } else {
+            const Options options = parse_options(args, 2);
+            if (args[0] == "code") {
             const auto choice = nearest_code(read_gain_table(args[1]),
                                              options.real("target-mhz"));
             out << choice.coarse << " " << choice.fine << " "
@@ -340,8 +659,8 @@ int run(const std::vector<std::string>& args, std::ostream& out,
             return 0;
         }
         const Table table = read_table(args[1]);
-        std::ostringstream result;
-        dispatch(args[0], table, options, result);
+            dispatch(args[0], table, options, result);
+        }
         out << result.str();
         return 0;
     } catch (const MeasError& error) {

@@ -77,6 +77,148 @@ struct EdgeError {
 std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
                                    const std::vector<double>& signal);
 
+// ---------------------------------------------------------------- DCO tables
+
+// DAC sum of every band and coarse code at fine 0 and at the full fine
+// range, indexed band * 128 + (fine / 32) * 64 + coarse as the DC sweep
+// counts them.
+struct DacTable {
+    static constexpr int bands        = 8;
+    static constexpr int coarse_codes = 64;
+    static constexpr int fine_units   = 32;
+    static constexpr int codes        = 1024;
+
+    std::vector<double> isum;
+
+    static int index(int band, int coarse, int fine_high);
+    double at(int band, int coarse, int fine) const;
+};
+
+DacTable dac_table(const Table& table, const std::string& column);
+
+struct CoarseSteps {
+    double min_fine;
+    double max_fine;
+};
+
+CoarseSteps coarse_steps(const DacTable& table);
+
+struct CurvePoint {
+    double x;
+    double y;
+};
+
+// Monotonic cubic through the points in log-log coordinates.
+class MonotoneCurve {
+public:
+    explicit MonotoneCurve(std::vector<CurvePoint> points);
+    double operator()(double x) const;
+
+private:
+    std::vector<double> x_;
+    std::vector<double> y_;
+    std::vector<double> slope_;
+};
+
+struct DcoFigures {
+    double fmin_mhz;
+    double fmax_mhz;
+    double overlap_min_pct;
+    double coarse_step_max_fine;
+    double coarse_step_min_fine;
+    double fine_ppm_lock;
+    double fine_ppm_all;
+};
+
+DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,
+                       double lock_min_mhz, double lock_max_mhz);
+std::vector<int> spread_codes(const DacTable& table, int count);
+
+struct TuneChoice {
+    int band;
+    int coarse;
+    int fine;
+    double f_mhz;
+};
+
+TuneChoice tune_code(const DacTable& table, const MonotoneCurve& curve,
+                     double target_mhz);
+std::vector<CurvePoint> read_points(const std::string& path);
+
+double settle_time(const std::vector<double>& time,
+                   const std::vector<double>& value, const Window& window,
+                   double tolerance);
+double reach_time(const std::vector<double>& time,
+                  const std::vector<double>& value, const Window& window,
+                  double fraction);
+// ---------------------------------------------------------------- multiphase clocks
+
+struct Spacing {
+    std::vector<double> mean_s;    // phase k to phase k + 1, the last to the next phase 0
+    double period_s;
+    double rms_error_s;
+    double max_error_s;            // largest magnitude against T / phases
+};
+
+Spacing phase_spacing(const std::vector<std::vector<double>>& rising);
+double smallest_swing(const std::vector<double>& time,
+                      const std::vector<double>& value,
+                      const std::vector<double>& rising);
+
+// ---------------------------------------------------------------- code search
+
+struct CodeStep {
+    int side;      // -1 target below the measured words, +1 above, 0 inside
+    long word;     // nearest word inside, or the end word on that side
+};
+
+CodeStep interpolate_word(const std::vector<double>& word,
+                          const std::vector<double>& f_mhz, double target_mhz);
+size_t nearest_row(const std::vector<double>& f_mhz, double target_mhz);
+// ---------------------------------------------------------------- divider bench
+
+struct DividerSetting {
+    int index = 0;
+    bool fallback = false;
+    double ratio = 0;
+    int word = 0;
+    int slot = 0;
+    double start = 0;
+    double stop = 0;
+    bool judged = true;
+};
+
+struct SettingResult {
+    double ratio = 0;       // last whole period in DCO periods
+    double duty_pct = 0;
+    bool error = false;     // more than T/16 from the set ratio
+};
+
+struct DividerSummary {
+    double duty_min_pct;
+    double duty_max_pct;
+    long shortest_eighths;
+    long ratio_errors;
+};
+
+int ratio_word(bool fallback, double ratio);
+std::vector<DividerSetting> parse_sequence(const std::string& text,
+                                           const std::string& source);
+std::vector<std::vector<DividerSetting>> plan_workers(
+    const std::vector<DividerSetting>& sequence, double period, double release,
+    int workers);
+std::string schedule_text(const std::vector<DividerSetting>& plan);
+std::vector<DividerSetting> parse_schedule(const std::string& text,
+                                           const std::string& source);
+std::string drive_text(const std::vector<DividerSetting>& plan, double vdd,
+                       double release);
+SettingResult judge_setting(const DividerSetting& setting,
+                            const std::vector<double>& rising,
+                            const std::vector<double>& falling, double period);
+int change_eighth(const std::vector<double>& rising, double change);
+DividerSummary summarise(const std::vector<SettingResult>& results,
+                         long shortest_eighths);
+
 struct Skew {
     double pp_s;
     double mean_s;

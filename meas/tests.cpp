@@ -5,11 +5,13 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <functional>
 #include <iostream>
 #include <sstream>
 #include <sys/wait.h>
+#include <unistd.h>
 
 using namespace helvo;
 
@@ -261,6 +263,212 @@ void test_edge_errors()
     near(wrapped[0].error_s, -0.4 * period, 1e-15, "errors: nearest edge, not the previous one");
 
     expect_error([&] { edge_errors({}, signal); }, "too few edges", "errors: no reference edge");
+}
+
+// ---------------------------------------------------------------- multiphase clocks
+
+// Eight phases of period T, phase k rising at k T / 8 plus its offset.
+std::vector<std::vector<double>> eight_phases(double period, int cycles,
+                                              const std::vector<double>& offset)
+{
+    std::vector<std::vector<double>> rising(8);
+    for (int i = 0; i < cycles; ++i)
+        for (int k = 0; k < 8; ++k)
+            rising[k].push_back(1e-9 + i * period + k * period / 8 + offset[k]);
+    return rising;
+}
+
+void test_spacing()
+{
+    const double period = 1.4e-9;
+    const double ps = 1e-12;
+
+    const auto even = phase_spacing(eight_phases(period, 12, std::vector<double>(8, 0.0)));
+    near(even.rms_error_s, 0, 1e-18, "spacing: even phases");
+    near(even.period_s, period, 1e-18, "spacing: period");
+
+    // errors 0, 3, -3, 0, 0, -2, 2, 0 ps
+    const auto bumped = phase_spacing(eight_phases(period, 12, {0, 0, 3 * ps, 0, 0, 0, -2 * ps, 0}));
+    near(bumped.rms_error_s, std::sqrt(26.0 / 8) * ps, 1e-18, "spacing: rms");
+    near(bumped.max_error_s, 3 * ps, 1e-18, "spacing: max");
+    near(bumped.mean_s[1], period / 8 + 3 * ps, 1e-18, "spacing: p1 to p2 is long");
+    near(bumped.mean_s[2], period / 8 - 3 * ps, 1e-18, "spacing: p2 to p3 is short");
+
+    // the largest error negative and first, positive and first, positive and last
+    const auto early = phase_spacing(eight_phases(period, 6, {0, -4 * ps, -1 * ps, 0, 0, 0, 0, 0}));
+    near(early.max_error_s, 4 * ps, 1e-18, "spacing: max, negative first");
+    const auto late = phase_spacing(eight_phases(period, 6, {0, 4 * ps, 1 * ps, 0, 0, 0, 0, 0}));
+    near(late.max_error_s, 4 * ps, 1e-18, "spacing: max, positive first");
+    const auto last = phase_spacing(eight_phases(period, 6, {0, 0, 0, 0, 0, 0, -1 * ps, -4 * ps}));
+    near(last.max_error_s, 4 * ps, 1e-18, "spacing: max, positive last");
+    near(last.mean_s[7], period / 8 + 4 * ps, 1e-18, "spacing: p7 to the next p0");
+
+    // p2 and p3 swapped: errors 0, T/8, -T/4, T/8, 0, 0, 0, 0
+    auto swapped = eight_phases(period, 6, std::vector<double>(8, 0.0));
+    std::swap(swapped[2], swapped[3]);
+    const auto crossed = phase_spacing(swapped);
+    near(crossed.max_error_s, period / 4, 1e-18, "spacing: swapped phases, max");
+    near(crossed.rms_error_s, period / 8 * std::sqrt(6.0 / 8), 1e-18, "spacing: swapped phases, rms");
+
+    auto missing = eight_phases(period, 6, std::vector<double>(8, 0.0));
+    missing[3].erase(missing[3].begin() + 2);
+    expect_error([&] { phase_spacing(missing); }, "phase 3 has 0 rising edges in cycle 2",
+                 "spacing: missing edge");
+    auto doubled = eight_phases(period, 6, std::vector<double>(8, 0.0));
+    doubled[5].insert(doubled[5].begin() + 1, doubled[5][1] - 0.1 * period);
+    expect_error([&] { phase_spacing(doubled); }, "phase 5 has 2 rising edges in cycle 1",
+                 "spacing: runt edge");
+    expect_error([&] { phase_spacing({{1e-9, 2e-9}}); }, "at least two phases",
+                 "spacing: one phase");
+}
+
+void test_swing()
+{
+    // the second of three periods reaches only 1.5 V, then the first does
+    const std::vector<double> time = {0, 1, 2, 3, 4, 5, 6, 7, 8};
+    const std::vector<double> middle = {0, 1.8, 0, 1.5, 0.1, 1.8, 0, 1.8, 0};
+    const std::vector<double> first = {0, 1.5, 0.2, 1.8, 0, 1.8, 0, 1.8, 0};
+    near(smallest_swing(time, middle, {0.5, 2.5, 4.5, 6.5}), 1.4, 1e-12, "swing: low period in the middle");
+    near(smallest_swing(time, first, {0.5, 2.5, 4.5, 6.5}), 1.3, 1e-12, "swing: low period first");
+    near(smallest_swing(time, first, {2.5, 4.5, 6.5}), 1.8, 1e-12, "swing: full swing");
+    expect_error([&] { smallest_swing(time, first, {2.5}); }, "too few edges", "swing: one edge");
+}
+
+// ---------------------------------------------------------------- code search
+
+void test_interpolate()
+{
+    const auto inside = interpolate_word({0, 1040}, {600, 780}, 720);
+    check(inside.side == 0 && inside.word == 693, "interpolate: 720 MHz between two words",
+          std::to_string(inside.side) + " " + std::to_string(inside.word));
+    const auto reversed = interpolate_word({1040, 0}, {780, 600}, 720);
+    check(reversed.side == 0 && reversed.word == 693, "interpolate: rows in either order");
+
+    const auto three = interpolate_word({0, 520, 1040}, {600, 700, 780}, 720);
+    check(three.word == 650, "interpolate: nearest pair of words", std::to_string(three.word));
+
+    const auto above = interpolate_word({0, 1040}, {600, 780}, 800);
+    check(above.side == 1 && above.word == 1040, "interpolate: target above the band");
+    const auto below = interpolate_word({0, 1040}, {600, 780}, 500);
+    check(below.side == -1 && below.word == 0, "interpolate: target below the band");
+
+    // word 500 runs faster than word 520, so the bracket is 520 to 500
+    const auto folded = interpolate_word({0, 500, 520, 1040}, {600, 730, 700, 780}, 720);
+    check(folded.side == 0 && folded.word == 507, "interpolate: non-monotonic words",
+          std::to_string(folded.word));
+    const auto exact = interpolate_word({0, 400, 1040}, {600, 720, 780}, 720);
+    check(exact.word == 400, "interpolate: a word on the target");
+    const auto top = interpolate_word({1040}, {719.9}, 720);
+    check(top.side == 1 && top.word == 1040, "interpolate: one word below the target");
+
+    expect_error([] { interpolate_word({}, {}, 720); }, "at least one", "interpolate: no word");
+
+    check(nearest_row({618, 718, 786}, 720) == 1, "nearest: below the target");
+    check(nearest_row({786, 722, 718}, 720) == 1, "nearest: above the target, listed first");
+    check(nearest_row({700, 745}, 720) == 0, "nearest: first of two sides");
+    expect_error([] { nearest_row({}, 720); }, "no frequency", "nearest: empty");
+    expect_error([] { interpolate_word({0, 1040}, {0, 780}, 720); }, "not positive",
+                 "interpolate: zero frequency");
+}
+
+// ---------------------------------------------------------------- phase file
+
+std::string temporary_file(const std::string& text)
+{
+    char name[] = "/tmp/helvo_meas_test_XXXXXX";
+    const int handle = mkstemp(name);
+    if (handle < 0)
+        throw std::runtime_error("cannot make a temporary file");
+    const ssize_t written = write(handle, text.data(), text.size());
+    close(handle);
+    if (written != static_cast<ssize_t>(text.size()))
+        throw std::runtime_error("cannot write a temporary file");
+    return name;
+}
+
+// Trapezoids with 20 ps ramps on a 1 ps grid, phase 2 late by 3 ps.
+std::string phase_table(double period, int cycles)
+{
+    const double ps = 1e-12;
+    const double ramp = 20 * ps;
+    std::ostringstream text;
+    text.precision(12);
+    text << "time p0 p1 p2 p3 p4 p5 p6 p7\n";
+    const long samples = std::lround((1e-9 + cycles * period) / ps);
+    for (long n = 0; n <= samples; ++n) {
+        const double t = n * ps;
+        text << t;
+        for (int k = 0; k < 8; ++k) {
+            const double delay = 0.5e-9 + k * period / 8 + (k == 2 ? 3 * ps : 0);
+            const double x = std::fmod(t - delay + 10 * period, period);
+            double v;
+            if (x < ramp / 2)
+                v = 0.9 + 1.8 * x / ramp;
+            else if (x < period / 2 - ramp / 2)
+                v = 1.8;
+            else if (x < period / 2 + ramp / 2)
+                v = 1.8 - 1.8 * (x - (period / 2 - ramp / 2)) / ramp;
+            else if (x < period - ramp / 2)
+                v = 0;
+            else
+                v = 1.8 * (x - (period - ramp / 2)) / ramp;
+            text << " " << v;
+        }
+        text << "\n";
+    }
+    return text.str();
+}
+
+void test_phase_file()
+{
+    const std::string file = temporary_file(phase_table(1.4e-9, 6));
+    const std::string phases = "p0,p1,p2,p3,p4,p5,p6,p7";
+
+    auto spacing = cli({"spacing", file, "--sig", phases, "--level", "0.9"});
+    double rms = 0, max = 0;
+    std::istringstream(spacing.out) >> rms >> max;
+    check(spacing.status == 0, "cli spacing: status", spacing.err);
+    near(rms, std::sqrt(18.0 / 8), 1e-6, "cli spacing: rms in ps");
+    near(max, 3, 1e-6, "cli spacing: max in ps");
+
+    auto swing = cli({"swing", file, "--sig", phases, "--level", "0.9", "--from", "1e-9"});
+    check(swing.status == 0, "cli swing: status", swing.err);
+    near(std::atof(swing.out.c_str()), 1.8, 1e-9, "cli swing: rail to rail");
+
+    auto column = cli({"spacing", file, "--sig", "p0,p1,p2,p3,p4,p5,p6,p8", "--level", "0.9"});
+    check(column.status != 0 && column.err.find("no column 'p8'") != std::string::npos,
+          "fail: spacing of a missing phase", column.err);
+    auto empty = cli({"spacing", file, "--sig", "p0,,p2", "--level", "0.9"});
+    check(empty.status != 0 && empty.err.find("empty name") != std::string::npos,
+          "fail: garbled phase list", empty.err);
+    auto trailing = cli({"swing", file, "--sig", "p0,", "--level", "0.9"});
+    check(trailing.status != 0 && trailing.out.empty(), "fail: phase list ending in a comma", trailing.err);
+    std::remove(file.c_str());
+
+    const std::string words = temporary_file("word f_mhz\n0 600\n1040 780\n");
+    auto interpolate = cli({"interpolate", words, "--target-mhz", "720"});
+    check(interpolate.status == 0 && interpolate.out == "0 693\n", "cli interpolate",
+          interpolate.out + interpolate.err);
+    auto no_target = cli({"interpolate", words});
+    check(no_target.status != 0 && no_target.err.find("missing option --target-mhz") != std::string::npos,
+          "fail: interpolate without a target", no_target.err);
+    std::remove(words.c_str());
+
+    const std::string tried = temporary_file("n band word f_mhz\n1 6 0 435.6\n2 6 1040 718.0\n"
+                                             "3 7 640 785.7\n4 7 476 619.7\n");
+    auto nearest = cli({"nearest", tried, "--target-mhz", "720"});
+    std::istringstream nearest_fields(nearest.out);
+    double band = 0, word = 0, ppm = 0;
+    nearest_fields >> band >> word >> ppm;
+    check(nearest.status == 0 && band == 6 && word == 1040, "cli nearest: band 6 top", nearest.out + nearest.err);
+    near(ppm, (718.0 - 720) / 720 * 1e6, 1e-3, "cli nearest: ppm, negative when slow");
+    std::remove(tried.c_str());
+
+    const std::string garbled = temporary_file("word f_mhz\n0 600\n1040 x780\n");
+    auto bad = cli({"interpolate", garbled, "--target-mhz", "720"});
+    check(bad.status != 0 && bad.err.find(":3: not a number") != std::string::npos,
+          "fail: garbled word file", bad.err);
+    std::remove(garbled.c_str());
 }
 
 // ---------------------------------------------------------------- skew, lag and sampling
@@ -584,9 +792,276 @@ void test_failures()
           "fail: program exit status on a missing file");
 }
 
+// ---------------------------------------------------------------- divider bench
+
+void test_ratio_words()
+{
+    check(ratio_word(false, 3.0) == 0x04, "word: ratio 3 is D 2, M 1, back 4");
+    check(ratio_word(false, 4.25) == 0x11, "word: ratio 4.25 is forward 1");
+    check(ratio_word(false, 5.25) == 0x43, "word: ratio 5.25 is D 3, back 3");
+    check(ratio_word(false, 7.75) == 0x21, "word: ratio 7.75 is M 2, back 1");
+    check(ratio_word(false, 10.0) == 0x38, "word: ratio 10 is M 2, forward 8");
+    check(ratio_word(false, 10.75) == 0x65, "word: ratio 10.75 is D 3, M 2, back 5");
+    check(ratio_word(false, 11.0) == 0x64, "word: ratio 11 is D 3, M 2, back 4");
+    check(ratio_word(true, 6.0) == 0x83, "word: fallback 6 is M 3");
+    check(ratio_word(true, 10.0) == 0x85, "word: fallback 10 is M 5");
+    expect_error([] { ratio_word(false, 2.75); }, "not 3 to 11", "word: ratio below 3");
+    expect_error([] { ratio_word(false, 3.1); }, "quarter steps", "word: ratio off the quarter steps");
+    expect_error([] { ratio_word(true, 5.0); }, "not 4, 6, 8 or 10", "word: odd fallback ratio");
+}
+
+void test_divider_plan()
+{
+    const auto sequence = parse_sequence("# two changes\nrot 3\nrot 11\n\nfb 6\n", "seq");
+    check(sequence.size() == 3 && sequence[2].fallback && sequence[2].word == 0x83,
+          "plan: sequence read with comments and blank lines");
+
+    const double t = 1e-9;
+    const auto one = plan_workers(sequence, t, 8e-9, 1);
+    check(one.size() == 1 && one[0].size() == 3, "plan: one worker takes all");
+    near(one[0][0].stop - one[0][0].start, 18.6 * t, 1e-15, "plan: first setting waits 6.2 R");
+    near(one[0][1].stop - one[0][1].start, 34.2 * t, 1e-15, "plan: change from 3 to 11");
+    near(one[0][2].stop - one[0][2].start, 44.2 * t, 1e-15, "plan: change of mode waits longer");
+    near(one[0][1].start, one[0][0].stop, 1e-18, "plan: settings follow on");
+
+    const auto two = plan_workers(sequence, t, 8e-9, 2);
+    std::vector<int> judged;
+    for (const auto& plan : two)
+        for (const auto& setting : plan)
+            if (setting.judged)
+                judged.push_back(setting.index);
+    std::sort(judged.begin(), judged.end());
+    check(judged == std::vector<int>({0, 1, 2}), "plan: every setting judged once");
+    check(two[1].front().judged == false && two[1].front().index + 1 == two[1][1].index,
+          "plan: second share starts with the last setting of the first");
+    check(two[1].front().slot == 0 && two[1][1].slot == 1, "plan: slots restart in each share");
+
+    expect_error([&] { plan_workers(sequence, t, 8e-9, 4); }, "more workers", "plan: too many workers");
+    expect_error([] { parse_sequence("rot 3\nrotate 4\n", "seq"); }, "seq:2", "plan: garbled line named");
+    expect_error([] { parse_sequence("rot 3\nrot x\n", "seq"); }, "not a number", "plan: garbled ratio");
+
+    const auto text = schedule_text(one[0]);
+    const auto back = parse_schedule(text, "schedule");
+    check(back.size() == 3 && back[2].word == 0x83 && back[2].fallback, "plan: schedule read back");
+    expect_error([] { parse_schedule("0 rot 3 4 0 1e-9\n", "schedule"); }, "schedule:1", "plan: short schedule line");
+
+    const auto drive = drive_text(one[0], 1.8, 8e-9);
+    check(drive.find("Rw2      w2       whi") != std::string::npos, "drive: ratio 3 sets bit 2 of word 0");
+    check(drive.find("Rw8      w8       wlo") != std::string::npos, "drive: ratio 11 clears bit 0 of word 1");
+    check(drive.find("Rw23      w23       whi") != std::string::npos, "drive: fallback sets bit 7 of word 2");
+    check(drive.find("Xd_l0") != std::string::npos && drive.find("Xd_l1") != std::string::npos,
+          "drive: both level bits through kit buffers");
+}
+
+void test_divider_checks()
+{
+    // Three periods of 3 ns with 1.2 ns high, then a short one.
+    const double t = 1e-9;
+    const auto wave = make_clock({1e-9, 4e-9, 7e-9, 10e-9}, {2.2e-9, 5.2e-9, 8.2e-9, 11.2e-9});
+    DividerSetting setting;
+    setting.ratio = 3;
+    setting.start = 0;
+    setting.stop = 10.5e-9;
+    const auto good = judge_setting(setting, rising(wave), falling(wave), t);
+    near(good.ratio, 3.0, 1e-6, "check: last period is 3 T");
+    near(good.duty_pct, 40.0, 1e-6, "check: duty is the high time, not the low time");
+    check(!good.error, "check: 3 T meets ratio 3");
+
+    setting.ratio = 3.125;
+    check(judge_setting(setting, rising(wave), falling(wave), t).error, "check: an eighth off is an error");
+    setting.ratio = 1.5;
+    check(judge_setting(setting, rising(wave), falling(wave), 2 * t).error == false,
+          "check: the period scales with T");
+    setting.stop = 3e-9;
+    expect_error([&] { judge_setting(setting, rising(wave), falling(wave), t); }, "no whole output period",
+                 "check: a window without a whole period fails");
+
+    check(change_eighth(rising(wave), 8.5e-9) == 4, "check: change half way through a cycle");
+    check(change_eighth(rising(wave), 7.4e-9) == 1, "check: change early in a cycle");
+    expect_error([&] { change_eighth(rising(wave), 2e-9); }, "no output period", "check: change before two edges");
+
+    SettingResult low{3, 48, false}, high{3, 52, true};
+    const auto up = summarise({low, high}, 24);
+    const auto down = summarise({high, low}, 24);
+    check(up.duty_min_pct == 48 && up.duty_max_pct == 52 && up.ratio_errors == 1, "summary: worst of, rising order");
+    check(down.duty_min_pct == 48 && down.duty_max_pct == 52 && down.ratio_errors == 1, "summary: worst of, falling order");
+    expect_error([] { summarise({}, 24); }, "no judged setting", "summary: nothing judged");
+}
+
+void test_divider_cli()
+{
+    const std::string a = cases + "/divider_a.txt";
+    const std::string b = cases + "/divider_b.txt";
+    const auto both = cli({"divworst", a, b});
+    check(both.status == 0, "cli divworst: status", both.err);
+    check(both.out.find("duty_min_pct = 48.5\n") != std::string::npos &&
+              both.out.find("duty_max_pct = 51.5\n") != std::string::npos,
+          "cli divworst: duty over both shares", both.out);
+    check(both.out.find("min_period_eighths = 22\n") != std::string::npos,
+          "cli divworst: shortest of both shares", both.out);
+    check(both.out.find("ratio_errors = 1\n") != std::string::npos, "cli divworst: errors summed", both.out);
+
+    const auto reversed = cli({"divworst", b, a});
+    check(reversed.status == 0 && reversed.out == both.out, "cli divworst: same worst in either order",
+          reversed.out + reversed.err);
+
+    const auto twice = cli({"divworst", a, a});
+    check(twice.status != 0 && twice.err.find("judged twice") != std::string::npos,
+          "cli divworst: a setting judged twice fails", twice.err);
+    const auto missing = cli({"divworst", a, cases + "/absent.txt"});
+    check(missing.status != 0 && missing.out.empty(), "cli divworst: missing share fails", missing.err);
+    const auto garbled = cli({"divworst", cases + "/divider_garbled.txt"});
+    check(garbled.status != 0 && garbled.err.find("divider_garbled.txt:2") != std::string::npos,
+          "cli divworst: garbled line named", garbled.err);
+    const auto plan = cli({"divplan", cases + "/garbled.txt", "--period", "1e-9", "--release", "8e-9",
+                           "--workers", "2", "--vdd", "1.8", "--out", "/tmp"});
+    check(plan.status != 0, "cli divplan: garbled sequence fails", plan.err);
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------- runner
+
+// ---------------------------------------------------------------- DCO tables
+
+// A DAC whose sum is i0 * 1.25^band * (base + 16 coarse + fine) / base, with
+// one coarse step per band optionally moved.
+Table make_dac(double base, double band_ratio, int wide_band = -1, double wide = 16,
+               int narrow_band = -1, double narrow = 16)
+{
+    Table table;
+    table.source = "synthetic DAC";
+    table.names = {"v-sweep", "i(vsense)"};
+    table.columns.assign(2, {});
+    for (int code = 0; code < DacTable::codes; ++code) {
+        const int band = code / 128;
+        const int fine = (code / 64) % 2 * 32;
+        const int coarse = code % 64;
+        double units = base + 16.0 * coarse + fine;
+        if (band == wide_band && coarse >= 32)
+            units += wide - 16;
+        if (band == narrow_band && coarse >= 32)
+            units += narrow - 16;
+        table.columns[0].push_back(code);
+        table.columns[1].push_back(200e-6 * std::pow(band_ratio, band) * units / base);
+    }
+    return table;
+}
+
+void test_dac_table()
+{
+    const DacTable plain = dac_table(make_dac(4000, 1.25), "vsense");
+    near(plain.at(2, 10, 16), 200e-6 * 1.5625 * 4176 / 4000, 1e-15, "DAC sum at a mid fine count");
+    const auto even = coarse_steps(plain);
+    near(even.min_fine, 16, 1e-9, "even coarse steps, narrowest");
+    near(even.max_fine, 16, 1e-9, "even coarse steps, widest");
+
+    // The wide step first in one table and last in the other.
+    const auto early = coarse_steps(dac_table(make_dac(4000, 1.25, 1, 20, 6, 12), "vsense"));
+    near(early.max_fine, 20, 1e-9, "widest major carry, wide band first");
+    near(early.min_fine, 12, 1e-9, "narrowest major carry, wide band first");
+    const auto late = coarse_steps(dac_table(make_dac(4000, 1.25, 6, 20, 1, 12), "vsense"));
+    near(late.max_fine, 20, 1e-9, "widest major carry, wide band last");
+    near(late.min_fine, 12, 1e-9, "narrowest major carry, wide band last");
+
+    Table short_table = make_dac(4000, 1.25);
+    short_table.columns[0].pop_back();
+    short_table.columns[1].pop_back();
+    expect_error([&] { dac_table(short_table, "vsense"); }, "rows, expected 1024",
+                 "DAC table with a row missing");
+    Table skipped = make_dac(4000, 1.25);
+    skipped.columns[0][5] = 6;
+    expect_error([&] { dac_table(skipped, "vsense"); }, "expected 5",
+                 "DAC table with a code out of order");
+    Table negative = make_dac(4000, 1.25);
+    negative.columns[1][7] = -1e-6;
+    expect_error([&] { dac_table(negative, "vsense"); }, "not positive",
+                 "DAC table with a negative sum");
+}
+
+void test_curve()
+{
+    // A power law is a straight line in log-log, so the cubic is exact.
+    const MonotoneCurve square({{1, 1}, {2, 4}, {4, 16}, {8, 64}});
+    near(square(3), 9, 1e-9, "curve through a power law");
+    near(square(1), 1, 1e-12, "curve at its first point");
+    near(square(8), 64, 1e-9, "curve at its last point");
+    const MonotoneCurve unordered({{4, 16}, {1, 1}, {8, 64}, {2, 4}});
+    near(unordered(6), 36, 1e-9, "curve from unordered points");
+
+    expect_error([] { MonotoneCurve({{1, 2}, {2, 1}}); }, "does not rise",
+                 "falling frequency");
+    expect_error([] { MonotoneCurve({{1, 2}}); }, "at least two", "one curve point");
+    expect_error([&] { square(9); }, "outside", "curve beyond its last point");
+    expect_error([&] { square(0.5); }, "outside", "curve below its first point");
+}
+
+void test_dco_figures()
+{
+    // f in MHz equals the DAC sum in uA.
+    const MonotoneCurve linear({{100e-6, 100}, {10e-3, 10000}});
+    const DacTable table = dac_table(make_dac(4000, 1.25), "vsense");
+    const auto figures = dco_figures(table, linear, 480, 720);
+    near(figures.fmin_mhz, 200, 1e-6, "lowest frequency");
+    near(figures.fmax_mhz, 200 * std::pow(1.25, 7) * 5040 / 4000, 1e-6, "highest frequency");
+    near(figures.overlap_min_pct, 100, 1e-6, "least overlap, fine range of two steps");
+    near(figures.fine_ppm_all, 1e6 / 4000, 1e-6, "largest fine step, every code");
+    near(figures.coarse_step_max_fine, 16, 1e-9, "coarse step in the figures");
+
+    // Bands of 1.3 leave a gap at each band edge, which reads negative.
+    const auto gapped = dco_figures(dac_table(make_dac(4000, 1.3), "vsense"), linear, 480, 720);
+    near(gapped.overlap_min_pct, (1.26 - 1.3) / (1.3 * 16 / 4000) * 100, 1e-6,
+         "band edge gap");
+
+    // Only band 4, coarse 5 to 8 meets a lock range of 501 to 505 MHz, and
+    // coarse 5 has the largest fine step of those.
+    const auto narrow = dco_figures(table, linear, 501, 505);
+    near(narrow.fine_ppm_lock, 1e6 / 4080, 1e-6, "largest fine step in the lock range");
+    near(narrow.fine_ppm_all, 1e6 / 4000, 1e-6, "largest fine step outside the lock range");
+}
+
+void test_points_and_tune()
+{
+    const DacTable table = dac_table(make_dac(4000, 1.25), "vsense");
+    const auto codes = spread_codes(table, 4);
+    check(codes.size() == 4, "four transient points", std::to_string(codes.size()));
+    check(codes.front() == 0, "first point at the lowest sum");
+    check(codes.back() == 7 * 128 + 64 + 63, "last point at the highest sum");
+
+    const MonotoneCurve linear({{100e-6, 100}, {10e-3, 10000}});
+    const auto choice = tune_code(table, linear, 720);
+    near(choice.f_mhz, 720, 720 * 2 / 4000.0, "tuned frequency within half a fine step");
+    check(choice.fine >= 8 && choice.fine <= 24, "tuned fine count near mid-range",
+          std::to_string(choice.fine));
+    expect_error([&] { tune_code(table, linear, 5000); }, "no code", "target out of reach");
+}
+
+void test_settling()
+{
+    // First-order step of 1 ns time constant from t = 10 ns.
+    std::vector<double> time, value, ramp;
+    for (int i = 0; i <= 4000; ++i) {
+        const double t = i * 10e-12;
+        time.push_back(t);
+        value.push_back(t < 10e-9 ? 0 : 1 - std::exp(-(t - 10e-9) / 1e-9));
+        ramp.push_back(t < 10e-9 ? 0 : std::min(1.0, (t - 10e-9) / 10e-9));
+    }
+    near(settle_time(time, value, Window{10e-9, 40e-9}, 0.01), std::log(100) * 1e-9,
+         20e-12, "settling to 1 %");
+    near(reach_time(time, ramp, Window{10e-9, 40e-9}, 0.9), 9e-9, 20e-12, "ramp at 90 %");
+
+    std::vector<double> falling;
+    for (double v : ramp)
+        falling.push_back(1 - v);
+    near(reach_time(time, falling, Window{10e-9, 40e-9}, 0.9), 9e-9, 20e-12,
+         "falling ramp at 90 %");
+
+    // A signal still moving at the end of the window has not settled.
+    expect_error([&] { settle_time(time, ramp, Window{0, 15e-9}, 0.01); }, "not settled",
+                 "settling past the window");
+    expect_error([&] { settle_time(time, value, Window{10e-9, 40e-9}, 0); }, "positive",
+                 "zero tolerance");
+}
 
 int main(int argc, char** argv)
 {
@@ -601,11 +1076,19 @@ int main(int argc, char** argv)
         {"edges", test_edges},         {"frequency", test_frequency},
         {"periods", test_periods},     {"duty", test_duty},
         {"time error", test_time_error}, {"edge pairs", test_edge_errors},
-        {"power", test_power},         {"skew", test_skew},
-        {"lag", test_lag},             {"sample", test_sample},
-        {"code", test_code},           {"count", test_count},
-        {"settled", test_settled},     {"correction", test_correction},
-        {"reference file", test_reference_file}, {"failures", test_failures}};
+        {"power", test_power},         {"spacing", test_spacing},
+        {"swing", test_swing},         {"interpolate", test_interpolate},
+        {"phase file", test_phase_file},
+        {"reference file", test_reference_file}, {"failures", test_failures},
+        {"DAC table", test_dac_table},   {"curve", test_curve},
+        {"DCO figures", test_dco_figures}, {"points and tune", test_points_and_tune},
+        {"settling", test_settling},
+        {"ratio words", test_ratio_words},   {"divider plan", test_divider_plan},
+        {"divider checks", test_divider_checks}, {"divider cli", test_divider_cli},
+        {"skew", test_skew},           {"lag", test_lag},
+        {"sample", test_sample},       {"code", test_code},
+        {"count", test_count},         {"settled", test_settled},
+        {"correction", test_correction}};
 
     for (const auto& group : groups) {
         try {

@@ -39,6 +39,22 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `settled` | `--sig NAME --mark NAME --ref NAME --level V --periods N --target-mhz F` | `ppm cycles t_mark` after the marker's first rising edge |
 | `correction` | `--sig NAME --clock NAME --decision NAME --level V --delay T [--from T0 --to T1]` | `late_mhz early_mhz late early` |
 | `code` | `--target-mhz F` on a gain table | `coarse fine fine_exact` nearest the target |
+| `settle` | `--sig NAME --from T0 --to T1 --tol X` | settling time in ns after T0 |
+| `reach` | `--sig NAME --from T0 --to T1 --frac X` | time in ns after T0 at which the signal first covers the fraction X of its change |
+| `dacsteps` | `TABLE --sig NAME` | `coarse_step_min_fine = N` and `coarse_step_max_fine = N` |
+| `dacunit` | `TABLE --sig NAME --band B --coarse C [--frac X]` | X times the fine unit current at that code, in A |
+| `dcopoints` | `TABLE --sig NAME --count N --gain-low G --gain-high G` | one transient point a line, `point band coarse fine isum from stop step` |
+| `dcofreq` | `TABLE --sig NAME --points PFILE --lock-min F --lock-max F` | the DCO figures as `name = number` lines |
+| `dcotune` | `TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G` | the point line of the code nearest F |
+| `spacing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | `rms_ps max_ps` of the phase spacing errors against T / phases |
+| `swing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | smallest swing in V of any period of any phase |
+| `interpolate` | `--target-mhz F` | `side word`, the word for F from a file of `word f_mhz` rows |
+| `nearest` | `--target-mhz F` | `band word ppm` of the row of `band word f_mhz` nearest F |
+| `divplan` | `SEQUENCE --period T --release T0 --workers N --vdd V --out DIR` | writes `DIR/wK/schedule.txt` and `DIR/wK/drive.spice` for each share, and prints `wK t_stop` a share |
+| `divcheck` | `--schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]` | one line a setting, change and change of mode, then `shortest N` |
+| `divworst` | `RESULT...` (files written by `divcheck`) | `duty_min_pct`, `duty_max_pct`, `min_period_eighths`, `ratio_errors` and `settings` as `name = value` lines |
+
+`freq` also takes `--max-step T` and then fails when the run had fewer than 50 time steps a period.
 
 ## 4. Methods
 
@@ -56,6 +72,20 @@ time steps of a transient are uneven.
 `errors` pairs each rising edge of the signal with the nearest rising edge of the reference column. The error is
 positive when the signal is late, and it is right only while it stays within half a reference period.
 
+`spacing` takes the phases in their order of rising edges. Each whole cycle of the first phase must hold exactly one
+rising edge of every other phase, or the command fails. The spacing from phase k to phase k + 1, and from the last
+phase to the next edge of the first, is averaged over the cycles. The errors are taken against T divided by the
+number of phases, with T the mean period of the first phase, so they sum to zero. The result is their RMS and the
+largest magnitude, in ps.
+
+`swing` takes the lowest and highest sample between consecutive rising edges of each phase.
+
+`interpolate` reads a file whose columns are named `word` and `f_mhz`, with the words rising, and interpolates the
+word for the target linearly between the nearest measured frequencies below and above it. The words need not be in
+the order of their frequencies, because a DAC under mismatch may be neither linear nor monotonic. The side is 0
+inside the measured range, and −1 or +1 when the target lies below or above every measured frequency, with the
+word of the lowest or highest frequency.
+
 `settled` takes the first rising edge of the marker (the lock output) and the N whole periods of the signal that
 follow it, and gives their frequency error against the target in ppm. It also counts the reference edges up to the
 marker. It fails when the run holds fewer than N periods after the marker.
@@ -70,6 +100,46 @@ of the range.
 
 `minperiod` rounds the shortest period to the nearest eighth of T. A divider output whose half periods are 12 eighths
 of a DCO period, for example, reports 24 for a clean clock and less when a runt pulse appears.
+
+## 5. DCO tables
+
+A DAC table is the `wrdata` file of the DC sweep, whose sweep column counts band × 128 + (fine / 32) × 64 + coarse
+from 0 to 1023 and whose `--sig` column holds the DAC sum. The sum of a fine count between 0 and 32 is interpolated
+linearly, since the fine DAC is a thermometer. A coarse step in fine units is the sum's step to the next coarse code
+at fine 0, divided by one thirty-second of the fine range at the lower code.
+
+A points file holds lines `isum_a f_mhz` from the transients. The frequency of any code is read from a monotonic
+cubic (Fritsch and Carlson) through these points in log-log coordinates, so the points must rise in both columns, and
+a code whose sum lies outside them fails. The overlap of a code is (f(c, 32) − f(c + 1, 0)) / (f(c + 1, 0) − f(c, 0))
+in percent, and at a band edge it is taken against the first coarse step of the band above. `fine_step_max_ppm`
+counts the codes whose fine range meets the lock range, and `fine_step_max_ppm_all` every code.
+
+`dcopoints` spreads its points evenly in log(DAC sum) from the lowest to the highest sum. Its time step gives 55 steps
+a period at gain-high × isum, and its window runs from max(2 ns, 1.5 periods) for four periods, both at gain-low ×
+isum. `dcotune` takes, among the codes whose fine range holds the target, the one whose fine count lies nearest 16.
+
+`settle` takes the final value as the mean of the last tenth of the window and reports the last time the signal lies
+farther than the tolerance from it. It fails when that time falls inside the last tenth. `reach` interpolates the
+crossing and starts from the value at T0.
+
+## 6. Errors
+The divider bench decodes each ratio into its word as in the table below, with n = 4R and d = n − 8·D·M. The fallback
+word is 128 + M for the even ratio 2M.
+
+| n | D | M | word |
+|---|---|---|---|
+| 12 to 20 | 2 | 1 | 16 if d > 0, plus \|d\| |
+| 21 to 27 | 3 | 1 | 64, plus 16 if d > 0, plus \|d\| |
+| 28 to 40 | 2 | 2 | 32, plus 16 if d > 0, plus \|d\| |
+| 41 to 44 | 3 | 2 | 96 plus \|d\| |
+
+`divplan` shares the sequence out by length among the workers. Every share after the first starts with the last
+setting of the share before it, unjudged, so that every change of the sequence is made in some run. A setting lasts
+long enough for the new level to be taken on the next rising output edge, for one mixed cycle and for one clean
+period, and a change of mode also waits for the clock switch. `divcheck` takes T from the mean period of the
+reference column over the share, and judges each setting on the last whole output period before its stop: its
+length against R·T within T/16, and its duty cycle. The shortest period is taken over the whole share, from the
+release, and rounded to eighths of T as in `minperiod`.
 
 ## 5. Errors
 
