@@ -11,7 +11,7 @@ CONFIG   := signoff/helvo.toml
 # ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell nproc)
 
-.PHONY: all setup test check signoff pending loop-tt loop-full dco-tt dco-sweep divider-tt fbdiv-sweep plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-top loop-full dco-tt dco-sweep divider-tt fbdiv-sweep plots clean
 
 all: meas cosim model
 
@@ -41,9 +41,15 @@ check: all test
 loop-tt: all
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
+CORNER ?= tt
+
+# The default loop bench, then ten locked cycles of the whole top on
+# transistors. It stays out of CI because it takes 35 to 45 CPU-minutes.
+loop-top: all
+	LOOP_TOP=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
 # The whole loop core on transistors from the preset error to a settled lock,
 # outside CI because it takes 25 to 40 minutes a corner.
-CORNER ?= tt
 loop-full: all
 	LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 

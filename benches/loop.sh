@@ -6,12 +6,13 @@ set -euo pipefail
 
 # Figures and the runs that give them:
 #   dco_fine0_mhz, dco_fine32_mhz,
-#   divider_delay_ps                    gain and delay runs (DCO with the loop core's loads)
+#   divider_delay_ps                    gain runs (DCO with the loop core's loads)
 #   first_error_ps, lock_cycles,
 #   freq_error_ppm                      settling run (behavioural DCO and divider)
 #   top_start_error_ps, top_count_min,
 #   top_count_max, correction_*_mhz,
-#   limit_cycle_pp_ps, power_mw         top run (whole top on transistors)
+#   limit_cycle_pp_ps, power_mw         top run (whole top on transistors),
+#                                       only with LOOP_TOP=1
 
 root=$PWD
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
@@ -115,8 +116,10 @@ build_logic() {
 
 # ================================================================ blocks
 # ---------------------------------------------------------------- preset band and coarse
+search_start=$(date +%s)
 read -r band coarse fine dco_mhz < <(bash "$root/benches/tune_dco.sh" "$target_mhz" "$run/tune" | tail -n 1)
 [[ -n ${dco_mhz:-} ]] || fail "the DCO search gave no code"
+search_s=$(( $(date +%s) - search_start ))
 echo "loop: search gave band $band coarse $coarse fine $fine at $dco_mhz MHz" >&2
 
 # ---------------------------------------------------------------- DCO gain
@@ -141,7 +144,13 @@ gain_runs() {
         (( code >= 0 && code <= 63 )) || continue
         for units in 0 32; do
             dir=$(deck_dir "gain_c${code}_f$units" gain.cir)
-            gain_params "$dir" "$code" "$units" 1e-9 12e-9
+            # The searched code's run at fine 0 goes on to the first divided
+            # edge, for the divider delay.
+            if (( code == coarse && units == 0 )); then
+                gain_params "$dir" "$code" "$units" 1e-9 28e-9
+            else
+                gain_params "$dir" "$code" "$units" 1e-9 12e-9
+            fi
             dirs+=("$dir")
         done
     done
@@ -168,12 +177,6 @@ gain_runs $(( coarse - 1 )) "$coarse" $(( coarse + 1 ))
 read -r preset_coarse preset_fine fine_exact < <("$meas" code "$gain_table" --target-mhz "$target_mhz") ||
     fail "no preset code for $target_mhz MHz in the gain table"
 
-# A preset on a neighbour of the searched code needs its own outer neighbour.
-if (( preset_coarse == coarse - 1 )); then
-    gain_runs $(( coarse - 2 ))
-elif (( preset_coarse == coarse + 1 )); then
-    gain_runs $(( coarse + 2 ))
-fi
 gain_s=$(( $(date +%s) - gain_start ))
 cat "$gain_table" >&2
 
@@ -227,19 +230,13 @@ PARAMS
 }
 
 # ---------------------------------------------------------------- divider delay
-# The top run's divider release is reproduced here, with the DCO at the
-# preset code and the real feedback divider, so the delay from pdiv to the
-# divided clock is measured with the loop core's loads.
-delay_dir=$(deck_dir delay gain.cir)
-gain_params "$delay_dir" "$preset_coarse" "$preset_fine" 10.5e-9 38e-9
-simulate "$delay_dir" gain.cir
-divider_delay=$("$meas" lag "$delay_dir/gain.dat" --sig div --ref pdiv --level "$level" | head -n 1)
-[[ -n $divider_delay ]] || fail "no divided edge in the delay run"
+divider_delay=$("$meas" lag "$run/gain_c${coarse}_f0/gain.dat" --sig div --ref pdiv --level "$level" | head -n 1)
+[[ -n $divider_delay ]] || fail "no divided edge in the gain run at coarse $coarse fine 0"
 
 # ---------------------------------------------------------------- probe
 # A short run without the shift finds the first divided edge at clk_ref.
 cp "$root/benches/loop/settle.cir" "$settle/"
-cp "$run/delay/paths.spice" "$settle/"
+cp "$run/gain_c${coarse}_f0/paths.spice" "$settle/"
 settle_params "$settle" 0 0 60e-9 "$divider_delay"
 simulate "$settle" settle.cir
 read -r _ probe_ref _ probe_error < <("$meas" errors "$settle/settle.dat" --sig div --ref clk_ref \
@@ -263,6 +260,8 @@ if ! settled=$("$meas" settled "$settle/settle.dat" --sig div --mark lock --ref 
     last=$(tail -n 1 "$settle/time_error.txt")
     echo "first_error_ps = $(awk -v e="$first_error" 'BEGIN { printf "%.1f", e * 1e12 }')"
     echo "loop: no lock within $cycle_limit reference cycles, last time error $last" >&2
+    echo "search_s = $search_s"
+    echo "gain_s = $gain_s"
     echo "settle_s = $settle_s"
     echo "run_s = $(( $(date +%s) - start_s ))"
     exit 1
@@ -288,6 +287,36 @@ spice_lock=$(( $("$meas" sample "$settle/settle.dat" --sig bb_late --clock clk_r
     --edge fall --from "$t_armed" --to "$t_lock" | wc -l) - 1 ))
 [[ $replay_lock == "$spice_lock" ]] ||
     fail "the replayed logic locks at decision ${replay_lock:-never}, the co-simulated one at $spice_lock"
+
+# The behavioural DCO knows only the measured codes, so a run that leaves
+# them is refused.
+read -r low_code high_code < <(awk '$1 == "state" { print $4 }' "$settle/replay.txt" | sort -n |
+    sed -n '1p;$p' | tr '\n' ' ')
+[[ -n ${high_code:-} ]] || fail "no coarse code in the replayed states"
+for code in "$low_code" "$high_code"; do
+    grep -q "^$code " "$gain_table" || fail "the loop reached coarse $code, outside the measured codes"
+done
+
+# ---------------------------------------------------------------- default figures
+block_figures() {
+    echo "dco_fine0_mhz = $f0_mid"
+    echo "dco_fine32_mhz = $f32_mid"
+    awk -v d="$divider_delay" 'BEGIN { printf "divider_delay_ps = %.1f\n", d * 1e12 }'
+    awk -v e="$first_error" 'BEGIN { printf "first_error_ps = %.1f\n", e * 1e12 }'
+    echo "lock_cycles = $lock_cycles"
+    awk -v v="$freq_error" 'BEGIN { printf "freq_error_ppm = %.3f\n", (v < 0 ? -v : v) }'
+    echo "search_s = $search_s"
+    echo "gain_s = $gain_s"
+    echo "settle_s = $settle_s"
+}
+
+# The top run is a recorded target outside CI, because its operating point
+# and ten cycles on transistors take over half an hour.
+if [[ ${LOOP_TOP:-0} != 1 ]]; then
+    block_figures
+    echo "run_s = $(( $(date +%s) - start_s ))"
+    exit 0
+fi
 
 # The top starts from the state after the last decision of the settled
 # window, and its first comparison repeats the one that followed it.
@@ -354,15 +383,7 @@ power=$("$meas" mean "$top/top.dat" --sig p_total_mw --from "$top_compare")
 power_dco=$("$meas" mean "$top/top.dat" --sig p_dco_mw --from "$top_compare")
 
 # ================================================================ figures
-# gain runs
-echo "dco_fine0_mhz = $f0_mid"
-echo "dco_fine32_mhz = $f32_mid"
-awk -v d="$divider_delay" 'BEGIN { printf "divider_delay_ps = %.1f\n", d * 1e12 }'
-# settling run
-awk -v e="$first_error" 'BEGIN { printf "first_error_ps = %.1f\n", e * 1e12 }'
-echo "lock_cycles = $lock_cycles"
-awk -v v="$freq_error" 'BEGIN { printf "freq_error_ppm = %.3f\n", (v < 0 ? -v : v) }'
-# top run
+block_figures
 awk -v e="$top_first_error" -v t="$target_error" 'BEGIN { printf "top_start_error_ps = %.1f\n", (e - t) * 1e12 }'
 echo "top_count_min = $count_min"
 echo "top_count_max = $count_max"
@@ -371,7 +392,5 @@ echo "correction_early_mhz = $early_mhz"
 awk -v v="$cycle_pp" 'BEGIN { printf "limit_cycle_pp_ps = %.3f\n", v * 1e12 }'
 awk -v v="$power" 'BEGIN { printf "power_mw = %.3f\n", v }'
 awk -v v="$power_dco" 'BEGIN { printf "power_dco_mw = %.3f\n", v }'
-echo "gain_s = $gain_s"
-echo "settle_s = $settle_s"
 echo "top_s = $top_s"
 echo "run_s = $(( $(date +%s) - start_s ))"
