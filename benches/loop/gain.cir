@@ -160,15 +160,14 @@ Xdco band0 band1 band2 c0 c1 c2 c3 c4 c5
 * ---------------------------------------------------------------- loop core loads
 * the rotating divider's multiplexer on the phases, the feedback divider at
 * N = 18 and the held fallback divider on pdiv, as in the whole top
-Xpmux     p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 0 0 0 0 0 0 hi mux_out vdd 0 helvo_pmux
+Xpmux     p0 p1 p2 p3 p4 p5 p6 p7 lo lo lo hi hi hi mux_out vdd 0 helvo_pmux
 Cw_mux    mux_out   0  5f   $ wire load, estimate
 Xfbdiv    pdiv lo hi hi div_run div vdd 0 helvo_fbdiv
 Cw_div    div       0  4f   $ wire load, estimate
 Cl_div    div       0  2f   $ detector input
 Xfall     pdiv lo lo lo
 +         lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+         lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+         fb_out fb_last fq0 fq1 fq2 fq3 fq4 fq5 fq6 fq7 vdd 0 helvo_evendiv
++         fb_out fb_last fq0 fq1 fq2 fq3 fb_mode vdd 0 helvo_evendiv
 
 * The bias line takes about a microsecond to charge from power-down, so the
 * run starts enabled from its operating point, with the ring held in its
