@@ -290,9 +290,10 @@ spice_lock=$(( $("$meas" sample "$settle/settle.dat" --sig bb_late --clock clk_r
 
 # The behavioural DCO knows only the measured codes, so a run that leaves
 # them is refused.
-read -r low_code high_code < <(awk '$1 == "state" { print $4 }' "$settle/replay.txt" | sort -n |
-    sed -n '1p;$p' | tr '\n' ' ')
-[[ -n ${high_code:-} ]] || fail "no coarse code in the replayed states"
+read -r low_code high_code < <(awk '$1 == "state" {
+        if (n++ == 0 || $4 < low) low = $4
+        if ($4 > high) high = $4
+    } END { if (n) print low, high }' "$settle/replay.txt") || fail "no coarse code in the replayed states"
 for code in "$low_code" "$high_code"; do
     grep -q "^$code " "$gain_table" || fail "the loop reached coarse $code, outside the measured codes"
 done
