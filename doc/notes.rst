@@ -425,6 +425,30 @@ testbench pulses reset.
 A leftover shared fine driver with no source left a floating node, and the loop bench's gain runs did not converge.
 It was removed.
 
+1.61 Gain runs on the old divider ports
+---------------------------------------
+
+After the smaller rotating divider landed, the loop bench's gain deck stopped with "Too many parameters for subcircuit
+type helvo_pmux", because it still listed the old select and word ports. The deck now loads the phases as the shared
+phase-load subcircuit does.
+
+1.62 Silent stop in the loop bench
+----------------------------------
+
+The loop bench's coarse-range check piped the codes through ``tr``, which leaves a line without an end, and ``read``
+returns 1 on such a line, so ``set -e`` ended the bench with no message. The check now reads both codes from one
+complete line and fails with a message when there are none.
+
+1.63 Whole-top run started 1 ns late
+------------------------------------
+
+In the ten-cycle run of the whole top, the first divided edge came 0.97 ns later than in the first-edge probe,
+although the divider release matched to 10 ps. The likely cause, not yet confirmed, is that the whole top starts
+from its full operating point while the probe starts from the ring's held ``.ic``, so the ring's phase at release
+differs by a fraction of a ``pdiv`` period. With a 1 ns error the loop only slews for ten cycles, every decision says
+late, and the bench fails on its correction check, as it should. The probe must start from the same operating point
+as the top run. It is open (``limit_cycle`` and ``power`` on the pending list).
+
 2. Closed-loop attempts
 =======================
 
