@@ -485,6 +485,42 @@ steps in frequency there, and with the acquisition integral at 1/32 unit the loo
 cycles. The second attempt's integral (1/8 unit) pulls in far more but overshot at tt. The preset should avoid the
 carry, or the integral gain in acquisition should depend on how far the preset is from the target.
 
+After the repairs of the first loop's review the loop bench follows the specification's split. Its default run
+measures the DCO around the searched code with the real loads and runs the settling run (behavioural oscillator and
+feedback divider fitted to those figures, the detector on transistors, the logic through d_cosim) from a 500 ps error
+at ``clk_ref`` until 20 cycles after the logic asserts lock. Its first runs through ``signoff sim`` gave the figures
+below (schematic, before the final CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Preset (band, coarse, fine)
+     - Lock after (cycles)
+     - Frequency error, 20 cycles after lock (ppm)
+     - CPU time (min)
+   * - tt
+     - 5, 34, 19
+     - 148
+     - 0.229
+     - 8.6
+   * - ss
+     - 6, 28, 19
+     - 178
+     - 4.216
+     - 8.3
+   * - ff
+     - 4, 32, 24
+     - 166
+     - 1.641
+     - 13.8
+
+The ten locked cycles of the whole top on transistors (``make loop-top``) were run once at tt, in 45 CPU-minutes.
+The count was right (18 DCO periods a divided period, the router clock at ratio 3), but the run started 0.97 ns off
+the settled error (note 1.63), so the ten cycles show a slew from 1.04 to 0.92 ns (126.7 ps pp) with every decision
+late, and its power reading (5.02 mW, 3.41 mW of it from ``vdd_dco``) was not taken in lock. Neither is a valid
+figure of the ``limit_cycle`` or ``power`` rows, which stay open.
+
 3. Loop model cases
 ===================
 
