@@ -138,6 +138,15 @@ double MonotoneCurve::operator()(double x) const
     return std::exp(y);
 }
 
+MonotoneCurve proportional_curve(const DacTable& table, const CurvePoint& point)
+{
+    if (!(point.x > 0) || !(point.y > 0))
+        throw MeasError("the measured point needs a positive DAC sum and frequency");
+    const auto [low, high] = std::minmax_element(table.isum.begin(), table.isum.end());
+    const double gain = point.y / point.x;
+    return MonotoneCurve({{*low, gain * *low}, {*high, gain * *high}});
+}
+
 // ---------------------------------------------------------------- figures
 
 DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,

@@ -130,6 +130,8 @@ struct DcoFigures {
     double fine_ppm_all;
 };
 
+MonotoneCurve proportional_curve(const DacTable& table, const CurvePoint& point);
+
 DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,
                        double lock_min_mhz, double lock_max_mhz);
 std::vector<int> spread_codes(const DacTable& table, int count);

@@ -1034,6 +1034,16 @@ void test_points_and_tune()
     check(choice.fine >= 8 && choice.fine <= 24, "tuned fine count near mid-range",
           std::to_string(choice.fine));
     expect_error([&] { tune_code(table, linear, 5000); }, "no code", "target out of reach");
+
+    // One point at 500 uA and 750 MHz, 1.5e12 Hz/A, puts 720 MHz at 480 uA.
+    const MonotoneCurve through = proportional_curve(table, {500e-6, 750});
+    near(through(480e-6), 720, 1e-6, "proportional curve through one point");
+    near(through(1000e-6), 1500, 1e-6, "proportional curve doubles with the sum");
+    const auto scaled = tune_code(table, through, 720);
+    near(table.at(scaled.band, scaled.coarse, scaled.fine), 480e-6, 480e-6 * 2 / 4000.0,
+         "tuned DAC sum from one point");
+    expect_error([&] { proportional_curve(table, {500e-6, -750}); }, "positive",
+                 "negative measured frequency");
 }
 
 void test_settling()
