@@ -7,7 +7,7 @@
 .include cells.spice
 .include kit_cells.spice
 .include helvo_dco.spice
-.include phase_load.spice
+.include pdiv_load.spice
 
 * ---------------------------------------------------------------- run
 * The code runs from the start to t_next, then the next code to the stop.
@@ -80,12 +80,14 @@ Xd_f29   f29   vdd phases_driver level={vdd * unit(fine, 29)}   level_next={vdd 
 Xd_f30   f30   vdd phases_driver level={vdd * unit(fine, 30)}   level_next={vdd * unit(fine_next, 30)}
 Xd_f31   f31   vdd phases_driver level={vdd * unit(fine, 31)}   level_next={vdd * unit(fine_next, 31)}
 
-* ---------------------------------------------------------------- DCO and its loads
+* ---------------------------------------------------------------- DCO and its next stages
 Xdco     b0 b1 b2 c0 c1 c2 c3 c4 c5
 +        f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 +        f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 +        prop en p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd_dco vdd 0 helvo_dco
-Xload    p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd 0 helvo_phase_load
+Xpmux    p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 vdd vdd vdd mux_out vdd 0 helvo_pmux
+Cw_mux   mux_out  0  5f  $ wire load, estimate
+Xpdiv    pdiv vdd 0 phases_pdiv_load
 
 * The bias line takes about a microsecond to charge from power-down, so the
 * run starts enabled from its operating point, with the ring held in its
