@@ -19,8 +19,9 @@ command -v ngspice >/dev/null || { echo "phases: ngspice is not on the path" >&2
 
 # ---------------------------------------------------------------- settings
 target=720                  # MHz
-guess="1e-3 900"            # A and MHz, the DCO's gain near 720 MHz at tt
-pilots=2                    # most pilot runs
+guess="7e-4 720"            # A and MHz, the middle of the mismatch samples at tt
+exponent=0.7                # of the frequency against the DAC sum, near 720 MHz
+pilots=3                    # most pilot runs
 near_enough=10000           # ppm of the target at which a pilot's code is taken
 tolerance=30000             # ppm of the target the run may end at
 pilot_from=1.5e-9
@@ -86,15 +87,19 @@ bash "$root/benches/dco/steps.sh" "$work/dac" ||
 table=$work/dac/dc_table.txt
 
 # ---------------------------------------------------------------- code search
-# Each pilot runs the code that the DAC table gives for the target, with the
-# frequency taken as proportional to the DAC sum through the last measured
-# point. The first pilot starts from the middle of the gain range.
-# The word column of the list holds the pilot's number.
+# Each pilot runs the code that the DAC table gives for the target, on a
+# power law of the DAC sum. The law goes through the guess for the first
+# pilot, through the last point with the usual exponent for the second, and
+# through the last two points after that. The list's word is the pilot.
 echo "$guess" >"$work/curve.txt"
-echo "band word f_mhz" >"$work/tried.txt"
+echo "n band word f_mhz" >"$work/tried.txt"
 for pilot in $(seq 1 "$pilots"); do
     "$meas" dcotune "$table" --sig vsense --points "$work/curve.txt" --target-mhz "$target" \
-        --gain-low 1e12 --gain-high 1.6e12 >"$work/code$pilot.txt"
+        --exponent "$exponent" --gain-low 1e12 --gain-high 1.6e12 >"$work/code$pilot.txt"
+    if (( pilot > 1 )) && cmp -s "$work/code$pilot.txt" "$work/code$(( pilot - 1 )).txt"; then
+        rm "$work/code$pilot.txt"
+        break
+    fi
     read -r _ band coarse fine isum _ <"$work/code$pilot.txt"
     run_deck "pilot$pilot" band="$band" coarse="$coarse" fine="$fine" coarse_next="$coarse" \
         fine_next="$fine" t_stop="$pilot_stop" t_step="$pilot_step"
@@ -103,8 +108,13 @@ for pilot in $(seq 1 "$pilots"); do
     ppm=$("$meas" ppm "$work/pilot$pilot.txt" --sig p0 --level "$level" --target-mhz "$target" \
         --from "$pilot_from" --to "$pilot_stop")
     echo "phases: band $band coarse $coarse fine $fine at $isum A: $f MHz" >&2
-    echo "$band $pilot $f" >>"$work/tried.txt"
-    echo "$isum $f" >"$work/curve.txt"
+    echo "$pilot $band $pilot $f" >>"$work/tried.txt"
+    if (( pilot == 1 )); then
+        echo "$isum $f" >"$work/curve.txt"
+    else
+        { tail -n 1 "$work/curve.txt"; echo "$isum $f"; } >"$work/curve.next"
+        mv "$work/curve.next" "$work/curve.txt"
+    fi
     awk -v p="$ppm" -v t="$near_enough" 'BEGIN { exit !(p < t && -p < t) }' && break
 done
 read -r _ pilot _ < <("$meas" nearest "$work/tried.txt" --target-mhz "$target")

@@ -37,7 +37,7 @@ const char* const usage =
     "  dcopoints TABLE --sig NAME --count N --gain-low G --gain-high G\n"
     "  dcofreq   TABLE --sig NAME --points PFILE --lock-min F --lock-max F\n"
     "  dcotune   TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G\n"
-    "            (a PFILE of one point gives a frequency proportional to the DAC sum)\n"
+    "            [--exponent E]  (one or two points give a power law, of exponent E for one)\n"
     "  spacing   FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
     "  swing     FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
     "  interpolate FILE --target-mhz F\n"
@@ -492,7 +492,8 @@ void dispatch(const std::string& command, const Table& table,
     } else if (command == "dcotune") {
         const DacTable dac = dac_table(table, options.text("sig"));
         const auto points = read_points(options.text("points"));
-        const MonotoneCurve curve = points.size() == 1 ? proportional_curve(dac, points.front())
+        const double exponent = options.has("exponent") ? options.real("exponent") : 1.0;
+        const MonotoneCurve curve = points.size() <= 2 ? power_curve(dac, points, exponent)
                                                        : MonotoneCurve(points);
         const auto choice = tune_code(dac, curve, options.real("target-mhz"));
         out << point_line(choice.band, choice.coarse, choice.fine,

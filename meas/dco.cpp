@@ -138,13 +138,27 @@ double MonotoneCurve::operator()(double x) const
     return std::exp(y);
 }
 
-MonotoneCurve proportional_curve(const DacTable& table, const CurvePoint& point)
+MonotoneCurve power_curve(const DacTable& table, const std::vector<CurvePoint>& points,
+                          double exponent)
 {
-    if (!(point.x > 0) || !(point.y > 0))
-        throw MeasError("the measured point needs a positive DAC sum and frequency");
+    if (points.empty() || points.size() > 2)
+        throw MeasError("a power-law curve takes one or two measured points");
+    for (const auto& point : points)
+        if (!(point.x > 0) || !(point.y > 0))
+            throw MeasError("a measured point needs a positive DAC sum and frequency");
+    const CurvePoint& last = points.back();
+    if (points.size() == 2) {
+        const CurvePoint& first = points.front();
+        if (!(first.x != last.x))
+            throw MeasError("two measured points share one DAC sum");
+        exponent = std::log(last.y / first.y) / std::log(last.x / first.x);
+    }
+    if (!(exponent > 0))
+        throw MeasError("the frequency does not rise with the DAC sum between the points");
     const auto [low, high] = std::minmax_element(table.isum.begin(), table.isum.end());
-    const double gain = point.y / point.x;
-    return MonotoneCurve({{*low, gain * *low}, {*high, gain * *high}});
+    const double at_low = last.y * std::pow(*low / last.x, exponent);
+    const double at_high = last.y * std::pow(*high / last.x, exponent);
+    return MonotoneCurve({{*low, at_low}, {*high, at_high}});
 }
 
 // ---------------------------------------------------------------- figures

@@ -130,7 +130,8 @@ struct DcoFigures {
     double fine_ppm_all;
 };
 
-MonotoneCurve proportional_curve(const DacTable& table, const CurvePoint& point);
+MonotoneCurve power_curve(const DacTable& table, const std::vector<CurvePoint>& points,
+                          double exponent);
 
 DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,
                        double lock_min_mhz, double lock_max_mhz);

@@ -1036,14 +1036,26 @@ void test_points_and_tune()
     expect_error([&] { tune_code(table, linear, 5000); }, "no code", "target out of reach");
 
     // One point at 500 uA and 750 MHz, 1.5e12 Hz/A, puts 720 MHz at 480 uA.
-    const MonotoneCurve through = proportional_curve(table, {500e-6, 750});
+    const MonotoneCurve through = power_curve(table, {{500e-6, 750}}, 1.0);
     near(through(480e-6), 720, 1e-6, "proportional curve through one point");
     near(through(1000e-6), 1500, 1e-6, "proportional curve doubles with the sum");
     const auto scaled = tune_code(table, through, 720);
     near(table.at(scaled.band, scaled.coarse, scaled.fine), 480e-6, 480e-6 * 2 / 4000.0,
          "tuned DAC sum from one point");
-    expect_error([&] { proportional_curve(table, {500e-6, -750}); }, "positive",
+
+    // Square-root law: 400 MHz at 400 uA gives 632.456 MHz at 1000 uA, in
+    // either order of the two points and from one point with its exponent.
+    const MonotoneCurve rising = power_curve(table, {{400e-6, 400}, {900e-6, 600}}, 1.0);
+    const MonotoneCurve falling = power_curve(table, {{900e-6, 600}, {400e-6, 400}}, 1.0);
+    const MonotoneCurve given = power_curve(table, {{900e-6, 600}}, 0.5);
+    near(rising(1000e-6), 632.455532, 1e-5, "power law from two rising points");
+    near(falling(1000e-6), 632.455532, 1e-5, "power law from two points in reverse");
+    near(given(400e-6), 400, 1e-6, "power law from one point and its exponent");
+    expect_error([&] { power_curve(table, {{500e-6, -750}}, 1.0); }, "positive",
                  "negative measured frequency");
+    expect_error([&] { power_curve(table, {{400e-6, 600}, {900e-6, 400}}, 1.0); }, "does not rise",
+                 "frequency falling with the sum");
+    expect_error([&] { power_curve(table, {}, 1.0); }, "one or two", "no measured point");
 }
 
 void test_settling()
