@@ -115,7 +115,7 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "release", "workers", "vdd", "out",
                                         "schedule", "position",
                                         "clock",  "edge",  "mark", "periods",
-                                        "decision", "delay"};
+                                        "decision", "delay", "exponent"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
