@@ -19,8 +19,8 @@ XMnx    out      other    rn       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.75 
 * main spacing error, so that stage is sized for matching rather than for
 * the least load on the ring.
 .subckt helvo_ring_buf a m y vdd_dco vss
-XMp1    m        a        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=2.8   l=0.15 ad=0.812  as=0.812  pd=6.18   ps=6.18   m=1  $ 4.5 ps rms spacing in one mismatch sample, 13.6 at minimum size
-XMn1    m        a        vss      vss      sky130_fd_pr__nfet_01v8      w=1.4   l=0.15 ad=0.406  as=0.406  pd=3.38   ps=3.38   m=1
+XMp1    m        a        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1  $ worst of 20 samples 8.2 ps rms at 2.8 um, 6.3 here
+XMn1    m        a        vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
 XMp2    y        m        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=2.4   l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   m=1  $ 14 fF of multiplexer inputs and route
 XMn2    y        m        vss      vss      sky130_fd_pr__nfet_01v8      w=1.2   l=0.15 ad=0.348  as=0.348  pd=2.98   ps=2.98   m=1
 .ends helvo_ring_buf
