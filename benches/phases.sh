@@ -21,7 +21,7 @@ command -v ngspice >/dev/null || { echo "phases: ngspice is not on the path" >&2
 target=720                  # MHz
 guess="7e-4 720"            # A and MHz, the middle of the mismatch samples at tt
 exponent=0.7                # of the frequency against the DAC sum, near 720 MHz
-pilots=3                    # most pilot runs
+pilots=4                    # most pilot runs
 near_enough=10000           # ppm of the target at which a pilot's code is taken
 tolerance=30000             # ppm of the target the run may end at
 pilot_from=1.5e-9
@@ -89,9 +89,12 @@ table=$work/dac/dc_table.txt
 # ---------------------------------------------------------------- code search
 # Each pilot runs the code that the DAC table gives for the target, on a
 # power law of the DAC sum. The law goes through the guess for the first
-# pilot, through the last point with the usual exponent for the second, and
-# through the last two points after that. The list's word is the pilot.
+# pilot, through the measured point with the usual exponent for the second,
+# and then through the two measured points that bracket the target, or the
+# two nearest it. The frequency at one DAC sum differs between bands, so a
+# law through the last two points can miss. The list's word is the pilot.
 echo "$guess" >"$work/curve.txt"
+: >"$work/measured.txt"
 echo "n band word f_mhz" >"$work/tried.txt"
 for pilot in $(seq 1 "$pilots"); do
     "$meas" dcotune "$table" --sig vsense --points "$work/curve.txt" --target-mhz "$target" \
@@ -109,12 +112,14 @@ for pilot in $(seq 1 "$pilots"); do
         --from "$pilot_from" --to "$pilot_stop")
     echo "phases: band $band coarse $coarse fine $fine at $isum A: $f MHz" >&2
     echo "$pilot $band $pilot $f" >>"$work/tried.txt"
-    if (( pilot == 1 )); then
-        echo "$isum $f" >"$work/curve.txt"
-    else
-        { tail -n 1 "$work/curve.txt"; echo "$isum $f"; } >"$work/curve.next"
-        mv "$work/curve.next" "$work/curve.txt"
-    fi
+    echo "$isum $f" >>"$work/measured.txt"
+    sort -g -k2 "$work/measured.txt" | awk -v t="$target" '
+        { line[NR] = $0; if ($2 < t) below = NR }
+        END {
+            if (NR == 1) { print line[1]; exit }
+            first = below < 1 ? 1 : (below >= NR ? NR - 1 : below)
+            print line[first]; print line[first + 1]
+        }' >"$work/curve.txt"
     awk -v p="$ppm" -v t="$near_enough" 'BEGIN { exit !(p < t && -p < t) }' && break
 done
 read -r _ pilot _ < <("$meas" nearest "$work/tried.txt" --target-mhz "$target")
