@@ -38,6 +38,7 @@ const char* const usage =
     "  dcofreq   TABLE --sig NAME --points PFILE --lock-min F --lock-max F\n"
     "  dcotable  TABLE --sig NAME --points PFILE\n"
     "  dcotune   TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G\n"
+    "            [--exponent E]  (one or two points give a power law, of exponent E for one)\n"
     "  spacing   FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
     "  swing     FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
     "  interpolate FILE --target-mhz F\n"
@@ -116,7 +117,7 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "release", "workers", "vdd", "out",
                                         "schedule", "position",
                                         "clock",  "edge",  "mark", "periods",
-                                        "decision", "delay"};
+                                        "decision", "delay", "exponent"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -512,7 +513,10 @@ void dispatch(const std::string& command, const Table& table,
 
     } else if (command == "dcotune") {
         const DacTable dac = dac_table(table, options.text("sig"));
-        const MonotoneCurve curve(read_points(options.text("points")));
+        const auto points = read_points(options.text("points"));
+        const double exponent = options.has("exponent") ? options.real("exponent") : 1.0;
+        const MonotoneCurve curve = points.size() <= 2 ? power_curve(dac, points, exponent)
+                                                       : MonotoneCurve(points);
         const auto choice = tune_code(dac, curve, options.real("target-mhz"));
         out << point_line(choice.band, choice.coarse, choice.fine,
                           dac.at(choice.band, choice.coarse, choice.fine), options);

@@ -138,6 +138,29 @@ double MonotoneCurve::operator()(double x) const
     return std::exp(y);
 }
 
+MonotoneCurve power_curve(const DacTable& table, const std::vector<CurvePoint>& points,
+                          double exponent)
+{
+    if (points.empty() || points.size() > 2)
+        throw MeasError("a power-law curve takes one or two measured points");
+    for (const auto& point : points)
+        if (!(point.x > 0) || !(point.y > 0))
+            throw MeasError("a measured point needs a positive DAC sum and frequency");
+    const CurvePoint& last = points.back();
+    if (points.size() == 2) {
+        const CurvePoint& first = points.front();
+        if (!(first.x != last.x))
+            throw MeasError("two measured points share one DAC sum");
+        exponent = std::log(last.y / first.y) / std::log(last.x / first.x);
+    }
+    if (!(exponent > 0))
+        throw MeasError("the frequency does not rise with the DAC sum between the points");
+    const auto [low, high] = std::minmax_element(table.isum.begin(), table.isum.end());
+    const double at_low = last.y * std::pow(*low / last.x, exponent);
+    const double at_high = last.y * std::pow(*high / last.x, exponent);
+    return MonotoneCurve({{*low, at_low}, {*high, at_high}});
+}
+
 // ---------------------------------------------------------------- figures
 
 std::vector<CodeFrequency> code_frequencies(const DacTable& table, const MonotoneCurve& curve)
