@@ -362,8 +362,8 @@ it is open (``divider_select``).
 
 With minimum first stages in the two-stage phase buffers the spacing read 10.6 and 14.6 ps rms on two mismatch
 samples, although the ring nodes themselves were within 2.4 ps rms. The ring nodes rise slowly (225 ps from 20 to
-80 %), so each first stage's threshold mismatch becomes 72 to 101 ps of delay spread. The first stage is now
-2.8/1.4 µm, which gave 4.5 and 5.2 ps on the same samples.
+80 %), so each first stage's threshold mismatch becomes 72 to 101 ps of delay spread. A first stage of 2.8/1.4 µm
+gave 4.5 and 5.2 ps on the same samples (see 1.64 for the final size).
 
 1.51 Second gate load on the ring nodes
 ---------------------------------------
@@ -448,6 +448,37 @@ from its full operating point while the probe starts from the ring's held ``.ic`
 differs by a fraction of a ``pdiv`` period. With a 1 ns error the loop only slews for ten cycles, every decision says
 late, and the bench fails on its correction check, as it should. The probe must start from the same operating point
 as the top run. It is open (``limit_cycle`` and ``power`` on the pending list).
+
+1.64 One mismatch sample over the spacing limit
+-----------------------------------------------
+
+With the repaired DAC and a 2.8/1.4 µm first stage, every one of the 20 samples reached 720 MHz, but sample 12 read
+8.20 ps rms, the first stage's threshold mismatch against the slow ring edge still the main error. The first stage
+is now 4/2 µm, which brought the worst of 20 to 6.29 ps. It costs about 6 % of ring frequency, and the top code at
+ss and 125 °C still reaches 798.6 MHz.
+
+1.65 Phases bench code search off by a band
+-------------------------------------------
+
+Frequency goes roughly as the DAC sum to the power 0.7 to 0.8, and at one DAC sum it differs between bands, so a law
+through a band-6 and a band-5 pilot (fitted exponent 0.31) aimed at 720 MHz and landed at 673 MHz, and sample 4 ended
+its search at 753.6 MHz, outside the bench's 3 % window. The pilots now fit through the two measured points that
+bracket the target, and a fourth pilot is allowed. Sample 4 then read 721.5 MHz and 5.89 ps in a scratch run.
+
+1.66 Mismatch draws depend on the start-up file
+-----------------------------------------------
+
+The same deck and seed gave 761.2 MHz and 4.89 ps without ``set ngbehavior=hsa`` and 718.3 MHz and 6.82 ps with it,
+so a scratch run draws another sample than the sign-off run. The phases bench writes a ``.spiceinit`` with that
+setting into its run folders, and its scratch coarse steps of sample 12 then match the sign-off run's exactly.
+
+1.67 Phases bench cost in the DAC table
+---------------------------------------
+
+Every point of the DAC's DC table in band 0 falls back to dynamic gmin stepping, at 0.28 s a point against 0.08 s in
+the other bands, so the table takes 73 to 100 s of the phases bench's 85 to 110 s a sample. ``.option gmin=1e-10``
+halves it but moves the DAC sum by up to 0.1 %, a sizeable part of a coarse step, so it is not used. It is open
+(``phases_time``).
 
 2. Closed-loop attempts
 =======================
