@@ -609,3 +609,36 @@ comparison, which is a different timing from a cycle added at the decision.
 A sudden frequency step after lock of 1 fine unit gives 93 ps pp, and 1.5 units or more sets ``lost``, because the
 tracking runs grow (23, 51 and 81 decisions) with Kp/Ki at 8. A stopped reference cannot set ``lost``, because the
 logic is clocked by the reference. Both are open on the pending list.
+
+4. Phase spacing attempts
+=========================
+
+The ``phases`` bench (schematic, 20 mismatch samples at tt, 720 MHz, each phase loaded by the multiplexer and
+``pdiv`` by the dividers' clock inputs) was run against the ``phase_spacing`` row as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst sample (ps rms)
+     - Samples measured
+   * - 1
+     - two-stage phase buffers with minimum first stages (2 samples only)
+     - 14.63
+     - 2 of 2
+   * - 2
+     - first stage 2.8/1.4 µm, weak-inversion DAC
+     - 9.27
+     - 17 of 20 (3 samples could not reach 720 MHz)
+   * - 3
+     - repaired DAC, lighter load of the real input devices
+     - 8.20
+     - 20 of 20
+   * - 4
+     - first stage 4/2 µm
+     - 6.29
+     - 19 of 20 (sample 4 ended its code search at 753.6 MHz, 5.89 ps after the search fix in a scratch run)
+
+The coarse steps printed by the same runs (``benches/dco/steps.sh`` on each sample's DAC) lay between 13.35 and
+18.72 fine units in attempt 4, inside the plan's 12 to 20.
