@@ -37,12 +37,12 @@ plot $plot_list
 PLOT
 
 # ---------------------------------------------------------------- lock transient
-errors=$loop_run/time_error.txt
+errors=$loop_run/settle/time_error.txt
 [[ -s $errors ]] || { echo "plots: $errors is missing, run 'make loop-tt'" >&2; exit 1; }
 gnuplot <<PLOT
 set terminal pngcairo size 800,500 font "sans,10"
 set output "$out/lock_tt.png"
-set title "Closed loop at tt from a preset phase error (schematic, loop bench)"
+set title "Settling run at tt from a 500 ps error (loop bench: behavioural DCO and divider, detector on transistors)"
 set xlabel "reference cycle"
 set ylabel "divided clock late by (ps)"
 set grid
