@@ -53,15 +53,18 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - serious
      - A change to the fallback mode jumped the multiplexer to phase 0 and let a runt reach the even divider.
      - The fallback is a second even divider on phase 0 behind the glitch-free clock switch.
-     - ``divider`` bench, mode changes at each of the four boundary phases, inside ``divider.min_period_eighths``
-       (row ``ratio_change``).
+     - Whole divider sweep (``make divider-sweep``, outside CI), eight mode changes inside
+       ``divider.min_period_eighths``. At tt the rotator stood at positions 0, 3, 4, 6 and 7 at those changes, so
+       the changes are not yet aimed at the four boundary phases. CI's ``ratio_change`` runs the changes between
+       3 and 11 only.
    * - R6
      - serious
      - An 8-bit ratio word crossing from the reference domain could be taken mid-change (ratio 7 to 6 read as 3).
      - Four static decoded words are selected by ``level`` inside the even divider, once per output cycle on the
        output clock. Reverse steps are clamped to keep a half period at 12 eighths or more.
-     - ``divider`` bench, level changes at eight phases of the output cycle, inside
-       ``divider.min_period_eighths``. The refused-write case of the logic bench is not built yet.
+     - Whole divider sweep (``make divider-sweep``, outside CI), level changes that fell in all eight eighths of
+       the output cycle at tt, inside ``divider.min_period_eighths``. The refused-write case of the logic bench is
+       not built yet.
    * - R7
      - moderate
      - Comparing settling times resolves only one limit-cycle period.
@@ -77,7 +80,8 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - moderate
      - Ratio changes only between 3 and 11 never change the step pattern.
      - Changes also between 3 and 4.25, 11 and 7.75, 4.25 and 10.75.
-     - ``divider`` bench, inside ``divider.min_period_eighths`` (row ``ratio_change``).
+     - Whole divider sweep (``make divider-sweep``, outside CI), inside ``divider.min_period_eighths``. At tt five
+       forward-step settings after a fallback setting read wrong there (design notes 1.60).
    * - R10
      - moderate
      - At ratios 4, 6 and 8 both modes switch no phase, so the switching relation cannot be seen.
@@ -112,7 +116,8 @@ listed below with the fix taken and the test or run that covers it now.
      - Each phase buffer has two stages, the first sized for matching. The dividers have their own buffer
        (``pdiv``) on the phase-0 buffer's first stage, with loaded dummies on the other seven. Every bench loads
        the phases with their real next stages (``benches/lib/phase_load.spice``).
-     - ``phases`` bench, row ``phase_spacing`` (20 mismatch samples at tt); ``divider`` bench with the real loads.
+     - ``phases`` bench, row ``phase_spacing`` (20 mismatch samples at tt, design notes, section 4); ``dco``,
+       ``divider`` and ``loop`` benches with the real loads.
    * - R13
      - serious
      - The acquisition gear ended on sign changes with the tracking integral, so presets 4 to 16 fine units off
@@ -140,7 +145,10 @@ listed below with the fix taken and the test or run that covers it now.
      - serious
      - CI took 87 minutes on eight cores and 538 CPU-minutes.
      - The DCO bench takes its figures from a DC table of every code and a few transients. The loop bench follows
-       the specification's split. Characterisation benches and sweeps are make targets outside CI.
+       the specification's split, and its ten-cycle run of the whole top (45 CPU-minutes at tt) is a make target
+       outside CI for now. The divider bench runs the changes between ratios 3 and 11 in CI and the whole 41-setting
+       sweep as a make target. The detector and feedback divider characterisation run on their own configuration
+       outside CI.
      - ``.ci/run`` prints its CPU and wall time, and every bench prints ``run_s``.
    * - R17
      - moderate
