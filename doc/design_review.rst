@@ -181,22 +181,24 @@ Each is listed with what the design does about it now and the test or run that c
    * - C2
      - During the coarse search the DCO can reach 1,170 MHz. The rotator and the router clock run unprotected
        there, a missed step can leave a one-hot ring with no bit or two bits set, and nothing re-initialises it.
-     - ``helvo_ctrl`` has an ``out_run`` output. While it is low the rotator is held at one set bit (phase 0) and
-       the router clock is held low, in ``helvo_rdiv``. Its release on lock waits for the lock detector.
-     - The ``divider`` bench starts from ``out_run`` low, but it does not finish within its limit yet (pending
-       under ``divider_size``). The release on lock is not built yet (pending under ``lock_detector``).
+     - ``helvo_ctrl`` has an ``out_run`` output, which rises on lock. While it is low the rotator is held at
+       position 0 and the router clock is held low, in ``helvo_rdiv``.
+     - The ``divider`` bench starts from ``out_run`` low. The release on lock is in the logic; no bench yet runs a
+       search with the rotating divider in the deck.
    * - C3
      - Successive approximation leaves a frequency error of up to 16 fine steps, which the acquisition gear takes
        512 cycles to remove, so cold-start lock can exceed 20 µs. One model run at one target hides it.
-     - The acquisition proportional step was raised to two fine units either way. The worst lock time over
-       targets spread across one coarse step and start phases across one DCO period is a rule of the model bench.
-     - Not built yet (model, row ``lock_time``).
+     - The acquisition gear is now Kp 4 units and Ki 1/4 unit a decision (R13). The worst lock time over targets
+       spread across one coarse step and start phases across one DCO period is a rule of the model bench.
+     - Loop model sweeps of ±16 units and ±1000 ps lock within 310 cycles (design notes, section 3); the cold
+       start with the search is not built yet (row ``lock_time``).
    * - C4
      - A coarse step of 26 fine units, which the plan allowed, makes the carry land 10 units off, so the loop
        hunts between two coarse codes and sets ``lost``.
-     - Every coarse step must lie between 12 and 20 fine units. The schematic DAC steps by exactly 16 units, and
-       the ``dco`` bench prints the largest and the smallest step that it measures at each corner. Its figures
-       still carry the DAC's settling (pending under ``dac_settling``), so they are not yet a gate. The spread
-       under mismatch and the model case that carries across the worst step are not built yet.
-     - ``dco`` bench, figures ``dco.coarse_step_max_fine`` and ``dco.coarse_step_min_fine``. Mismatch run pending
-       under ``phases``, model case under ``model``.
+     - Every coarse step must lie between 12 and 20 fine units. The ``dco`` bench prints the largest and the
+       smallest step from its DC table at each corner and temperature (13.4 to 18.1 units), and the ``phases``
+       bench prints them at each of its 20 mismatch samples (13.35 to 18.72 units). The model case that carries
+       across the worst step is not built yet.
+     - ``dco`` bench, figures ``dco.coarse_step_max_fine`` and ``dco.coarse_step_min_fine``; ``phases`` bench,
+       figures ``phases.coarse_step_max_fine`` and ``phases.coarse_step_min_fine``. The model case is pending
+       under ``model``.
