@@ -552,6 +552,9 @@ the settled error (note 1.63), so the ten cycles show a slew from 1.04 to 0.92 n
 late, and its power reading (5.02 mW, 3.41 mW of it from ``vdd_dco``) was not taken in lock. Neither is a valid
 figure of the ``limit_cycle`` or ``power`` rows, which stay open.
 
+In the CI run on a clean clone, after the phase buffers' first stage grew to 4/2 µm (note 1.64), the same bench gave
+6.34 ppm at tt, 0.74 at ss and 10.03 at ff, with lock after 158, 177 and 168 cycles.
+
 3. Loop model cases
 ===================
 
@@ -639,6 +642,10 @@ The ``phases`` bench (schematic, 20 mismatch samples at tt, 720 MHz, each phase 
      - first stage 4/2 µm
      - 6.29
      - 19 of 20 (sample 4 ended its code search at 753.6 MHz, 5.89 ps after the search fix in a scratch run)
+   * - 5
+     - the code search of note 1.65 (CI run on a clean clone)
+     - 6.29
+     - 20 of 20
 
-The coarse steps printed by the same runs (``benches/dco/steps.sh`` on each sample's DAC) lay between 13.35 and
-18.72 fine units in attempt 4, inside the plan's 12 to 20.
+The coarse steps printed by the CI run (``benches/dco/steps.sh`` on each sample's DAC) lay between 13.35 and
+18.72 fine units, inside the plan's 12 to 20.
