@@ -162,29 +162,11 @@ std::vector<double> rising_of(const Table& table, const Options& options,
 
 std::vector<Window> read_windows(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasError(path + ": cannot open window file");
-
     std::vector<Window> windows;
-    std::string line;
-    long line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::istringstream stream(line);
-        std::vector<std::string> fields;
-        std::string field;
-        while (stream >> field)
-            fields.push_back(field);
-        if (fields.empty() || fields[0][0] == '#')
-            continue;
-
-        const std::string where = path + ":" + std::to_string(line_number);
-        if (fields.size() != 2)
-            throw MeasError(where + ": expected 't0 t1'");
-        Window window{to_double(fields[0], where), to_double(fields[1], where)};
+    for (const auto& row : read_number_rows(path, "window file", 2, "t0 t1")) {
+        const Window window{row.values[0], row.values[1]};
         if (window.to <= window.from)
-            throw MeasError(where + ": t1 must be later than t0");
+            throw MeasError(row.where + ": t1 must be later than t0");
         windows.push_back(window);
     }
     if (windows.empty())

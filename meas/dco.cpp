@@ -369,33 +369,9 @@ double reach_time(const std::vector<double>& time,
 
 std::vector<CurvePoint> read_points(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasError(path + ": cannot open points file");
     std::vector<CurvePoint> points;
-    std::string line;
-    long line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::istringstream stream(line);
-        std::vector<std::string> fields;
-        std::string field;
-        while (stream >> field)
-            fields.push_back(field);
-        if (fields.empty() || fields[0][0] == '#')
-            continue;
-        const std::string where = path + ":" + std::to_string(line_number);
-        if (fields.size() != 2)
-            throw MeasError(where + ": expected 'isum_a f_mhz'");
-        char* end = nullptr;
-        const double x = std::strtod(fields[0].c_str(), &end);
-        if (*end != '\0')
-            throw MeasError(where + ": not a number: '" + fields[0] + "'");
-        const double y = std::strtod(fields[1].c_str(), &end);
-        if (*end != '\0')
-            throw MeasError(where + ": not a number: '" + fields[1] + "'");
-        points.push_back({x, y});
-    }
+    for (const auto& row : read_number_rows(path, "points file", 2, "isum_a f_mhz"))
+        points.push_back({row.values[0], row.values[1]});
     if (points.empty())
         throw MeasError(path + ": no points");
     return points;

@@ -28,6 +28,16 @@ struct Table {
 };
 
 Table read_table(const std::string& path);
+
+// Rows of whitespace-separated numbers, COUNT a row; blank lines and lines
+// that start with '#' are skipped. WHERE names the file and line of a row.
+struct NumberRow {
+    std::string         where;
+    std::vector<double> values;
+};
+
+std::vector<NumberRow> read_number_rows(const std::string& path, const std::string& kind,
+                                        size_t count, const std::string& expected);
 Table parse_table(const std::string& text, const std::string& source);
 
 struct Window {

@@ -522,37 +522,12 @@ Correction correction(const std::vector<double>& clock_rising,
 
 std::vector<GainRow> read_gain_table(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasError(path + ": cannot open gain table");
-
     std::vector<GainRow> rows;
-    std::string line;
-    long line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::istringstream stream(line);
-        std::vector<std::string> fields;
-        std::string field;
-        while (stream >> field)
-            fields.push_back(field);
-        if (fields.empty() || fields[0][0] == '#')
-            continue;
-
-        const std::string where = path + ":" + std::to_string(line_number);
-        if (fields.size() != 3)
-            throw MeasError(where + ": expected 'coarse f0_mhz f32_mhz'");
-        double numbers[3];
-        for (int k = 0; k < 3; ++k) {
-            errno = 0;
-            char* end = nullptr;
-            numbers[k] = std::strtod(fields[k].c_str(), &end);
-            if (*end != '\0' || errno == ERANGE)
-                throw MeasError(where + ": not a number: '" + fields[k] + "'");
-        }
-        if (numbers[0] != std::floor(numbers[0]) || numbers[0] < 0 || numbers[0] > 63)
-            throw MeasError(where + ": coarse code must be a whole number from 0 to 63");
-        rows.push_back({static_cast<long>(numbers[0]), numbers[1], numbers[2]});
+    for (const auto& row : read_number_rows(path, "gain table", 3, "coarse f0_mhz f32_mhz")) {
+        const double coarse = row.values[0];
+        if (coarse != std::floor(coarse) || coarse < 0 || coarse > 63)
+            throw MeasError(row.where + ": coarse code must be a whole number from 0 to 63");
+        rows.push_back({static_cast<long>(coarse), row.values[1], row.values[2]});
     }
     if (rows.empty())
         throw MeasError(path + ": no rows");

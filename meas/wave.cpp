@@ -119,4 +119,42 @@ const std::vector<double>& Table::column(const std::string& name) const
                     ")");
 }
 
+// ---------------------------------------------------------------- number files
+
+std::vector<NumberRow> read_number_rows(const std::string& path, const std::string& kind,
+                                        size_t count, const std::string& expected)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasError(path + ": cannot open " + kind);
+
+    std::vector<NumberRow> rows;
+    std::string line;
+    long line_number = 0;
+    while (std::getline(file, line)) {
+        ++line_number;
+        std::istringstream stream(line);
+        std::vector<std::string> fields;
+        std::string field;
+        while (stream >> field)
+            fields.push_back(field);
+        if (fields.empty() || fields[0][0] == '#')
+            continue;
+
+        NumberRow row{path + ":" + std::to_string(line_number), {}};
+        if (fields.size() != count)
+            throw MeasError(row.where + ": expected '" + expected + "'");
+        for (const auto& text : fields) {
+            errno = 0;
+            char* end = nullptr;
+            const double value = std::strtod(text.c_str(), &end);
+            if (*end != '\0' || errno == ERANGE)
+                throw MeasError(row.where + ": not a number: '" + text + "'");
+            row.values.push_back(value);
+        }
+        rows.push_back(row);
+    }
+    return rows;
+}
+
 }  // namespace helvo
