@@ -36,16 +36,6 @@ double parse_real(const std::string& text, const std::string& where)
     return value;
 }
 
-std::vector<std::string> fields_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
 // Settling allowance of a setting, in DCO periods. The new level is taken
 // on the next rising output edge (up to one old period), the cycle after
 // it mixes the old and new words, and the last whole period before the
@@ -107,16 +97,9 @@ std::vector<DividerSetting> parse_sequence(const std::string& text,
                                            const std::string& source)
 {
     std::vector<DividerSetting> sequence;
-    std::istringstream stream(text);
-    std::string line;
-    long line_number = 0;
-    while (std::getline(stream, line)) {
-        ++line_number;
-        const auto fields = fields_of(line);
-        if (fields.empty() || fields[0][0] == '#')
-            continue;
-
-        const std::string where = source + ":" + std::to_string(line_number);
+    for (const auto& row : data_rows(text, source)) {
+        const auto& fields = row.fields;
+        const std::string& where = row.where;
         if (fields.size() != 2 || (fields[0] != "rot" && fields[0] != "fb"))
             throw MeasError(where + ": expected 'rot RATIO' or 'fb RATIO'");
         DividerSetting setting;
@@ -215,15 +198,9 @@ std::vector<DividerSetting> parse_schedule(const std::string& text,
                                            const std::string& source)
 {
     std::vector<DividerSetting> plan;
-    std::istringstream stream(text);
-    std::string line;
-    long line_number = 0;
-    while (std::getline(stream, line)) {
-        ++line_number;
-        const auto fields = fields_of(line);
-        if (fields.empty() || fields[0][0] == '#')
-            continue;
-        const std::string where = source + ":" + std::to_string(line_number);
+    for (const auto& row : data_rows(text, source)) {
+        const auto& fields = row.fields;
+        const std::string& where = row.where;
         if (fields.size() != 8 || (fields[1] != "rot" && fields[1] != "fb"))
             throw MeasError(where + ": expected 'index kind ratio word slot start stop judged'");
         DividerSetting s;

@@ -29,8 +29,16 @@ struct Table {
 
 Table read_table(const std::string& path);
 
-// Rows of whitespace-separated numbers, COUNT a row; blank lines and lines
-// that start with '#' are skipped. WHERE names the file and line of a row.
+// Whitespace-separated fields of each line of TEXT; blank lines and lines
+// that start with '#' are skipped. WHERE names SOURCE and the line.
+struct TextRow {
+    std::string              where;
+    std::vector<std::string> fields;
+};
+
+std::vector<TextRow> data_rows(const std::string& text, const std::string& source);
+
+// Rows of COUNT numbers each, read from a file as data_rows.
 struct NumberRow {
     std::string         where;
     std::vector<double> values;

@@ -121,35 +121,45 @@ const std::vector<double>& Table::column(const std::string& name) const
 
 // ---------------------------------------------------------------- number files
 
+std::vector<TextRow> data_rows(const std::string& text, const std::string& source)
+{
+    std::vector<TextRow> rows;
+    std::istringstream stream(text);
+    std::string line;
+    long line_number = 0;
+    while (std::getline(stream, line)) {
+        ++line_number;
+        std::istringstream words(line);
+        TextRow row{source + ":" + std::to_string(line_number), {}};
+        std::string field;
+        while (words >> field)
+            row.fields.push_back(field);
+        if (!row.fields.empty() && row.fields[0][0] != '#')
+            rows.push_back(row);
+    }
+    return rows;
+}
+
 std::vector<NumberRow> read_number_rows(const std::string& path, const std::string& kind,
                                         size_t count, const std::string& expected)
 {
     std::ifstream file(path);
     if (!file)
         throw MeasError(path + ": cannot open " + kind);
+    std::ostringstream text;
+    text << file.rdbuf();
 
     std::vector<NumberRow> rows;
-    std::string line;
-    long line_number = 0;
-    while (std::getline(file, line)) {
-        ++line_number;
-        std::istringstream stream(line);
-        std::vector<std::string> fields;
-        std::string field;
-        while (stream >> field)
-            fields.push_back(field);
-        if (fields.empty() || fields[0][0] == '#')
-            continue;
-
-        NumberRow row{path + ":" + std::to_string(line_number), {}};
-        if (fields.size() != count)
+    for (const auto& line : data_rows(text.str(), path)) {
+        NumberRow row{line.where, {}};
+        if (line.fields.size() != count)
             throw MeasError(row.where + ": expected '" + expected + "'");
-        for (const auto& text : fields) {
+        for (const auto& field : line.fields) {
             errno = 0;
             char* end = nullptr;
-            const double value = std::strtod(text.c_str(), &end);
+            const double value = std::strtod(field.c_str(), &end);
             if (*end != '\0' || errno == ERANGE)
-                throw MeasError(row.where + ": not a number: '" + text + "'");
+                throw MeasError(row.where + ": not a number: '" + field + "'");
             row.values.push_back(value);
         }
         rows.push_back(row);
