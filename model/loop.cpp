@@ -3,7 +3,7 @@
 // ============================================================================
 #include "loop_model.hpp"
 
-#include "Vhelvo_ctrl.h"
+#include "Vhelvo_ctrl_preset.h"
 #include "verilated.h"
 
 #include <algorithm>
@@ -117,7 +117,7 @@ bool Detector::decide(double error_s)
 
 namespace {
 
-Code read_code(const Vhelvo_ctrl& top)
+Code read_code(const Vhelvo_ctrl_preset& top)
 {
     Code code;
     code.band   = top.band;
@@ -141,7 +141,7 @@ CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
     const int    reset_cycles = 2;
 
     auto context = std::make_unique<VerilatedContext>();
-    auto top = std::make_unique<Vhelvo_ctrl>(context.get());
+    auto top = std::make_unique<Vhelvo_ctrl_preset>(context.get());
     top->bb_late = 0;
     top->reg_addr = 0;
     top->reg_wdata = 0;

@@ -27,6 +27,7 @@ struct LoopParams {
     double dead_zone_ps      = 0;   // detector keeps its last decision inside
     double offset_ps         = 0;   // time error at which the decision flips
     double phase_error_ps    = 0;   // divided clock late at the first comparison
+    double restart_delay_ps  = 0;   // divider release to its first counted DCO edge
 };
 
 LoopParams read_params(const std::string& path);

@@ -27,6 +27,7 @@ const Field fields[] = {
     {"dead_zone_ps",      &LoopParams::dead_zone_ps},
     {"offset_ps",         &LoopParams::offset_ps},
     {"phase_error_ps",    &LoopParams::phase_error_ps},
+    {"restart_delay_ps",  &LoopParams::restart_delay_ps},
 };
 
 double parse_number(const std::string& word, const std::string& where)
@@ -109,6 +110,8 @@ LoopParams parse_params(const std::string& text, const std::string& source)
         throw ModelError(source + ": dac_delay_ns must lie within half a reference period");
     if (params.dead_zone_ps < 0)
         throw ModelError(source + ": dead_zone_ps must not be negative");
+    if (params.restart_delay_ps < 0)
+        throw ModelError(source + ": restart_delay_ps must not be negative");
     return params;
 }
 

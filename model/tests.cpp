@@ -61,7 +61,8 @@ const char* typical =
     "dac_delay_ns 5\n"
     "dead_zone_ps 0.5\n"
     "offset_ps -1\n"
-    "phase_error_ps 500\n";
+    "phase_error_ps 500\n"
+    "restart_delay_ps 300\n";
 
 std::string replaced(const std::string& key, const std::string& line)
 {
@@ -222,7 +223,10 @@ void test_loop()
     const CaseResult jump = run_case(params, settings);
     check(!base.lost_seen && jump.lost_seen, "a large frequency jump sets lost");
     check(!jump.lost[299] && jump.lost.back(), "lost only after the jump, and sticky");
-    check(jump.lock[299] && !jump.lock.back(), "lock cleared by the loss");
+    std::size_t loss = 300;
+    while (loss < jump.lost.size() && !jump.lost[loss])
+        ++loss;
+    check(jump.lock[299] && loss < jump.lock.size() && !jump.lock[loss], "lock cleared by the loss");
 }
 
 // ---------------------------------------------------------------- command line

@@ -3,16 +3,16 @@
 // ============================================================================
 
 module helvo_ctrl #(
-    parameter logic [2:0]  PRESET_BAND     = 3'd4,
+    parameter int          PRESET_BAND     = -1,
     parameter logic [5:0]  PRESET_COARSE   = 6'd32,
     parameter logic [5:0]  PRESET_FINE     = 6'd16,
     parameter int          PRESET_INTEGRAL = int'(PRESET_FINE) * 256,
     parameter logic [7:0]  PRESET_DSM      = 8'd0,
     parameter bit          PRESET_LOCKED   = 1'b0,
     parameter logic [2:0]  N_DIV           = 3'd6,
-    parameter logic [31:0] DIV_WORDS       = 32'h64_83_11_04,
     parameter int          RUN_DELAY       = 8,
-    parameter int          GEAR_CYCLES     = 48
+    parameter int          GEAR_CYCLES     = 48,
+    parameter int          POWER_UP_CYCLES = 40
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -40,29 +40,47 @@ module helvo_ctrl #(
     localparam int FRAC_BITS      = 8;
     localparam int ONE            = 1 << FRAC_BITS;
     localparam int INTEGRAL_MAX   = 32 * ONE;
-    localparam int CARRY_RATIO    = 16;
-    localparam int KI_TRACK       = ONE / 32;
-    localparam int KI_ACQUIRE     = ONE / 4;
-    localparam int KP_ACQUIRE     = 4;
+    localparam int RATIO_RESET    = 16 * ONE;
+    localparam int RATIO_MIN      = 8 * ONE;
+    localparam int RATIO_MAX      = 24 * ONE;
     localparam int CARRY_LOW      = 2;
     localparam int CARRY_HIGH     = 30;
     localparam int CARRY_LOW_ACQ  = 4;
     localparam int CARRY_HIGH_ACQ = 28;
     localparam int LOCK_CYCLES    = 64;
     localparam int QUIET_RUN      = 6;
+    localparam int SLEW_RUN       = 24;
     localparam int LOST_RUN       = 64;
+    localparam int SETTLE_CYCLES  = 4;
+    localparam int FRAME_SAMPLES  = 28;
+    localparam int FRAME_REPEATS  = 2;
+    localparam int EDGE_CODES     = 8;
+    localparam int EDGE_BITS      = 4;
+    localparam int TRIAL_FINE     = 16;
+    localparam int START_FINE     = 16;
     localparam int RUN_COUNT_BITS = $clog2(RUN_DELAY + 1) + 1;
+    localparam bit PRESET_START   = PRESET_BAND >= 0;
 
+    if (PRESET_BAND > 7)
+        $fatal(1, "PRESET_BAND must lie within 0 to 7, or be -1 for a cold start");
     if (PRESET_INTEGRAL < 0 || PRESET_INTEGRAL > INTEGRAL_MAX)
         $fatal(1, "PRESET_INTEGRAL must lie within 0 to 32 units");
+    if (PRESET_LOCKED && !PRESET_START)
+        $fatal(1, "PRESET_LOCKED needs a preset band");
     if (GEAR_CYCLES < 1 || GEAR_CYCLES > 127)
         $fatal(1, "GEAR_CYCLES must lie within 1 to 127");
+    if (POWER_UP_CYCLES < 1 || POWER_UP_CYCLES > 255)
+        $fatal(1, "POWER_UP_CYCLES must lie within 1 to 255");
 
-    // ------------------------------------------------------------ static outputs
-    assign n_div     = N_DIV;
-    assign div_words = DIV_WORDS;
-    assign cal_fail  = 1'b0;
-    assign reg_rdata = 8'd0;
+    // ------------------------------------------------------------ register map
+    localparam logic [3:0] ADDR_ENTRY3  = 4'd3;
+    localparam logic [3:0] ADDR_N       = 4'd4;
+    localparam logic [3:0] ADDR_KI      = 4'd5;
+    localparam logic [3:0] ADDR_KP      = 4'd6;
+    localparam logic [3:0] ADDR_STATUS  = 4'd7;
+    localparam logic [3:0] ADDR_RATIO   = 4'd8;
+    localparam logic [3:0] ADDR_BAND    = 4'd9;
+    localparam logic [3:0] ADDR_COARSE  = 4'd10;
 
     // ------------------------------------------------------------ reset synchroniser
     logic reset_meta, reset_done;
@@ -76,15 +94,127 @@ module helvo_ctrl #(
             reset_done <= reset_meta;
         end
 
-    // The start-up sequencer is not built yet, so the bias and ring stay powered
-    // through reset. The bias line takes about a microsecond to charge, and a
-    // loop that restarts from preset codes must not wait for it.
-    assign dco_en = 1'b1;
+    // A preset start keeps the bias and ring powered through reset, because
+    // the loop restarts from its codes at once and the bias line takes about
+    // a microsecond to charge.
+    assign dco_en = PRESET_START ? 1'b1 : reset_done;
 
-    // ------------------------------------------------------------ start-up sequence
-    // The loop is armed one full reference cycle after div_run rises, so the
-    // first decision belongs to the first divided edge and not to the restart.
-    // The rotator and router clock wait for lock, unless the logic starts in it.
+    // ------------------------------------------------------------ ratio entry decoding
+    // Entry bits 5..0 hold n = 4R, bit 6 selects the fallback divider.
+    function automatic logic entry_valid(input logic [6:0] entry);
+        if (entry[6])
+            return entry[2:0] == 3'd0 && entry[5:3] >= 3'd2 && entry[5:3] <= 3'd5;
+        return entry[5:0] >= 6'd12 && entry[5:0] <= 6'd44;
+    endfunction
+
+    function automatic logic [7:0] entry_word(input logic [6:0] entry);
+        logic [5:0]        n;
+        logic              three, two;
+        logic signed [6:0] d;
+        n = entry[5:0];
+        if (entry[6])
+            return {5'b10000, n[5:3]};
+        if (n <= 6'd20) begin
+            three = 1'b0; two = 1'b0; d = 7'(signed'({1'b0, n})) - 7'sd16;
+        end else if (n <= 6'd27) begin
+            three = 1'b1; two = 1'b0; d = 7'(signed'({1'b0, n})) - 7'sd24;
+        end else if (n <= 6'd40) begin
+            three = 1'b0; two = 1'b1; d = 7'(signed'({1'b0, n})) - 7'sd32;
+        end else begin
+            three = 1'b1; two = 1'b1; d = 7'(signed'({1'b0, n})) - 7'sd48;
+        end
+        return {1'b0, three, two, d > 0, 4'(d < 0 ? -d : d)};
+    endfunction
+
+    // ------------------------------------------------------------ register block
+    logic [6:0] entry [4];
+    logic [2:0] n_register;
+    logic [3:0] ki_track_shift, ki_acquire_shift, kp_acquire;
+    logic [1:0] level_history [4];
+    logic [3:0] level_in_use;
+    logic       refused;
+    logic       status_read;
+    logic       write_refused;
+    logic       restart_pulse;
+    logic       loss_pulse;
+    logic       searching;
+    logic       cal_fail_state;
+    logic       acquire;
+    logic [12:0] carry_ratio;
+
+    always_comb begin
+        level_in_use = 4'b0001 << level_sync;
+        for (int i = 0; i < 4; i++)
+            level_in_use |= 4'b0001 << level_history[i];
+        write_refused = reg_we && reg_addr <= ADDR_ENTRY3
+                        && (level_in_use[reg_addr[1:0]] || !entry_valid(reg_wdata[6:0]));
+        status_read = !reg_we && reg_addr == ADDR_STATUS;
+    end
+
+    // A read of the status register clears lost and refused at the end of its
+    // cycle. An event in that same cycle stays set, so none is lost.
+    always_ff @(posedge clk_ref or negedge reset_done)
+        if (!reset_done) begin
+            entry[0]         <= 7'h0c;
+            entry[1]         <= 7'h11;
+            entry[2]         <= 7'h58;
+            entry[3]         <= 7'h2c;
+            n_register       <= N_DIV;
+            ki_track_shift   <= 4'd5;
+            ki_acquire_shift <= 4'd2;
+            kp_acquire       <= 4'd4;
+            for (int i = 0; i < 4; i++)
+                level_history[i] <= 2'd0;
+            refused          <= 1'b0;
+            lost             <= 1'b0;
+            restart_pulse    <= 1'b0;
+        end else begin
+            level_history[0] <= level_sync;
+            for (int i = 1; i < 4; i++)
+                level_history[i] <= level_history[i - 1];
+
+            restart_pulse <= reg_we && reg_addr == ADDR_N;
+            if (reg_we && !write_refused)
+                case (reg_addr)
+                    4'd0, 4'd1, 4'd2, 4'd3: entry[reg_addr[1:0]] <= reg_wdata[6:0];
+                    ADDR_N:  n_register <= reg_wdata[2:0];
+                    ADDR_KI: {ki_acquire_shift, ki_track_shift} <= reg_wdata;
+                    ADDR_KP: kp_acquire <= reg_wdata[3:0];
+                    default: ;
+                endcase
+
+            refused <= write_refused || (refused && !status_read);
+            lost    <= loss_pulse || (lost && !status_read);
+        end
+
+    always_comb begin
+        for (int i = 0; i < 4; i++)
+            div_words[8 * i +: 8] = entry_word(entry[i]);
+
+        case (reg_addr)
+            4'd0, 4'd1, 4'd2, 4'd3: reg_rdata = {1'b0, entry[reg_addr[1:0]]};
+            ADDR_N:      reg_rdata = {5'd0, n_register};
+            ADDR_KI:     reg_rdata = {ki_acquire_shift, ki_track_shift};
+            ADDR_KP:     reg_rdata = {4'd0, kp_acquire};
+            ADDR_STATUS: reg_rdata = {2'd0, acquire, searching, refused, cal_fail, lost, lock};
+            ADDR_RATIO:  reg_rdata = carry_ratio[12:5];
+            ADDR_BAND:   reg_rdata = {5'd0, band};
+            ADDR_COARSE: reg_rdata = {2'd0, coarse};
+            default:     reg_rdata = 8'd0;
+        endcase
+    end
+
+    assign n_div    = n_register;
+    assign cal_fail = cal_fail_state;
+
+    // ------------------------------------------------------------ divider release
+    // The sequencer asks for div_run on a falling edge, and the divider is
+    // released on the rising edge that follows. The loop is armed one full
+    // reference cycle after div_run rises, so the first decision belongs to
+    // the first divided edge and not to the restart. The rotator and router
+    // clock wait for lock, unless the logic starts in it.
+    logic                      div_request;
+    logic                      fine_mode;
     logic [RUN_COUNT_BITS-1:0] run_count;
     logic                      loop_armed;
 
@@ -95,13 +225,43 @@ module helvo_ctrl #(
             loop_armed <= 1'b0;
             out_run    <= 1'b0;
         end else begin
-            if (run_count != RUN_COUNT_BITS'(RUN_DELAY))
-                run_count <= run_count + 1'b1;
-            if (run_count == RUN_COUNT_BITS'(RUN_DELAY - 1))
-                div_run <= 1'b1;
-            loop_armed <= div_run;
-            out_run    <= PRESET_LOCKED ? div_run : (out_run | lock);
+            if (PRESET_START) begin
+                if (run_count != RUN_COUNT_BITS'(RUN_DELAY))
+                    run_count <= run_count + 1'b1;
+                if (run_count == RUN_COUNT_BITS'(RUN_DELAY - 1))
+                    div_run <= 1'b1;
+                else if (!fine_mode)
+                    div_run <= div_request;
+            end else begin
+                div_run <= div_request;
+            end
+            loop_armed <= div_run && fine_mode;
+            if (restart_pulse)
+                out_run <= 1'b0;
+            else
+                out_run <= PRESET_LOCKED ? (out_run | div_run) : (out_run | lock);
         end
+
+    // ------------------------------------------------------------ sequencer state
+    typedef enum logic [2:0] {
+        POWER_UP, SETTLE, SAMPLE, FINE, FAILED
+    } state_t;
+
+    typedef enum logic [1:0] {
+        SEARCH_MAIN, SEARCH_CHECK, SEARCH_EDGE, FINE_START
+    } frame_t;
+
+    state_t     state;
+    frame_t     frame;
+    logic [7:0] count;
+    logic [3:0] bit_index;
+    logic [1:0] repeats;
+    logic [3:0] recent;
+    logic [8:0] result;
+    logic [2:0] edge_band;
+    logic [5:0] edge_coarse;
+
+    assign searching = !fine_mode && state != FAILED;
 
     // ------------------------------------------------------------ loop state
     logic [13:0]          integral;
@@ -109,10 +269,15 @@ module helvo_ctrl #(
     logic [5:0]           fine_code;
     logic                 previous_decision;
     logic                 have_previous;
-    logic                 acquire;
     logic [6:0]           gear_count;
     logic [6:0]           run_length;
     logic [6:0]           quiet_count;
+    logic [13:0]          carry_integral;
+    logic                 carry_was_up;
+    logic                 ratio_pending;
+    logic                 fine_active;
+
+    assign fine_active = loop_armed && fine_mode;
 
     // ------------------------------------------------------------ next state
     logic                 sign_change;
@@ -127,12 +292,15 @@ module helvo_ctrl #(
     logic [5:0]           fine_next;
     logic [6:0]           run_next;
     logic                 word_at_end;
+    logic                 gear_done;
+    logic signed [15:0]   ratio_measured;
+    logic [12:0]          ratio_next;
 
     always_comb begin
         sign_change = have_previous && bb_late != previous_decision;
 
         // integral path
-        integral_step = acquire ? 16'(KI_ACQUIRE) : 16'(KI_TRACK);
+        integral_step = 16'((ONE >> (acquire ? ki_acquire_shift : ki_track_shift)));
         integral_sum  = bb_late ? $signed({2'b00, integral}) + integral_step
                                 : $signed({2'b00, integral}) - integral_step;
         if (integral_sum < 0)
@@ -140,7 +308,7 @@ module helvo_ctrl #(
         else if (integral_sum > 16'(INTEGRAL_MAX))
             integral_sum = 16'(INTEGRAL_MAX);
 
-        // carries, clamped at the coarse ends
+        // carries, held inside the band
         integer_part = integral_sum[13:FRAC_BITS];
         carry_up   = (integer_part >= (acquire ? 6'(CARRY_HIGH_ACQ) : 6'(CARRY_HIGH)))
                      && coarse != 6'd63;
@@ -148,9 +316,13 @@ module helvo_ctrl #(
                      && coarse != 6'd0;
         integral_next = integral_sum;
         if (carry_up)
-            integral_next = integral_sum - 16'(CARRY_RATIO * ONE);
+            integral_next = integral_sum - $signed({3'b000, carry_ratio});
         else if (carry_down)
-            integral_next = integral_sum + 16'(CARRY_RATIO * ONE);
+            integral_next = integral_sum + $signed({3'b000, carry_ratio});
+        if (integral_next < 0)
+            integral_next = '0;
+        else if (integral_next > 16'(INTEGRAL_MAX))
+            integral_next = 16'(INTEGRAL_MAX);
 
         // first-order delta-sigma on the fraction
         dsm_sum = {1'b0, dsm_accum} + {1'b0, integral_next[FRAC_BITS-1:0]};
@@ -160,7 +332,7 @@ module helvo_ctrl #(
         // keeps its centre when the gear changes.
         code_sum = 8'(integral_next[13:FRAC_BITS]) + 8'(dsm_sum[FRAC_BITS]);
         if (acquire)
-            code_sum = bb_late ? code_sum + 8'(KP_ACQUIRE) : code_sum - 8'(KP_ACQUIRE);
+            code_sum = bb_late ? code_sum + 8'(kp_acquire) : code_sum - 8'(kp_acquire);
         if (code_sum < 0)
             fine_next = 6'd0;
         else if (code_sum > 32)
@@ -177,50 +349,278 @@ module helvo_ctrl #(
             run_next = run_length;
 
         word_at_end = {band, coarse} == 9'h000 || {band, coarse} == 9'h1ff;
+        gear_done   = acquire && !carry_up && !carry_down && run_next <= 7'(QUIET_RUN)
+                      && gear_count == 7'(GEAR_CYCLES - 1);
+
+        // The settled integral after a carry gives the step that the carry
+        // really made, in fine units with the integral's fraction.
+        ratio_measured = carry_was_up ? $signed({2'b00, carry_integral}) - integral_next
+                                      : integral_next - $signed({2'b00, carry_integral});
+        if (ratio_measured < 16'(RATIO_MIN))
+            ratio_next = 13'(RATIO_MIN);
+        else if (ratio_measured > 16'(RATIO_MAX))
+            ratio_next = 13'(RATIO_MAX);
+        else
+            ratio_next = ratio_measured[12:0];
     end
 
-    // ------------------------------------------------------------ fine loop
+    // ------------------------------------------------------------ search frame
+    // A frame holds the trial code for SETTLE_CYCLES with div_run low, which
+    // also clears the detector, releases the divider, skips the half cycle
+    // before the first divided edge and takes FRAME_SAMPLES decisions. Its
+    // answer is 1 when the DCO is slow.
+    logic       frame_agree;
+    logic       frame_slow;
+    logic       frame_done;
+    logic [3:0] recent_next;
+    logic [8:0] bit_mask;
+    logic [8:0] main_next;
+    logic [5:0] edge_next;
+    logic       edge_wanted;
+    logic [2:0] adjacent_band;
+    logic [5:0] adjacent_base;
+    logic [5:0] margin_main, margin_edge;
+
+    function automatic logic [5:0] margin(input logic [5:0] code);
+        return code < 6'd32 ? code : 6'd63 - code;
+    endfunction
+
+    always_comb begin
+        recent_next = {recent[2:0], bb_late};
+        frame_done  = state == SAMPLE && count == 8'(FRAME_SAMPLES);
+        frame_agree = recent_next == 4'b0000 || recent_next == 4'b1111;
+        // After the last repeat the latest decision stands, because the
+        // trial then lies within the detector's resolution of the target
+        // and either answer leaves it inside the fine range.
+        frame_slow  = bb_late;
+
+        bit_mask  = 9'd1 << bit_index;
+        main_next = frame_slow ? (result | bit_mask) : result;
+        edge_next = frame_slow ? (edge_coarse | bit_mask[5:0]) : edge_coarse;
+
+        edge_wanted   = 1'b0;
+        adjacent_band = result[8:6];
+        adjacent_base = 6'd0;
+        if (main_next[5:0] < 6'(EDGE_CODES) && main_next[8:6] != 3'd0) begin
+            edge_wanted   = 1'b1;
+            adjacent_band = main_next[8:6] - 1'b1;
+            adjacent_base = 6'(64 - (1 << EDGE_BITS));
+        end else if (main_next[5:0] > 6'(63 - EDGE_CODES) && main_next[8:6] != 3'd7) begin
+            edge_wanted   = 1'b1;
+            adjacent_band = main_next[8:6] + 1'b1;
+        end
+
+        margin_main = margin(result[5:0]);
+        margin_edge = margin(edge_next);
+    end
+
+    // ------------------------------------------------------------ sequencer and fine loop
     // Decision and code load share the falling edge of clk_ref. Registering
     // the decision on the next rising edge would add a cycle of latency and
     // triple the limit cycle.
     always_ff @(negedge clk_ref or negedge reset_done)
         if (!reset_done) begin
+            state             <= PRESET_START ? FINE : POWER_UP;
+            frame             <= SEARCH_MAIN;
+            count             <= '0;
+            bit_index         <= 4'd8;
+            repeats           <= '0;
+            recent            <= '0;
+            result            <= '0;
+            edge_band         <= '0;
+            edge_coarse       <= '0;
+            div_request       <= 1'b0;
+            fine_mode         <= PRESET_START;
+            cal_fail_state    <= 1'b0;
             integral          <= 14'(PRESET_INTEGRAL);
             dsm_accum         <= PRESET_DSM;
-            fine_code         <= PRESET_FINE;
+            fine_code         <= PRESET_START ? PRESET_FINE : 6'(TRIAL_FINE);
             prop              <= 1'b0;
-            band              <= PRESET_BAND;
-            coarse            <= PRESET_COARSE;
+            band              <= PRESET_START ? 3'(PRESET_BAND) : 3'd0;
+            coarse            <= PRESET_START ? PRESET_COARSE : 6'd0;
             previous_decision <= 1'b0;
             have_previous     <= 1'b0;
             acquire           <= !PRESET_LOCKED;
             gear_count        <= '0;
-        end else if (loop_armed) begin
-            integral          <= integral_next[13:0];
-            dsm_accum         <= dsm_sum[FRAC_BITS-1:0];
-            fine_code         <= fine_next;
-            prop              <= bb_late;
-            previous_decision <= bb_late;
-            have_previous     <= 1'b1;
+            carry_ratio       <= 13'(RATIO_RESET);
+            carry_integral    <= '0;
+            carry_was_up      <= 1'b0;
+            ratio_pending     <= 1'b0;
+        end else begin
+            // A new N restarts the search once the ring is powered.
+            if (restart_pulse && state != POWER_UP) begin
+                state          <= SETTLE;
+                frame          <= SEARCH_MAIN;
+                count          <= '0;
+                bit_index      <= 4'd8;
+                repeats        <= '0;
+                result         <= '0;
+                div_request    <= 1'b0;
+                fine_mode      <= 1'b0;
+                cal_fail_state <= 1'b0;
+                band           <= 3'd4;
+                coarse         <= 6'd0;
+                fine_code      <= 6'(TRIAL_FINE);
+                prop           <= 1'b0;
+            end else
+            case (state)
+                // ------------------------------------------------ power-up
+                POWER_UP: begin
+                    count <= count + 1'b1;
+                    if (count == 8'(POWER_UP_CYCLES - 1)) begin
+                        state  <= SETTLE;
+                        count  <= '0;
+                        band   <= 3'd4;
+                        coarse <= 6'd0;
+                    end
+                end
 
-            if (carry_up)
-                coarse <= coarse + 1'b1;
-            else if (carry_down)
-                coarse <= coarse - 1'b1;
+                // ------------------------------------------------ hold the trial code
+                SETTLE: begin
+                    count <= count + 1'b1;
+                    if (count == 8'(SETTLE_CYCLES - 1)) begin
+                        div_request <= 1'b1;
+                        count       <= '0;
+                        state       <= SAMPLE;
+                    end
+                    if (count == 8'(SETTLE_CYCLES - 1) && frame == FINE_START) begin
+                        state         <= FINE;
+                        fine_mode     <= 1'b1;
+                        integral      <= 14'(START_FINE * ONE);
+                        dsm_accum     <= '0;
+                        have_previous <= 1'b0;
+                        acquire       <= 1'b1;
+                        gear_count    <= '0;
+                        ratio_pending <= 1'b0;
+                    end
+                end
 
-            // A run longer than the limit cycle's means the phase is still
-            // slewing, so the hand-over count starts again.
-            if (carry_up || carry_down) begin
-                acquire    <= 1'b1;
-                gear_count <= '0;
-            end else if (acquire) begin
-                if (run_next > 7'(QUIET_RUN))
-                    gear_count <= '0;
-                else if (gear_count == 7'(GEAR_CYCLES - 1))
-                    acquire <= 1'b0;
-                else
-                    gear_count <= gear_count + 1'b1;
-            end
+                // ------------------------------------------------ frame samples
+                SAMPLE: begin
+                    count <= count + 1'b1;
+                    if (count != 8'd0)
+                        recent <= recent_next;
+
+                    if (frame_done && !frame_agree && repeats != 2'(FRAME_REPEATS)) begin
+                        repeats     <= repeats + 1'b1;
+                        count       <= '0;
+                        div_request <= 1'b0;
+                        state       <= SETTLE;
+                    end else if (frame_done) begin
+                        repeats     <= '0;
+                        count       <= '0;
+                        div_request <= 1'b0;
+                        state       <= SETTLE;
+
+                        case (frame)
+                            SEARCH_MAIN: begin
+                                result <= main_next;
+                                if (bit_index != 4'd0) begin
+                                    bit_index <= bit_index - 1'b1;
+                                    {band, coarse} <= main_next | (bit_mask >> 1);
+                                end else if (main_next == 9'h1ff || main_next == 9'h000) begin
+                                    frame          <= SEARCH_CHECK;
+                                    {band, coarse} <= main_next;
+                                    fine_code      <= main_next == 9'h000 ? 6'd0 : 6'd32;
+                                end else if (edge_wanted) begin
+                                    frame          <= SEARCH_EDGE;
+                                    bit_index      <= 4'(EDGE_BITS - 1);
+                                    edge_band      <= adjacent_band;
+                                    edge_coarse    <= adjacent_base;
+                                    {band, coarse} <= {adjacent_band,
+                                                       adjacent_base | 6'(1 << (EDGE_BITS - 1))};
+                                end else begin
+                                    frame          <= FINE_START;
+                                    {band, coarse} <= main_next;
+                                    fine_code      <= 6'(START_FINE);
+                                end
+                            end
+
+                            // The word is at an end of the range, and the
+                            // detector still asks to move further out.
+                            SEARCH_CHECK: begin
+                                if (frame_slow == (result == 9'h1ff)) begin
+                                    cal_fail_state <= 1'b1;
+                                    state          <= FAILED;
+                                end else begin
+                                    frame     <= FINE_START;
+                                    fine_code <= 6'(START_FINE);
+                                end
+                            end
+
+                            // The adjacent band is searched only in its
+                            // quarter next to the shared edge, because bands
+                            // overlap by fewer than 16 coarse steps. It is
+                            // kept when its code lies further from the ends
+                            // of its band.
+                            SEARCH_EDGE: begin
+                                edge_coarse <= edge_next;
+                                if (bit_index != 4'd0) begin
+                                    bit_index <= bit_index - 1'b1;
+                                    coarse    <= edge_next | (bit_mask[5:0] >> 1);
+                                end else begin
+                                    frame     <= FINE_START;
+                                    fine_code <= 6'(START_FINE);
+                                    if (margin_edge > margin_main)
+                                        {band, coarse} <= {edge_band, edge_next};
+                                    else
+                                        {band, coarse} <= result;
+                                end
+                            end
+
+                            default: ;
+                        endcase
+                    end
+                end
+
+                // ------------------------------------------------ fine loop
+                FINE: begin
+                    if (fine_active) begin
+                        integral          <= integral_next[13:0];
+                        dsm_accum         <= dsm_sum[FRAC_BITS-1:0];
+                        fine_code         <= fine_next;
+                        prop              <= bb_late;
+                        previous_decision <= bb_late;
+                        have_previous     <= 1'b1;
+
+                        if (carry_up)
+                            coarse <= coarse + 1'b1;
+                        else if (carry_down)
+                            coarse <= coarse - 1'b1;
+
+                        // A run longer than the limit cycle's means the phase
+                        // is still slewing, so the hand-over count starts
+                        // again.
+                        if (carry_up || carry_down) begin
+                            acquire        <= 1'b1;
+                            gear_count     <= '0;
+                            carry_integral <= integral_sum[13:0];
+                            carry_was_up   <= carry_up;
+                            ratio_pending  <= !acquire;
+                        end else if (!acquire && run_next > 7'(SLEW_RUN)) begin
+                            // A phase or frequency step in tracking is slewed
+                            // in the acquisition gear, because the tracking
+                            // gains would take over 64 decisions for 500 ps.
+                            acquire    <= 1'b1;
+                            gear_count <= '0;
+                        end else if (acquire) begin
+                            if (run_next > 7'(QUIET_RUN))
+                                gear_count <= '0;
+                            else if (gear_done)
+                                acquire <= 1'b0;
+                            else
+                                gear_count <= gear_count + 1'b1;
+                        end
+
+                        if (gear_done && ratio_pending) begin
+                            carry_ratio   <= ratio_next;
+                            ratio_pending <= 1'b0;
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
         end
 
     // ------------------------------------------------------------ lock detector
@@ -232,22 +632,29 @@ module helvo_ctrl #(
             run_length  <= '0;
             quiet_count <= '0;
             lock        <= PRESET_LOCKED;
-            lost        <= 1'b0;
-        end else if (loop_armed) begin
-            run_length <= run_next;
-
-            if (acquire || run_next > 7'(QUIET_RUN))
+            loss_pulse  <= 1'b0;
+        end else begin
+            loss_pulse <= 1'b0;
+            if (!fine_mode) begin
+                run_length  <= '0;
                 quiet_count <= '0;
-            else if (quiet_count != 7'(LOCK_CYCLES))
-                quiet_count <= quiet_count + 1'b1;
-
-            if (lock && (run_next == 7'(LOST_RUN) || word_at_end)) begin
                 lock        <= 1'b0;
-                lost        <= 1'b1;
-                quiet_count <= '0;
-            end else if (!acquire && run_next <= 7'(QUIET_RUN)
-                         && quiet_count == 7'(LOCK_CYCLES - 1)) begin
-                lock <= 1'b1;
+            end else if (fine_active) begin
+                run_length <= run_next;
+
+                if (acquire || run_next > 7'(QUIET_RUN))
+                    quiet_count <= '0;
+                else if (quiet_count != 7'(LOCK_CYCLES))
+                    quiet_count <= quiet_count + 1'b1;
+
+                if (lock && (run_next == 7'(LOST_RUN) || word_at_end)) begin
+                    lock        <= 1'b0;
+                    loss_pulse  <= 1'b1;
+                    quiet_count <= '0;
+                end else if (!acquire && run_next <= 7'(QUIET_RUN)
+                             && quiet_count == 7'(LOCK_CYCLES - 1)) begin
+                    lock <= 1'b1;
+                end
             end
         end
 

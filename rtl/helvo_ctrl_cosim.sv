@@ -8,14 +8,13 @@
 // also their order here. The first net of the instance is the MSB of each word.
 
 module helvo_ctrl_cosim #(
-    parameter logic [2:0]  PRESET_BAND     = 3'd4,
+    parameter int          PRESET_BAND     = -1,
     parameter logic [5:0]  PRESET_COARSE   = 6'd32,
     parameter logic [5:0]  PRESET_FINE     = 6'd16,
     parameter int          PRESET_INTEGRAL = int'(PRESET_FINE) * 256,
     parameter logic [7:0]  PRESET_DSM      = 8'd0,
     parameter bit          PRESET_LOCKED   = 1'b0,
     parameter logic [2:0]  N_DIV           = 3'd6,
-    parameter logic [31:0] DIV_WORDS       = 32'h64_83_11_04,
     parameter int          RUN_DELAY       = 8,
     parameter bit          TRACE_STATE     = 1'b0
 ) (
@@ -79,7 +78,6 @@ module helvo_ctrl_cosim #(
         .PRESET_DSM      (PRESET_DSM),
         .PRESET_LOCKED   (PRESET_LOCKED),
         .N_DIV           (N_DIV),
-        .DIV_WORDS       (DIV_WORDS),
         .RUN_DELAY       (RUN_DELAY)
     ) ctrl (
         .clk_ref    (clk_ref),

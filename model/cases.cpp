@@ -1,0 +1,535 @@
+// ============================================================================
+// cases.cpp : logic bench cases and cold-start lock time
+// ============================================================================
+#include "system.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <sstream>
+
+namespace helvo {
+
+namespace {
+
+constexpr int    status_addr  = 7;
+constexpr int    n_addr       = 4;
+constexpr int    lock_bit     = 1;
+constexpr int    lost_bit     = 2;
+constexpr int    cal_fail_bit = 4;
+constexpr int    refused_bit  = 8;
+constexpr double lock_limit_us = 20;
+
+// Code nearest a target at 27 C, counting fine 16 as the code's centre
+struct Nearest {
+    int    band   = 0;
+    int    coarse = 0;
+    double step   = 0;   // fractional coarse step there
+};
+
+Nearest nearest_code(const DcoTable& table, double target_mhz)
+{
+    Nearest best;
+    double distance = 1e300;
+    for (int band = 0; band < DcoTable::bands; ++band)
+        for (int coarse = 0; coarse < DcoTable::coarse_codes; ++coarse) {
+            const double d = std::fabs(std::log(table.mhz(band, coarse, 16) / target_mhz));
+            if (d < distance) {
+                distance = d;
+                best = {band, coarse, table.coarse_step(band, coarse)};
+            }
+        }
+    return best;
+}
+
+// Scale that puts a code's fine 16 on the target
+double centre_scale(const DcoTable& table, int band, int coarse, double target_mhz)
+{
+    return target_mhz / table.mhz(band, coarse, 16);
+}
+
+Scenario cold(double scale, double phase, int cycles)
+{
+    Scenario scenario;
+    scenario.scale = scale;
+    scenario.start_phase = phase;
+    scenario.cycles = cycles;
+    return scenario;
+}
+
+// The code that the fine loop started from
+bool start_code(const SystemResult& result, int& band, int& coarse)
+{
+    for (const Frame& frame : result.frames)
+        if (frame.cycle == result.fine_start_cycle) {
+            band = frame.band;
+            coarse = frame.coarse;
+            return true;
+        }
+    return false;
+}
+
+bool any(const SystemResult& result, int from, int to, int CycleState::*field)
+{
+    for (int k = std::max(from, 0); k < std::min<int>(to, result.cycles.size()); ++k)
+        if (result.cycles[k].*field)
+            return true;
+    return false;
+}
+
+// Largest |time error| and its peak-to-peak over compared cycles
+struct Excursion {
+    double peak_ps = 0;
+    double pp_ps   = 0;
+    int    samples = 0;
+};
+
+Excursion excursion(const SystemResult& result, int from, int to)
+{
+    Excursion e;
+    double low = 1e300, high = -1e300;
+    for (int k = std::max(from, 0); k < std::min<int>(to, result.cycles.size()); ++k) {
+        const CycleState& c = result.cycles[k];
+        if (!c.compared)
+            continue;
+        e.peak_ps = std::max(e.peak_ps, std::fabs(c.error_ps));
+        low = std::min(low, c.error_ps);
+        high = std::max(high, c.error_ps);
+        ++e.samples;
+    }
+    if (e.samples > 0)
+        e.pp_ps = high - low;
+    return e;
+}
+
+// Mean frequency error over the last cycles, from the time error's drift
+double final_error_ppm(const SystemResult& result, double ref_mhz, int span)
+{
+    const int last = static_cast<int>(result.cycles.size()) - 1;
+    if (last - span < 0 || !result.cycles[last].compared || !result.cycles[last - span].compared)
+        return 1e9;
+    const double drift = result.cycles[last].error_ps - result.cycles[last - span].error_ps;
+    return drift * 1e-12 / (span / (ref_mhz * 1e6)) * 1e6;
+}
+
+// ---------------------------------------------------------------- case printing
+
+class Report {
+public:
+    Report(std::ostream& out, CaseCount& count) : out_(out), count_(count) {}
+
+    void start(const std::string& name)
+    {
+        name_ = name;
+        misses_.clear();
+        ++count_.cases;
+    }
+
+    void check(bool condition, const std::string& reason)
+    {
+        if (condition)
+            return;
+        ++count_.failures;
+        misses_.push_back(reason);
+    }
+
+    void figure(const std::string& name, double value)
+    {
+        out_ << std::left << std::setw(36) << name_ + "_" + name << " = " << value << "\n";
+    }
+
+    void finish()
+    {
+        if (misses_.empty())
+            out_ << "# case " << name_ << ": pass\n";
+        for (const auto& reason : misses_)
+            out_ << "# case " << name_ << ": miss, " << reason << "\n";
+    }
+
+private:
+    std::ostream&            out_;
+    CaseCount&               count_;
+    std::string              name_;
+    std::vector<std::string> misses_;
+};
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text << std::setprecision(4) << value;
+    return text.str();
+}
+
+// ---------------------------------------------------------------- cold start
+
+void cold_start_case(Report& report, const LoopParams& params, const DcoTable& table, int n)
+{
+    const double target = n * params.ref_mhz;
+    const Nearest code = nearest_code(table, target);
+    report.start("cold_n" + std::to_string(n));
+
+    // Half a coarse step off the centre of the nearest code
+    Scenario scenario = cold(centre_scale(table, code.band, code.coarse, target) * (1 + code.step / 2),
+                             0.37, 1500);
+    if (n != 18)
+        scenario.accesses.push_back({5, n_addr, n - 12, true});
+    const SystemResult result = run_system(params, table, scenario);
+
+    int band = -1, coarse = -1;
+    const bool started = start_code(result, band, coarse);
+    report.check(started, "the fine loop never started");
+    report.check(std::fabs(result.target_mhz - target) < 1e-9, "n_div gives " + number(result.target_mhz) + " MHz");
+    report.check(result.lock_cycle >= 0, "no lock in " + std::to_string(scenario.cycles) + " cycles");
+    report.check(result.lock_us >= 0 && result.lock_us <= lock_limit_us,
+                 "lock after " + number(result.lock_us) + " us");
+    report.check(!any(result, 0, scenario.cycles, &CycleState::lost), "lost was set");
+    report.check(!any(result, 0, scenario.cycles, &CycleState::cal_fail), "cal_fail was set");
+    report.check(result.cycles.back().out_run && result.cycles.back().lock, "out_run or lock low at the end");
+    const double ppm = final_error_ppm(result, params.ref_mhz, 200);
+    report.check(std::fabs(ppm) < 50, "frequency error " + number(ppm) + " ppm at the end");
+    if (started) {
+        report.figure("band", band);
+        report.figure("coarse", coarse);
+    }
+    report.figure("lock_us", result.lock_us);
+    report.figure("error_ppm", ppm);
+    report.finish();
+}
+
+// ---------------------------------------------------------------- search trials
+
+// The first trial (band 4, coarse 0, fine 8) is put the given number of
+// coarse steps fast or slow of the target. Its frame must decide right from
+// half a step on, and every search must leave the target inside the fine
+// range of the code it ends on.
+void search_case(Report& report, const LoopParams& params, const DcoTable& table)
+{
+    const double target = 18 * params.ref_mhz;
+    const double step = table.coarse_step(4, 0);
+    report.start("search_trials");
+    int runs = 0, quarter_right = 0, quarter_runs = 0, worst_frames = 0;
+
+    for (double steps : {0.25, 0.5, 1.0, 2.0, 20.0})
+        for (int sign : {1, -1})
+            for (double phase : {0.0, 0.25, 0.5, 0.75}) {
+                const double trial = target * std::pow(1 + step, sign * steps);
+                Scenario scenario = cold(trial / table.mhz(4, 0, 8), phase, 750);
+                const SystemResult result = run_system(params, table, scenario);
+                ++runs;
+                const std::string name = std::string(sign > 0 ? "fast " : "slow ") + number(steps)
+                                         + " steps, phase " + number(phase);
+
+                int next_word = -1;
+                for (const Frame& frame : result.frames)
+                    if (frame.band != 4 || frame.coarse != 0) {
+                        next_word = frame.band * 64 + frame.coarse;
+                        break;
+                    }
+                const bool kept = next_word == 384;
+                const bool right = (sign > 0) != kept && (next_word == 384 || next_word == 128);
+                if (steps < 0.5) {
+                    ++quarter_runs;
+                    quarter_right += right;
+                } else {
+                    report.check(right, name + ": first frame decided wrong");
+                }
+
+                int band = -1, coarse = -1;
+                if (!start_code(result, band, coarse)) {
+                    report.check(false, name + ": the fine loop never started");
+                    continue;
+                }
+                const double low = scenario_mhz(table, scenario, band, coarse, 0, 27);
+                const double high = scenario_mhz(table, scenario, band, coarse, 32, 27);
+                report.check(low <= target && target <= high,
+                             name + ": ends at band " + std::to_string(band) + " coarse "
+                             + std::to_string(coarse) + ", " + number(low) + " to " + number(high) + " MHz");
+                worst_frames = std::max<int>(worst_frames, result.frames.size());
+            }
+    report.figure("runs", runs);
+    report.figure("quarter_step_right", quarter_right);
+    report.figure("quarter_step_runs", quarter_runs);
+    report.figure("most_releases", worst_frames);
+    report.finish();
+}
+
+// ---------------------------------------------------------------- out of range
+
+void range_case(Report& report, const LoopParams& params, const DcoTable& table)
+{
+    report.start("out_of_range");
+    const double target = 18 * params.ref_mhz;
+    const double top = table.mhz(7, 63, 32);
+    const double bottom = table.mhz(0, 0, 0);
+    const std::pair<const char*, double> runs[] = {
+        {"too slow", 0.9 * target / top},
+        {"too fast", 1.1 * target / bottom},
+    };
+    for (const auto& [name, scale] : runs) {
+        const SystemResult result = run_system(params, table, cold(scale, 0.5, 700));
+        report.check(result.cycles.back().cal_fail, std::string(name) + ": cal_fail low");
+        report.check(!any(result, 0, 700, &CycleState::lock), std::string(name) + ": lock was set");
+        report.check(!any(result, 0, 700, &CycleState::out_run), std::string(name) + ": out_run was set");
+        report.check(result.fine_start_cycle < 0, std::string(name) + ": the fine loop started");
+    }
+    report.finish();
+}
+
+// ---------------------------------------------------------------- disturbances after lock
+
+struct Locked {
+    Scenario     scenario;
+    SystemResult first;
+};
+
+// A cold start that locks, and the cycle of its lock for placing events
+Locked locked_start(const LoopParams& params, const DcoTable& table, int cycles)
+{
+    const double target = 18 * params.ref_mhz;
+    const Nearest code = nearest_code(table, target);
+    Locked locked{cold(centre_scale(table, code.band, code.coarse, target), 0.61, cycles), {}};
+    Scenario probe = locked.scenario;
+    probe.stop_after_lock = 0;
+    probe.cycles = 1500;
+    locked.first = run_system(params, table, probe);
+    if (locked.first.lock_cycle < 0)
+        throw ModelError("the cold start at N = 18 never locked, so the cases after lock cannot run");
+    return locked;
+}
+
+void phase_step_case(Report& report, const LoopParams& params, const DcoTable& table)
+{
+    report.start("phase_step");
+    Locked locked = locked_start(params, table, 0);
+    const int step = locked.first.lock_cycle + 100;
+    locked.scenario.cycles = step + 800;
+    locked.scenario.ref_step_cycle = step;
+    locked.scenario.ref_step_ps = 500;
+    const SystemResult result = run_system(params, table, locked.scenario);
+    const Excursion e = excursion(result, step, step + 800);
+    report.check(!any(result, 0, step + 800, &CycleState::lost), "lost was set");
+    report.check(result.cycles.back().lock, "not in lock at the end");
+    report.check(e.samples > 700, "only " + std::to_string(e.samples) + " comparisons after the step");
+    report.figure("peak_error_ps", e.peak_ps);
+    report.finish();
+}
+
+// lost must rise, stay up until the status register is read, and the read
+// must return it.
+void loss_case(Report& report, const std::string& name, const LoopParams& params,
+               const DcoTable& table, bool stop)
+{
+    report.start(name);
+    Locked locked = locked_start(params, table, 0);
+    const int event = locked.first.lock_cycle + 100;
+    const int read = event + 600;
+    locked.scenario.cycles = read + 20;
+    if (stop) {
+        // The reference stops for 2 us and comes back at another phase.
+        locked.scenario.ref_stop_cycle = event;
+        locked.scenario.ref_stop_cycles = 80;
+        locked.scenario.ref_step_cycle = event;
+        locked.scenario.ref_step_ps = 9000;
+    } else {
+        locked.scenario.jump_cycle = event;
+        locked.scenario.jump_ppm = 10000;
+    }
+    locked.scenario.accesses.push_back({read, status_addr, 0, false});
+    locked.scenario.accesses.push_back({read + 2, status_addr, 0, false});
+    const SystemResult result = run_system(params, table, locked.scenario);
+
+    int first_lost = -1;
+    for (int k = event; k < read; ++k)
+        if (result.cycles[k].lost) {
+            first_lost = k;
+            break;
+        }
+    report.check(!any(result, 0, event, &CycleState::lost), "lost before the event");
+    report.check(first_lost >= 0, "lost never set");
+    bool held = first_lost >= 0;
+    for (int k = std::max(first_lost, 0); k < read && held; ++k)
+        held = result.cycles[k].lost;
+    report.check(held, "lost fell before the status read");
+    report.check(result.reads.size() == 2, "the status reads were not taken");
+    if (result.reads.size() == 2) {
+        report.check(result.reads[0] & lost_bit, "the status read did not return lost");
+        report.check(!(result.reads[1] & lost_bit) && !result.cycles[read + 1].lost,
+                     "lost not cleared by the read");
+    }
+    report.figure("cycles_to_lost", first_lost < 0 ? -1 : first_lost - event);
+    report.finish();
+}
+
+// ---------------------------------------------------------------- refused writes
+
+void write_case(Report& report, const LoopParams& params, const DcoTable& table)
+{
+    report.start("refused_write");
+    Locked locked = locked_start(params, table, 0);
+    const int t = locked.first.lock_cycle + 20;
+    Scenario& s = locked.scenario;
+    s.cycles = t + 80;
+    s.levels = {{t, 1}, {t + 30, 3}};
+    s.accesses = {
+        {t + 10, 1, 0x10, true},            // entry in use: refused
+        {t + 12, status_addr, 0, false},    // read 0: refused set
+        {t + 13, status_addr, 0, false},    // read 1: cleared by read 0
+        {t + 14, 2, 0x0d, true},            // entry 2 free: taken (n = 13)
+        {t + 16, 0, 0x40 | 50, true},       // fallback n = 50 is not a ratio: refused
+        {t + 17, status_addr, 0, false},    // read 2
+        {t + 32, 1, 0x12, true},            // entry 1 left 2 cycles ago: refused
+        {t + 33, status_addr, 0, false},    // read 3
+        {t + 36, 1, 0x12, true},            // left 6 cycles ago: taken (n = 18)
+        {t + 37, status_addr, 0, false},    // read 4
+        {t + 40, 1, 0, false},              // read 5: entry 1
+    };
+    const SystemResult result = run_system(params, table, s);
+    const auto& r = result.reads;
+    report.check(r.size() == 6, "only " + std::to_string(r.size()) + " reads taken");
+    if (r.size() == 6) {
+        report.check(r[0] & refused_bit, "the write to the entry in use was not flagged");
+        report.check(!(r[1] & refused_bit), "the flag was not cleared by the read");
+        report.check(r[2] & refused_bit, "the write of a ratio that does not exist was not flagged");
+        report.check(r[3] & refused_bit, "the write to the entry left 2 cycles ago was not flagged");
+        report.check(!(r[4] & refused_bit), "the write to the entry left 6 cycles ago was flagged");
+        report.check(r[5] == 0x12, "entry 1 reads " + std::to_string(r[5]) + ", not 18");
+        report.check((r[0] & lock_bit) && !(r[4] & lost_bit) && !(r[4] & cal_fail_bit),
+                     "lock or status changed by the writes");
+    }
+    const uint32_t before = result.div_words[t + 9];
+    report.check(before == 0x64831104u, "reset words are not 32'h64831104");
+    report.check(result.div_words[t + 11] == before, "the refused write changed div_words");
+    // n = 13: D 2, M 1, reverse 3. n = 18: D 2, M 1, forward 2.
+    report.check(((result.div_words[t + 15] >> 16) & 0xff) == 0x03, "entry 2 did not decode to 8'h03");
+    report.check(((result.div_words[t + 38] >> 8) & 0xff) == 0x12, "entry 1 did not decode to 8'h12");
+    report.check(((result.div_words[t + 17]) & 0xff) == 0x04, "the refused fallback write changed word 0");
+    report.finish();
+}
+
+// ---------------------------------------------------------------- temperature ramp
+
+// Cold start at -40 C, then to 125 C and back. The fixed-code drift is set
+// so that the ramp moves the code by three and a half coarse steps, and
+// every coarse step is step_error units off the nominal 16.
+void ramp_case(Report& report, const std::string& name, const LoopParams& params,
+               const DcoTable& table, double step_error, bool at_band_edge)
+{
+    report.start(name);
+    const double target = 18 * params.ref_mhz;
+    const int ramp = 60000;
+    const int hold = 3000;
+
+    // The lock point is a mid-band code, or the bottom of the band whose
+    // lower neighbour overlaps it least, so the drift needs the edge.
+    int band = 0, coarse = 0;
+    if (at_band_edge) {
+        double least = 1e300;
+        for (int b = 1; b < DcoTable::bands; ++b) {
+            const double overlap = table.mhz(b - 1, 63, 16) / table.mhz(b, 0, 16);
+            if (overlap < least) {
+                least = overlap;
+                band = b;
+            }
+        }
+        coarse = 1;
+    } else {
+        const Nearest code = nearest_code(table, target);
+        band = code.band;
+        coarse = 32;
+    }
+    const double step = table.coarse_step(band, coarse);
+    const double drift = std::pow(1 + step, 3.5) - 1;
+
+    Scenario s;
+    s.step_error = step_error;
+    s.step_error_centre = coarse;
+    s.temp_ppm_per_c = drift / 165 * 1e6;
+    s.start_phase = 0.2;
+    // Lock at -40 C puts the target on fine 16 of the chosen code.
+    s.scale = 1;
+    s.scale = target / scenario_mhz(table, s, band, coarse, 16, -40);
+    s.temperature = {{0, -40}, {3000, -40}, {3000 + ramp, 125}, {3000 + ramp + hold, 125},
+                     {3000 + 2 * ramp + hold, -40}};
+    s.cycles = 3000 + 2 * ramp + 2 * hold;
+    const SystemResult result = run_system(params, table, s);
+
+    int carries_down = 0, carries_up = 0, band_moves = 0, lowest = 99, highest = -1;
+    for (std::size_t k = 1; k < result.cycles.size(); ++k) {
+        const CycleState& a = result.cycles[k - 1];
+        const CycleState& b = result.cycles[k];
+        if (k < static_cast<std::size_t>(std::max(result.lock_cycle, 0)))
+            continue;
+        carries_up += b.coarse > a.coarse;
+        carries_down += b.coarse < a.coarse;
+        band_moves += b.band != a.band;
+        lowest = std::min(lowest, b.coarse);
+        highest = std::max(highest, b.coarse);
+    }
+    const Excursion e = excursion(result, result.lock_cycle, s.cycles);
+    report.check(result.lock_cycle >= 0 && result.lock_cycle < 3000, "no lock before the ramp");
+    report.check(!any(result, 0, s.cycles, &CycleState::lost), "lost was set");
+    report.check(result.cycles.back().lock, "not in lock at the end");
+    report.check(carries_down >= 3 && carries_up >= 3,
+                 std::to_string(carries_down) + " carries down and " + std::to_string(carries_up)
+                 + " up, not three each way");
+    report.figure("excursion_pp_ps", e.pp_ps);
+    report.figure("excursion_peak_ps", e.peak_ps);
+    report.figure("carries_down", carries_down);
+    report.figure("carries_up", carries_up);
+    report.figure("coarse_low", lowest);
+    report.figure("coarse_high", highest);
+    report.figure("band_moves", band_moves);
+    report.figure("drift_ppm_per_c", s.temp_ppm_per_c);
+    report.finish();
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------- entry points
+
+LockTime cold_start_lock_time(const LoopParams& params, const DcoTable& table, int targets, int phases)
+{
+    if (targets < 1 || phases < 1)
+        throw ModelError("the lock time needs at least one target and one phase");
+    const double target = 18 * params.ref_mhz;
+    const Nearest code = nearest_code(table, target);
+    const double base = centre_scale(table, code.band, code.coarse, target);
+    LockTime worst;
+    for (int i = 0; i < targets; ++i)
+        for (int j = 0; j < phases; ++j) {
+            Scenario scenario = cold(base * std::pow(1 + code.step, (i + 0.5) / targets - 0.5),
+                                     static_cast<double>(j) / phases, 2000);
+            scenario.stop_after_lock = 0;
+            const SystemResult result = run_system(params, table, scenario);
+            if (result.lock_cycle < 0)
+                throw ModelError("no lock within 2000 reference cycles at target " + std::to_string(i)
+                                 + " and start phase " + std::to_string(j));
+            ++worst.runs;
+            if (result.lock_us > worst.worst_us) {
+                worst.worst_us = result.lock_us;
+                worst.scale = scenario.scale;
+                worst.phase = scenario.start_phase;
+            }
+        }
+    return worst;
+}
+
+CaseCount run_logic_cases(const LoopParams& params, const DcoTable& table, std::ostream& out)
+{
+    CaseCount count;
+    Report report(out, count);
+    cold_start_case(report, params, table, 18);
+    cold_start_case(report, params, table, 12);
+    search_case(report, params, table);
+    range_case(report, params, table);
+    phase_step_case(report, params, table);
+    loss_case(report, "stopped_reference", params, table, true);
+    loss_case(report, "frequency_jump", params, table, false);
+    write_case(report, params, table);
+    ramp_case(report, "ramp_plus4", params, table, 4, false);
+    ramp_case(report, "ramp_minus4", params, table, -4, false);
+    ramp_case(report, "ramp_band_edge", params, table, 4, true);
+    return count;
+}
+
+}  // namespace helvo
