@@ -14,6 +14,7 @@ namespace {
 
 constexpr int    status_addr  = 7;
 constexpr int    n_addr       = 4;
+constexpr int    ratio_addr   = 8;
 constexpr int    lock_bit     = 1;
 constexpr int    lost_bit     = 2;
 constexpr int    cal_fail_bit = 4;
@@ -75,31 +76,6 @@ bool any(const SystemResult& result, int from, int to, int CycleState::*field)
         if (result.cycles[k].*field)
             return true;
     return false;
-}
-
-// Largest |time error| and its peak-to-peak over compared cycles
-struct Excursion {
-    double peak_ps = 0;
-    double pp_ps   = 0;
-    int    samples = 0;
-};
-
-Excursion excursion(const SystemResult& result, int from, int to)
-{
-    Excursion e;
-    double low = 1e300, high = -1e300;
-    for (int k = std::max(from, 0); k < std::min<int>(to, result.cycles.size()); ++k) {
-        const CycleState& c = result.cycles[k];
-        if (!c.compared)
-            continue;
-        e.peak_ps = std::max(e.peak_ps, std::fabs(c.error_ps));
-        low = std::min(low, c.error_ps);
-        high = std::max(high, c.error_ps);
-        ++e.samples;
-    }
-    if (e.samples > 0)
-        e.pp_ps = high - low;
-    return e;
 }
 
 // Mean frequency error over the last cycles, from the time error's drift
@@ -196,6 +172,39 @@ void cold_start_case(Report& report, const LoopParams& params, const DcoTable& t
     report.finish();
 }
 
+// Every N, targets across one coarse step and DCO start phases across one
+// period: each must lock within the limit, and none may set lost.
+void cold_sweep_case(Report& report, const LoopParams& params, const DcoTable& table)
+{
+    report.start("cold_sweep");
+    const int targets = 8, phases = 4;
+    double worst_us = 0;
+    int runs = 0;
+    for (int n = 12; n <= 18; ++n) {
+        const double target = n * params.ref_mhz;
+        const Nearest code = nearest_code(table, target);
+        const double base = centre_scale(table, code.band, code.coarse, target);
+        for (int i = 0; i < targets; ++i)
+            for (int j = 0; j < phases; ++j) {
+                Scenario scenario = cold(base * std::pow(1 + code.step, (i + 0.5) / targets - 0.5),
+                                         (j + 0.5) / phases, 1600);
+                if (n != 18)
+                    scenario.accesses.push_back({5, n_addr, n - 12, true});
+                const SystemResult result = run_system(params, table, scenario);
+                ++runs;
+                const std::string name = "N = " + std::to_string(n) + ", target " + std::to_string(i)
+                                         + ", phase " + std::to_string(j);
+                report.check(result.lock_us >= 0 && result.lock_us <= lock_limit_us,
+                             name + ": lock after " + number(result.lock_us) + " us");
+                report.check(!any(result, 0, scenario.cycles, &CycleState::lost), name + ": lost was set");
+                worst_us = std::max(worst_us, result.lock_us < 0 ? 1e9 : result.lock_us);
+            }
+    }
+    report.figure("runs", runs);
+    report.figure("worst_lock_us", worst_us);
+    report.finish();
+}
+
 // ---------------------------------------------------------------- search trials
 
 // The first trial (band 4, coarse 0, fine 8) is put the given number of
@@ -211,7 +220,7 @@ void search_case(Report& report, const LoopParams& params, const DcoTable& table
 
     for (double steps : {0.25, 0.5, 1.0, 2.0, 20.0})
         for (int sign : {1, -1})
-            for (double phase : {0.0, 0.25, 0.5, 0.75}) {
+            for (double phase : {0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875}) {
                 const double trial = target * std::pow(1 + step, sign * steps);
                 Scenario scenario = cold(trial / table.mhz(4, 0, 8), phase, 750);
                 const SystemResult result = run_system(params, table, scenario);
@@ -440,9 +449,12 @@ void ramp_case(Report& report, const std::string& name, const LoopParams& params
     const double step = table.coarse_step(band, coarse);
     const double drift = std::pow(1 + step, 3.5) - 1;
 
+    // The step error lies on the eight codes each way of the lock code. At
+    // the band edge the search moves the lock to the top of the band below,
+    // so the error is put there.
     Scenario s;
     s.step_error = step_error;
-    s.step_error_centre = coarse;
+    s.step_error_centre = at_band_edge ? 60 : coarse;
     s.temp_ppm_per_c = drift / 165 * 1e6;
     s.start_phase = 0.2;
     // Lock at -40 C puts the target on fine 16 of the chosen code.
@@ -451,6 +463,7 @@ void ramp_case(Report& report, const std::string& name, const LoopParams& params
     s.temperature = {{0, -40}, {3000, -40}, {3000 + ramp, 125}, {3000 + ramp + hold, 125},
                      {3000 + 2 * ramp + hold, -40}};
     s.cycles = 3000 + 2 * ramp + 2 * hold;
+    s.accesses.push_back({s.cycles - 2, ratio_addr, 0, false});
     const SystemResult result = run_system(params, table, s);
 
     int carries_down = 0, carries_up = 0, band_moves = 0, lowest = 99, highest = -1;
@@ -472,6 +485,14 @@ void ramp_case(Report& report, const std::string& name, const LoopParams& params
     report.check(carries_down >= 3 && carries_up >= 3,
                  std::to_string(carries_down) + " carries down and " + std::to_string(carries_up)
                  + " up, not three each way");
+    // The learned ratio against the step that the last carry crossed
+    const int last = result.cycles.back().coarse;
+    const double true_step = std::log(scenario_mhz(table, s, band, last + 1, 0, -40)
+                                      / scenario_mhz(table, s, band, last, 0, -40))
+                             / std::log(1 + table.fine_step(band, last));
+    const double learned = result.reads.empty() ? -1 : result.reads.back() / 8.0;
+    report.check(std::fabs(learned - true_step) < 2,
+                 "carry ratio " + number(learned) + " units against a step of " + number(true_step));
     report.figure("excursion_pp_ps", e.pp_ps);
     report.figure("excursion_peak_ps", e.peak_ps);
     report.figure("carries_down", carries_down);
@@ -479,6 +500,8 @@ void ramp_case(Report& report, const std::string& name, const LoopParams& params
     report.figure("coarse_low", lowest);
     report.figure("coarse_high", highest);
     report.figure("band_moves", band_moves);
+    report.figure("carry_ratio_units", learned);
+    report.figure("coarse_step_units", true_step);
     report.figure("drift_ppm_per_c", s.temp_ppm_per_c);
     report.finish();
 }
@@ -486,6 +509,25 @@ void ramp_case(Report& report, const std::string& name, const LoopParams& params
 }  // namespace
 
 // ---------------------------------------------------------------- entry points
+
+Excursion excursion(const SystemResult& result, int from, int to)
+{
+    Excursion e;
+    double low = 1e300, high = -1e300;
+    for (int k = std::max(from, 0); k < std::min<int>(to, result.cycles.size()); ++k) {
+        const CycleState& c = result.cycles[k];
+        if (!c.compared)
+            continue;
+        e.peak_ps = std::max(e.peak_ps, std::fabs(c.error_ps));
+        low = std::min(low, c.error_ps);
+        high = std::max(high, c.error_ps);
+        ++e.samples;
+    }
+    if (e.samples > 0)
+        e.pp_ps = high - low;
+    return e;
+}
+
 
 LockTime cold_start_lock_time(const LoopParams& params, const DcoTable& table, int targets, int phases)
 {
@@ -520,6 +562,7 @@ CaseCount run_logic_cases(const LoopParams& params, const DcoTable& table, std::
     Report report(out, count);
     cold_start_case(report, params, table, 18);
     cold_start_case(report, params, table, 12);
+    cold_sweep_case(report, params, table);
     search_case(report, params, table);
     range_case(report, params, table);
     phase_step_case(report, params, table);

@@ -111,6 +111,16 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
 double scenario_mhz(const DcoTable& table, const Scenario& scenario, int band, int coarse,
                     double fine, double celsius);
 
+// Largest |time error| and its peak-to-peak over the compared cycles from
+// from to to
+struct Excursion {
+    double peak_ps = 0;
+    double pp_ps   = 0;
+    int    samples = 0;
+};
+
+Excursion excursion(const SystemResult& result, int from, int to);
+
 // ---------------------------------------------------------------- cases
 
 struct LockTime {

@@ -2,6 +2,7 @@
 // tests.cpp : known-answer tests for the loop model
 // ============================================================================
 #include "loop_model.hpp"
+#include "system.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -229,6 +230,184 @@ void test_loop()
     check(jump.lock[299] && loss < jump.lock.size() && !jump.lock[loss], "lock cleared by the loss");
 }
 
+
+// ---------------------------------------------------------------- DCO table
+
+// A table of every code with f0 = 100 + band + coarse / 100 and f32 = f0 + 1
+std::string small_table(const std::string& replace_row = "", const std::string& with = "")
+{
+    std::ostringstream text;
+    text << "# made here\nband coarse fine f_mhz\n";
+    for (int band = 0; band < 8; ++band)
+        for (int coarse = 0; coarse < 64; ++coarse)
+            for (int fine : {0, 32}) {
+                std::ostringstream row;
+                row << band << ' ' << coarse << ' ' << fine << ' '
+                    << 100 + band + coarse / 100.0 + (fine ? 1 : 0);
+                text << (row.str().rfind(replace_row, 0) == 0 && !replace_row.empty() ? with : row.str())
+                     << "\n";
+            }
+    return text.str();
+}
+
+void test_table()
+{
+    const DcoTable table = read_dco_table(cases + "/tt.table");
+    near(table.f0[0][0], 203.211185, 1e-9, "table first row");
+    near(table.f32[7][63], 952.60092, 1e-9, "table last row");
+    near(table.mhz(6, 3, 16), (718.588 + 722.718) / 2, 2e-3, "table fine 16 halfway");
+
+    const DcoTable made = parse_dco_table(small_table(), "t");
+    near(made.mhz(2, 50, 8), 102.5 + 0.25, 1e-12, "fine interpolation");
+    near(made.fine_step(2, 50), 1.0 / 32 / 102.5, 1e-15, "fine step");
+    near(made.coarse_step(2, 50), 102.51 / 102.5 - 1, 1e-15, "coarse step up");
+    near(made.coarse_step(2, 63), 102.63 / 102.62 - 1, 1e-15, "coarse step at the top");
+
+    expect_error([] { read_dco_table(cases + "/none.table"); }, "cannot open", "table missing file");
+    expect_error([] { read_dco_table(cases + "/garbled.table"); }, "'207.4MHz' is not a number",
+                 "table garbled number");
+    expect_error([] { parse_dco_table("0 0 0 100\n", "t"); }, "must start with the header",
+                 "table without header");
+    expect_error([] { parse_dco_table("band coarse fine f_mhz\n", "t"); }, "band 0 coarse 0 lacks",
+                 "table without rows");
+    expect_error([] { parse_dco_table(small_table("3 7 32 ", ""), "t"); }, "band 3 coarse 7 lacks",
+                 "table missing row");
+    expect_error([] { parse_dco_table(small_table("3 7 32 ", "3 7 0 103.07"), "t"); }, "given twice",
+                 "table repeated row");
+    expect_error([] { parse_dco_table(small_table("3 7 32 ", "3 7 16 104"), "t"); }, "0 or 32",
+                 "table fine 16");
+    expect_error([] { parse_dco_table(small_table("3 7 32 ", "8 7 32 104"), "t"); }, "band 8",
+                 "table band 8");
+    expect_error([] { parse_dco_table(small_table("3 7 32 ", "3 7 32 103"), "t"); },
+                 "band 3 coarse 7 is not faster", "table fine 32 slower");
+    expect_error([] { parse_dco_table(small_table("3 7 32 ", "3 7 32 104 x"), "t"); },
+                 "a row needs", "table extra field");
+
+    Scenario s;
+    near(scenario_mhz(made, s, 2, 50, 8, 27), 102.75, 1e-12, "scenario at 27 C");
+    s.scale = 2;
+    s.temp_ppm_per_c = 100;
+    near(scenario_mhz(made, s, 2, 50, 8, 127), 2 * 102.75 * 1.01, 1e-9, "scenario warmer is faster");
+    near(scenario_mhz(made, s, 2, 50, 8, -73), 2 * 102.75 * 0.99, 1e-9, "scenario colder is slower");
+    Scenario err;
+    err.step_error = 4;
+    err.step_error_centre = 40;
+    near(scenario_mhz(made, err, 2, 42, 0, 27), 102.42 * (1 + made.fine_step(2, 42) * 8), 1e-9,
+         "step error two codes up");
+    near(scenario_mhz(made, err, 2, 20, 0, 27), 102.20 * (1 - made.fine_step(2, 20) * 32), 1e-9,
+         "step error held eight codes down");
+}
+
+// ---------------------------------------------------------------- cold start
+
+void test_cold_start()
+{
+    const LoopParams params = read_params(cases + "/tt.params");
+    const DcoTable table = read_dco_table(cases + "/tt.table");
+
+    Scenario s;
+    s.cycles = 1500;
+    s.start_phase = 0.3;
+    const SystemResult cold = run_system(params, table, s);
+    check(cold.frames.size() >= 10, "search frames and the fine start");
+    // reset synchroniser 2, power-up 40, settle 4
+    check(!cold.frames.empty() && cold.frames[0].cycle >= 44 && cold.frames[0].cycle <= 47,
+          "first release after the power-up",
+          cold.frames.empty() ? "" : "at cycle " + std::to_string(cold.frames[0].cycle));
+    check(cold.frames.size() > 1 && cold.frames[1].cycle - cold.frames[0].cycle == 33,
+          "a frame is 33 cycles");
+    check(cold.frames[0].band == 4 && cold.frames[0].coarse == 0 && cold.frames[0].fine == 16,
+          "first trial band 4 coarse 0 fine 16");
+    check(cold.lock_cycle > 0 && cold.lock_us > 10 && cold.lock_us < 20, "cold start locks",
+          "lock at " + std::to_string(cold.lock_us) + " us");
+    near(cold.target_mhz, 720, 1e-9, "target at N = 18");
+    bool lost = false, fail = false;
+    for (const CycleState& c : cold.cycles) {
+        lost = lost || c.lost;
+        fail = fail || c.cal_fail;
+    }
+    check(!lost && !fail, "no lost or cal_fail in a cold start");
+    const CycleState& last = cold.cycles.back();
+    const double f = scenario_mhz(table, s, last.band, last.coarse, last.fine + 0.5 * last.prop, 27);
+    near(f, 720, 720 * 2e-3, "locked code near 720 MHz");
+    check(last.out_run, "out_run after lock");
+
+    // The first frame decides the band's top bit: 20 coarse steps fast
+    // clears it, 20 slow keeps it.
+    for (int sign : {1, -1}) {
+        Scenario one;
+        one.cycles = 200;
+        one.scale = 720 * std::pow(1 + table.coarse_step(4, 0), 20 * sign) / table.mhz(4, 0, 16);
+        const SystemResult r = run_system(params, table, one);
+        check(r.frames.size() >= 2 && r.frames[1].band == (sign > 0 ? 2 : 6) && r.frames[1].coarse == 0,
+              sign > 0 ? "fast trial clears the bit" : "slow trial keeps the bit");
+    }
+
+    // A range that cannot reach the target ends at the end of the word.
+    for (double scale : {0.5, 4.0}) {
+        Scenario out;
+        out.cycles = 700;
+        out.scale = scale;
+        const SystemResult r = run_system(params, table, out);
+        const CycleState& end = r.cycles.back();
+        check(end.cal_fail && !end.lock && !end.out_run && r.fine_start_cycle < 0,
+              "cal_fail at scale " + std::to_string(scale));
+        check(scale < 1 ? end.band == 7 && end.coarse == 63 : end.band == 0 && end.coarse == 0,
+              "end word at scale " + std::to_string(scale));
+    }
+
+    // N written in the power-up gives 480 MHz.
+    Scenario low;
+    low.cycles = 1200;
+    low.accesses.push_back({5, 4, 0, true});
+    const SystemResult slow = run_system(params, table, low);
+    near(slow.target_mhz, 480, 1e-9, "target at N = 12");
+    const CycleState& end = slow.cycles.back();
+    near(scenario_mhz(table, low, end.band, end.coarse, end.fine + 0.5 * end.prop, 27), 480, 480 * 2e-3,
+         "locked code near 480 MHz");
+
+    // The reference 500 ps later makes the divided clock 500 ps early.
+    Scenario step = s;
+    step.cycles = cold.lock_cycle + 60;
+    step.ref_step_cycle = cold.lock_cycle + 50;
+    step.ref_step_ps = 500;
+    const SystemResult stepped = run_system(params, table, step);
+    const int k = step.ref_step_cycle;
+    near(stepped.cycles[k].error_ps - stepped.cycles[k - 1].error_ps, -500, 30, "reference step sign");
+
+    // A warming DCO is held by carries down.
+    Scenario warm = s;
+    warm.cycles = 20000;
+    warm.temp_ppm_per_c = 200;
+    warm.temperature = {{0, 27}, {2000, 27}, {20000, 60}};
+    const SystemResult warmed = run_system(params, table, warm);
+    check(warmed.cycles.back().coarse < cold.cycles.back().coarse, "warming moves coarse down");
+}
+
+// ---------------------------------------------------------------- figures of a run
+
+void test_excursion()
+{
+    SystemResult r;
+    for (double e : {5.0, -40.0, 12.0, 3.0}) {
+        CycleState c;
+        c.error_ps = e;
+        c.compared = true;
+        r.cycles.push_back(c);
+    }
+    r.cycles[3].compared = false;
+    Excursion e = excursion(r, 0, 4);
+    near(e.peak_ps, 40, 0, "excursion peak, negative");
+    near(e.pp_ps, 52, 0, "excursion peak to peak");
+    check(e.samples == 3, "excursion skips cycles without a comparison");
+    r.cycles[1].error_ps = 40;
+    r.cycles[2].error_ps = -12;
+    e = excursion(r, 0, 4);
+    near(e.peak_ps, 40, 0, "excursion peak, positive");
+    near(e.pp_ps, 52, 0, "excursion peak to peak, other order");
+    near(excursion(r, 2, 4).pp_ps, 0, 0, "excursion of one sample");
+}
+
 // ---------------------------------------------------------------- command line
 
 int run(const std::string& command)
@@ -244,6 +423,12 @@ void test_cli()
     check(run(binary + " " + cases + "/garbled.params") == 1, "cli garbled file fails");
     check(run(binary + " " + cases + "/tt.params --offset four") == 1, "cli garbled option fails");
     check(run(binary) == 2, "cli without arguments");
+    const std::string tables = " " + cases + "/tt.params " + cases;
+    check(run(binary + " lock" + tables + "/tt.table --targets 2 --phases 1") == 0, "cli lock time");
+    check(run(binary + " lock" + tables + "/none.table") == 1, "cli lock, missing table fails");
+    check(run(binary + " cases" + tables + "/garbled.table") == 1, "cli cases, garbled table fails");
+    check(run(binary + " cold" + tables + "/tt.table --speed 2") == 1, "cli cold, unknown option fails");
+    check(run(binary + " lock " + cases + "/tt.params") == 2, "cli lock without a table");
 }
 
 }  // namespace
@@ -259,7 +444,8 @@ int main(int argc, char** argv)
 
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"params", test_params}, {"dco", test_dco},   {"detector", test_detector},
-        {"figures", test_figures}, {"loop", test_loop}, {"cli", test_cli},
+        {"figures", test_figures}, {"loop", test_loop}, {"table", test_table},
+        {"cold start", test_cold_start}, {"excursion", test_excursion}, {"cli", test_cli},
     };
     for (const auto& [name, body] : groups) {
         try {
