@@ -56,8 +56,11 @@ module helvo_ctrl #(
     localparam int FRAME_REPEATS  = 2;
     localparam int EDGE_CODES     = 8;
     localparam int EDGE_BITS      = 4;
-    localparam int TRIAL_FINE     = 16;
     localparam int START_FINE     = 16;
+    // Trials run at the fine loop's start code. The restart leaves the
+    // divided clock up to a DCO period late, so a trial up to about a coarse
+    // step fast still reads slow, and the search ends one code high.
+    localparam int TRIAL_FINE     = START_FINE;
     localparam int RUN_COUNT_BITS = $clog2(RUN_DELAY + 1) + 1;
     localparam bit PRESET_START   = PRESET_BAND >= 0;
 

@@ -2,18 +2,18 @@
 
 ## 1. Design
 
-`helvo_model` is the event-driven loop model of the ADPLL. The loop logic is the Verilated `helvo_ctrl` itself, with its default parameters, so the model runs exactly the gears, carries, delta-sigma and lock rules of the RTL. The model supplies the analog parts around it: the DCO and feedback divider, the detector and the DAC delay.
+`helvo_model` is the event-driven loop model of the ADPLL. The loop logic is the Verilated `helvo_ctrl` itself, so the model runs exactly the sequencer, search, gears, carries, delta-sigma, lock rules and registers of the RTL. The model supplies the analog parts around it: the DCO and feedback divider, the detector and the DAC delay. It runs in two forms.
 
-The DCO frequency is a straight line in the position of the tuning word, counted in fine units:
+The preset form starts the logic in the fine loop from band 4, coarse 32 and fine 16 (a build with `PRESET_BAND=4`), with the DCO a straight line in the position of the tuning word, counted in fine units:
 
     u = coarse_step_units × coarse + fine + prop_weight_units × prop
     f = dco_mhz × (1 + fine_gain_ppm × 1e-6 × (u − u_preset))
 
-where `u_preset` is the position of the logic's code after reset. The band must not move, because the model has no band ratio. The DCO phase is advanced exactly between events, so a divided edge falls where the phase reaches the next multiple of N.
+where `u_preset` is the position of the preset code. The band must not move, because this form has no band ratio. It pairs divided and reference edges by count, so it holds no cycle slip, and a run whose divided edge never comes stops with a message.
 
-Each reference cycle runs as follows. On the rising edge the logic is clocked, and the divider is released on the edge where `div_run` is first seen high, with its first edge placed `phase_error_ps` after the next reference edge. On the falling edge the detector compares divided edge m with reference edge m, the decision goes to `bb_late` and the logic is clocked. A new code reaches the DCO `dac_delay_ns` after that edge. The detector flips at `offset_ps` and keeps its last decision inside a dead zone of `dead_zone_ps` around it. A divided edge that has not come by the falling edge counts as late.
+The table form runs the logic with its defaults, the cold start, and takes f from a DCO table (section 3) for every band, coarse and fine code. The DCO starts when `dco_en` rises, at a given start phase, and runs on while the divider is held. The divider is released on the rising reference edge where `div_run` is first seen high: it counts from the first DCO edge after `restart_delay_ps`, so its first edge comes N DCO periods later, late by the release delay plus up to one DCO period. The detector is a tri-state phase-frequency detector with an output latch. A pair of edges sets the latch by their order, a pair still open at the sample gives the order of the edge that opened it, and `div_run` low clears it. A fast DCO therefore reads early however many cycles it has gained, as the search needs.
 
-The model pairs divided and reference edges by count, so it holds no cycle slip, and a run whose divided edge never comes stops with a message. It has no noise and no temperature drift yet.
+In both forms each reference cycle runs as follows. On the rising edge the logic is clocked. On the falling edge the detector's decision goes to `bb_late` and the logic is clocked again. A new code reaches the DCO `dac_delay_ns` after that edge. The detector flips at `offset_ps` and keeps its last decision inside a dead zone of `dead_zone_ps` around it. The DCO phase is advanced exactly between events. There is no noise in either form.
 
 ## 2. Parameter file
 
@@ -22,21 +22,39 @@ The parameter file holds one `name value` pair a line, and `#` starts a comment.
 | Parameter | Unit | Typical at tt | Meaning |
 |---|---|---|---|
 | ref_mhz | MHz | 40 | reference frequency |
-| n_div | | 18 | feedback division, 12 to 18 |
-| dco_mhz | MHz | 720 | DCO at the logic's preset code |
-| fine_gain_ppm | ppm | 300 | frequency step of one fine unit |
-| coarse_step_units | fine units | 16 | coarse step |
+| n_div | | 18 | feedback division of the preset form, 12 to 18 |
+| dco_mhz | MHz | 720 | DCO at the preset code |
+| fine_gain_ppm | ppm | 300 | frequency step of one fine unit, preset form |
+| coarse_step_units | fine units | 16 | coarse step, preset form |
 | prop_weight_units | fine units | 0.5 | proportional unit |
 | dac_delay_ns | ns | 5 | code load to new frequency, under half a reference period |
 | dead_zone_ps | ps | 0.5 | detector dead zone |
 | offset_ps | ps | −1 | time error at which the decision flips |
-| phase_error_ps | ps | 500 | divided clock late at the first comparison |
+| phase_error_ps | ps | 500 | divided clock late at the first comparison, preset form |
+| restart_delay_ps | ps | 300 | divider release to the first DCO edge it counts, table form |
 
 The typical file is `tests/cases/model/tt.params`.
 
-## 3. Cases and figures
+## 3. DCO table
 
-`build/bin/helvo_model PARAMS` runs the standard cases below, and `make model-run` runs them on the typical file. `--offset UNITS`, `--latency CYCLES` or `--jump UNITS --jump-cycle N` runs one case instead, and `--trace FILE` writes its cycle-by-cycle table.
+The table is the file that `helvo_meas dcotable` writes from the dco bench: a header line `band coarse fine f_mhz`, then one row for each band (0 to 7), coarse code (0 to 63) and fine end code (0 and 32). Lines that start with `#` and blank lines are skipped. f is taken as linear in fine between fine 0 and 32, and the proportional unit adds `prop_weight_units` to fine. A missing, repeated or garbled row, a code out of range, or a code that is not faster at fine 32 than at fine 0 stops the model with a message that names the file and line.
+
+The typical table, `tests/cases/model/tt.table`, comes from the dco bench at tt, 1.80 V and 27 °C. Its first line names the run.
+
+A run of the table form can change the table as listed below.
+
+| Change | Effect on f |
+|---|---|
+| scale | every entry times the scale, to place the target against the codes |
+| temperature | times (1 + drift × (T − 27 °C)), with T piecewise linear in reference cycles |
+| step error | each coarse step within 8 codes of a centre code made longer by a number of fine units |
+| frequency jump | times (1 + jump) from a given cycle |
+
+The reference can be stopped for a number of cycles, or moved later by a phase step, and register accesses and `level_sync` changes can be given for any cycle.
+
+## 4. Preset cases and figures
+
+`build/bin/helvo_model PARAMS` runs the standard cases of the preset form below, and `make model-run` runs them on the typical file. `--offset UNITS`, `--latency CYCLES` or `--jump UNITS --jump-cycle N` runs one case instead, and `--trace FILE` writes its cycle-by-cycle table.
 
 | Case | DCO at the preset | Decision latency |
 |---|---|---|
@@ -57,6 +75,35 @@ Each case runs 600 decisions and prints the figures below as `case.figure = valu
 | runs_of_N | runs of N equal decisions over the same cycles, the first and last runs left out |
 | final_error_ppm | mean frequency error over the last 100 cycles |
 
-## 4. Building and tests
+## 5. Cold start and the logic bench
 
-`make model` verilates `rtl/helvo_ctrl.sv` into `build/model/verilated` and builds `build/bin/helvo_model`. `make model-test` builds and runs the known-answer tests, which read `tests/cases/model` and end with a line `N passed, M failed`.
+The table form has the three commands below. Each reads a parameter file and a DCO table.
+
+| Command | Prints |
+|---|---|
+| `helvo_model lock PARAMS TABLE [--targets 8] [--phases 4]` | `lock_us`, the worst cold-start lock time at N = 18 |
+| `helvo_model cases PARAMS TABLE` | the logic bench's figures, one `# case NAME:` line a case, `cases` and `failures` |
+| `helvo_model cold PARAMS TABLE [--scale X] [--phase P] [--n N] [--cycles C] [--trace FILE]` | one cold start, with its cycle-by-cycle table |
+
+`lock_us` is the time from the reset release to the falling edge on which `lock` rises, the worst over targets spread evenly across one coarse step around the code nearest 720 MHz and DCO start phases spread evenly across one period. A run that does not lock within 2,000 reference cycles stops the command with a message. `make model-lock` prints it for the typical table, and a corner bench gets its own figure by passing its own table.
+
+The logic bench (`benches/logic.sh`) runs the cases below on the typical table. A case passes when every check in it holds, and a failed check is listed with its reason.
+
+| Case | Run | Checks |
+|---|---|---|
+| cold_n18, cold_n12 | cold start, target half a coarse step from a code's centre, N written in the power-up for 12 | lock within 20 µs, no lost or cal_fail, out_run and lock at the end, under 50 ppm over the last 200 cycles |
+| cold_sweep | every N from 12 to 18, 8 targets across a coarse step, 4 start phases | lock within 20 µs and no lost, in every run |
+| search_trials | first trial 0.25, 0.5, 1, 2 and 20 coarse steps fast and slow, 8 start phases each | the first frame decides right from half a step on, and the target lies within the fine range of the search's end code in every run |
+| out_of_range | table scaled to 0.9 of 720 MHz at its top, and to 1.1 of it at its bottom | cal_fail, no lock, no out_run, no fine loop |
+| phase_step | cold start, then the reference 500 ps later, 100 cycles after lock | lost stays low, lock at the end |
+| stopped_reference | cold start, then the reference stopped for 2 µs and back 9 ns later | lost rises, stays up until the status read, the read returns it and clears it |
+| frequency_jump | cold start, then the DCO 1 % faster | as stopped_reference |
+| refused_write | writes with level_sync at 1, then at 3 | writes to the entry in use, left 2 cycles ago, or with no ratio are refused and flagged, others taken and decoded, the flag cleared by a read |
+| ramp_plus4, ramp_minus4 | cold start at −40 °C at a mid-band code, to 125 °C over 60,000 cycles and back, drift of 3.5 coarse steps, steps 4 units long or short | lost stays low, three carries each way, lock at the end, the carry ratio learned within 2 units of the step |
+| ramp_band_edge | as ramp_plus4, the target at coarse 1 of the band with the least overlap below it | as ramp_plus4 |
+
+The ramps compress the temperature range into 3 ms and take the drift that leaves 3.5 coarse steps over it (62 to 63 ppm/°C at tt), which is a stand-in for a bias with temperature correction. The plain bias drifts by 1.39 to 1.62 times over the range, more than a band.
+
+## 6. Building and tests
+
+`make model` verilates `rtl/helvo_ctrl.sv` twice, with its defaults into `build/model/verilated` (internal signals kept, because the table form reads where the fine loop starts) and with the preset into `build/model/verilated_preset`, and builds `build/bin/helvo_model`. `make model-test` builds and runs the known-answer tests, which read `tests/cases/model` and end with a line `N passed, M failed`.

@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-helvo_ctrl is the loop logic of the ADPLL, written in synthesisable SystemVerilog and clocked by the 40 MHz reference. This release contains the start-up sequence, the fine loop with its two gears, and the lock and loss-of-lock detectors. The coarse search and the register block are not implemented yet. Their ports are present, `cal_fail` is held low and every register reads as zero. Band, coarse and the fine loop's state start from preset parameters, so a run can also begin in lock where an earlier run left off.
+helvo_ctrl is the loop logic of the ADPLL, written in synthesisable SystemVerilog and clocked by the 40 MHz reference. After reset it powers up the bias and ring, finds band and coarse by a successive-approximation search that uses the detector as a frequency detector, and then runs the fine loop, a proportional-integral bang-bang filter with a first-order delta-sigma modulator on the fine code. It declares lock and loss of lock, and holds the register block with the router's four ratio entries.
 
-The detector decision `bb_late` is sampled on the falling edge of `clk_ref`, and the new code is loaded on that same edge, half a reference cycle after the detector has latched. A decision registered one edge later would add a full cycle of latency and triple the limit cycle.
+The detector decision `bb_late` is sampled on the falling edge of `clk_ref`, and the new code is loaded on that same edge, half a reference cycle after the detector has latched. A decision registered one edge later would add a full cycle of latency and triple the limit cycle. The sequencer and search share that edge. `div_run` is requested on a falling edge and changes on the rising edge that follows, so the divider is always released on a reference edge.
 
 ## 2. Ports
 
@@ -15,8 +15,8 @@ The ports are listed below. Buses are little-endian.
 | clk_ref | in | 1 | 40 MHz reference |
 | rst_n | in | 1 | asynchronous assert, release synchronised to the rising edge of clk_ref |
 | bb_late | in | 1 | detector decision, 1 when the divided clock is late |
-| dco_en | out | 1 | 0 holds the ring in power-down; held at 1 in this release |
-| div_run | out | 1 | clears the detector and releases the feedback divider |
+| dco_en | out | 1 | 0 holds the ring in power-down |
+| div_run | out | 1 | 0 clears the detector and holds the feedback divider, the rise releases it |
 | out_run | out | 1 | releases the rotator and the router clock |
 | n_div | out | 3 | N − 12 |
 | band | out | 3 | band code |
@@ -24,46 +24,47 @@ The ports are listed below. Buses are little-endian.
 | fine | out | 32 | fine thermometer code, bits 0 up |
 | prop | out | 1 | half-weight proportional unit |
 | lock | out | 1 | lock declared |
-| lost | out | 1 | loss of lock, sticky until reset (until read once the register block exists) |
-| cal_fail | out | 1 | calibration failure, held at 0 in this release |
-| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register write port, ignored in this release |
-| reg_rdata | out | 8 | register read data, 0 in this release |
-| level_sync | in | 2 | synchronised router level, ignored in this release |
+| lost | out | 1 | loss of lock, sticky until the status register is read |
+| cal_fail | out | 1 | the search ended at an end of the range |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register port, written on the rising edge of clk_ref |
+| reg_rdata | out | 8 | register read data, from reg_addr |
+| level_sync | in | 2 | the router's level after its two-flop synchroniser |
 | div_words | out | 32 | {word3, word2, word1, word0} for helvo_evendiv |
 
 ## 3. Parameters
 
-The parameters below are set at elaboration and passed through the co-simulation wrapper.
+The parameters below are set at elaboration and passed through the co-simulation wrapper, except where noted. The defaults give the product's cold start.
 
 | Parameter | Default | Function |
 |---|---|---|
-| PRESET_BAND | 4 | band after reset |
-| PRESET_COARSE | 32 | coarse code after reset |
-| PRESET_FINE | 16 | fine code after reset |
-| PRESET_INTEGRAL | PRESET_FINE × 256 | fine integral after reset, 8 fractional bits (0 to 8192) |
-| PRESET_DSM | 0 | delta-sigma accumulator after reset |
-| PRESET_LOCKED | 0 | 1 starts in the tracking gear with lock asserted and loss of lock armed |
-| GEAR_CYCLES | 48 | quiet decisions that end the acquisition gear (not passed by the co-simulation wrapper) |
-| N_DIV | 6 | n_div output (N = 18) |
-| DIV_WORDS | 32'h6483_1104 | ratio words |
-| RUN_DELAY | 8 | reference cycles from reset release to div_run |
+| PRESET_BAND | −1 | −1 starts with the power-up and search; 0 to 7 starts in the fine loop at this band |
+| PRESET_COARSE | 32 | coarse code of a preset start |
+| PRESET_FINE | 16 | fine code of a preset start |
+| PRESET_INTEGRAL | PRESET_FINE × 256 | fine integral of a preset start, 8 fractional bits (0 to 8192) |
+| PRESET_DSM | 0 | delta-sigma accumulator of a preset start |
+| PRESET_LOCKED | 0 | 1 starts a preset start in the tracking gear with lock asserted |
+| N_DIV | 6 | reset value of the N register (N = 18) |
+| RUN_DELAY | 8 | preset start only, reference cycles from reset release to div_run |
+| GEAR_CYCLES | 48 | quiet decisions that end the acquisition gear (not passed by the wrapper) |
+| POWER_UP_CYCLES | 40 | reference cycles of bias and ring power-up (not passed by the wrapper) |
 
-The default ratio words are decoded as in the table below.
+A preset start keeps `dco_en` high through reset, because the transistor benches restart the loop from codes at once and the bias line takes about a microsecond to charge. It releases the divider RUN_DELAY cycles after reset and skips the search, as the earlier releases did.
 
-| Word | Value | Ratio | n | Mode | D | M | Step |
-|---|---|---|---|---|---|---|---|
-| 0 | 8'h04 | 3 | 12 | rotating | 2 | 1 | reverse 4 |
-| 1 | 8'h11 | 4.25 | 17 | rotating | 2 | 1 | forward 1 |
-| 2 | 8'h83 | 6 | – | fallback | – | 3 | – |
-| 3 | 8'h64 | 11 | 44 | rotating | 3 | 2 | reverse 4 |
+## 4. Start-up and coarse search
 
-## 4. Start-up
+`dco_en` is low in reset and rises on the rising edge that ends the reset synchroniser. The logic then waits POWER_UP_CYCLES reference cycles (1 µs) for the bias and ring to start, with `div_run` low.
 
-`dco_en` is held high, reset included, because the start-up sequencer is not built and the bias line takes a few hundred nanoseconds to charge from power-down. The rising edge of clk_ref that ends the reset synchroniser starts the count, and `div_run` rises on the rising edge RUN_DELAY cycles later. The loop is armed on the next rising edge, so that the first decision, taken on the falling edge that follows, belongs to the first divided edge and not to the restart. `out_run` rises on the first rising edge after `lock` and then stays high, so the rotator and the router clock are held through acquisition. A logic started in lock (`PRESET_LOCKED`) raises `out_run` together with the arming instead.
+The search is a successive approximation over the 9-bit word {band, coarse}, MSB first, with fine at 16 during every trial. Each bit takes one frame of 33 reference cycles, as follows. The trial code is loaded with `div_run` low, which clears the detector and holds the divider, and held for 4 cycles to settle. `div_run` then rises on a reference edge, the decision of the half cycle before the first divided edge is skipped, and 28 decisions are taken. The bit is kept when the last 4 agree on late (DCO slow) and cleared when they agree on early. Otherwise the frame repeats, at most twice, and after the last repeat the latest decision stands, because the trial then lies within the detector's resolution of the target. The divider is then restarted on a reference edge with the end code and fine at 16, and the fine loop starts in the acquisition gear.
+
+Trials run at fine 16 rather than at the bottom of the fine range, because the restart leaves the divided clock late by the release delay and up to one DCO period. A trial fast by less than that offset over 25 cycles reads slow, which at 720 MHz at tt is up to about 15 fine units (0.9 of a coarse step). Testing at the centre of the fine range puts the target within about 15 units of the fine loop's start either way.
+
+Bands overlap by only a few coarse steps (4.1 to 7.2 at tt, 27 °C), so a target near a band end could sit at coarse 0 to 3 of one band. When the search ends within 8 codes of a band's end, the quarter of the adjacent band next to the shared edge (coarse 48 to 63 of the band below, 0 to 15 of the band above) is searched in 4 more frames, and the code further from its band's ends is kept.
+
+`cal_fail` is set when the search ends at word 0 or 511 and one more frame at that word, with fine at 0 or 32, still asks to move further out. The logic then stops with the divider held and `out_run` low, until reset or a write to N.
 
 ## 5. Fine loop
 
-The fine loop is a proportional-integral bang-bang filter. The integral holds 8 fractional bits and is reduced to the fine code by a first-order delta-sigma modulator on the fraction. The half-weight unit `prop` follows the decision in both gears, so the centre of the code does not move at a gear change. The gains are given below, in fine units per decision.
+The integral holds 8 fractional bits and is reduced to the fine code by a first-order delta-sigma modulator on the fraction. The half-weight unit `prop` follows the decision in both gears, so the centre of the code does not move at a gear change. The gains at reset are given below, in fine units per decision. Ki of both gears and Kp of the acquisition gear are registers.
 
 | Quantity | Tracking | Acquisition |
 |---|---|---|
@@ -72,25 +73,65 @@ The fine loop is a proportional-integral bang-bang filter. The integral holds 8 
 | carry up when integral ≥ | 30.0 | 28.0 |
 | carry down when integral < | 3.0 | 5.0 |
 
-The acquisition gear runs from the first decision until GEAR_CYCLES (48) decisions in a row have come with no run of more than 6 equal decisions, and it hands over to tracking with the integral kept. The count starts again after any longer run, because a long run means the phase is still slewing, and a hand-over then leaves the slow tracking integral to remove the rest of the frequency error. In the acquisition gear the integral settles with a time constant of Kp/Ki, about 17 decisions, so 48 quiet decisions leave a few tenths of a unit at most. A carry moves coarse by one and the integral by 16 units the other way, and starts the acquisition gear again. At coarse 0 and 63 the carry is suppressed and the integral saturates at 0 and 32.0. The band does not move in this release.
+The acquisition gear runs from the start of the fine loop until GEAR_CYCLES (48) decisions in a row have come with no run of more than 6 equal decisions, and it hands over to tracking with the integral kept. The count starts again after any longer run, because a long run means the phase is still slewing. In tracking, a run of more than 24 equal decisions starts the acquisition gear again, because the tracking gains would take over 64 decisions to slew a 500 ps phase step at a fine step of 183 ppm. A hand-over with a residue of half a unit gives tracking runs of about 16, so a lower threshold makes the gears alternate.
+
+A carry moves coarse by one and the integral by the carry ratio the other way, and starts the acquisition gear again. The ratio is 16 units at reset. After a carry taken in the tracking gear, the next hand-over to tracking measures the step that the carry really made as the difference between the integral at the carry and the settled integral, and this becomes the ratio, limited to 8 to 24 units. A carry taken in acquisition is not measured, because the integral is then still moving towards its target. The band is never changed by a carry, and at coarse 0 and 63 the carry is suppressed and the integral saturates.
+
+Because the band is held, the drift that the loop can follow after lock is bounded by the coarse codes left in the band in each direction. With the edge rule of section 4 the search leaves at least about half the band overlap, 2 coarse steps at tt, so the bias's temperature correction must keep the fixed-code drift over the temperature range within about that, on top of the margin that the search leaves. The plain beta multiplier drifts by 1.39 to 1.62 times from −40 to 125 °C, so without that correction no held band can follow the temperature range.
 
 ## 6. Lock and loss of lock
 
-Both detectors count the decisions of the fine loop. Lock is declared after 64 decisions in the tracking gear with no run of more than 6 equal decisions. Lock is counted in the tracking gear only, because the acquisition's proportional step keeps the runs short while the integral is still far from the target. Once lock is declared, a run of 64 equal decisions or a band-and-coarse word of all zeros or all ones clears `lock` and sets `lost`. `lost` stays set until reset, and `lock` may be declared again by the same rule.
+Both detectors count the decisions of the fine loop. Lock is declared after 64 decisions in the tracking gear with no run of more than 6 equal decisions. Once lock is declared, a run of 64 equal decisions or a band-and-coarse word of all zeros or all ones clears `lock` and sets `lost`. `lost` stays set until the status register is read, and `lock` may be declared again by the same rule. `out_run` rises on the first rising edge after `lock` and then stays high until a write to N restarts the search.
 
-## 7. Co-simulation
+## 7. Registers
+
+The register port is written on the rising edge of `clk_ref` when `reg_we` is high, and `reg_rdata` shows the register that `reg_addr` selects. A read is a cycle with the status address selected and `reg_we` low, and it clears `lost` and `refused` at the end of that cycle. The registers are listed below.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 to 3 | ENTRY0 to ENTRY3 | read, write | 6 fallback, 5..0 n = 4R | 0x0c, 0x11, 0x58, 0x2c |
+| 4 | N | read, write | 2..0 N − 12 | N_DIV |
+| 5 | KI | read, write | 7..4 acquisition shift, 3..0 tracking shift, Ki = 2^−shift | 0x25 |
+| 6 | KP | read, write | 3..0 acquisition proportional units | 0x04 |
+| 7 | STATUS | read | 5 acquire, 4 searching, 3 refused, 2 cal_fail, 1 lost, 0 lock | 0x30 |
+| 8 | RATIO | read | carry ratio in eighths of a fine unit | 0x80 |
+| 9 | BAND | read | 2..0 band | 0 |
+| 10 | COARSE | read | 5..0 coarse | 0 |
+
+A write to a ratio entry is refused, and `refused` set, when `level_sync` selects that entry or selected it on any of the last 4 rising edges, or when the value is not a ratio. A rotating entry must hold n from 12 to 44, and a fallback entry n of 16, 24, 32 or 40. A write to N restarts the search once the power-up has ended, with `lock` and `out_run` cleared.
+
+Each entry is decoded into its 8-bit word for helvo_evendiv as in the table below, where d = n − 8·D·M.
+
+| n | Word bit 7 (fallback) | bit 6 (D = 3) | bit 5 (M = 2) | bit 4 (forward) | bits 3..0 |
+|---|---|---|---|---|---|
+| 12 to 20 | 0 | 0 | 0 | d > 0 | \|d\| |
+| 21 to 27 | 0 | 1 | 0 | d > 0 | \|d\| |
+| 28 to 40 | 0 | 0 | 1 | d > 0 | \|d\| |
+| 41 to 44 | 0 | 1 | 1 | d > 0 | \|d\| |
+| fallback | 1 | 0 | 0 | 0 | M = n / 8 in bits 2..0 |
+
+The reset entries decode into 32'h6483_1104, as shown below.
+
+| Word | Entry | Ratio | n | Mode | D | M | Step |
+|---|---|---|---|---|---|---|---|
+| 0 | 0x0c | 3 | 12 | rotating | 2 | 1 | reverse 4 |
+| 1 | 0x11 | 4.25 | 17 | rotating | 2 | 1 | forward 1 |
+| 2 | 0x58 | 6 | 24 | fallback | – | 3 | – |
+| 3 | 0x2c | 11 | 44 | rotating | 3 | 2 | reverse 4 |
+
+## 8. Co-simulation
 
 `rtl/build_cosim.sh OUTDIR [-GNAME=VALUE ...]` builds `OUTDIR/helvo_ctrl_cosim.so` through ngspice's vlnggen script, for example
 
     rtl/build_cosim.sh build/cosim_b3c40 -GPRESET_BAND=3 -GPRESET_COARSE=40
 
-`make cosim` builds the default library in `build/cosim`. One build takes about 10 s of wall time with two compile jobs. The script checks the port order that Verilator produced and fails if it differs, and it stops on a preset out of range.
+`make cosim` builds the default library, with the cold start, in `build/cosim`. One build takes about 10 s of wall time with two compile jobs. The script checks the port order that Verilator produced and fails if it differs, and it stops on a preset out of range.
 
 The wrapper has one parameter of its own, `TRACE_STATE` (default 0). When it is set, every decision writes one line to the ngspice log on the next rising edge of `clk_ref`, for example
 
     helvo_ctrl_state decision=2 band=4 coarse=32 fine=16 prop=1 integral=4100 dsm=33 acquire=0 lock=1 lost=0
 
-A run that continues in lock from a settling run takes the last such line as its presets: `PRESET_BAND`, `PRESET_COARSE`, `PRESET_FINE` from `fine`, `PRESET_INTEGRAL`, `PRESET_DSM`, and `PRESET_LOCKED=1` when `lock` is 1 and `acquire` is 0. `prop` is not preset and starts at 0.
+A run that continues in lock from a settling run takes the last such line as its presets: `PRESET_BAND`, `PRESET_COARSE`, `PRESET_FINE` from `fine`, `PRESET_INTEGRAL`, `PRESET_DSM`, and `PRESET_LOCKED=1` when `lock` is 1 and `acquire` is 0. `prop` is not preset and starts at 0. The carry ratio is not preset and starts at 16 units.
 
 The wrapper `helvo_ctrl_cosim` packs the ports into one 18-bit input word and three output words of 32, 32 and 27 bits, because the d_cosim shim handles at most 32 bits a port. The SPICE side is `benches/lib/ctrl_cosim.spice`. Its port order is:
 
@@ -111,6 +152,6 @@ The bridges are set as in the table below.
 
 The 83 output buffers of `helvo_ctrl_cosim` cost about 10 ms of CPU a time point at tt. For the settling run, `helvo_ctrl_cosim_status` bridges only the 47 outputs that reach the loop core, with `lock` and `lost`, each into a `buf_1`. Its port list is that of `helvo_ctrl_cosim_loop` with `lock lost` inserted after `prop`, ahead of `vdd vss`. `helvo_ctrl_cosim_loop` keeps its port list and leaves the two status outputs on their buffers. The wrappers share the logic core `helvo_ctrl_cosim_logic`, whose outputs are event-driven nodes. The maximum time step of a deck must not divide the reference period, otherwise ngspice can stop with "timestep too small" on a reference edge.
 
-## 8. Checks
+## 9. Checks
 
-`make rtl-check` runs Verilator lint, an Icarus elaboration and a Yosys synthesis mapped to sky130_fd_sc_hd at tt that fails on any latch, generic or from the kit. `benches/loop_behav.sh` closes the loop on a behavioural DCO, divider and detector and prints the settling and the limit cycle.
+`make rtl-check` runs Verilator lint, an Icarus elaboration and a Yosys synthesis mapped to sky130_fd_sc_hd at tt that fails on any latch, generic or from the kit. `benches/logic.sh` is the logic bench: the Icarus reset test (`benches/logic_reset.sh`), then the cases of the loop model closed around the cold-start logic on the DCO table at tt (model/README.md, section 5). `benches/loop_behav.sh` closes the loop on a behavioural DCO, divider and detector and prints the settling and the limit cycle.
