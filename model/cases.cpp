@@ -207,58 +207,91 @@ void cold_sweep_case(Report& report, const LoopParams& params, const DcoTable& t
 
 // ---------------------------------------------------------------- search trials
 
-// The first trial (band 4, coarse 0, fine 8) is put the given number of
-// coarse steps fast or slow of the target. Its frame must decide right from
-// half a step on, and every search must leave the target inside the fine
-// range of the code it ends on.
+// A trial is put a given number of coarse steps fast or slow of the target:
+// the second trial (band 6, coarse 0, next to 720 MHz at tt) for up to 2
+// steps, and the first (band 4, coarse 0) for 20 steps. That frame must
+// decide right from half a step on, and so must every other decided frame
+// of the search by its own offset, counted in bins of offset. Every search
+// must leave the target inside the fine range of its end code.
 void search_case(Report& report, const LoopParams& params, const DcoTable& table)
 {
     const double target = 18 * params.ref_mhz;
-    const double step = table.coarse_step(4, 0);
     report.start("search_trials");
-    int runs = 0, quarter_right = 0, quarter_runs = 0, worst_frames = 0;
+    int runs = 0, quarter_right = 0, quarter_runs = 0;
+    const double bin_edges[] = {0.5, 1, 2};
+    const char* bin_names[] = {"half_to_one", "one_to_two", "two_up"};
+    const char* bin_labels[] = {"0.5 to 1", "1 to 2", "2 or more"};
+    int frames[3] = {0, 0, 0}, wrong[3] = {0, 0, 0};
+    double worst_wrong = 0;
 
     for (double steps : {0.25, 0.5, 1.0, 2.0, 20.0})
         for (int sign : {1, -1})
             for (double phase : {0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875}) {
+                const int band = steps < 20 ? 6 : 4;
+                const double step = table.coarse_step(band, 0);
                 const double trial = target * std::pow(1 + step, sign * steps);
-                Scenario scenario = cold(trial / table.mhz(4, 0, 8), phase, 750);
+                Scenario scenario = cold(trial / table.mhz(band, 0, 16), phase, 750);
                 const SystemResult result = run_system(params, table, scenario);
                 ++runs;
                 const std::string name = std::string(sign > 0 ? "fast " : "slow ") + number(steps)
                                          + " steps, phase " + number(phase);
 
-                int next_word = -1;
+                // the placed trial
+                const Frame* placed = nullptr;
                 for (const Frame& frame : result.frames)
-                    if (frame.band != 4 || frame.coarse != 0) {
-                        next_word = frame.band * 64 + frame.coarse;
+                    if (frame.decided && frame.band == band && frame.coarse == 0) {
+                        placed = &frame;
                         break;
                     }
-                const bool kept = next_word == 384;
-                const bool right = (sign > 0) != kept && (next_word == 384 || next_word == 128);
+                const bool right = placed && placed->slow == (sign < 0);
                 if (steps < 0.5) {
                     ++quarter_runs;
                     quarter_right += right;
                 } else {
-                    report.check(right, name + ": first frame decided wrong");
+                    report.check(right, name + ": the trial at band " + std::to_string(band)
+                                        + " coarse 0 decided " + (!placed ? "nothing" : placed->slow ? "slow" : "fast"));
                 }
 
-                int band = -1, coarse = -1;
-                if (!start_code(result, band, coarse)) {
+                // every decided frame by its own offset
+                for (const Frame& frame : result.frames) {
+                    if (!frame.decided || frame.fine != 16)
+                        continue;
+                    const double offset = std::log(frame.dco_mhz / target)
+                                          / std::log(1 + table.coarse_step(frame.band, frame.coarse));
+                    int bin = -1;
+                    for (int b = 0; b < 3; ++b)
+                        if (std::fabs(offset) >= bin_edges[b])
+                            bin = b;
+                    if (bin < 0)
+                        continue;
+                    ++frames[bin];
+                    if (frame.slow != (offset < 0)) {
+                        ++wrong[bin];
+                        worst_wrong = std::max(worst_wrong, std::fabs(offset));
+                    }
+                }
+
+                int end_band = -1, end_coarse = -1;
+                if (!start_code(result, end_band, end_coarse)) {
                     report.check(false, name + ": the fine loop never started");
                     continue;
                 }
-                const double low = scenario_mhz(table, scenario, band, coarse, 0, 27);
-                const double high = scenario_mhz(table, scenario, band, coarse, 32, 27);
+                const double low = scenario_mhz(table, scenario, end_band, end_coarse, 0, 27);
+                const double high = scenario_mhz(table, scenario, end_band, end_coarse, 32, 27);
                 report.check(low <= target && target <= high,
-                             name + ": ends at band " + std::to_string(band) + " coarse "
-                             + std::to_string(coarse) + ", " + number(low) + " to " + number(high) + " MHz");
-                worst_frames = std::max<int>(worst_frames, result.frames.size());
+                             name + ": ends at band " + std::to_string(end_band) + " coarse "
+                             + std::to_string(end_coarse) + ", " + number(low) + " to " + number(high) + " MHz");
             }
+    for (int b = 0; b < 3; ++b) {
+        report.check(wrong[b] == 0, std::to_string(wrong[b]) + " of " + std::to_string(frames[b])
+                                    + " frames " + bin_labels[b] + " coarse steps off decided wrong");
+        report.figure(std::string("frames_") + bin_names[b], frames[b]);
+        report.figure(std::string("wrong_") + bin_names[b], wrong[b]);
+    }
     report.figure("runs", runs);
+    report.figure("worst_wrong_steps", worst_wrong);
     report.figure("quarter_step_right", quarter_right);
     report.figure("quarter_step_runs", quarter_runs);
-    report.figure("most_releases", worst_frames);
     report.finish();
 }
 

@@ -121,6 +121,10 @@ int table_command(int argc, char** argv)
                   << "fine_start_cycle = " << result.fine_start_cycle << "\n"
                   << "releases = " << result.frames.size() << "\n"
                   << "cal_fail = " << result.cycles.back().cal_fail << "\n";
+        for (const Frame& frame : result.frames)
+            std::cout << "# release " << frame.cycle << ": band " << frame.band << " coarse "
+                      << frame.coarse << " fine " << frame.fine << " at " << frame.dco_mhz << " MHz"
+                      << (frame.decided ? frame.slow ? ", slow" : ", fast" : "") << "\n";
         if (!trace_path.empty()) {
             std::ofstream file(trace_path);
             if (!file)

@@ -243,6 +243,11 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
     const double ref_period = 1e-6 / params.ref_mhz;
     const double restart_delay = params.restart_delay_ps * 1e-12;
 
+    // sequencer state SAMPLE, the frame's length and its repeats in helvo_ctrl
+    constexpr int sample_state  = 2;
+    constexpr int frame_samples = 28;
+    constexpr int frame_repeats = 2;
+
     auto context = std::make_unique<VerilatedContext>();
     auto top = std::make_unique<Vhelvo_ctrl>(context.get());
     top->bb_late = 0;
@@ -411,6 +416,17 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
         advance(fall);
         const bool late = pfd_enabled && pfd.sample();
         top->bb_late = late;
+
+        // The frame's last sample: its last four agree, or it was the last
+        // repeat.
+        const auto* root = top->rootp;
+        if (root->helvo_ctrl__DOT__state == sample_state && root->helvo_ctrl__DOT__count == frame_samples
+            && !result.frames.empty()) {
+            const int recent = ((root->helvo_ctrl__DOT__recent << 1) | late) & 15;
+            result.frames.back().decided = recent == 0 || recent == 15
+                                           || root->helvo_ctrl__DOT__repeats == frame_repeats;
+            result.frames.back().slow = late;
+        }
         top->clk_ref = 0;
         top->eval();
 

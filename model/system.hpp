@@ -77,13 +77,17 @@ struct Scenario {
 
 // ---------------------------------------------------------------- results
 
-// One release of the feedback divider and the code held through it
+// One release of the feedback divider and the code held through it. A
+// search frame whose last samples decided its bit has decided set, and slow
+// gives the answer.
 struct Frame {
-    int    cycle  = 0;
-    int    band   = 0;
-    int    coarse = 0;
-    int    fine   = 0;
+    int    cycle   = 0;
+    int    band    = 0;
+    int    coarse  = 0;
+    int    fine    = 0;
     double dco_mhz = 0;
+    bool   decided = false;
+    bool   slow    = false;
 };
 
 struct CycleState {

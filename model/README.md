@@ -11,7 +11,7 @@ The preset form starts the logic in the fine loop from band 4, coarse 32 and fin
 
 where `u_preset` is the position of the preset code. The band must not move, because this form has no band ratio. It pairs divided and reference edges by count, so it holds no cycle slip, and a run whose divided edge never comes stops with a message.
 
-The table form runs the logic with its defaults, the cold start, and takes f from a DCO table (section 3) for every band, coarse and fine code. The DCO starts when `dco_en` rises, at a given start phase, and runs on while the divider is held. The divider is released on the rising reference edge where `div_run` is first seen high: it counts from the first DCO edge after `restart_delay_ps`, so its first edge comes N DCO periods later, late by the release delay plus up to one DCO period. The detector is a tri-state phase-frequency detector with an output latch. A pair of edges sets the latch by their order, a pair still open at the sample gives the order of the edge that opened it, and `div_run` low clears it. A fast DCO therefore reads early however many cycles it has gained, as the search needs.
+The table form runs the logic with its defaults, the cold start, and takes f from a DCO table (section 3) for every band, coarse and fine code. It reads the sequencer's state, sample count and last samples inside the Verilated logic, to record which search frames decided their bit and how. The DCO starts when `dco_en` rises, at a given start phase, and runs on while the divider is held. The divider is released on the rising reference edge where `div_run` is first seen high: it counts from the first DCO edge after `restart_delay_ps`, so its first edge comes N DCO periods later, late by the release delay plus up to one DCO period. The detector is a tri-state phase-frequency detector with an output latch. A pair of edges sets the latch by their order, a pair still open at the sample gives the order of the edge that opened it, and `div_run` low clears it. A fast DCO therefore reads early however many cycles it has gained, as the search needs.
 
 In both forms each reference cycle runs as follows. On the rising edge the logic is clocked. On the falling edge the detector's decision goes to `bb_late` and the logic is clocked again. A new code reaches the DCO `dac_delay_ns` after that edge. The detector flips at `offset_ps` and keeps its last decision inside a dead zone of `dead_zone_ps` around it. The DCO phase is advanced exactly between events. There is no noise in either form.
 
@@ -83,7 +83,7 @@ The table form has the three commands below. Each reads a parameter file and a D
 |---|---|
 | `helvo_model lock PARAMS TABLE [--targets 8] [--phases 4]` | `lock_us`, the worst cold-start lock time at N = 18 |
 | `helvo_model cases PARAMS TABLE` | the logic bench's figures, one `# case NAME:` line a case, `cases` and `failures` |
-| `helvo_model cold PARAMS TABLE [--scale X] [--phase P] [--n N] [--cycles C] [--trace FILE]` | one cold start, with its cycle-by-cycle table |
+| `helvo_model cold PARAMS TABLE [--scale X] [--phase P] [--n N] [--cycles C] [--trace FILE]` | one cold start, its divider releases and its cycle-by-cycle table |
 
 `lock_us` is the time from the reset release to the falling edge on which `lock` rises, the worst over targets spread evenly across one coarse step around the code nearest 720 MHz and DCO start phases spread evenly across one period. A run that does not lock within 2,000 reference cycles stops the command with a message. `make model-lock` prints it for the typical table, and a corner bench gets its own figure by passing its own table.
 
@@ -93,7 +93,7 @@ The logic bench (`benches/logic.sh`) runs the cases below on the typical table. 
 |---|---|---|
 | cold_n18, cold_n12 | cold start, target half a coarse step from a code's centre, N written in the power-up for 12 | lock within 20 µs, no lost or cal_fail, out_run and lock at the end, under 50 ppm over the last 200 cycles |
 | cold_sweep | every N from 12 to 18, 8 targets across a coarse step, 4 start phases | lock within 20 µs and no lost, in every run |
-| search_trials | first trial 0.25, 0.5, 1, 2 and 20 coarse steps fast and slow, 8 start phases each | the first frame decides right from half a step on, and the target lies within the fine range of the search's end code in every run |
+| search_trials | the second trial (band 6, coarse 0) 0.25, 0.5, 1 and 2 coarse steps fast and slow, the first (band 4, coarse 0) 20 steps, 8 start phases each | that trial decides right from half a step on, every decided frame half a step or more off its target decides right, and the target lies within the fine range of the search's end code in every run |
 | out_of_range | table scaled to 0.9 of 720 MHz at its top, and to 1.1 of it at its bottom | cal_fail, no lock, no out_run, no fine loop |
 | phase_step | cold start, then the reference 500 ps later, 100 cycles after lock | lost stays low, lock at the end |
 | stopped_reference | cold start, then the reference stopped for 2 µs and back 9 ns later | lost rises, stays up until the status read, the read returns it and clears it |
