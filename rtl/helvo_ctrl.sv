@@ -228,13 +228,9 @@ module helvo_ctrl #(
             loop_armed <= 1'b0;
             out_run    <= 1'b0;
         end else begin
-            if (PRESET_START) begin
-                if (run_count != RUN_COUNT_BITS'(RUN_DELAY))
-                    run_count <= run_count + 1'b1;
-                if (run_count == RUN_COUNT_BITS'(RUN_DELAY - 1))
-                    div_run <= 1'b1;
-                else if (!fine_mode)
-                    div_run <= div_request;
+            if (PRESET_START && run_count != RUN_COUNT_BITS'(RUN_DELAY)) begin
+                run_count <= run_count + 1'b1;
+                div_run   <= run_count == RUN_COUNT_BITS'(RUN_DELAY - 1);
             end else begin
                 div_run <= div_request;
             end
@@ -432,7 +428,7 @@ module helvo_ctrl #(
             result            <= '0;
             edge_band         <= '0;
             edge_coarse       <= '0;
-            div_request       <= 1'b0;
+            div_request       <= PRESET_START;
             fine_mode         <= PRESET_START;
             cal_fail_state    <= 1'b0;
             integral          <= 14'(PRESET_INTEGRAL);
