@@ -177,7 +177,7 @@ void cold_start_case(Report& report, const LoopParams& params, const DcoTable& t
 void cold_sweep_case(Report& report, const LoopParams& params, const DcoTable& table)
 {
     report.start("cold_sweep");
-    const int targets = 8, phases = 4;
+    const int targets = 16, phases = 8;
     double worst_us = 0;
     int runs = 0;
     for (int n = 12; n <= 18; ++n) {

@@ -85,7 +85,7 @@ int table_command(int argc, char** argv)
     }
     const LoopParams params = read_params(argv[2]);
     const DcoTable table = read_dco_table(argv[3]);
-    int targets = 8, phases = 4, n = 18;
+    int targets = 16, phases = 8, n = 18;
     Scenario scenario;
     std::string trace_path;
     for (int i = 4; i < argc; i += 2) {
@@ -129,12 +129,13 @@ int table_command(int argc, char** argv)
             std::ofstream file(trace_path);
             if (!file)
                 throw ModelError(trace_path + ": cannot write the trace");
-            file << "cycle band coarse fine prop late error_ps div_run lock lost cal_fail\n";
+            file << "cycle band coarse fine prop late error_ps div_run lock lost cal_fail integral acquire\n";
             for (std::size_t k = 0; k < result.cycles.size(); ++k) {
                 const CycleState& c = result.cycles[k];
                 file << k << ' ' << c.band << ' ' << c.coarse << ' ' << c.fine << ' ' << c.prop << ' '
                      << c.decision << ' ' << (c.compared ? c.error_ps : 0) << ' ' << c.div_run << ' '
-                     << c.lock << ' ' << c.lost << ' ' << c.cal_fail << "\n";
+                     << c.lock << ' ' << c.lost << ' ' << c.cal_fail << ' ' << c.integral / 256.0 << ' '
+                     << c.acquire << "\n";
             }
             if (!file)
                 throw ModelError(trace_path + ": write failed");

@@ -446,6 +446,8 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
         state.cal_fail = top->cal_fail;
         state.div_run = top->div_run;
         state.out_run = top->out_run;
+        state.integral = top->rootp->helvo_ctrl__DOT__integral;
+        state.acquire = top->rootp->helvo_ctrl__DOT__acquire;
         result.cycles.push_back(state);
         result.div_words.push_back(top->div_words);
 

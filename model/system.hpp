@@ -94,6 +94,7 @@ struct CycleState {
     int    band = 0, coarse = 0, fine = 0, prop = 0;
     int    decision = 0;
     int    lock = 0, lost = 0, cal_fail = 0, div_run = 0, out_run = 0;
+    int    integral = 0, acquire = 0;   // inside the logic, integral in 1/256 units
     double error_ps = 0;      // nearest divided edge minus the reference edge
     bool   compared = false;  // the divider was running and an edge was near
 };

@@ -50,6 +50,8 @@ module helvo_ctrl #(
     localparam int LOCK_CYCLES    = 64;
     localparam int QUIET_RUN      = 6;
     localparam int SLEW_RUN       = 24;
+    localparam int MEAN_BITS      = 3;
+    localparam int MEAN_FROM      = GEAR_CYCLES - (1 << MEAN_BITS);
     localparam int LOST_RUN       = 64;
     localparam int SETTLE_CYCLES  = 4;
     localparam int FRAME_SAMPLES  = 28;
@@ -70,8 +72,8 @@ module helvo_ctrl #(
         $fatal(1, "PRESET_INTEGRAL must lie within 0 to 32 units");
     if (PRESET_LOCKED && !PRESET_START)
         $fatal(1, "PRESET_LOCKED needs a preset band");
-    if (GEAR_CYCLES < 1 || GEAR_CYCLES > 127)
-        $fatal(1, "GEAR_CYCLES must lie within 1 to 127");
+    if (GEAR_CYCLES < 8 || GEAR_CYCLES > 127)
+        $fatal(1, "GEAR_CYCLES must lie within 8 to 127");
     if (POWER_UP_CYCLES < 1 || POWER_UP_CYCLES > 255)
         $fatal(1, "POWER_UP_CYCLES must lie within 1 to 255");
 
@@ -292,6 +294,9 @@ module helvo_ctrl #(
     logic [6:0]           run_next;
     logic                 word_at_end;
     logic                 gear_done;
+    logic [13+MEAN_BITS:0] integral_total;
+    logic [13+MEAN_BITS:0] total_next;
+    logic [13:0]          integral_mean;
     logic signed [15:0]   ratio_measured;
     logic [12:0]          ratio_next;
 
@@ -351,10 +356,17 @@ module helvo_ctrl #(
         gear_done   = acquire && !carry_up && !carry_down && run_next <= 7'(QUIET_RUN)
                       && gear_count == 7'(GEAR_CYCLES - 1);
 
+        // The hand-over takes the integral's mean over the last 8 quiet
+        // decisions, because the acquisition's integral steps leave it up to
+        // half a unit off, which gives tracking runs of about 16. A longer
+        // mean reaches back into the slew and misses by more.
+        total_next    = integral_total + (MEAN_BITS + 14)'(integral_next[13:0]);
+        integral_mean = total_next[13+MEAN_BITS:MEAN_BITS];
+
         // The settled integral after a carry gives the step that the carry
         // really made, in fine units with the integral's fraction.
-        ratio_measured = carry_was_up ? $signed({2'b00, carry_integral}) - integral_next
-                                      : integral_next - $signed({2'b00, carry_integral});
+        ratio_measured = carry_was_up ? $signed({2'b00, carry_integral}) - $signed({2'b00, integral_mean})
+                                      : $signed({2'b00, integral_mean}) - $signed({2'b00, carry_integral});
         if (ratio_measured < 16'(RATIO_MIN))
             ratio_next = 13'(RATIO_MIN);
         else if (ratio_measured > 16'(RATIO_MAX))
@@ -442,6 +454,7 @@ module helvo_ctrl #(
             acquire           <= !PRESET_LOCKED;
             gear_count        <= '0;
             carry_ratio       <= 13'(RATIO_RESET);
+            integral_total    <= '0;
             carry_integral    <= '0;
             carry_was_up      <= 1'b0;
             ratio_pending     <= 1'b0;
@@ -486,6 +499,7 @@ module helvo_ctrl #(
                         state         <= FINE;
                         fine_mode     <= 1'b1;
                         integral      <= 14'(START_FINE * ONE);
+                        integral_total <= '0;
                         dsm_accum     <= '0;
                         have_previous <= 1'b0;
                         acquire       <= 1'b1;
@@ -603,13 +617,20 @@ module helvo_ctrl #(
                             acquire    <= 1'b1;
                             gear_count <= '0;
                         end else if (acquire) begin
-                            if (run_next > 7'(QUIET_RUN))
+                            if (run_next > 7'(QUIET_RUN)) begin
                                 gear_count <= '0;
-                            else if (gear_done)
-                                acquire <= 1'b0;
-                            else
+                            end else if (gear_done) begin
+                                acquire  <= 1'b0;
+                                integral <= integral_mean;
+                            end else begin
                                 gear_count <= gear_count + 1'b1;
+                            end
                         end
+
+                        if (!acquire || carry_up || carry_down || run_next > 7'(QUIET_RUN) || gear_done)
+                            integral_total <= '0;
+                        else if (gear_count >= 7'(MEAN_FROM))
+                            integral_total <= total_next;
 
                         if (gear_done && ratio_pending) begin
                             carry_ratio   <= ratio_next;

@@ -81,7 +81,7 @@ The table form has the three commands below. Each reads a parameter file and a D
 
 | Command | Prints |
 |---|---|
-| `helvo_model lock PARAMS TABLE [--targets 8] [--phases 4]` | `lock_us`, the worst cold-start lock time at N = 18 |
+| `helvo_model lock PARAMS TABLE [--targets 16] [--phases 8]` | `lock_us`, the worst cold-start lock time at N = 18 |
 | `helvo_model cases PARAMS TABLE` | the logic bench's figures, one `# case NAME:` line a case, `cases` and `failures` |
 | `helvo_model cold PARAMS TABLE [--scale X] [--phase P] [--n N] [--cycles C] [--trace FILE]` | one cold start, its divider releases and its cycle-by-cycle table |
 
@@ -92,7 +92,7 @@ The logic bench (`benches/logic.sh`) runs the cases below on the typical table. 
 | Case | Run | Checks |
 |---|---|---|
 | cold_n18, cold_n12 | cold start, target half a coarse step from a code's centre, N written in the power-up for 12 | lock within 20 µs, no lost or cal_fail, out_run and lock at the end, under 50 ppm over the last 200 cycles |
-| cold_sweep | every N from 12 to 18, 8 targets across a coarse step, 4 start phases | lock within 20 µs and no lost, in every run |
+| cold_sweep | every N from 12 to 18, 16 targets across a coarse step, 8 start phases | lock within 20 µs and no lost, in every run |
 | search_trials | the second trial (band 6, coarse 0) 0.25, 0.5, 1 and 2 coarse steps fast and slow, the first (band 4, coarse 0) 20 steps, 8 start phases each | that trial decides right from half a step on, every decided frame half a step or more off its target decides right, and the target lies within the fine range of the search's end code in every run |
 | out_of_range | table scaled to 0.9 of 720 MHz at its top, and to 1.1 of it at its bottom | cal_fail, no lock, no out_run, no fine loop |
 | phase_step | cold start, then the reference 500 ps later, 100 cycles after lock | lost stays low, lock at the end |
