@@ -60,6 +60,8 @@ Trials run at fine 16 rather than at the bottom of the fine range, because the r
 
 Bands overlap by only a few coarse steps (4.1 to 7.2 at tt, 27 °C), so a target near a band end could sit at coarse 0 to 3 of one band. When the search ends within 8 codes of a band's end, the quarter of the adjacent band next to the shared edge (coarse 48 to 63 of the band below, 0 to 15 of the band above) is searched in 4 more frames, and the code further from its band's ends is kept.
 
+The cold-start lock time comes from the loop model (helvo_model, section 5). On the DCO table at tt and 27 °C the worst of 128 starts at N = 18 is 20.2 µs: 1 µs of power-up, 9 frames (7.4 µs), 4 edge frames where the target lies near a band end (3.3 µs), repeats, and the fine loop from the search's error of up to about one coarse step. The frames cannot resolve half a coarse step near 720 MHz, where a step is 0.23 to 0.30 % of f at tt and 0.15 % in band 7 at ss and 125 °C, so the search ends up to one or two codes high.
+
 `cal_fail` is set when the search ends at word 0 or 511 and one more frame at that word, with fine at 0 or 32, still asks to move further out. The logic then stops with the divider held and `out_run` low, until reset or a write to N.
 
 ## 5. Fine loop
@@ -73,9 +75,9 @@ The integral holds 8 fractional bits and is reduced to the fine code by a first-
 | carry up when integral ≥ | 30.0 | 28.0 |
 | carry down when integral < | 3.0 | 5.0 |
 
-The acquisition gear runs from the start of the fine loop until GEAR_CYCLES (48) decisions in a row have come with no run of more than 6 equal decisions, and it hands over to tracking with the integral kept. The count starts again after any longer run, because a long run means the phase is still slewing. In tracking, a run of more than 24 equal decisions starts the acquisition gear again, because the tracking gains would take over 64 decisions to slew a 500 ps phase step at a fine step of 183 ppm. A hand-over with a residue of half a unit gives tracking runs of about 16, so a lower threshold makes the gears alternate.
+The acquisition gear runs from the start of the fine loop until GEAR_CYCLES (48) decisions in a row have come with no run of more than 6 equal decisions. The count starts again after any longer run, because a long run means the phase is still slewing. At the hand-over the integral is set to its mean over the last 8 of those decisions, because the acquisition's quarter-unit steps leave the integral up to half a unit off, which gives tracking runs of about 16. A mean over the last 32 decisions reaches back into the slew and misses by more. In tracking, a run of more than 24 equal decisions starts the acquisition gear again, because the tracking gains would take over 64 decisions to slew a 500 ps phase step at a fine step of 183 ppm. With a threshold of 12 the gears alternated after each hand-over.
 
-A carry moves coarse by one and the integral by the carry ratio the other way, and starts the acquisition gear again. The ratio is 16 units at reset. After a carry taken in the tracking gear, the next hand-over to tracking measures the step that the carry really made as the difference between the integral at the carry and the settled integral, and this becomes the ratio, limited to 8 to 24 units. A carry taken in acquisition is not measured, because the integral is then still moving towards its target. The band is never changed by a carry, and at coarse 0 and 63 the carry is suppressed and the integral saturates.
+A carry moves coarse by one and the integral by the carry ratio the other way, and starts the acquisition gear again. The ratio is 16 units at reset. After a carry taken in the tracking gear, the next hand-over to tracking measures the step that the carry really made as the difference between the integral at the carry and the mean integral at the hand-over, and this becomes the ratio, limited to 8 to 24 units. A carry taken in acquisition is not measured, because the integral is then still moving towards its target. The band is never changed by a carry, and at coarse 0 and 63 the carry is suppressed and the integral saturates.
 
 Because the band is held, the drift that the loop can follow after lock is bounded by the coarse codes left in the band in each direction. With the edge rule of section 4 the search leaves at least about half the band overlap, 2 coarse steps at tt, so the bias's temperature correction must keep the fixed-code drift over the temperature range within about that, on top of the margin that the search leaves. The plain beta multiplier drifts by 1.39 to 1.62 times from −40 to 125 °C, so without that correction no held band can follow the temperature range.
 
@@ -154,4 +156,4 @@ The 83 output buffers of `helvo_ctrl_cosim` cost about 10 ms of CPU a time point
 
 ## 9. Checks
 
-`make rtl-check` runs Verilator lint, an Icarus elaboration and a Yosys synthesis mapped to sky130_fd_sc_hd at tt that fails on any latch, generic or from the kit. `benches/logic.sh` is the logic bench: the Icarus reset test (`benches/logic_reset.sh`), then the cases of the loop model closed around the cold-start logic on the DCO table at tt (model/README.md, section 5). `benches/loop_behav.sh` closes the loop on a behavioural DCO, divider and detector and prints the settling and the limit cycle.
+`make rtl-check` runs Verilator lint, an Icarus elaboration and a Yosys synthesis mapped to sky130_fd_sc_hd at tt that fails on any latch, generic or from the kit. `benches/logic.sh` is the logic bench: the Icarus reset test (`benches/logic_reset.sh`), then the cases of the loop model closed around the cold-start logic on the DCO table at tt (helvo_model, section 5). `benches/loop_behav.sh` closes the loop on a behavioural DCO, divider and detector and prints the settling and the limit cycle.
