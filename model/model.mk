@@ -5,7 +5,7 @@
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 MODEL_VROOT    := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_VFLAGS   ?=
-MODEL_LIB      := model/params.cpp model/loop.cpp model/system.cpp model/cases.cpp
+MODEL_LIB      := model/params.cpp model/loop.cpp model/system.cpp model/cases.cpp model/commands.cpp
 MODEL_HEADERS  := model/loop_model.hpp model/system.hpp
 MODEL_PARAMS   := tests/cases/model/tt.params
 MODEL_TABLE    := tests/cases/model/tt.table

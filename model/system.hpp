@@ -149,4 +149,7 @@ struct CaseCount {
 
 CaseCount run_logic_cases(const LoopParams& params, const DcoTable& table, std::ostream& out);
 
+// The commands lock, cases and cold, with argv[1] the command
+int table_command(int argc, char** argv);
+
 }  // namespace helvo
