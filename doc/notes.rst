@@ -480,6 +480,59 @@ the other bands, so the table takes 73 to 100 s of the phases bench's 85 to 110 
 halves it but moves the DAC sum by up to 0.1 %, a sizeable part of a coarse step, so it is not used. It is open
 (``phases_time``).
 
+1.68 Whole-top reference placed from another start
+--------------------------------------------------
+
+(See 1.63.) The whole-top run now stops 2.5 ns before the divider clock edge that the first-edge run counts to the
+first divided edge, the measurement tool extrapolates that edge from the run's own divider clock, and the reference
+is placed from it with ``alter`` before the run resumes. A parameter set with ``.csparam`` cannot reach a netlist
+line, so the first try stopped with "Undefined parameter"; the held reference now waits a literal second.
+
+1.69 Search frames near 720 MHz
+-------------------------------
+
+The restart leaves the divided clock up to 1.7 ns late (0.3 ns of release delay and up to one DCO period). Near 720
+MHz a coarse step is 0.23 to 0.30 % of f at tt and 0.15 % at ss 125 °C, against the 0.45 % the plan's frame was sized
+for, so in the logic bench 19 of 112 frames between 0.5 and 1 coarse step off decided the wrong way (none at one step
+or more). Trials at fine 16 keep the target inside the fine range after the search in 80 of 80 cases, so the loop
+still locks, but slower. Frames of 40 or 56 samples on the last bits resolved more and made the worst lock slower.
+It is open (``logic_bench``, ``lock_time``).
+
+1.70 Tracking run over a phase step
+-----------------------------------
+
+At 183 ppm a fine unit, tracking (Ki 1/32) needed more than 64 equal decisions to slew a 500 ps phase step, so
+``lost`` rose. A run of more than 24 equal decisions in tracking now returns to the acquisition gear. A limit of 12
+made the gears alternate and the worst cold start 28.8 µs.
+
+1.71 Integral residue at the hand-over, again
+---------------------------------------------
+
+The quarter-unit steps of the acquisition integral left up to half a unit at the hand-over, and tracking fell back to
+acquisition, with a worst cold start of 23.7 µs at tt. The hand-over now takes the mean of the integral over the last
+8 quiet decisions (20.2 µs). A 32-decision mean reached back into the slew and raised the limit cycle from 5.25 to
+7.5 ps in the model.
+
+1.72 Search of the adjacent band
+--------------------------------
+
+A search that ends within 8 codes of a band end now searches the quarter of the adjacent band next to that edge in
+4 frames and keeps the code further from its band's ends. A full 6-bit search there cost 5 µs of lock time.
+
+1.73 Divider held after a write to N
+------------------------------------
+
+In a preset start, a register write to N restarted the search but left the divider held. An Icarus run showed it,
+and the restart now releases the divider.
+
+1.74 Band held against the plain bias
+-------------------------------------
+
+A held band covers only about half the band overlap each way, about two coarse steps at tt, while the plain bias
+moves f at a fixed code 1.39 to 1.62 times from −40 to 125 °C. The logic bench's temperature ramps therefore assume a
+corrected drift of 62 to 63 ppm/°C, and none crosses a band edge. Either the bias's temperature correction or a
+band ratio measured in calibration is needed (``carry_ratio``, ``bias_temperature``).
+
 2. Closed-loop attempts
 =======================
 
