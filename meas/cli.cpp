@@ -54,7 +54,11 @@ const char* const usage =
     "  mean      FILE --sig NAME [--from T0 --to T1]\n"
     "  count     FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  settled   FILE --sig NAME --mark NAME --ref NAME --level V --periods N --target-mhz F\n"
-    "  correction FILE --sig NAME --clock NAME --decision NAME --level V --delay T [--from T0 --to T1]\n";
+    "  correction FILE --sig NAME --clock NAME --decision NAME --level V --delay T [--from T0 --to T1]\n"
+    "  dcogain   TABLE --sig NAME --points PFILE --target-mhz F\n"
+    "  isf       REF --kicked FILE --kick NAME --node NAME --edges A,B,.. --level V --out TABLE\n"
+    "            [--bias NAME=COLUMN,.. --bias-out FILE]\n"
+    "  phasenoise TABLE --noise FILE --nodes N --flicker-at F\n";
 
 std::string number(double value)
 {
@@ -117,7 +121,9 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "release", "workers", "vdd", "out",
                                         "schedule", "position",
                                         "clock",  "edge",  "mark", "periods",
-                                        "decision", "delay", "exponent"};
+                                        "decision", "delay", "exponent",
+                                        "kicked", "kick", "node", "edges", "bias", "bias-out",
+                                        "noise", "nodes", "flicker-at"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -370,6 +376,89 @@ void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
     out << "settings = " << results.size() << "\n";
 }
 
+// ---------------------------------------------------------------- ring noise
+
+long whole_number(const Options& options, const std::string& key, long least)
+{
+    const double value = options.real(key);
+    if (value != std::floor(value) || value < least)
+        throw MeasError("--" + key + ": expected a whole number of at least " + std::to_string(least));
+    return static_cast<long>(value);
+}
+
+void ring_isf(const Table& reference, const Options& options, std::ostream& out)
+{
+    IsfSettings settings;
+    settings.node = options.text("node");
+    settings.edge_columns = name_list(options.text("edges"));
+    settings.level = options.real("level");
+    settings.kick_column = options.text("kick");
+
+    // bias points as NAME=COLUMN
+    std::vector<std::string> bias_names;
+    if (options.has("bias"))
+        for (const auto& entry : name_list(options.text("bias"))) {
+            const auto equal = entry.find('=');
+            if (equal == std::string::npos || equal == 0 || equal + 1 == entry.size())
+                throw MeasError("--bias: expected NAME=COLUMN, not '" + entry + "'");
+            bias_names.push_back(entry.substr(0, equal));
+            settings.bias_columns.push_back(entry.substr(equal + 1));
+        }
+    if (options.has("bias-out") && bias_names.empty())
+        throw MeasError("--bias-out needs --bias");
+
+    const Table kicked = read_table(options.text("kicked"));
+    const IsfResult result = impulse_sensitivity(reference, kicked, settings);
+
+    std::ostringstream table;
+    table << "phase charge_c sensitivity_rad_per_c gamma";
+    for (const auto& name : bias_names)
+        table << " " << name;
+    table << "\n";
+    for (const auto& point : result.points) {
+        table << number(point.phase) << " " << number(point.charge) << " " << number(point.sensitivity)
+              << " " << number(point.gamma);
+        for (double v : point.bias)
+            table << " " << number(v);
+        table << "\n";
+    }
+    write_text(options.text("out"), table.str());
+
+    if (options.has("bias-out")) {
+        std::ostringstream bias;
+        bias << "* bias points of the kicked node, one a kick\n.control\n";
+        for (size_t b = 0; b < bias_names.size(); ++b) {
+            bias << "compose v_" << bias_names[b] << " values";
+            for (const auto& point : result.points)
+                bias << " " << number(point.bias[b]);
+            bias << "\n";
+        }
+        bias << ".endc\n";
+        write_text(options.text("bias-out"), bias.str());
+    }
+
+    out << "isf_kicks = " << result.points.size() << "\n"
+        << "isf_f_mhz = " << number(result.f_hz * 1e-6) << "\n"
+        << "node_swing_v = " << number(result.swing_v) << "\n"
+        << "node_cap_ff = " << number(result.node_cap_f * 1e15) << "\n"
+        << "qmax_fc = " << number(result.qmax_c * 1e15) << "\n"
+        << "isf_rms = " << number(result.gamma_rms) << "\n"
+        << "isf_dc = " << number(result.gamma_dc) << "\n";
+}
+
+void phase_noise(const Table& isf, const Options& options, std::ostream& out)
+{
+    const std::string path = options.text("noise");
+    const auto noise = device_noise(read_text(path), path, options.real("flicker-at"));
+    const auto result = ring_phase_noise(isf.column("phase"), isf.column("sensitivity_rad_per_c"), noise,
+                                         static_cast<int>(whole_number(options, "nodes", 1)));
+    out << "noise_white_a2hz = " << number(result.white_a2_per_hz) << "\n"
+        << "noise_corner_hz = " << number(result.device_corner_hz) << "\n"
+        << "pn_white_1mhz_dbc = " << number(result.white_1mhz_dbc) << "\n"
+        << "pn_1mhz_dbc = " << number(result.total_1mhz_dbc) << "\n"
+        << "pn_corner_hz = " << number(result.corner_hz) << "\n";
+}
+
 // ---------------------------------------------------------------- subcommands
 
 void dispatch(const std::string& command, const Table& table,
@@ -502,6 +591,20 @@ void dispatch(const std::string& command, const Table& table,
         const auto choice = tune_code(dac, curve, options.real("target-mhz"));
         out << point_line(choice.band, choice.coarse, choice.fine,
                           dac.at(choice.band, choice.coarse, choice.fine), options);
+    } else if (command == "dcogain") {
+        const DacTable dac = dac_table(table, options.text("sig"));
+        const MonotoneCurve curve(read_points(options.text("points")));
+        const auto gain = dco_gain(dac, curve, options.real("target-mhz"));
+        out << gain.code.band << " " << gain.code.coarse << " " << gain.code.fine << " "
+            << number(gain.code.f_mhz) << " " << number(gain.fine_gain_ppm) << " "
+            << number(gain.coarse_step_units) << "\n";
+
+    } else if (command == "isf") {
+        ring_isf(table, options, out);
+
+    } else if (command == "phasenoise") {
+        phase_noise(table, options, out);
+
     } else if (command == "spacing") {
         const Window window = options.window(false);
         const double level = options.real("level");
@@ -623,7 +726,7 @@ bool known_command(const std::string& command)
                              "spacing", "swing", "interpolate", "nearest",
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",
-                             "correction"})
+                             "correction", "dcogain", "isf", "phasenoise"})
         if (command == name)
             return true;
     return false;

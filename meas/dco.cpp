@@ -301,6 +301,25 @@ TuneChoice tune_code(const DacTable& table, const MonotoneCurve& curve,
     return best;
 }
 
+// ---------------------------------------------------------------- gain at a target
+
+DcoGain dco_gain(const DacTable& table, const MonotoneCurve& curve, double target_mhz)
+{
+    DcoGain gain;
+    gain.code = tune_code(table, curve, target_mhz);
+    const int band = gain.code.band;
+    const int coarse = gain.code.coarse;
+    const int fine = DacTable::fine_units;
+    const double span_mhz = curve(table.at(band, coarse, fine)) - curve(table.at(band, coarse, 0));
+    gain.fine_gain_ppm = span_mhz / fine / target_mhz * 1e6;
+
+    // The top coarse code takes the step from the code below it.
+    const int lower = coarse + 1 < DacTable::coarse_codes ? coarse : coarse - 1;
+    const double unit = (table.at(band, lower, fine) - table.at(band, lower, 0)) / fine;
+    gain.coarse_step_units = (table.at(band, lower + 1, 0) - table.at(band, lower, 0)) / unit;
+    return gain;
+}
+
 // ---------------------------------------------------------------- settling
 
 double settle_time(const std::vector<double>& time,

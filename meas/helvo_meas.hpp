@@ -322,6 +322,87 @@ struct CodeChoice {
 std::vector<GainRow> read_gain_table(const std::string& path);
 CodeChoice nearest_code(const std::vector<GainRow>& rows, double target_mhz);
 
+// ---------------------------------------------------------------- ring noise
+
+struct Kick {
+    double start;     // last quiet sample before the kick
+    double end;       // first quiet sample after it
+    double charge;    // C
+};
+
+// Kicks of a test current column, each a run of samples above a millionth
+// of its largest value
+std::vector<Kick> find_kicks(const std::vector<double>& time, const std::vector<double>& current);
+
+struct IsfSettings {
+    std::string              node;           // kicked node
+    std::string              kick_column;    // test current into it, in the kicked run
+    std::vector<std::string> edge_columns;   // nodes whose edges give the shift
+    std::vector<std::string> bias_columns;   // sampled at each kick's centre
+    double                   level = 0;
+};
+
+struct IsfPoint {
+    double              phase;          // after the node's rising edge, in cycles
+    double              charge;         // C
+    double              sensitivity;    // phase step over charge, rad/C
+    double              gamma;          // sensitivity times q_max
+    std::vector<double> bias;
+};
+
+struct IsfResult {
+    double                f_hz;
+    double                swing_v;
+    double                node_cap_f;
+    double                qmax_c;
+    double                gamma_rms;
+    double                gamma_dc;
+    std::vector<IsfPoint> points;       // in order of phase
+};
+
+IsfResult impulse_sensitivity(const Table& reference, const Table& kicked,
+                              const IsfSettings& settings);
+
+// Mean over one cycle of values at phases 0 <= x < 1, by trapezoids round
+// the cycle.
+double cycle_mean(const std::vector<double>& phase, const std::vector<double>& value);
+
+// Noise of each device at one bias point: white is the total less the 1/f
+// part at the highest frequency, flicker the 1/f part times f nearest
+// f_flicker.
+struct DeviceNoise {
+    std::string name;
+    double      white;     // A^2/Hz
+    double      flicker;   // A^2, over f
+};
+
+// Blocks of a header and rows, one a bias point, as ngspice's wrdata writes
+// the noise plot with its vector names
+std::vector<std::vector<DeviceNoise>> device_noise(const std::string& text, const std::string& source,
+                                                   double f_flicker);
+
+struct RingPhaseNoise {
+    double white_a2_per_hz;     // cycle mean of the node's white noise
+    double device_corner_hz;    // where the node's flicker noise meets it
+    double white_1mhz_dbc;      // 1/f^2 part at 1 MHz
+    double total_1mhz_dbc;
+    double corner_hz;           // 1/f^3 meets 1/f^2
+};
+
+RingPhaseNoise ring_phase_noise(const std::vector<double>& phase,
+                                const std::vector<double>& sensitivity,
+                                const std::vector<std::vector<DeviceNoise>>& noise, int nodes);
+
+// ---------------------------------------------------------------- DCO gain
+
+struct DcoGain {
+    TuneChoice code;
+    double     fine_gain_ppm;       // of the target, per fine unit
+    double     coarse_step_units;   // in fine units of the code's DAC sum
+};
+
+DcoGain dco_gain(const DacTable& table, const MonotoneCurve& curve, double target_mhz);
+
 // ---------------------------------------------------------------- command line
 
 int run(const std::vector<std::string>& args, std::ostream& out,
