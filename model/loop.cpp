@@ -2,6 +2,7 @@
 // loop.cpp : DCO, detector and the reference-edge loop
 // ============================================================================
 #include "loop_model.hpp"
+#include "noise.hpp"
 
 #include "Vhelvo_ctrl.h"
 #include "verilated.h"
@@ -78,14 +79,16 @@ void Dco::detune(double time_s, double units)
 
 void Dco::advance_segment(double time_s)
 {
+    const double span = time_s - time_s_;
+    const double hz = noise_ && span > 0 ? hz_ + noise_->advance(span) / span : hz_;
     if (running_) {
         double target = params_.n_div * (edges() + 1.0);
-        while (phase_ + hz_ * (time_s - time_s_) >= target) {
-            edge_times_.push_back(time_s_ + (target - phase_) / hz_);
+        while (phase_ + hz * span >= target) {
+            edge_times_.push_back(time_s_ + (target - phase_) / hz);
             target += params_.n_div;
         }
     }
-    phase_ += hz_ * (time_s - time_s_);
+    phase_ += hz * span;
     time_s_ = time_s;
 }
 
@@ -167,6 +170,12 @@ CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
     shifted.dco_mhz = params.dco_mhz * (1 - settings.offset_units * params.fine_gain_ppm * 1e-6);
     Dco dco(shifted, preset);
     Detector detector(params);
+    std::unique_ptr<RingNoise> noise;
+    if (settings.noise) {
+        noise = std::make_unique<RingNoise>(*settings.noise, params.dco_mhz * 1e6);
+        dco.add_noise(noise.get());
+    }
+    const double target_hz = params.n_div * params.ref_mhz * 1e6;
 
     CaseResult result;
     Code loaded = preset;
@@ -185,12 +194,15 @@ CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
             release_cycle = k;
             dco.release(rise, rise + ref_period + first_error);
         }
+        if (release_cycle >= 0 && k > release_cycle)
+            result.time_error_s.push_back(rise - dco.phase() / target_hz);
 
         // falling edge, decision and load
         const double fall = rise + ref_period / 2;
         dco.advance(fall);
         const int m = release_cycle < 0 ? 0 : k - release_cycle;
         if (m >= 1) {
+            result.time_error_s.push_back(fall - dco.phase() / target_hz);
             reference_edges.push_back(rise);
             // An edge that has not come by now is at least half a period late.
             const double edge = dco.edge_time(m);

@@ -14,6 +14,9 @@ struct ModelError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+class RingNoise;
+struct NoiseParams;
+
 // ---------------------------------------------------------------- parameters
 
 struct LoopParams {
@@ -68,6 +71,10 @@ public:
     // From time_s on, the DCO runs this many fine units slow at every code.
     void detune(double time_s, double units);
 
+    // The ring's random phase is added to every later advance.
+    void add_noise(RingNoise* noise) { noise_ = noise; }
+    double phase() const { return phase_; }
+
     // Time of divided edge m (1 is the first after release), or a negative
     // value when it has not occurred yet.
     double edge_time(int m) const;
@@ -93,6 +100,7 @@ private:
     bool                running_ = false;
     std::vector<Change> pending_;
     std::vector<double> edge_times_;
+    RingNoise*          noise_   = nullptr;
 };
 
 // ---------------------------------------------------------------- detector
@@ -119,6 +127,7 @@ struct CaseSettings {
     double jump_units       = 0;    // fine units slow from then on
     int    cycles           = 600;  // decisions after the loop is armed
     double settle_window_ps = 30;
+    const NoiseParams* noise = nullptr;   // ring phase noise, none when null
 };
 
 struct CaseResult {
@@ -133,6 +142,9 @@ struct CaseResult {
     double              limit_cycle_pp_ps = 0;
     std::map<int, int>  run_lengths;        // in lock
     double              final_error_ppm = 0;
+    // DCO time error against n_div times the reference, at the rising and
+    // the falling reference edge of every cycle from the first decision
+    std::vector<double> time_error_s;
 };
 
 CaseResult run_case(const LoopParams& params, const CaseSettings& settings);

@@ -2,6 +2,7 @@
 // main.cpp : helvo_model command line
 // ============================================================================
 #include "loop_model.hpp"
+#include "noise.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -20,8 +21,10 @@ void usage()
 {
     std::cerr << "usage: helvo_model PARAMS [--offset UNITS] [--latency CYCLES]\n"
                  "                   [--jump UNITS --jump-cycle N] [--cycles N] [--window PS]\n"
-                 "                   [--trace FILE]\n"
-                 "Without --offset, --latency or --jump the standard cases are run.\n";
+                 "                   [--trace FILE] [--noise NOISE]\n"
+                 "Without --offset, --latency or --jump the standard cases are run.\n"
+                 "With --noise the jitter in lock is estimated instead, with and without the\n"
+                 "ring's phase noise.\n";
 }
 
 double number(const std::string& option, const char* word)
@@ -70,6 +73,49 @@ void trace(const std::string& path, const CaseResult& result)
         throw ModelError(path + ": write failed");
 }
 
+// The loop runs on the target, once without and once with the ring's phase
+// noise. Each run's time error after lock gives its jitter, and the ring's
+// share is their difference in power.
+void print_jitter(const LoopParams& params, const NoiseParams& noise, CaseSettings settings)
+{
+    const std::size_t segment = 1 << 15;
+    const int settle_cycles = 200;
+    settings.cycles = std::max(settings.cycles, 140000);
+    const double sample_hz = 2 * params.ref_mhz * 1e6;
+
+    auto jitter = [&](const std::string& name, const CaseResult& result) {
+        if (result.lock_cycle < 0)
+            throw ModelError("the " + name + " jitter run never locked");
+        const std::size_t from = 2 * static_cast<std::size_t>(result.lock_cycle + settle_cycles);
+        if (result.time_error_s.size() < from + 4 * segment)
+            throw ModelError("the " + name + " jitter run holds too few cycles after lock");
+        const std::vector<double> locked(result.time_error_s.begin() + from, result.time_error_s.end());
+        return band_rms(locked, sample_hz, 10e3, 20e6, segment) * 1e12;
+    };
+    auto histogram = [&](const std::string& name, const CaseResult& result) {
+        std::cout << std::left << std::setw(32) << name + ".lock_cycle" << " = " << result.lock_cycle << "\n";
+        std::cout << std::left << std::setw(32) << name + ".lost" << " = " << result.lost_seen << "\n";
+        std::cout << std::left << std::setw(32) << name + ".limit_cycle_pp_ps" << " = "
+                  << result.limit_cycle_pp_ps << "\n";
+        for (const auto& [length, count] : result.run_lengths)
+            std::cout << std::left << std::setw(32) << name + ".runs_of_" + std::to_string(length)
+                      << " = " << count << "\n";
+    };
+
+    const CaseResult quiet = run_case(params, settings);
+    settings.noise = &noise;
+    const CaseResult noisy = run_case(params, settings);
+    histogram("quiet", quiet);
+    histogram("noisy", noisy);
+
+    const double loop_only = jitter("quiet", quiet);
+    const double total = jitter("noisy", noisy);
+    const double ring = std::sqrt(std::max(0.0, total * total - loop_only * loop_only));
+    std::cout << std::left << std::setw(32) << "jitter_loop_rms_ps" << " = " << loop_only << "\n"
+              << std::setw(32) << "jitter_ring_rms_ps" << " = " << ring << "\n"
+              << std::setw(32) << "jitter_rms_ps" << " = " << total << "\n";
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -84,6 +130,7 @@ int main(int argc, char** argv)
         CaseSettings single;
         bool one_case = false;
         std::string trace_path;
+        std::string noise_path;
         for (int i = 2; i < argc; ++i) {
             const std::string option = argv[i];
             if (i + 1 >= argc)
@@ -106,10 +153,17 @@ int main(int argc, char** argv)
                 single.settle_window_ps = number(option, value);
             } else if (option == "--trace") {
                 trace_path = value;
+            } else if (option == "--noise") {
+                noise_path = value;
             } else {
                 usage();
                 throw ModelError("unknown option " + option);
             }
+        }
+
+        if (!noise_path.empty()) {
+            print_jitter(params, read_noise_params(noise_path), single);
+            return 0;
         }
 
         std::vector<Case> cases;

@@ -6,8 +6,8 @@ MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 MODEL_VDIR     := build/model/verilated
 MODEL_VROOT    := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_VFLAGS   ?=
-MODEL_LIB      := model/params.cpp model/loop.cpp
-MODEL_HEADERS  := model/loop_model.hpp
+MODEL_LIB      := model/params.cpp model/loop.cpp model/noise.cpp
+MODEL_HEADERS  := model/loop_model.hpp model/noise.hpp
 MODEL_PARAMS   := tests/cases/model/tt.params
 MODEL_INCLUDES := -isystem $(MODEL_VDIR) -isystem $(MODEL_VROOT)/include -isystem $(MODEL_VROOT)/include/vltstd
 MODEL_LINK     := $(MODEL_VDIR)/Vhelvo_ctrl__ALL.a $(MODEL_VDIR)/libverilated.a -pthread

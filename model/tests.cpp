@@ -2,6 +2,7 @@
 // tests.cpp : known-answer tests for the loop model
 // ============================================================================
 #include "loop_model.hpp"
+#include "noise.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -225,6 +226,139 @@ void test_loop()
     check(jump.lock[299] && !jump.lock.back(), "lock cleared by the loss");
 }
 
+// ---------------------------------------------------------------- ring noise and jitter
+
+const char* typical_noise =
+    "ring_white_1mhz_dbc -100\n"
+    "ring_corner_mhz 1\n"
+    "seed 7\n";
+
+void test_noise_params()
+{
+    const NoiseParams params = read_noise_params(cases + "/tt.noise");
+    check(params.white_1mhz_dbc < -90 && params.white_1mhz_dbc > -120, "noise file level");
+    check(params.seed == 1, "noise file seed");
+
+    const NoiseParams typical_params = parse_noise_params(typical_noise, "t");
+    near(typical_params.white_1mhz_dbc, -100, 0, "noise level sign");
+    near(typical_params.corner_mhz, 1, 0, "noise corner");
+    expect_error([] { read_noise_params(cases + "/none.noise"); }, "cannot open", "noise missing file");
+    expect_error([] { parse_noise_params("ring_white_1mhz_dbc -100\nseed 7\n", "t"); },
+                 "'ring_corner_mhz' is missing", "noise missing key");
+    expect_error([] { parse_noise_params("ring_white_1mhz_dbc -1e2x\nring_corner_mhz 1\nseed 7\n", "t"); },
+                 "t:1: '-1e2x' is not a number", "noise garbled number");
+    expect_error([] { parse_noise_params(std::string(typical_noise) + "corner 2\n", "t"); },
+                 "unknown parameter 'corner'", "noise unknown key");
+    expect_error([] { parse_noise_params("ring_white_1mhz_dbc 100\nring_corner_mhz 1\nseed 7\n", "t"); },
+                 "below -40", "noise level without its sign");
+    expect_error([] { parse_noise_params("ring_white_1mhz_dbc -100\nring_corner_mhz 1\nseed 1.5\n", "t"); },
+                 "whole number", "noise seed not whole");
+}
+
+void test_ring_noise()
+{
+    // -100 dBc/Hz at 1 MHz diffuses the phase by 1e-10 * 1e12 cycles^2 a
+    // second, 2.5e-6 over 25 ns.
+    NoiseParams white = parse_noise_params(typical_noise, "t");
+    white.corner_mhz = 0;
+    RingNoise ring(white, 720e6);
+    const int draws = 40000;
+    double sum = 0, square = 0;
+    for (int i = 0; i < draws; ++i) {
+        const double x = ring.advance(25e-9);
+        sum += x;
+        square += x * x;
+    }
+    near(square / draws, 2.5e-6, 0.05 * 2.5e-6, "white phase variance over 25 ns");
+    near(sum / draws, 0, 4 * std::sqrt(2.5e-6 / draws), "white phase without drift");
+    near(ring.white_level(1e5), 1e-8, 1e-14, "white level falls as 1/f^2");
+    near(ring.flicker_level(1e5), 0, 0, "no flicker without a corner");
+
+    // The flicker part meets the white part at the corner and grows as 1/f^3
+    // below it.
+    const RingNoise flicker(parse_noise_params(typical_noise, "t"), 720e6);
+    for (double f : {1e4, 1e5, 1e6, 1e7}) {
+        const double want = 1e-10 * (1e6 / f) * (1e6 / f) * (1e6 / f);
+        near(flicker.flicker_level(f) / want, 1, 0.03, "flicker level at " + std::to_string(f) + " Hz");
+    }
+
+    RingNoise same(parse_noise_params(typical_noise, "t"), 720e6);
+    RingNoise again(parse_noise_params(typical_noise, "t"), 720e6);
+    check(same.advance(1e-8) == again.advance(1e-8), "fixed seed repeats");
+    NoiseParams other = parse_noise_params(typical_noise, "t");
+    other.seed = 8;
+    RingNoise changed(other, 720e6);
+    check(same.advance(1e-8) != changed.advance(1e-8), "another seed differs");
+    expect_error([&] { same.advance(-1e-9); }, "back in time", "ring noise backwards");
+}
+
+void test_band_rms()
+{
+    const double fs = 80e6;
+    const std::size_t n = 1 << 17;
+    const double pi = 3.14159265358979323846;
+    std::vector<double> inside(n), below(n), white(n);
+    std::mt19937_64 random(3);
+    std::normal_distribution<double> normal(0.0, 2.0);
+    for (std::size_t i = 0; i < n; ++i) {
+        inside[i] = 3 * std::sin(2 * pi * 1e6 * i / fs + 0.3);
+        below[i] = 3 * std::sin(2 * pi * 2e3 * i / fs + 0.3);
+        white[i] = normal(random);
+    }
+    near(band_rms(inside, fs, 10e3, 20e6, 1 << 15), 3 / std::sqrt(2.0), 0.01 * 3, "tone in the band");
+    check(band_rms(below, fs, 10e3, 20e6, 1 << 15) < 0.02 * 3, "tone below the band left out");
+    near(band_rms(white, fs, 10e3, 20e6, 1 << 15), 2 * std::sqrt((20e6 - 10e3) / 40e6), 0.03 * 1.414,
+         "white noise, half the band");
+
+    // A free-running ring's time error, -100 dBc/Hz at 1 MHz and 1/f^2:
+    // 2 L1 (1 MHz)^2 / (2 pi f0)^2 * (1 / 10 kHz - 1 / 20 MHz) integrated.
+    NoiseParams params = parse_noise_params(typical_noise, "t");
+    params.corner_mhz = 0;
+    RingNoise ring(params, 720e6);
+    std::vector<double> error(4 * n);
+    double phase = 0;
+    for (std::size_t i = 0; i < error.size(); ++i) {
+        phase += ring.advance(1 / fs);
+        error[i] = -phase / 720e6;
+    }
+    const double want = std::sqrt(2 * 1e-10 * 1e12 / std::pow(2 * pi * 720e6, 2) * (1 / 10e3 - 1 / 20e6));
+    near(band_rms(error, fs, 10e3, 20e6, 1 << 15), want, 0.06 * want, "free-running ring jitter");
+
+    expect_error([&] { band_rms(white, fs, 10e3, 20e6, 1000); }, "power of two", "segment size");
+    expect_error([&] { band_rms(std::vector<double>(100), fs, 10e3, 20e6, 1 << 15); },
+                 "fewer than one segment", "short record");
+    expect_error([&] { band_rms(white, fs, 10e3, 50e6, 1 << 15); }, "half the sample rate",
+                 "band above Nyquist");
+}
+
+void test_loop_noise()
+{
+    const LoopParams params = parse_params(typical, "t");
+    const NoiseParams noise = parse_noise_params(typical_noise, "t");
+    CaseSettings settings;
+    settings.cycles = 3000;
+    const CaseResult quiet = run_case(params, settings);
+    settings.noise = &noise;
+    const CaseResult noisy = run_case(params, settings);
+    check(quiet.time_error_s.size() == 2 * 3000u, "two time errors a cycle");
+    check(noisy.time_error_s.size() == 2 * 3000u, "two time errors a cycle with noise");
+
+    // Each comparison's time error is the DCO's at that rising edge.
+    near(quiet.time_error_s[2 * 599] * 1e12 - quiet.error_ps[599],
+         quiet.time_error_s[0] * 1e12 - quiet.error_ps[0], 1e-3, "time error follows the edges");
+
+    auto spread = [](const std::vector<double>& x) {
+        double low = 1e300, high = -1e300;
+        for (std::size_t i = x.size() / 2; i < x.size(); ++i) {
+            low = std::min(low, x[i]);
+            high = std::max(high, x[i]);
+        }
+        return high - low;
+    };
+    check(spread(noisy.time_error_s) > spread(quiet.time_error_s), "ring noise widens the time error");
+    check(noisy.lock_cycle > 0, "the noisy loop locks");
+}
+
 // ---------------------------------------------------------------- command line
 
 int run(const std::string& command)
@@ -240,6 +374,10 @@ void test_cli()
     check(run(binary + " " + cases + "/garbled.params") == 1, "cli garbled file fails");
     check(run(binary + " " + cases + "/tt.params --offset four") == 1, "cli garbled option fails");
     check(run(binary) == 2, "cli without arguments");
+    check(run(binary + " " + cases + "/tt.params --noise " + cases + "/tt.noise --cycles 140000") == 0,
+          "cli jitter run");
+    check(run(binary + " " + cases + "/tt.params --noise " + cases + "/garbled.noise") == 1,
+          "cli garbled noise file fails");
 }
 
 }  // namespace
@@ -255,7 +393,9 @@ int main(int argc, char** argv)
 
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"params", test_params}, {"dco", test_dco},   {"detector", test_detector},
-        {"figures", test_figures}, {"loop", test_loop}, {"cli", test_cli},
+        {"figures", test_figures}, {"loop", test_loop}, {"noise params", test_noise_params},
+        {"ring noise", test_ring_noise}, {"band rms", test_band_rms}, {"loop noise", test_loop_noise},
+        {"cli", test_cli},
     };
     for (const auto& [name, body] : groups) {
         try {
