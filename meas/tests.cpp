@@ -1154,6 +1154,250 @@ void test_settling()
                  "zero tolerance");
 }
 
+// ---------------------------------------------------------------- ring noise
+
+void test_cycle_mean()
+{
+    const double pi = 3.14159265358979323846;
+    const std::vector<double> uniform = {0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875};
+    near(cycle_mean(uniform, std::vector<double>(8, 2.5)), 2.5, 1e-12, "cycle mean of a constant");
+    std::vector<double> sine, shuffled_phase, shuffled_sine;
+    for (double x : uniform)
+        sine.push_back(std::sin(2 * pi * x) + 0.5);
+    near(cycle_mean(uniform, sine), 0.5, 1e-12, "cycle mean of a sine and an offset");
+    for (size_t i : {3, 0, 6, 1, 7, 2, 5, 4}) {
+        shuffled_phase.push_back(uniform[i]);
+        shuffled_sine.push_back(sine[i]);
+    }
+    near(cycle_mean(shuffled_phase, shuffled_sine), 0.5, 1e-12, "cycle mean of unordered points");
+
+    // Unequal gaps weight each point by its trapezoids, the last joined to
+    // the first across the cycle's end.
+    near(cycle_mean({0.05, 0.2, 0.4, 0.6, 0.8}, {1, 2, 3, 4, 5}),
+         1.5 * 0.15 + 2.5 * 0.2 + 3.5 * 0.2 + 4.5 * 0.2 + 3 * 0.25, 1e-12, "cycle mean, uneven points");
+    expect_error([] { cycle_mean({0, 0.1, 0.2, 0.3}, {1, 1, 1, 1}); }, "gap", "cycle mean with a gap");
+    expect_error([] { cycle_mean({0, 0.25, 0.5, 1.0}, {1, 1, 1, 1}); }, "outside", "phase of 1");
+    expect_error([] { cycle_mean({0, 0.5}, {1, 1}); }, "at least 4", "too few points");
+}
+
+// Trapezoid current pulses of height amp, 2 ps edges and 10 ps tops, on a
+// 1 ps grid
+std::vector<double> kick_current(const std::vector<double>& time, const std::vector<double>& starts,
+                                 double amp)
+{
+    std::vector<double> current(time.size(), 0.0);
+    for (size_t i = 0; i < time.size(); ++i)
+        for (double start : starts) {
+            const double t = time[i] - start;
+            if (t > 0 && t < 14e-12)
+                current[i] = amp * std::min({t / 2e-12, 1.0, (14e-12 - t) / 2e-12});
+        }
+    return current;
+}
+
+void test_find_kicks()
+{
+    std::vector<double> time;
+    for (int i = 0; i <= 10000; ++i)
+        time.push_back(i * 1e-12);
+    const auto kicks = find_kicks(time, kick_current(time, {1e-9, 4e-9, 7.5e-9}, 1e-4));
+    check(kicks.size() == 3, "three kicks found", std::to_string(kicks.size()));
+    near(kicks[1].start, 4e-9, 1e-15, "kick start");
+    near(kicks[1].end, 4.014e-9, 1e-15, "kick end");
+    near(kicks[2].charge, 1e-4 * 12e-12, 1e-21, "kick charge");
+    const auto negative = find_kicks(time, kick_current(time, {2e-9, 5e-9}, -1e-4));
+    near(negative[0].charge, -1.2e-15, 1e-21, "negative kick charge");
+
+    expect_error([&] { find_kicks(time, std::vector<double>(time.size(), 0.0)); }, "no kicks",
+                 "no kicks");
+    expect_error([&] { find_kicks(time, kick_current(time, {9.995e-9}, 1e-4)); }, "inside a kick",
+                 "run ending inside a kick");
+}
+
+// Node a is a 1 ns sine from 0 to 1.8 V rising through 0.9 V at whole ns,
+// node b its opposite. The kicked run is the same delayed by the running
+// sum of the shifts, each added half a period after its kick's end.
+struct IsfCase {
+    Table reference;
+    Table kicked;
+    std::vector<double> phases;
+    std::vector<double> shifts;
+};
+
+IsfCase make_isf_case(double spacing, double bump)
+{
+    const double pi = 3.14159265358979323846;
+    const double period = 1e-9;
+    const int count = 8;
+    IsfCase result;
+    std::vector<double> starts;
+    for (int k = 0; k < count; ++k) {
+        starts.push_back(5e-9 + k * spacing);
+        double phase = (starts.back() + 7e-12) / period;
+        phase -= std::floor(phase);
+        result.phases.push_back(phase);
+        result.shifts.push_back(2e-12 * std::cos(2 * pi * phase) + 0.5e-12);
+    }
+
+    std::vector<double> time;
+    for (int i = 0; i <= 26000; ++i)
+        time.push_back(i * 1e-12);
+    auto node = [&](double t, double sign) { return 0.9 + sign * 0.9 * std::sin(2 * pi * t / period); };
+    std::vector<double> a, b, ka, kb;
+    for (double t : time) {
+        double delay = 0;
+        for (int k = 0; k < count; ++k)
+            if (t > starts[k] + 14e-12 + period / 2)
+                delay += result.shifts[k];
+        a.push_back(node(t, 1));
+        b.push_back(node(t, -1));
+        double kicked_a = node(t - delay, 1);
+        for (double start : starts)
+            if (std::fabs(t - start - 14e-12) < 1e-16)
+                kicked_a += bump;
+        ka.push_back(kicked_a);
+        kb.push_back(node(t - delay, -1));
+    }
+    result.reference = {"reference", {"time", "i(vkick)", "v(a)", "v(b)"},
+                        {time, std::vector<double>(time.size(), 0.0), a, b}};
+    result.kicked = {"kicked", {"time", "i(vkick)", "v(a)", "v(b)"},
+                     {time, kick_current(time, starts, 1e-4), ka, kb}};
+    return result;
+}
+
+void test_isf()
+{
+    const double pi = 3.14159265358979323846;
+    IsfSettings settings;
+    settings.node = "a";
+    settings.kick_column = "vkick";
+    settings.edge_columns = {"a", "b"};
+    settings.bias_columns = {"b"};
+    settings.level = 0.9;
+
+    // A delay is a negative phase step, and the sensitivity is the step
+    // over the kick's charge.
+    const IsfCase shifted = make_isf_case(2.125e-9, 0);
+    const IsfResult result = impulse_sensitivity(shifted.reference, shifted.kicked, settings);
+    check(result.points.size() == 8, "a point a kick", std::to_string(result.points.size()));
+    near(result.f_hz, 1e9, 1e3, "ring frequency of the reference run");
+    near(result.swing_v, 1.8, 1e-3, "node swing");
+    double square = 0, sum = 0;
+    for (size_t k = 0; k < shifted.phases.size(); ++k) {
+        const double want = -2 * pi * shifted.shifts[k] / 1e-9 / 1.2e-15;
+        square += shifted.shifts[k] * shifted.shifts[k];
+        sum += shifted.shifts[k];
+        bool found = false;
+        for (const auto& point : result.points)
+            if (std::fabs(point.phase - shifted.phases[k]) < 1e-6) {
+                found = true;
+                near(point.sensitivity, want, 0.01 * std::fabs(want) + 1e8,
+                     "sensitivity at phase " + std::to_string(shifted.phases[k]));
+                near(point.bias[0], 0.9 - 0.9 * std::sin(2 * pi * shifted.phases[k]), 1e-3,
+                     "bias sampled at the kick");
+            }
+        check(found, "kick phase " + std::to_string(shifted.phases[k]));
+    }
+    near(result.gamma_dc / result.gamma_rms, -(sum / 8) / std::sqrt(square / 8), 0.01,
+         "dc over rms of the sensitivity");
+
+    // A bare step of 0.1 V at each kick's end gives 12 fF.
+    IsfCase bumped = make_isf_case(2.125e-9, 0.1);
+    bumped.kicked.columns[2] = bumped.reference.columns[2];
+    bumped.kicked.columns[3] = bumped.reference.columns[3];
+    for (size_t i = 0; i < bumped.kicked.columns[0].size(); ++i)
+        for (int k = 0; k < 8; ++k)
+            if (std::fabs(bumped.kicked.columns[0][i] - (5e-9 + k * 2.125e-9 + 14e-12)) < 1e-16)
+                bumped.kicked.columns[2][i] += 0.1;
+    const IsfResult capacitance = impulse_sensitivity(bumped.reference, bumped.kicked, settings);
+    near(capacitance.node_cap_f, 12e-15, 1e-19, "node capacitance from the step");
+    near(capacitance.qmax_c, 12e-15 * 1.8, 1e-18, "charge swing");
+
+    const IsfCase close = make_isf_case(1.5e-9, 0);
+    expect_error([&] { impulse_sensitivity(close.reference, close.kicked, settings); }, "two periods",
+                 "kicks too close");
+    IsfCase missing = make_isf_case(2.125e-9, 0);
+    for (size_t i = 12000; i < 12600; ++i)
+        missing.kicked.columns[3][i] = 1.8;
+    expect_error([&] { impulse_sensitivity(missing.reference, missing.kicked, settings); },
+                 "no edge within a quarter period", "kicked run missing an edge");
+}
+
+void test_device_noise()
+{
+    // Device m1 has white 4e-24 A^2/Hz and 1/f part 1e-18 A^2 / f, m2 only
+    // white noise; the flicker is read at 300 kHz.
+    auto block = [](double white1, double flicker1) {
+        std::ostringstream text;
+        text << "frequency frequency inoise_spectrum onoise.m.x.m1 onoise.m.x.m1.1overf onoise.m.x.m1.id "
+                "onoise.m.x.m2 onoise.m.x.m2.1overf onoise_spectrum\n";
+        for (double f : {1e4, 1e5, 3e5, 1e6, 1e9})
+            text << f << " " << f << " 1 " << std::sqrt(white1 + flicker1 / f) << " "
+                 << std::sqrt(flicker1 / f) << " " << std::sqrt(white1) << " 2e-12 0 1\n";
+        return text.str();
+    };
+    const auto points = device_noise(block(4e-24, 1e-18) + block(9e-24, 3e-18), "t", 300e3);
+    check(points.size() == 2, "a spectrum a bias point");
+    check(points[0].size() == 2 && points[0][0].name == "m.x.m1", "devices by name");
+    near(points[0][0].white, 4e-24, 1e-29, "white part");
+    near(points[1][0].flicker, 3e-18, 3e-23, "flicker part");
+    near(points[1][1].white, 4e-24, 1e-29, "white-only device");
+
+    expect_error([&] { device_noise("1 2 3\n" + block(4e-24, 1e-18), "t", 300e3); },
+                 "before the first header", "noise numbers without a header");
+    expect_error([&] { device_noise("frequency onoise_spectrum\n1 2\n3 4\n", "t", 300e3); },
+                 "no device noise columns", "noise without device columns");
+    std::string garbled = block(4e-24, 1e-18);
+    garbled.replace(garbled.find("100000 "), 7, "1OOOOO ");
+    expect_error([&] { device_noise(garbled, "t", 300e3); }, "t, spectrum 1", "garbled noise number");
+}
+
+void test_ring_phase_noise()
+{
+    const double pi = 3.14159265358979323846;
+    const std::vector<double> phases = {0, 0.25, 0.5, 0.75};
+    const double h = 1e12;
+
+    // One device, the same at every phase: L = nodes h^2 W / (2 w^2).
+    const std::vector<std::vector<DeviceNoise>> flat(4, {{"m", 1e-23, 1e-17}});
+    const auto plain = ring_phase_noise(phases, {h, h, h, h}, flat, 8);
+    const double w = 2 * pi * 1e6;
+    near(plain.white_1mhz_dbc, 10 * std::log10(8 * h * h * 1e-23 / (2 * w * w)), 1e-9, "1/f^2 sideband");
+    near(plain.corner_hz, 1e6, 1e-3, "1/f^3 corner of an even source");
+    near(plain.total_1mhz_dbc, plain.white_1mhz_dbc + 10 * std::log10(2.0), 1e-9,
+         "flicker doubles the sideband at the corner");
+    near(plain.white_a2_per_hz, 1e-23, 1e-35, "node white noise");
+    near(plain.device_corner_hz, 1e6, 1e-3, "node noise corner");
+
+    // A sensitivity of opposite signs in the two halves cancels one source's
+    // flicker, but two sources each noisy in one half add in power.
+    const auto cancelled = ring_phase_noise(phases, {h, h, -h, -h}, flat, 8);
+    near(cancelled.corner_hz, 0, 1e-6, "flicker of an odd sensitivity cancels");
+    std::vector<std::vector<DeviceNoise>> halves;
+    for (int i = 0; i < 4; ++i)
+        halves.push_back({{"p", i < 2 ? 1e-23 : 0.0, i < 2 ? 1e-17 : 0.0},
+                          {"n", i < 2 ? 0.0 : 1e-23, i < 2 ? 0.0 : 1e-17}});
+    const auto split = ring_phase_noise(phases, {h, h, -h, -h}, halves, 8);
+    near(split.corner_hz, 0.5e6, 1e-3, "two sources each in its half");
+
+    expect_error([&] { ring_phase_noise(phases, {h, h, h}, flat, 8); }, "bias points",
+                 "sensitivity and noise counts differ");
+}
+
+void test_dco_gain()
+{
+    const DacTable table = dac_table(make_dac(4000, 1.25), "vsense");
+    const MonotoneCurve linear({{100e-6, 100}, {10e-3, 10000}});
+    const auto gain = dco_gain(table, linear, 720);
+    near(gain.fine_gain_ppm, 200 * std::pow(1.25, gain.code.band) / 4000 / 720 * 1e6, 1e-6,
+         "fine gain at 720 MHz");
+    near(gain.coarse_step_units, 16, 1e-9, "coarse step in fine units");
+    const Cli cli_gain = cli({"dcogain", cases + "/none.txt", "--sig", "vsense", "--points", "p",
+                              "--target-mhz", "720"});
+    check(cli_gain.status == 1 && cli_gain.err.find("cannot open") != std::string::npos,
+          "dcogain without its table fails");
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -1179,7 +1423,10 @@ int main(int argc, char** argv)
         {"skew", test_skew},           {"lag", test_lag},
         {"sample", test_sample},       {"code", test_code},
         {"count", test_count},         {"settled", test_settled},
-        {"correction", test_correction}};
+        {"correction", test_correction},
+        {"cycle mean", test_cycle_mean},   {"kicks", test_find_kicks},
+        {"impulse sensitivity", test_isf}, {"device noise", test_device_noise},
+        {"ring phase noise", test_ring_phase_noise}, {"DCO gain", test_dco_gain}};
 
     for (const auto& group : groups) {
         try {

@@ -89,10 +89,10 @@ NoiseParams parse_noise_params(const std::string& text, const std::string& sourc
             if (x >= -40)
                 throw ModelError(where + ": ring_white_1mhz_dbc must lie below -40");
             params.white_1mhz_dbc = x;
-        } else if (key == "ring_corner_mhz") {
+        } else if (key == "ring_corner_hz") {
             if (x < 0)
-                throw ModelError(where + ": ring_corner_mhz must not be negative");
-            params.corner_mhz = x;
+                throw ModelError(where + ": ring_corner_hz must not be negative");
+            params.corner_hz = x;
         } else if (key == "seed") {
             if (x != std::floor(x) || x < 1 || x > 4294967295.0)
                 throw ModelError(where + ": seed must be a whole number from 1");
@@ -101,7 +101,7 @@ NoiseParams parse_noise_params(const std::string& text, const std::string& sourc
             throw ModelError(where + ": unknown parameter '" + key + "'");
         }
     }
-    for (const char* name : {"ring_white_1mhz_dbc", "ring_corner_mhz", "seed"})
+    for (const char* name : {"ring_white_1mhz_dbc", "ring_corner_hz", "seed"})
         if (!seen.count(name))
             throw ModelError(source + ": parameter '" + std::string(name) + "' is missing");
     return params;
@@ -132,7 +132,7 @@ RingNoise::RingNoise(const NoiseParams& params, double dco_hz)
         throw ModelError("the ring noise needs a positive DCO frequency");
     const double level = std::pow(10.0, params.white_1mhz_dbc / 10);
     diffusion_ = level * 1e12;
-    const double flicker = 2 * level * 1e12 * params.corner_mhz * 1e6;
+    const double flicker = 2 * level * 1e12 * params.corner_hz;
     if (flicker > 0) {
         const double ratio = std::pow(10.0, 1.0 / per_decade);
         const int count = static_cast<int>(std::lround(std::log10(highest_hz / lowest_hz) * per_decade)) + 1;

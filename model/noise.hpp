@@ -13,7 +13,7 @@ namespace helvo {
 
 struct NoiseParams {
     double   white_1mhz_dbc = 0;   // 1/f^2 part of the ring's phase noise at 1 MHz
-    double   corner_mhz     = 0;   // where its 1/f^3 part meets it
+    double   corner_hz      = 0;   // where its 1/f^3 part meets it
     unsigned seed           = 1;
 };
 

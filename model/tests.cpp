@@ -230,7 +230,7 @@ void test_loop()
 
 const char* typical_noise =
     "ring_white_1mhz_dbc -100\n"
-    "ring_corner_mhz 1\n"
+    "ring_corner_hz 1e6\n"
     "seed 7\n";
 
 void test_noise_params()
@@ -241,17 +241,17 @@ void test_noise_params()
 
     const NoiseParams typical_params = parse_noise_params(typical_noise, "t");
     near(typical_params.white_1mhz_dbc, -100, 0, "noise level sign");
-    near(typical_params.corner_mhz, 1, 0, "noise corner");
+    near(typical_params.corner_hz, 1e6, 0, "noise corner");
     expect_error([] { read_noise_params(cases + "/none.noise"); }, "cannot open", "noise missing file");
     expect_error([] { parse_noise_params("ring_white_1mhz_dbc -100\nseed 7\n", "t"); },
-                 "'ring_corner_mhz' is missing", "noise missing key");
-    expect_error([] { parse_noise_params("ring_white_1mhz_dbc -1e2x\nring_corner_mhz 1\nseed 7\n", "t"); },
+                 "'ring_corner_hz' is missing", "noise missing key");
+    expect_error([] { parse_noise_params("ring_white_1mhz_dbc -1e2x\nring_corner_hz 1e6\nseed 7\n", "t"); },
                  "t:1: '-1e2x' is not a number", "noise garbled number");
     expect_error([] { parse_noise_params(std::string(typical_noise) + "corner 2\n", "t"); },
                  "unknown parameter 'corner'", "noise unknown key");
-    expect_error([] { parse_noise_params("ring_white_1mhz_dbc 100\nring_corner_mhz 1\nseed 7\n", "t"); },
+    expect_error([] { parse_noise_params("ring_white_1mhz_dbc 100\nring_corner_hz 1e6\nseed 7\n", "t"); },
                  "below -40", "noise level without its sign");
-    expect_error([] { parse_noise_params("ring_white_1mhz_dbc -100\nring_corner_mhz 1\nseed 1.5\n", "t"); },
+    expect_error([] { parse_noise_params("ring_white_1mhz_dbc -100\nring_corner_hz 1e6\nseed 1.5\n", "t"); },
                  "whole number", "noise seed not whole");
 }
 
@@ -260,7 +260,7 @@ void test_ring_noise()
     // -100 dBc/Hz at 1 MHz diffuses the phase by 1e-10 * 1e12 cycles^2 a
     // second, 2.5e-6 over 25 ns.
     NoiseParams white = parse_noise_params(typical_noise, "t");
-    white.corner_mhz = 0;
+    white.corner_hz = 0;
     RingNoise ring(white, 720e6);
     const int draws = 40000;
     double sum = 0, square = 0;
@@ -313,7 +313,7 @@ void test_band_rms()
     // A free-running ring's time error, -100 dBc/Hz at 1 MHz and 1/f^2:
     // 2 L1 (1 MHz)^2 / (2 pi f0)^2 * (1 / 10 kHz - 1 / 20 MHz) integrated.
     NoiseParams params = parse_noise_params(typical_noise, "t");
-    params.corner_mhz = 0;
+    params.corner_hz = 0;
     RingNoise ring(params, 720e6);
     std::vector<double> error(4 * n);
     double phase = 0;
