@@ -30,8 +30,8 @@ gain_low=1.0e12           # least f over DAC sum, Hz/A
 gain_high=1.6e12          # most f over DAC sum, Hz/A
 typical=$root/tests/cases/model/tt.params
 kick_q=2f                 # about 5 % of the node's charge swing
-kick_first=6e-9
-reference_reach=1.05      # the reference run outlasts the kicked one
+kick_first=4e-9
+reference_reach=1.02      # the reference run outlasts the kicked one
 nodes=8                   # ring nodes, each with its own half stage
 flicker_at=300e3          # Hz, the middle of the jitter band in log
 seed=1
@@ -64,7 +64,7 @@ echo "model: band $band coarse $coarse fine $fine on the curve at $f_curve MHz" 
 params=$run/model.params
 {
     echo "# loop model at $corner, DCO gain measured at $target_mhz MHz"
-    grep -vE '^(fine_gain_ppm|coarse_step_units)[[:space:]]' "$typical"
+    grep -vE '^(#|[[:space:]]*$|fine_gain_ppm[[:space:]]|coarse_step_units[[:space:]])' "$typical"
     echo "fine_gain_ppm      $fine_ppm"
     echo "coarse_step_units  $coarse_units"
 } >"$params"

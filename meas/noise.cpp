@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cctype>
+#include <cstdio>
 #include <numeric>
 #include <sstream>
 
@@ -15,11 +16,18 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
+std::string seconds(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g s", t);
+    return text;
+}
+
 double value_at(const std::vector<double>& time, const std::vector<double>& value, double t,
                 const std::string& source)
 {
     if (time.empty() || t < time.front() || t > time.back())
-        throw MeasError(source + ": no sample around " + std::to_string(t) + " s");
+        throw MeasError(source + ": no sample around " + seconds(t));
     const size_t i = static_cast<size_t>(std::upper_bound(time.begin(), time.end(), t) - time.begin());
     if (i >= time.size())
         return value.back();
@@ -55,7 +63,7 @@ void pair_edges(const Table& reference, const Table& kicked, const std::string& 
             if (next != kick_edges.begin() && std::fabs(*(next - 1) - edge) < std::fabs(shift))
                 shift = *(next - 1) - edge;
             if (std::fabs(shift) > period / 4)
-                throw MeasError(name + ": the edge at " + std::to_string(edge) + " s in " +
+                throw MeasError(name + ": the edge at " + seconds(edge) + " in " +
                                 reference.source + " has no edge within a quarter period in " +
                                 kicked.source);
             pairs.push_back({edge, shift});
@@ -73,8 +81,8 @@ double mean_shift(const std::vector<EdgePair>& pairs, double from, double to)
             ++count;
         }
     if (count < 4)
-        throw MeasError("only " + std::to_string(count) + " edges between " + std::to_string(from) +
-                        " and " + std::to_string(to) + " s, at least 4 are needed");
+        throw MeasError("only " + std::to_string(count) + " edges between " + seconds(from) +
+                        " and " + seconds(to) + ", at least 4 are needed");
     return sum / count;
 }
 
@@ -163,8 +171,8 @@ IsfResult impulse_sensitivity(const Table& reference, const Table& kicked, const
     for (size_t k = 0; k < kicks.size(); ++k) {
         const double next = k + 1 < kicks.size() ? kicks[k + 1].start : end;
         if (next - kicks[k].end < 2 * period)
-            throw MeasError("the kick at " + std::to_string(kicks[k].start) +
-                            " s is followed by less than two periods");
+            throw MeasError("the kick at " + seconds(kicks[k].start) +
+                            " is followed by less than two periods");
         if (kicks[k].charge * kicks.front().charge <= 0)
             throw MeasError("the kicks differ in sign");
     }
@@ -203,7 +211,7 @@ IsfResult impulse_sensitivity(const Table& reference, const Table& kicked, const
         const auto last = std::upper_bound(all_rising.begin(), all_rising.end(), centre);
         if (last == all_rising.begin())
             throw MeasError("no rising edge of " + settings.node + " before the kick at " +
-                            std::to_string(kick.start) + " s");
+                            seconds(kick.start));
         double phase = (centre - *(last - 1)) / period;
         phase -= std::floor(phase);
 

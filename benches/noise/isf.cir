@@ -10,23 +10,23 @@
 .include pdiv_load.spice
 
 * ---------------------------------------------------------------- run
-* kicks of kick_q land from kick_first on, kick_q = 0 being the reference run.
-* They lie 2.382 periods of f_mhz apart, so that their phases step by the
-* golden section and spread evenly over the cycle for any count, even when
-* f_mhz is a little off.
-.param band       = 5
-.param coarse     = 61
-.param fine       = 17
+* Kicks of kick_q land from kick_first on, 2 + 1 / kicks periods of f_mhz
+* apart, so that their phases step evenly over one cycle. The reference run
+* has kick_q = 0 and runs on for reach times the kicked run's length.
+.param band       = 0
+.param coarse     = 0
+.param fine       = 0
 .param f_mhz      = 720
 .param kicks      = 24
 .param kick_q     = 2f
-.param kick_first = 6n
+.param reach      = 1
+.param kick_first = 4n
 .param kick_width = 10p
 .param kick_edge  = 5p
-.param t_step     = 7p
+.param t_step     = 6.9p
 .include params.spice
-.param kick_every = {2.382 / (f_mhz * 1e6)}
-.param t_stop     = {kick_first + kicks * kick_every - kick_edge}
+.param kick_every = {(2 + 1 / kicks) / (f_mhz * 1e6)}
+.param t_stop     = {reach * (kick_first + kicks * kick_every) - kick_edge}
 .csparam t_stop = {t_stop}
 .csparam t_step = {t_step}
 

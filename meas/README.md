@@ -54,6 +54,9 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `divplan` | `SEQUENCE --period T --release T0 --workers N --vdd V --out DIR` | writes `DIR/wK/schedule.txt` and `DIR/wK/drive.spice` for each share, and prints `wK t_stop` a share |
 | `divcheck` | `--schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]` | one line a setting, change and change of mode, then `shortest N` |
 | `divworst` | `RESULT...` (files written by `divcheck`) | `duty_min_pct`, `duty_max_pct`, `min_period_eighths`, `ratio_errors` and `settings` as `name = value` lines |
+| `dcogain` | `TABLE --sig NAME --points PFILE --target-mhz F` | `band coarse fine f_mhz fine_gain_ppm coarse_step_units` at the code `dcotune` picks |
+| `isf` | `REF --kicked FILE --kick NAME --node NAME --edges A,B,.. --level V --out TABLE [--bias NAME=COLUMN,.. --bias-out FILE]` | the impulse sensitivity figures as `name = value` lines, and its table of one kick a row |
+| `phasenoise` | `TABLE --noise FILE --nodes N --flicker-at F` | the node noise and the ring's phase noise as `name = value` lines |
 
 `freq` also takes `--max-step T` and then fails when the run had fewer than 50 time steps a period.
 
@@ -142,7 +145,15 @@ reference column over the share, and judges each setting on the last whole outpu
 length against R·T within T/16, and its duty cycle. The shortest period is taken over the whole share, from the
 release, and rounded to eighths of T as in `minperiod`.
 
-## 5. Errors
+## 7. Ring noise
+
+`isf` compares a reference run with a run whose ring node takes small charge kicks, read from the kick current column of the kicked run. A kick runs from the last quiet sample before it to the first quiet sample after it (below a millionth of the largest current), and its charge is the trapezoid sum. Every rising and falling edge of the `--edges` columns in the reference run is paired with the nearest edge of the kicked run, which must lie within a quarter period. A kick's time shift is the change of the mean edge shift across it, the mean taken from one period after the kick's end up to the next kick. The phase step is −2π times the shift over the period, so a delay is a negative step, and the sensitivity is that step over the kick's charge in rad/C. The kicks must lie at least two periods apart.
+
+The phase of a kick is the time from the node's last rising edge to the kick's centre, in periods of the reference run. The node capacitance is the kick's charge over the largest voltage step between the runs at a kick's end, where the node is least driven, and q_max is that capacitance times the node's swing. Γ is the sensitivity times q_max, and its RMS and mean are cycle means: trapezoids round the cycle over the kick phases, which must leave no gap above a quarter cycle. The table also holds each `--bias` column at each kick's centre, and `--bias-out` writes them as ngspice `compose` lines for the noise deck.
+
+`phasenoise` reads the noise deck's file, one block of a header and rows a bias point, and takes each device with its total (`onoise.NAME`) and 1/f part (`onoise.NAME.1overf`) in A/√Hz. A device's white noise is its total less its 1/f part at the highest frequency, and its flicker coefficient is the 1/f part times f at the frequency nearest `--flicker-at`. Each device is a source of its own. Its white part adds h²·W and its flicker part (mean of h·√K)², both over the cycle, where h is the sensitivity. The nodes add in power. The 1/f² sideband at 1 MHz follows Hajimiri and Lee's relation L = Γrms²/q_max² · (i²/Δf) / (2Δω²), the 1/f³ part takes the mean of the sensitivity in place of its RMS, and the corner is where the two meet.
+
+## 8. Errors
 
 The program exits with status 1 and a message on standard error, and prints no result, when the file or window file
 cannot be opened, a column is missing, a number cannot be read (the message gives the file and line), a row has the

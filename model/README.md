@@ -60,3 +60,26 @@ Each case runs 600 decisions and prints the figures below as `case.figure = valu
 ## 4. Building and tests
 
 `make model` verilates `rtl/helvo_ctrl.sv` into `build/model/verilated` and builds `build/bin/helvo_model`. `make model-test` builds and runs the known-answer tests, which read `tests/cases/model` and end with a line `N passed, M failed`.
+
+## 5. Ring noise and jitter
+
+`helvo_model PARAMS --noise NOISE` estimates the jitter in lock instead of running the cases. The loop runs 140,000 decisions on target twice, once without and once with the ring's random phase, which is added to every advance of the DCO phase. The DCO time error against N times the reference is sampled on both reference edges (80 MHz), from 200 cycles after lock to the end. Its integrated jitter from 10 kHz to 20 MHz comes from Welch's average of Hann-windowed half-overlapping segments of 2^15 samples, with the bins at the band's ends counted for their part inside it.
+
+The noise file has the form of the parameter file, with the parameters below.
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| ring_white_1mhz_dbc | dBc/Hz | 1/f² part of the ring's phase noise at 1 MHz |
+| ring_corner_hz | Hz | where the 1/f³ part meets it |
+| seed | | seed of the random phase |
+
+A phase noise L(f) = L1 (1 MHz / f)² is white frequency noise, under which the phase in cycles diffuses by L1 (1 MHz)² a second. The 1/f³ part is flicker frequency noise K / f with K = 2 L1 (1 MHz)² fc. It is made of Ornstein-Uhlenbeck processes with corners four a decade from 100 Hz to 1 GHz, each of variance K ln r for a corner ratio r, and each process is stepped together with its integral exactly over any time step.
+
+| Figure | Meaning |
+|---|---|
+| quiet.*, noisy.* | lock cycle, lost, limit cycle peak to peak and run lengths in lock, without and with the ring noise |
+| jitter_loop_rms_ps | limit cycle and delta-sigma alone, from the run without the ring noise |
+| jitter_ring_rms_ps | the ring noise's share, the two runs' difference in power |
+| jitter_rms_ps | total, from the run with the ring noise |
+
+The ring noise comes from the schematic's impulse sensitivity and device noise at tt (`benches/model.sh`), so every jitter figure is an estimate.
