@@ -203,6 +203,15 @@ IsfResult impulse_sensitivity(const Table& reference, const Table& kicked, const
     for (size_t k = 0; k < kicks.size(); ++k) {
         const Kick& kick = kicks[k];
         const double next = k + 1 < kicks.size() ? kicks[k + 1].start : end;
+        // The kicked run trails the reference by the earlier kicks' shift, so
+        // the step is taken against the reference delayed by it.
+        const double step = value_at(kicked.time(), kicked.column(settings.node), kick.end, kicked.source)
+                            - value_at(time, node, kick.end - before, reference.source);
+        if (std::fabs(step) > largest_step) {
+            largest_step = std::fabs(step);
+            largest_charge = std::fabs(kick.charge);
+        }
+
         const double after = mean_shift(pairs, kick.end + period, next);
         const double shift = after - before;
         before = after;
@@ -214,13 +223,6 @@ IsfResult impulse_sensitivity(const Table& reference, const Table& kicked, const
                             seconds(kick.start));
         double phase = (centre - *(last - 1)) / period;
         phase -= std::floor(phase);
-
-        const double step = value_at(kicked.time(), kicked.column(settings.node), kick.end, kicked.source)
-                            - value_at(time, node, kick.end, reference.source);
-        if (std::fabs(step) > largest_step) {
-            largest_step = std::fabs(step);
-            largest_charge = std::fabs(kick.charge);
-        }
 
         IsfPoint point;
         point.phase = phase;

@@ -74,46 +74,48 @@ void trace(const std::string& path, const CaseResult& result)
 }
 
 // The loop runs on the target, once without and once with the ring's phase
-// noise. Each run's time error after lock gives its jitter, and the ring's
-// share is their difference in power.
+// noise. Each run's time error from 1000 cycles after the quiet run's lock
+// gives its jitter, and the ring's share is their difference in power. The
+// noisy run is judged from the same cycle, because the lock detector may
+// flag it late or not at all while its phase stays held.
 void print_jitter(const LoopParams& params, const NoiseParams& noise, CaseSettings settings)
 {
     const std::size_t segment = 1 << 15;
-    const int settle_cycles = 200;
+    const int settle_cycles = 1000;
     settings.cycles = std::max(settings.cycles, 140000);
     const double sample_hz = 2 * params.ref_mhz * 1e6;
 
-    auto jitter = [&](const std::string& name, const CaseResult& result) {
-        if (result.lock_cycle < 0)
-            throw ModelError("the " + name + " jitter run never locked");
-        const std::size_t from = 2 * static_cast<std::size_t>(result.lock_cycle + settle_cycles);
-        if (result.time_error_s.size() < from + 4 * segment)
-            throw ModelError("the " + name + " jitter run holds too few cycles after lock");
-        const std::vector<double> locked(result.time_error_s.begin() + from, result.time_error_s.end());
-        return band_rms(locked, sample_hz, 10e3, 20e6, segment) * 1e12;
+    auto print = [](const std::string& name, double value) {
+        std::cout << std::left << std::setw(32) << name << " = " << value << "\n";
     };
     auto histogram = [&](const std::string& name, const CaseResult& result) {
-        std::cout << std::left << std::setw(32) << name + ".lock_cycle" << " = " << result.lock_cycle << "\n";
-        std::cout << std::left << std::setw(32) << name + ".lost" << " = " << result.lost_seen << "\n";
-        std::cout << std::left << std::setw(32) << name + ".limit_cycle_pp_ps" << " = "
-                  << result.limit_cycle_pp_ps << "\n";
+        print(name + ".lock_cycle", result.lock_cycle);
+        print(name + ".lost", result.lost_seen);
+        print(name + ".limit_cycle_pp_ps", result.limit_cycle_pp_ps);
         for (const auto& [length, count] : result.run_lengths)
-            std::cout << std::left << std::setw(32) << name + ".runs_of_" + std::to_string(length)
-                      << " = " << count << "\n";
+            print(name + ".runs_of_" + std::to_string(length), count);
     };
 
     const CaseResult quiet = run_case(params, settings);
+    if (quiet.lock_cycle < 0)
+        throw ModelError("the jitter run without noise never locked");
     settings.noise = &noise;
     const CaseResult noisy = run_case(params, settings);
     histogram("quiet", quiet);
     histogram("noisy", noisy);
 
-    const double loop_only = jitter("quiet", quiet);
-    const double total = jitter("noisy", noisy);
-    const double ring = std::sqrt(std::max(0.0, total * total - loop_only * loop_only));
-    std::cout << std::left << std::setw(32) << "jitter_loop_rms_ps" << " = " << loop_only << "\n"
-              << std::setw(32) << "jitter_ring_rms_ps" << " = " << ring << "\n"
-              << std::setw(32) << "jitter_rms_ps" << " = " << total << "\n";
+    const std::size_t from = 2 * static_cast<std::size_t>(quiet.lock_cycle + settle_cycles);
+    auto jitter = [&](const CaseResult& result) {
+        if (result.time_error_s.size() < from + 4 * segment)
+            throw ModelError("the jitter runs hold too few cycles after lock");
+        const std::vector<double> locked(result.time_error_s.begin() + from, result.time_error_s.end());
+        return band_rms(locked, sample_hz, 10e3, 20e6, segment) * 1e12;
+    };
+    const double loop_only = jitter(quiet);
+    const double total = jitter(noisy);
+    print("jitter_loop_rms_ps", loop_only);
+    print("jitter_ring_rms_ps", std::sqrt(std::max(0.0, total * total - loop_only * loop_only)));
+    print("jitter_rms_ps", total);
 }
 
 }  // namespace

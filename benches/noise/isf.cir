@@ -4,7 +4,7 @@
 * ============================================================================
 
 .include header.spice
-.include cells.spice
+.include netlist.spice
 .include kit_cells.spice
 .include helvo_dco.spice
 .include pdiv_load.spice

@@ -1,0 +1,92 @@
+#!/usr/bin/env bash
+# ============================================================================
+# ring_noise.sh : ring phase noise from charge kicks and node noise
+# ============================================================================
+# usage: ring_noise.sh WORKDIR BAND COARSE FINE F_MHZ
+# prints: the impulse sensitivity and phase noise figures, and writes
+# WORKDIR/ring.noise for the loop model
+set -euo pipefail
+
+work=${1:?usage: ring_noise.sh WORKDIR BAND COARSE FINE F_MHZ}
+band=${2:?usage: ring_noise.sh WORKDIR BAND COARSE FINE F_MHZ}
+coarse=${3:?usage: ring_noise.sh WORKDIR BAND COARSE FINE F_MHZ}
+fine=${4:?usage: ring_noise.sh WORKDIR BAND COARSE FINE F_MHZ}
+f_guess=${5:?usage: ring_noise.sh WORKDIR BAND COARSE FINE F_MHZ}
+dco_root=$PWD
+meas=$dco_root/build/bin/helvo_meas
+
+fail() { echo "ring_noise: $*" >&2; exit 1; }
+
+[[ -x $meas ]] || fail "$meas is missing, run 'make meas'"
+command -v ngspice >/dev/null || fail "ngspice is not on the path"
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+vdd_dco=${SIGNOFF_VDD_DCO:?SIGNOFF_VDD_DCO is not set}
+# shellcheck source=benches/dco/setup.sh
+source "$dco_root/benches/dco/setup.sh"
+
+# ---------------------------------------------------------------- settings
+kick_q=2f                 # about 7 % of the node's charge swing
+kick_first=4e-9
+reference_reach=1.02      # the reference run outlasts the kicked one
+nodes=8                   # ring nodes, each with its own half stage
+flicker_at=300e3          # Hz, the middle of the jitter band in log
+seed=1
+level=$(awk -v v="$vdd_dco" 'BEGIN { print v / 2 }')
+ring=xdco.xring
+edges=$ring.a0,$ring.a1,$ring.a2,$ring.a3,$ring.b0,$ring.b1,$ring.b2,$ring.b3
+bias=in=$ring.b3,other=$ring.b0,out=$ring.a0,tunep=xdco.tunep,tunen=xdco.tunen
+
+# isf_folder NAME KICK_Q F_MHZ REACH: a run folder for isf.cir
+isf_folder() {
+    local dir=$work/$1
+    dco_folder "$dir"
+    ln -sf "$dco_root/benches/phases/pdiv_load.spice" "$dir/pdiv_load.spice"
+    cp "$dco_root/benches/noise/isf.cir" "$dir/"
+    cat >"$dir/params.spice" <<PARAMS
+.param band       = $band
+.param coarse     = $coarse
+.param fine       = $fine
+.param kick_q     = $2
+.param f_mhz      = $3
+.param reach      = $4
+.param kick_first = $kick_first
+PARAMS
+    echo "$dir"
+}
+
+# ---------------------------------------------------------------- reference and kicked runs
+# The kicks are spaced from the reference run's frequency, so that their
+# phases step evenly over the cycle.
+mkdir -p "$work"
+reference=$(isf_folder isf_reference 0 "$f_guess" "$reference_reach")
+dco_run "$reference" isf.cir
+f_ring=$("$meas" freq "$reference/isf.txt" --sig "$ring.a0" --level "$level" \
+    --from "$kick_first" --to 1) || fail "no ring frequency in the reference run"
+kicked=$(isf_folder isf_kicked "$kick_q" "$f_ring" 1)
+dco_run "$kicked" isf.cir
+"$meas" isf "$reference/isf.txt" --kicked "$kicked/isf.txt" --kick vkick --node "$ring.a0" \
+    --edges "$edges" --level "$level" --bias "$bias" --out "$work/isf_table.txt" \
+    --bias-out "$work/bias.spice" >"$work/isf_figures.txt" || fail "no impulse sensitivity"
+
+# ---------------------------------------------------------------- node noise
+noise=$work/node_noise
+dco_folder "$noise"
+cp "$work/bias.spice" "$dco_root/benches/noise/node_noise.cir" "$noise/"
+rm -f "$noise/noise.txt"
+dco_run "$noise" node_noise.cir
+"$meas" phasenoise "$work/isf_table.txt" --noise "$noise/noise.txt" --nodes "$nodes" \
+    --flicker-at "$flicker_at" >"$work/noise_figures.txt" || fail "no phase noise"
+
+# ---------------------------------------------------------------- model input
+figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$work/noise_figures.txt"; }
+white=$(figure pn_white_1mhz_dbc)
+corner=$(figure pn_corner_hz)
+[[ -n $white && -n $corner ]] || fail "the phase noise figures are incomplete"
+cat >"$work/ring.noise" <<NOISE
+# ring phase noise at $f_ring MHz, estimate from the schematic
+ring_white_1mhz_dbc  $white
+ring_corner_hz       $corner
+seed                 $seed
+NOISE
+cat "$work/isf_figures.txt" "$work/noise_figures.txt"

@@ -63,7 +63,7 @@ Each case runs 600 decisions and prints the figures below as `case.figure = valu
 
 ## 5. Ring noise and jitter
 
-`helvo_model PARAMS --noise NOISE` estimates the jitter in lock instead of running the cases. The loop runs 140,000 decisions on target twice, once without and once with the ring's random phase, which is added to every advance of the DCO phase. The DCO time error against N times the reference is sampled on both reference edges (80 MHz), from 200 cycles after lock to the end. Its integrated jitter from 10 kHz to 20 MHz comes from Welch's average of Hann-windowed half-overlapping segments of 2^15 samples, with the bins at the band's ends counted for their part inside it.
+`helvo_model PARAMS --noise NOISE` estimates the jitter in lock instead of running the cases. The loop runs 140,000 decisions on target twice, once without and once with the ring's random phase, which is added to every advance of the DCO phase. The DCO time error against N times the reference is sampled on both reference edges (80 MHz), from 1000 cycles after the quiet run's lock to the end, in both runs. The noisy run is read from the same cycle, because the lock detector may flag it late while its phase is held. Its integrated jitter from 10 kHz to 20 MHz comes from Welch's average of Hann-windowed half-overlapping segments of 2^15 samples, with the bins at the band's ends counted for their part inside it.
 
 The noise file has the form of the parameter file, with the parameters below.
 
