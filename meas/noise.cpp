@@ -170,9 +170,9 @@ IsfResult impulse_sensitivity(const Table& reference, const Table& kicked, const
     const double period = 1 / mean_frequency_hz(rising);
     for (size_t k = 0; k < kicks.size(); ++k) {
         const double next = k + 1 < kicks.size() ? kicks[k + 1].start : end;
-        if (next - kicks[k].end < 2 * period)
+        if (next - kicks[k].end < 1.5 * period)
             throw MeasError("the kick at " + seconds(kicks[k].start) +
-                            " is followed by less than two periods");
+                            " is followed by less than one and a half periods");
         if (kicks[k].charge * kicks.front().charge <= 0)
             throw MeasError("the kicks differ in sign");
     }

@@ -1313,9 +1313,9 @@ void test_isf()
     near(capacitance.node_cap_f, 12e-15, 1e-19, "node capacitance from the step");
     near(capacitance.qmax_c, 12e-15 * 1.8, 1e-18, "charge swing");
 
-    const IsfCase close = make_isf_case(1.5e-9, 0);
-    expect_error([&] { impulse_sensitivity(close.reference, close.kicked, settings); }, "two periods",
-                 "kicks too close");
+    const IsfCase close = make_isf_case(1.4e-9, 0);
+    expect_error([&] { impulse_sensitivity(close.reference, close.kicked, settings); },
+                 "one and a half periods", "kicks too close");
     IsfCase missing = make_isf_case(2.125e-9, 0);
     for (size_t i = 12000; i < 12600; ++i)
         missing.kicked.columns[3][i] = 1.8;

@@ -10,14 +10,16 @@
 .include pdiv_load.spice
 
 * ---------------------------------------------------------------- run
-* Kicks of kick_q land from kick_first on, 2 + 1 / kicks periods of f_mhz
-* apart, so that their phases step evenly over one cycle. The reference run
-* has kick_q = 0 and runs on for reach times the kicked run's length.
+* Kicks of kick_q land from kick_first on, 1.5 + 1 / kicks periods of f_mhz
+* apart, so that their phases step evenly over one cycle. Each kick's shift
+* is read in the half period that follows the period after it. The
+* reference run has kick_q = 0 and runs on for reach times the kicked run's
+* length.
 .param band       = 0
 .param coarse     = 0
 .param fine       = 0
 .param f_mhz      = 720
-.param kicks      = 24
+.param kicks      = 20
 .param kick_q     = 2f
 .param reach      = 1
 .param kick_first = 4n
@@ -25,7 +27,7 @@
 .param kick_edge  = 5p
 .param t_step     = 6.9p
 .include params.spice
-.param kick_every = {(2 + 1 / kicks) / (f_mhz * 1e6)}
+.param kick_every = {(1.5 + 1 / kicks) / (f_mhz * 1e6)}
 .param t_stop     = {reach * (kick_first + kicks * kick_every) - kick_edge}
 .csparam t_stop = {t_stop}
 .csparam t_step = {t_step}

@@ -147,7 +147,7 @@ release, and rounded to eighths of T as in `minperiod`.
 
 ## 7. Ring noise
 
-`isf` compares a reference run with a run whose ring node takes small charge kicks, read from the kick current column of the kicked run. A kick runs from the last quiet sample before it to the first quiet sample after it (below a millionth of the largest current), and its charge is the trapezoid sum. Every rising and falling edge of the `--edges` columns in the reference run is paired with the nearest edge of the kicked run, which must lie within a quarter period. A kick's time shift is the change of the mean edge shift across it, the mean taken from one period after the kick's end up to the next kick. The phase step is −2π times the shift over the period, so a delay is a negative step, and the sensitivity is that step over the kick's charge in rad/C. The kicks must lie at least two periods apart.
+`isf` compares a reference run with a run whose ring node takes small charge kicks, read from the kick current column of the kicked run. A kick runs from the last quiet sample before it to the first quiet sample after it (below a millionth of the largest current), and its charge is the trapezoid sum. Every rising and falling edge of the `--edges` columns in the reference run is paired with the nearest edge of the kicked run, which must lie within a quarter period. A kick's time shift is the change of the mean edge shift across it, the mean taken from one period after the kick's end up to the next kick. The phase step is −2π times the shift over the period, so a delay is a negative step, and the sensitivity is that step over the kick's charge in rad/C. The kicks must lie at least one and a half periods apart.
 
 The phase of a kick is the time from the node's last rising edge to the kick's centre, in periods of the reference run. The node capacitance is the kick's charge over the largest voltage step between the runs at a kick's end, where the node is least driven, and q_max is that capacitance times the node's swing. Γ is the sensitivity times q_max, and its RMS and mean are cycle means: trapezoids round the cycle over the kick phases, which must leave no gap above a quarter cycle. The table also holds each `--bias` column at each kick's centre, and `--bias-out` writes them as ngspice `compose` lines for the noise deck.
 
