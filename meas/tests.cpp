@@ -1224,7 +1224,7 @@ struct IsfCase {
     std::vector<double> shifts;
 };
 
-IsfCase make_isf_case(double spacing, double bump)
+IsfCase make_isf_case(double spacing)
 {
     const double pi = 3.14159265358979323846;
     const double period = 1e-9;
@@ -1251,11 +1251,7 @@ IsfCase make_isf_case(double spacing, double bump)
                 delay += result.shifts[k];
         a.push_back(node(t, 1));
         b.push_back(node(t, -1));
-        double kicked_a = node(t - delay, 1);
-        for (double start : starts)
-            if (std::fabs(t - start - 14e-12) < 1e-16)
-                kicked_a += bump;
-        ka.push_back(kicked_a);
+        ka.push_back(node(t - delay, 1));
         kb.push_back(node(t - delay, -1));
     }
     result.reference = {"reference", {"time", "i(vkick)", "v(a)", "v(b)"},
@@ -1277,7 +1273,7 @@ void test_isf()
 
     // A delay is a negative phase step, and the sensitivity is the step
     // over the kick's charge.
-    const IsfCase shifted = make_isf_case(2.125e-9, 0);
+    const IsfCase shifted = make_isf_case(2.125e-9);
     const IsfResult result = impulse_sensitivity(shifted.reference, shifted.kicked, settings);
     check(result.points.size() == 8, "a point a kick", std::to_string(result.points.size()));
     near(result.f_hz, 1e9, 1e3, "ring frequency of the reference run");
@@ -1301,22 +1297,26 @@ void test_isf()
     near(result.gamma_dc / result.gamma_rms, -(sum / 8) / std::sqrt(square / 8), 0.01,
          "dc over rms of the sensitivity");
 
-    // A bare step of 0.1 V at each kick's end gives 12 fF.
-    IsfCase bumped = make_isf_case(2.125e-9, 0.1);
-    bumped.kicked.columns[2] = bumped.reference.columns[2];
-    bumped.kicked.columns[3] = bumped.reference.columns[3];
-    for (size_t i = 0; i < bumped.kicked.columns[0].size(); ++i)
-        for (int k = 0; k < 8; ++k)
-            if (std::fabs(bumped.kicked.columns[0][i] - (5e-9 + k * 2.125e-9 + 14e-12)) < 1e-16)
-                bumped.kicked.columns[2][i] += 0.1;
-    const IsfResult capacitance = impulse_sensitivity(bumped.reference, bumped.kicked, settings);
-    near(capacitance.node_cap_f, 12e-15, 1e-19, "node capacitance from the step");
-    near(capacitance.qmax_c, 12e-15 * 1.8, 1e-18, "charge swing");
+    // The largest bare step at a kick's end, 0.1 V, gives 12 fF, whether it
+    // comes first or last.
+    for (int largest : {0, 7}) {
+        IsfCase bumped = make_isf_case(2.125e-9);
+        bumped.kicked.columns[2] = bumped.reference.columns[2];
+        bumped.kicked.columns[3] = bumped.reference.columns[3];
+        for (size_t i = 0; i < bumped.kicked.columns[0].size(); ++i)
+            for (int k = 0; k < 8; ++k)
+                if (std::fabs(bumped.kicked.columns[0][i] - (5e-9 + k * 2.125e-9 + 14e-12)) < 1e-16)
+                    bumped.kicked.columns[2][i] += k == largest ? 0.1 : 0.04;
+        const IsfResult capacitance = impulse_sensitivity(bumped.reference, bumped.kicked, settings);
+        const std::string order = largest == 0 ? ", largest first" : ", largest last";
+        near(capacitance.node_cap_f, 12e-15, 1e-19, "node capacitance from the step" + order);
+        near(capacitance.qmax_c, 12e-15 * 1.8, 1e-18, "charge swing" + order);
+    }
 
-    const IsfCase close = make_isf_case(1.4e-9, 0);
+    const IsfCase close = make_isf_case(1.4e-9);
     expect_error([&] { impulse_sensitivity(close.reference, close.kicked, settings); },
                  "one and a half periods", "kicks too close");
-    IsfCase missing = make_isf_case(2.125e-9, 0);
+    IsfCase missing = make_isf_case(2.125e-9);
     for (size_t i = 12000; i < 12600; ++i)
         missing.kicked.columns[3][i] = 1.8;
     expect_error([&] { impulse_sensitivity(missing.reference, missing.kicked, settings); },
