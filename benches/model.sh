@@ -74,13 +74,16 @@ if [[ $corner == tt ]]; then
 fi
 
 # ================================================================ figures
+# The model's case.figure names become case_figure, since a figure name
+# holds no dot.
+figures() { sed -e 's/^\([a-z0-9_]*\)\.\([a-z0-9_]*\)[[:space:]]*=[[:space:]]*/\1_\2 = /' "$1"; }
 echo "dco_curve_mhz = $f_curve"
 echo "fine_gain_ppm = $fine_ppm"
 echo "coarse_step_units = $coarse_units"
-sed -e 's/[[:space:]]*=[[:space:]]*/ = /' "$run/cases.txt"
+figures "$run/cases.txt"
 if [[ $corner == tt ]]; then
     cat "$run/noise_figures.txt"
-    sed -e 's/[[:space:]]*=[[:space:]]*/ = /' "$run/jitter.txt"
+    figures "$run/jitter.txt"
     echo "model: the ring noise and jitter figures are estimates from the schematic" >&2
 fi
 echo "run_s = $(( $(date +%s) - start_s ))"

@@ -31,7 +31,8 @@ Xhalf    in other out tunep tunen vdd_dco 0 helvo_ring_half
 
 * ---------------------------------------------------------------- runs
 * One noise analysis a bias point, appended to noise.txt with its header of
-* vector names. Each device's total and 1/f parts are in A/sqrt(Hz).
+* vector names. The trailing 1 keeps each device's total and 1/f parts as
+* vectors, in A/sqrt(Hz). Vin is only the analysis's nominal input.
 .control
 set num_threads=1
 set wr_singlescale

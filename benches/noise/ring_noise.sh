@@ -26,11 +26,12 @@ vdd_dco=${SIGNOFF_VDD_DCO:?SIGNOFF_VDD_DCO is not set}
 source "$dco_root/benches/dco/setup.sh"
 
 # ---------------------------------------------------------------- settings
-kick_q=2f                 # about 7 % of the node's charge swing
+# Kicks of half and twice this charge gave an ISF rms within 2 % of it.
+kick_q=2f                 # about 4 % of the node's charge swing
 kick_first=4e-9
 reference_reach=1.02      # the reference run outlasts the kicked one
 nodes=8                   # ring nodes, each with its own half stage
-flicker_at=300e3          # Hz, the middle of the jitter band in log
+flicker_at=300e3          # Hz, near the log middle of the jitter band
 seed=1
 level=$(awk -v v="$vdd_dco" 'BEGIN { print v / 2 }')
 ring=xdco.xring
