@@ -13,7 +13,7 @@ where `u_preset` is the position of the logic's code after reset. The band must 
 
 Each reference cycle runs as follows. On the rising edge the logic is clocked, and the divider is released on the edge where `div_run` is first seen high, with its first edge placed `phase_error_ps` after the next reference edge. On the falling edge the detector compares divided edge m with reference edge m, the decision goes to `bb_late` and the logic is clocked. A new code reaches the DCO `dac_delay_ns` after that edge. The detector flips at `offset_ps` and keeps its last decision inside a dead zone of `dead_zone_ps` around it. A divided edge that has not come by the falling edge counts as late.
 
-The model pairs divided and reference edges by count, so it holds no cycle slip, and a run whose divided edge never comes stops with a message. It has no noise and no temperature drift yet.
+The model pairs divided and reference edges by count, so it holds no cycle slip, and a run whose divided edge never comes stops with a message. It has no temperature drift yet, and the ring's phase noise enters only in the jitter run of section 5.
 
 ## 2. Parameter file
 
