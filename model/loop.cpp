@@ -172,7 +172,7 @@ CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
     Detector detector(params);
     std::unique_ptr<RingNoise> noise;
     if (settings.noise) {
-        noise = std::make_unique<RingNoise>(*settings.noise, params.dco_mhz * 1e6);
+        noise = std::make_unique<RingNoise>(*settings.noise);
         dco.add_noise(noise.get());
     }
     const double target_hz = params.n_div * params.ref_mhz * 1e6;

@@ -125,11 +125,9 @@ NoiseParams read_noise_params(const std::string& path)
 // frequency noise K / f with K = 2 L1 (1 MHz)^2 fc. Lorentzians of equal
 // variance K ln r at corners a ratio r apart add up to K / f between the
 // lowest and the highest corner.
-RingNoise::RingNoise(const NoiseParams& params, double dco_hz)
+RingNoise::RingNoise(const NoiseParams& params)
     : random_(params.seed), normal_(0.0, 1.0)
 {
-    if (!(dco_hz > 0))
-        throw ModelError("the ring noise needs a positive DCO frequency");
     const double level = std::pow(10.0, params.white_1mhz_dbc / 10);
     diffusion_ = level * 1e12;
     const double flicker = 2 * level * 1e12 * params.corner_hz;

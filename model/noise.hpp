@@ -27,7 +27,7 @@ NoiseParams parse_noise_params(const std::string& text, const std::string& sourc
 // Ornstein-Uhlenbeck processes spread evenly in log frequency.
 class RingNoise {
 public:
-    RingNoise(const NoiseParams& params, double dco_hz);
+    explicit RingNoise(const NoiseParams& params);
 
     // Phase in DCO cycles gained over the next dt seconds
     double advance(double dt);

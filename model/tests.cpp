@@ -261,7 +261,7 @@ void test_ring_noise()
     // second, 2.5e-6 over 25 ns.
     NoiseParams white = parse_noise_params(typical_noise, "t");
     white.corner_hz = 0;
-    RingNoise ring(white, 720e6);
+    RingNoise ring(white);
     const int draws = 40000;
     double sum = 0, square = 0;
     for (int i = 0; i < draws; ++i) {
@@ -276,18 +276,18 @@ void test_ring_noise()
 
     // The flicker part meets the white part at the corner and grows as 1/f^3
     // below it.
-    const RingNoise flicker(parse_noise_params(typical_noise, "t"), 720e6);
+    const RingNoise flicker(parse_noise_params(typical_noise, "t"));
     for (double f : {1e4, 1e5, 1e6, 1e7}) {
         const double want = 1e-10 * (1e6 / f) * (1e6 / f) * (1e6 / f);
         near(flicker.flicker_level(f) / want, 1, 0.03, "flicker level at " + std::to_string(f) + " Hz");
     }
 
-    RingNoise same(parse_noise_params(typical_noise, "t"), 720e6);
-    RingNoise again(parse_noise_params(typical_noise, "t"), 720e6);
+    RingNoise same(parse_noise_params(typical_noise, "t"));
+    RingNoise again(parse_noise_params(typical_noise, "t"));
     check(same.advance(1e-8) == again.advance(1e-8), "fixed seed repeats");
     NoiseParams other = parse_noise_params(typical_noise, "t");
     other.seed = 8;
-    RingNoise changed(other, 720e6);
+    RingNoise changed(other);
     check(same.advance(1e-8) != changed.advance(1e-8), "another seed differs");
     expect_error([&] { same.advance(-1e-9); }, "back in time", "ring noise backwards");
 }
@@ -314,7 +314,7 @@ void test_band_rms()
     // 2 L1 (1 MHz)^2 / (2 pi f0)^2 * (1 / 10 kHz - 1 / 20 MHz) integrated.
     NoiseParams params = parse_noise_params(typical_noise, "t");
     params.corner_hz = 0;
-    RingNoise ring(params, 720e6);
+    RingNoise ring(params);
     std::vector<double> error(4 * n);
     double phase = 0;
     for (std::size_t i = 0; i < error.size(); ++i) {
