@@ -3,6 +3,7 @@
 // ============================================================================
 #include "loop_model.hpp"
 #include "system.hpp"
+#include "noise.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -21,8 +22,10 @@ void usage()
 {
     std::cerr << "usage: helvo_model PARAMS [--offset UNITS] [--latency CYCLES]\n"
                  "                   [--jump UNITS --jump-cycle N] [--cycles N] [--window PS]\n"
-                 "                   [--trace FILE]\n"
+                 "                   [--trace FILE] [--noise NOISE]\n"
                  "Without --offset, --latency or --jump the standard cases are run.\n"
+                 "With --noise the jitter in lock is estimated instead, with and without the\n"
+                 "ring's phase noise.\n"
                  "       helvo_model lock PARAMS TABLE [--targets N] [--phases N]\n"
                  "       helvo_model cases PARAMS TABLE\n"
                  "       helvo_model cold PARAMS TABLE [--scale X] [--phase P] [--n N] [--cycles C]\n"
@@ -75,6 +78,51 @@ void trace(const std::string& path, const CaseResult& result)
         throw ModelError(path + ": write failed");
 }
 
+// The loop runs on the target, once without and once with the ring's phase
+// noise. Each run's time error from 1000 cycles after the quiet run's lock
+// gives its jitter, and the ring's share is their difference in power. The
+// noisy run is judged from the same cycle, because the lock detector may
+// flag it late or not at all while its phase stays held.
+void print_jitter(const LoopParams& params, const NoiseParams& noise, CaseSettings settings)
+{
+    const std::size_t segment = 1 << 15;
+    const int settle_cycles = 1000;
+    settings.cycles = std::max(settings.cycles, 140000);
+    const double sample_hz = 2 * params.ref_mhz * 1e6;
+
+    auto print = [](const std::string& name, double value) {
+        std::cout << std::left << std::setw(32) << name << " = " << value << "\n";
+    };
+    auto histogram = [&](const std::string& name, const CaseResult& result) {
+        print(name + ".lock_cycle", result.lock_cycle);
+        print(name + ".lost", result.lost_seen);
+        print(name + ".limit_cycle_pp_ps", result.limit_cycle_pp_ps);
+        for (const auto& [length, count] : result.run_lengths)
+            print(name + ".runs_of_" + std::to_string(length), count);
+    };
+
+    const CaseResult quiet = run_case(params, settings);
+    if (quiet.lock_cycle < 0)
+        throw ModelError("the jitter run without noise never locked");
+    settings.noise = &noise;
+    const CaseResult noisy = run_case(params, settings);
+    histogram("quiet", quiet);
+    histogram("noisy", noisy);
+
+    const std::size_t from = 2 * static_cast<std::size_t>(quiet.lock_cycle + settle_cycles);
+    auto jitter = [&](const CaseResult& result) {
+        if (result.time_error_s.size() < from + 4 * segment)
+            throw ModelError("the jitter runs hold too few cycles after lock");
+        const std::vector<double> locked(result.time_error_s.begin() + from, result.time_error_s.end());
+        return band_rms(locked, sample_hz, 10e3, 20e6, segment) * 1e12;
+    };
+    const double loop_only = jitter(quiet);
+    const double total = jitter(noisy);
+    print("jitter_loop_rms_ps", loop_only);
+    print("jitter_ring_rms_ps", std::sqrt(std::max(0.0, total * total - loop_only * loop_only)));
+    print("jitter_rms_ps", total);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -97,6 +145,7 @@ int main(int argc, char** argv)
         CaseSettings single;
         bool one_case = false;
         std::string trace_path;
+        std::string noise_path;
         for (int i = 2; i < argc; ++i) {
             const std::string option = argv[i];
             if (i + 1 >= argc)
@@ -119,10 +168,17 @@ int main(int argc, char** argv)
                 single.settle_window_ps = number(option, value);
             } else if (option == "--trace") {
                 trace_path = value;
+            } else if (option == "--noise") {
+                noise_path = value;
             } else {
                 usage();
                 throw ModelError("unknown option " + option);
             }
+        }
+
+        if (!noise_path.empty()) {
+            print_jitter(params, read_noise_params(noise_path), single);
+            return 0;
         }
 
         std::vector<Case> cases;

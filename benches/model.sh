@@ -1,0 +1,89 @@
+#!/usr/bin/env bash
+# ============================================================================
+# model.sh : DCO measured at the corner, ring noise and the loop model
+# ============================================================================
+set -euo pipefail
+
+start_s=$(date +%s)
+root=$PWD
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}"
+: "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+: "${SIGNOFF_VDD_DCO:?SIGNOFF_VDD_DCO is not set}"
+meas=$root/build/bin/helvo_meas
+model=$root/build/bin/helvo_model
+
+fail() { echo "model: $*" >&2; exit 1; }
+
+[[ -x $meas ]] || fail "$meas is missing, run 'make meas'"
+[[ -x $model ]] || fail "$model is missing, run 'make model'"
+command -v ngspice >/dev/null || fail "ngspice is not on the path"
+# shellcheck source=benches/dco/setup.sh
+source "$root/benches/dco/setup.sh"
+
+# ---------------------------------------------------------------- settings
+target_mhz=720
+points=4                  # transients on the f curve, as the dco bench
+gain_low=1.0e12           # least f over DAC sum, Hz/A
+gain_high=1.6e12          # most f over DAC sum, Hz/A
+typical=$root/tests/cases/model/tt.params
+
+# ================================================================ DCO
+# ---------------------------------------------------------------- f of every code
+dco=$run/dco
+dco_folder "$dco"
+dco_deck dc_table.cir "$dco"
+dco_run "$dco" dc_table.cir
+"$meas" dcopoints "$dco/dc_table.txt" --sig vsense --count "$points" \
+    --gain-low "$gain_low" --gain-high "$gain_high" >"$dco/points.txt"
+dco_deck tran.cir "$dco"
+dco_points "$dco" "$dco/points.txt"
+dco_run "$dco" tran.cir
+dco_curve "$dco" "$dco/points.txt" "$dco/curve.txt"
+"$meas" dcotable "$dco/dc_table.txt" --sig vsense --points "$dco/curve.txt" >"$dco/dco_table.txt"
+
+# ---------------------------------------------------------------- gain at the target
+read -r band coarse fine f_curve fine_ppm coarse_units < <("$meas" dcogain "$dco/dc_table.txt" \
+    --sig vsense --points "$dco/curve.txt" --target-mhz "$target_mhz") ||
+    fail "no DCO code for $target_mhz MHz"
+echo "model: band $band coarse $coarse fine $fine on the curve at $f_curve MHz" >&2
+
+# The measured gain replaces the typical one, and the rest stays typical.
+params=$run/model.params
+{
+    echo "# loop model at $corner, DCO gain measured at $target_mhz MHz"
+    grep -vE '^(#|[[:space:]]*$|fine_gain_ppm[[:space:]]|coarse_step_units[[:space:]])' "$typical"
+    echo "fine_gain_ppm      $fine_ppm"
+    echo "coarse_step_units  $coarse_units"
+} >"$params"
+
+# ================================================================ ring noise
+# The ring's impulse sensitivity and noise are estimates from the schematic
+# at the typical corner only.
+if [[ $corner == tt ]]; then
+    bash "$root/benches/noise/ring_noise.sh" "$run/noise" "$band" "$coarse" "$fine" "$f_curve" \
+        >"$run/noise_figures.txt" || fail "the ring noise runs failed"
+fi
+
+# ================================================================ model
+"$model" "$params" >"$run/cases.txt" || fail "the model's standard cases failed"
+if [[ $corner == tt ]]; then
+    "$model" "$params" --noise "$run/noise/ring.noise" >"$run/jitter.txt" ||
+        fail "the model's jitter run failed"
+fi
+
+# ================================================================ figures
+# The model's case.figure names become case_figure, since a figure name
+# holds no dot.
+figures() { sed -e 's/^\([a-z0-9_]*\)\.\([a-z0-9_]*\)[[:space:]]*=[[:space:]]*/\1_\2 = /' "$1"; }
+echo "dco_curve_mhz = $f_curve"
+echo "fine_gain_ppm = $fine_ppm"
+echo "coarse_step_units = $coarse_units"
+figures "$run/cases.txt"
+if [[ $corner == tt ]]; then
+    cat "$run/noise_figures.txt"
+    figures "$run/jitter.txt"
+    echo "model: the ring noise and jitter figures are estimates from the schematic" >&2
+fi
+echo "run_s = $(( $(date +%s) - start_s ))"

@@ -13,7 +13,7 @@ where `u_preset` is the position of the preset code. The band must not move, bec
 
 The table form runs the logic with its defaults, the cold start, and takes f from a DCO table (section 3) for every band, coarse and fine code. It reads the sequencer's state, sample count and last samples inside the Verilated logic, to record which search frames decided their bit and how. The DCO starts when `dco_en` rises, at a given start phase, and runs on while the divider is held. The divider is released on the rising reference edge where `div_run` is first seen high: it counts from the first DCO edge after `restart_delay_ps`, so its first edge comes N DCO periods later, late by the release delay plus up to one DCO period. The detector is a tri-state phase-frequency detector with an output latch. A pair of edges sets the latch by their order, a pair still open at the sample gives the order of the edge that opened it, and `div_run` low clears it. A fast DCO therefore reads early however many cycles it has gained, as the search needs.
 
-In both forms each reference cycle runs as follows. On the rising edge the logic is clocked. On the falling edge the detector's decision goes to `bb_late` and the logic is clocked again. A new code reaches the DCO `dac_delay_ns` after that edge. The detector flips at `offset_ps` and keeps its last decision inside a dead zone of `dead_zone_ps` around it. The DCO phase is advanced exactly between events. There is no noise in either form.
+In both forms each reference cycle runs as follows. On the rising edge the logic is clocked. On the falling edge the detector's decision goes to `bb_late` and the logic is clocked again. A new code reaches the DCO `dac_delay_ns` after that edge. The detector flips at `offset_ps` and keeps its last decision inside a dead zone of `dead_zone_ps` around it. The DCO phase is advanced exactly between events. The ring's phase noise enters only in the jitter run of section 6.
 
 ## 2. Parameter file
 
@@ -104,6 +104,29 @@ The logic bench (`benches/logic.sh`) runs the cases below on the typical table. 
 
 The ramps compress the temperature range into 3 ms and take the drift that leaves 3.5 coarse steps over it (62 to 63 ppm/°C at tt), which is a stand-in for a bias with temperature correction. The plain bias drifts by 1.39 to 1.62 times over the range, more than a band.
 
-## 6. Building and tests
+## 6. Ring noise and jitter
+
+`helvo_model PARAMS --noise NOISE` estimates the jitter in lock instead of running the cases. The loop runs 140,000 decisions on target twice, once without and once with the ring's random phase, which is added to every advance of the DCO phase. The DCO time error against N times the reference is sampled on both reference edges (80 MHz), from 1000 cycles after the quiet run's lock to the end, in both runs. The noisy run is read from the same cycle, because the lock detector may flag it late while its phase is held. Its integrated jitter from 10 kHz to 20 MHz comes from Welch's average of Hann-windowed half-overlapping segments of 2^15 samples, with the bins at the band's ends counted for their part inside it.
+
+The noise file has the form of the parameter file, with the parameters below.
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| ring_white_1mhz_dbc | dBc/Hz | 1/f² part of the ring's phase noise at 1 MHz |
+| ring_corner_hz | Hz | where the 1/f³ part meets it |
+| seed | | seed of the random phase |
+
+A phase noise L(f) = L1 (1 MHz / f)² is white frequency noise, under which the phase in cycles diffuses by L1 (1 MHz)² a second. The 1/f³ part is flicker frequency noise K / f with K = 2 L1 (1 MHz)² fc. It is made of Ornstein-Uhlenbeck processes with corners four a decade from 100 Hz to 1 GHz, each of variance K ln r for a corner ratio r, and each process is stepped together with its integral exactly over any time step.
+
+| Figure | Meaning |
+|---|---|
+| quiet.*, noisy.* | lock cycle, lost, limit cycle peak to peak and run lengths in lock, without and with the ring noise |
+| jitter_loop_rms_ps | limit cycle and delta-sigma alone, from the run without the ring noise |
+| jitter_ring_rms_ps | the ring noise's share, the two runs' difference in power |
+| jitter_rms_ps | total, from the run with the ring noise |
+
+The ring noise comes from the schematic's impulse sensitivity and device noise at tt (`benches/model.sh`), so every jitter figure is an estimate.
+
+## 7. Building and tests
 
 `make model` verilates `rtl/helvo_ctrl.sv` twice, with its defaults into `build/model/verilated` (internal signals kept, because the table form reads where the fine loop starts) and with the preset into `build/model/verilated_preset`, and builds `build/bin/helvo_model`. `make model-test` builds and runs the known-answer tests, which read `tests/cases/model` and end with a line `N passed, M failed`.
