@@ -68,6 +68,7 @@ fi
 
 # ================================================================ model
 "$model" "$params" >"$run/cases.txt" || fail "the model's standard cases failed"
+"$model" lock "$params" "$dco/dco_table.txt" >"$run/lock.txt" || fail "the model's cold starts failed"
 if [[ $corner == tt ]]; then
     "$model" "$params" --noise "$run/noise/ring.noise" >"$run/jitter.txt" ||
         fail "the model's jitter run failed"
@@ -81,6 +82,7 @@ echo "dco_curve_mhz = $f_curve"
 echo "fine_gain_ppm = $fine_ppm"
 echo "coarse_step_units = $coarse_units"
 figures "$run/cases.txt"
+cat "$run/lock.txt"
 if [[ $corner == tt ]]; then
     cat "$run/noise_figures.txt"
     figures "$run/jitter.txt"
