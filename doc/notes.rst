@@ -533,6 +533,41 @@ moves f at a fixed code 1.39 to 1.62 times from −40 to 125 °C. The logic benc
 corrected drift of 62 to 63 ppm/°C, and none crosses a band edge. Either the bias's temperature correction or a
 band ratio measured in calibration is needed (``carry_ratio``, ``bias_temperature``).
 
+1.75 Kick phases clustered
+--------------------------
+
+The impulse sensitivity runs first spaced their charge kicks 2.382 periods of the DCO curve's estimated frequency,
+which was 0.6 % off, so the phase stepped by about 2/5 of a period, the kicks fell into 5 clusters and the ISF's peak
+was missed. The reference run now comes first, and the kicks are spaced 1.5 + 1/20 periods of its measured
+frequency.
+
+1.76 Node capacitance depending on the kick phase
+-------------------------------------------------
+
+The node capacitance read from the kicked run came out 11.7 to 21 fF, because the kicked run trails the reference
+by the shift of the earlier kicks and the waveform's slope times that shift added about 0.1 V to the step. The step
+is now taken against the reference delayed by that shift, and reads 25.3 to 26.1 fF across kick sizes and runs.
+
+1.77 Flicker cancelled between devices
+--------------------------------------
+
+Taken as one source at the node, the PMOS and NMOS flicker noise cancelled through the ISF's change of sign and
+gave a 1/f³ corner of 2.7 kHz. Each device is now its own source, from the per-device output of ``.noise``, and
+the corner is 1.29 to 1.51 MHz.
+
+1.78 Flicker fitted with one slope
+----------------------------------
+
+A white-plus-1/f fit of the node noise missed by up to 60 %, because the devices' flicker slopes run from 0.85 to
+1.17. Each device's 1/f part is now read at 300 kHz and its white part at 1 GHz.
+
+1.79 Lock flag late under ring noise
+------------------------------------
+
+With the ring's noise in the model, the lock detector asserted only after 4,500 to 91,000 cycles while the phase
+stayed held, so the jitter run, which waited for the flag, had too few cycles left. The jitter runs are now read
+from 1000 cycles after the quiet run's lock. The late flag itself is open (``lock_under_noise``).
+
 2. Closed-loop attempts
 =======================
 
