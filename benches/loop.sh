@@ -336,14 +336,22 @@ build_logic "$top" "$band" "$top_coarse" "$top_fine" -GPRESET_INTEGRAL="$top_int
     -GPRESET_DSM="$top_dsm" -GPRESET_LOCKED=1
 
 # ---------------------------------------------------------------- first divided edge
-# The DCO alone at the start code, released as in the top, places the first
-# divided edge, and the reference resumes so that the edge meets it with the
-# settled time error.
+# The DCO alone at the start code, released as in the top, gives the count of
+# divider clock edges from the release to the first divided edge and the
+# divider's delay after that clock edge. The top run counts its own clock
+# edges to predict the first divided edge.
 edge_dir=$(deck_dir first_edge gain.cir)
 gain_params "$edge_dir" "$top_coarse" "$top_fine" "{$t_run - 130p}" 38e-9
 simulate "$edge_dir" gain.cir
 t_first_edge=$("$meas" edges "$edge_dir/gain.dat" --sig div --level "$level" | head -n 1)
 [[ -n $t_first_edge ]] || fail "no divided edge in the first-edge run"
+read -r first_count t_first_clock first_lag < <("$meas" edgecount "$edge_dir/gain.dat" --sig pdiv \
+    --start div_run --level "$level" --at "$t_first_edge") || fail "no divider clock edge before the first divided edge"
+
+cat >"$top/predict.sh" <<PREDICT
+"$meas" nthedge predict.dat --sig xtop.pdiv --start div_run --level $level --count $first_count \\
+    --raw first_edge >first_edge.raw
+PREDICT
 
 {
     echo ".param vdd = $vdd vdd_dco = $vdd_dco"
@@ -359,13 +367,19 @@ t_first_edge=$("$meas" edges "$edge_dir/gain.dat" --sig div --level "$level" | h
 .param first_edge    = $t_first_edge
 .param target_error  = $target_error
 .param ref_delay     = {$probe_ref - $first_compare}
-.param ref_resume    = {first_edge - target_error - ref_delay - 50p}
-.csparam t_stop      = {first_edge + $top_cycles.5 * ref_period}
-.csparam t_max       = $spice_tmax
+.param first_lag     = $first_lag
+.csparam t_predict    = {$t_first_clock - 2.5n}
+.csparam resume_offset = {first_lag - target_error - ref_delay - 50p}
+.csparam pulse_width  = {ref_period / 2 - 100p}
+.csparam ref_period   = $ref_period
+.csparam ref_high     = $vdd
+.csparam t_stop       = {first_edge + $top_cycles.5 * ref_period}
+.csparam t_max        = $spice_tmax
 PARAMS
 } >"$top/params.spice"
 simulate "$top" top.cir
 top_s=$(( $(date +%s) - top_start ))
+[[ -s $top/first_edge.raw ]] || fail "the top run predicted no first divided edge"
 
 # ---------------------------------------------------------------- top figures
 read -r _ top_compare _ top_first_error < <("$meas" errors "$top/top.dat" --sig "xtop.xcore.div" \

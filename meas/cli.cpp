@@ -53,6 +53,8 @@ const char* const usage =
     "  code      FILE --target-mhz F\n"
     "  mean      FILE --sig NAME [--from T0 --to T1]\n"
     "  count     FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  edgecount FILE --sig NAME --start NAME --level V --at T\n"
+    "  nthedge   FILE --sig NAME --start NAME --level V --count K [--raw VECTOR]\n"
     "  settled   FILE --sig NAME --mark NAME --ref NAME --level V --periods N --target-mhz F\n"
     "  correction FILE --sig NAME --clock NAME --decision NAME --level V --delay T [--from T0 --to T1]\n";
 
@@ -117,7 +119,8 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "release", "workers", "vdd", "out",
                                         "schedule", "position",
                                         "clock",  "edge",  "mark", "periods",
-                                        "decision", "delay", "exponent"};
+                                        "decision", "delay", "exponent",
+                                        "start",  "at",    "raw"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -583,6 +586,30 @@ void dispatch(const std::string& command, const Table& table,
         const auto range = edges_per_period(reference, rising_of(table, options, window));
         out << range.fewest << " " << range.most << "\n";
 
+    } else if (command == "edgecount" || command == "nthedge") {
+        const double level = options.real("level");
+        const auto start = rising_edges(table.time(), table.column(options.text("start")),
+                                        level, Window{});
+        const auto edges = edges_after(start, rising_of(table, options, Window{}));
+        if (command == "edgecount") {
+            const auto counted = count_edges(edges, options.real("at"));
+            out << counted.count << " " << number(counted.last_s) << " "
+                << number(options.real("at") - counted.last_s) << "\n";
+        } else {
+            const double count = options.real("count");
+            if (count < 1 || count != std::floor(count))
+                throw MeasError("--count must be a whole number from 1");
+            const double t = nth_edge(edges, static_cast<size_t>(count));
+            // An ngspice ASCII raw file lets a stopped run load the time.
+            if (options.has("raw"))
+                out << "Title: helvo_meas nthedge\nDate: none\nPlotname: nthedge\n"
+                    << "Flags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n"
+                    << "\t0\t" << options.text("raw") << "\ttime\nValues:\n 0\t"
+                    << number(t) << "\n";
+            else
+                out << number(t) << "\n";
+        }
+
     } else if (command == "settled") {
         const double level = options.real("level");
         const double periods = options.real("periods");
@@ -623,7 +650,7 @@ bool known_command(const std::string& command)
                              "spacing", "swing", "interpolate", "nearest",
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",
-                             "correction"})
+                             "correction", "edgecount", "nthedge"})
         if (command == name)
             return true;
     return false;

@@ -96,6 +96,19 @@ struct EdgeError {
 std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
                                    const std::vector<double>& signal);
 
+// Edges of a signal counted from the first edge of a start signal: the
+// number of edges up to a time, and the count-th edge, extrapolated with the
+// mean of the last periods when the record ends before it.
+struct EdgeCount {
+    size_t count;
+    double last_s;
+};
+
+std::vector<double> edges_after(const std::vector<double>& start,
+                                const std::vector<double>& signal);
+EdgeCount count_edges(const std::vector<double>& edges, double at);
+double nth_edge(const std::vector<double>& edges, size_t count);
+
 // ---------------------------------------------------------------- DCO tables
 
 // DAC sum of every band and coarse code at fine 0 and at the full fine

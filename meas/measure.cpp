@@ -421,6 +421,38 @@ std::vector<double> lags(const std::vector<double>& reference,
     return result;
 }
 
+// ---------------------------------------------------------------- edge counts
+
+std::vector<double> edges_after(const std::vector<double>& start,
+                                const std::vector<double>& signal)
+{
+    need_edges(start, 1, "the start signal");
+    const auto first = std::upper_bound(signal.begin(), signal.end(), start.front());
+    return std::vector<double>(first, signal.end());
+}
+
+EdgeCount count_edges(const std::vector<double>& edges, double at)
+{
+    const auto after = std::upper_bound(edges.begin(), edges.end(), at);
+    if (after == edges.begin())
+        throw MeasError("no edge at or before the given time");
+    return {static_cast<size_t>(after - edges.begin()), *(after - 1)};
+}
+
+double nth_edge(const std::vector<double>& edges, size_t count)
+{
+    if (count < 1)
+        throw MeasError("edges are counted from 1");
+    if (count <= edges.size())
+        return edges[count - 1];
+
+    // Mean of up to four periods, to extrapolate a steady clock.
+    need_edges(edges, 2, "extrapolation");
+    const size_t spans = std::min<size_t>(4, edges.size() - 1);
+    const double period = (edges.back() - edges[edges.size() - 1 - spans]) / spans;
+    return edges.back() + period * static_cast<double>(count - edges.size());
+}
+
 // ---------------------------------------------------------------- sampling
 
 std::vector<int> sample_bits(const std::vector<double>& time,

@@ -1154,6 +1154,49 @@ void test_settling()
                  "zero tolerance");
 }
 
+void test_edge_counts()
+{
+    // edges every 1.4 ns from 3 ns, the start edge at 10 ns
+    const double period = 1.4e-9;
+    std::vector<double> edges;
+    for (int k = 0; k < 12; ++k)
+        edges.push_back(3e-9 + k * period);
+    const auto after = edges_after({9.9e-9, 30e-9}, edges);
+    check(after.size() == 7, "edgecount: edges after the first start edge", std::to_string(after.size()));
+    near(after.front(), 3e-9 + 5 * period, 1e-18, "edgecount: first edge after the start");
+
+    const auto counted = count_edges(after, 15.7e-9);
+    check(counted.count == 5, "edgecount: five edges by 15.7 ns", std::to_string(counted.count));
+    near(counted.last_s, 3e-9 + 9 * period, 1e-18, "edgecount: last counted edge");
+    expect_error([&] { count_edges(after, 5e-9); }, "no edge", "edgecount: nothing before");
+
+    near(nth_edge(after, 2), 3e-9 + 6 * period, 1e-18, "nthedge: recorded edge");
+    near(nth_edge(after, 18), 3e-9 + 22 * period, 1e-15, "nthedge: extrapolated edge");
+
+    // A slower last period moves the extrapolation by the mean of four.
+    std::vector<double> drifting = {0, 1e-9, 2e-9, 3e-9, 4e-9, 5.4e-9};
+    near(nth_edge(drifting, 8), 5.4e-9 + 2 * 1.1e-9, 1e-15, "nthedge: mean of the last four periods");
+    expect_error([&] { nth_edge({1e-9}, 3); }, "too few edges", "nthedge: one edge");
+    expect_error([&] { nth_edge(after, 0); }, "counted from 1", "nthedge: count 0");
+
+    // p0 rises at 0.5 ns + k 1.4 ns and p4 first at 1.2 ns, so the eighth
+    // p0 edge after it lies past the record, at 11.7 ns.
+    const std::string file = temporary_file(phase_table(1.4e-9, 6));
+    auto raw = cli({"nthedge", file, "--sig", "p0", "--start", "p4", "--level", "0.9",
+                    "--count", "8", "--raw", "first_edge"});
+    check(raw.status == 0 && raw.out.find("\tfirst_edge\ttime\n") != std::string::npos,
+          "nthedge: raw file names the vector", raw.out + raw.err);
+    const auto values = raw.out.find("Values:\n 0\t");
+    check(values != std::string::npos, "nthedge: raw file has its value", raw.out);
+    if (values != std::string::npos)
+        near(std::stod(raw.out.substr(values + 11)), 11.7e-9, 1e-13, "nthedge: extrapolated from the file");
+    auto count_line = cli({"edgecount", file, "--sig", "p0", "--start", "p4", "--level", "0.9", "--at", "4e-9"});
+    check(count_line.status == 0 && count_line.out.rfind("2 ", 0) == 0, "edgecount: two edges by 4 ns", count_line.out);
+    auto fractional = cli({"nthedge", file, "--sig", "p0", "--start", "p4", "--level", "0.9", "--count", "2.5"});
+    check(fractional.status != 0 && fractional.err.find("whole number") != std::string::npos,
+          "nthedge: fractional count refused", fractional.err);
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -1179,7 +1222,7 @@ int main(int argc, char** argv)
         {"skew", test_skew},           {"lag", test_lag},
         {"sample", test_sample},       {"code", test_code},
         {"count", test_count},         {"settled", test_settled},
-        {"correction", test_correction}};
+        {"correction", test_correction}, {"edge counts", test_edge_counts}};
 
     for (const auto& group : groups) {
         try {

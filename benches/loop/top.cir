@@ -13,10 +13,11 @@ Vdco      vdd_dco   0  {vdd_dco}
 Vbench    vbench    0  {vdd}
 
 * ---------------------------------------------------------------- reference
-* Three fast edges take the logic through reset and release the divider,
-* and the locked reference resumes at the first comparison.
+* Three fast edges take the logic through reset and release the divider.
+* The locked reference is placed at the first comparison once the run has
+* shown where the first divided edge falls (control block below).
 Vref_a    ref_src   ref_mid  PULSE(0 {vdd} {ref_start} 100p 100p {fast_period/2 - 100p} {fast_period} {release_edges})
-Vref_b    ref_mid   0        PULSE(0 {vdd} {ref_resume} 100p 100p {ref_period/2 - 100p} {ref_period})
+Vref_b    ref_mid   0        PULSE(0 {vdd} {t_stop} 100p 100p {ref_period/2 - 100p} {ref_period})
 Rref      ref_src   ref_in   50
 Xrefbuf   ref_in    0 0 vbench vbench clk_ref  sky130_fd_sc_hd__clkbuf_4
 
@@ -87,7 +88,24 @@ option numdgt=9
 * takes about six minutes. A short transient operating point (optran) is
 * quicker but leaves the bias line unsettled, and the DCO then starts about
 * 20 % fast, so the full operating point is kept.
+*
+* The run stops a few DCO periods before the first divided edge, which the
+* measurement tool predicts from the divider clock's edges so far, and the
+* reference resumes so that the edge meets it with the settled time error.
+* A probe from another start state placed it 1 ns off (design notes 1.63).
+stop when time > $&t_predict
 tran $&t_max $&t_stop 0 $&t_max
+wrdata predict.dat v(xtop.pdiv) v(div_run)
+shell bash predict.sh
+set tran_plot = $curplot
+load first_edge.raw
+let t_resume = first_edge + $&resume_offset
+set resume_at = "$&t_resume"
+setplot $tran_plot
+echo "reference resumes at $resume_at"
+alter @vref_b[pulse] = [ 0 $&ref_high $resume_at 100p 100p $&pulse_width $&ref_period ]
+delete all
+resume
 let p_total_mw = -1e3 * (v(vdd) * i(vdd) + v(vdd_dco) * i(vdco))
 let p_dco_mw   = -1e3 * v(vdd_dco) * i(vdco)
 wrdata top.dat v(clk_ref) v(xtop.xcore.div) v(xtop.p0) v(bb_late) v(div_run) v(out_run) v(clk_router) v(lock) p_total_mw p_dco_mw
