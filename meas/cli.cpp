@@ -55,6 +55,9 @@ const char* const usage =
     "  count     FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  edgecount FILE --sig NAME --start NAME --level V --at T\n"
     "  nthedge   FILE --sig NAME --start NAME --level V --count K [--raw VECTOR]\n"
+    "  dcogain   GAIN_TABLE --coarse C --fine F\n"
+    "  slewagree ERRORS --trace MODEL_TRACE\n"
+    "  slewmodel MODEL_TRACE\n"
     "  settled   FILE --sig NAME --mark NAME --ref NAME --level V --periods N --target-mhz F\n"
     "  correction FILE --sig NAME --clock NAME --decision NAME --level V --delay T [--from T0 --to T1]\n";
 
@@ -120,7 +123,7 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "schedule", "position",
                                         "clock",  "edge",  "mark", "periods",
                                         "decision", "delay", "exponent",
-                                        "start",  "at",    "raw"};
+                                        "start",  "at",    "raw",   "fine", "trace"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -371,6 +374,45 @@ void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
     out << "min_period_eighths = " << summary.shortest_eighths << "\n";
     out << "ratio_errors = " << summary.ratio_errors << "\n";
     out << "settings = " << results.size() << "\n";
+}
+
+// ---------------------------------------------------------------- slew agreement
+
+// The transistor run's time errors come from the errors subcommand (cycle,
+// reference edge, signal edge, error in s); the model's trace has a header
+// line and the error in ps in its second column.
+std::vector<double> model_errors(const std::string& trace_path)
+{
+    std::ifstream file(trace_path);
+    if (!file)
+        throw MeasError(trace_path + ": cannot open model trace");
+    std::string header;
+    std::getline(file, header);
+    if (header.rfind("cycle error_ps", 0) != 0)
+        throw MeasError(trace_path + ": not a model trace, its first line is '" + header + "'");
+    std::ostringstream rest;
+    rest << file.rdbuf();
+    std::vector<double> errors;
+    for (const auto& line : data_rows(rest.str(), trace_path)) {
+        if (line.fields.size() < 2)
+            throw MeasError(line.where + ": expected 'cycle error_ps ...'");
+        errors.push_back(to_double(line.fields[1], line.where) * 1e-12);
+    }
+    return errors;
+}
+
+void slew_agreement(const std::string& errors_path, const std::string& trace_path,
+                    std::ostream& out)
+{
+    std::vector<double> measured;
+    for (const auto& row : read_number_rows(errors_path, "time errors", 4,
+                                            "cycle reference_s signal_s error_s"))
+        measured.push_back(row.values[3]);
+
+    const double transistors = slew_cycles(measured);
+    const double predicted = slew_cycles(model_errors(trace_path));
+    out << number(transistors) << " " << number(predicted) << " "
+        << number(100 * std::fabs(predicted - transistors) / transistors) << "\n";
 }
 
 // ---------------------------------------------------------------- subcommands
@@ -650,7 +692,7 @@ bool known_command(const std::string& command)
                              "spacing", "swing", "interpolate", "nearest",
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",
-                             "correction", "edgecount", "nthedge"})
+                             "correction", "edgecount", "nthedge", "dcogain", "slewagree", "slewmodel"})
         if (command == name)
             return true;
     return false;
@@ -693,6 +735,24 @@ int run(const std::vector<std::string>& args, std::ostream& out,
                 << number(choice.fine_exact) << "\n";
             return 0;
         }
+            if (args[0] == "dcogain") {
+                const double coarse = options.real("coarse");
+                if (coarse != std::floor(coarse))
+                    throw MeasError("--coarse must be a whole number");
+                const auto gain = dco_gain(read_gain_table(args[1]), static_cast<long>(coarse),
+                                           options.real("fine"));
+                out << number(gain.f_mhz) << " " << number(gain.fine_gain_ppm) << " "
+                    << number(gain.coarse_step_units) << "\n";
+                return 0;
+            }
+            if (args[0] == "slewmodel") {
+                out << number(slew_cycles(model_errors(args[1]))) << "\n";
+                return 0;
+            }
+            if (args[0] == "slewagree") {
+                slew_agreement(args[1], options.text("trace"), out);
+                return 0;
+            }
         const Table table = read_table(args[1]);
             dispatch(args[0], table, options, result);
         }

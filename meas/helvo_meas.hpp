@@ -335,6 +335,22 @@ struct CodeChoice {
 std::vector<GainRow> read_gain_table(const std::string& path);
 CodeChoice nearest_code(const std::vector<GainRow>& rows, double target_mhz);
 
+// DCO figures at one code for the loop model: f, the fine step as a share of
+// f, and the coarse step in fine units from the measured neighbours.
+struct DcoGain {
+    double f_mhz;
+    double fine_gain_ppm;
+    double coarse_step_units;
+};
+
+DcoGain dco_gain(const std::vector<GainRow>& rows, long coarse, double fine);
+
+// ---------------------------------------------------------------- slew
+
+// Cycles from the first comparison to the first change of sign of the time
+// error, interpolated between the two comparisons around it.
+double slew_cycles(const std::vector<double>& errors);
+
 // ---------------------------------------------------------------- command line
 
 int run(const std::vector<std::string>& args, std::ostream& out,

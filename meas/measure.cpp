@@ -590,4 +590,48 @@ CodeChoice nearest_code(const std::vector<GainRow>& rows, double target_mhz)
     return best;
 }
 
+DcoGain dco_gain(const std::vector<GainRow>& rows, long coarse, double fine)
+{
+    const auto at = [&](long code) -> const GainRow* {
+        for (const auto& row : rows)
+            if (row.coarse == code)
+                return &row;
+        return nullptr;
+    };
+    const GainRow* mid = at(coarse);
+    if (mid == nullptr)
+        throw MeasError("coarse code " + std::to_string(coarse) + " is not in the gain table");
+    if (!(mid->f32_mhz > mid->f0_mhz))
+        throw MeasError("fine range does not rise at coarse " + std::to_string(coarse));
+
+    const double unit_mhz = (mid->f32_mhz - mid->f0_mhz) / 32;
+    const double f_mhz = mid->f0_mhz + unit_mhz * fine;
+    double steps = 0;
+    int count = 0;
+    if (const GainRow* below = at(coarse - 1)) {
+        steps += (mid->f0_mhz - below->f0_mhz) / unit_mhz;
+        ++count;
+    }
+    if (const GainRow* above = at(coarse + 1)) {
+        steps += (above->f0_mhz - mid->f0_mhz) / unit_mhz;
+        ++count;
+    }
+    if (count == 0)
+        throw MeasError("no neighbour of coarse " + std::to_string(coarse) + " in the gain table");
+    return {f_mhz, unit_mhz / f_mhz * 1e6, steps / count};
+}
+
+// ---------------------------------------------------------------- slew
+
+double slew_cycles(const std::vector<double>& errors)
+{
+    if (errors.empty() || errors.front() == 0)
+        throw MeasError("the first time error must be non-zero");
+    const bool late = errors.front() > 0;
+    for (size_t k = 1; k < errors.size(); ++k)
+        if ((errors[k] > 0) != late || errors[k] == 0)
+            return static_cast<double>(k - 1) + errors[k - 1] / (errors[k - 1] - errors[k]);
+    throw MeasError("the time error never changes sign");
+}
+
 }  // namespace helvo

@@ -1197,6 +1197,54 @@ void test_edge_counts()
           "nthedge: fractional count refused", fractional.err);
 }
 
+void test_slew()
+{
+    // 500 ps late, slewing 40 ps a cycle: the sign changes between cycles 12
+    // and 13, at 12.5
+    std::vector<double> late;
+    for (int k = 0; k < 16; ++k)
+        late.push_back(500e-12 - 40e-12 * k);
+    near(slew_cycles(late), 12.5, 1e-9, "slew: crossing of a steady slew");
+    std::vector<double> early;
+    for (double e : late)
+        early.push_back(-e);
+    near(slew_cycles(early), 12.5, 1e-9, "slew: early start gives the same crossing");
+    expect_error([&] { slew_cycles({500e-12, 400e-12}); }, "never changes sign", "slew: no crossing");
+    expect_error([&] { slew_cycles({}); }, "non-zero", "slew: empty");
+
+    // a model twice as fast reads 50 % off, in both orders
+    std::ostringstream errors, trace, fast_trace;
+    trace << "cycle error_ps late coarse fine prop lock lost\n";
+    fast_trace << "cycle error_ps late coarse fine prop lock lost\n";
+    for (int k = 0; k < 16; ++k) {
+        errors << k << " " << k * 25e-9 << " " << k * 25e-9 + late[k] << " " << late[k] << "\n";
+        trace << k + 1 << " " << late[k] * 1e12 << " 1 34 16 1 0 0\n";
+        fast_trace << k + 1 << " " << (500 - 80 * k) << " 1 34 16 1 0 0\n";
+    }
+    const std::string errors_file = temporary_file(errors.str());
+    const std::string trace_file = temporary_file(trace.str());
+    const std::string fast_file = temporary_file(fast_trace.str());
+    auto same = cli({"slewagree", errors_file, "--trace", trace_file});
+    check(same.status == 0 && same.out == "12.5 12.5 0\n", "slewagree: equal slews", same.out + same.err);
+    auto fast = cli({"slewagree", errors_file, "--trace", fast_file});
+    check(fast.status == 0 && fast.out == "12.5 6.25 50\n", "slewagree: model twice as fast", fast.out + fast.err);
+    auto alone = cli({"slewmodel", fast_file});
+    check(alone.status == 0 && alone.out == "6.25\n", "slewmodel: model trace alone", alone.out + alone.err);
+    auto garbled = cli({"slewagree", errors_file, "--trace", errors_file});
+    check(garbled.status != 0 && garbled.err.find("not a model trace") != std::string::npos,
+          "slewagree: garbled trace", garbled.err);
+
+    // gain table: 1 MHz a fine unit at 722 MHz, coarse steps of 15 and 17 units
+    const std::vector<GainRow> rows = {{33, 691, 723}, {34, 706, 738}, {35, 723, 755}};
+    const auto gain = dco_gain(rows, 34, 16);
+    near(gain.f_mhz, 722, 1e-9, "dcogain: f at the code");
+    near(gain.fine_gain_ppm, 1e6 / 722, 1e-6, "dcogain: fine step in ppm");
+    near(gain.coarse_step_units, 16, 1e-9, "dcogain: mean of both neighbours");
+    near(dco_gain({rows[1], rows[2]}, 34, 0).coarse_step_units, 17, 1e-9, "dcogain: upper neighbour alone");
+    expect_error([&] { dco_gain({rows[1]}, 34, 0); }, "no neighbour", "dcogain: no neighbour");
+    expect_error([&] { dco_gain(rows, 40, 0); }, "not in the gain table", "dcogain: missing code");
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -1222,7 +1270,8 @@ int main(int argc, char** argv)
         {"skew", test_skew},           {"lag", test_lag},
         {"sample", test_sample},       {"code", test_code},
         {"count", test_count},         {"settled", test_settled},
-        {"correction", test_correction}, {"edge counts", test_edge_counts}};
+        {"correction", test_correction}, {"edge counts", test_edge_counts},
+        {"slew", test_slew}};
 
     for (const auto& group : groups) {
         try {
