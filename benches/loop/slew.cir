@@ -14,10 +14,10 @@ Vbench    vbench    0  {vdd}
 
 * ---------------------------------------------------------------- reference
 * Three fast edges take the logic through reset and release the divider.
-* The reference is placed at the first comparison once the run has shown
-* where the first divided edge falls (control block below).
+* The second source waits a second, until the control block below places it
+* at the first comparison from where the first divided edge is to fall.
 Vref_a    ref_src   ref_mid  PULSE(0 {vdd} {ref_start} 100p 100p {fast_period/2 - 100p} {fast_period} {release_edges})
-Vref_b    ref_mid   0        PULSE(0 {vdd} {t_stop} 100p 100p {ref_period/2 - 100p} {ref_period})
+Vref_b    ref_mid   0        PULSE(0 {vdd} 1 100p 100p {ref_period/2 - 100p} {ref_period})
 Rref      ref_src   ref_in   50
 Xrefbuf   ref_in    0 0 vbench vbench clk_ref  sky130_fd_sc_hd__clkbuf_4
 
