@@ -364,6 +364,7 @@ PREDICT
 .csparam pulse_width  = {ref_period / 2 - 100p}
 .csparam ref_period   = $ref_period
 .csparam ref_high     = $vdd
+.csparam half_level   = {$vdd / 2}
 .csparam t_stop       = {$t_probe_edge + (1.5 * $model_slew + 4.5) * ref_period}
 .csparam t_max        = $spice_tmax
 PARAMS

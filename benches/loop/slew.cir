@@ -94,11 +94,23 @@ shell bash predict.sh
 set tran_plot = $curplot
 load first_edge.raw
 let t_resume = first_edge + $&resume_offset
+let t_armed = t_resume + 0.75 * $&ref_period
 set resume_at = "$&t_resume"
+set armed_at = "$&t_armed"
 setplot $tran_plot
 echo "reference resumes at $resume_at"
 alter @vref_b[pulse] = [ 0 $&ref_high $resume_at 100p 100p $&pulse_width $&ref_period ]
+*
+* The first decision says late, and the run goes on for three reference
+* cycles after the first decision that says early.
 delete all
+stop when time > $armed_at when v(bb_late) < $&half_level
+resume
+let t_changed = time[length(time) - 1]
+let t_end = t_changed + 3 * $&ref_period
+echo "decision changed at $&t_changed"
+delete all
+stop when time > $&t_end
 resume
 wrdata slew.dat v(clk_ref) v(xcore.div) v(p0) v(bb_late) v(div_run) v(lock) v(lost)
 rusage all
