@@ -12,7 +12,7 @@ CORNER   ?= tt
 # ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell nproc)
 
-.PHONY: all setup test check signoff pending loop-tt loop-top loop-full dco-tt dco-sweep divider-tt divider-sweep pfd-char fbdiv-sweep plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep divider-tt divider-sweep pfd-char fbdiv-sweep plots clean
 
 all: meas cosim model
 
@@ -46,6 +46,12 @@ loop-tt: all
 # transistors. It stays out of CI because it takes 35 to 45 CPU-minutes.
 loop-top: all
 	LOOP_TOP=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# The default loop bench, then the loop core on transistors from the 500 ps
+# error to its first changed decision against the model (model_agreement).
+# It stays out of CI because it takes about 20 CPU-minutes a corner.
+loop-slew: all
+	LOOP_SLEW=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # The whole loop core on transistors from the preset error to a settled lock,
 # outside CI because it takes 25 to 40 minutes a corner.
