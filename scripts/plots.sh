@@ -12,21 +12,24 @@ mkdir -p "$out"
 command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (make setup)" >&2; exit 1; }
 
 # ---------------------------------------------------------------- tuning curves
-curves=()
-for temp in -40 125; do
-    table=$dco_runs/tt_temp_$temp/dco/dco_table.txt
-    if [[ -s $table ]]; then
-        curves+=("\"$table\" using (\$3 == 0 ? \$1 * 64 + \$2 : 1/0):4 every ::1 with points pt 7 ps 0.4 title \"$temp °C\"")
-    else
-        echo "plots: $table is missing, so its curve is left out" >&2
-    fi
-done
-(( ${#curves[@]} )) || { echo "plots: no DCO table at tt, run 'make dco-tt'" >&2; exit 1; }
-plot_list=$(IFS=,; echo "${curves[*]}")
-gnuplot <<PLOT
+# One plot a corner, with both temperature ends.
+made=()
+for corner in tt ss ff; do
+    curves=()
+    for temp in -40 125; do
+        table=$dco_runs/${corner}_temp_$temp/dco/dco_table.txt
+        if [[ -s $table ]]; then
+            curves+=("\"$table\" using (\$3 == 0 ? \$1 * 64 + \$2 : 1/0):4 every ::1 with points pt 7 ps 0.4 title \"$temp °C\"")
+        else
+            echo "plots: $table is missing, so its curve is left out" >&2
+        fi
+    done
+    (( ${#curves[@]} )) || continue
+    plot_list=$(IFS=,; echo "${curves[*]}")
+    gnuplot <<PLOT
 set terminal pngcairo size 800,500 font "sans,10"
-set output "$out/tuning_tt.png"
-set title "DCO tuning at tt, fine 0 (schematic, dco bench: DC table and transients)"
+set output "$out/tuning_$corner.png"
+set title "DCO tuning at $corner, fine 0 (schematic, dco bench: DC table and transients)"
 set xlabel "band * 64 + coarse"
 set ylabel "f (MHz)"
 set grid
@@ -35,6 +38,9 @@ set arrow from graph 0, first 480 to graph 1, first 480 nohead dt 2
 set arrow from graph 0, first 720 to graph 1, first 720 nohead dt 2
 plot $plot_list
 PLOT
+    made+=("$out/tuning_$corner.png")
+done
+(( ${#made[@]} )) || { echo "plots: no DCO table at any corner, run 'make dco-tt'" >&2; exit 1; }
 
 # ---------------------------------------------------------------- lock transient
 errors=$loop_run/settle/time_error.txt
@@ -49,4 +55,4 @@ set grid
 set key off
 plot "$errors" using 1:(\$4 * 1e12) with linespoints pt 7 ps 0.5 lw 1.5
 PLOT
-echo "plots: $out/tuning_tt.png $out/lock_tt.png"
+echo "plots: ${made[*]} $out/lock_tt.png"
