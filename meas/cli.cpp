@@ -55,7 +55,7 @@ const char* const usage =
     "  count     FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  edgecount FILE --sig NAME --start NAME --level V --at T\n"
     "  nthedge   FILE --sig NAME --start NAME --level V --count K [--raw VECTOR]\n"
-    "  dcogain   GAIN_TABLE --coarse C --fine F\n"
+    "  codegain  GAIN_TABLE --coarse C --fine F\n"
     "  slewagree ERRORS --trace MODEL_TRACE\n"
     "  slewmodel MODEL_TRACE\n"
     "  settled   FILE --sig NAME --mark NAME --ref NAME --level V --periods N --target-mhz F\n"
@@ -692,7 +692,7 @@ bool known_command(const std::string& command)
                              "spacing", "swing", "interpolate", "nearest",
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",
-                             "correction", "edgecount", "nthedge", "dcogain", "slewagree", "slewmodel"})
+                             "correction", "edgecount", "nthedge", "codegain", "slewagree", "slewmodel"})
         if (command == name)
             return true;
     return false;
@@ -735,11 +735,11 @@ int run(const std::vector<std::string>& args, std::ostream& out,
                 << number(choice.fine_exact) << "\n";
             return 0;
         }
-            if (args[0] == "dcogain") {
+            if (args[0] == "codegain") {
                 const double coarse = options.real("coarse");
                 if (coarse != std::floor(coarse))
                     throw MeasError("--coarse must be a whole number");
-                const auto gain = dco_gain(read_gain_table(args[1]), static_cast<long>(coarse),
+                const auto gain = code_gain(read_gain_table(args[1]), static_cast<long>(coarse),
                                            options.real("fine"));
                 out << number(gain.f_mhz) << " " << number(gain.fine_gain_ppm) << " "
                     << number(gain.coarse_step_units) << "\n";

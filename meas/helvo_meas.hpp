@@ -337,13 +337,13 @@ CodeChoice nearest_code(const std::vector<GainRow>& rows, double target_mhz);
 
 // DCO figures at one code for the loop model: f, the fine step as a share of
 // f, and the coarse step in fine units from the measured neighbours.
-struct DcoGain {
+struct CodeGain {
     double f_mhz;
     double fine_gain_ppm;
     double coarse_step_units;
 };
 
-DcoGain dco_gain(const std::vector<GainRow>& rows, long coarse, double fine);
+CodeGain code_gain(const std::vector<GainRow>& rows, long coarse, double fine);
 
 // ---------------------------------------------------------------- slew
 

@@ -590,7 +590,7 @@ CodeChoice nearest_code(const std::vector<GainRow>& rows, double target_mhz)
     return best;
 }
 
-DcoGain dco_gain(const std::vector<GainRow>& rows, long coarse, double fine)
+CodeGain code_gain(const std::vector<GainRow>& rows, long coarse, double fine)
 {
     const auto at = [&](long code) -> const GainRow* {
         for (const auto& row : rows)

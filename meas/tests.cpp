@@ -1236,13 +1236,13 @@ void test_slew()
 
     // gain table: 1 MHz a fine unit at 722 MHz, coarse steps of 15 and 17 units
     const std::vector<GainRow> rows = {{33, 691, 723}, {34, 706, 738}, {35, 723, 755}};
-    const auto gain = dco_gain(rows, 34, 16);
-    near(gain.f_mhz, 722, 1e-9, "dcogain: f at the code");
-    near(gain.fine_gain_ppm, 1e6 / 722, 1e-6, "dcogain: fine step in ppm");
-    near(gain.coarse_step_units, 16, 1e-9, "dcogain: mean of both neighbours");
-    near(dco_gain({rows[1], rows[2]}, 34, 0).coarse_step_units, 17, 1e-9, "dcogain: upper neighbour alone");
-    expect_error([&] { dco_gain({rows[1]}, 34, 0); }, "no neighbour", "dcogain: no neighbour");
-    expect_error([&] { dco_gain(rows, 40, 0); }, "not in the gain table", "dcogain: missing code");
+    const auto gain = code_gain(rows, 34, 16);
+    near(gain.f_mhz, 722, 1e-9, "codegain: f at the code");
+    near(gain.fine_gain_ppm, 1e6 / 722, 1e-6, "codegain: fine step in ppm");
+    near(gain.coarse_step_units, 16, 1e-9, "codegain: mean of both neighbours");
+    near(code_gain({rows[1], rows[2]}, 34, 0).coarse_step_units, 17, 1e-9, "codegain: upper neighbour alone");
+    expect_error([&] { code_gain({rows[1]}, 34, 0); }, "no neighbour", "codegain: no neighbour");
+    expect_error([&] { code_gain(rows, 40, 0); }, "not in the gain table", "codegain: missing code");
 }
 
 int main(int argc, char** argv)

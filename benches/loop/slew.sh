@@ -6,7 +6,7 @@ slew_start=$(date +%s)
 slew=$(deck_dir slew slew.cir)
 build_logic "$slew" "$band" "$preset_coarse" "$preset_fine"
 
-read -r model_mhz model_gain_ppm model_step < <("$meas" dcogain "$gain_table" --coarse "$preset_coarse" \
+read -r model_mhz model_gain_ppm model_step < <("$meas" codegain "$gain_table" --coarse "$preset_coarse" \
     --fine "$preset_fine") || fail "no DCO gain at coarse $preset_coarse"
 cat >"$slew/model.params" <<PARAMS
 # loop model at ${SIGNOFF_CORNER:-this corner}: DCO figures from this bench's gain runs, the
