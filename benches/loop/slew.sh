@@ -8,26 +8,16 @@ build_logic "$slew" "$band" "$preset_coarse" "$preset_fine"
 
 read -r model_mhz model_gain_ppm model_step < <("$meas" codegain "$gain_table" --coarse "$preset_coarse" \
     --fine "$preset_fine") || fail "no DCO gain at coarse $preset_coarse"
-cat >"$slew/model.params" <<PARAMS
-# loop model at ${SIGNOFF_CORNER:-this corner}: DCO figures from this bench's gain runs, the
-# DAC delay and the detector from the typical parameter file
-
-# ---------------------------------------------------------------- clocks
-ref_mhz            40
-n_div              18
-dco_mhz            $model_mhz
-
-# ---------------------------------------------------------------- DCO and DACs
-fine_gain_ppm      $model_gain_ppm
-coarse_step_units  $model_step
-prop_weight_units  0.5
-dac_delay_ns       5
-
-# ---------------------------------------------------------------- detector
-dead_zone_ps       0.5
-offset_ps          -1
-phase_error_ps     500
-PARAMS
+# This corner's DCO figures replace the typical ones, and the rest stays
+# typical.
+{
+    echo "# loop model at ${SIGNOFF_CORNER:-this corner}, DCO figures from the loop bench's gain runs"
+    grep -vE '^(#|[[:space:]]*$|dco_mhz[[:space:]]|fine_gain_ppm[[:space:]]|coarse_step_units[[:space:]])' \
+        "$root/tests/cases/model/tt.params"
+    echo "dco_mhz            $model_mhz"
+    echo "fine_gain_ppm      $model_gain_ppm"
+    echo "coarse_step_units  $model_step"
+} >"$slew/model.params"
 "$model" "$slew/model.params" --offset 0 --trace "$slew/model_trace.txt" >"$slew/model.log" 2>&1 ||
     { cat "$slew/model.log" >&2; fail "the loop model failed on this corner's figures"; }
 model_slew=$("$meas" slewmodel "$slew/model_trace.txt") || fail "no slew in the model trace"
