@@ -21,6 +21,7 @@ netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 vdd_dco=${SIGNOFF_VDD_DCO:?SIGNOFF_VDD_DCO is not set}
 meas=$root/build/bin/helvo_meas
+model=$root/build/bin/helvo_model
 kit_library=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 start_s=$(date +%s)
 
@@ -29,6 +30,7 @@ if [[ ${LOOP_MODE:-split} == full ]]; then
 fi
 
 [[ -x $meas ]] || { echo "loop: $meas is missing, run 'make meas'" >&2; exit 1; }
+[[ -x $model ]] || { echo "loop: $model is missing, run 'make model'" >&2; exit 1; }
 for tool in ngspice iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "loop: $tool is not on the path" >&2; exit 1; }
 done
@@ -298,6 +300,17 @@ for code in "$low_code" "$high_code"; do
     grep -q "^$code " "$gain_table" || fail "the loop reached coarse $code, outside the measured codes"
 done
 
+# ================================================================ slew run
+# The loop core on transistors from the preset code and the 500 ps error until
+# a few cycles after the first changed decision, against the model fed with
+# this corner's DCO figures. It is a recorded target outside CI, because the
+# run takes about 20 CPU-minutes a corner.
+slew_figures() { :; }
+if [[ ${LOOP_SLEW:-0} == 1 ]]; then
+    # shellcheck source=benches/loop/slew.sh
+    source "$root/benches/loop/slew.sh"
+fi
+
 # ---------------------------------------------------------------- default figures
 block_figures() {
     echo "dco_fine0_mhz = $f0_mid"
@@ -309,6 +322,7 @@ block_figures() {
     echo "search_s = $search_s"
     echo "gain_s = $gain_s"
     echo "settle_s = $settle_s"
+    slew_figures
 }
 
 # The top run is a recorded target outside CI, because its operating point
@@ -336,14 +350,22 @@ build_logic "$top" "$band" "$top_coarse" "$top_fine" -GPRESET_INTEGRAL="$top_int
     -GPRESET_DSM="$top_dsm" -GPRESET_LOCKED=1
 
 # ---------------------------------------------------------------- first divided edge
-# The DCO alone at the start code, released as in the top, places the first
-# divided edge, and the reference resumes so that the edge meets it with the
-# settled time error.
+# The DCO alone at the start code, released as in the top, gives the count of
+# divider clock edges from the release to the first divided edge and the
+# divider's delay after that clock edge. The top run counts its own clock
+# edges to predict the first divided edge.
 edge_dir=$(deck_dir first_edge gain.cir)
 gain_params "$edge_dir" "$top_coarse" "$top_fine" "{$t_run - 130p}" 38e-9
 simulate "$edge_dir" gain.cir
 t_first_edge=$("$meas" edges "$edge_dir/gain.dat" --sig div --level "$level" | head -n 1)
 [[ -n $t_first_edge ]] || fail "no divided edge in the first-edge run"
+read -r first_count t_first_clock first_lag < <("$meas" edgecount "$edge_dir/gain.dat" --sig pdiv \
+    --start div_run --level "$level" --at "$t_first_edge") || fail "no divider clock edge before the first divided edge"
+
+cat >"$top/predict.sh" <<PREDICT
+"$meas" nthedge predict.dat --sig xtop.pdiv --start div_run --level $level --count $first_count \\
+    --raw first_edge >first_edge.raw
+PREDICT
 
 {
     echo ".param vdd = $vdd vdd_dco = $vdd_dco"
@@ -359,13 +381,19 @@ t_first_edge=$("$meas" edges "$edge_dir/gain.dat" --sig div --level "$level" | h
 .param first_edge    = $t_first_edge
 .param target_error  = $target_error
 .param ref_delay     = {$probe_ref - $first_compare}
-.param ref_resume    = {first_edge - target_error - ref_delay - 50p}
-.csparam t_stop      = {first_edge + $top_cycles.5 * ref_period}
-.csparam t_max       = $spice_tmax
+.param first_lag     = $first_lag
+.csparam t_predict    = {$t_first_clock - 2.5n}
+.csparam resume_offset = {first_lag - target_error - ref_delay - 50p}
+.csparam pulse_width  = {ref_period / 2 - 100p}
+.csparam ref_period   = $ref_period
+.csparam ref_high     = $vdd
+.csparam t_stop       = {first_edge + $top_cycles.5 * ref_period}
+.csparam t_max        = $spice_tmax
 PARAMS
 } >"$top/params.spice"
 simulate "$top" top.cir
 top_s=$(( $(date +%s) - top_start ))
+[[ -s $top/first_edge.raw ]] || fail "the top run predicted no first divided edge"
 
 # ---------------------------------------------------------------- top figures
 read -r _ top_compare _ top_first_error < <("$meas" errors "$top/top.dat" --sig "xtop.xcore.div" \

@@ -53,6 +53,11 @@ const char* const usage =
     "  code      FILE --target-mhz F\n"
     "  mean      FILE --sig NAME [--from T0 --to T1]\n"
     "  count     FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
+    "  edgecount FILE --sig NAME --start NAME --level V --at T\n"
+    "  nthedge   FILE --sig NAME --start NAME --level V --count K [--raw VECTOR]\n"
+    "  codegain  GAIN_TABLE --coarse C --fine F\n"
+    "  slewagree ERRORS --trace MODEL_TRACE\n"
+    "  slewmodel MODEL_TRACE\n"
     "  settled   FILE --sig NAME --mark NAME --ref NAME --level V --periods N --target-mhz F\n"
     "  correction FILE --sig NAME --clock NAME --decision NAME --level V --delay T [--from T0 --to T1]\n"
     "  dcogain   TABLE --sig NAME --points PFILE --target-mhz F\n"
@@ -123,7 +128,8 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "clock",  "edge",  "mark", "periods",
                                         "decision", "delay", "exponent",
                                         "kicked", "kick", "node", "edges", "bias", "bias-out",
-                                        "noise", "nodes", "flicker-at"};
+                                        "noise", "nodes", "flicker-at",
+                                        "start",  "at",    "raw",   "fine", "trace"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -459,6 +465,45 @@ void phase_noise(const Table& isf, const Options& options, std::ostream& out)
         << "pn_corner_hz = " << number(result.corner_hz) << "\n";
 }
 
+// ---------------------------------------------------------------- slew agreement
+
+// The transistor run's time errors come from the errors subcommand (cycle,
+// reference edge, signal edge, error in s); the model's trace has a header
+// line and the error in ps in its second column.
+std::vector<double> model_errors(const std::string& trace_path)
+{
+    std::ifstream file(trace_path);
+    if (!file)
+        throw MeasError(trace_path + ": cannot open model trace");
+    std::string header;
+    std::getline(file, header);
+    if (header.rfind("cycle error_ps", 0) != 0)
+        throw MeasError(trace_path + ": not a model trace, its first line is '" + header + "'");
+    std::ostringstream rest;
+    rest << file.rdbuf();
+    std::vector<double> errors;
+    for (const auto& line : data_rows(rest.str(), trace_path)) {
+        if (line.fields.size() < 2)
+            throw MeasError(line.where + ": expected 'cycle error_ps ...'");
+        errors.push_back(to_double(line.fields[1], line.where) * 1e-12);
+    }
+    return errors;
+}
+
+void slew_agreement(const std::string& errors_path, const std::string& trace_path,
+                    std::ostream& out)
+{
+    std::vector<double> measured;
+    for (const auto& row : read_number_rows(errors_path, "time errors", 4,
+                                            "cycle reference_s signal_s error_s"))
+        measured.push_back(row.values[3]);
+
+    const double transistors = slew_cycles(measured);
+    const double predicted = slew_cycles(model_errors(trace_path));
+    out << number(transistors) << " " << number(predicted) << " "
+        << number(100 * std::fabs(predicted - transistors) / transistors) << "\n";
+}
+
 // ---------------------------------------------------------------- subcommands
 
 void dispatch(const std::string& command, const Table& table,
@@ -686,6 +731,30 @@ void dispatch(const std::string& command, const Table& table,
         const auto range = edges_per_period(reference, rising_of(table, options, window));
         out << range.fewest << " " << range.most << "\n";
 
+    } else if (command == "edgecount" || command == "nthedge") {
+        const double level = options.real("level");
+        const auto start = rising_edges(table.time(), table.column(options.text("start")),
+                                        level, Window{});
+        const auto edges = edges_after(start, rising_of(table, options, Window{}));
+        if (command == "edgecount") {
+            const auto counted = count_edges(edges, options.real("at"));
+            out << counted.count << " " << number(counted.last_s) << " "
+                << number(options.real("at") - counted.last_s) << "\n";
+        } else {
+            const double count = options.real("count");
+            if (count < 1 || count != std::floor(count))
+                throw MeasError("--count must be a whole number from 1");
+            const double t = nth_edge(edges, static_cast<size_t>(count));
+            // An ngspice ASCII raw file lets a stopped run load the time.
+            if (options.has("raw"))
+                out << "Title: helvo_meas nthedge\nDate: none\nPlotname: nthedge\n"
+                    << "Flags: real\nNo. Variables: 1\nNo. Points: 1\nVariables:\n"
+                    << "\t0\t" << options.text("raw") << "\ttime\nValues:\n 0\t"
+                    << number(t) << "\n";
+            else
+                out << number(t) << "\n";
+        }
+
     } else if (command == "settled") {
         const double level = options.real("level");
         const double periods = options.real("periods");
@@ -726,7 +795,8 @@ bool known_command(const std::string& command)
                              "spacing", "swing", "interpolate", "nearest",
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",
-                             "correction", "dcogain", "isf", "phasenoise"})
+                             "correction", "dcogain", "isf", "phasenoise", "edgecount", "nthedge",
+                             "codegain", "slewagree", "slewmodel"})
         if (command == name)
             return true;
     return false;
@@ -769,6 +839,24 @@ int run(const std::vector<std::string>& args, std::ostream& out,
                 << number(choice.fine_exact) << "\n";
             return 0;
         }
+            if (args[0] == "codegain") {
+                const double coarse = options.real("coarse");
+                if (coarse != std::floor(coarse))
+                    throw MeasError("--coarse must be a whole number");
+                const auto gain = code_gain(read_gain_table(args[1]), static_cast<long>(coarse),
+                                           options.real("fine"));
+                out << number(gain.f_mhz) << " " << number(gain.fine_gain_ppm) << " "
+                    << number(gain.coarse_step_units) << "\n";
+                return 0;
+            }
+            if (args[0] == "slewmodel") {
+                out << number(slew_cycles(model_errors(args[1]))) << "\n";
+                return 0;
+            }
+            if (args[0] == "slewagree") {
+                slew_agreement(args[1], options.text("trace"), out);
+                return 0;
+            }
         const Table table = read_table(args[1]);
             dispatch(args[0], table, options, result);
         }

@@ -96,6 +96,19 @@ struct EdgeError {
 std::vector<EdgeError> edge_errors(const std::vector<double>& reference,
                                    const std::vector<double>& signal);
 
+// Edges of a signal counted from the first edge of a start signal: the
+// number of edges up to a time, and the count-th edge, extrapolated with the
+// mean of the last periods when the record ends before it.
+struct EdgeCount {
+    size_t count;
+    double last_s;
+};
+
+std::vector<double> edges_after(const std::vector<double>& start,
+                                const std::vector<double>& signal);
+EdgeCount count_edges(const std::vector<double>& edges, double at);
+double nth_edge(const std::vector<double>& edges, size_t count);
+
 // ---------------------------------------------------------------- DCO tables
 
 // DAC sum of every band and coarse code at fine 0 and at the full fine
@@ -402,6 +415,22 @@ struct DcoGain {
 };
 
 DcoGain dco_gain(const DacTable& table, const MonotoneCurve& curve, double target_mhz);
+
+// DCO figures at one code for the loop model: f, the fine step as a share of
+// f, and the coarse step in fine units from the measured neighbours.
+struct CodeGain {
+    double f_mhz;
+    double fine_gain_ppm;
+    double coarse_step_units;
+};
+
+CodeGain code_gain(const std::vector<GainRow>& rows, long coarse, double fine);
+
+// ---------------------------------------------------------------- slew
+
+// Cycles from the first comparison to the first change of sign of the time
+// error, interpolated between the two comparisons around it.
+double slew_cycles(const std::vector<double>& errors);
 
 // ---------------------------------------------------------------- command line
 

@@ -421,6 +421,38 @@ std::vector<double> lags(const std::vector<double>& reference,
     return result;
 }
 
+// ---------------------------------------------------------------- edge counts
+
+std::vector<double> edges_after(const std::vector<double>& start,
+                                const std::vector<double>& signal)
+{
+    need_edges(start, 1, "the start signal");
+    const auto first = std::upper_bound(signal.begin(), signal.end(), start.front());
+    return std::vector<double>(first, signal.end());
+}
+
+EdgeCount count_edges(const std::vector<double>& edges, double at)
+{
+    const auto after = std::upper_bound(edges.begin(), edges.end(), at);
+    if (after == edges.begin())
+        throw MeasError("no edge at or before the given time");
+    return {static_cast<size_t>(after - edges.begin()), *(after - 1)};
+}
+
+double nth_edge(const std::vector<double>& edges, size_t count)
+{
+    if (count < 1)
+        throw MeasError("edges are counted from 1");
+    if (count <= edges.size())
+        return edges[count - 1];
+
+    // Mean of up to four periods, to extrapolate a steady clock.
+    need_edges(edges, 2, "extrapolation");
+    const size_t spans = std::min<size_t>(4, edges.size() - 1);
+    const double period = (edges.back() - edges[edges.size() - 1 - spans]) / spans;
+    return edges.back() + period * static_cast<double>(count - edges.size());
+}
+
 // ---------------------------------------------------------------- sampling
 
 std::vector<int> sample_bits(const std::vector<double>& time,
@@ -556,6 +588,50 @@ CodeChoice nearest_code(const std::vector<GainRow>& rows, double target_mhz)
     if (!found)
         throw MeasError("target outside the fine range of every measured coarse code");
     return best;
+}
+
+CodeGain code_gain(const std::vector<GainRow>& rows, long coarse, double fine)
+{
+    const auto at = [&](long code) -> const GainRow* {
+        for (const auto& row : rows)
+            if (row.coarse == code)
+                return &row;
+        return nullptr;
+    };
+    const GainRow* mid = at(coarse);
+    if (mid == nullptr)
+        throw MeasError("coarse code " + std::to_string(coarse) + " is not in the gain table");
+    if (!(mid->f32_mhz > mid->f0_mhz))
+        throw MeasError("fine range does not rise at coarse " + std::to_string(coarse));
+
+    const double unit_mhz = (mid->f32_mhz - mid->f0_mhz) / 32;
+    const double f_mhz = mid->f0_mhz + unit_mhz * fine;
+    double steps = 0;
+    int count = 0;
+    if (const GainRow* below = at(coarse - 1)) {
+        steps += (mid->f0_mhz - below->f0_mhz) / unit_mhz;
+        ++count;
+    }
+    if (const GainRow* above = at(coarse + 1)) {
+        steps += (above->f0_mhz - mid->f0_mhz) / unit_mhz;
+        ++count;
+    }
+    if (count == 0)
+        throw MeasError("no neighbour of coarse " + std::to_string(coarse) + " in the gain table");
+    return {f_mhz, unit_mhz / f_mhz * 1e6, steps / count};
+}
+
+// ---------------------------------------------------------------- slew
+
+double slew_cycles(const std::vector<double>& errors)
+{
+    if (errors.empty() || errors.front() == 0)
+        throw MeasError("the first time error must be non-zero");
+    const bool late = errors.front() > 0;
+    for (size_t k = 1; k < errors.size(); ++k)
+        if ((errors[k] > 0) != late || errors[k] == 0)
+            return static_cast<double>(k - 1) + errors[k - 1] / (errors[k - 1] - errors[k]);
+    throw MeasError("the time error never changes sign");
 }
 
 }  // namespace helvo

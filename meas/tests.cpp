@@ -1398,6 +1398,97 @@ void test_dco_gain()
           "dcogain without its table fails");
 }
 
+void test_edge_counts()
+{
+    // edges every 1.4 ns from 3 ns, the start edge at 10 ns
+    const double period = 1.4e-9;
+    std::vector<double> edges;
+    for (int k = 0; k < 12; ++k)
+        edges.push_back(3e-9 + k * period);
+    const auto after = edges_after({9.9e-9, 30e-9}, edges);
+    check(after.size() == 7, "edgecount: edges after the first start edge", std::to_string(after.size()));
+    near(after.front(), 3e-9 + 5 * period, 1e-18, "edgecount: first edge after the start");
+
+    const auto counted = count_edges(after, 15.7e-9);
+    check(counted.count == 5, "edgecount: five edges by 15.7 ns", std::to_string(counted.count));
+    near(counted.last_s, 3e-9 + 9 * period, 1e-18, "edgecount: last counted edge");
+    expect_error([&] { count_edges(after, 5e-9); }, "no edge", "edgecount: nothing before");
+
+    near(nth_edge(after, 2), 3e-9 + 6 * period, 1e-18, "nthedge: recorded edge");
+    near(nth_edge(after, 18), 3e-9 + 22 * period, 1e-15, "nthedge: extrapolated edge");
+
+    // A slower last period moves the extrapolation by the mean of four.
+    std::vector<double> drifting = {0, 1e-9, 2e-9, 3e-9, 4e-9, 5.4e-9};
+    near(nth_edge(drifting, 8), 5.4e-9 + 2 * 1.1e-9, 1e-15, "nthedge: mean of the last four periods");
+    expect_error([&] { nth_edge({1e-9}, 3); }, "too few edges", "nthedge: one edge");
+    expect_error([&] { nth_edge(after, 0); }, "counted from 1", "nthedge: count 0");
+
+    // p0 rises at 0.5 ns + k 1.4 ns and p4 first at 1.2 ns, so the eighth
+    // p0 edge after it lies past the record, at 11.7 ns.
+    const std::string file = temporary_file(phase_table(1.4e-9, 6));
+    auto raw = cli({"nthedge", file, "--sig", "p0", "--start", "p4", "--level", "0.9",
+                    "--count", "8", "--raw", "first_edge"});
+    check(raw.status == 0 && raw.out.find("\tfirst_edge\ttime\n") != std::string::npos,
+          "nthedge: raw file names the vector", raw.out + raw.err);
+    const auto values = raw.out.find("Values:\n 0\t");
+    check(values != std::string::npos, "nthedge: raw file has its value", raw.out);
+    if (values != std::string::npos)
+        near(std::stod(raw.out.substr(values + 11)), 11.7e-9, 1e-13, "nthedge: extrapolated from the file");
+    auto count_line = cli({"edgecount", file, "--sig", "p0", "--start", "p4", "--level", "0.9", "--at", "4e-9"});
+    check(count_line.status == 0 && count_line.out.rfind("2 ", 0) == 0, "edgecount: two edges by 4 ns", count_line.out);
+    auto fractional = cli({"nthedge", file, "--sig", "p0", "--start", "p4", "--level", "0.9", "--count", "2.5"});
+    check(fractional.status != 0 && fractional.err.find("whole number") != std::string::npos,
+          "nthedge: fractional count refused", fractional.err);
+}
+
+void test_slew()
+{
+    // 500 ps late, slewing 40 ps a cycle: the sign changes between cycles 12
+    // and 13, at 12.5
+    std::vector<double> late;
+    for (int k = 0; k < 16; ++k)
+        late.push_back(500e-12 - 40e-12 * k);
+    near(slew_cycles(late), 12.5, 1e-9, "slew: crossing of a steady slew");
+    std::vector<double> early;
+    for (double e : late)
+        early.push_back(-e);
+    near(slew_cycles(early), 12.5, 1e-9, "slew: early start gives the same crossing");
+    expect_error([&] { slew_cycles({500e-12, 400e-12}); }, "never changes sign", "slew: no crossing");
+    expect_error([&] { slew_cycles({}); }, "non-zero", "slew: empty");
+
+    // a model twice as fast reads 50 % off, in both orders
+    std::ostringstream errors, trace, fast_trace;
+    trace << "cycle error_ps late coarse fine prop lock lost\n";
+    fast_trace << "cycle error_ps late coarse fine prop lock lost\n";
+    for (int k = 0; k < 16; ++k) {
+        errors << k << " " << k * 25e-9 << " " << k * 25e-9 + late[k] << " " << late[k] << "\n";
+        trace << k + 1 << " " << late[k] * 1e12 << " 1 34 16 1 0 0\n";
+        fast_trace << k + 1 << " " << (500 - 80 * k) << " 1 34 16 1 0 0\n";
+    }
+    const std::string errors_file = temporary_file(errors.str());
+    const std::string trace_file = temporary_file(trace.str());
+    const std::string fast_file = temporary_file(fast_trace.str());
+    auto same = cli({"slewagree", errors_file, "--trace", trace_file});
+    check(same.status == 0 && same.out == "12.5 12.5 0\n", "slewagree: equal slews", same.out + same.err);
+    auto fast = cli({"slewagree", errors_file, "--trace", fast_file});
+    check(fast.status == 0 && fast.out == "12.5 6.25 50\n", "slewagree: model twice as fast", fast.out + fast.err);
+    auto alone = cli({"slewmodel", fast_file});
+    check(alone.status == 0 && alone.out == "6.25\n", "slewmodel: model trace alone", alone.out + alone.err);
+    auto garbled = cli({"slewagree", errors_file, "--trace", errors_file});
+    check(garbled.status != 0 && garbled.err.find("not a model trace") != std::string::npos,
+          "slewagree: garbled trace", garbled.err);
+
+    // gain table: 1 MHz a fine unit at 722 MHz, coarse steps of 15 and 17 units
+    const std::vector<GainRow> rows = {{33, 691, 723}, {34, 706, 738}, {35, 723, 755}};
+    const auto gain = code_gain(rows, 34, 16);
+    near(gain.f_mhz, 722, 1e-9, "codegain: f at the code");
+    near(gain.fine_gain_ppm, 1e6 / 722, 1e-6, "codegain: fine step in ppm");
+    near(gain.coarse_step_units, 16, 1e-9, "codegain: mean of both neighbours");
+    near(code_gain({rows[1], rows[2]}, 34, 0).coarse_step_units, 17, 1e-9, "codegain: upper neighbour alone");
+    expect_error([&] { code_gain({rows[1]}, 34, 0); }, "no neighbour", "codegain: no neighbour");
+    expect_error([&] { code_gain(rows, 40, 0); }, "not in the gain table", "codegain: missing code");
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -1426,7 +1517,8 @@ int main(int argc, char** argv)
         {"correction", test_correction},
         {"cycle mean", test_cycle_mean},   {"kicks", test_find_kicks},
         {"impulse sensitivity", test_isf}, {"device noise", test_device_noise},
-        {"ring phase noise", test_ring_phase_noise}, {"DCO gain", test_dco_gain}};
+        {"ring phase noise", test_ring_phase_noise}, {"DCO gain", test_dco_gain},
+        {"edge counts", test_edge_counts}, {"slew", test_slew}};
 
     for (const auto& group : groups) {
         try {
