@@ -17,7 +17,11 @@ Vbench    vbench    0  {vdd}
 * The second source waits a second, until the control block below places it
 * at the first comparison from where the first divided edge is to fall.
 Vref_a    ref_src   ref_mid  PULSE(0 {vdd} {ref_start} 100p 100p {fast_period/2 - 100p} {fast_period} {release_edges})
-Vref_b    ref_mid   0        PULSE(0 {vdd} 1 100p 100p {ref_period/2 - 100p} {ref_period})
+Vref_b    ref_mid   ref_low  PULSE(0 {vdd} 1 100p 100p {ref_period/2 - 100p} {ref_period})
+* The reference also starts high and falls at once. d_cosim holds the logic's
+* outputs at 0 until its first falling edge, and 3.7 ns of code 0 and dco_en
+* low at the start moved the DCO by up to 0.5 % for over 100 ns.
+Vref_c    ref_low   0        PWL(0 {vdd} 10p {vdd} 60p 0)
 Rref      ref_src   ref_in   50
 Xrefbuf   ref_in    0 0 vbench vbench clk_ref  sky130_fd_sc_hd__clkbuf_4
 
