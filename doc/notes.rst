@@ -568,6 +568,17 @@ With the ring's noise in the model, the lock detector asserted only after 4,500 
 stayed held, so the jitter run, which waited for the flag, had too few cycles left. The jitter runs are now read
 from 1000 cycles after the quiet run's lock. The late flag itself is open (``lock_under_noise``).
 
+1.80 Code 0 at the start of the transistor loop decks
+-----------------------------------------------------
+
+d_cosim holds the logic's outputs at 0 until the first falling edge of ``clk_ref``, 3.7 ns into the run, and the
+``.ic`` lines hold the preset code only for the operating point. For those 3.7 ns the DCO saw band, coarse and fine
+0 and ``dco_en`` low, the DAC's gate lines were kicked, and the ring ran 0.3 to 0.5 % fast for over 100 ns while
+they recovered (724.2 MHz before the first comparison against 720.0 MHz in the gain run at the same code, 721.3
+MHz after 200 ns). The first slew run therefore slewed in 9.6 cycles against the model's 17.0, and the whole-top run
+started in that drift, as the run of note 1.63 most likely did too. The reference in the slew and whole-top decks
+now starts high and falls at 60 ps, so that the logic loads its reset code within 0.2 ns.
+
 2. Closed-loop attempts
 =======================
 
