@@ -33,7 +33,11 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - serious
      - A stale detector state and the restart offset make the search end one to three codes high.
      - ``div_run`` clears the detector. The search frame is 28 samples, decided on the last 4.
-     - Not built yet (coarse search, logic bench, ``lock_time``).
+     - Logic bench (``benches/logic.sh``, closed around the loop model on the tt DCO table), case
+       ``search_trials``: trials 0.25 to 2 and 20 coarse steps fast and slow at 8 start phases. 5 trials between
+       0.5 and 1 step off decide the wrong way, because the restart offset reaches 1.7 ns and a coarse step near
+       720 MHz is only 0.15 to 0.30 % of f (design notes 1.69); the case stays in as a listed miss of row
+       ``logic_bench``. Row ``lock_time`` at ss on the model bench (21.86 µs, missed).
    * - R3
      - serious
      - The fixed-code frequency spread over resistor corner and temperature reaches 2.7 to 3.9 at the crossings,
@@ -47,8 +51,11 @@ covering test belongs to a part that is still on ``signoff/pending``.
        ``lost``.
      - Coarse step of 16 fine units, tracking carry window of 28, carry ratio corrected after each carry, carries
        across band edges, ``lost`` only at the ends of the whole word.
-     - The ``dco`` bench prints the largest and smallest coarse step in fine units at each corner. The ratio
-       correction, the band-edge carry and the temperature-ramp model case are not built yet.
+     - The ``dco`` bench prints the largest and smallest coarse step in fine units at each corner. Logic bench
+       cases ``ramp_plus4``, ``ramp_minus4`` and ``ramp_band_edge``: −40 to 125 °C and back with steps 4 units long
+       or short, three carries each way, ``lost`` low, the learned carry ratio within 2 units of the step. The
+       ramps assume a bias with temperature correction and none crosses a band edge, since the band is held once
+       locked (design notes 1.74, pending ``carry_ratio`` and ``bias_temperature``).
    * - R5
      - serious
      - A change to the fallback mode jumped the multiplexer to phase 0 and let a runt reach the even divider.
@@ -63,8 +70,8 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - Four static decoded words are selected by ``level`` inside the even divider, once per output cycle on the
        output clock. Reverse steps are clamped to keep a half period at 12 eighths or more.
      - Whole divider sweep (``make divider-sweep``, outside CI), level changes that fell in all eight eighths of
-       the output cycle at tt, inside ``divider.min_period_eighths``. The refused-write case of the logic bench is
-       not built yet.
+       the output cycle at tt, inside ``divider.min_period_eighths``. Logic bench case ``refused_write``: writes
+       to the entry in use or used 2 cycles before are refused and flagged.
    * - R7
      - moderate
      - Comparing settling times resolves only one limit-cycle period.
@@ -74,8 +81,9 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - moderate
      - A run of 16 equal decisions raised ``lost`` during a phase step and after start-up.
      - Loss of lock is armed after lock only, on a run of 64.
-     - Lock detector built. In the loop model an 8-unit frequency jump after lock sets ``lost``. The logic bench
-       cases (a 500 ps step, a stopped reference) are not built yet.
+     - Logic bench cases ``phase_step`` (a 500 ps step after lock, ``lost`` stays low, which needed a return to
+       the acquisition gear on runs over 24, design notes 1.70), ``stopped_reference`` and ``frequency_jump``
+       (``lost`` rises and stays up until the status read).
    * - R9
      - moderate
      - Ratio changes only between 3 and 11 never change the step pattern.
@@ -126,7 +134,7 @@ listed below with the fix taken and the test or run that covers it now.
        decisions with no run over 6, with the integral kept (a count from the first sign change failed, design
        notes 1.30), and the gear runs again after each carry.
      - Loop model cases with presets 0, 4, 8 and 16 units off (``make model-test`` and ``build/bin/helvo_model``);
-       ``loop`` bench, rows ``lock_typical`` and ``lock_corners``. ``lock_time`` waits for the coarse search.
+       ``loop`` bench, rows ``lock_typical`` and ``lock_corners``; model bench, row ``lock_time`` at ss.
    * - R14
      - serious
      - DAC units in weak inversion matched to about 20 %, giving σ ≈ 6.5 fine units on the major carry, and the
@@ -177,7 +185,8 @@ Each is listed with what the design does about it now and the test or run that c
      - The band-edge carry is not built. Its rule is recorded with the carry part on the pending list: the band is
        held once locked, the temperature correction in the bias is made binding, and the coarse range is widened
        until one band covers the rest of the drift both ways.
-     - Not built yet (a model run from −40 to 125 °C and back, pending under ``carry_ratio`` and ``model``).
+     - Logic bench ramps from −40 to 125 °C and back (R4), on a drift that assumes the bias's temperature
+       correction; the correction itself is not built (pending ``bias_temperature``).
    * - C2
      - During the coarse search the DCO can reach 1,170 MHz. The rotator and the router clock run unprotected
        there, a missed step can leave a one-hot ring with no bit or two bits set, and nothing re-initialises it.
@@ -190,8 +199,9 @@ Each is listed with what the design does about it now and the test or run that c
        512 cycles to remove, so cold-start lock can exceed 20 µs. One model run at one target hides it.
      - The acquisition gear is now Kp 4 units and Ki 1/4 unit a decision (R13). The worst lock time over targets
        spread across one coarse step and start phases across one DCO period is a rule of the model bench.
-     - Loop model sweeps of ±16 units and ±1000 ps lock within 310 cycles (design notes, section 3); the cold
-       start with the search is not built yet (row ``lock_time``).
+     - Loop model sweeps of ±16 units and ±1000 ps lock within 310 cycles (design notes, section 3). The model
+       bench's cold start (``helvo_model lock``, 16 targets across a coarse step and 8 start phases on the
+       corner's DCO table) gives 21.86 µs at ss, over the 20 µs of row ``lock_time``.
    * - C4
      - A coarse step of 26 fine units, which the plan allowed, makes the carry land 10 units off, so the loop
        hunts between two coarse codes and sets ``lost``.
