@@ -76,6 +76,27 @@ Xfall     pdiv lo lo lo
 .ic v(f20)={(20 < fine_units)*vdd} v(f21)={(21 < fine_units)*vdd} v(f22)={(22 < fine_units)*vdd} v(f23)={(23 < fine_units)*vdd}
 .ic v(f24)={(24 < fine_units)*vdd} v(f25)={(25 < fine_units)*vdd} v(f26)={(26 < fine_units)*vdd} v(f27)={(27 < fine_units)*vdd}
 .ic v(f28)={(28 < fine_units)*vdd} v(f29)={(29 < fine_units)*vdd} v(f30)={(30 < fine_units)*vdd} v(f31)={(31 < fine_units)*vdd}
+* The logic's start-up holds take the same values.
+.ic v(xctrl.h_dco_en)={vdd} v(xctrl.h_prop)=0 v(xctrl.h_div_run)=0 v(xctrl.h_n_div0)=0 v(xctrl.h_n_div1)={vdd}
+.ic v(xctrl.h_n_div2)={vdd} v(xctrl.h_band0)={band0*vdd} v(xctrl.h_band1)={band1*vdd}
+.ic v(xctrl.h_band2)={band2*vdd} v(xctrl.h_c0)={coarse0*vdd} v(xctrl.h_c1)={coarse1*vdd}
+.ic v(xctrl.h_c2)={coarse2*vdd} v(xctrl.h_c3)={coarse3*vdd} v(xctrl.h_c4)={coarse4*vdd}
+.ic v(xctrl.h_c5)={coarse5*vdd} v(xctrl.h_f0)={(0 < fine_units)*vdd} v(xctrl.h_f1)={(1 < fine_units)*vdd}
+.ic v(xctrl.h_f2)={(2 < fine_units)*vdd} v(xctrl.h_f3)={(3 < fine_units)*vdd}
+.ic v(xctrl.h_f4)={(4 < fine_units)*vdd} v(xctrl.h_f5)={(5 < fine_units)*vdd}
+.ic v(xctrl.h_f6)={(6 < fine_units)*vdd} v(xctrl.h_f7)={(7 < fine_units)*vdd}
+.ic v(xctrl.h_f8)={(8 < fine_units)*vdd} v(xctrl.h_f9)={(9 < fine_units)*vdd}
+.ic v(xctrl.h_f10)={(10 < fine_units)*vdd} v(xctrl.h_f11)={(11 < fine_units)*vdd}
+.ic v(xctrl.h_f12)={(12 < fine_units)*vdd} v(xctrl.h_f13)={(13 < fine_units)*vdd}
+.ic v(xctrl.h_f14)={(14 < fine_units)*vdd} v(xctrl.h_f15)={(15 < fine_units)*vdd}
+.ic v(xctrl.h_f16)={(16 < fine_units)*vdd} v(xctrl.h_f17)={(17 < fine_units)*vdd}
+.ic v(xctrl.h_f18)={(18 < fine_units)*vdd} v(xctrl.h_f19)={(19 < fine_units)*vdd}
+.ic v(xctrl.h_f20)={(20 < fine_units)*vdd} v(xctrl.h_f21)={(21 < fine_units)*vdd}
+.ic v(xctrl.h_f22)={(22 < fine_units)*vdd} v(xctrl.h_f23)={(23 < fine_units)*vdd}
+.ic v(xctrl.h_f24)={(24 < fine_units)*vdd} v(xctrl.h_f25)={(25 < fine_units)*vdd}
+.ic v(xctrl.h_f26)={(26 < fine_units)*vdd} v(xctrl.h_f27)={(27 < fine_units)*vdd}
+.ic v(xctrl.h_f28)={(28 < fine_units)*vdd} v(xctrl.h_f29)={(29 < fine_units)*vdd}
+.ic v(xctrl.h_f30)={(30 < fine_units)*vdd} v(xctrl.h_f31)={(31 < fine_units)*vdd}
 .ic v(xcore.xdco.xring.a0)={vdd_dco} v(xcore.xdco.xring.a1)=0
 .ic v(xcore.xdco.xring.a2)={vdd_dco} v(xcore.xdco.xring.a3)=0
 .ic v(xcore.xdco.xring.b0)=0 v(xcore.xdco.xring.b1)={vdd_dco}
