@@ -577,7 +577,11 @@ d_cosim holds the logic's outputs at 0 until the first falling edge of ``clk_ref
 they recovered (724.2 MHz before the first comparison against 720.0 MHz in the gain run at the same code, 721.3
 MHz after 200 ns). The first slew run therefore slewed in 9.6 cycles against the model's 17.0, and the whole-top run
 started in that drift, as the run of note 1.63 most likely did too. The reference in the slew and whole-top decks
-now starts high and falls at 60 ps, so that the logic loads its reset code within 0.2 ns.
+now starts high and falls at 60 ps, so that the logic loads its reset code within 0.2 ns. That still left the DCO
+500 ppm fast in the next slew run (11.6 cycles against the model's 17.0), and a gain run with 0.15 ns of code 0 at
+its start ran at 855 MHz instead of 720 MHz 30 ns later, because ``dco_en`` low for that long already drops the
+bias. The logic wrappers now hold each output line with an RC of 1 ns before its kit buffer, set by the decks'
+initial conditions to the reset value, so that no line moves before the logic's first falling edge.
 
 2. Closed-loop attempts
 =======================
