@@ -116,6 +116,17 @@ build_logic() {
         { cat "$dir/cosim.log" >&2; fail "logic build failed in $dir"; }
 }
 
+# clock_params: the reference and reset timing, common to every loop deck
+clock_params() {
+    cat <<PARAMS
+.param ref_start     = $ref_start
+.param reset_release = $reset_release
+.param fast_period   = $fast_period
+.param release_edges = $release_edges
+.param ref_period    = $ref_period
+PARAMS
+}
+
 # ================================================================ blocks
 # ---------------------------------------------------------------- preset band and coarse
 search_start=$(date +%s)
@@ -215,11 +226,7 @@ settle_params() {
 .param prop_units    = 0.5
 .param div_delay     = $5
 .param edge_gain     = 176
-.param ref_start     = $ref_start
-.param reset_release = $reset_release
-.param fast_period   = $fast_period
-.param release_edges = $release_edges
-.param ref_period    = $ref_period
+$(clock_params)
 .param first_compare = $first_compare
 .param first_error   = $2
 .param phase_error   = $3
@@ -300,6 +307,56 @@ for code in "$low_code" "$high_code"; do
     grep -q "^$code " "$gain_table" || fail "the loop reached coarse $code, outside the measured codes"
 done
 
+# ================================================================ placed runs
+# The slew and whole-top runs place the reference from their own first
+# divided edge. A short run of the DCO alone at the start code, released as in
+# the deck, gives the count of divider clock edges from the release to the
+# first divided edge and the divider's delay after that clock edge; the deck
+# stops 2.5 ns before that clock edge, the measurement tool predicts the
+# divided edge from the deck's own divider clock, and the reference resumes
+# the given error before it.
+
+# edge_probe NAME COARSE FINE: sets probe_edge, probe_count, probe_clock and
+# probe_lag
+edge_probe() {
+    local dir
+    dir=$(deck_dir "$1" gain.cir)
+    gain_params "$dir" "$2" "$3" "{$t_run - 130p}" 38e-9
+    simulate "$dir" gain.cir
+    probe_edge=$("$meas" edges "$dir/gain.dat" --sig div --level "$level" | head -n 1)
+    [[ -n $probe_edge ]] || fail "no divided edge in the $1 run"
+    read -r probe_count probe_clock probe_lag < <("$meas" edgecount "$dir/gain.dat" --sig pdiv \
+        --start div_run --level "$level" --at "$probe_edge") || fail "no divider clock edge in the $1 run"
+}
+
+# placed_params DIR CLOCK COARSE FINE ERROR STOP: the prediction script and
+# the deck's parameters, CLOCK naming the divider clock in the deck
+placed_params() {
+    cat >"$1/predict.sh" <<PREDICT
+"$meas" nthedge predict.dat --sig $2 --start div_run --level $level --count $probe_count \\
+    --raw first_edge >first_edge.raw
+PREDICT
+    {
+        echo ".param vdd = $vdd vdd_dco = $vdd_dco"
+        bits band "$band" 3
+        bits coarse "$3" 6
+        cat <<PARAMS
+.param fine_units    = $4
+$(clock_params)
+.param first_lag     = $probe_lag
+.param ref_delay     = {$probe_ref - $first_compare}
+.csparam t_predict    = {$probe_clock - 2.5n}
+.csparam resume_offset = {first_lag - $5 - ref_delay - 50p}
+.csparam pulse_width  = {ref_period / 2 - 100p}
+.csparam ref_period   = $ref_period
+.csparam ref_high     = $vdd
+.csparam half_level   = {$vdd / 2}
+.csparam t_stop       = $6
+.csparam t_max        = $spice_tmax
+PARAMS
+    } >"$1/params.spice"
+}
+
 # ================================================================ slew run
 # The loop core on transistors from the preset code and the 500 ps error until
 # a few cycles after the first changed decision, against the model fed with
@@ -349,48 +406,10 @@ top=$(deck_dir top top.cir)
 build_logic "$top" "$band" "$top_coarse" "$top_fine" -GPRESET_INTEGRAL="$top_integral" \
     -GPRESET_DSM="$top_dsm" -GPRESET_LOCKED=1
 
-# ---------------------------------------------------------------- first divided edge
-# The DCO alone at the start code, released as in the top, gives the count of
-# divider clock edges from the release to the first divided edge and the
-# divider's delay after that clock edge. The top run counts its own clock
-# edges to predict the first divided edge.
-edge_dir=$(deck_dir first_edge gain.cir)
-gain_params "$edge_dir" "$top_coarse" "$top_fine" "{$t_run - 130p}" 38e-9
-simulate "$edge_dir" gain.cir
-t_first_edge=$("$meas" edges "$edge_dir/gain.dat" --sig div --level "$level" | head -n 1)
-[[ -n $t_first_edge ]] || fail "no divided edge in the first-edge run"
-read -r first_count t_first_clock first_lag < <("$meas" edgecount "$edge_dir/gain.dat" --sig pdiv \
-    --start div_run --level "$level" --at "$t_first_edge") || fail "no divider clock edge before the first divided edge"
-
-cat >"$top/predict.sh" <<PREDICT
-"$meas" nthedge predict.dat --sig xtop.pdiv --start div_run --level $level --count $first_count \\
-    --raw first_edge >first_edge.raw
-PREDICT
-
-{
-    echo ".param vdd = $vdd vdd_dco = $vdd_dco"
-    bits band "$band" 3
-    bits coarse "$top_coarse" 6
-    cat <<PARAMS
-.param fine_units    = $top_fine
-.param ref_start     = $ref_start
-.param reset_release = $reset_release
-.param fast_period   = $fast_period
-.param release_edges = $release_edges
-.param ref_period    = $ref_period
-.param first_edge    = $t_first_edge
-.param target_error  = $target_error
-.param ref_delay     = {$probe_ref - $first_compare}
-.param first_lag     = $first_lag
-.csparam t_predict    = {$t_first_clock - 2.5n}
-.csparam resume_offset = {first_lag - target_error - ref_delay - 50p}
-.csparam pulse_width  = {ref_period / 2 - 100p}
-.csparam ref_period   = $ref_period
-.csparam ref_high     = $vdd
-.csparam t_stop       = {first_edge + $top_cycles.5 * ref_period}
-.csparam t_max        = $spice_tmax
-PARAMS
-} >"$top/params.spice"
+# ---------------------------------------------------------------- placed run
+edge_probe first_edge "$top_coarse" "$top_fine"
+placed_params "$top" xtop.pdiv "$top_coarse" "$top_fine" "$target_error" \
+    "{$probe_edge + $top_cycles.5 * $ref_period}"
 simulate "$top" top.cir
 top_s=$(( $(date +%s) - top_start ))
 [[ -s $top/first_edge.raw ]] || fail "the top run predicted no first divided edge"

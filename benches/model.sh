@@ -32,15 +32,7 @@ typical=$root/tests/cases/model/tt.params
 # ================================================================ DCO
 # ---------------------------------------------------------------- f of every code
 dco=$run/dco
-dco_folder "$dco"
-dco_deck dc_table.cir "$dco"
-dco_run "$dco" dc_table.cir
-"$meas" dcopoints "$dco/dc_table.txt" --sig vsense --count "$points" \
-    --gain-low "$gain_low" --gain-high "$gain_high" >"$dco/points.txt"
-dco_deck tran.cir "$dco"
-dco_points "$dco" "$dco/points.txt"
-dco_run "$dco" tran.cir
-dco_curve "$dco" "$dco/points.txt" "$dco/curve.txt"
+dco_measure "$dco" "$points" "$gain_low" "$gain_high" || fail "the DCO curve runs failed"
 "$meas" dcotable "$dco/dc_table.txt" --sig vsense --points "$dco/curve.txt" >"$dco/dco_table.txt"
 
 # ---------------------------------------------------------------- gain at the target

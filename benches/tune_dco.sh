@@ -23,17 +23,7 @@ gain_low=1.0e12       # least f over DAC sum, Hz/A
 gain_high=1.6e12      # most f over DAC sum, Hz/A
 
 # ---------------------------------------------------------------- curve
-dco_folder "$work"
-dco_deck dc_table.cir "$work"
-dco_run "$work" dc_table.cir
-"$meas" dcopoints "$work/dc_table.txt" --sig vsense --count "$points" \
-    --gain-low "$gain_low" --gain-high "$gain_high" >"$work/points.txt"
-
-# ---------------------------------------------------------------- curve transients
-dco_deck tran.cir "$work"
-dco_points "$work" "$work/points.txt"
-dco_run "$work" tran.cir
-dco_curve "$work" "$work/points.txt" "$work/curve.txt"
+dco_measure "$work" "$points" "$gain_low" "$gain_high"
 
 # ---------------------------------------------------------------- code
 # The code nearest the target on the curve is run again in its own

@@ -1,7 +1,7 @@
 # ============================================================================
 # setup.sh : run folder and deck helpers of the DCO benches
 # ============================================================================
-# Sourced by dco.sh, tune_dco.sh and steps.sh.
+# Sourced by dco.sh, tune_dco.sh, steps.sh and model.sh.
 
 dco_root=${dco_root:-$PWD}
 dco_cells=(sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_4)
@@ -81,4 +81,20 @@ dco_curve() {
         echo "$isum $f" >>"$curve"
         echo "dco: band $band coarse $coarse fine $fine at $isum A: $f MHz" >&2
     done <"$points"
+}
+
+# dco_measure DIR COUNT GAIN_LOW GAIN_HIGH: the DC table of every code, then
+# f at COUNT points by transient, giving DIR/dc_table.txt, DIR/points.txt
+# and DIR/curve.txt
+dco_measure() {
+    local dir=$1 meas=$dco_root/build/bin/helvo_meas
+    dco_folder "$dir"
+    dco_deck dc_table.cir "$dir"
+    dco_run "$dir" dc_table.cir || return 1
+    "$meas" dcopoints "$dir/dc_table.txt" --sig vsense --count "$2" \
+        --gain-low "$3" --gain-high "$4" >"$dir/points.txt" || return 1
+    dco_deck tran.cir "$dir"
+    dco_points "$dir" "$dir/points.txt"
+    dco_run "$dir" tran.cir || return 1
+    dco_curve "$dir" "$dir/points.txt" "$dir/curve.txt"
 }
