@@ -3,6 +3,7 @@
 // ============================================================================
 #pragma once
 
+#include <functional>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -16,6 +17,21 @@ struct ModelError : std::runtime_error {
 
 class RingNoise;
 struct NoiseParams;
+
+// ---------------------------------------------------------------- name-value files
+
+double parse_number(const std::string& word, const std::string& where);
+
+// Calls take for each `name value` line in file order, once # comments are
+// cut. A line with no value or two, a repeated name, a name that take
+// refuses and a name in names that never comes are errors.
+using EntryReader = std::function<bool(const std::string& name, const std::string& value,
+                                       const std::string& where)>;
+void parse_entries(const std::string& text, const std::string& source,
+                   const std::vector<std::string>& names, const EntryReader& take);
+
+// Whole text of a file, or an error naming what could not be opened
+std::string read_text(const std::string& path, const std::string& what);
 
 // ---------------------------------------------------------------- parameters
 

@@ -6,29 +6,12 @@
 
 #include <cmath>
 #include <complex>
-#include <fstream>
-#include <set>
-#include <sstream>
 
 namespace helvo {
 
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
-
-double parse_value(const std::string& word, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != word.size() || !std::isfinite(value))
-        throw ModelError(where + ": '" + word + "' is not a number");
-    return value;
-}
 
 void fft(std::vector<std::complex<double>>& data)
 {
@@ -63,28 +46,9 @@ void fft(std::vector<std::complex<double>>& data)
 NoiseParams parse_noise_params(const std::string& text, const std::string& source)
 {
     NoiseParams params;
-    std::set<std::string> seen;
-    std::istringstream lines(text);
-    std::string line;
-    int number = 0;
-    while (std::getline(lines, line)) {
-        ++number;
-        const std::string where = source + ":" + std::to_string(number);
-        const auto hash = line.find('#');
-        if (hash != std::string::npos)
-            line.erase(hash);
-        std::istringstream words(line);
-        std::string key, value, extra;
-        if (!(words >> key))
-            continue;
-        if (!(words >> value))
-            throw ModelError(where + ": '" + key + "' has no value");
-        if (words >> extra)
-            throw ModelError(where + ": more than one value for '" + key + "'");
-        if (!seen.insert(key).second)
-            throw ModelError(where + ": '" + key + "' is given twice");
-
-        const double x = parse_value(value, where);
+    parse_entries(text, source, {"ring_white_1mhz_dbc", "ring_corner_hz", "seed"},
+                  [&](const std::string& key, const std::string& value, const std::string& where) {
+        const double x = parse_number(value, where);
         if (key == "ring_white_1mhz_dbc") {
             if (x >= -40)
                 throw ModelError(where + ": ring_white_1mhz_dbc must lie below -40");
@@ -98,23 +62,16 @@ NoiseParams parse_noise_params(const std::string& text, const std::string& sourc
                 throw ModelError(where + ": seed must be a whole number from 1");
             params.seed = static_cast<unsigned>(x);
         } else {
-            throw ModelError(where + ": unknown parameter '" + key + "'");
+            return false;
         }
-    }
-    for (const char* name : {"ring_white_1mhz_dbc", "ring_corner_hz", "seed"})
-        if (!seen.count(name))
-            throw ModelError(source + ": parameter '" + std::string(name) + "' is missing");
+        return true;
+    });
     return params;
 }
 
 NoiseParams read_noise_params(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw ModelError(path + ": cannot open the noise file");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_noise_params(text.str(), path);
+    return parse_noise_params(read_text(path, "noise file"), path);
 }
 
 // ---------------------------------------------------------------- ring phase

@@ -1,5 +1,5 @@
 // ============================================================================
-// params.cpp : loop model parameter file
+// params.cpp : name-value files and the loop parameters
 // ============================================================================
 #include "loop_model.hpp"
 
@@ -7,6 +7,7 @@
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <vector>
 
 namespace helvo {
 
@@ -30,6 +31,10 @@ const Field fields[] = {
     {"restart_delay_ps",  &LoopParams::restart_delay_ps},
 };
 
+}  // namespace
+
+// ---------------------------------------------------------------- name-value files
+
 double parse_number(const std::string& word, const std::string& where)
 {
     std::size_t used = 0;
@@ -44,11 +49,9 @@ double parse_number(const std::string& word, const std::string& where)
     return value;
 }
 
-}  // namespace
-
-LoopParams parse_params(const std::string& text, const std::string& source)
+void parse_entries(const std::string& text, const std::string& source,
+                   const std::vector<std::string>& names, const EntryReader& take)
 {
-    LoopParams params;
     std::set<std::string> seen;
     std::istringstream lines(text);
     std::string line;
@@ -71,13 +74,42 @@ LoopParams parse_params(const std::string& text, const std::string& source)
             throw ModelError(where + ": more than one value for '" + key + "'");
         if (!seen.insert(key).second)
             throw ModelError(where + ": '" + key + "' is given twice");
+        if (!take(key, value, where))
+            throw ModelError(where + ": unknown parameter '" + key + "'");
+    }
 
+    for (const std::string& name : names)
+        if (!seen.count(name))
+            throw ModelError(source + ": parameter '" + name + "' is missing");
+}
+
+std::string read_text(const std::string& path, const std::string& what)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ModelError(path + ": cannot open the " + what);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// ---------------------------------------------------------------- loop parameters
+
+LoopParams parse_params(const std::string& text, const std::string& source)
+{
+    LoopParams params;
+    std::vector<std::string> names = {"n_div"};
+    for (const Field& field : fields)
+        names.push_back(field.name);
+
+    parse_entries(text, source, names,
+                  [&](const std::string& key, const std::string& value, const std::string& where) {
         if (key == "n_div") {
             const double n = parse_number(value, where);
             if (n != std::floor(n) || n < 12 || n > 18)
                 throw ModelError(where + ": n_div must be a whole number from 12 to 18");
             params.n_div = static_cast<int>(n);
-            continue;
+            return true;
         }
         bool known = false;
         for (const Field& field : fields)
@@ -85,16 +117,8 @@ LoopParams parse_params(const std::string& text, const std::string& source)
                 params.*field.value = parse_number(value, where);
                 known = true;
             }
-        if (!known)
-            throw ModelError(where + ": unknown parameter '" + key + "'");
-    }
-
-    // every parameter once
-    if (!seen.count("n_div"))
-        throw ModelError(source + ": parameter 'n_div' is missing");
-    for (const Field& field : fields)
-        if (!seen.count(field.name))
-            throw ModelError(source + ": parameter '" + field.name + "' is missing");
+        return known;
+    });
 
     // physical ranges
     auto positive = [&](double value, const char* name) {
@@ -117,12 +141,7 @@ LoopParams parse_params(const std::string& text, const std::string& source)
 
 LoopParams read_params(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw ModelError(path + ": cannot open the parameter file");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_params(text.str(), path);
+    return parse_params(read_text(path, "parameter file"), path);
 }
 
 }  // namespace helvo

@@ -10,7 +10,6 @@
 #include <algorithm>
 #include <bitset>
 #include <cmath>
-#include <fstream>
 #include <memory>
 #include <sstream>
 
@@ -36,24 +35,10 @@ double DcoTable::coarse_step(int band, int coarse) const
 
 namespace {
 
-double table_number(const std::string& word, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != word.size() || !std::isfinite(value))
-        throw ModelError(where + ": '" + word + "' is not a number");
-    return value;
-}
-
 int table_integer(const std::string& word, const std::string& where, int low, int high,
                   const char* name)
 {
-    const double value = table_number(word, where);
+    const double value = parse_number(word, where);
     if (value != std::floor(value) || value < low || value > high)
         throw ModelError(where + ": " + name + " " + word + " is not a whole number from "
                          + std::to_string(low) + " to " + std::to_string(high));
@@ -96,7 +81,7 @@ DcoTable parse_dco_table(const std::string& text, const std::string& source)
         const int fine   = table_integer(fields[2], where, 0, DcoTable::fine_units, "fine");
         if (fine != 0 && fine != DcoTable::fine_units)
             throw ModelError(where + ": fine must be 0 or 32");
-        const double f = table_number(fields[3], where);
+        const double f = parse_number(fields[3], where);
         if (f <= 0)
             throw ModelError(where + ": f_mhz must be positive");
         bool& mark = seen[band][coarse][fine == 0 ? 0 : 1];
@@ -122,12 +107,7 @@ DcoTable parse_dco_table(const std::string& text, const std::string& source)
 
 DcoTable read_dco_table(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw ModelError(path + ": cannot open the DCO table");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_dco_table(text.str(), path);
+    return parse_dco_table(read_text(path, "DCO table"), path);
 }
 
 double scenario_mhz(const DcoTable& table, const Scenario& scenario, int band, int coarse,
