@@ -8,7 +8,6 @@
 #include "verilated.h"
 
 #include <algorithm>
-#include <bitset>
 #include <cmath>
 #include <memory>
 
@@ -118,20 +117,6 @@ bool Detector::decide(double error_s)
 
 // ---------------------------------------------------------------- loop run
 
-namespace {
-
-Code read_code(const Vhelvo_ctrl_preset& top)
-{
-    Code code;
-    code.band   = top.band;
-    code.coarse = top.coarse;
-    code.fine   = static_cast<int>(std::bitset<32>(top.fine).count());
-    code.prop   = top.prop;
-    return code;
-}
-
-}  // namespace
-
 CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
 {
     if (settings.cycles < 1)
@@ -145,24 +130,7 @@ CaseResult run_case(const LoopParams& params, const CaseSettings& settings)
 
     auto context = std::make_unique<VerilatedContext>();
     auto top = std::make_unique<Vhelvo_ctrl_preset>(context.get());
-    top->bb_late = 0;
-    top->reg_addr = 0;
-    top->reg_wdata = 0;
-    top->reg_we = 0;
-    top->level_sync = 0;
-
-    // Verilator starts every flop at 0 and sees no falling edge on the
-    // internal reset, so reset is released for two cycles and asserted again.
-    top->rst_n = 1;
-    for (int i = 0; i < 2; ++i) {
-        top->clk_ref = 0;
-        top->eval();
-        top->clk_ref = 1;
-        top->eval();
-    }
-    top->clk_ref = 0;
-    top->rst_n = 0;
-    top->eval();
+    reset_logic(*top);
 
     // The case moves the DCO off the target at the preset code.
     const Code preset = read_code(*top);

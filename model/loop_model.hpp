@@ -3,6 +3,7 @@
 // ============================================================================
 #pragma once
 
+#include <bitset>
 #include <functional>
 #include <map>
 #include <stdexcept>
@@ -70,6 +71,42 @@ struct Code {
 
 // Position of a code on the tuning curve, in fine units
 double code_units(const LoopParams& params, const Code& code);
+
+// ---------------------------------------------------------------- Verilated logic
+
+// Verilator starts every flop at 0 and sees no falling edge on the internal
+// reset, so reset is released for two cycles and asserted again.
+template <class Top>
+void reset_logic(Top& top)
+{
+    top.bb_late = 0;
+    top.reg_addr = 0;
+    top.reg_wdata = 0;
+    top.reg_we = 0;
+    top.level_sync = 0;
+
+    top.rst_n = 1;
+    for (int i = 0; i < 2; ++i) {
+        top.clk_ref = 0;
+        top.eval();
+        top.clk_ref = 1;
+        top.eval();
+    }
+    top.clk_ref = 0;
+    top.rst_n = 0;
+    top.eval();
+}
+
+template <class Top>
+Code read_code(const Top& top)
+{
+    Code code;
+    code.band   = top.band;
+    code.coarse = top.coarse;
+    code.fine   = static_cast<int>(std::bitset<32>(top.fine).count());
+    code.prop   = top.prop;
+    return code;
+}
 
 // ---------------------------------------------------------------- oscillator and divider
 

@@ -8,7 +8,6 @@
 #include "verilated.h"
 
 #include <algorithm>
-#include <bitset>
 #include <cmath>
 #include <memory>
 #include <sstream>
@@ -185,16 +184,6 @@ private:
     bool   latch_   = false;
 };
 
-Code read_outputs(const Vhelvo_ctrl& top)
-{
-    Code code;
-    code.band   = top.band;
-    code.coarse = top.coarse;
-    code.fine   = static_cast<int>(std::bitset<32>(top.fine).count());
-    code.prop   = top.prop;
-    return code;
-}
-
 double interpolate(const std::vector<TemperaturePoint>& points, double cycle)
 {
     if (points.empty())
@@ -230,31 +219,14 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
 
     auto context = std::make_unique<VerilatedContext>();
     auto top = std::make_unique<Vhelvo_ctrl>(context.get());
-    top->bb_late = 0;
-    top->reg_addr = 0;
-    top->reg_wdata = 0;
-    top->reg_we = 0;
-    top->level_sync = 0;
-
-    // Verilator starts every flop at 0 and sees no falling edge on the
-    // internal reset, so reset is released for two cycles and asserted again.
-    top->rst_n = 1;
-    for (int i = 0; i < 2; ++i) {
-        top->clk_ref = 0;
-        top->eval();
-        top->clk_ref = 1;
-        top->eval();
-    }
-    top->clk_ref = 0;
-    top->rst_n = 0;
-    top->eval();
+    reset_logic(*top);
 
     // ------------------------------------------------------------ oscillator and divider
     struct Change {
         double time_s;
         Code   code;
     };
-    Code                code = read_outputs(*top);
+    Code                code = read_code(*top);
     std::vector<Change> pending;
     bool                running = false;
     double              now = 0, phase = 0, hz = 0;
@@ -410,7 +382,7 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
         top->clk_ref = 0;
         top->eval();
 
-        const Code next = read_outputs(*top);
+        const Code next = read_code(*top);
         if (next != loaded) {
             pending.push_back({fall + params.dac_delay_ns * 1e-9, next});
             loaded = next;
