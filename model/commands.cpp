@@ -11,9 +11,7 @@
 
 namespace helvo {
 
-namespace {
-
-double number(const std::string& option, const char* word)
+double option_number(const std::string& option, const char* word)
 {
     char* end = nullptr;
     const double value = std::strtod(word, &end);
@@ -21,8 +19,6 @@ double number(const std::string& option, const char* word)
         throw ModelError(option + " needs a number, got '" + word + "'");
     return value;
 }
-
-}  // namespace
 
 // Cold-start lock time, or the logic bench's cases, on a DCO table
 int table_command(int argc, char** argv)
@@ -40,17 +36,17 @@ int table_command(int argc, char** argv)
         if (i + 1 >= argc)
             throw ModelError(option + " needs a value");
         if (command == "lock" && option == "--targets")
-            targets = static_cast<int>(number(option, argv[i + 1]));
+            targets = static_cast<int>(option_number(option, argv[i + 1]));
         else if (command == "lock" && option == "--phases")
-            phases = static_cast<int>(number(option, argv[i + 1]));
+            phases = static_cast<int>(option_number(option, argv[i + 1]));
         else if (command == "cold" && option == "--scale")
-            scenario.scale = number(option, argv[i + 1]);
+            scenario.scale = option_number(option, argv[i + 1]);
         else if (command == "cold" && option == "--phase")
-            scenario.start_phase = number(option, argv[i + 1]);
+            scenario.start_phase = option_number(option, argv[i + 1]);
         else if (command == "cold" && option == "--n")
-            n = static_cast<int>(number(option, argv[i + 1]));
+            n = static_cast<int>(option_number(option, argv[i + 1]));
         else if (command == "cold" && option == "--cycles")
-            scenario.cycles = static_cast<int>(number(option, argv[i + 1]));
+            scenario.cycles = static_cast<int>(option_number(option, argv[i + 1]));
         else if (command == "cold" && option == "--trace")
             trace_path = argv[i + 1];
         else

@@ -7,7 +7,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <iomanip>
 #include <iostream>
@@ -30,15 +29,6 @@ void usage()
                  "       helvo_model cases PARAMS TABLE\n"
                  "       helvo_model cold PARAMS TABLE [--scale X] [--phase P] [--n N] [--cycles C]\n"
                  "                   [--trace FILE]\n";
-}
-
-double number(const std::string& option, const char* word)
-{
-    char* end = nullptr;
-    const double value = std::strtod(word, &end);
-    if (end == word || *end != '\0' || !std::isfinite(value))
-        throw ModelError(option + " needs a number, got '" + word + "'");
-    return value;
 }
 
 struct Case {
@@ -152,20 +142,20 @@ int main(int argc, char** argv)
                 throw ModelError(option + " needs a value");
             const char* value = argv[++i];
             if (option == "--offset") {
-                single.offset_units = number(option, value);
+                single.offset_units = option_number(option, value);
                 one_case = true;
             } else if (option == "--latency") {
-                single.latency_cycles = static_cast<int>(number(option, value));
+                single.latency_cycles = static_cast<int>(option_number(option, value));
                 one_case = true;
             } else if (option == "--jump") {
-                single.jump_units = number(option, value);
+                single.jump_units = option_number(option, value);
                 one_case = true;
             } else if (option == "--jump-cycle") {
-                single.jump_cycle = static_cast<int>(number(option, value));
+                single.jump_cycle = static_cast<int>(option_number(option, value));
             } else if (option == "--cycles") {
-                single.cycles = static_cast<int>(number(option, value));
+                single.cycles = static_cast<int>(option_number(option, value));
             } else if (option == "--window") {
-                single.settle_window_ps = number(option, value);
+                single.settle_window_ps = option_number(option, value);
             } else if (option == "--trace") {
                 trace_path = value;
             } else if (option == "--noise") {

@@ -152,4 +152,7 @@ CaseCount run_logic_cases(const LoopParams& params, const DcoTable& table, std::
 // The commands lock, cases and cold, with argv[1] the command
 int table_command(int argc, char** argv);
 
+// Value of a command-line option, or an error naming the option
+double option_number(const std::string& option, const char* word);
+
 }  // namespace helvo
