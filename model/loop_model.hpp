@@ -3,6 +3,8 @@
 // ============================================================================
 #pragma once
 
+#include <bitset>
+#include <functional>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -16,6 +18,21 @@ struct ModelError : std::runtime_error {
 
 class RingNoise;
 struct NoiseParams;
+
+// ---------------------------------------------------------------- name-value files
+
+double parse_number(const std::string& word, const std::string& where);
+
+// Calls take for each `name value` line in file order, once # comments are
+// cut. A line with no value or two, a repeated name, a name that take
+// refuses and a name in names that never comes are errors.
+using EntryReader = std::function<bool(const std::string& name, const std::string& value,
+                                       const std::string& where)>;
+void parse_entries(const std::string& text, const std::string& source,
+                   const std::vector<std::string>& names, const EntryReader& take);
+
+// Whole text of a file, or an error naming what could not be opened
+std::string read_text(const std::string& path, const std::string& what);
 
 // ---------------------------------------------------------------- parameters
 
@@ -54,6 +71,42 @@ struct Code {
 
 // Position of a code on the tuning curve, in fine units
 double code_units(const LoopParams& params, const Code& code);
+
+// ---------------------------------------------------------------- Verilated logic
+
+// Verilator starts every flop at 0 and sees no falling edge on the internal
+// reset, so reset is released for two cycles and asserted again.
+template <class Top>
+void reset_logic(Top& top)
+{
+    top.bb_late = 0;
+    top.reg_addr = 0;
+    top.reg_wdata = 0;
+    top.reg_we = 0;
+    top.level_sync = 0;
+
+    top.rst_n = 1;
+    for (int i = 0; i < 2; ++i) {
+        top.clk_ref = 0;
+        top.eval();
+        top.clk_ref = 1;
+        top.eval();
+    }
+    top.clk_ref = 0;
+    top.rst_n = 0;
+    top.eval();
+}
+
+template <class Top>
+Code read_code(const Top& top)
+{
+    Code code;
+    code.band   = top.band;
+    code.coarse = top.coarse;
+    code.fine   = static_cast<int>(std::bitset<32>(top.fine).count());
+    code.prop   = top.prop;
+    return code;
+}
 
 // ---------------------------------------------------------------- oscillator and divider
 

@@ -8,9 +8,7 @@
 #include "verilated.h"
 
 #include <algorithm>
-#include <bitset>
 #include <cmath>
-#include <fstream>
 #include <memory>
 #include <sstream>
 
@@ -36,24 +34,10 @@ double DcoTable::coarse_step(int band, int coarse) const
 
 namespace {
 
-double table_number(const std::string& word, const std::string& where)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != word.size() || !std::isfinite(value))
-        throw ModelError(where + ": '" + word + "' is not a number");
-    return value;
-}
-
 int table_integer(const std::string& word, const std::string& where, int low, int high,
                   const char* name)
 {
-    const double value = table_number(word, where);
+    const double value = parse_number(word, where);
     if (value != std::floor(value) || value < low || value > high)
         throw ModelError(where + ": " + name + " " + word + " is not a whole number from "
                          + std::to_string(low) + " to " + std::to_string(high));
@@ -96,7 +80,7 @@ DcoTable parse_dco_table(const std::string& text, const std::string& source)
         const int fine   = table_integer(fields[2], where, 0, DcoTable::fine_units, "fine");
         if (fine != 0 && fine != DcoTable::fine_units)
             throw ModelError(where + ": fine must be 0 or 32");
-        const double f = table_number(fields[3], where);
+        const double f = parse_number(fields[3], where);
         if (f <= 0)
             throw ModelError(where + ": f_mhz must be positive");
         bool& mark = seen[band][coarse][fine == 0 ? 0 : 1];
@@ -122,12 +106,7 @@ DcoTable parse_dco_table(const std::string& text, const std::string& source)
 
 DcoTable read_dco_table(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw ModelError(path + ": cannot open the DCO table");
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_dco_table(text.str(), path);
+    return parse_dco_table(read_text(path, "DCO table"), path);
 }
 
 double scenario_mhz(const DcoTable& table, const Scenario& scenario, int band, int coarse,
@@ -205,16 +184,6 @@ private:
     bool   latch_   = false;
 };
 
-Code read_outputs(const Vhelvo_ctrl& top)
-{
-    Code code;
-    code.band   = top.band;
-    code.coarse = top.coarse;
-    code.fine   = static_cast<int>(std::bitset<32>(top.fine).count());
-    code.prop   = top.prop;
-    return code;
-}
-
 double interpolate(const std::vector<TemperaturePoint>& points, double cycle)
 {
     if (points.empty())
@@ -250,31 +219,14 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
 
     auto context = std::make_unique<VerilatedContext>();
     auto top = std::make_unique<Vhelvo_ctrl>(context.get());
-    top->bb_late = 0;
-    top->reg_addr = 0;
-    top->reg_wdata = 0;
-    top->reg_we = 0;
-    top->level_sync = 0;
-
-    // Verilator starts every flop at 0 and sees no falling edge on the
-    // internal reset, so reset is released for two cycles and asserted again.
-    top->rst_n = 1;
-    for (int i = 0; i < 2; ++i) {
-        top->clk_ref = 0;
-        top->eval();
-        top->clk_ref = 1;
-        top->eval();
-    }
-    top->clk_ref = 0;
-    top->rst_n = 0;
-    top->eval();
+    reset_logic(*top);
 
     // ------------------------------------------------------------ oscillator and divider
     struct Change {
         double time_s;
         Code   code;
     };
-    Code                code = read_outputs(*top);
+    Code                code = read_code(*top);
     std::vector<Change> pending;
     bool                running = false;
     double              now = 0, phase = 0, hz = 0;
@@ -430,7 +382,7 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
         top->clk_ref = 0;
         top->eval();
 
-        const Code next = read_outputs(*top);
+        const Code next = read_code(*top);
         if (next != loaded) {
             pending.push_back({fall + params.dac_delay_ns * 1e-9, next});
             loaded = next;
