@@ -752,3 +752,40 @@ The ``phases`` bench (schematic, 20 mismatch samples at tt, 720 MHz, each phase 
 
 The coarse steps printed by the CI run (``benches/dco/steps.sh`` on each sample's DAC) lay between 13.35 and
 18.72 fine units, inside the plan's 12 to 20.
+
+5. Cold-start lock time attempts
+================================
+
+The cold start (sequencer, coarse search, acquisition, lock detector) was run in the loop model against the
+``lock_time`` row (20 µs at ss, N = 18), the worst over targets spread across one coarse step and DCO start phases
+across one period (``helvo_model lock``). The attempts are listed below. The first five ran on the typical table at
+27 °C with the typical detector and DAC figures, the last on the ss table that the model bench measures at 125 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst lock (µs)
+   * - 1
+     - search in full over the adjacent band near a band end (32 starts)
+     - 22.2
+   * - 2
+     - the quarter of the adjacent band next to the edge in 4 frames (32 starts, note 1.72)
+     - 19.5
+   * - 3
+     - 128 starts, the integral handed over as it stood (note 1.71)
+     - 23.7
+   * - 4
+     - 128 starts, the integral's mean over the last 8 quiet decisions handed over
+     - 20.2
+   * - 5
+     - frames of 40 or 56 samples on the last bits (note 1.69)
+     - slower than attempt 4, not kept
+   * - 6
+     - attempt 4 on the ss 125 °C table of the model bench (fine step 95 ppm)
+     - 21.86
+
+The logic bench's ``cold_sweep`` (every N from 12 to 18) reads 20.06 and 20.64 µs at N = 15 on the typical table.
+At ss the fine step is a third of the plan's, so the acquisition gear slews the restart offset of up to 1.7 ns at
+about 10 ps a cycle. The row stays open.
