@@ -109,11 +109,12 @@ done
 # ---------------------------------------------------------------- checks
 # Each share is judged against the DCO period of its own run, because the
 # divider's load moves the DCO.
+selects="v(xrdiv.s0),v(xrdiv.s1),v(xrdiv.s2),v(xrdiv.s3),v(xrdiv.s4),v(xrdiv.s5),v(xrdiv.s6),v(xrdiv.s7)"
 results=()
 for name in "${shares[@]}"; do
     "$meas" divcheck "$run/$name/divider.dat" --schedule "$run/$name/schedule.txt" \
         --sig "v(clk_out)" --ref "v(p0)" --level "$level" --max-step "$tstep" \
-        --position "v(xrdiv.s0),v(xrdiv.s1),v(xrdiv.s2)" >"$run/$name/result.txt" ||
+        --select "$selects" >"$run/$name/result.txt" ||
         fail "cannot judge share $name"
     results+=("$run/$name/result.txt")
     grep -E "^(setting|mode)" "$run/$name/result.txt" | sed "s/^/divider: $name /" >&2

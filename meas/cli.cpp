@@ -44,7 +44,7 @@ const char* const usage =
     "  interpolate FILE --target-mhz F\n"
     "  nearest   FILE --target-mhz F\n"
     "  divplan   SEQUENCE --period T --release T0 --workers N --vdd V --out DIR\n"
-    "  divcheck  FILE --schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]\n"
+    "  divcheck  FILE --schedule SFILE --sig NAME --ref NAME --level V [--select S0,..,S7]\n"
     "            [--max-step T]\n"
     "  divworst  RESULT...\n"
     "  skew      FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
@@ -115,7 +115,7 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "gain-high", "points", "lock-min", "lock-max",
                                         "max-step", "band", "coarse",
                                         "release", "workers", "vdd", "out",
-                                        "schedule", "position",
+                                        "schedule", "select",
                                         "clock",  "edge",  "mark", "periods",
                                         "decision", "delay", "exponent"};
     Options options;
@@ -270,13 +270,13 @@ void divider_check(const Table& table, const Options& options, std::ostream& out
     const auto rising = rising_edges(table.time(), signal, level, run_window);
     const auto falling = falling_edges(table.time(), signal, level, run_window);
 
-    std::vector<const std::vector<double>*> position;
-    if (options.has("position")) {
-        const auto names = split_names(options.text("position"));
-        if (names.size() != 3)
-            throw MeasError("--position: expected three column names");
+    std::vector<const std::vector<double>*> select;
+    if (options.has("select")) {
+        const auto names = split_names(options.text("select"));
+        if (names.size() != 8)
+            throw MeasError("--select: expected eight column names, one a phase");
         for (const auto& name : names)
-            position.push_back(&table.column(name));
+            select.push_back(&table.column(name));
     }
 
     out << "period " << number(period) << "\n";
@@ -284,16 +284,16 @@ void divider_check(const Table& table, const Options& options, std::ostream& out
         const auto& setting = plan[k];
         if (k > 0)
             out << "change " << setting.index << " " << change_eighth(rising, setting.start) << "\n";
-        if (k > 0 && !position.empty() && plan[k - 1].fallback != setting.fallback) {
+        if (k > 0 && !select.empty() && plan[k - 1].fallback != setting.fallback) {
             const auto& time = table.time();
             const size_t row = static_cast<size_t>(
                 std::lower_bound(time.begin(), time.end(), setting.start) - time.begin());
             if (row >= time.size())
                 throw MeasError("no sample at the change of mode " + std::to_string(setting.index));
-            int phase = 0;
-            for (int bit = 0; bit < 3; ++bit)
-                phase |= ((*position[bit])[row] >= level ? 1 : 0) << bit;
-            out << "mode " << setting.index << " " << phase << "\n";
+            std::string phases;
+            for (const auto* column : select)
+                phases += (*column)[row] >= level ? '1' : '0';
+            out << "mode " << setting.index << " " << phases << "\n";
         }
         if (!setting.judged)
             continue;

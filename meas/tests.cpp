@@ -964,6 +964,41 @@ void test_divider_cli()
     check(coarse.status != 0 && coarse.err.find("fewer than 50 time steps") != std::string::npos,
           "cli divcheck: coarse time step fails", coarse.err);
 
+    // The same output with phase 2 selected until 10 ns and phase 5 after,
+    // and a change to the fallback at 11 ns.
+    std::ostringstream selects;
+    selects << "time v(clk_out) v(p0) s0 s1 s2 s3 s4 s5 s6 s7\n";
+    for (long n = 0; n <= 4000; ++n) {
+        const double t = n * 5e-12;
+        const bool dco = std::fmod(t + 0.75e-9, 1e-9) < 0.5e-9;
+        const bool out = std::fmod(t + 2.75e-9, 3e-9) < 1.5e-9;
+        const int phase = t < 10e-9 ? 2 : 5;
+        selects << t << " " << (out ? 1.8 : 0) << " " << (dco ? 1.8 : 0);
+        for (int k = 0; k < 8; ++k)
+            selects << " " << (k == phase ? 1.8 : 0);
+        selects << "\n";
+    }
+    const std::string selects_file = temporary_file(selects.str());
+    const std::string mode_schedule = temporary_file("0 rot 3 4 0 1e-9 1.1e-8 1\n1 fb 4 130 1 1.1e-8 2e-8 0\n");
+    std::vector<std::string> mode_args = {"divcheck", selects_file, "--schedule", mode_schedule,
+                                          "--sig", "v(clk_out)", "--ref", "v(p0)", "--level", "0.9",
+                                          "--select", "s0,s1,s2,s3,s4,s5,s6,s7"};
+    const auto mode = cli(mode_args);
+    check(mode.status == 0 && mode.out.find("mode 1 00000100\n") != std::string::npos,
+          "cli divcheck: select of phase 5 at the change of mode", mode.out + mode.err);
+    mode_args.back() = "s7,s6,s5,s4,s3,s2,s1,s0";
+    const auto mirrored = cli(mode_args);
+    check(mirrored.status == 0 && mirrored.out.find("mode 1 00100000\n") != std::string::npos,
+          "cli divcheck: select columns in phase order", mirrored.out + mirrored.err);
+    mode_args.back() = "s0,s1,s2";
+    const auto three = cli(mode_args);
+    check(three.status != 0 && three.err.find("expected eight column names") != std::string::npos,
+          "cli divcheck: three select columns fail", three.err);
+    mode_args.back() = "s0,s1,s2,s3,s4,s5,s6,s8";
+    const auto absent = cli(mode_args);
+    check(absent.status != 0 && absent.out.empty(), "cli divcheck: absent select column fails",
+          absent.err);
+
     const auto twice = cli({"divworst", a, a});
     check(twice.status != 0 && twice.err.find("judged twice") != std::string::npos,
           "cli divworst: a setting judged twice fails", twice.err);

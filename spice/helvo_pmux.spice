@@ -4,19 +4,15 @@
 
 * ---------------------------------------------------------------------- gates
 
-* Dynamic latch with a NAND3 input, open while clk is low (clkb high).
-* Its output is low when its phase is selected, and floats while clk is
-* high. The clock devices sit next to the output, so a change of the
-* select while the latch is closed cannot share charge with it.
-.subckt helvo_pmux_latch a b c clk clkb rb vdd vss
-XMpa  u     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum, settles within a quarter period
-XMpb  u     b     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum, settles within a quarter period
-XMpc  u     c     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum, settles within a quarter period
+* Dynamic latch, open while clk is low (clkb high). Its output is low
+* when its phase is selected, and floats while clk is high. The clock
+* devices sit next to the output, so a change of the select while the
+* latch is closed cannot share charge with it.
+.subckt helvo_pmux_latch s clk clkb rb vdd vss
+XMps  u     s     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
 XMpk  rb    clk   u     vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ clock, part of the phase load
 XMnk  rb    clkb  v1    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ clock, part of the phase load
-XMna  v1    a     v2    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ four in series
-XMnb  v2    b     v3    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ four in series
-XMnc  v3    c     vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ four in series
+XMns  v1    s     vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, selects in time for a reverse step
 .ends helvo_pmux_latch
 
 * y = !((ra | pa) & (rb | pb)), where pa and pb are the complements of
@@ -48,21 +44,21 @@ XMnb  n1    b     vss   vss  sky130_fd_pr__nfet_01v8      w=1.68  l=0.15  ad=0.4
 .ends helvo_pmux_nand2
 
 * ---------------------------------------------------------------- multiplexer
-.subckt helvo_pmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 ns0 ns1 ns2 mux_out vdd vss
+.subckt helvo_pmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 s3 s4 s5 s6 s7 mux_out vdd vss
 
 * ------------------------------------------------------------- select latches
-* The rotator's position s2 s1 s0 is decoded into the latch of each
-* phase, which is open only while that phase is low. A select bit
-* therefore changes only while its gate below is closed, and the old and
-* new phases hand over where both are low.
-Xl0            ns2     ns1     ns0     p0      p4      rb0     vdd vss helvo_pmux_latch
-Xl1            ns2     ns1     s0      p1      p5      rb1     vdd vss helvo_pmux_latch
-Xl2            ns2     s1      ns0     p2      p6      rb2     vdd vss helvo_pmux_latch
-Xl3            ns2     s1      s0      p3      p7      rb3     vdd vss helvo_pmux_latch
-Xl4            s2      ns1     ns0     p4      p0      rb4     vdd vss helvo_pmux_latch
-Xl5            s2      ns1     s0      p5      p1      rb5     vdd vss helvo_pmux_latch
-Xl6            s2      s1      ns0     p6      p2      rb6     vdd vss helvo_pmux_latch
-Xl7            s2      s1      s0      p7      p3      rb7     vdd vss helvo_pmux_latch
+* The rotator's one-hot select sk goes to the latch of phase k, which is
+* open only while that phase is low. A select therefore changes the gate
+* below only while that phase is low, and the old and new phases hand
+* over where both are low.
+Xl0            s0      p0      p4      rb0     vdd vss helvo_pmux_latch
+Xl1            s1      p1      p5      rb1     vdd vss helvo_pmux_latch
+Xl2            s2      p2      p6      rb2     vdd vss helvo_pmux_latch
+Xl3            s3      p3      p7      rb3     vdd vss helvo_pmux_latch
+Xl4            s4      p4      p0      rb4     vdd vss helvo_pmux_latch
+Xl5            s5      p5      p1      rb5     vdd vss helvo_pmux_latch
+Xl6            s6      p6      p2      rb6     vdd vss helvo_pmux_latch
+Xl7            s7      p7      p3      rb7     vdd vss helvo_pmux_latch
 
 * ------------------------------------------------------------ and-or selector
 * p(k+4) is the complement of p(k), so each OAI22 gives (r0 & p0) | (r1 & p1)

@@ -12,13 +12,13 @@
 + clk_out vdd vss
 
 * ------------------------------------------------------------- rotating path
-Xpmux  p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 ns0 ns1 ns2 mux_out vdd vss helvo_pmux
+Xpmux  p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 s3 s4 s5 s6 s7 mux_out vdd vss helvo_pmux
 Xrot   mux_out out_run last nxa g0 g1 g2 g3
 +      w0 w1 w2 w3 w4
 +      w8 w9 w10 w11 w12
 +      w16 w17 w18 w19 w20
 +      w24 w25 w26 w27 w28
-+      s0 s1 s2 ns0 ns1 ns2 vdd vss helvo_rotator
++      s0 s1 s2 s3 s4 s5 s6 s7 vdd vss helvo_rotator
 Xd23   mux_out out_run g0 g1 g2 g3 w6 w14 w22 w30 div23 nxa vdd vss helvo_div23
 Xeven  div23 out_run level0 level1
 +      vss vss vss vss w5 w13 w21 w29 vss vss vss vss
@@ -39,9 +39,14 @@ Xbuf   router_clk clk_out vdd vss helvo_outbuf
 
 Cw_mux  mux_out vss 5f  $ wire load, estimate
 Cw_rclk router_clk vss 5f  $ wire load, estimate
-Cw_sel  s0 vss 3f  $ wire load, estimate
-Cw_sel1 s1 vss 3f  $ wire load, estimate
-Cw_sel2 s2 vss 3f  $ wire load, estimate
+Cw_s0   s0 vss 3f  $ wire load, estimate
+Cw_s1   s1 vss 3f  $ wire load, estimate
+Cw_s2   s2 vss 3f  $ wire load, estimate
+Cw_s3   s3 vss 3f  $ wire load, estimate
+Cw_s4   s4 vss 3f  $ wire load, estimate
+Cw_s5   s5 vss 3f  $ wire load, estimate
+Cw_s6   s6 vss 3f  $ wire load, estimate
+Cw_s7   s7 vss 3f  $ wire load, estimate
 Cw_g0   g0 vss 2f  $ wire load, estimate
 Cw_g1   g1 vss 2f  $ wire load, estimate
 Cw_g2   g2 vss 2f  $ wire load, estimate

@@ -9,10 +9,15 @@ XMp   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2
 XMn   y     a     vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum
 .ends helvo_rotator_inv
 
-.subckt helvo_rotator_invx4 a y vdd vss
-XMp   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3   m=1  $ drives seven clock inputs
-XMn   y     a     vss   vss  sky130_fd_pr__nfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ half the PMOS
-.ends helvo_rotator_invx4
+.subckt helvo_rotator_invx2 a y vdd vss
+XMp   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ drives the clock driver
+XMn   y     a     vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ half the PMOS
+.ends helvo_rotator_invx2
+
+.subckt helvo_rotator_invx6 a y vdd vss
+XMp   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=5.04  l=0.15  ad=1.4616  as=1.4616  pd=10.66 ps=10.66 m=1  $ drives twelve clock inputs
+XMn   y     a     vss   vss  sky130_fd_pr__nfet_01v8      w=2.52  l=0.15  ad=0.7308  as=0.7308  pd=5.62  ps=5.62  m=1  $ half the PMOS
+.ends helvo_rotator_invx6
 
 .subckt helvo_rotator_nand2 a b y vdd vss
 XMpa  y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ one PMOS matches the inverter
@@ -74,20 +79,19 @@ XMn4  qb    clk   n3    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2
 XMn5  n3    y     vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
 .ends helvo_rotator_tspc
 
-* As the flip-flop above with a NAND input stage, so qb = !(d & run).
-.subckt helvo_rotator_tspcr d run clk qb vdd vss
-XMp1  n1    d     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ input stage
-XMp1r n1    run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ input stage
-XMp2  x     clk   n1    vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ input stage
-XMn1  x     d     n0    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
-XMn1r n0    run   vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
-XMp3  y     clk   vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ precharge
-XMn2  y     x     n2    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
-XMn3  n2    clk   vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
-XMp4  qb    y     vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   m=1  $ output pull-up, drives a few gates
-XMn4  qb    clk   n3    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
-XMn5  n3    y     vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ two in series, doubled
-.ends helvo_rotator_tspcr
+* One bit of the one-hot select. The step controls pick the next value
+* from this bit or one of its four neighbours, and the flip-flop holds
+* its complement ns.
+.subckt helvo_rotator_bit sm2 sm1 s sp1 sp2 hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns vdd vss
+Xth            s       d       hold    hold_b   vdd vss helvo_rotator_tg
+Xtf1           sm1     d       f1      f1_b     vdd vss helvo_rotator_tg
+Xtf2           sm2     d       f2      f2_b     vdd vss helvo_rotator_tg
+Xtr1           sp1     d       r1      r1_b     vdd vss helvo_rotator_tg
+Xtr2           sp2     d       r2      r2_b     vdd vss helvo_rotator_tg
+Xff            d       ck      ns       vdd vss helvo_rotator_tspc
+Xs             ns      s        vdd vss helvo_rotator_inv
+Cw_d   d  vss 1f  $ wire load, estimate
+.ends helvo_rotator_bit
 
 * One bit of the selected ratio word. The words are static while they
 * can be selected, so NMOS pass devices serve, and a weak PMOS restores
@@ -108,12 +112,12 @@ XMn   qb    q     vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1
 + w10 w11 w12 w13 w14
 + w20 w21 w22 w23 w24
 + w30 w31 w32 w33 w34
-+ s0 s1 s2 ns0 ns1 ns2 vdd vss
++ s0 s1 s2 s3 s4 s5 s6 s7 vdd vss
 * Word bits wKi: bits 0 to 3 of word K hold |d|, bit 4 is set for forward
-* steps. s2 s1 s0 is the selected phase, and every register here is
-* clocked by the rising edge of the multiplexer output.
-Xck0           clk     ckb      vdd vss helvo_rotator_inv
-Xck1           ckb     ck       vdd vss helvo_rotator_invx4
+* steps. sk selects phase k, and every register here is clocked by the
+* rising edge of the multiplexer output.
+Xck0           clk     ckb      vdd vss helvo_rotator_invx2
+Xck1           ckb     ck       vdd vss helvo_rotator_invx6
 Xrunb          run     run_b    vdd vss helvo_rotator_inv
 
 * ------------------------------------------------------------------ step word
@@ -164,32 +168,48 @@ Xone_b         zero    r       run     one_b    vdd vss helvo_rotator_nand3
 Xone           one_b   one      vdd vss helvo_rotator_inv
 Xtwo           zero    run_b   two      vdd vss helvo_rotator_nor2
 
-* ------------------------------------------------------------- position adder
-* The position moves by one or two, forward when ws4 is set. k is high
-* where a step of one carries into the next bit, t where a bit toggles.
-Xtk0f          s0      k0      ws4     nws4     vdd vss helvo_rotator_tg
-Xtk0r          ns0     k0      nws4    ws4      vdd vss helvo_rotator_tg
-Xt1b           one     k0      two     t1_b     vdd vss helvo_rotator_aoi21
-Xt1            t1_b    t1       vdd vss helvo_rotator_inv
-Xtk1f          s1      k1      ws4     nws4     vdd vss helvo_rotator_tg
-Xtk1r          ns1     k1      nws4    ws4      vdd vss helvo_rotator_tg
-Xt2b           t1      k1      t2_b     vdd vss helvo_rotator_nand2
-Xt2            t2_b    t2       vdd vss helvo_rotator_inv
+* --------------------------------------------------------------- step controls
+Xf1b           one     ws4     f1_b     vdd vss helvo_rotator_nand2
+Xf1            f1_b    f1       vdd vss helvo_rotator_inv
+Xr1b           one     nws4    r1_b     vdd vss helvo_rotator_nand2
+Xr1            r1_b    r1       vdd vss helvo_rotator_inv
+Xf2b           two     ws4     f2_b     vdd vss helvo_rotator_nand2
+Xf2            f2_b    f2       vdd vss helvo_rotator_inv
+Xr2b           two     nws4    r2_b     vdd vss helvo_rotator_nand2
+Xr2            r2_b    r2       vdd vss helvo_rotator_inv
+Xhold          one     two     hold     vdd vss helvo_rotator_nor2
+Xholdb         hold    hold_b   vdd vss helvo_rotator_inv
 
-* ---------------------------------------------------------- position register
-* Reset leaves phase 0 selected. Each bit's flip-flop holds its complement.
-Xta0           ns0     x0      one     one_b    vdd vss helvo_rotator_tg
-Xtb0           s0      x0      one_b   one      vdd vss helvo_rotator_tg
-Xff_s0         x0      run     ck      ns0      vdd vss helvo_rotator_tspcr
-Xs0            ns0     s0       vdd vss helvo_rotator_inv
-Xta1           ns1     x1      t1      t1_b     vdd vss helvo_rotator_tg
-Xtb1           s1      x1      t1_b    t1       vdd vss helvo_rotator_tg
-Xff_s1         x1      run     ck      ns1      vdd vss helvo_rotator_tspcr
-Xs1            ns1     s1       vdd vss helvo_rotator_inv
-Xta2           ns2     x2      t2      t2_b     vdd vss helvo_rotator_tg
-Xtb2           s2      x2      t2_b    t2       vdd vss helvo_rotator_tg
-Xff_s2         x2      run     ck      ns2      vdd vss helvo_rotator_tspcr
-Xs2            ns2     s2       vdd vss helvo_rotator_inv
+* ------------------------------------------------------------- one-hot select
+* A step moves the one bit by one or two places, so each select changes
+* once and no other phase is ever selected on the way.
+Xb0  s6 s7 s0 s1 s2  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns0 vdd vss helvo_rotator_bit
+Xb1  s7 s0 s1 s2 s3  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns1 vdd vss helvo_rotator_bit
+Xb2  s0 s1 s2 s3 s4  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns2 vdd vss helvo_rotator_bit
+Xb3  s1 s2 s3 s4 s5  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns3 vdd vss helvo_rotator_bit
+Xb4  s2 s3 s4 s5 s6  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns4 vdd vss helvo_rotator_bit
+Xb5  s3 s4 s5 s6 s7  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns5 vdd vss helvo_rotator_bit
+Xb6  s4 s5 s6 s7 s0  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns6 vdd vss helvo_rotator_bit
+Xb7  s5 s6 s7 s0 s1  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns7 vdd vss helvo_rotator_bit
 
-Cw_ck  ck vss 3f  $ wire load, estimate
+* Reset forces phase 0 alone, without waiting for a clock, because a
+* one-hot register that powers up empty or with opposite phases set stops
+* the multiplexer that clocks it. Each force only outdrives the
+* flip-flop's output stage until the first edge in reset, which loads the
+* same value.
+XMr0  ns0   run_b vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ outdrives the 1.26 um pull-up
+XMr1  ns1   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
+XMr2  ns2   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
+XMr3  ns3   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
+XMr4  ns4   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
+XMr5  ns5   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
+XMr6  ns6   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
+XMr7  ns7   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
+
+Cw_ck  ck vss 6f  $ wire load, estimate
+Cw_hd  hold vss 2f  $ wire load, estimate
+Cw_f1  f1 vss 2f  $ wire load, estimate
+Cw_f2  f2 vss 2f  $ wire load, estimate
+Cw_r1  r1 vss 2f  $ wire load, estimate
+Cw_r2  r2 vss 2f  $ wire load, estimate
 .ends helvo_rotator

@@ -69,7 +69,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata divider.dat v(clk_out) v(p0) v(xrdiv.s0) v(xrdiv.s1) v(xrdiv.s2)
+wrdata divider.dat v(clk_out) v(p0) v(xrdiv.s0) v(xrdiv.s1) v(xrdiv.s2) v(xrdiv.s3) v(xrdiv.s4) v(xrdiv.s5) v(xrdiv.s6) v(xrdiv.s7)
 quit
 .endc
 .end

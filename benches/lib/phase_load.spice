@@ -8,7 +8,7 @@
 .subckt helvo_phase_load p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd vss
 
 * ---------------------------------------------------------------- multiplexer
-Xpmux   p0 p1 p2 p3 p4 p5 p6 p7 vss vss vss vdd vdd vdd mux_out vdd vss helvo_pmux
+Xpmux   p0 p1 p2 p3 p4 p5 p6 p7 vdd vss vss vss vss vss vss vss mux_out vdd vss helvo_pmux
 Cw_mux  mux_out vss 5f  $ wire load, estimate
 
 * ---------------------------------------------------------------- feedback divider

@@ -160,7 +160,7 @@ Xdco band0 band1 band2 c0 c1 c2 c3 c4 c5
 * ---------------------------------------------------------------- loop core loads
 * the rotating divider's multiplexer on the phases, the feedback divider at
 * N = 18 and the held fallback divider on pdiv, as in the whole top
-Xpmux     p0 p1 p2 p3 p4 p5 p6 p7 lo lo lo hi hi hi mux_out vdd 0 helvo_pmux
+Xpmux     p0 p1 p2 p3 p4 p5 p6 p7 hi lo lo lo lo lo lo lo mux_out vdd 0 helvo_pmux
 Cw_mux    mux_out   0  5f   $ wire load, estimate
 Xfbdiv    pdiv lo hi hi div_run div vdd 0 helvo_fbdiv
 Cw_div    div       0  4f   $ wire load, estimate

@@ -52,7 +52,7 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `interpolate` | `--target-mhz F` | `side word`, the word for F from a file of `word f_mhz` rows |
 | `nearest` | `--target-mhz F` | `band word ppm` of the row of `band word f_mhz` nearest F |
 | `divplan` | `SEQUENCE --period T --release T0 --workers N --vdd V --out DIR` | writes `DIR/wK/schedule.txt` and `DIR/wK/drive.spice` for each share, and prints `wK t_stop` a share |
-| `divcheck` | `--schedule SFILE --sig NAME --ref NAME --level V [--position A,B,C]` | one line a setting, change and change of mode, then `shortest N` |
+| `divcheck` | `--schedule SFILE --sig NAME --ref NAME --level V [--select S0,..,S7]` | one line a setting, change and change of mode (with the select of phases 0 to 7), then `shortest N` |
 | `divworst` | `RESULT...` (files written by `divcheck`) | `duty_min_pct`, `duty_max_pct`, `min_period_eighths`, `ratio_errors` and `settings` as `name = value` lines |
 
 `freq` also takes `--max-step T` and then fails when the run had fewer than 50 time steps a period.
