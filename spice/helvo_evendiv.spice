@@ -71,15 +71,17 @@ XMn5  n3    y     vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2
 
 * One bit of the selected ratio word. The words are static while they
 * can be selected, so NMOS pass devices serve, and a weak PMOS restores
-* the high level.
+* the high level. The pass devices bring the high level only to about
+* 0.8 V at ss and 125 C, so the inverter that turns the keeper on has a
+* low threshold.
 .subckt helvo_evendiv_sel g0 g1 g2 g3 w0 w1 w2 w3 q qb vdd vss
 XMw0  q     g0    w0    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum, static word
 XMw1  q     g1    w1    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum, static word
 XMw2  q     g2    w2    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum, static word
 XMw3  q     g3    w3    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum, static word
 XMk   q     qb    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ weak keeper, loses to a pass device
-XMp   qb    q     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ twice the NMOS for equal edges
-XMn   qb    q     vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum
+XMp   qb    q     vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1  $ minimum, for a low threshold
+XMn   qb    q     vss   vss  sky130_fd_pr__nfet_01v8      w=1.26  l=0.15  ad=0.3654  as=0.3654  pd=3.1   ps=3.1   m=1  $ flips at the pass device's high level
 .ends helvo_evendiv_sel
 
 * -------------------------------------------------------------------- divider
