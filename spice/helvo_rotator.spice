@@ -15,7 +15,7 @@ XMn   y     a     vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2
 .ends helvo_rotator_invx2
 
 .subckt helvo_rotator_invx6 a y vdd vss
-XMp   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=5.04  l=0.15  ad=1.4616  as=1.4616  pd=10.66 ps=10.66 m=1  $ drives twelve clock inputs
+XMp   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=5.04  l=0.15  ad=1.4616  as=1.4616  pd=10.66 ps=10.66 m=1  $ drives thirteen clock inputs
 XMn   y     a     vss   vss  sky130_fd_pr__nfet_01v8      w=2.52  l=0.15  ad=0.7308  as=0.7308  pd=5.62  ps=5.62  m=1  $ half the PMOS
 .ends helvo_rotator_invx6
 
@@ -166,9 +166,15 @@ Xdr            nr      zero    dec_r    vdd vss helvo_rotator_nor2
 * At most one step of at most two eighths is made in a multiplexer cycle,
 * and a half period has at least two cycles, so no half period can fall
 * under 12 eighths whatever word is taken.
-Xone_b         zero    r       run     one_b    vdd vss helvo_rotator_nand3
+Xone_b         zero    r       run_s   one_b    vdd vss helvo_rotator_nand3
 Xone           one_b   one      vdd vss helvo_rotator_inv
-Xtwo           zero    run_b   two      vdd vss helvo_rotator_nor2
+Xtwo           zero    nrun_s  two      vdd vss helvo_rotator_nor2
+
+* The release of run reaches the step controls through a flip-flop on
+* the select's own clock. Released near an edge, it could otherwise leave
+* two selects set or none, and with none the multiplexer stops.
+Xff_run        run     ck      nrun_s   vdd vss helvo_rotator_tspc
+Xrun_s         nrun_s  run_s    vdd vss helvo_rotator_inv
 
 * --------------------------------------------------------------- step controls
 Xf1b           one     ws4     f1_b     vdd vss helvo_rotator_nand2
@@ -196,9 +202,9 @@ Xb7  s5 s6 s7 s0 s1  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns7 vdd vss 
 
 * Reset forces phase 0 alone, without waiting for a clock, because a
 * one-hot register that powers up empty or with opposite phases set stops
-* the multiplexer that clocks it. Each force only outdrives the
-* flip-flop's output stage until the first edge in reset, which loads the
-* same value.
+* the multiplexer that clocks it. Each force outdrives its flip-flop's
+* output stage only until the second edge in reset, from which the
+* flip-flops hold the forced values.
 XMr0  ns0   run_b vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ outdrives the 1.26 um pull-up
 XMr1  ns1   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
 XMr2  ns2   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
