@@ -15,7 +15,7 @@ XMn   y     a     vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2
 .ends helvo_rotator_invx2
 
 .subckt helvo_rotator_invx6 a y vdd vss
-XMp   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=5.04  l=0.15  ad=1.4616  as=1.4616  pd=10.66 ps=10.66 m=1  $ drives thirteen clock inputs
+XMp   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8      w=5.04  l=0.15  ad=1.4616  as=1.4616  pd=10.66 ps=10.66 m=1  $ drives fourteen clock inputs
 XMn   y     a     vss   vss  sky130_fd_pr__nfet_01v8      w=2.52  l=0.15  ad=0.7308  as=0.7308  pd=5.62  ps=5.62  m=1  $ half the PMOS
 .ends helvo_rotator_invx6
 
@@ -136,7 +136,7 @@ Xw4            g0      g1      g2      g3      w04     w14     w24     w34     w
 * ------------------------------------------------------------ remaining steps
 * u counts the steps of two eighths still to make in this half period,
 * and r is set while one step of one eighth follows them. Each bit is
-* stored inverted (nu, nr) by its flip-flop.
+* stored inverted (nu, nr, nfwd) by its flip-flop.
 Xtl_u0         ws1     d_u0    first   first_b  vdd vss helvo_rotator_tg
 Xtd_u0         dec_u0  d_u0    first_b first    vdd vss helvo_rotator_tg
 Xff_u0         d_u0    ck      nu0      vdd vss helvo_rotator_tspc
@@ -153,6 +153,14 @@ Xtl_r          ws0     d_r     first   first_b  vdd vss helvo_rotator_tg
 Xtd_r          dec_r   d_r     first_b first    vdd vss helvo_rotator_tg
 Xff_r          d_r     ck      nr       vdd vss helvo_rotator_tspc
 Xq_r           nr      r        vdd vss helvo_rotator_inv
+
+* The direction is loaded with the count. Read from the word select
+* directly, it settles slowly after a word change at ss and can turn on a
+* forward and a reverse step together, which sets two selects.
+Xtl_f          ws4     d_f     first   first_b  vdd vss helvo_rotator_tg
+Xtd_f          fwd     d_f     first_b first    vdd vss helvo_rotator_tg
+Xff_f          d_f     ck      nfwd     vdd vss helvo_rotator_tspc
+Xq_f           nfwd    fwd      vdd vss helvo_rotator_inv
 
 Xzero          u2      u1      u0      zero     vdd vss helvo_rotator_nor3
 Xdu0           u0      zero    dec_u0   vdd vss helvo_rotator_nor2
@@ -177,13 +185,13 @@ Xff_run        run     ck      nrun_s   vdd vss helvo_rotator_tspc
 Xrun_s         nrun_s  run_s    vdd vss helvo_rotator_inv
 
 * --------------------------------------------------------------- step controls
-Xf1b           one     ws4     f1_b     vdd vss helvo_rotator_nand2
+Xf1b           one     fwd     f1_b     vdd vss helvo_rotator_nand2
 Xf1            f1_b    f1       vdd vss helvo_rotator_inv
-Xr1b           one     nws4    r1_b     vdd vss helvo_rotator_nand2
+Xr1b           one     nfwd    r1_b     vdd vss helvo_rotator_nand2
 Xr1            r1_b    r1       vdd vss helvo_rotator_inv
-Xf2b           two     ws4     f2_b     vdd vss helvo_rotator_nand2
+Xf2b           two     fwd     f2_b     vdd vss helvo_rotator_nand2
 Xf2            f2_b    f2       vdd vss helvo_rotator_inv
-Xr2b           two     nws4    r2_b     vdd vss helvo_rotator_nand2
+Xr2b           two     nfwd    r2_b     vdd vss helvo_rotator_nand2
 Xr2            r2_b    r2       vdd vss helvo_rotator_inv
 Xhold          one     two     hold     vdd vss helvo_rotator_nor2
 Xholdb         hold    hold_b   vdd vss helvo_rotator_inv
