@@ -53,7 +53,7 @@ Rs_lo     s_lo      r_lo    1k
 Rs_hi     s_hi      r_hi    1k
 Xd_lo     r_lo      0 0 vbench vbench lo     sky130_fd_sc_hd__buf_1
 Xd_hi     r_hi      0 0 vbench vbench hi     sky130_fd_sc_hd__buf_1
-Xpmux     p0 p1 p2 p3 p4 p5 p6 p7 lo lo lo hi hi hi mux_out vdd 0 helvo_pmux
+Xpmux     p0 p1 p2 p3 p4 p5 p6 p7 hi lo lo lo lo lo lo lo mux_out vdd 0 helvo_pmux
 Cw_mux    mux_out   0  5f   $ wire load, estimate
 Xfall     pdiv lo lo lo
 +         lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo

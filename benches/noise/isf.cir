@@ -95,7 +95,7 @@ Xdco     b0 b1 b2 c0 c1 c2 c3 c4 c5
 +        f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 +        f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 +        prop en p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd_dco vdd 0 helvo_dco
-Xpmux    p0 p1 p2 p3 p4 p5 p6 p7 0 0 0 vdd vdd vdd mux_out vdd 0 helvo_pmux
+Xpmux    p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 0 0 0 0 0 0 mux_out vdd 0 helvo_pmux
 Cw_mux   mux_out  0  5f  $ wire load, estimate
 Xpdiv    pdiv vdd 0 phases_pdiv_load
 
