@@ -583,6 +583,39 @@ its start ran at 855 MHz instead of 720 MHz 30 ns later, because ``dco_en`` low 
 bias. The logic wrappers now hold each output line with an RC of 1 ns before its kit buffer, set by the decks'
 initial conditions to the reset value, so that no line moves before the logic's first falling edge.
 
+1.81 Binary select false code at tt
+-----------------------------------
+
+(See 1.60.) The tt fault of the whole sweep came back in a scratch run of 9.25, 9.5 and 9.75 with no fallback
+setting, so the fallback was a coincidence. On a step of two from position 7 to 1, bit 2 of the binary position fell
+27 to 53 ps before bit 1, the code read 3 for that time while latch 3 was open, and the latch's minimum pull-up had
+only brought its output back to 0.6 to 0.75 V when p3 closed it. Phase 3 stayed half selected and gave an early
+multiplexer edge (9.5 read 7.247 T). The position is now a one-hot register of eight flip-flops that moves one bit
+one or two places, which has no false intermediate code (9.5 read 9.512 T).
+
+1.82 Word select high level at ss
+---------------------------------
+
+At ss and 125 °C the NMOS pass devices of the word selects bring a selected high bit only to about 0.81 V, under the
+threshold of the inverter that turns on the keeper, so the bit stayed low and ratio 3.25 after 3 lost its eighth
+step (3.514 T, the figure of note 1.49, put down there to the binary select). The inverter now has a 1.26 µm NMOS and
+a 0.42 µm PMOS in all three word selects.
+
+1.83 Step direction read from the word
+--------------------------------------
+
+In the first ss sweep with the one-hot select, one edge after the fallback setting at 10 set phases 6, 0 and 4
+together and then two opposite phases, which stopped the multiplexer for good (no output at 8.75). The direction was
+the one step control read live from the word, and from the select pattern it was still settling; that was not
+probed. The direction now has a flip-flop loaded with the count.
+
+1.84 Release of the one-hot select
+----------------------------------
+
+A one-hot register can be left with no bit or two bits set, and no bit set stops its own clock, so the release of
+``run`` may no longer reach the step controls unsynchronised. The force of phase 0 acts at once, and the step
+controls see ``run`` one multiplexer edge later. This was a design decision, not a failure seen in a run.
+
 2. Closed-loop attempts
 =======================
 
