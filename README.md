@@ -75,9 +75,9 @@ The project's folders are listed below.
 |---|---|
 | `spice/` | one block a file as a SPICE subcircuit, and the levels above (`helvo_dco`, `helvo_rdiv`, `helvo_top`) |
 | `rtl/` | `helvo_ctrl` in SystemVerilog, its d_cosim wrapper and build script |
-| `benches/` | the command benches that `signoff` runs (`dco`, `phases`, `divider`, `loop`, `logic`), the characterisation benches (`pfd`, `fbdiv`) on their own configuration `benches/sweeps.toml`, and the shared phase load and logic wrapper in `benches/lib/` |
+| `benches/` | the command benches that `signoff` runs (`dco`, `phases`, `divider`, `loop`, `model`, `logic`), the ring noise runs of the model bench (`benches/noise/`), the characterisation benches (`pfd`, `fbdiv`) on their own configuration `benches/sweeps.toml`, and the shared phase load and logic wrapper in `benches/lib/` |
 | `meas/` | the C++17 measurement tool `helvo_meas` and its tests |
-| `model/` | the event-driven C++17 loop model around the Verilated logic, and its tests |
+| `model/` | the event-driven C++17 loop model around the Verilated logic (preset and cold-start forms, ring noise), and its tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review record and plots |
 | `tests/cases/` | test inputs written for the project |
@@ -107,6 +107,7 @@ The runs below stay out of CI because of their cost, and their results are recor
 | Target | Run |
 |---|---|
 | `make loop-top CORNER=tt` | the loop bench, then ten locked cycles of the whole top on transistors (limit cycle, power) |
+| `make loop-slew CORNER=tt` | the loop bench, then the loop core on transistors from the 500 ps error to its first changed decision, against the model on the corner's DCO figures (model agreement) |
 | `make loop-full CORNER=tt` | the whole loop core on transistors from the preset error |
 | `make divider-sweep CORNER=tt` | every ratio, the fallback ratios, and the ratio, level and mode changes |
 | `make dco-sweep` | a transient of every band and coarse end code at tt and 125 °C |
