@@ -12,7 +12,7 @@ CORNER   ?= tt
 # ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell nproc)
 
-.PHONY: all setup test check signoff pending loop-tt loop-top loop-full dco-tt dco-sweep divider-tt divider-sweep pfd-char fbdiv-sweep plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-top loop-full dco-tt dco-sweep divider-tt divider-sweep pfd-char fbdiv-sweep crossings plots clean
 
 all: meas cosim model
 
@@ -79,6 +79,24 @@ pfd-char: all
 
 fbdiv-sweep: all
 	for corner in tt ss ff; do $(SIGNOFF) sim $(SWEEPS) fbdiv --corner $$corner || exit 1; done
+
+# Each block's shortest bench at the crossed corners, cheapest first. The
+# DCO bench skips ss_cold, which its -40 C run at the locked ss corner
+# already covers. The feedback divider's sweep is left out, because it takes
+# 18 CPU-minutes a corner. A failed run is reported and the others go on.
+CROSSINGS        := benches/crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot ss_low_rc ff_high_rc
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),pfd:$(corner)) \
+                    $(foreach corner,$(filter-out ss_cold,$(CROSSING_CORNERS)),dco:$(corner)) \
+                    $(foreach corner,$(CROSSING_CORNERS),divider:$(corner) loop:$(corner))
+
+crossings: all
+	@failed=""; \
+	for item in $(CROSSING_RUNS); do \
+	    bench=$${item%%:*}; corner=$${item#*:}; \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || failed="$$failed $$item"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: failed runs:$$failed"; exit 1; fi
 
 # ---------------------------------------------------------------- plots
 plots:
