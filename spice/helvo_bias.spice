@@ -23,7 +23,10 @@ XMcpg   vdd      pg       vdd      vdd      sky130_fd_pr__pfet_01v8      w=20   
 * start-up
 * The weak pull-up holds st high while ng is low, so XMst pulls pg down and
 * leaves the zero-current state. Once current flows XMsd pulls st low.
-XMsu    st       en_n     vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1  $ weak pull-up
+* The pull-up is long because XMsd is weakest at the lowest bias current
+* (ff, high resistance, -40 C). With L = 1 it left st at mid-rail there,
+* XMst fed pg, the reference ran up to 70 % high and the bias oscillated.
+XMsu    st       en_n     vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1  $ weak pull-up, loses to XMsd at every corner
 XMsd    st       ng       vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
 XMsc    st       en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMst    pg       st       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
@@ -50,6 +53,10 @@ XMcb    nbase    en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 
 * switch, sized to its leg's current, so that base and switched legs see
 * the same drain voltage. The switches are standard-threshold devices, since
 * an lvt switch held off leaks a fifth of a leg at ff and 125 C.
+* The coarse and base switches carry their legs at the fine switch's
+* current density. Narrower ones dropped 0.47 V in band 3 at ss, 125 C
+* and low resistance, so the legs left saturation and the band 3 to 4
+* step opened a gap of twelve coarse steps.
 
 * x1.25 on band0
 XMa0    ya0      pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
@@ -69,17 +76,17 @@ XMp2d   p2       p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    
 * The band2 legs are 1.44 times wider, so the three lines keep their
 * ratios in every band.
 XMoc0   yoc0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=32 mult=32  $ L = 2 for the fine to coarse ratio; 2 % a leg
-XMoc0s  nbias    en_n     yoc0     vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
+XMoc0s  nbias    en_n     yoc0     vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=32
 XMoc1   yoc1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=32 mult=32
-XMoc1s  nbias    b2_n     yoc1     vdd      sky130_fd_pr__pfet_01v8      w=1.44  l=0.35 ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=4
+XMoc1s  nbias    b2_n     yoc1     vdd      sky130_fd_pr__pfet_01v8      w=1.44  l=0.35 ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=32
 XMof0   yof0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4 mult=4
 XMof0s  nfine    en_n     yof0     vdd      sky130_fd_pr__pfet_01v8      w=0.5   l=0.35 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
 XMof1   yof1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=4 mult=4
 XMof1s  nfine    b2_n     yof1     vdd      sky130_fd_pr__pfet_01v8      w=0.72  l=0.35 ad=0.2088 as=0.2088 pd=2.02   ps=2.02   m=1
 XMob0   yob0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=32 mult=32
-XMob0s  nbase    en_n     yob0     vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
+XMob0s  nbase    en_n     yob0     vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=32
 XMob1   yob1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=32 mult=32
-XMob1s  nbase    b2_n     yob1     vdd      sky130_fd_pr__pfet_01v8      w=1.44  l=0.35 ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=4
+XMob1s  nbase    b2_n     yob1     vdd      sky130_fd_pr__pfet_01v8      w=1.44  l=0.35 ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=32
 
 * ----------------------------------------------------------------- DAC diodes
 XMdc    nbias    nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=32 mult=32  $ coarse unit, 32 in parallel
