@@ -616,6 +616,33 @@ A one-hot register can be left with no bit or two bits set, and no bit set stops
 ``run`` may no longer reach the step controls unsynchronised. The force of phase 0 acts at once, and the step
 controls see ``run`` one multiplexer edge later. This was a design decision, not a failure seen in a run.
 
+1.85 Bias start-up left on at the lowest bias current
+-----------------------------------------------------
+
+At ff, high resistance and −40 °C the start-up pull-up XMsu was about as strong as XMsd at the lowest bias current,
+so ``st`` sat at 0.63 V, XMst fed current into ``pg`` and the bias oscillated at about 86 MHz, and the DCO bench's
+settling measure failed (crossing run ``ff_high_rc``). The same leak raised the reference current by 9 % at ss
+−40 °C, 17 % at ff low resistance −40 °C and 68 % at ff high resistance −40 °C. XMsu is now 4 µm long, ``st`` stays at
+10 to 50 mV at every corner probed, and the oscillation is gone. The leak had padded the slowest corner: the DCO's
+top frequency at ss −40 °C fell from 779.2 to 749.7 MHz in a scratch run.
+
+1.86 Coarse and base switches out of saturation
+-----------------------------------------------
+
+Each coarse and base leg of the bias (1024 units) had a switch of 4 µm, at eight times the fine switch's current
+density. In band 3 at 125 °C with low resistance the switch dropped 0.47 V, the legs left saturation, and the band
+3 to 4 step grew to 1.34 at ss and 1.28 at ff against a coarse span of 1.27, a gap of about twelve coarse steps
+(overlap −1195 % and −124.5 % in the crossing runs ``ss_low_rc`` and ``ff_hot``). The switches now carry the fine
+switch's current density (m = 32), and the band step is 1.22 to 1.26 at every corner checked.
+
+1.87 Word select at the slow and cold crossing
+----------------------------------------------
+
+In the crossing run ``ss_cold`` the rotating divider stayed at ratio 4 after its release: the NMOS pass devices of
+``helvo_rotator``'s word select brought a high bit only to 0.75 to 0.83 V, about the trip point of the restoring
+inverter, so the step count loaded 0. This is the fault of note 1.82, found there at ss 125 °C. The low-threshold
+inverter of note 1.82 was made in parallel and has not been run at this crossing yet.
+
 2. Closed-loop attempts
 =======================
 
@@ -822,3 +849,49 @@ across one period (``helvo_model lock``). The attempts are listed below. The fir
 The logic bench's ``cold_sweep`` (every N from 12 to 18) reads 20.06 and 20.64 µs at N = 15 on the typical table.
 At ss the fine step is a third of the plan's, so the acquisition gear slews the restart offset of up to 1.7 ns at
 about 10 ps a cycle. The row stays open.
+
+6. Crossing runs
+================
+
+Each block's shortest bench was run once outside CI at the crossed corners of ``benches/crossings.toml``
+(``make crossings``) on the design before the bias fixes of notes 1.85 and 1.86. The corners are ``ss_cold`` (ss,
+1.71 V, −40 °C, high resistance and capacitance), ``ff_hot`` (ff, 1.71 V, 125 °C, low), ``ss_low_rc`` (ss, 1.71 V,
+125 °C, low) and ``ff_high_rc`` (ff, 1.89 V, −40 °C, high). The DCO bench runs at both temperatures at every corner,
+so it was not repeated at ``ss_cold``, whose −40 °C run is the CI ss corner's. The results are listed below
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Result
+   * - pfd
+     - all four
+     - dead zone 0.5 ps, offset −0.75 to −1.25 ps
+   * - dco
+     - ff_hot
+     - −40 °C met; 125 °C overlap −124.5 % (note 1.86)
+   * - dco
+     - ss_low_rc
+     - −40 °C met; 125 °C overlap −1195.1 % (note 1.86)
+   * - dco
+     - ff_high_rc
+     - bench stopped on the DAC settling at −40 °C (note 1.85); 125 °C met
+   * - divider
+     - ss_cold
+     - ratio 3 read 4.000 (note 1.87)
+   * - divider
+     - ff_hot, ss_low_rc, ff_high_rc
+     - shortest period 24 eighths, no ratio errors
+   * - loop
+     - all four
+     - locked after 156 to 168 cycles, 0.25 to 6.8 ppm
+
+After the bias fixes, scratch runs of the DCO bench gave overlaps of 67.6 % at ``ss_low_rc`` 125 °C and 88.5 % at
+``ff_hot`` 125 °C, and completed at ``ff_high_rc`` −40 °C; the ``signoff sim`` DCO and loop benches at tt still met
+their rows (2.1 ppm). The coarse steps at ``ss_low_rc`` 125 °C fall to 6.8 fine units in band 7 (12.8 in band 5),
+because ``tunep`` drops to 0.57 V at 1.28 mA and squeezes the DAC units; a larger tune diode would change the ring's
+mirror ratio and is not made (``coarse_step_crossing``). The feedback divider's bench (18.6 CPU-minutes at tt, 3.2 GHz
+without error) was not run at the crossings, and the crossings were not rerun through ``signoff sim`` after the
+fixes.
