@@ -718,6 +718,46 @@ figure of the ``limit_cycle`` or ``power`` rows, which stay open.
 In the CI run on a clean clone, after the phase buffers' first stage grew to 4/2 µm (note 1.64), the same bench gave
 6.34 ppm at tt, 0.74 at ss and 10.03 at ff, with lock after 158, 177 and 168 cycles.
 
+The whole-top run (``make loop-top CORNER=tt``) and the slew run (``make loop-slew CORNER=tt``) were run again after
+the reference placement of note 1.68, as listed below. Both start from the preset or settled code that the gain runs
+and the behavioural settling run give. The top runs hold the binary-select rotator and the bias before notes 1.85
+and 1.86.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Result
+   * - top, attempt 5
+     - reference placed from the run's own divider clock
+     - first comparison 1.4 ps from the settled error; the DCO then ran fast after the start-up code fault of note
+       1.80, every decision after the first said early, the bench stopped on its correction check; 5.46 mW, 3.79 mW
+       of it on ``vdd_dco``, not in lock
+   * - top, attempt 6
+     - reference starting high and the logic's start-up holds (note 1.80)
+     - first comparison 1.4 ps from the settled error, 18 DCO periods a divided period, corrections 720.61 MHz
+       after late and 720.56 MHz after early decisions; the divided clock drifted early by 22.8 ps a cycle (about
+       900 ppm fast), so 218.85 ps pp over ten cycles is a slew, not the limit cycle; 5.456 mW, 3.788 mW on
+       ``vdd_dco``, at 720.6 MHz and not in lock; 54 CPU-minutes
+   * - slew, attempt 1
+     - first slew run
+     - 9.60 cycles against the model's 17.00 (77.1 %); the DCO 0.3 to 0.5 % fast after the start-up code fault
+   * - slew, attempt 2
+     - reference starting high
+     - 11.64 against 17.00 (46.1 %)
+   * - slew, attempt 3
+     - the logic's start-up holds
+     - 11.82 against 17.00 (43.9 %); 34 CPU-minutes
+
+In attempt 3 the DCO ran 720.42 MHz before the first comparison against 720.04 MHz in the gain run at the same code
+and load, 530 ppm fast. Less that offset (13.3 ps a cycle), the transistor loop slewed 9.6, 20.6, 25.3, 27.9, 28.6,
+29.4 and 33 ps in its first cycles against the model's 6.5, 20.7, 22.1, 25.3, 25.3, 26.7 and 29.9 ps, so the model's
+loop dynamics agree and the decks with the logic run the DCO faster than the gain run at one code. The cause is not
+found; the bias start-up leak of note 1.85, which depends on the operating point that each deck's solver finds, is
+the first suspect. The whole-top run's 900 ppm is the same fault, so its settled start state does not hold it in
+lock.
+
 3. Loop model cases
 ===================
 
