@@ -26,7 +26,8 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - The decision is taken and the new code loaded on the falling edge of the reference. The proportional path
        is its own half-weight unit.
      - Row ``limit_cycle`` on the ten-cycle run of the whole top on transistors (``make loop-top``, outside CI,
-       pending). The loop model prints the limit cycle and the run-length histogram. Its case with one cycle of
+       pending: its last run at tt slewed 218.85 ps because the transistor DCO ran 900 ppm faster than the gain
+       runs that placed its start, design notes, section 2). The loop model prints the limit cycle and the run-length histogram. Its case with one cycle of
        added latency gives 12.75 ps pp in runs of 6, against 5.25 ps in runs of 2 without it. That is the larger
        cycle the finding predicts, but not its exact pattern of runs of 3 (design notes, section 3).
    * - R2
@@ -44,7 +45,8 @@ covering test belongs to a part that is still on ``signoff/pending``.
        so four bands miss 720 MHz.
      - A 3-bit band field gives about 6.2:1. The DCO rows run at -40 and 125 °C at every corner.
      - ``dco`` bench, rows ``dco_fmin``, ``dco_fmax``, ``dco_overlap`` at both temperatures. The crossing runs
-       are not recorded yet.
+       (``make crossings``, design notes, section 6) found the band 3 to 4 gap at 125 °C with low resistance and the
+       bias start-up leak at −40 °C with high resistance, both mended (notes 1.85 and 1.86).
    * - R4
      - serious
      - Carries at fixed thresholds with a nominal ratio make the loop hop across a wide coarse step and raise
@@ -76,7 +78,10 @@ covering test belongs to a part that is still on ``signoff/pending``.
      - moderate
      - Comparing settling times resolves only one limit-cycle period.
      - Compare the slew time from a 500 ps phase error to the first change of the decision.
-     - Not built yet (model, row ``model_agreement``).
+     - Row ``model_agreement`` from the slew run (``make loop-slew``, outside CI at 34 CPU-minutes a corner): at tt
+       11.82 cycles on transistors against 17.00 in the model, fed with the corner's DCO figures (43.9 %, pending).
+       Less the transistor DCO's 530 ppm offset the per-cycle slews agree within about 3 ps (design notes,
+       section 2).
    * - R8
      - moderate
      - A run of 16 equal decisions raised ``lost`` during a phase step and after start-up.
@@ -157,7 +162,8 @@ listed below with the fix taken and the test or run that covers it now.
        outside CI for now. The divider bench runs the changes between ratios 3 and 11 in CI and the whole 41-setting
        sweep as a make target. The detector and feedback divider characterisation run on their own configuration
        outside CI.
-     - ``.ci/run`` prints its CPU and wall time, and every bench prints ``run_s``.
+     - ``.ci/run`` prints its CPU and wall time, and every bench prints ``run_s``. The slew run (34 CPU-minutes)
+       and the whole-top run (54) stay outside CI as make targets.
    * - R17
      - moderate
      - Five statements of the landed documents were untrue or unsupported.

@@ -8,8 +8,9 @@ in quarter-period steps, changeable at any output cycle. A plain even divider on
 ```
                  +-----------+   bb_late   +-------------------------------------+
  clk_ref 40 MHz->| helvo_pfd |------------>| helvo_ctrl (SystemVerilog)          |
-            +--->|           |             | PI filter, delta-sigma, carries,    |
-            |    +-----------+             | lock and loss of lock               |
+            +--->|           |             | sequencer, coarse search,           |
+            |    +-----------+             | PI filter, delta-sigma, carries,    |
+            |                              | lock, loss of lock, registers       |
             |                              +--+------------+--------------+------+
             |                       band, coarse, fine, prop   n_div       div_words, out_run
             |                                 |            |              |
@@ -32,38 +33,49 @@ in quarter-period steps, changeable at any output cycle. A plain even divider on
 Every analog block is a hand-written SPICE subcircuit on the SKY130 PDK, and the loop logic is SystemVerilog,
 co-simulated in ngspice through d_cosim. No layout is drawn yet, so every transistor figure below comes from the
 schematic. The figures come from one run of `.ci/run` on a clean clone of this release (`signoff run` on
-`signoff/helvo.toml`, which took 16 min 15 s of wall time and 94 min 44 s of CPU time on eight cores), unless the
-run named beside them says otherwise. Rows still open are listed in `signoff/pending` with their reasons.
+`signoff/helvo.toml`), unless the run named beside them says otherwise. Its wall and CPU time are given at the end of
+this section. Rows still open are listed in `signoff/pending` with their reasons.
 
 The figures are summarised in the table below.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DCO, lowest frequency (every code at its minimum) | 137.9 to 331.1 MHz over tt, ss, ff at −40 and 125 °C | ≤ 480 MHz | `dco` bench (schematic) |
-| DCO, highest frequency (every code at its maximum) | 763.5 MHz at ss 125 °C, up to 1243 MHz at ff −40 °C | ≥ 720 MHz | `dco` bench (schematic) |
-| DCO, least overlap of adjacent coarse codes | 76.8 % at ss 125 °C, up to 96.8 % | ≥ 0 % | `dco` bench (schematic) |
-| DCO, coarse step | 13.4 to 18.1 fine steps | 12 to 20 | `dco` bench (schematic) |
-| DCO, fine step on the codes that reach 480 to 720 MHz | at most 285 ppm of f | 300 ppm | `dco` bench (schematic) |
-| Bias start, gate lines at 90 % after `dco_en` | 33 to 100.9 ns | 100 ns | `dco` bench (schematic) |
-| DAC settling at band 0 | 4.0 to 7.3 ns at −40 °C, 26 to 33 ns at 125 °C | 5 ns at ss −40 °C | `dco` bench (schematic) |
-| Eight-phase spacing error at 720 MHz, 20 mismatch samples at tt | 2.36 to 6.29 ps rms, worst at sample 12 | ≤ 8 ps every sample | `phases` bench (schematic, mismatch) |
-| Coarse step over the same samples | 13.35 to 18.72 fine steps | 12 to 20 | `phases` bench (schematic, mismatch) |
+| DCO, lowest frequency (every code at its minimum) | 129.4 to 334.8 MHz over tt, ss, ff at −40 and 125 °C | ≤ 480 MHz | `dco` bench (schematic) |
+| DCO, highest frequency (every code at its maximum) | 751.6 MHz at ss −40 °C, up to 1126.7 MHz at ff −40 °C | ≥ 720 MHz | `dco` bench (schematic) |
+| DCO, least overlap of adjacent coarse codes | 69.4 % at ss 125 °C, up to 93.6 % | ≥ 0 % | `dco` bench (schematic) |
+| DCO, coarse step | 13.3 to 18.9 fine steps | 12 to 20 | `dco` bench (schematic) |
+| DCO, fine step, every code | at most 290.5 ppm of f (ff −40 °C) | 300 ppm | `dco` bench (schematic) |
+| Bias start, gate lines at 90 % after `dco_en` | 32 to 105.1 ns | 100 ns | `dco` bench (schematic) |
+| DAC settling at band 0 | 5.1 to 6.0 ns at −40 °C, 25 to 33 ns at 125 °C | 5 ns at ss −40 °C | `dco` bench (schematic) |
+| Eight-phase spacing error at 720 MHz, 20 mismatch samples at tt | at most 6.26 ps rms | ≤ 8 ps every sample | `phases` bench (schematic, mismatch) |
+| Coarse step over the same samples | 13.52 to 18.94 fine steps | 12 to 20 | `phases` bench (schematic, mismatch) |
 | Shortest output period after changes between ratios 3 and 11 | 24 eighths at tt, ss and ff | ≥ 24 | `divider` bench, default run (schematic) |
-| Output duty over all 33 ratios and the fallback ratios | 49.96 to 50.99 % at tt in a first sweep, 44.64 to 59.40 % at tt in a second, set by five wrong settings | 47 to 53 % | whole divider sweep at tt, first with the earlier one-inverter phase buffers and DAC, then (`make divider-sweep CORNER=tt`) with the 2.8/1.4 µm first stage of the phase buffers (schematic) |
-| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 6.34, ss 0.74, ff 10.03 ppm, lock after 158, 177 and 168 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the DCO measured at the corner; detector on transistors; logic through d_cosim |
-| Bang-bang limit cycle and power in lock, whole top on transistors | not measured in lock yet | ≤ 30 ps, ≤ 34 mW | `make loop-top CORNER=tt`, run once, started 0.97 ns off the settled error (design notes 1.63) |
+| Output duty over all 33 ratios and the fallback ratios | 49.78 to 51.34 % at tt, 49.94 to 51.34 % at ss, every ratio right; ff not run | 47 to 53 % | `make divider-sweep` at tt and ss, one-hot select (schematic) |
+| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 2.61, ss 3.12, ff 0.73 ppm, lock after 147, 184 and 151 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the DCO measured at the corner; detector on transistors; logic through d_cosim |
+| Bang-bang limit cycle in lock, whole top on transistors | not measured in lock: the run started within 1.4 ps of the settled error but the transistor DCO ran 900 ppm fast, so it slewed 218.85 ps in ten cycles | ≤ 30 ps | `make loop-top CORNER=tt` (schematic, before the bias fixes of design notes 1.85 and 1.86) |
+| Power at ratio 3, whole top on transistors | 5.456 mW, 3.788 mW of it on `vdd_dco`, at 720.6 MHz and not in lock | ≤ 34 mW | the same run |
+| Model against transistors, slew from 500 ps to the first changed decision | 11.82 cycles on transistors, 17.00 in the model (43.9 %) | ≤ 20 % | `make loop-slew CORNER=tt` (schematic and model, before the bias fixes) |
+| Integrated jitter at 720 MHz, 10 kHz to 20 MHz, an estimate | 7.90 ps rms: ring 7.82 ps, limit cycle and delta-sigma 1.15 ps | ≤ 15 ps | `model` bench at tt: model with the ring's phase noise from its impulse sensitivity and `.noise` (schematic) |
+| Cold-start lock at N = 18, worst of 128 targets and start phases | 23.41 µs at ss, 20.61 µs at tt | ≤ 20 µs at ss | `model` bench: model on the DCO table measured at the corner (model) |
+| Logic bench | 12 cases, 7 failed checks (search trials between 0.5 and 1 coarse step, two cold starts at N = 15) | 0 failed, ≥ 6 cases | `logic` bench: logic in the loop model (model) |
 | Reset test of the logic | 0 unknown output bits | 0 | `logic` bench (Icarus) |
-| Loop model, settling from presets 0, 4, 8 and 16 fine units off | 75, 72 to 78, 91 to 102, 203 to 211 cycles; limit cycle 5.25 to 11.6 ps pp | | `build/bin/helvo_model` on typed-in typical parameters (model) |
-| Detector dead zone, offset | 0.5 ps, −0.75 ps at tt | 5 ps, 10 ps | `make pfd-char`, tt only (schematic) |
 
-The duty figures come from the whole divider sweep, which takes 64 CPU-minutes a corner and runs outside CI. The
-second sweep at tt and a partial sweep at ss show faults of the rotator's select that are still open (design notes
-1.49 and 1.60). No figure here is of random jitter, which is not estimated yet.
+The duty figures come from the whole divider sweep, which takes about 65 CPU-minutes a corner and runs outside CI.
+The whole-top and slew runs take 54 and 34 CPU-minutes at tt and run outside CI too. The decks with the logic on
+transistors run the DCO 530 to 900 ppm faster than the gain runs that place their start, so neither started in
+the state it was meant to, and the cause is open (design notes, section 2). Random jitter is an estimate from the
+schematic's device noise.
 
-The tuning curves at tt (fine 0, every band and coarse code, −40 and 125 °C) and the settling run at tt, both from
-the CI run named above, are plotted below.
+CI_TIME_SENTENCE
+
+The tuning curves at the three corners (fine 0, every band and coarse code, −40 and 125 °C) and the settling run at
+tt, all from the CI run named above, are plotted below.
 
 ![DCO tuning at tt](doc/img/tuning_tt.png)
+
+![DCO tuning at ss](doc/img/tuning_ss.png)
+
+![DCO tuning at ff](doc/img/tuning_ff.png)
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
