@@ -123,4 +123,5 @@ The runs below stay out of CI because of their cost, and their results are recor
 | `make loop-full CORNER=tt` | the whole loop core on transistors from the preset error |
 | `make divider-sweep CORNER=tt` | every ratio, the fallback ratios, and the ratio, level and mode changes |
 | `make dco-sweep` | a transient of every band and coarse end code at tt and 125 °C |
+| `make crossings` | the detector, DCO, divider and loop benches at the crossed corners of `benches/crossings.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make pfd-char`, `make fbdiv-sweep` | the detector's dead zone and offset, and the feedback divider up to 3.2 GHz, at every corner |
