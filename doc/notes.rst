@@ -643,6 +643,16 @@ In the crossing run ``ss_cold`` the rotating divider stayed at ratio 4 after its
 inverter, so the step count loaded 0. This is the fault of note 1.82, found there at ss 125 °C. The low-threshold
 inverter of note 1.82 was made in parallel and has not been run at this crossing yet.
 
+1.88 CI over its CPU budget
+---------------------------
+
+The CI run of this release on a clean clone took 196 min 21 s of CPU time and 29 min 48 s of wall time on eight cores,
+against 95 to 105 CPU-minutes for the previous release. The new model bench adds about 13 CPU-minutes and the one-hot
+rotator makes the divider runs longer, but every bench also ran 1.5 to 2 times slower than before: a phases sample
+took 148 to 381 s against 85 to 115 s, and the loop bench's DCO search 270 to 477 s. A first CI run alongside two
+loop runs took 160 CPU-minutes and a second one on an otherwise idle machine 196, so the machine's speed varied.
+The phases bench's DAC table (20 samples) is the largest part and the first cut to make; it is open (``ci_budget``).
+
 2. Closed-loop attempts
 =======================
 

@@ -66,7 +66,11 @@ transistors run the DCO 530 to 900 ppm faster than the gain runs that place thei
 the state it was meant to, and the cause is open (design notes, section 2). Random jitter is an estimate from the
 schematic's device noise.
 
-CI_TIME_SENTENCE
+The CI run (commit 7988efd on a clean clone, with an empty home folder) took 29 min 48 s of wall time and 196 min 21
+s of CPU time on eight cores, over the 150 CPU-minutes that CI may use. The same benches took 95 to 105 CPU-minutes
+in the previous release's CI runs on this machine, and every bench ran 1.5 to 2 times slower this time, the phases
+bench most (148 to 381 s a sample). The cut that brings CI back within its budget is open (`ci_budget` on the
+pending list).
 
 The tuning curves at the three corners (fine 0, every band and coarse code, −40 and 125 °C) and the settling run at
 tt, all from the CI run named above, are plotted below.
