@@ -741,10 +741,7 @@ void dispatch(const std::string& command, const Table& table,
             out << counted.count << " " << number(counted.last_s) << " "
                 << number(options.real("at") - counted.last_s) << "\n";
         } else {
-            const double count = options.real("count");
-            if (count < 1 || count != std::floor(count))
-                throw MeasError("--count must be a whole number from 1");
-            const double t = nth_edge(edges, static_cast<size_t>(count));
+            const double t = nth_edge(edges, static_cast<size_t>(whole_number(options, "count", 1)));
             // An ngspice ASCII raw file lets a stopped run load the time.
             if (options.has("raw"))
                 out << "Title: helvo_meas nthedge\nDate: none\nPlotname: nthedge\n"
@@ -831,34 +828,26 @@ int run(const std::vector<std::string>& args, std::ostream& out,
         } else if (args[0] == "divplan") {
             divider_plan(args[1], parse_options(args, 2), result);
         } else {
+            // The gain table and the model trace are not waveform tables.
             const Options options = parse_options(args, 2);
             if (args[0] == "code") {
-            const auto choice = nearest_code(read_gain_table(args[1]),
-                                             options.real("target-mhz"));
-            out << choice.coarse << " " << choice.fine << " "
-                << number(choice.fine_exact) << "\n";
-            return 0;
-        }
-            if (args[0] == "codegain") {
-                const double coarse = options.real("coarse");
-                if (coarse != std::floor(coarse))
-                    throw MeasError("--coarse must be a whole number");
-                const auto gain = code_gain(read_gain_table(args[1]), static_cast<long>(coarse),
-                                           options.real("fine"));
-                out << number(gain.f_mhz) << " " << number(gain.fine_gain_ppm) << " "
-                    << number(gain.coarse_step_units) << "\n";
-                return 0;
+                const auto choice = nearest_code(read_gain_table(args[1]),
+                                                 options.real("target-mhz"));
+                result << choice.coarse << " " << choice.fine << " "
+                       << number(choice.fine_exact) << "\n";
+            } else if (args[0] == "codegain") {
+                const auto gain = code_gain(read_gain_table(args[1]),
+                                            whole_number(options, "coarse", 0),
+                                            options.real("fine"));
+                result << number(gain.f_mhz) << " " << number(gain.fine_gain_ppm) << " "
+                       << number(gain.coarse_step_units) << "\n";
+            } else if (args[0] == "slewmodel") {
+                result << number(slew_cycles(model_errors(args[1]))) << "\n";
+            } else if (args[0] == "slewagree") {
+                slew_agreement(args[1], options.text("trace"), result);
+            } else {
+                dispatch(args[0], read_table(args[1]), options, result);
             }
-            if (args[0] == "slewmodel") {
-                out << number(slew_cycles(model_errors(args[1]))) << "\n";
-                return 0;
-            }
-            if (args[0] == "slewagree") {
-                slew_agreement(args[1], options.text("trace"), out);
-                return 0;
-            }
-        const Table table = read_table(args[1]);
-            dispatch(args[0], table, options, result);
         }
         out << result.str();
         return 0;
