@@ -49,7 +49,7 @@ loop-top: all
 
 # The default loop bench, then the loop core on transistors from the 500 ps
 # error to its first changed decision against the model (model_agreement).
-# It stays out of CI because it takes about 20 CPU-minutes a corner.
+# It stays out of CI because it takes about 35 CPU-minutes a corner.
 loop-slew: all
 	LOOP_SLEW=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 

@@ -23,20 +23,13 @@ lock_max=720
 t_en=2.05e-9          # settle.cir: dco_en edge at its driver
 t_codes=800e-9        # settle.cir: first code change
 
-# ---------------------------------------------------------------- DC table and settling
-dco_folder "$run"
-dco_deck dc_table.cir "$run"
-dco_deck settle.cir "$run"
-dco_deck tran.cir "$run"
-dco_run "$run" dc_table.cir
-dco_run "$run" settle.cir
-
 # ---------------------------------------------------------------- f against the DAC sum
-"$meas" dcopoints "$run/dc_table.txt" --sig vsense --count "$points" \
-    --gain-low "$gain_low" --gain-high "$gain_high" >"$run/points.txt"
-dco_points "$run" "$run/points.txt"
-dco_run "$run" tran.cir
-dco_curve "$run" "$run/points.txt" "$run/curve.txt"
+dco_measure "$run" "$points" "$gain_low" "$gain_high" ||
+    { echo "dco: the DC table or the curve transients failed" >&2; exit 1; }
+
+# ---------------------------------------------------------------- settling
+dco_deck settle.cir "$run"
+dco_run "$run" settle.cir
 
 # ---------------------------------------------------------------- figures
 # f of every code follows from its DAC sum on the monotonic curve through

@@ -361,7 +361,7 @@ PARAMS
 # The loop core on transistors from the preset code and the 500 ps error until
 # a few cycles after the first changed decision, against the model fed with
 # this corner's DCO figures. It is a recorded target outside CI, because the
-# run takes about 20 CPU-minutes a corner.
+# run takes about 35 CPU-minutes a corner.
 slew_figures() { :; }
 if [[ ${LOOP_SLEW:-0} == 1 ]]; then
     # shellcheck source=benches/loop/slew.sh
