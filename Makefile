@@ -8,11 +8,13 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF  := signoff
 CONFIG   := signoff/helvo.toml
 CORNER   ?= tt
-# One bench run a core. The divider, DCO and loop benches run two or three
-# ngspice jobs of their own for part of their time.
-JOBS     ?= $(shell nproc)
+# One bench run a core, six at most: eight copies of one DC sweep on eight
+# cores each took 1.47 times the CPU time of one alone, six 1.26 times, and
+# CI's budget is CPU time. The divider, DCO and loop benches run two or
+# three ngspice jobs of their own for part of their time.
+JOBS     ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
-.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep divider-tt divider-sweep pfd-char fbdiv-sweep crossings plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep phases-steps divider-tt divider-sweep pfd-char fbdiv-sweep crossings plots clean
 
 all: meas cosim model
 
@@ -65,6 +67,12 @@ dco-tt: all
 # and netlist of a fresh dco-tt run. It takes hours and stays out of CI.
 dco-sweep: dco-tt
 	bash benches/dco/sweep.sh $(BUILD)/signoff/helvo.sim.dco/spec/dco/tt_temp_125 $(BUILD)/dco_sweep
+
+# The phases bench over its 20 mismatch samples with the full DAC table of
+# each sample, which alone gives the coarse steps over the mismatch run. It
+# took 75 CPU-minutes on eight cores and stays out of CI.
+phases-steps: all
+	PHASES_STEPS=full $(SIGNOFF) sim $(CONFIG) phases --corner tt
 
 divider-tt: all
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt

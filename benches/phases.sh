@@ -16,6 +16,8 @@ deck=$root/benches/phases/phases.cir
 [[ -x $meas ]] || { echo "phases: $meas is missing, run 'make meas'" >&2; exit 1; }
 command -v ngspice >/dev/null || { echo "phases: ngspice is not on the path" >&2; exit 1; }
 [[ -f $root/benches/dco/steps.sh ]] || { echo "phases: benches/dco/steps.sh is missing" >&2; exit 1; }
+# shellcheck source=benches/dco/setup.sh
+source "$root/benches/dco/setup.sh"
 
 # ---------------------------------------------------------------- settings
 target=720                  # MHz
@@ -80,11 +82,19 @@ run_deck() {
     mv "$work/wave.txt" "$work/$name.txt"
 }
 
-# ---------------------------------------------------------------- DAC table
-# The coarse steps of this sample's DAC, and its DAC sum at every code.
-bash "$root/benches/dco/steps.sh" "$work/dac" ||
-    { echo "phases: benches/dco/steps.sh failed" >&2; exit 1; }
-table=$work/dac/dc_table.txt
+# ---------------------------------------------------------------- DAC sweep
+# The sparse sweep of this sample's DAC aims the pilots. Its coarse steps
+# need the full table's sweep through every code, which costs twice the
+# rest of the bench, so they are printed only with PHASES_STEPS=full
+# (make phases-steps), outside CI.
+if [[ ${PHASES_STEPS:-} == full ]]; then
+    bash "$root/benches/dco/steps.sh" "$work/dac" ||
+        { echo "phases: benches/dco/steps.sh failed" >&2; exit 1; }
+    table=("$work/dac/dc_table.txt" --sig vsense)
+else
+    dco_sparse "$work/dac" || { echo "phases: the sparse DAC sweep failed" >&2; exit 1; }
+    table=("$work/dac/dc_points.txt" --sig vsense --code code)
+fi
 
 # ---------------------------------------------------------------- code search
 # Each pilot runs the code that the DAC table gives for the target, on a
@@ -97,7 +107,7 @@ echo "$guess" >"$work/curve.txt"
 : >"$work/measured.txt"
 echo "n band word f_mhz" >"$work/tried.txt"
 for pilot in $(seq 1 "$pilots"); do
-    "$meas" dcotune "$table" --sig vsense --points "$work/curve.txt" --target-mhz "$target" \
+    "$meas" dcotune "${table[@]}" --points "$work/curve.txt" --target-mhz "$target" \
         --exponent "$exponent" --gain-low 1e12 --gain-high 1.6e12 >"$work/code$pilot.txt"
     if (( pilot > 1 )) && cmp -s "$work/code$pilot.txt" "$work/code$(( pilot - 1 )).txt"; then
         rm "$work/code$pilot.txt"

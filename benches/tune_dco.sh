@@ -23,7 +23,7 @@ gain_low=1.0e12       # least f over DAC sum, Hz/A
 gain_high=1.6e12      # most f over DAC sum, Hz/A
 
 # ---------------------------------------------------------------- curve
-dco_measure "$work" "$points" "$gain_low" "$gain_high"
+dco_measure "$work" "$points" "$gain_low" "$gain_high" sparse
 
 # ---------------------------------------------------------------- code
 # The code nearest the target on the curve is run again in its own
@@ -33,7 +33,7 @@ confirm() {
     local name=$1
     mkdir -p "$work/$name"
     dco_folder "$work/$name"
-    "$meas" dcotune "$work/dc_table.txt" --sig vsense --points "$work/curve.txt" \
+    "$meas" dcotune "$work/dc_points.txt" --sig vsense --code code --points "$work/curve.txt" \
         --target-mhz "$target" --gain-low "$gain_low" --gain-high "$gain_high" \
         >"$work/$name/points.txt"
     dco_deck tran.cir "$work/$name"
@@ -45,7 +45,7 @@ confirm() {
 # A bench that measures the DCO in its own run may take the code from the
 # curve unconfirmed. The frequency it prints is then the target.
 if [[ ${3:-} == curve ]]; then
-    "$meas" dcotune "$work/dc_table.txt" --sig vsense --points "$work/curve.txt" \
+    "$meas" dcotune "$work/dc_points.txt" --sig vsense --code code --points "$work/curve.txt" \
         --target-mhz "$target" --gain-low "$gain_low" --gain-high "$gain_high" >"$work/code.txt"
     read -r _ band coarse fine _ <"$work/code.txt"
     echo "$band $coarse $fine $target"
@@ -58,7 +58,7 @@ read -r point band coarse fine _ <"$work/first/points.txt"
 read -r _ f_mhz <"$work/first/curve.txt"
 
 # A confirmed code that repeats a curve point leaves the curve unchanged.
-if "$meas" dcotune "$work/dc_table.txt" --sig vsense --points "$work/curve.txt" \
+if "$meas" dcotune "$work/dc_points.txt" --sig vsense --code code --points "$work/curve.txt" \
     --target-mhz "$target" --gain-low "$gain_low" --gain-high "$gain_high" >"$work/next.txt"; then
     read -r next _ <"$work/next.txt"
 else

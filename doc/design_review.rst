@@ -146,8 +146,9 @@ listed below with the fix taken and the test or run that covers it now.
        5,300-unit bias diode took 140 to 440 ns to start.
      - Units out of weak inversion on three gate lines (coarse, fine, base), the base from its own mirror, the
        mirror into the ring lowered from 16 to 4, every unit steered between the sum and a dump node.
-     - ``dco`` bench (``bias_start_ns``, ``dac_settle_ns``, coarse steps, row ``dco_overlap``); ``phases`` bench
-       prints the widest and narrowest coarse step at every mismatch sample (``benches/dco/steps.sh``).
+     - ``dco`` bench (``bias_start_ns``, ``dac_settle_ns``, coarse steps, row ``dco_overlap``); ``make
+       phases-steps`` runs the ``phases`` bench with each sample's full DAC table and prints the widest and
+       narrowest coarse step at every mismatch sample (``benches/dco/steps.sh``), outside CI (design notes 1.89).
    * - R15
      - serious
      - The loop's figures came from the last 20 of 64 cycles, where the integral was still draining.
@@ -162,8 +163,10 @@ listed below with the fix taken and the test or run that covers it now.
        outside CI for now. The divider bench runs the changes between ratios 3 and 11 in CI and the whole 41-setting
        sweep as a make target. The detector and feedback divider characterisation run on their own configuration
        outside CI.
-     - ``.ci/run`` prints its CPU and wall time, and every bench prints ``run_s``. The slew run (34 CPU-minutes)
-       and the whole-top run (54) stay outside CI as make targets.
+     - ``.ci/run`` prints its CPU and wall time, and every bench prints ``run_s``. The slew run (34 CPU-minutes),
+       the whole-top run (54) and the phases bench's coarse steps (``make phases-steps``, 75) stay outside CI as
+       make targets. The phases, loop and divider benches aim their DCO transients from a sparse DC sweep of 80
+       codes (design notes 1.89), and ``make check`` runs at most six sign-off jobs.
    * - R17
      - moderate
      - Five statements of the landed documents were untrue or unsupported.

@@ -653,6 +653,23 @@ took 148 to 381 s against 85 to 115 s, and the loop bench's DCO search 270 to 47
 loop runs took 160 CPU-minutes and a second one on an otherwise idle machine 196, so the machine's speed varied.
 The phases bench's DAC table (20 samples) is the largest part and the first cut to make; it is open (``ci_budget``).
 
+1.89 DC sweep accuracy after a jump
+-----------------------------------
+
+To cut the phases bench, a DC sweep through 176 chosen codes (both sides of each coarse bit's first and last carry in
+every band) was tried in place of the table of all 1024 codes. On sample 1 at tt it read a widest coarse step of 21.9
+fine units against 18.5 from the full table, and 4 of the 20 samples missed by 0.3 to 6.6 units; a sweep through every
+coarse code of each band in order (528 codes) missed as badly. A point reached by a jump of several code lines settles
+up to 1.5e-3 off the full table's DAC sum: at the default ``reltol`` the solver stops once its update is below about
+0.7 mV, and 0.2 mV on the base DAC's gate line is 1e-3 of the sum. The full table reaches each code from its
+neighbour and agrees with a run at ``reltol = 1e-6`` within 5e-9. The chosen codes at ``reltol = 1e-6`` cost 279 s
+against 70 s for the full table and still read 8e-5 off.
+
+The full table therefore stays the only source of coarse steps. A sparse sweep of 80 codes (in each band coarse 0,
+each coarse bit alone and coarse 63 at fine 0, and the fine range at both ends; every other code by superposition)
+now only aims the phases bench's pilots and the loop and divider benches' DCO search, whose transients give the
+frequency. The coarse steps over the mismatch run are printed by ``make phases-steps``, outside CI.
+
 2. Closed-loop attempts
 =======================
 

@@ -75,6 +75,94 @@ CoarseSteps coarse_steps(const DacTable& table)
     return steps;
 }
 
+// ---------------------------------------------------------------- sparse DAC sweep
+
+std::vector<int> sparse_codes()
+{
+    // In each band: coarse 0, each coarse bit alone and coarse 63 at fine
+    // 0, then the full fine range at coarse 0 and 63.
+    static const int at_fine0[] = {0, 1, 2, 4, 8, 16, 32, 63};
+    const int last = DacTable::coarse_codes - 1;
+    std::vector<int> codes;
+    for (int band = 0; band < DacTable::bands; ++band) {
+        for (int coarse : at_fine0)
+            codes.push_back(DacTable::index(band, coarse, 0));
+        codes.push_back(DacTable::index(band, 0, 1));
+        codes.push_back(DacTable::index(band, last, 1));
+    }
+    return codes;
+}
+
+double DacPoints::at(int band, int coarse, int fine_high) const
+{
+    const auto found = isum.find(DacTable::index(band, coarse, fine_high));
+    if (found == isum.end())
+        throw MeasError("the sparse DAC sweep has no point at band " + std::to_string(band) +
+                        " coarse " + std::to_string(coarse) + " fine " +
+                        std::to_string(fine_high * DacTable::fine_units));
+    return found->second;
+}
+
+double DacPoints::unit(int band, int coarse) const
+{
+    const int last = DacTable::coarse_codes - 1;
+    const double first_unit = (at(band, 0, 1) - at(band, 0, 0)) / DacTable::fine_units;
+    const double last_unit = (at(band, last, 1) - at(band, last, 0)) / DacTable::fine_units;
+    if (!(first_unit > 0) || !(last_unit > 0))
+        throw MeasError("fine range is not positive at band " + std::to_string(band));
+    return first_unit + (last_unit - first_unit) * coarse / last;
+}
+
+DacPoints dac_points(const Table& table, const std::string& column,
+                     const std::string& code_column)
+{
+    const auto& code = table.column(code_column);
+    const auto& current = table.column(column);
+    const auto expected = sparse_codes();
+    if (code.size() != expected.size())
+        throw MeasError(table.source + ": " + std::to_string(code.size()) +
+                        " rows, expected " + std::to_string(expected.size()));
+    DacPoints points;
+    for (size_t i = 0; i < code.size(); ++i) {
+        if (std::fabs(code[i] - expected[i]) > 1e-6)
+            throw MeasError(table.source + ": row " + std::to_string(i + 1) + " holds code " +
+                            std::to_string(code[i]) + ", expected " +
+                            std::to_string(expected[i]));
+        if (!(current[i] > 0))
+            throw MeasError(table.source + ": DAC sum at code " + std::to_string(expected[i]) +
+                            " is not positive");
+        points.isum[expected[i]] = current[i];
+    }
+    return points;
+}
+
+DacTable expand(const DacPoints& points)
+{
+    constexpr int bits = 6;
+    const int last = DacTable::coarse_codes - 1;
+    DacTable table;
+    table.isum.assign(DacTable::codes, 0.0);
+    for (int band = 0; band < DacTable::bands; ++band) {
+        // I(c) = I(0) + the single-bit steps of the bits set in c, plus the
+        // residue measured at coarse 63, taken as linear in c
+        const double zero = points.at(band, 0, 0);
+        double all_bits = zero;
+        for (int bit = 0; bit < bits; ++bit)
+            all_bits += points.at(band, 1 << bit, 0) - zero;
+        const double residue = points.at(band, last, 0) - all_bits;
+        for (int coarse = 0; coarse <= last; ++coarse) {
+            double low = zero + residue * coarse / last;
+            for (int bit = 0; bit < bits; ++bit)
+                if ((coarse >> bit) & 1)
+                    low += points.at(band, 1 << bit, 0) - zero;
+            table.isum[DacTable::index(band, coarse, 0)] = low;
+            table.isum[DacTable::index(band, coarse, 1)] =
+                low + DacTable::fine_units * points.unit(band, coarse);
+        }
+    }
+    return table;
+}
+
 // ---------------------------------------------------------------- frequency curve
 
 MonotoneCurve::MonotoneCurve(std::vector<CurvePoint> points)

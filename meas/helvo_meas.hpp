@@ -7,6 +7,7 @@
 #include <set>
 #include <ostream>
 #include <stdexcept>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -134,6 +135,25 @@ struct CoarseSteps {
 };
 
 CoarseSteps coarse_steps(const DacTable& table);
+
+// DAC sums of the sparse DC sweep, enough to aim a transient at a
+// frequency: in each band coarse 0, each coarse bit alone and coarse 63 at
+// fine 0, and the full fine range at coarse 0 and 63. It gives no coarse
+// steps: those need the full table's sweep through every code.
+struct DacPoints {
+    std::map<int, double> isum;  // by DacTable::index
+
+    double at(int band, int coarse, int fine_high) const;
+    // fine unit, linear in the coarse code between the band's ends
+    double unit(int band, int coarse) const;
+};
+
+std::vector<int> sparse_codes();
+DacPoints dac_points(const Table& table, const std::string& column,
+                     const std::string& code_column);
+// every code by superposition of the single-bit steps, with the residue
+// at coarse 63 and the fine unit taken as linear in the coarse code
+DacTable expand(const DacPoints& points);
 
 struct CurvePoint {
     double x;

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <sstream>
@@ -1073,6 +1074,90 @@ void test_dac_table()
                  "DAC table with a negative sum");
 }
 
+// The rows of a full synthetic table at the sparse sweep's codes, with the
+// code in its own column as the sparse deck writes it.
+Table sparse_of(const Table& full)
+{
+    Table table;
+    table.source = "synthetic sparse DAC";
+    table.names = {"v-sweep", "v(code)", "i(vsense)"};
+    table.columns.assign(3, {});
+    const auto codes = sparse_codes();
+    for (size_t i = 0; i < codes.size(); ++i) {
+        table.columns[0].push_back(static_cast<double>(i));
+        table.columns[1].push_back(codes[i]);
+        table.columns[2].push_back(full.columns[1][codes[i]]);
+    }
+    return table;
+}
+
+void test_sparse_dac()
+{
+    check(sparse_codes().size() == 80, "sparse sweep: 10 codes a band");
+
+    // A linear DAC: every expanded code matches the full table.
+    const Table full = make_dac(4000, 1.25);
+    const DacTable every = expand(dac_points(sparse_of(full), "vsense", "code"));
+    const DacTable exact = dac_table(full, "vsense");
+    double worst = 0;
+    for (int code = 0; code < DacTable::codes; ++code)
+        worst = std::max(worst, std::fabs(every.isum[code] / exact.isum[code] - 1));
+    near(worst, 0, 1e-12, "sparse sweep expanded to every code");
+
+    // A wide major carry in one band: the single-bit steps carry it to the
+    // codes above 32, and not to the codes below.
+    const Table wide = make_dac(4000, 1.25, 1, 20);
+    const DacTable wide_every = expand(dac_points(sparse_of(wide), "vsense", "code"));
+    near(wide_every.at(1, 45, 0), wide.columns[1][128 + 45], 1e-15,
+         "sparse expansion above a wide major carry");
+    near(wide_every.at(1, 20, 0), wide.columns[1][128 + 20], 1e-15,
+         "sparse expansion below a wide major carry");
+
+    // A DAC bent by 1e-3 over a band: exact at the measured codes, within
+    // half the bend between them.
+    Table bent = full;
+    for (int code = 0; code < DacTable::codes; ++code) {
+        const int coarse = code % 64;
+        bent.columns[1][code] *= 1 + 1e-3 * coarse * coarse / 4096.0;
+    }
+    const DacTable bent_every = expand(dac_points(sparse_of(bent), "vsense", "code"));
+    near(bent_every.at(3, 63, 0), bent.columns[1][3 * 128 + 63], 1e-15,
+         "sparse expansion keeps coarse 63");
+    near(bent_every.at(3, 40, 32) / bent.columns[1][3 * 128 + 64 + 40], 1, 5e-4,
+         "sparse expansion between measured codes");
+
+    Table missing = sparse_of(full);
+    for (auto& column : missing.columns)
+        column.pop_back();
+    expect_error([&] { dac_points(missing, "vsense", "code"); }, "rows, expected 80",
+                 "sparse table with a row missing");
+    Table wrong = sparse_of(full);
+    wrong.columns[1][3] = 3;
+    expect_error([&] { dac_points(wrong, "vsense", "code"); }, "expected 4",
+                 "sparse table with a code out of place");
+    expect_error([&] { dac_points(sparse_of(full), "vsense", "index"); }, "no column 'index'",
+                 "sparse table without its code column");
+
+    const std::string plan = temporary_file("");
+    const auto written = cli({"dacplan", plan});
+    std::ifstream source(plan);
+    std::stringstream text;
+    text << source.rdbuf();
+    check(written.status == 0 && written.out == "80\n", "cli dacplan: 80 codes", written.err);
+    check(text.str().find(", 0,0 , 1,1 , 2,2 , 3,4 , 4,8 ,") != std::string::npos &&
+              text.str().find(", 79,1023)") != std::string::npos,
+          "cli dacplan: index to code, band 7 coarse 63 fine 32 last", text.str().substr(0, 300));
+    std::remove(plan.c_str());
+    const auto unwritable = cli({"dacplan", "/nonexistent/codes.spice"});
+    check(unwritable.status != 0 && unwritable.err.find("cannot write") != std::string::npos,
+          "cli dacplan: unwritable file fails", unwritable.err);
+    const std::string sparse_file = temporary_file("v-sweep v(code) i(vsense)\n0 0 1e-4\n");
+    const auto steps = cli({"dacsteps", sparse_file, "--sig", "vsense", "--code", "code"});
+    check(steps.status != 0 && steps.err.find("no coarse steps") != std::string::npos,
+          "cli dacsteps: a sparse sweep is refused", steps.err);
+    std::remove(sparse_file.c_str());
+}
+
 void test_curve()
 {
     // A power law is a straight line in log-log, so the cubic is exact.
@@ -1541,7 +1626,8 @@ int main(int argc, char** argv)
         {"swing", test_swing},         {"interpolate", test_interpolate},
         {"phase file", test_phase_file},
         {"reference file", test_reference_file}, {"failures", test_failures},
-        {"DAC table", test_dac_table},   {"curve", test_curve},
+        {"DAC table", test_dac_table},   {"sparse DAC", test_sparse_dac},
+        {"curve", test_curve},
         {"DCO figures", test_dco_figures}, {"points and tune", test_points_and_tune},
         {"settling", test_settling},
         {"ratio words", test_ratio_words},   {"divider plan", test_divider_plan},

@@ -83,15 +83,31 @@ dco_curve() {
     done <"$points"
 }
 
-# dco_measure DIR COUNT GAIN_LOW GAIN_HIGH: the DC table of every code, then
-# f at COUNT points by transient, giving DIR/dc_table.txt, DIR/points.txt
-# and DIR/curve.txt
-dco_measure() {
+# dco_sparse DIR: the DAC sum at the sparse sweep's codes (every coarse code
+# at fine 0 and the full fine range at each band's ends, see helvo_meas
+# dacplan), giving DIR/dc_points.txt, which helvo_meas reads with --code code
+dco_sparse() {
     local dir=$1 meas=$dco_root/build/bin/helvo_meas
     dco_folder "$dir"
-    dco_deck dc_table.cir "$dir"
-    dco_run "$dir" dc_table.cir || return 1
-    "$meas" dcopoints "$dir/dc_table.txt" --sig vsense --count "$2" \
+    "$meas" dacplan "$dir/codes.spice" >/dev/null || return 1
+    dco_deck dac_points.cir "$dir"
+    dco_run "$dir" dac_points.cir
+}
+
+# dco_measure DIR COUNT GAIN_LOW GAIN_HIGH [sparse]: the DC table of every
+# code, or the sparse sweep, then f at COUNT points by transient, giving
+# DIR/dc_table.txt or DIR/dc_points.txt, DIR/points.txt and DIR/curve.txt
+dco_measure() {
+    local dir=$1 meas=$dco_root/build/bin/helvo_meas table=(dc_table.txt --sig vsense)
+    if [[ ${5:-} == sparse ]]; then
+        table=(dc_points.txt --sig vsense --code code)
+        dco_sparse "$dir" || return 1
+    else
+        dco_folder "$dir"
+        dco_deck dc_table.cir "$dir"
+        dco_run "$dir" dc_table.cir || return 1
+    fi
+    "$meas" dcopoints "$dir/${table[0]}" "${table[@]:1}" --count "$2" \
         --gain-low "$3" --gain-high "$4" >"$dir/points.txt" || return 1
     dco_deck tran.cir "$dir"
     dco_points "$dir" "$dir/points.txt"

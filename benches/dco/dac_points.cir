@@ -1,0 +1,89 @@
+* helvo DCO DAC sum at the sparse sweep's codes, to aim a transient
+.include header.spice
+.include netlist.spice
+.include kit_cells.spice
+.include codes.spice
+
+.param vdd_v  = 1.8
+.param vdco_v = 1.8
+
+* ============================================================================
+* supplies
+* ============================================================================
+Vdd      vdd      0        {vdd_v}
+Vdco     vdd_dco  0        {vdco_v}
+
+* ============================================================================
+* code drivers
+* ============================================================================
+* The swept index picks the code, band * 128 + (fine / 32) * 64 + coarse,
+* from codes.spice, and each code line takes its bit through 1k and a kit
+* buffer. Each point jumps several bits, and at the default reltol a point
+* can settle up to 1.5e-3 off the full table's sum, a few fine units: enough
+* to aim a transient, too coarse for a coarse step.
+Vindex   index    0        0
+Vs_hi    s_hi     0        {vdd_v}
+Rs_hi    s_hi     r_hi     1k
+Xd_hi    r_hi     0 0 vdd vdd hi     sky130_fd_sc_hd__buf_1
+Vs_lo    s_lo     0        0
+Rs_lo    s_lo     r_lo     1k
+Xd_lo    r_lo     0 0 vdd vdd lo     sky130_fd_sc_hd__buf_1
+Bs_c0   s_c0     0        v = {vdd_v} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+Rs_c0   s_c0     r_c0     1k
+Xd_c0   r_c0     0 0 vdd vdd c0     sky130_fd_sc_hd__buf_1
+Bs_c1   s_c1     0        v = {vdd_v} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+Rs_c1   s_c1     r_c1     1k
+Xd_c1   r_c1     0 0 vdd vdd c1     sky130_fd_sc_hd__buf_1
+Bs_c2   s_c2     0        v = {vdd_v} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+Rs_c2   s_c2     r_c2     1k
+Xd_c2   r_c2     0 0 vdd vdd c2     sky130_fd_sc_hd__buf_1
+Bs_c3   s_c3     0        v = {vdd_v} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+Rs_c3   s_c3     r_c3     1k
+Xd_c3   r_c3     0 0 vdd vdd c3     sky130_fd_sc_hd__buf_1
+Bs_c4   s_c4     0        v = {vdd_v} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+Rs_c4   s_c4     r_c4     1k
+Xd_c4   r_c4     0 0 vdd vdd c4     sky130_fd_sc_hd__buf_1
+Bs_c5   s_c5     0        v = {vdd_v} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+Rs_c5   s_c5     r_c5     1k
+Xd_c5   r_c5     0 0 vdd vdd c5     sky130_fd_sc_hd__buf_1
+Bs_fine s_fine   0        v = {vdd_v} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+Rs_fine s_fine   r_fine   1k
+Xd_fine r_fine   0 0 vdd vdd fine   sky130_fd_sc_hd__buf_4
+Bs_b0   s_b0     0        v = {vdd_v} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+Rs_b0   s_b0     r_b0     1k
+Xd_b0   r_b0     0 0 vdd vdd band0  sky130_fd_sc_hd__buf_1
+Bs_b1   s_b1     0        v = {vdd_v} * (floor((v(code) + 0.5) / 256) - 2 * floor((v(code) + 0.5) / 512))
+Rs_b1   s_b1     r_b1     1k
+Xd_b1   r_b1     0 0 vdd vdd band1  sky130_fd_sc_hd__buf_1
+Bs_b2   s_b2     0        v = {vdd_v} * (floor((v(code) + 0.5) / 512) - 2 * floor((v(code) + 0.5) / 1024))
+Rs_b2   s_b2     r_b2     1k
+Xd_b2   r_b2     0 0 vdd vdd band2  sky130_fd_sc_hd__buf_1
+
+* ============================================================================
+* bias, DACs and tune path
+* ============================================================================
+* The ring's starve devices draw no DC current from the tune lines, so the
+* ring is left out. Vsense is the ammeter of the DAC sum.
+Xbias    band0 band1 band2 hi nbias nfine nbase vdd 0 helvo_bias
+Xcdac    c0 c1 c2 c3 c4 c5 nbias nbase isum idump vdd 0 helvo_cdac
+Xfdac    fine fine fine fine fine fine fine fine fine fine fine fine fine fine fine fine
++        fine fine fine fine fine fine fine fine fine fine fine fine fine fine fine fine
++        lo nfine isum idump vdd 0 helvo_fdac
+Vsense   isum_t   isum     0
+Xtune    isum_t idump hi tunep tunen vdd_dco 0 helvo_tune
+Cw_isum  isum     0        20f  $ wire load, estimate
+Cw_idump idump    0        20f  $ wire load, estimate
+
+* ============================================================================
+* sweep
+* ============================================================================
+.csparam last_index = {last_index}
+.option klu
+.control
+set num_threads=1
+dc vindex 0 $&last_index 1
+set wr_singlescale
+set wr_vecnames
+wrdata dc_points.txt v(code) i(vsense) v(tunep) v(nbias) v(nfine) v(nbase)
+.endc
+.end
