@@ -32,12 +32,12 @@ typical=$root/tests/cases/model/tt.params
 # ================================================================ DCO
 # ---------------------------------------------------------------- f of every code
 dco=$run/dco
-dco_measure "$dco" "$points" "$gain_low" "$gain_high" sparse || fail "the DCO curve runs failed"
-"$meas" dcotable "$dco/dc_points.txt" --sig vsense --code code --points "$dco/curve.txt" >"$dco/dco_table.txt"
+dco_measure "$dco" "$points" "$gain_low" "$gain_high" || fail "the DCO curve runs failed"
+"$meas" dcotable "$dco/dc_table.txt" --sig vsense --points "$dco/curve.txt" >"$dco/dco_table.txt"
 
 # ---------------------------------------------------------------- gain at the target
-read -r band coarse fine f_curve fine_ppm coarse_units < <("$meas" dcogain "$dco/dc_points.txt" \
-    --sig vsense --code code --points "$dco/curve.txt" --target-mhz "$target_mhz") ||
+read -r band coarse fine f_curve fine_ppm coarse_units < <("$meas" dcogain "$dco/dc_table.txt" \
+    --sig vsense --points "$dco/curve.txt" --target-mhz "$target_mhz") ||
     fail "no DCO code for $target_mhz MHz"
 echo "model: band $band coarse $coarse fine $fine on the curve at $f_curve MHz" >&2
 
