@@ -651,7 +651,12 @@ against 95 to 105 CPU-minutes for the previous release. The new model bench adds
 rotator makes the divider runs longer, but every bench also ran 1.5 to 2 times slower than before: a phases sample
 took 148 to 381 s against 85 to 115 s, and the loop bench's DCO search 270 to 477 s. A first CI run alongside two
 loop runs took 160 CPU-minutes and a second one on an otherwise idle machine 196, so the machine's speed varied.
-The phases bench's DAC table (20 samples) is the largest part and the first cut to make; it is open (``ci_budget``).
+The phases bench's DAC table (20 samples) is the largest part and the first cut to make.
+
+Eight copies of one DC sweep run at once each took 1.47 times the CPU time of one run alone, and six copies 1.26
+times, so ``make check`` now runs at most six sign-off jobs. With the phases bench aiming from the sparse sweep of
+note 1.89, the next CI run on a clean clone took 105 min 10 s of CPU time and 23 min 24 s of wall time: phases
+17 CPU-minutes, dco 23, divider 19, loop 27 and model 11.
 
 1.89 DC sweep accuracy after a jump
 -----------------------------------

@@ -48,10 +48,10 @@ The figures are summarised in the table below.
 | Bias start, gate lines at 90 % after `dco_en` | 32 to 105.1 ns | 100 ns | `dco` bench (schematic) |
 | DAC settling at band 0 | 5.1 to 6.0 ns at −40 °C, 25 to 33 ns at 125 °C | 5 ns at ss −40 °C | `dco` bench (schematic) |
 | Eight-phase spacing error at 720 MHz, 20 mismatch samples at tt | at most 6.26 ps rms | ≤ 8 ps every sample | `phases` bench (schematic, mismatch) |
-| Coarse step over the same samples | 13.52 to 18.94 fine steps | 12 to 20 | `phases` bench (schematic, mismatch) |
+| Coarse step over the same samples | 13.52 to 18.94 fine steps | 12 to 20 | `make phases-steps`: the `phases` bench with each sample's full DAC table, outside CI (schematic, mismatch) |
 | Shortest output period after changes between ratios 3 and 11 | 24 eighths at tt, ss and ff | ≥ 24 | `divider` bench, default run (schematic) |
 | Output duty over all 33 ratios and the fallback ratios | 49.78 to 51.34 % at tt, 49.94 to 51.34 % at ss, every ratio right; ff not run | 47 to 53 % | `make divider-sweep` at tt and ss, one-hot select (schematic) |
-| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 2.61, ss 3.12, ff 0.73 ppm, lock after 147, 184 and 151 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the DCO measured at the corner; detector on transistors; logic through d_cosim |
+| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 2.61, ss 0.52, ff 0.73 ppm, lock after 147, 190 and 151 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the DCO measured at the corner; detector on transistors; logic through d_cosim |
 | Bang-bang limit cycle in lock, whole top on transistors | not measured in lock: the run started within 1.4 ps of the settled error but the transistor DCO ran 900 ppm fast, so it slewed 218.85 ps in ten cycles | ≤ 30 ps | `make loop-top CORNER=tt` (schematic, before the bias fixes of design notes 1.85 and 1.86) |
 | Power at ratio 3, whole top on transistors | 5.456 mW, 3.788 mW of it on `vdd_dco`, at 720.6 MHz and not in lock | ≤ 34 mW | the same run |
 | Model against transistors, slew from 500 ps to the first changed decision | 11.82 cycles on transistors, 17.00 in the model (43.9 %) | ≤ 20 % | `make loop-slew CORNER=tt` (schematic and model, before the bias fixes) |
@@ -66,11 +66,12 @@ transistors run the DCO 530 to 900 ppm faster than the gain runs that place thei
 the state it was meant to, and the cause is open (design notes, section 2). Random jitter is an estimate from the
 schematic's device noise.
 
-The CI run (commit 7988efd on a clean clone, with an empty home folder) took 29 min 48 s of wall time and 196 min 21
-s of CPU time on eight cores, over the 150 CPU-minutes that CI may use. The same benches took 95 to 105 CPU-minutes
-in the previous release's CI runs on this machine, and every bench ran 1.5 to 2 times slower this time, the phases
-bench most (148 to 381 s a sample). The cut that brings CI back within its budget is open (`ci_budget` on the
-pending list).
+The CI run (commit 4561162 on a clean clone, with an empty home folder) took 23 min 24 s of wall time and 105 min
+10 s of CPU time on eight cores with six sign-off jobs, within the 150 CPU-minutes that CI may use. The phases bench
+took 39 to 66 s a sample, dco 148 to 324 s a run, divider 308 to 458 s, loop 421 to 608 s and model 152 s at ss and
+490 s at tt. The phases, loop and divider benches aim their DCO transients from a sparse DC sweep, and the coarse
+steps over the mismatch run, which need each sample's full DAC table, come from `make phases-steps` (design notes
+1.89).
 
 The tuning curves at the three corners (fine 0, every band and coarse code, −40 and 125 °C) and the settling run at
 tt, all from the CI run named above, are plotted below.
@@ -127,5 +128,6 @@ The runs below stay out of CI because of their cost, and their results are recor
 | `make loop-full CORNER=tt` | the whole loop core on transistors from the preset error |
 | `make divider-sweep CORNER=tt` | every ratio, the fallback ratios, and the ratio, level and mode changes |
 | `make dco-sweep` | a transient of every band and coarse end code at tt and 125 °C |
+| `make phases-steps` | the phases bench with each mismatch sample's full DAC table, which prints the coarse steps over the mismatch run |
 | `make crossings` | the detector, DCO, divider and loop benches at the crossed corners of `benches/crossings.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make pfd-char`, `make fbdiv-sweep` | the detector's dead zone and offset, and the feedback divider up to 3.2 GHz, at every corner |
