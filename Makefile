@@ -14,7 +14,7 @@ CORNER   ?= tt
 # three ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
-.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep phases-steps divider-tt divider-sweep pfd-char fbdiv-sweep crossings plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep phases-steps divider-tt divider-sweep pfd-char fbdiv-sweep crossings ring-layout plots clean
 
 all: meas cosim model
 
@@ -111,6 +111,13 @@ crossings: all
 	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || failed="$$failed $$item"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed runs:$$failed"; exit 1; fi
+
+# ---------------------------------------------------------------- layout
+PYTHON_EXE ?= python3
+
+ring-layout:
+	mkdir -p $(BUILD)/gds
+	$(PYTHON_EXE) layout/helvo_ring.py $(BUILD)/gds/helvo_ring.gds
 
 # ---------------------------------------------------------------- plots
 plots:
