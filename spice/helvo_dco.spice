@@ -14,4 +14,19 @@ Xtune  isum idump en tunep tunen vdd_dco vss helvo_tune
 Xring  tunep tunen en p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd_dco vss helvo_ring
 Cw_isum isum vss 20f  $ wire load, estimate
 Cw_idump idump vss 20f  $ wire load, estimate
+
+* ring routes
+* The drawn ring can't hold ideal capacitors, so the routes from its ports
+* to the next stages are estimated here.
+Cw_tunep tunep vss 10f  $ wire load, estimate
+Cw_tunen tunen vss 10f  $ wire load, estimate
+Cw_p0   p0   vss 5f   $ wire load, estimate
+Cw_p1   p1   vss 5f   $ wire load, estimate
+Cw_p2   p2   vss 5f   $ wire load, estimate
+Cw_p3   p3   vss 5f   $ wire load, estimate
+Cw_p4   p4   vss 5f   $ wire load, estimate
+Cw_p5   p5   vss 5f   $ wire load, estimate
+Cw_p6   p6   vss 5f   $ wire load, estimate
+Cw_p7   p7   vss 5f   $ wire load, estimate
+Cw_pdiv pdiv vss 10f  $ wire load, estimate
 .ends helvo_dco

@@ -39,7 +39,6 @@ XMn     y        m        vss      vss      sky130_fd_pr__nfet_01v8      w=1.2  
 .subckt helvo_ring_dload y vdd_dco vss
 XMp     vdd_dco  y        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=8.4   l=0.15 ad=2.436  as=2.436  pd=17.38  ps=17.38  m=1
 XMn     vss      y        vss      vss      sky130_fd_pr__nfet_01v8      w=5.46  l=0.15 ad=1.5834 as=1.5834 pd=11.5   ps=11.5   m=1
-Cw      y        vss      13f  $ wire load, estimate
 .ends helvo_ring_dload
 
 * ----------------------------------------------------------------------- ring
@@ -52,8 +51,6 @@ XMen    en_n     en       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 
 * tune line clamps
 XMcp    tunep    en       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
 XMcn    tunen    en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
-Cw_tunep tunep vss 10f  $ wire load, estimate
-Cw_tunen tunen vss 10f  $ wire load, estimate
 
 * stages, stage 3 fed back crossed
 Xha0    b3   b0   a0   tunep tunen vdd_dco vss helvo_ring_half
@@ -94,14 +91,6 @@ Xbuf4   a0   m4 p4 vdd_dco vss helvo_ring_buf
 Xbuf5   b1   m5 p5 vdd_dco vss helvo_ring_buf
 Xbuf6   a2   m6 p6 vdd_dco vss helvo_ring_buf
 Xbuf7   b3   m7 p7 vdd_dco vss helvo_ring_buf
-Cw_p0   p0   vss 5f  $ wire load, estimate
-Cw_p1   p1   vss 5f  $ wire load, estimate
-Cw_p2   p2   vss 5f  $ wire load, estimate
-Cw_p3   p3   vss 5f  $ wire load, estimate
-Cw_p4   p4   vss 5f  $ wire load, estimate
-Cw_p5   p5   vss 5f  $ wire load, estimate
-Cw_p6   p6   vss 5f  $ wire load, estimate
-Cw_p7   p7   vss 5f  $ wire load, estimate
 
 * divider buffer and its dummies
 * The feedback and fallback dividers have their own stage, so that their load
@@ -114,7 +103,6 @@ Xdum4   m4   d4   vdd_dco vss helvo_ring_divbuf
 Xdum5   m5   d5   vdd_dco vss helvo_ring_divbuf
 Xdum6   m6   d6   vdd_dco vss helvo_ring_divbuf
 Xdum7   m7   d7   vdd_dco vss helvo_ring_divbuf
-Cw_pdiv pdiv vss 10f  $ wire load, estimate
 Xld1    d1   vdd_dco vss helvo_ring_dload
 Xld2    d2   vdd_dco vss helvo_ring_dload
 Xld3    d3   vdd_dco vss helvo_ring_dload
