@@ -36,7 +36,8 @@ STUB        = 0.26   # first-metal stub, via enclosure 0.055 across
 TRACK       = 0.30   # second-metal track, via2 enclosure 0.05 across
 TRACK_PITCH = 0.50
 BUS         = 0.40
-BUS_PITCH   = 0.80
+BUS_PITCH   = 1.20
+NODE_PITCH  = 1.00   # node tracks keep clear of their neighbours
 DEVICE_GAP  = 0.30
 TAP         = 0.50
 TILE_LEFT   = 0.60
@@ -149,23 +150,25 @@ def ring_tile(node):
     pull_down = "vss" if node in CLAMP_ON else "en_n"
     n = nets
 
-    # (source, drain, gate, w, l, fingers, lvt), bottom to top
+    # (source, drain, gate, w, l, fingers, lvt), bottom to top. The devices
+    # on the ring node sit next to the node bus, which keeps the node tracks
+    # short.
     nmos = [
         ("vss", "vss", n["d"], 5.46, 0.15, 3, False) if k else None,
         ("vss", n["d"], n["m"], 1.2, 0.15, 1, False),
         ("vss", n["p"], n["m"], 1.2, 0.15, 1, False),
+        ("vss", n["rn"], "tunen", 6.3, 0.35, 3, False),
         ("vss", n["m"], node, 2.0, 0.15, 1, False),
         ("vss", node, pull_down, 0.42, 0.15, 1, False),
-        ("vss", n["rn"], "tunen", 6.3, 0.35, 3, False),
         (n["rn"], node, n["other"], 0.75, 0.15, 1, True),
         (n["rn"], node, n["in"], 2.25, 0.15, 1, True),
     ]
     pmos = [
         (n["rp"], node, n["other"], 1.5, 0.35, 1, True),
         (n["rp"], node, n["in"], 4.5, 0.35, 2, True),
-        ("vdd_dco", n["rp"], "tunep", 12.6, 0.35, 6, True),
         ("vdd_dco", node, pull_up, 0.42, 0.15, 1, False),
         ("vdd_dco", n["m"], node, 4.0, 0.15, 2, False),
+        ("vdd_dco", n["rp"], "tunep", 12.6, 0.35, 6, True),
         ("vdd_dco", n["p"], n["m"], 2.4, 0.15, 2, False),
         ("vdd_dco", n["d"], n["m"], 2.4, 0.15, 2, False),
         ("vdd_dco", "vdd_dco", n["d"], 8.4, 0.15, 4, False) if k else None,
@@ -199,7 +202,17 @@ def stack_height(devices):
 tiles = [ring_tile(node) for node in NODES] + [enable_tile()]
 nmos_height = max(stack_height(t[2]) for t in tiles)
 pmos_height = max(stack_height(t[3]) for t in tiles)
-tile_widths = [TRACK_START + len(t[1]) * TRACK_PITCH + 0.2 for t in tiles]
+
+
+def track_offsets(roles):
+    offsets, x = [], 0.0
+    for role in roles:
+        offsets.append(x)
+        x += NODE_PITCH if role in ("out", "in", "other") else TRACK_PITCH
+    return offsets, x
+
+
+tile_widths = [TRACK_START + track_offsets(t[1])[1] + 0.2 for t in tiles]
 width = sum(tile_widths)
 
 # Rows, bottom to top. The ring node bus sits between the two guard rings,
@@ -248,8 +261,8 @@ for (nets, track_roles, nmos, pmos), tile_width in zip(tiles, tile_widths):
             y = top_edge + DEVICE_GAP + 0.6
 
     track_x = {}
-    for i, role in enumerate(track_roles):
-        track_x[nets.get(role, role)] = tile_x + TRACK_START + i * TRACK_PITCH
+    for role, offset in zip(track_roles, track_offsets(track_roles)[0]):
+        track_x[nets.get(role, role)] = tile_x + TRACK_START + offset
 
     reach = {net: [] for net in track_x}
     for net, y, x_left in stubs:
