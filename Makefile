@@ -14,7 +14,7 @@ CORNER   ?= tt
 # three ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
-.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep phases-steps divider-tt divider-sweep pfd-char fbdiv-sweep crossings ring-layout plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep phases-steps divider-tt divider-sweep pfd-char fbdiv-sweep crossings ring-layout ring-png plots clean
 
 all: meas cosim model
 
@@ -118,6 +118,9 @@ PYTHON_EXE ?= python3
 ring-layout:
 	mkdir -p $(BUILD)/gds
 	$(PYTHON_EXE) layout/helvo_ring.py $(BUILD)/gds/helvo_ring.gds
+
+ring-png: ring-layout
+	$(PYTHON_EXE) layout/ring_png.py $(BUILD)/gds/helvo_ring.gds doc/img/helvo_ring.png
 
 # ---------------------------------------------------------------- plots
 plots:

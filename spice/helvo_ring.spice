@@ -35,7 +35,9 @@ XMn     y        m        vss      vss      sky130_fd_pr__nfet_01v8      w=1.2  
 
 * --------------------------------------------------------------- dummy load
 * Gate area of the feedback divider's three clocked flip-flops and the
-* fallback divider's clock inverter, with their route.
+* fallback divider's clock inverter. The 13 fF route estimate of pdiv that
+* it once carried is left out, because a drawn block holds no ideal
+* capacitor, so the dummies load their stages less than pdiv does.
 .subckt helvo_ring_dload y vdd_dco vss
 XMp     vdd_dco  y        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=8.4   l=0.15 ad=2.436  as=2.436  pd=17.38  ps=17.38  m=1
 XMn     vss      y        vss      vss      sky130_fd_pr__nfet_01v8      w=5.46  l=0.15 ad=1.5834 as=1.5834 pd=11.5   ps=11.5   m=1
