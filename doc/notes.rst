@@ -675,6 +675,29 @@ each coarse bit alone and coarse 63 at fine 0, and the fine range at both ends; 
 now only aims the phases bench's pilots and the loop and divider benches' DCO search, whose transients give the
 frequency. The coarse steps over the mismatch run are printed by ``make phases-steps``, outside CI.
 
+1.90 Guard ring contacts at the corners
+---------------------------------------
+
+The first drawing of the ring (``layout/helvo_ring.py``) repeated the corner contacts of each guard ring on its
+vertical sides, which gave four contact-spacing errors in Magic. The vertical sides now start their contacts half a
+tap width past each corner, and both DRC decks report no error.
+
+1.91 Route estimates in a drawn block
+-------------------------------------
+
+Sign-off's LVS refuses ideal elements in a drawn block, so the ring's route estimates (tune lines, phases, ``pdiv``)
+moved from ``helvo_ring`` into ``helvo_dco``, where every bench still sees them. The dummy loads' 13 fF route
+estimate had no such place and is gone, so the dummies load their divider-buffer stages 13 fF less than ``pdiv``.
+
+1.92 Extracted ring at 0.36 to 0.40 of its schematic speed
+----------------------------------------------------------
+
+The first drawing puts the eight tiles on one 124.7 µm node bus on metal 3, and each ring node carries 43.7 to 44.0 fF
+of wire, more than its own gate and drain load. At a tune current of 600 µA the extracted ring ran 257 MHz at tt
+against 642 to 717 MHz for the schematic, 0.36 at −40 °C and 0.40 at 125 °C, below the 0.45 to 0.8 expected, and
+the DCO would no longer reach 720 MHz. Moving each node's devices next to the bus brought the wire from 50 to 44 fF
+only. The ring needs a compact floorplan with node wires well under 20 µm.
+
 2. Closed-loop attempts
 =======================
 
