@@ -212,9 +212,7 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
     const double ref_period = 1e-6 / params.ref_mhz;
     const double restart_delay = params.restart_delay_ps * 1e-12;
 
-    // sequencer state SAMPLE, the frame's length and its repeats in helvo_ctrl
-    constexpr int sample_state  = 2;
-    constexpr int frame_samples = 28;
+    // repeats of an undecided frame in helvo_ctrl
     constexpr int frame_repeats = 2;
 
     auto context = std::make_unique<VerilatedContext>();
@@ -280,6 +278,7 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
     Code loaded = code;
     bool div_run = false;
     std::size_t access = 0, level = 0;
+    int tentative = -1;
     std::vector<double> reference_edges;
 
     auto reference_time = [&](int k) {
@@ -369,15 +368,24 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
         const bool late = pfd_enabled && pfd.sample();
         top->bb_late = late;
 
-        // The frame's last sample: its last four agree, or it was the last
-        // repeat.
+        // The frame's last sample, as the logic sees it before the edge: its
+        // last samples agree, or it was the last repeat. A frame late all
+        // through keeps its bit for now, and a later slow frame of the same
+        // search decides it.
+        top->eval();
         const auto* root = top->rootp;
-        if (root->helvo_ctrl__DOT__state == sample_state && root->helvo_ctrl__DOT__count == frame_samples
-            && !result.frames.empty()) {
-            const int recent = ((root->helvo_ctrl__DOT__recent << 1) | late) & 15;
-            result.frames.back().decided = recent == 0 || recent == 15
-                                           || root->helvo_ctrl__DOT__repeats == frame_repeats;
-            result.frames.back().slow = late;
+        if (root->helvo_ctrl__DOT__frame_done && !result.frames.empty()) {
+            if (root->helvo_ctrl__DOT__bit_confirmed && tentative >= 0) {
+                result.frames[tentative].decided = true;
+                result.frames[tentative].slow = true;
+            }
+            if (root->helvo_ctrl__DOT__frame_tentative) {
+                tentative = static_cast<int>(result.frames.size()) - 1;
+            } else {
+                result.frames.back().decided = root->helvo_ctrl__DOT__frame_agree
+                                               || root->helvo_ctrl__DOT__repeats == frame_repeats;
+                result.frames.back().slow = late;
+            }
         }
         top->clk_ref = 0;
         top->eval();

@@ -385,6 +385,51 @@ void test_cold_start()
     check(warmed.cycles.back().coarse < cold.cycles.back().coarse, "warming moves coarse down");
 }
 
+// ---------------------------------------------------------------- search frames
+
+void test_search_frames()
+{
+    const LoopParams params = read_params(cases + "/tt.params");
+    const DcoTable table = read_dco_table(cases + "/tt.table");
+    const double step = table.coarse_step(4, 0);
+
+    // Far fast: four agreeing early samples end the frame, 4 settle, 1 skip.
+    Scenario fast;
+    fast.cycles = 120;
+    fast.scale = 720 * std::pow(1 + step, 20) / table.mhz(4, 0, 16);
+    const SystemResult f = run_system(params, table, fast);
+    check(f.frames.size() >= 2 && f.frames[0].decided && !f.frames[0].slow, "far fast trial decided fast");
+    check(f.frames.size() >= 2 && f.frames[1].cycle - f.frames[0].cycle == 9, "far fast frame is 9 cycles",
+          f.frames.size() < 2 ? "" : std::to_string(f.frames[1].cycle - f.frames[0].cycle) + " cycles");
+
+    // Far slow: late through 28 samples, kept for now, proven by a later
+    // frame that is late all through at a faster code.
+    Scenario slow = fast;
+    slow.cycles = 400;
+    slow.scale = 720 * std::pow(1 + step, -20) / table.mhz(4, 0, 16);
+    const SystemResult s = run_system(params, table, slow);
+    check(s.frames.size() >= 2 && s.frames[1].cycle - s.frames[0].cycle == 33, "far slow frame is 33 cycles");
+    check(!s.frames.empty() && s.frames[0].decided && s.frames[0].slow, "far slow trial proven slow");
+
+    // The second trial 0.6 steps fast reads fast from every start phase,
+    // which 28 samples after the late restart cannot do.
+    const double step6 = table.coarse_step(6, 0);
+    int right = 0;
+    for (int j = 0; j < 8; ++j) {
+        Scenario near_fast;
+        near_fast.cycles = 700;
+        near_fast.start_phase = j / 8.0;
+        near_fast.scale = 720 * std::pow(1 + step6, 0.6) / table.mhz(6, 0, 16);
+        const SystemResult r = run_system(params, table, near_fast);
+        for (const Frame& frame : r.frames)
+            if (frame.decided && frame.band == 6 && frame.coarse == 0) {
+                right += !frame.slow;
+                break;
+            }
+    }
+    check(right == 8, "trial 0.6 steps fast decided fast", std::to_string(right) + " of 8");
+}
+
 // ---------------------------------------------------------------- figures of a run
 
 void test_excursion()
@@ -583,7 +628,8 @@ int main(int argc, char** argv)
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"params", test_params}, {"dco", test_dco},   {"detector", test_detector},
         {"figures", test_figures}, {"loop", test_loop}, {"table", test_table},
-        {"cold start", test_cold_start}, {"excursion", test_excursion},
+        {"cold start", test_cold_start}, {"search frames", test_search_frames},
+        {"excursion", test_excursion},
         {"noise params", test_noise_params}, {"ring noise", test_ring_noise},
         {"band rms", test_band_rms}, {"loop noise", test_loop_noise}, {"cli", test_cli},
     };

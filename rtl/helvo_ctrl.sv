@@ -55,13 +55,13 @@ module helvo_ctrl #(
     localparam int LOST_RUN       = 64;
     localparam int SETTLE_CYCLES  = 4;
     localparam int FRAME_SAMPLES  = 28;
+    localparam int AGREE_SAMPLES  = 4;
+    localparam int FRAME_LIMIT    = 64;
+    localparam int FRAME_END      = FRAME_LIMIT + AGREE_SAMPLES - 1;
     localparam int FRAME_REPEATS  = 2;
     localparam int EDGE_CODES     = 8;
     localparam int EDGE_BITS      = 4;
     localparam int START_FINE     = 16;
-    // Trials run at the fine loop's start code. The restart leaves the
-    // divided clock up to a DCO period late, so a trial up to about a coarse
-    // step fast still reads slow, and the search ends one code high.
     localparam int TRIAL_FINE     = START_FINE;
     localparam int RUN_COUNT_BITS = $clog2(RUN_DELAY + 1) + 1;
     localparam bit PRESET_START   = PRESET_BAND >= 0;
@@ -258,6 +258,9 @@ module helvo_ctrl #(
     logic [3:0] bit_index;
     logic [1:0] repeats;
     logic [3:0] recent;
+    logic       all_late;
+    logic       bit_pending;
+    logic       retest;
     logic [8:0] result;
     logic [2:0] edge_band;
     logic [5:0] edge_coarse;
@@ -378,11 +381,24 @@ module helvo_ctrl #(
     // ------------------------------------------------------------ search frame
     // A frame holds the trial code for SETTLE_CYCLES with div_run low, which
     // also clears the detector, releases the divider, skips the half cycle
-    // before the first divided edge and takes FRAME_SAMPLES decisions. Its
-    // answer is 1 when the DCO is slow.
+    // before the first divided edge and takes decisions. Its answer is 1
+    // when the DCO is slow.
+    //
+    // The restart leaves the divided clock 0.3 ns to one DCO period late, so
+    // an early decision proves the trial fast, and the frame ends as soon as
+    // AGREE_SAMPLES agree early. A frame late all through FRAME_SAMPLES may
+    // still be up to a coarse step fast. Its bit is kept, and the next such
+    // frame of the same search, at least one code faster, proves it slow.
+    // The last bit kept without proof is tested again in a frame of up to
+    // FRAME_LIMIT samples, which sees through the late start to half a step.
     logic       frame_agree;
     logic       frame_slow;
     logic       frame_done;
+    logic       frame_tentative;
+    logic       long_frame;
+    logic       all_late_next;
+    logic       pending_next;
+    logic       bit_confirmed;
     logic [3:0] recent_next;
     logic [8:0] bit_mask;
     logic [8:0] main_next;
@@ -397,17 +413,38 @@ module helvo_ctrl #(
     endfunction
 
     always_comb begin
-        recent_next = {recent[2:0], bb_late};
-        frame_done  = state == SAMPLE && count == 8'(FRAME_SAMPLES);
-        frame_agree = recent_next == 4'b0000 || recent_next == 4'b1111;
+        recent_next     = {recent[2:0], bb_late};
+        all_late_next   = all_late && bb_late;
+        long_frame      = retest || frame == SEARCH_CHECK;
+        frame_agree     = (recent_next == 4'b0000 && count >= 8'(AGREE_SAMPLES))
+                          || (recent_next == 4'b1111 && count >= 8'(FRAME_SAMPLES)
+                              && (!all_late_next || count == 8'(FRAME_LIMIT)));
+        frame_tentative = !long_frame && all_late_next && count == 8'(FRAME_SAMPLES);
+        // A crossing just before the limit still gets its agreeing samples
+        // before the frame repeats.
+        frame_done      = state == SAMPLE
+                          && (frame_agree || frame_tentative || count == 8'(FRAME_END));
         // After the last repeat the latest decision stands, because the
         // trial then lies within the detector's resolution of the target
         // and either answer leaves it inside the fine range.
-        frame_slow  = bb_late;
+        frame_slow      = bb_late;
 
-        bit_mask  = 9'd1 << bit_index;
-        main_next = frame_slow ? (result | bit_mask) : result;
-        edge_next = frame_slow ? (edge_coarse | bit_mask[5:0]) : edge_coarse;
+        // kept bit awaiting proof
+        pending_next  = frame_tentative || (bit_pending && !frame_slow);
+        bit_confirmed = frame_done && bit_pending && !retest && frame_slow
+                        && (frame_tentative || frame_agree || repeats == 2'(FRAME_REPEATS));
+
+        // A re-test that reads fast moves the end code one down inside its
+        // band. Across a band edge the code below is faster, because the
+        // bands overlap, so the end code stays and the edge search decides.
+        bit_mask = 9'd1 << bit_index;
+        if (retest) begin
+            main_next = frame_slow || result[5:0] == 6'd0 ? result : result - 1'b1;
+            edge_next = frame_slow ? edge_coarse : edge_coarse - 1'b1;
+        end else begin
+            main_next = frame_slow ? (result | bit_mask) : result;
+            edge_next = frame_slow ? (edge_coarse | bit_mask[5:0]) : edge_coarse;
+        end
 
         edge_wanted   = 1'b0;
         adjacent_band = result[8:6];
@@ -437,6 +474,9 @@ module helvo_ctrl #(
             bit_index         <= 4'd8;
             repeats           <= '0;
             recent            <= '0;
+            all_late          <= 1'b1;
+            bit_pending       <= 1'b0;
+            retest            <= 1'b0;
             result            <= '0;
             edge_band         <= '0;
             edge_coarse       <= '0;
@@ -467,6 +507,8 @@ module helvo_ctrl #(
                 bit_index      <= 4'd8;
                 repeats        <= '0;
                 result         <= '0;
+                bit_pending    <= 1'b0;
+                retest         <= 1'b0;
                 div_request    <= 1'b0;
                 fine_mode      <= 1'b0;
                 cal_fail_state <= 1'b0;
@@ -493,6 +535,7 @@ module helvo_ctrl #(
                     if (count == 8'(SETTLE_CYCLES - 1)) begin
                         div_request <= 1'b1;
                         count       <= '0;
+                        all_late    <= 1'b1;
                         state       <= SAMPLE;
                     end
                     if (count == 8'(SETTLE_CYCLES - 1) && frame == FINE_START) begin
@@ -511,10 +554,13 @@ module helvo_ctrl #(
                 // ------------------------------------------------ frame samples
                 SAMPLE: begin
                     count <= count + 1'b1;
-                    if (count != 8'd0)
-                        recent <= recent_next;
+                    if (count != 8'd0) begin
+                        recent   <= recent_next;
+                        all_late <= all_late_next;
+                    end
 
-                    if (frame_done && !frame_agree && repeats != 2'(FRAME_REPEATS)) begin
+                    if (frame_done && !frame_agree && !frame_tentative
+                        && repeats != 2'(FRAME_REPEATS)) begin
                         repeats     <= repeats + 1'b1;
                         count       <= '0;
                         div_request <= 1'b0;
@@ -527,10 +573,14 @@ module helvo_ctrl #(
 
                         case (frame)
                             SEARCH_MAIN: begin
-                                result <= main_next;
-                                if (bit_index != 4'd0) begin
+                                result      <= main_next;
+                                bit_pending <= pending_next && !retest;
+                                retest      <= !retest && bit_index == 4'd0 && pending_next;
+                                if (!retest && bit_index != 4'd0) begin
                                     bit_index <= bit_index - 1'b1;
                                     {band, coarse} <= main_next | (bit_mask >> 1);
+                                end else if (!retest && pending_next) begin
+                                    {band, coarse} <= main_next;
                                 end else if (main_next == 9'h1ff || main_next == 9'h000) begin
                                     frame          <= SEARCH_CHECK;
                                     {band, coarse} <= main_next;
@@ -568,9 +618,13 @@ module helvo_ctrl #(
                             // of its band.
                             SEARCH_EDGE: begin
                                 edge_coarse <= edge_next;
-                                if (bit_index != 4'd0) begin
+                                bit_pending <= pending_next && !retest;
+                                retest      <= !retest && bit_index == 4'd0 && pending_next;
+                                if (!retest && bit_index != 4'd0) begin
                                     bit_index <= bit_index - 1'b1;
                                     coarse    <= edge_next | (bit_mask[5:0] >> 1);
+                                end else if (!retest && pending_next) begin
+                                    coarse    <= edge_next;
                                 end else begin
                                     frame     <= FINE_START;
                                     fine_code <= 6'(START_FINE);
