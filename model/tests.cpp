@@ -428,6 +428,33 @@ void test_search_frames()
             }
     }
     check(right == 8, "trial 0.6 steps fast decided fast", std::to_string(right) + " of 8");
+
+    // The first crossing of the fine loop sets the integral to its midpoint
+    // between the start, 16 units, and the crossing, less 16 units for each
+    // carry up in between.
+    Scenario cold;
+    cold.cycles = 900;
+    cold.start_phase = 0.3;
+    const SystemResult c = run_system(params, table, cold);
+    const int start = c.fine_start_cycle;
+    int crossing = -1;
+    for (int k = start + 2; k > 1 && k < static_cast<int>(c.cycles.size()); ++k)
+        if (c.cycles[k].decision != c.cycles[k - 1].decision) {
+            crossing = k;
+            break;
+        }
+    check(start > 0 && crossing > start, "fine loop start and first crossing");
+    if (crossing > start) {
+        const CycleState& at = c.cycles[crossing];
+        const CycleState& before = c.cycles[crossing - 1];
+        const int step_units = 256 >> 2;
+        const int origin = 16 * 256 - 16 * 256 * (at.coarse - c.cycles[start].coarse);
+        const int reached = before.integral + (at.decision ? step_units : -step_units)
+                            - 16 * 256 * (at.coarse - before.coarse);
+        check(at.integral == (origin + reached) / 2, "integral midpoint at the first crossing",
+              "integral " + std::to_string(at.integral) + ", want " + std::to_string((origin + reached) / 2));
+        check(std::abs(at.integral - before.integral) > 256, "the midpoint moves the integral");
+    }
 }
 
 // ---------------------------------------------------------------- figures of a run

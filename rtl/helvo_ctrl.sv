@@ -280,6 +280,8 @@ module helvo_ctrl #(
     logic                 carry_was_up;
     logic                 ratio_pending;
     logic                 fine_active;
+    logic                 first_slew;
+    logic signed [15:0]   slew_travel;
 
     assign fine_active = loop_armed && fine_mode;
 
@@ -302,6 +304,8 @@ module helvo_ctrl #(
     logic [13:0]          integral_mean;
     logic signed [15:0]   ratio_measured;
     logic [12:0]          ratio_next;
+    logic signed [16:0]   slew_midpoint;
+    logic signed [15:0]   travel_next;
 
     always_comb begin
         sign_change = have_previous && bb_late != previous_decision;
@@ -376,6 +380,16 @@ module helvo_ctrl #(
             ratio_next = 13'(RATIO_MAX);
         else
             ratio_next = ratio_measured[12:0];
+
+        // integral midpoint over the first slew
+        // The mean code over that slew would hold the proportional step too,
+        // and the late restart puts it about that step above the target.
+        travel_next   = bb_late ? slew_travel + integral_step : slew_travel - integral_step;
+        slew_midpoint = 17'(integral_next) - 17'(travel_next >>> 1);
+        if (slew_midpoint < 0)
+            slew_midpoint = '0;
+        else if (slew_midpoint > 17'(INTEGRAL_MAX))
+            slew_midpoint = 17'(INTEGRAL_MAX);
     end
 
     // ------------------------------------------------------------ search frame
@@ -498,6 +512,8 @@ module helvo_ctrl #(
             carry_integral    <= '0;
             carry_was_up      <= 1'b0;
             ratio_pending     <= 1'b0;
+            first_slew        <= 1'b0;
+            slew_travel       <= '0;
         end else begin
             // A new N restarts the search once the ring is powered.
             if (restart_pulse && state != POWER_UP) begin
@@ -548,6 +564,8 @@ module helvo_ctrl #(
                         acquire       <= 1'b1;
                         gear_count    <= '0;
                         ratio_pending <= 1'b0;
+                        first_slew    <= 1'b1;
+                        slew_travel   <= '0;
                     end
                 end
 
@@ -654,6 +672,16 @@ module helvo_ctrl #(
                             coarse <= coarse + 1'b1;
                         else if (carry_down)
                             coarse <= coarse - 1'b1;
+
+                        // The first crossing after the search ends the slew
+                        // from the late restart.
+                        if (first_slew) begin
+                            slew_travel <= travel_next;
+                            if (sign_change) begin
+                                first_slew <= 1'b0;
+                                integral   <= slew_midpoint[13:0];
+                            end
+                        end
 
                         // A run longer than the limit cycle's means the phase
                         // is still slewing, so the hand-over count starts
