@@ -11,7 +11,7 @@ The preset form starts the logic in the fine loop from band 4, coarse 32 and fin
 
 where `u_preset` is the position of the preset code. The band must not move, because this form has no band ratio. It pairs divided and reference edges by count, so it holds no cycle slip, and a run whose divided edge never comes stops with a message.
 
-The table form runs the logic with its defaults, the cold start, and takes f from a DCO table (section 3) for every band, coarse and fine code. It reads the sequencer's state, sample count and last samples inside the Verilated logic, to record which search frames decided their bit and how. The DCO starts when `dco_en` rises, at a given start phase, and runs on while the divider is held. The divider is released on the rising reference edge where `div_run` is first seen high: it counts from the first DCO edge after `restart_delay_ps`, so its first edge comes N DCO periods later, late by the release delay plus up to one DCO period. The detector is a tri-state phase-frequency detector with an output latch. A pair of edges sets the latch by their order, a pair still open at the sample gives the order of the edge that opened it, and `div_run` low clears it. A fast DCO therefore reads early however many cycles it has gained, as the search needs.
+The table form runs the logic with its defaults, the cold start, and takes f from a DCO table (section 3) for every band, coarse and fine code. It reads the search frame's end, agreement, kept bit and proof inside the Verilated logic, to record which search frames decided their bit and how. A frame read late through 28 samples counts as decided slow once a later frame proves it, and as undecided when the logic tests its code again. The DCO starts when `dco_en` rises, at a given start phase, and runs on while the divider is held. The divider is released on the rising reference edge where `div_run` is first seen high: it counts from the first DCO edge after `restart_delay_ps`, so its first edge comes N DCO periods later, late by the release delay plus up to one DCO period. The detector is a tri-state phase-frequency detector with an output latch. A pair of edges sets the latch by their order, a pair still open at the sample gives the order of the edge that opened it, and `div_run` low clears it. A fast DCO therefore reads early however many cycles it has gained, as the search needs.
 
 In both forms each reference cycle runs as follows. On the rising edge the logic is clocked. On the falling edge the detector's decision goes to `bb_late` and the logic is clocked again. A new code reaches the DCO `dac_delay_ns` after that edge. The detector flips at `offset_ps` and keeps its last decision inside a dead zone of `dead_zone_ps` around it. The DCO phase is advanced exactly between events. The ring's phase noise enters only in the jitter run of section 6.
 

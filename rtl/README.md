@@ -54,13 +54,23 @@ A preset start keeps `dco_en` high through reset, because the transistor benches
 
 `dco_en` is low in reset and rises on the rising edge that ends the reset synchroniser. The logic then waits POWER_UP_CYCLES reference cycles (1 µs) for the bias and ring to start, with `div_run` low.
 
-The search is a successive approximation over the 9-bit word {band, coarse}, MSB first, with fine at 16 during every trial. Each bit takes one frame of 33 reference cycles, as follows. The trial code is loaded with `div_run` low, which clears the detector and holds the divider, and held for 4 cycles to settle. `div_run` then rises on a reference edge, the decision of the half cycle before the first divided edge is skipped, and 28 decisions are taken. The bit is kept when the last 4 agree on late (DCO slow) and cleared when they agree on early. Otherwise the frame repeats, at most twice, and after the last repeat the latest decision stands, because the trial then lies within the detector's resolution of the target. The divider is then restarted on a reference edge with the end code and fine at 16, and the fine loop starts in the acquisition gear.
+The search is a successive approximation over the 9-bit word {band, coarse}, MSB first, with fine at 16 during every trial. Each bit takes one frame, as follows. The trial code is loaded with `div_run` low, which clears the detector and holds the divider, and held for 4 cycles to settle. `div_run` then rises on a reference edge, the decision of the half cycle before the first divided edge is skipped, and decisions are taken until one of the rules below ends the frame. After the search the divider is restarted in the same way with the end code and fine at 16, and the fine loop starts in the acquisition gear.
 
-Trials run at fine 16 rather than at the bottom of the fine range, because the restart leaves the divided clock late by the release delay and up to one DCO period. A trial fast by less than that offset over 25 cycles reads slow, which at 720 MHz at tt is up to about 15 fine units (0.9 of a coarse step). Testing at the centre of the fine range puts the target within about 15 units of the fine loop's start either way.
+| Decisions taken | Condition | Answer |
+|---|---|---|
+| 4 or more | the last 4 early | fast, bit cleared |
+| 28 | all late | bit kept without proof |
+| 28 or more | the last 4 late after an early one | slow, bit kept |
+| 64, long frame only | all late | slow, bit kept |
+| 67 | none of the above | the frame repeats, at most twice, then the latest decision stands |
+
+The restart leaves the divided clock late by the release delay and up to one DCO period, 0.3 to 1.7 ns at 720 MHz. An early decision therefore proves the trial fast, and a trial far off ends its frame after 9 cycles. A trial read late through 28 samples is slow, or fast by less than that offset over 28 cycles, which is up to 0.24 % of f at 720 MHz and about one coarse step at tt. Its bit is kept without proof. A later trial of the same search is at least one code faster, so when it also reads late through 28 samples the kept bit is proven slow. The last bit kept without proof belongs to the end code, which is then tested again in a long frame of up to 64 samples. That frame resolves 0.106 % of f from a start 1.7 ns late, which is 0.45 of the 0.235 % step near 720 MHz at tt and about 0.7 of the 0.15 % step in band 7 at ss and 125 °C. If the long frame reads fast, the end code moves one code down inside its band. At coarse 0 it stays, because the code below lies in the band below and is faster where the bands overlap, and the edge search then looks there. The frame at an end of the range that decides `cal_fail` is also long.
+
+A frame thus takes 9 to 72 reference cycles, and a search usually takes one long frame more than its bits, two where the edge search runs. The logic bench checks that every decided frame half a coarse step or more off its target decides right. Trials run at fine 16, the fine loop's start code, so the target lies within the fine range of the end code.
 
 Bands overlap by only a few coarse steps (4.1 to 7.2 at tt, 27 °C), so a target near a band end could sit at coarse 0 to 3 of one band. When the search ends within 8 codes of a band's end, the quarter of the adjacent band next to the shared edge (coarse 48 to 63 of the band below, 0 to 15 of the band above) is searched in 4 more frames, and the code further from its band's ends is kept.
 
-The cold-start lock time comes from the loop model (helvo_model, section 5). On the DCO table at tt and 27 °C the worst of 128 starts at N = 18 is 20.2 µs: 1 µs of power-up, 9 frames (7.4 µs), 4 edge frames where the target lies near a band end (3.3 µs), repeats, and the fine loop from the search's error of up to about one coarse step. The frames cannot resolve half a coarse step near 720 MHz, where a step is 0.23 to 0.30 % of f at tt and 0.15 % in band 7 at ss and 125 °C, so the search ends up to one or two codes high.
+The cold-start lock time comes from the loop model (helvo_model, section 5). On the DCO table at tt and 27 °C the worst of 128 starts at N = 18 is 18.2 µs. It is made of 1.1 µs of power-up, 6.1 µs for 9 frames and the long frame, 4.7 µs for the edge search and its long frame, and 6.4 µs of fine loop. On the model bench's DCO table at ss the worst of 128 starts is 16.6 µs.
 
 `cal_fail` is set when the search ends at word 0 or 511 and one more frame at that word, with fine at 0 or 32, still asks to move further out. The logic then stops with the divider held and `out_run` low, until reset or a write to N.
 
@@ -76,6 +86,8 @@ The integral holds 8 fractional bits and is reduced to the fine code by a first-
 | carry down when integral < | 3.0 | 5.0 |
 
 The acquisition gear runs from the start of the fine loop until GEAR_CYCLES (48) decisions in a row have come with no run of more than 6 equal decisions. The count starts again after any longer run, because a long run means the phase is still slewing. At the hand-over the integral is set to its mean over the last 8 of those decisions, because the acquisition's quarter-unit steps leave the integral up to half a unit off, which gives tracking runs of about 16. A mean over the last 32 decisions reaches back into the slew and misses by more. In tracking, a run of more than 24 equal decisions starts the acquisition gear again, because the tracking gains would take over 64 decisions to slew a 500 ps phase step at a fine step of 183 ppm. With a threshold of 12 the gears alternated after each hand-over.
+
+After the search the divided clock starts 0.3 ns to one DCO period late, and the acquisition gear slews that out with every decision late. The integral winds up during the slew and then overshoots. At the first change of decision after the search, the integral is therefore set to its midpoint between its start and that decision, with the carries of the slew taken out. The mean code over the slew would also hold the proportional step, and the late start puts it about that step above the target, so the midpoint lands nearer. Over 64 cold starts at N = 18 on the DCO table at tt, this cut the longest time from the start of the fine loop to lock from 372 to 282 reference cycles. A preset start does not do this.
 
 A carry moves coarse by one and the integral by the carry ratio the other way, and starts the acquisition gear again. The ratio is 16 units at reset. After a carry taken in the tracking gear, the next hand-over to tracking measures the step that the carry really made as the difference between the integral at the carry and the mean integral at the hand-over, and this becomes the ratio, limited to 8 to 24 units. A carry taken in acquisition is not measured, because the integral is then still moving towards its target. The band is never changed by a carry, and at coarse 0 and 63 the carry is suppressed and the integral saturates.
 
