@@ -33,12 +33,13 @@ covering test belongs to a part that is still on ``signoff/pending``.
    * - R2
      - serious
      - A stale detector state and the restart offset make the search end one to three codes high.
-     - ``div_run`` clears the detector. The search frame is 28 samples, decided on the last 4.
+     - ``div_run`` clears the detector. The search frame is 28 samples, decided on the last 4 or on 4 early
+       agreeing decisions. A bit read late through its frame stays unproven until a faster trial proves it, and
+       the end code is tested again over up to 64 samples (design notes 1.93).
      - Logic bench (``benches/logic.sh``, closed around the loop model on the tt DCO table), case
-       ``search_trials``: trials 0.25 to 2 and 20 coarse steps fast and slow at 8 start phases. 5 trials between
-       0.5 and 1 step off decide the wrong way, because the restart offset reaches 1.7 ns and a coarse step near
-       720 MHz is only 0.15 to 0.30 % of f (design notes 1.69); the case stays in as a listed miss of row
-       ``logic_bench``. Row ``lock_time`` at ss on the model bench (21.86 µs, missed).
+       ``search_trials``: trials 0.25 to 2 and 20 coarse steps fast and slow at 8 start phases; every frame
+       between 0.5 and 1 step off decides right (design notes, section 7). Row ``lock_time`` at ss on the model
+       bench.
    * - R3
      - serious
      - The fixed-code frequency spread over resistor corner and temperature reaches 2.7 to 3.9 at the crossings,
@@ -210,7 +211,8 @@ Each is listed with what the design does about it now and the test or run that c
        spread across one coarse step and start phases across one DCO period is a rule of the model bench.
      - Loop model sweeps of ±16 units and ±1000 ps lock within 310 cycles (design notes, section 3). The model
        bench's cold start (``helvo_model lock``, 16 targets across a coarse step and 8 start phases on the
-       corner's DCO table) gives 21.86 µs at ss, over the 20 µs of row ``lock_time``.
+       corner's DCO table) gives the worst lock of row ``lock_time`` at ss, 16.56 µs after the search's re-test of
+       its end code and the integral's midpoint start (design notes 1.93 and 1.94).
    * - C4
      - A coarse step of 26 fine units, which the plan allowed, makes the carry land 10 units off, so the loop
        hunts between two coarse codes and sets ``lost``.

@@ -496,7 +496,7 @@ MHz a coarse step is 0.23 to 0.30 % of f at tt and 0.15 % at ss 125 °C, against
 for, so in the logic bench 19 of 112 frames between 0.5 and 1 coarse step off decided the wrong way (none at one step
 or more). Trials at fine 16 keep the target inside the fine range after the search in 80 of 80 cases, so the loop
 still locks, but slower. Frames of 40 or 56 samples on the last bits resolved more and made the worst lock slower.
-It is open (``logic_bench``, ``lock_time``).
+Note 1.93 gives the rule that replaced the plain frame.
 
 1.70 Tracking run over a phase step
 -----------------------------------
@@ -697,6 +697,27 @@ of wire, more than its own gate and drain load. At a tune current of 600 µA the
 against 642 to 717 MHz for the schematic, 0.36 at −40 °C and 0.40 at 125 °C, below the 0.45 to 0.8 expected, and
 the DCO would no longer reach 720 MHz. Moving each node's devices next to the bus brought the wire from 50 to 44 fF
 only. The ring needs a compact floorplan with node wires well under 20 µm.
+
+1.93 Search frames that cannot see a late start
+-----------------------------------------------
+
+After the late restart, a slow trial reads late through its whole frame exactly as a trial up to a coarse step fast
+does (note 1.69). Carrying every such frame on to 64 samples without a restart decided every trial right, but every
+slow trial then paid the long frame and the worst cold start rose to 26.2 µs; ending a frame as soon as four early
+decisions agree brought it to 22.3 µs. A bit read late through its 28 samples now stays unproven until a later trial
+at least one code faster also reads late, and only the search's end code is tested again, in one frame of up to 64
+samples (67, so that four agreeing decisions can still arrive after a late crossing). A first try moved a re-test at
+coarse 0 that read fast into the band below, whose overlapping codes are faster, and N = 15 never locked; at coarse 0
+the code now stays and the edge search finds the code in the band below.
+
+1.94 Acquisition integral wound up by the restart
+-------------------------------------------------
+
+The restart leaves the divided clock up to 1.7 ns late, and the acquisition integral winds up while the fine loop
+slews it out, so a target above the start code took up to 372 reference cycles to lock. At the fine loop's first
+change of decision after the search the integral is now set to its midpoint between its start and that point, with
+the carries taken out (without that the worst slews, which carry, gained nothing). The worst cold start fell from
+20.16 to 18.24 µs at tt. The logic grew from 1,789 to 2,085 cells.
 
 2. Closed-loop attempts
 =======================
@@ -940,10 +961,16 @@ across one period (``helvo_model lock``). The attempts are listed below. The fir
    * - 6
      - attempt 4 on the ss 125 °C table of the model bench (fine step 95 ppm)
      - 21.86
+   * - 7
+     - a bit read late through its 28 samples stays unproven until a faster trial proves it, and only the search's
+       end code is tested again over up to 64 samples (note 1.93)
+     - 20.16 at tt, 20.14 at ss
+   * - 8
+     - attempt 7, and the integral set to its midpoint at the fine loop's first change of decision (note 1.94)
+     - 18.24 at tt, 16.56 at ss
 
-The logic bench's ``cold_sweep`` (every N from 12 to 18) reads 20.06 and 20.64 µs at N = 15 on the typical table.
-At ss the fine step is a third of the plan's, so the acquisition gear slews the restart offset of up to 1.7 ns at
-about 10 ps a cycle. The row stays open.
+The last row at ss is the model bench's run at ss (``signoff sim``, 191 s); over 768 targets and phases its worst is
+17.66 µs against 24.59 µs before attempt 7.
 
 6. Crossing runs
 ================
@@ -990,3 +1017,49 @@ because ``tunep`` drops to 0.57 V at 1.28 mA and squeezes the DAC units; a large
 mirror ratio and is not made (``coarse_step_crossing``). The feedback divider's bench (18.6 CPU-minutes at tt, 3.2 GHz
 without error) was not run at the crossings, and the crossings were not rerun through ``signoff sim`` after the
 fixes.
+
+7. Logic bench attempts
+=======================
+
+The logic bench (reset test and 12 cases closed around the loop model on the typical DCO table) was run against the
+``logic_bench`` row (no failed check) after each change to the search, as listed below. The worst cold start is
+``helvo_model lock`` on the same table (128 targets and start phases).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Failed checks
+     - Wrong frames, 0.5 to 1 step off (of 112)
+     - Worst cold start (µs)
+   * - 1
+     - the plan's frame: 28 samples, the last 4 agreeing, at most two repeats
+     - 7
+     - 19
+     - 20.21
+   * - 2
+     - a frame late through all 28 samples goes on to 64 samples without a restart
+     - 216
+     - 0
+     - 26.19
+   * - 3
+     - attempt 2, and a frame ends fast as soon as 4 early decisions agree
+     - 112
+     - 0
+     - 22.31
+   * - 4
+     - a bit read late through 28 samples stays unproven, and only the end code is tested again (note 1.93)
+     - 1
+     - 0
+     - 20.16
+   * - 5
+     - attempt 4, and the integral's midpoint at the first change of decision (note 1.94)
+     - 0
+     - 0
+     - 18.24
+
+On the ss table of the model bench the same cases give 3 failed checks against 73 before attempt 4: the two
+temperature ramps' carry-ratio checks, which failed before as well, and one cold start at N = 12 that is phase-locked
+by cycle 440 but declared locked only at cycle 1543, because runs of more than 6 equal decisions keep restarting the
+lock count at ss's small fine gain. The bench runs on the typical table only, so these stay outside its row.
