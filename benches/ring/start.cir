@@ -3,7 +3,8 @@
 * start.cir : DCO ring start from power-down
 * ============================================================================
 
-.include $ROOT/benches/lib/phase_load.spice
+.include $ROOT/benches/phases/pdiv_load.spice
+.include $ROOT/benches/ring/ring_load.spice
 
 * ---------------------------------------------------------------- run
 .param i_tune = 600u
@@ -26,29 +27,17 @@ Ren      en_s     en_r  1k
 Xden     en_r     0 0 vdd vdd en  sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------- tune lines
-* The DAC's sum is an NMOS mirror, so that it falls out of saturation
-* rather than forcing a current while the tune switch is open.
 Iref     vdd      iref  {i_tune}
 XMr      iref     iref  0  0  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  m=4
 XMs      isum     iref  0  0  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58  m=4
-Xtune    isum     idump en tunep tunen vdd_dco 0 helvo_tune
+Xfeed    isum     en tunep tunen vdd_dco 0  ring_tune_feed
 Cw_isum  isum     0  20f  $ wire load, estimate
-Cw_idump idump    0  20f  $ wire load, estimate
 Cw_tunep tunep    0  10f  $ wire load, estimate
 Cw_tunen tunen    0  10f  $ wire load, estimate
 
 * ---------------------------------------------------------------- ring and its loads
 Xring    tunep tunen en p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd_dco 0 helvo_ring
-Xload    p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd 0 helvo_phase_load
-Cw_p0    p0   0  5f   $ wire load, estimate
-Cw_p1    p1   0  5f   $ wire load, estimate
-Cw_p2    p2   0  5f   $ wire load, estimate
-Cw_p3    p3   0  5f   $ wire load, estimate
-Cw_p4    p4   0  5f   $ wire load, estimate
-Cw_p5    p5   0  5f   $ wire load, estimate
-Cw_p6    p6   0  5f   $ wire load, estimate
-Cw_p7    p7   0  5f   $ wire load, estimate
-Cw_pdiv  pdiv 0  10f  $ wire load, estimate
+Xload    p0 p1 p2 p3 p4 p5 p6 p7 pdiv vdd 0 ring_load
 
 .control
 set num_threads=1
