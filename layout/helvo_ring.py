@@ -199,7 +199,9 @@ def stack_height(devices):
 
 
 # ---------------------------------------------------------------- floorplan
-tiles = [ring_tile(node) for node in NODES] + [enable_tile()]
+# Tile order keeps each node within five tiles of its partner and next stage.
+ORDER = ["a0", "b0", "a1", "b1", "a3", "b3", "a2", "b2"]
+tiles = [ring_tile(node) for node in ORDER] + [enable_tile()]
 nmos_height = max(stack_height(t[2]) for t in tiles)
 pmos_height = max(stack_height(t[3]) for t in tiles)
 
@@ -222,7 +224,35 @@ ring_gap = 1.0
 ptap_bottom = 0.0
 nmos_base = ptap_bottom + TAP + ring_gap + 0.6
 ptap_top = nmos_base + nmos_height + ring_gap - DEVICE_GAP - 0.55 + 0.55
-bus_lines = ["vss"] + NODES + ["vss"]
+# Each node line spans only the tiles that it reaches, and lines that don't
+# overlap share a row, which shortens every vertical track.
+spans = {node: [] for node in NODES}
+tile_x = 0.0
+for (nets, track_roles, nmos, pmos), tile_width in zip(tiles, tile_widths):
+    for role, offset in zip(track_roles, track_offsets(track_roles)[0]):
+        if role in ("out", "in", "other"):
+            spans[nets[role]].append(tile_x + TRACK_START + offset)
+    tile_x += tile_width
+# Shorter lines are stretched to the longest, so that every node carries the
+# same wire and the phases stay evenly spaced.
+longest = max(max(x) - min(x) for x in spans.values())
+extent = {}
+for node, x in spans.items():
+    middle = (min(x) + max(x)) / 2
+    low = min(max(middle - longest / 2, -TAP), width - longest)
+    extent[node] = (low - 0.3, low + longest + 0.3)
+rows, row_of = [], {}
+for node in sorted(NODES, key=lambda n: extent[n][0]):
+    low, high = extent[node]
+    for index, end in enumerate(rows):
+        if low - end >= 0.4:
+            rows[index] = high
+            row_of[node] = index
+            break
+    else:
+        rows.append(high)
+        row_of[node] = len(rows) - 1
+bus_lines = ["vss"] + ["row%d" % i for i in range(len(rows))] + ["vss"]
 bus_base = ptap_top + TAP + 1.0
 bus_y = [bus_base + i * BUS_PITCH for i in range(len(bus_lines))]
 nwell_bottom = bus_y[-1] + 1.0
@@ -274,7 +304,7 @@ for (nets, track_roles, nmos, pmos), tile_width in zip(tiles, tile_widths):
     for role in ("out", "in", "other"):
         if role in nets:
             net = nets[role]
-            y = bus_y[bus_lines.index(net, 1)]
+            y = bus_y[1 + row_of[net]]
             square("via2", track_x[net], y, 0.2)
             reach[net].append(y)
 
@@ -337,11 +367,16 @@ for net, y in globals_y.items():
     rect("met3", left, y - size / 2, right, y + size / 2)
     if net != "en_n":
         label("met3", left + 0.3, y, net, min(size, 0.3))
-for net, y in zip(bus_lines, bus_y):
+for y in bus_y[0], bus_y[-1]:
     rect("met3", left, y - BUS / 2, right, y + BUS / 2)
+for node in NODES:
+    y = bus_y[1 + row_of[node]]
+    rect("met3", extent[node][0], y - BUS / 2, extent[node][1], y + BUS / 2)
 
 rect("bound", left - 0.4, ptap_bottom - 0.2, right + 0.4, nwell_top)
 
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/helvo_ring.gds"
 layout.write(output)
 print("helvo_ring: %.2f x %.2f um -> %s" % (right - left + 0.8, nwell_top - ptap_bottom + 0.2, output))
+for node in NODES:
+    print("  %s line %.1f um, row %d" % (node, extent[node][1] - extent[node][0], row_of[node]))
