@@ -7,6 +7,8 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 SIGNOFF  := signoff
 CONFIG   := signoff/helvo.toml
+RING     := signoff/dco_ring.toml
+PYTHON_EXE ?= $(error PYTHON_EXE is not set: it names the Python that has the klayout module)
 CORNER   ?= tt
 # One bench run a core, six at most: eight copies of one DC sweep on eight
 # cores each took 1.47 times the CPU time of one alone, six 1.26 times, and
@@ -29,16 +31,18 @@ setup:
 # ---------------------------------------------------------------- tests and sign-off
 test: meas-test model-test rtl-check
 
-signoff: all
+signoff: all ring-layout
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(RING)
 
 pending:
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
-check: all test
+check: all test ring-layout
 	$(MAKE) --no-print-directory pending
 	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(RING)
 
 # ---------------------------------------------------------------- single benches at tt
 loop-tt: all

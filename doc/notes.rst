@@ -696,7 +696,18 @@ The first drawing puts the eight tiles on one 124.7 µm node bus on metal 3, and
 of wire, more than its own gate and drain load. At a tune current of 600 µA the extracted ring ran 257 MHz at tt
 against 642 to 717 MHz for the schematic, 0.36 at −40 °C and 0.40 at 125 °C, below the 0.45 to 0.8 expected, and
 the DCO would no longer reach 720 MHz. Moving each node's devices next to the bus brought the wire from 50 to 44 fF
-only. The ring needs a compact floorplan with node wires well under 20 µm.
+only. Ordering the tiles a0 b0 a1 b1 a3 b3 a2 b2 and cutting each node line to one equal 70.1 µm span brought the
+nodes to 33.3 to 33.8 fF and the ratio to 0.42 at −40 °C and 0.46 at 125 °C (297 to 304 MHz). In one row of tiles
+some node always reaches five tiles, so the ring needs a compact floorplan, its eight cores around a short loop with
+node wires well under 20 µm.
+
+1.95 Ring start bench with schematic blocks
+-------------------------------------------
+
+Sign-off refused the ring's start row while its bench held the tune block and the next stages as schematics, because
+those blocks have no layout. The bench now holds the ring alone, with the tune block's diode pair and each phase's
+next-stage gates drawn from kit devices in ``benches/ring/ring_load.spice``. The tune feed keeps the enable switch:
+without it the 600 µA sink fought the ring's tune clamps in power-down.
 
 1.93 Search frames that cannot see a late start
 -----------------------------------------------

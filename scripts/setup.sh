@@ -20,7 +20,7 @@ fi
 # ngspice, Verilator, Yosys, Icarus and signoff come with the machine image, not
 # from a registry, so a missing one stops the set-up here.
 status=0
-for tool in ngspice verilator yosys iverilog signoff gnuplot; do
+for tool in ngspice verilator yosys iverilog signoff gnuplot magic netgen; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not installed" >&2
         status=1
@@ -28,6 +28,10 @@ for tool in ngspice verilator yosys iverilog signoff gnuplot; do
 done
 if [[ -z "${PDK_ROOT:-}" || ! -d "${PDK_ROOT}/sky130A" ]]; then
     echo "setup: PDK_ROOT does not hold sky130A" >&2
+    status=1
+fi
+if ! "${PYTHON_EXE:-python3}" -c "import klayout.db" 2>/dev/null; then
+    echo "setup: PYTHON_EXE does not name a Python with the klayout module" >&2
     status=1
 fi
 [[ -f /usr/local/share/ngspice/scripts/vlnggen ]] || { echo "setup: ngspice's vlnggen script is missing" >&2; status=1; }
