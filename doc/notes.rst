@@ -701,14 +701,6 @@ nodes to 33.3 to 33.8 fF and the ratio to 0.42 at −40 °C and 0.46 at 125 °C 
 some node always reaches five tiles, so the ring needs a compact floorplan, its eight cores around a short loop with
 node wires well under 20 µm.
 
-1.95 Ring start bench with schematic blocks
--------------------------------------------
-
-Sign-off refused the ring's start row while its bench held the tune block and the next stages as schematics, because
-those blocks have no layout. The bench now holds the ring alone, with the tune block's diode pair and each phase's
-next-stage gates drawn from kit devices in ``benches/ring/ring_load.spice``. The tune feed keeps the enable switch:
-without it the 600 µA sink fought the ring's tune clamps in power-down.
-
 1.93 Search frames that cannot see a late start
 -----------------------------------------------
 
@@ -729,6 +721,14 @@ slews it out, so a target above the start code took up to 372 reference cycles t
 change of decision after the search the integral is now set to its midpoint between its start and that point, with
 the carries taken out (without that the worst slews, which carry, gained nothing). The worst cold start fell from
 20.16 to 18.24 µs at tt. The logic grew from 1,789 to 2,085 cells.
+
+1.95 Ring start bench with schematic blocks
+-------------------------------------------
+
+Sign-off refused the ring's start row while its bench held the tune block and the next stages as schematics, because
+those blocks have no layout. The bench now holds the ring alone, with the tune block's diode pair and each phase's
+next-stage gates drawn from kit devices in ``benches/ring/ring_load.spice``. The tune feed keeps the enable switch:
+without it the 600 µA sink fought the ring's tune clamps in power-down.
 
 2. Closed-loop attempts
 =======================
