@@ -31,9 +31,10 @@ in quarter-period steps, changeable at any output cycle. A plain even divider on
 ## Results
 
 Every analog block is a hand-written SPICE subcircuit on the SKY130 PDK, and the loop logic is SystemVerilog,
-co-simulated in ngspice through d_cosim. No layout is drawn yet, so every transistor figure below comes from the
-schematic. The figures come from one run of `.ci/run` on a clean clone of this release (`signoff run` on
-`signoff/helvo.toml`), unless the run named beside them says otherwise. Its wall and CPU time are given at the end of
+co-simulated in ngspice through d_cosim. The DCO ring is drawn and signed on its own (`signoff/dco_ring.toml`), but
+its extracted netlist does not yet replace the schematic in `signoff/helvo.toml`, so every transistor figure of the
+loop below comes from the schematic. The figures come from one run of `.ci/run` on a clean clone of this release
+(`signoff run` on `signoff/helvo.toml` and `signoff/dco_ring.toml`), unless the run named beside them says otherwise. Its wall and CPU time are given at the end of
 this section. Rows still open are listed in `signoff/pending` with their reasons.
 
 The figures are summarised in the table below.
@@ -47,18 +48,21 @@ The figures are summarised in the table below.
 | DCO, fine step, every code | at most 290.5 ppm of f (ff −40 °C) | 300 ppm | `dco` bench (schematic) |
 | Bias start, gate lines at 90 % after `dco_en` | 32 to 105.1 ns | 100 ns | `dco` bench (schematic) |
 | DAC settling at band 0 | 5.1 to 6.0 ns at −40 °C, 25 to 33 ns at 125 °C | 5 ns at ss −40 °C | `dco` bench (schematic) |
-| Eight-phase spacing error at 720 MHz, 20 mismatch samples at tt | at most 6.26 ps rms | ≤ 8 ps every sample | `phases` bench (schematic, mismatch) |
+| Eight-phase spacing error at 720 MHz, 20 mismatch samples at tt | at most 6.28 ps rms | ≤ 8 ps every sample | `phases` bench (schematic, mismatch) |
 | Coarse step over the same samples | 13.52 to 18.94 fine steps | 12 to 20 | `make phases-steps`: the `phases` bench with each sample's full DAC table, outside CI (schematic, mismatch) |
 | Shortest output period after changes between ratios 3 and 11 | 24 eighths at tt, ss and ff | ≥ 24 | `divider` bench, default run (schematic) |
 | Output duty over all 33 ratios and the fallback ratios | 49.78 to 51.34 % at tt, 49.94 to 51.34 % at ss, every ratio right; ff not run | 47 to 53 % | `make divider-sweep` at tt and ss, one-hot select (schematic) |
-| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 2.61, ss 0.52, ff 0.73 ppm, lock after 147, 190 and 151 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the DCO measured at the corner; detector on transistors; logic through d_cosim |
+| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 1.67, ss 7.77, ff 8.01 ppm, lock after 146, 171 and 148 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the DCO measured at the corner; detector on transistors; logic through d_cosim |
 | Bang-bang limit cycle in lock, whole top on transistors | not measured in lock: the run started within 1.4 ps of the settled error but the transistor DCO ran 900 ppm fast, so it slewed 218.85 ps in ten cycles | ≤ 30 ps | `make loop-top CORNER=tt` (schematic, before the bias fixes of design notes 1.85 and 1.86) |
 | Power at ratio 3, whole top on transistors | 5.456 mW, 3.788 mW of it on `vdd_dco`, at 720.6 MHz and not in lock | ≤ 34 mW | the same run |
 | Model against transistors, slew from 500 ps to the first changed decision | 11.82 cycles on transistors, 17.00 in the model (43.9 %) | ≤ 20 % | `make loop-slew CORNER=tt` (schematic and model, before the bias fixes) |
-| Integrated jitter at 720 MHz, 10 kHz to 20 MHz, an estimate | 7.90 ps rms: ring 7.82 ps, limit cycle and delta-sigma 1.15 ps | ≤ 15 ps | `model` bench at tt: model with the ring's phase noise from its impulse sensitivity and `.noise` (schematic) |
-| Cold-start lock at N = 18, worst of 128 targets and start phases | 23.41 µs at ss, 20.61 µs at tt | ≤ 20 µs at ss | `model` bench: model on the DCO table measured at the corner (model) |
-| Logic bench | 12 cases, 7 failed checks (search trials between 0.5 and 1 coarse step, two cold starts at N = 15) | 0 failed, ≥ 6 cases | `logic` bench: logic in the loop model (model) |
+| Integrated jitter at 720 MHz, 10 kHz to 20 MHz, an estimate | 7.83 ps rms: ring 7.75 ps, limit cycle and delta-sigma 1.15 ps | ≤ 15 ps | `model` bench at tt: model with the ring's phase noise from its impulse sensitivity and `.noise` (schematic) |
+| Cold-start lock at N = 18, worst of 128 targets and start phases | 16.69 µs at ss, 16.54 µs at tt | ≤ 20 µs at ss | `model` bench: model on the DCO table measured at the corner (model) |
+| Logic bench | 12 cases, 0 failed checks | 0 failed, ≥ 6 cases | `logic` bench: logic in the loop model (model) |
 | Reset test of the logic | 0 unknown output bits | 0 | `logic` bench (Icarus) |
+| DCO ring layout, checks | no DRC error (Magic and KLayout), LVS match of 130 devices, 1490 fF of wiring | 0 errors, match | `signoff/dco_ring.toml` (extracted layout) |
+| Ring start from power-down, ring alone | 7.76 to 10.06 ns at tt, ss, ff, −40 and 125 °C | ≤ 20 ns | `ring` bench of `signoff/dco_ring.toml` (extracted layout) |
+| Extracted ring against its schematic, tt, 600 µA tune current | 0.42 at −40 °C, 0.46 at 125 °C (304.3 and 297.0 MHz) | — | `ring` bench, scratch runs outside CI (extracted layout and schematic) |
 
 The duty figures come from the whole divider sweep, which takes about 65 CPU-minutes a corner and runs outside CI.
 The whole-top and slew runs take 54 and 34 CPU-minutes at tt and run outside CI too. The decks with the logic on
@@ -66,10 +70,10 @@ transistors run the DCO 530 to 900 ppm faster than the gain runs that place thei
 the state it was meant to, and the cause is open (design notes, section 2). Random jitter is an estimate from the
 schematic's device noise.
 
-The CI run (commit 4561162 on a clean clone, with an empty home folder) took 23 min 24 s of wall time and 105 min
-10 s of CPU time on eight cores with six sign-off jobs, within the 150 CPU-minutes that CI may use. The phases bench
-took 39 to 66 s a sample, dco 148 to 324 s a run, divider 308 to 458 s, loop 421 to 608 s and model 152 s at ss and
-490 s at tt. The phases, loop and divider benches aim their DCO transients from a sparse DC sweep, and the coarse
+The CI run (commit 98557c7 on a clean clone, with an empty home folder) took 24 min 49 s of wall time and 115 min
+48 s of CPU time on eight cores with six sign-off jobs, within the 150 CPU-minutes that CI may use. The phases bench
+took 48 to 77 s a sample, dco 137 to 367 s a run, divider 341 to 519 s, loop 454 to 661 s and model 159 s at ss and
+498 s at tt. The phases, loop and divider benches aim their DCO transients from a sparse DC sweep, and the coarse
 steps over the mismatch run, which need each sample's full DAC table, come from `make phases-steps` (design notes
 1.89).
 
@@ -84,6 +88,11 @@ tt, all from the CI run named above, are plotted below.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
+The drawn ring (`make ring-layout`, `make ring-png`) is shown below. Its node lines are still 70 µm long and carry
+about 34 fF each, so a compact redraw is open (design notes 1.92).
+
+![DCO ring layout](doc/img/helvo_ring.png)
+
 ## Layout of the repository
 
 The project's folders are listed below.
@@ -95,14 +104,16 @@ The project's folders are listed below.
 | `benches/` | the command benches that `signoff` runs (`dco`, `phases`, `divider`, `loop`, `model`, `logic`), the ring noise runs of the model bench (`benches/noise/`), the characterisation benches (`pfd`, `fbdiv`) on their own configuration `benches/sweeps.toml`, and the shared phase load and logic wrapper in `benches/lib/` |
 | `meas/` | the C++17 measurement tool `helvo_meas` and its tests |
 | `model/` | the event-driven C++17 loop model around the Verilated logic (preset and cold-start forms, ring noise), and its tests |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`helvo.toml`, and `dco_ring.toml` for the drawn ring), the locked limits and the pending list |
+| `layout/` | the DCO ring's layout script (`klayout.db`) and its picture script |
 | `doc/` | design notes, the design review record and plots |
 | `tests/cases/` | test inputs written for the project |
 
 ## Set-up and use
 
 Helvo needs the tools of this machine image: ngspice 45 with its `vlnggen` script, Verilator, Yosys, Icarus
-Verilog, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Its last line is the
+Verilog, Magic, Netgen, the SKY130 PDK under `$PDK_ROOT`, a Python with the `klayout` module named by `$PYTHON_EXE`,
+and `signoff`, the project's sign-off command. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`,
 which CI prints. `scripts/setup.sh` installs the Debian packages that the build and the plots use and checks for the
 rest.
@@ -128,6 +139,7 @@ The runs below stay out of CI because of their cost, and their results are recor
 | `make loop-full CORNER=tt` | the whole loop core on transistors from the preset error |
 | `make divider-sweep CORNER=tt` | every ratio, the fallback ratios, and the ratio, level and mode changes |
 | `make dco-sweep` | a transient of every band and coarse end code at tt and 125 °C |
+| `make ring-layout`, `make ring-png` | the DCO ring's GDS in `build/gds/`, and its picture |
 | `make phases-steps` | the phases bench with each mismatch sample's full DAC table, which prints the coarse steps over the mismatch run |
 | `make crossings` | the detector, DCO, divider and loop benches at the crossed corners of `benches/crossings.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make pfd-char`, `make fbdiv-sweep` | the detector's dead zone and offset, and the feedback divider up to 3.2 GHz, at every corner |
