@@ -730,6 +730,19 @@ those blocks have no layout. The bench now holds the ring alone, with the tune b
 next-stage gates drawn from kit devices in ``benches/ring/ring_load.spice``. The tune feed keeps the enable switch:
 without it the 600 µA sink fought the ring's tune clamps in power-down.
 
+1.96 Ring frequency against the time step
+-----------------------------------------
+
+Scratch runs at tt of the loop bench's gain deck and slew deck at one code found the DCO offset between them (section
+2). At the loop decks' 27.3 ps step, about 51 steps a period, the trapezoidal rule runs the ring about 2000 ppm slow,
+and the logic's bridges shorten the steps of the slew and whole-top decks, so their DCO ran 550 ppm faster than the
+gain runs. At 9.1 ps both decks take every step at the limit and agree within 1 ppm, and the gain runs then read
+718.52 MHz at coarse 55, fine 0 against 717.37 MHz at 27.3 ps. The gain runs' 4 to 12 ns window also read 90 ppm under
+the mean over one divided period, over which the feedback divider's load repeats. The finer step triples the cost of
+every transistor loop deck, which CI's loop bench cannot carry as it stands, so the loop bench keeps 27.3 ps for now
+(``loop_dco_offset``). The other benches' transients run at about 50 steps a period as well and read the ring slow by
+a similar share.
+
 2. Closed-loop attempts
 =======================
 
