@@ -67,8 +67,8 @@ The figures are summarised in the table below.
 The duty figures come from the whole divider sweep, which takes about 65 CPU-minutes a corner and runs outside CI.
 The whole-top and slew runs take 54 and 34 CPU-minutes at tt and run outside CI too. The decks with the logic on
 transistors run the DCO 530 to 900 ppm faster than the gain runs that place their start, so neither started in
-the state it was meant to, and the cause is open (design notes, section 2). Random jitter is an estimate from the
-schematic's device noise.
+the state it was meant to. The cause is the loop decks' 27.3 ps time step, at which the logic's bridges shorten the
+steps of those decks alone (design notes 1.96). Random jitter is an estimate from the schematic's device noise.
 
 The CI run (commit 98557c7 on a clean clone, with an empty home folder) took 24 min 49 s of wall time and 115 min
 48 s of CPU time on eight cores with six sign-off jobs, within the 150 CPU-minutes that CI may use. The phases bench
