@@ -6,8 +6,8 @@
 * The one-third cross-coupled inverter shares the starved rails of the main
 * inverter, so the latch strength follows the tune current.
 .subckt helvo_ring_half in other out tunep tunen vdd_dco vss
-XMps    rp       tunep    vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8_lvt  w=12.6  l=0.35 ad=3.654  as=3.654  pd=25.78  ps=25.78  m=1  $ 2x tune diode current
-XMns    rn       tunen    vss      vss      sky130_fd_pr__nfet_01v8      w=6.3   l=0.35 ad=1.827  as=1.827  pd=13.18  ps=13.18  m=1  $ 4x NMOS diode current
+XMps    rp       tunep    vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8_lvt  w=25.2  l=0.35 ad=7.308  as=7.308  pd=50.98  ps=50.98  m=1  $ half the tune diode; wide, so rp holds up at the top code
+XMns    rn       tunen    vss      vss      sky130_fd_pr__nfet_01v8      w=12.6  l=0.35 ad=3.654  as=3.654  pd=25.78  ps=25.78  m=1  $ 2x NMOS diode current
 XMpi    out      in       rp       vdd_dco  sky130_fd_pr__pfet_01v8_lvt  w=4.5   l=0.35 ad=1.305  as=1.305  pd=9.58   ps=9.58   m=1  $ lvt minimum, over 2x Lmin
 XMni    out      in       rn       vss      sky130_fd_pr__nfet_01v8_lvt  w=2.25  l=0.15 ad=0.6525 as=0.6525 pd=5.08   ps=5.08   m=1  $ Lmin, 2x Lmin is too slow at ss 125 C
 XMpx    out      other    rp       vdd_dco  sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=0.35 ad=0.435  as=0.435  pd=3.58   ps=3.58   m=1
