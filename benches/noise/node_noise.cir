@@ -4,7 +4,7 @@
 * ============================================================================
 
 .include header.spice
-.include netlist.spice
+.include half_stage.spice
 
 * ---------------------------------------------------------------- run
 * bias.spice composes the vectors v_in, v_other, v_out, v_tunep and v_tunen,

@@ -71,9 +71,14 @@ dco_run "$kicked" isf.cir
     --bias-out "$work/bias.spice" >"$work/isf_figures.txt" || fail "no impulse sensitivity"
 
 # ---------------------------------------------------------------- node noise
+# The extracted ring is flat, so the half stage comes from the schematic,
+# and its device noise is the schematic's.
 noise=$work/node_noise
 dco_folder "$noise"
 cp "$work/bias.spice" "$dco_root/benches/noise/node_noise.cir" "$noise/"
+awk '/^\.subckt helvo_ring_half /, /^\.ends helvo_ring_half/' "$dco_root/spice/helvo_ring.spice" \
+    >"$noise/half_stage.spice"
+grep -q '^\.ends helvo_ring_half' "$noise/half_stage.spice" || fail "no half stage in spice/helvo_ring.spice"
 rm -f "$noise/noise.txt"
 dco_run "$noise" node_noise.cir
 "$meas" phasenoise "$work/isf_table.txt" --noise "$noise/noise.txt" --nodes "$nodes" \
