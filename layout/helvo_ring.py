@@ -29,19 +29,56 @@ LABELS = {"met2": (69, 5), "met3": (70, 5)}
 PINS   = {"met2": (69, 16), "met3": (70, 16)}
 
 # ---------------------------------------------------------------- dimensions
-SD          = 0.29   # source and drain length, as the schematic's ad and pd
-LICON       = 0.17
-LICON_PITCH = 0.34
-STUB        = 0.26   # first-metal stub, via enclosure 0.055 across
-TRACK       = 0.30   # second-metal track, via2 enclosure 0.05 across
-TRACK_PITCH = 0.50
-BUS         = 0.40
-BUS_PITCH   = 1.20
-NODE_PITCH  = 1.00   # node tracks keep clear of their neighbours
-DEVICE_GAP  = 0.30
-TAP         = 0.50
-TILE_LEFT   = 0.60
-TRACK_START = 5.40
+# Core coordinates start at the south-west corner of one stage's core, which
+# sits GAP from both axes of its quadrant. The four stages are copies turned
+# by 90 degrees about the centre.
+GAP         = 0.60
+SD          = 0.29
+PITCH_P     = 0.64           # main island pitch under 0.35 um gates
+CORE_WIDTH  = 10.29
+MAIN_LEFT   = 1.44
+N_TOP       = 1.70
+P_BOTTOM    = 3.60
+BAR         = (1.84, 2.17)   # input bars across the gap
+BAR_Y       = 2.005
+LANE_A      = 2.45           # node a line in the gap
+LANE_B      = 3.20           # node b line in the gap
+SHIELD      = 2.825          # vss track between the two lanes
+BUFFER_TAP  = 0.30           # buffer output via, below the N row
+PTAP        = (-0.55, -0.14)
+NTAP        = (5.90, 6.31)
+RN_RAIL     = 0.30
+RP_RAIL     = 5.40
+INPUT_A     = 2.70           # input contacts on the bars
+INPUT_B     = 7.125
+JOG         = 0.25           # link jogs, either side of the axis
+
+# Periphery rows, north of the core.
+ROW1        = (7.00, 11.20)  # starve PMOS
+ROW1_RAIL   = 6.70
+ROW1_NTAP   = (12.10, 12.51)
+ROW2        = (13.30, 15.40) # starve NMOS
+ROW2_RAIL   = 15.60
+ROW2_PTAP   = (16.05, 16.46)
+ROW3_N_TOP  = 18.50          # buffers and loads
+ROW3_P_BOT  = 20.40
+ROW3_NTAP   = (22.80, 23.21)
+ROW3_BAR    = (18.64, 18.97)
+ROW3_TAP_Y  = 19.45
+
+# Global rings on metal 3, each at its distance from the centre in core
+# coordinates, over the row that it feeds.
+RING_WIDTH  = 0.40
+RINGS = {
+    "tunep":   11.525,
+    "vdd_dco": 12.305,
+    "tunen":   13.005,
+    "vss":     16.255,
+    "en":      16.955,
+    "en_n":    17.655,
+}
+STRAP_VDD   = 10.45
+STRAP_VSS   = 10.95
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -53,330 +90,593 @@ def um(value):
     return int(round(value * 1000))
 
 
-def rect(layer, x0, y0, x1, y1):
-    box = db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
-    top.shapes(layer_index[layer]).insert(box)
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
-def square(layer, cx, cy, size):
-    rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+def mirror(x):
+    return CORE_WIDTH - x
 
 
-def label(layer, x, y, text, width=0.3):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(um(x), um(y))))
-    pin = layout.layer(*PINS[layer])
-    top.shapes(pin).insert(db.Box(um(x - width / 2), um(y - width / 2), um(x + width / 2), um(y + width / 2)))
+# ---------------------------------------------------------------- drawing frame
+# A frame turns core coordinates into the cell's. Ring node wires are tallied
+# by net for the printout.
+tally = {}
 
 
-# ---------------------------------------------------------------- transistor
-# Vertical fingers on one diffusion, gates joined below the diffusion,
-# sources joined on first-layer metal (li) above it, drains joined on metal 1
-# across it. Each terminal ends in a metal-1 stub that runs right to the
-# tile's tracks. Returns the stubs as (net, y, x_left) and the top edge.
-def transistor(x0, y0, w, l, fingers, source, drain, gate, stubs):
-    wf = round(w / fingers, 3)
-    pitch = SD + l
-    width = fingers * l + (fingers + 1) * SD
-    top_edge = y0 + wf
-    rect("diff", x0, y0, x0 + width, top_edge)
+class Frame:
+    def __init__(self, turns):
+        self.trans = db.Trans(turns, False, 0, 0)
 
-    count = int((wf - 0.12 - LICON) / LICON_PITCH + 1e-6) + 1
-    span = count * LICON_PITCH - (LICON_PITCH - LICON)
-    licon_low = y0 + (wf - span) / 2
-    strip_low = min(y0, licon_low - 0.08)
-    strip_high = max(top_edge, licon_low + span + 0.08)
+    def point(self, x, y):
+        return self.trans * db.Point(um(x + GAP), um(y + GAP))
 
-    # source and drain strips
-    bar_low, bar_high = top_edge + 0.25, top_edge + 0.48
-    centers = [x0 + i * pitch + SD / 2 for i in range(fingers + 1)]
-    sources = [c for i, c in enumerate(centers) if i % 2 == 0 or drain == source]
-    drains = [c for i, c in enumerate(centers) if i % 2 == 1 and drain != source]
-    for c in centers:
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        box = db.Box(um(min(x0, x1) + GAP), um(min(y0, y1) + GAP),
+                     um(max(x0, x1) + GAP), um(max(y0, y1) + GAP))
+        top.shapes(layer_index[layer]).insert(box.transformed(self.trans))
+        if net is not None:
+            tally.setdefault(net, 0.0)
+            tally[net] += max(abs(x1 - x0), abs(y1 - y0))
+
+    def square(self, layer, cx, cy, size):
+        self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def label(self, layer, x, y, text, width=0.3):
+        point = self.point(x, y)
+        top.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(point.x, point.y)))
+        half = um(width / 2)
+        top.shapes(layout.layer(*PINS[layer])).insert(
+            db.Box(point.x - half, point.y - half, point.x + half, point.y + half))
+
+    # contacts and via stacks
+    def licons(self, cx, y0, y1):
+        height = y1 - y0
+        count = int((height - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+        span = count * 0.34 - 0.17
+        low = snap(y0 + (height - span) / 2)
         for k in range(count):
-            low = licon_low + k * LICON_PITCH
-            rect("licon", c - LICON / 2, low, c + LICON / 2, low + LICON)
-        high = bar_high if c in sources else strip_high
-        rect("li", c - 0.085, strip_low, c + 0.085, high)
+            self.rect("licon", cx - 0.085, low + k * 0.34, cx + 0.085, low + k * 0.34 + 0.17)
 
-    # sources
-    rect("li", sources[0] - 0.085, bar_low, sources[-1] + 0.085, bar_high)
-    source_y = (bar_low + bar_high) / 2
-    square("mcon", sources[-1], source_y, 0.17)
-    stubs.append((source, source_y, sources[-1] - 0.145))
+    def mcon(self, cx, cy):
+        self.square("mcon", cx, cy, 0.17)
+        self.square("met1", cx, cy, 0.29)
 
-    # drains
-    if drains:
-        drain_y = y0 + wf / 2
-        for c in drains:
-            square("mcon", c, drain_y, 0.17)
-        stubs.append((drain, drain_y, drains[0] - 0.145))
+    def via(self, cx, cy):
+        self.square("met1", cx, cy, 0.32)
+        self.square("via", cx, cy, 0.15)
+        self.square("met2", cx, cy, 0.32)
 
-    # gates
-    gate_y = y0 - 0.365
-    gate_x = x0 + SD + (fingers - 1) * pitch + l / 2
-    for j in range(fingers):
-        left = x0 + SD + j * pitch
-        rect("poly", left, y0 - 0.2, left + l, top_edge + 0.14)
-    rect("poly", min(x0 + SD, gate_x - 0.165), y0 - 0.53,
-         max(x0 + SD + (fingers - 1) * pitch + l, gate_x + 0.165), y0 - 0.2)
-    square("licon", gate_x, gate_y, LICON)
-    rect("npc", gate_x - 0.185, gate_y - 0.185, gate_x + 0.185, gate_y + 0.185)
-    rect("li", gate_x - 0.165, gate_y - 0.115, gate_x + 0.165, gate_y + 0.115)
-    square("mcon", gate_x, gate_y, 0.17)
-    stubs.append((gate, gate_y, gate_x - 0.145))
+    def via2(self, cx, cy):
+        self.square("met2", cx, cy, 0.37)
+        self.square("via2", cx, cy, 0.20)
+        self.square("met3", cx, cy, 0.40)
 
-    return {"x0": x0, "x1": x0 + width, "y0": y0, "y1": top_edge}, top_edge + 0.55
+    def poly_contact(self, cx, cy, left=None, right=None, flat=False):
+        # licon on a poly pad, with its li, mcon and first metal
+        left = cx - 0.135 if left is None else left
+        right = cx + 0.135 if right is None else right
+        self.rect("poly", left, cy - 0.165, right, cy + 0.165)
+        self.square("licon", cx, cy, 0.17)
+        self.rect("npc", cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185)
+        if flat:
+            self.rect("li", cx - 0.165, cy - 0.085, cx + 0.165, cy + 0.085)
+        else:
+            self.rect("li", cx - 0.085, cy - 0.165, cx + 0.085, cy + 0.165)
+        self.mcon(cx, cy)
+
+    def tap(self, x0, x1, y0, y1, implant):
+        self.rect("tap", x0, y0, x1, y1)
+        self.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        cy = (y0 + y1) / 2
+        count = int((x1 - x0 - 0.4) / 0.5) + 1
+        start = snap((x0 + x1) / 2 - (count - 1) * 0.25)
+        for k in range(count):
+            self.square("licon", start + k * 0.5, cy, 0.17)
+        self.rect("li", x0 + 0.04, cy - 0.085, x1 - 0.04, cy + 0.085)
+
+
+def contacted(y0, y1):
+    # li extent over a diffusion's licon column
+    height = y1 - y0
+    count = int((height - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+    span = count * 0.34 - 0.17
+    low = snap(y0 + (height - span) / 2)
+    return low - 0.08, low + span + 0.08
+
+
+# ---------------------------------------------------------------- devices
+# A row of fingers: regions and gates as (left, right), placed on the west
+# half and mirrored onto the east half when asked.
+def fingers(x0, count, gate, flip=False):
+    regions, gates, x = [], [], x0
+    for k in range(count + 1):
+        regions.append((x, x + SD))
+        x += SD
+        if k < count:
+            gates.append((x, x + gate))
+            x += gate
+    if flip:
+        regions = sorted((mirror(r), mirror(l)) for l, r in regions)
+        gates = sorted((mirror(r), mirror(l)) for l, r in gates)
+    return regions, gates
+
+
+def diffusion(f, regions, y0, y1, columns=None):
+    f.rect("diff", regions[0][0], y0, regions[-1][1], y1)
+    for x in columns or [(left + right) / 2 for left, right in regions]:
+        f.licons(x, y0, y1)
+
+
+def strip(f, cx, y0, y1, net=None):
+    f.rect("li", cx - 0.085, y0, cx + 0.085, y1, net)
 
 
 # ---------------------------------------------------------------- netlist
 NODES = ["a0", "b0", "a1", "b1", "a2", "b2", "a3", "b3"]
 BUFFER = {"b0": 0, "a1": 1, "b2": 2, "a3": 3, "a0": 4, "b1": 5, "a2": 6, "b3": 7}
 CLAMP_ON = {"a0", "a2", "b1", "b3"}   # pulled up by en-low, held high in power-down
-GLOBAL_TRACKS = ["en", "en_n", "tunep", "tunen", "vdd_dco", "vss"]
-RING_TRACKS = ["out", "in", "other", "rp", "rn", "m", "p", "d"] + GLOBAL_TRACKS
 
 
-def ring_tile(node):
-    letter, index = node[0], int(node[1])
-    partner = ("b" if letter == "a" else "a") + node[1]
-    if index > 0:
-        feed = letter + str(index - 1)
-    else:
-        feed = ("a3" if letter == "b" else "b3")
-    k = BUFFER[node]
-    nets = {"out": node, "in": feed, "other": partner, "rp": "rp_" + node, "rn": "rn_" + node,
-            "m": "m%d" % k, "p": "p%d" % k, "d": "pdiv" if k == 0 else "d%d" % k}
-    pull_up = "en" if node in CLAMP_ON else "vdd_dco"
-    pull_down = "vss" if node in CLAMP_ON else "en_n"
-    n = nets
-
-    # (source, drain, gate, w, l, fingers, lvt), bottom to top. The devices
-    # on the ring node sit next to the node bus, which keeps the node tracks
-    # short.
-    nmos = [
-        ("vss", "vss", n["d"], 5.46, 0.15, 3, False) if k else None,
-        ("vss", n["d"], n["m"], 1.2, 0.15, 1, False),
-        ("vss", n["p"], n["m"], 1.2, 0.15, 1, False),
-        ("vss", n["rn"], "tunen", 12.6, 0.35, 6, False),
-        ("vss", n["m"], node, 2.0, 0.15, 1, False),
-        ("vss", node, pull_down, 0.42, 0.15, 1, False),
-        (n["rn"], node, n["other"], 0.75, 0.15, 1, True),
-        (n["rn"], node, n["in"], 2.25, 0.15, 1, True),
-    ]
-    pmos = [
-        (n["rp"], node, n["other"], 1.5, 0.35, 1, True),
-        (n["rp"], node, n["in"], 4.5, 0.35, 2, True),
-        ("vdd_dco", node, pull_up, 0.42, 0.15, 1, False),
-        ("vdd_dco", n["m"], node, 4.0, 0.15, 2, False),
-        ("vdd_dco", n["rp"], "tunep", 25.2, 0.35, 12, True),
-        ("vdd_dco", n["p"], n["m"], 2.4, 0.15, 2, False),
-        ("vdd_dco", n["d"], n["m"], 2.4, 0.15, 2, False),
-        ("vdd_dco", "vdd_dco", n["d"], 8.4, 0.15, 4, False) if k else None,
-    ]
-    return nets, RING_TRACKS, nmos, pmos
+def stage_nets(stage):
+    a, b = "a%d" % stage, "b%d" % stage
+    if stage:
+        return a, b, "a%d" % (stage - 1), "b%d" % (stage - 1)
+    return a, b, "b3", "a3"
 
 
-def enable_tile():
-    nets = {name: name for name in GLOBAL_TRACKS}
-    nmos = [
-        ("vss", "en_n", "en", 0.42, 0.15, 1, False),
-        ("vss", "tunen", "en_n", 1.0, 0.15, 1, False),
-    ]
-    pmos = [
-        ("vdd_dco", "en_n", "en", 0.84, 0.15, 1, False),
-        ("vdd_dco", "tunep", "en", 1.0, 0.15, 1, False),
-    ]
-    return nets, GLOBAL_TRACKS, nmos, pmos
+# ---------------------------------------------------------------- main island
+# From the outer end: rp | pi | out | pi | rp | pi | out | px | rp, so that
+# the cross-coupled gates of the two halves face each other in the middle.
+def main_half(f, flip, out):
+    place = mirror if flip else (lambda x: x)
+    centres = [MAIN_LEFT + 0.145 + PITCH_P * k for k in range(5)]
+    gates = [MAIN_LEFT + 0.465 + PITCH_P * k for k in range(4)]
+
+    # PMOS 1.5 um fingers under 0.35 um gates, NMOS 0.75 um under 0.15 um
+    p_regions = sorted(tuple(sorted((place(c - 0.145), place(c + 0.145)))) for c in centres)
+    diffusion(f, p_regions, P_BOTTOM, P_BOTTOM + 1.5)
+    n_regions = []
+    for k, c in enumerate(centres):
+        left = c - 0.145 if k == 0 else gates[k - 1] + 0.075
+        right = c + 0.145 if k == 4 else gates[k] - 0.075
+        n_regions.append(tuple(sorted((place(left), place(right)))))
+    diffusion(f, sorted(n_regions), 0.95, N_TOP, [place(c) for c in centres])
+    for g in gates:
+        x = place(g)
+        f.rect("poly", x - 0.175, P_BOTTOM - 0.13, x + 0.175, P_BOTTOM + 1.5 + 0.13)
+        f.rect("poly", x - 0.075, 0.95 - 0.13, x + 0.075, P_BOTTOM - 0.13)
+
+    # sources to their rails, drains joined across the gap
+    p_low, p_high = contacted(P_BOTTOM, P_BOTTOM + 1.5)
+    n_low, n_high = contacted(0.95, N_TOP)
+    for k, c in enumerate(centres):
+        x = place(c)
+        if k % 2 == 0:
+            strip(f, x, p_low, RP_RAIL + 0.1)
+            f.mcon(x, RP_RAIL)
+            strip(f, x, RN_RAIL - 0.1, n_high)
+            f.mcon(x, RN_RAIL)
+        else:
+            strip(f, x, n_low, N_TOP, out + ":drain")
+            strip(f, x, N_TOP, P_BOTTOM, out)
+            strip(f, x, P_BOTTOM, p_high, out + ":drain")
+    left, right = sorted((place(MAIN_LEFT - 0.14), place(MAIN_LEFT + 2.95)))
+    f.rect("met1", left, RP_RAIL - 0.16, right, RP_RAIL + 0.16)
+    f.rect("met1", left, RN_RAIL - 0.16, right, RN_RAIL + 0.16)
+
+    left, right = sorted((place(MAIN_LEFT - 0.18), place(MAIN_LEFT + 2.85 + 0.18)))
+    f.rect("lvtn", left, P_BOTTOM - 0.18, right, P_BOTTOM + 1.5 + 0.18)
+    f.rect("lvtn", left, 0.95 - 0.18, right, N_TOP + 0.18)
+    return [place(c) for c in centres], [place(g) for g in gates]
 
 
-def stack_height(devices):
-    total = 0.0
-    for device in devices:
-        if device is None:
+# ---------------------------------------------------------------- buffer first stage
+# Its gates hang on the input bar of the half beside it, so that the node
+# which drives that half drives the buffer without any metal.
+def buffer_first(f, flip):
+    regions, gates = fingers(0.0, 2, 0.15, flip)
+    diffusion(f, regions, P_BOTTOM, P_BOTTOM + 2.0)
+    diffusion(f, regions, 0.70, N_TOP)
+    for left, right in gates:
+        f.rect("poly", left, 0.70 - 0.13, right, P_BOTTOM + 2.0 + 0.13)
+    p_low, p_high = contacted(P_BOTTOM, P_BOTTOM + 2.0)
+    n_low, n_high = contacted(0.70, N_TOP)
+    for k, (left, right) in enumerate(regions):
+        x = (left + right) / 2
+        if k == 1:
+            strip(f, x, BUFFER_TAP - 0.1, p_high)
+        else:
+            strip(f, x, p_low, NTAP[1] - 0.12)
+            strip(f, x, PTAP[0] + 0.12, n_high)
+    x = (regions[1][0] + regions[1][1]) / 2
+    f.mcon(x, BUFFER_TAP)
+    f.via(x, BUFFER_TAP)
+    return x
+
+
+# ---------------------------------------------------------------- clamps
+# Both nodes' clamps share one island of each type: drains toward the main
+# islands, supplies in the middle, gate contacts above and below the rows.
+def clamps(f, a, b):
+    regions = [(4.56, 4.85), (5.00, 5.29), (5.44, 5.73)]
+    diffusion(f, regions, P_BOTTOM, P_BOTTOM + 0.42)
+    diffusion(f, regions, N_TOP - 0.42, N_TOP)
+    p_low, p_high = contacted(P_BOTTOM, P_BOTTOM + 0.42)
+    n_low, n_high = contacted(N_TOP - 0.42, N_TOP)
+    for node, (gl, gr), drain, contact in ((a, (4.85, 5.00), 4.705, 4.70),
+                                           (b, (5.29, 5.44), 5.585, 5.59)):
+        strip(f, drain, n_low, N_TOP, node + ":drain")
+        strip(f, drain, N_TOP, P_BOTTOM, node)
+        strip(f, drain, P_BOTTOM, p_high, node + ":drain")
+        lead = (contact - 0.15, gr) if contact < gl else (gl, contact + 0.15)
+        f.rect("poly", gl, P_BOTTOM - 0.13, gr, 4.63)
+        f.poly_contact(contact, 4.465, *lead)
+        f.rect("poly", gl, 0.60, gr, N_TOP + 0.13)
+        f.poly_contact(contact, 0.765, *lead)
+        if node in CLAMP_ON:
+            f.via(contact, 4.465)
+            f.rect("met2", contact - 0.07, 4.465, contact + 0.07, RINGS["en"])
+            f.via2(contact, RINGS["en"])
+            strip(f, contact, PTAP[0] + 0.12, 0.93)
+        else:
+            # en_n climbs past the clamp drain on metal 3, well clear of it
+            strip(f, contact, 4.30, NTAP[1] - 0.12)
+            f.via(contact, 0.765)
+            f.via2(contact, 0.765)
+            f.rect("met3", contact - 0.20, 0.765, contact + 0.20, 4.90)
+            f.via2(contact, 4.90)
+            f.rect("met2", contact - 0.07, 4.90, contact + 0.07, RINGS["en_n"])
+            f.via2(contact, RINGS["en_n"])
+    strip(f, 5.145, p_low, NTAP[1] - 0.12)
+    strip(f, 5.145, PTAP[0] + 0.12, SHIELD + 0.1)
+    f.mcon(5.145, SHIELD)
+
+
+# ---------------------------------------------------------------- stage core
+def core(f, stage):
+    a, b, feed_a, feed_b = stage_nets(stage)
+    centre_a, gate_a = main_half(f, False, a)
+    centre_b, gate_b = main_half(f, True, b)
+    m_a = buffer_first(f, False)
+    m_b = buffer_first(f, True)
+    clamps(f, a, b)
+
+    # input bars, each joining a half's main gates and its buffer's gates
+    f.rect("poly", 0.29, BAR[0], gate_a[2] + 0.075, BAR[1])
+    f.rect("poly", gate_b[2] - 0.075, BAR[0], mirror(0.29), BAR[1])
+    for x in INPUT_A, INPUT_B:
+        f.poly_contact(x, BAR_Y)
+        f.via(x, BAR_Y)
+
+    # each node's contact on its partner's cross-coupled gate
+    px_b = gate_b[3] - 0.05
+    px_a = gate_a[3] + 0.05
+    f.poly_contact(px_b, LANE_A)
+    f.poly_contact(px_a, LANE_B)
+    f.rect("poly", px_a - 0.135, LANE_B, px_a + 0.135, P_BOTTOM - 0.10)
+
+    # node lines: a low in the gap from the west edge to hb's px, b high from
+    # its outer drain over ha's px to the west edge
+    for x in centre_a[1], centre_a[3], 4.705:
+        f.mcon(x, LANE_A)
+    for x in centre_b[1], centre_b[3], 5.585:
+        f.mcon(x, LANE_B)
+    f.rect("met1", 0.0, LANE_A - 0.07, px_b + 0.145, LANE_A + 0.07, a)
+    f.rect("met1", 0.0, LANE_B - 0.07, centre_b[1] + 0.145, LANE_B + 0.07, b)
+    f.rect("met1", -GAP, SHIELD - 0.07, CORE_WIDTH, SHIELD + 0.07)
+
+    # vias for the starve and buffer risers
+    f.via(centre_a[0], RN_RAIL)
+    f.via(centre_b[0], RN_RAIL)
+    f.via(centre_a[2], RP_RAIL)
+    f.via(centre_b[2], RP_RAIL)
+
+    # taps, implants and well
+    f.tap(0.50, 9.79, PTAP[0], PTAP[1], "psdm")
+    f.rect("li", 0.06, -0.43, STRAP_VSS + 0.16, -0.26)
+    f.mcon(STRAP_VSS, -0.345)
+    f.via(STRAP_VSS, -0.345)
+    f.tap(-0.10, 10.39, NTAP[0], NTAP[1], "nsdm")
+    f.rect("nsdm", -0.125, 0.575, CORE_WIDTH + 0.125, N_TOP + 0.125)
+    f.rect("psdm", -0.125, P_BOTTOM - 0.125, CORE_WIDTH + 0.125, NTAP[0] - 0.125)
+    f.rect("nwell", -0.30, 3.00, CORE_WIDTH + 0.30, ROW1_NTAP[1] + 0.19)
+    return {"rn": (centre_a[0], centre_b[0]), "rp": (centre_a[2], centre_b[2]),
+            "m": (m_a, m_b), "feeds": (feed_a, feed_b)}
+
+
+# ---------------------------------------------------------------- starve rows
+# Six 0.35 um fingers a half: 4.2 um wide PMOS, 2.1 um wide NMOS. Each row's
+# gate bar lies under its tune ring.
+def starve_row(f, risers, kind):
+    bottom, top_edge = ROW1 if kind == "p" else ROW2
+    low, high = contacted(bottom, top_edge)
+    for flip, riser in zip((False, True), risers):
+        regions, gates = fingers(0.30, 6, 0.35, flip)
+        diffusion(f, regions, bottom, top_edge)
+        rail = ROW1_RAIL if kind == "p" else ROW2_RAIL
+        for k, (left, right) in enumerate(regions):
+            x = (left + right) / 2
+            supply = (k % 2 == 0)
+            if kind == "p" and supply:
+                strip(f, x, NTAP[0] + 0.12, ROW1_NTAP[1] - 0.12)
+            elif kind == "p":
+                strip(f, x, rail - 0.10, high)
+                f.mcon(x, rail)
+            elif supply:
+                strip(f, x, low, ROW2_PTAP[1] - 0.12)
+            else:
+                strip(f, x, low, rail + 0.10)
+                f.mcon(x, rail)
+        f.rect("met1", regions[0][0], rail - 0.16, regions[-1][1], rail + 0.16)
+        core_rail = RP_RAIL if kind == "p" else RN_RAIL
+        f.rect("met2", riser - 0.07, core_rail, riser + 0.07, rail)
+        f.via(riser, rail)
+        if kind == "p":
+            bar = (top_edge + 0.16, top_edge + 0.49)
+            f.rect("lvtn", regions[0][0] - 0.18, bottom - 0.18, regions[-1][1] + 0.18, top_edge + 0.18)
+        else:
+            bar = (bottom - 0.46, bottom - 0.13)
+        for left, right in gates:
+            f.rect("poly", left, min(bottom - 0.13, bar[0]), right, max(top_edge + 0.13, bar[1]))
+        f.rect("poly", gates[0][0], bar[0], gates[-1][1], bar[1])
+        contact = (regions[3][0] + regions[3][1]) / 2
+        bar_y = (bar[0] + bar[1]) / 2
+        f.poly_contact(contact, bar_y, flat=True)
+        f.via(contact, bar_y)
+        f.via2(contact, bar_y)
+    assert abs(bar_y - RINGS["tunep" if kind == "p" else "tunen"]) < 1e-6
+
+
+# ---------------------------------------------------------------- buffer rows
+# Second stage and divider stage share one island with all gates on m; the
+# dummy load beside them takes the divider stage's output.
+def buffer_row(f, m_risers, feeds):
+    bar_y = (ROW3_BAR[0] + ROW3_BAR[1]) / 2
+    for flip, feed, m_x in zip((False, True), feeds, m_risers):
+        k = BUFFER[feed]
+        regions, gates = fingers(0.30, 4, 0.15, flip)
+        diffusion(f, regions, ROW3_N_TOP - 0.60, ROW3_N_TOP)
+        diffusion(f, regions, ROW3_P_BOT, ROW3_P_BOT + 1.20)
+        for left, right in gates:
+            f.rect("poly", left, ROW3_N_TOP - 0.60 - 0.13, right, ROW3_P_BOT + 1.20 + 0.13)
+        f.rect("poly", gates[0][0], ROW3_BAR[0], gates[-1][1], ROW3_BAR[1])
+        n_low, n_high = contacted(ROW3_N_TOP - 0.60, ROW3_N_TOP)
+        p_low, p_high = contacted(ROW3_P_BOT, ROW3_P_BOT + 1.20)
+        order = regions if not flip else regions[::-1]
+        centres = [(l + r) / 2 for l, r in order]
+        for index, x in enumerate(centres):
+            if index in (1, 3):
+                strip(f, x, n_low, p_high)
+                f.mcon(x, ROW3_TAP_Y)
+            else:
+                strip(f, x, ROW2_PTAP[0] + 0.12, n_high)
+                strip(f, x, p_low, ROW3_NTAP[1] - 0.12)
+
+        # m from the core's buffer
+        f.rect("met2", m_x - 0.07, BUFFER_TAP, m_x + 0.07, bar_y)
+        f.rect("met2", min(m_x, centres[2]) - 0.07, bar_y - 0.07, max(m_x, centres[2]) + 0.07, bar_y + 0.07)
+        f.poly_contact(centres[2], bar_y, flat=True)
+        f.via(centres[2], bar_y)
+
+        # phase output
+        f.via(centres[1], ROW3_TAP_Y)
+        f.label("met2", centres[1], ROW3_TAP_Y, "p%d" % k)
+
+        # divider stage output: the port for buffer 0, a dummy load otherwise
+        if k == 0:
+            f.via(centres[3], ROW3_TAP_Y)
+            f.label("met2", centres[3], ROW3_TAP_Y, "pdiv")
             continue
-        total += device[3] / device[5] + 1.15 + DEVICE_GAP
-    return total
+        regions, gates = fingers(0.30 + 2.32, 4, 0.15, flip)
+        diffusion(f, regions, ROW3_N_TOP - 1.365, ROW3_N_TOP)
+        diffusion(f, regions, ROW3_P_BOT, ROW3_P_BOT + 2.10)
+        for left, right in gates:
+            f.rect("poly", left, ROW3_N_TOP - 1.365 - 0.13, right, ROW3_P_BOT + 2.10 + 0.13)
+        f.rect("poly", gates[0][0], ROW3_BAR[0], gates[-1][1], ROW3_BAR[1])
+        n_low, n_high = contacted(ROW3_N_TOP - 1.365, ROW3_N_TOP)
+        p_low, p_high = contacted(ROW3_P_BOT, ROW3_P_BOT + 2.10)
+        for left, right in regions:
+            strip(f, (left + right) / 2, ROW2_PTAP[0] + 0.12, n_high)
+            strip(f, (left + right) / 2, p_low, ROW3_NTAP[1] - 0.12)
+        order = regions if not flip else regions[::-1]
+        load = (order[2][0] + order[2][1]) / 2
+        f.poly_contact(load, bar_y, flat=True)
+        f.rect("met1", min(centres[3], load) - 0.07, ROW3_TAP_Y - 0.07,
+               max(centres[3], load) + 0.07, ROW3_TAP_Y + 0.07)
+        f.rect("met1", load - 0.07, bar_y, load + 0.07, ROW3_TAP_Y)
 
 
-# ---------------------------------------------------------------- floorplan
-# Tile order keeps each node within five tiles of its partner and next stage.
-ORDER = ["a0", "b0", "a1", "b1", "a3", "b3", "a2", "b2"]
-tiles = [ring_tile(node) for node in ORDER] + [enable_tile()]
-nmos_height = max(stack_height(t[2]) for t in tiles)
-pmos_height = max(stack_height(t[3]) for t in tiles)
+# ---------------------------------------------------------------- periphery body
+def periphery(f):
+    f.rect("psdm", 0.175, ROW1[0] - 0.125, mirror(0.175), ROW1[1] + 0.125)
+    f.tap(-0.10, 10.39, ROW1_NTAP[0], ROW1_NTAP[1], "nsdm")
+    f.rect("nsdm", 0.175, ROW2[0] - 0.125, mirror(0.175), ROW2[1] + 0.125)
+    f.tap(-0.10, 10.39, ROW2_PTAP[0], ROW2_PTAP[1], "psdm")
+    f.rect("nsdm", 0.175, ROW3_N_TOP - 1.365 - 0.125, mirror(0.175), ROW3_N_TOP + 0.125)
+    f.rect("psdm", 0.175, ROW3_P_BOT - 0.125, mirror(0.175), ROW3_P_BOT + 2.10 + 0.125)
+    f.tap(-0.10, 10.39, ROW3_NTAP[0], ROW3_NTAP[1], "nsdm")
+    f.rect("nwell", -0.30, ROW3_P_BOT - 0.60, CORE_WIDTH + 0.30, ROW3_NTAP[1] + 0.19)
+
+    # supply straps on the east side, and each tap row's drop to its ring
+    vdd1 = sum(ROW1_NTAP) / 2
+    vss2 = sum(ROW2_PTAP) / 2
+    vdd3 = sum(ROW3_NTAP) / 2
+    for y in vdd1, vss2, vdd3:
+        f.rect("li", 10.30, y - 0.085, STRAP_VSS + 0.16, y + 0.085)
+    for y in vdd1, vdd3:
+        f.mcon(STRAP_VDD, y)
+        f.via(STRAP_VDD, y)
+    f.rect("met2", STRAP_VDD - 0.07, vdd1, STRAP_VDD + 0.07, vdd3)
+    f.mcon(STRAP_VSS, vss2)
+    f.via(STRAP_VSS, vss2)
+    f.rect("met2", STRAP_VSS - 0.07, -0.345, STRAP_VSS + 0.07, vss2)
+    for x in 3.60, mirror(3.60):
+        for y in vdd1, vss2:
+            f.mcon(x, y)
+            f.via(x, y)
+            f.via2(x, y)
 
 
-def track_offsets(roles):
-    offsets, x = [], 0.0
-    for role in roles:
-        offsets.append(x)
-        x += NODE_PITCH if role in ("out", "in", "other") else TRACK_PITCH
-    return offsets, x
+# ---------------------------------------------------------------- enable
+# The enable inverter and the tune line clamps, once, east of stage 0's
+# buffer row. Its drops to the rings run south past the straps.
+def enable(f):
+    x0 = 11.30
+    n_a, g_a = fingers(x0, 1, 0.15)
+    n_b, g_b = fingers(x0 + 1.00, 2, 0.15)
+
+    # N: en_n | en | vss    vss | en_n | tunen | en_n | vss
+    diffusion(f, n_a, ROW3_N_TOP - 0.42, ROW3_N_TOP)
+    diffusion(f, n_b, ROW3_N_TOP - 0.50, ROW3_N_TOP)
+    # P: en_n | en | vdd    vdd | en | tunep | en | vdd
+    diffusion(f, n_a, ROW3_P_BOT, ROW3_P_BOT + 0.84)
+    diffusion(f, n_b, ROW3_P_BOT, ROW3_P_BOT + 0.50)
+    f.rect("nsdm", x0 - 0.125, ROW3_N_TOP - 0.50 - 0.125, x0 + 2.295, ROW3_N_TOP + 0.125)
+    f.rect("psdm", x0 - 0.125, ROW3_P_BOT - 0.125, x0 + 2.295, ROW3_P_BOT + 0.84 + 0.125)
+    f.tap(10.39, x0 + 2.30, ROW3_NTAP[0], ROW3_NTAP[1], "nsdm")
+    f.rect("nwell", CORE_WIDTH, ROW3_P_BOT - 0.60, x0 + 2.60, ROW3_NTAP[1] + 0.19)
+    tap_y = (17.20, 17.61)
+    f.tap(x0 - 0.10, 14.0, tap_y[0], tap_y[1], "psdm")
+
+    # gates: en through the inverter, en_n under the pull-down, en over the pull-up
+    f.rect("poly", g_a[0][0], ROW3_N_TOP - 0.42 - 0.13, g_a[0][1], ROW3_P_BOT + 0.84 + 0.13)
+    f.rect("poly", g_a[0][0], 19.535, x0 + 0.75, 19.865)
+    f.poly_contact(x0 + 0.60, 19.70, g_a[0][0], x0 + 0.75)
+    for left, right in g_b:
+        f.rect("poly", left, ROW3_N_TOP - 0.50 - 0.13, right, 18.94)
+        f.rect("poly", left, 19.915, right, ROW3_P_BOT + 0.50 + 0.13)
+    f.rect("poly", g_b[0][0], 18.61, g_b[1][1], 18.94)
+    f.rect("poly", g_b[0][0], 19.915, g_b[1][1], 20.245)
+    mid_b = (n_b[1][0] + n_b[1][1]) / 2
+    f.poly_contact(mid_b, 18.775, flat=True)
+    f.poly_contact(mid_b, 20.08, flat=True)
+
+    # drains and supplies
+    en_n_x = (n_a[0][0] + n_a[0][1]) / 2
+    lo, hi = contacted(ROW3_N_TOP - 0.42, ROW3_N_TOP)
+    plo, phi = contacted(ROW3_P_BOT, ROW3_P_BOT + 0.84)
+    strip(f, en_n_x, lo, phi)
+    x = (n_a[1][0] + n_a[1][1]) / 2
+    strip(f, x, tap_y[0] + 0.12, hi)
+    strip(f, x, plo, ROW3_NTAP[1] - 0.12)
+    lo, hi = contacted(ROW3_N_TOP - 0.50, ROW3_N_TOP)
+    plo, phi = contacted(ROW3_P_BOT, ROW3_P_BOT + 0.50)
+    for left, right in n_b[0], n_b[2]:
+        strip(f, (left + right) / 2, tap_y[0] + 0.12, hi)
+        strip(f, (left + right) / 2, plo, ROW3_NTAP[1] - 0.12)
+    strip(f, mid_b, 17.82, hi)
+    strip(f, mid_b, plo, 21.25)
+
+    # en_n to the pull-down gates, en to the pull-up gates
+    f.mcon(en_n_x, 18.775)
+    f.rect("met1", en_n_x, 18.705, mid_b, 18.845)
+    f.mcon(x0 + 0.60, 19.70)
+    f.rect("met1", x0 + 0.53, 19.70, x0 + 0.67, 20.08)
+    f.rect("met1", x0 + 0.53, 20.01, mid_b, 20.15)
+
+    # drops to the rings
+    drops = {
+        "tunep":   (11.40, (mid_b, 21.10)),
+        "tunen":   (12.85, (mid_b, 17.92)),
+        "vss":     (13.60, (13.60, sum(tap_y) / 2)),
+        "en":      (14.20, (mid_b, 20.08)),
+        "en_n":    (14.80, (mid_b, 18.775)),
+    }
+    f.mcon(mid_b, 21.10)
+    f.mcon(mid_b, 17.92)
+    f.mcon(13.60, sum(tap_y) / 2)
+    for net, (x, (sx, sy)) in drops.items():
+        if net == "tunep":
+            f.rect("met1", x, sy - 0.07, sx, sy + 0.07)
+        elif net in ("en", "en_n", "tunen"):
+            f.rect("met1", sx, sy - 0.07, x, sy + 0.07)
+        f.via(x, sy)
+        f.rect("met2", x - 0.07, RINGS[net], x + 0.07, sy)
+        f.via2(x, RINGS[net])
 
 
-tile_widths = [TRACK_START + track_offsets(t[1])[1] + 0.2 for t in tiles]
-width = sum(tile_widths)
-
-# Rows, bottom to top. The ring node bus sits between the two guard rings,
-# with a vss shield on each side so that every node line has the same
-# neighbours.
-ring_gap = 1.0
-ptap_bottom = 0.0
-nmos_base = ptap_bottom + TAP + ring_gap + 0.6
-ptap_top = nmos_base + nmos_height + ring_gap - DEVICE_GAP - 0.55 + 0.55
-# Each node line spans only the tiles that it reaches, and lines that don't
-# overlap share a row, which shortens every vertical track.
-spans = {node: [] for node in NODES}
-tile_x = 0.0
-for (nets, track_roles, nmos, pmos), tile_width in zip(tiles, tile_widths):
-    for role, offset in zip(track_roles, track_offsets(track_roles)[0]):
-        if role in ("out", "in", "other"):
-            spans[nets[role]].append(tile_x + TRACK_START + offset)
-    tile_x += tile_width
-# Shorter lines are stretched to the longest, so that every node carries the
-# same wire and the phases stay evenly spaced.
-longest = max(max(x) - min(x) for x in spans.values())
-extent = {}
-for node, x in spans.items():
-    middle = (min(x) + max(x)) / 2
-    low = min(max(middle - longest / 2, -TAP), width - longest)
-    extent[node] = (low - 0.3, low + longest + 0.3)
-rows, row_of = [], {}
-for node in sorted(NODES, key=lambda n: extent[n][0]):
-    low, high = extent[node]
-    for index, end in enumerate(rows):
-        if low - end >= 0.4:
-            rows[index] = high
-            row_of[node] = index
-            break
-    else:
-        rows.append(high)
-        row_of[node] = len(rows) - 1
-bus_lines = ["vss"] + ["row%d" % i for i in range(len(rows))] + ["vss"]
-bus_base = ptap_top + TAP + 1.0
-bus_y = [bus_base + i * BUS_PITCH for i in range(len(bus_lines))]
-nwell_bottom = bus_y[-1] + 1.0
-ntap_bottom = nwell_bottom + 0.4
-pmos_base = ntap_bottom + TAP + ring_gap + 0.6
-ntap_top = pmos_base + pmos_height + ring_gap - DEVICE_GAP
-nwell_top = ntap_top + TAP + 0.4
-left, right = -TAP - ring_gap, width + ring_gap
-
-# Global lines on metal 3: supplies over the guard rings, the control lines
-# over the devices.
-globals_y = {
-    "vss":     ptap_bottom + TAP / 2,
-    "vdd_dco": ntap_top + TAP / 2,
-    "tunen":   nmos_base + 1.0,
-    "en_n":    nmos_base + 1.0 + BUS_PITCH,
-    "tunep":   ntap_top - 1.0,
-    "en":      ntap_top - 1.0 - BUS_PITCH,
-}
-
-# ---------------------------------------------------------------- devices and tracks
-tile_x = 0.0
-lvt_boxes = []
-for (nets, track_roles, nmos, pmos), tile_width in zip(tiles, tile_widths):
-    stubs = []
-    for devices, base in ((nmos, nmos_base), (pmos, pmos_base)):
-        y = base
-        for device in devices:
-            if device is None:
-                y += 5.46 / 3 + 1.15 + DEVICE_GAP
-                continue
-            source, drain, gate, w, l, fingers, lvt = device
-            box, top_edge = transistor(tile_x + TILE_LEFT, y, w, l, fingers, source, drain, gate, stubs)
-            if lvt:
-                lvt_boxes.append(box)
-            y = top_edge + DEVICE_GAP + 0.6
-
-    track_x = {}
-    for role, offset in zip(track_roles, track_offsets(track_roles)[0]):
-        track_x[nets.get(role, role)] = tile_x + TRACK_START + offset
-
-    reach = {net: [] for net in track_x}
-    for net, y, x_left in stubs:
-        x = track_x[net]
-        rect("met1", x_left, y - STUB / 2, x + 0.16, y + STUB / 2)
-        square("via", x, y, 0.15)
-        reach[net].append(y)
-
-    for role in ("out", "in", "other"):
-        if role in nets:
-            net = nets[role]
-            y = bus_y[1 + row_of[net]]
-            square("via2", track_x[net], y, 0.2)
-            reach[net].append(y)
-
-    for net in GLOBAL_TRACKS:
-        x = track_x[net]
-        square("via2", x, globals_y[net], 0.2)
-        reach[net] += [ptap_bottom, ntap_top + TAP]
-        if net == "vss":
-            for y in bus_y[0], bus_y[-1]:
-                square("via2", x, y, 0.2)
-            for y in ptap_bottom + TAP / 2, ptap_top + TAP / 2:
-                square("via", x, y, 0.15)
-        if net == "vdd_dco":
-            for y in ntap_bottom + TAP / 2, ntap_top + TAP / 2:
-                square("via", x, y, 0.15)
-
-    for net, ys in reach.items():
-        if ys:
-            rect("met2", track_x[net] - TRACK / 2, min(ys) - 0.2, track_x[net] + TRACK / 2, max(ys) + 0.2)
-            if net.startswith("p") and net[1:].isdigit() or net == "pdiv":
-                label("met2", track_x[net], max(ys), net)
-
-    tile_x += tile_width
-
-for box in lvt_boxes:
-    rect("lvtn", box["x0"] - 0.18, box["y0"] - 0.18, box["x1"] + 0.18, box["y1"] + 0.18)
+# ---------------------------------------------------------------- links
+# Each node leaves its core westward on metal 1, jogs on metal 2 in the
+# channel along the axis and runs into the next core to its input bar.
+# Stage 3 feeds stage 0 crossed: a3 to hb0 and b3 to ha0.
+def links(f, stage):
+    a, b, _, _ = stage_nets(stage)
+    crossed = (stage == 3)
+    routes = {
+        a: (LANE_A, INPUT_B if crossed else INPUT_A, JOG if crossed else -JOG),
+        b: (LANE_B, INPUT_A if crossed else INPUT_B, -JOG if crossed else JOG),
+    }
+    end_x = -(2 * GAP + BAR_Y)
+    for node, (lane, target, jog) in routes.items():
+        x_jog = jog - GAP
+        f.rect("met1", x_jog, lane - 0.07, 0.0, lane + 0.07, node)
+        f.via(x_jog, lane)
+        half = 0.16 if abs(target - lane) < 0.6 else 0.07
+        f.rect("met2", x_jog - half, min(lane, target), x_jog + half, max(lane, target), node)
+        f.rect("met2", end_x, target - 0.07, x_jog + 0.07, target + 0.07, node)
 
 
-# ---------------------------------------------------------------- guard rings
-def ring(x0, y0, x1, y1, implant):
-    for (a, b, c, d) in ((x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1),
-                         (x0, y0, x0 + TAP, y1), (x1 - TAP, y0, x1, y1)):
-        rect("tap", a, b, c, d)
-        rect(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
-        rect("li", a + 0.085, b + 0.085, c - 0.085, d - 0.085)
-        rect("met1", a + 0.085, b + 0.085, c - 0.085, d - 0.085)
-        horizontal = (c - a) > (d - b)
-        length = (c - a) if horizontal else (d - b)
-        # Contacts on the vertical sides keep clear of the corners, which
-        # the horizontal sides already contact.
-        start = 0.45 if horizontal else TAP + 0.45
-        count = int((length - 2 * start + 0.5) / 0.5)
-        for i in range(count):
-            offset = start + i * 0.5
-            cx = a + offset if horizontal else (a + c) / 2
-            cy = (b + d) / 2 if horizontal else b + offset
-            square("licon", cx, cy, LICON)
-            square("mcon", cx, cy, 0.17)
+# ---------------------------------------------------------------- matching stubs
+# The b nodes reach their next stage through a longer jog, and the crossed
+# feedback changes both lengths in stage 3. Every shorter node gets a dead
+# end on its own lane, and then down its jog, so that all eight carry the
+# same length of wire.
+def stubs(f, stage, target):
+    a, b, _, _ = stage_nets(stage)
+    crossed = (stage == 3)
+    lane_end = {a: mirror(MAIN_LEFT + 2.385) - 0.05 + 0.145, b: mirror(MAIN_LEFT + 0.785) + 0.145}
+    # each jog's lower end, where a stub can continue down the channel
+    jog_foot = {
+        a: (JOG if crossed else -JOG, LANE_A - 0.16),
+        b: (-JOG if crossed else JOG, INPUT_A if crossed else None),
+    }
+    lanes = {a: LANE_A, b: LANE_B}
+    for node in a, b:
+        missing = target - tally[node]
+        if missing < 0.005:
+            continue
+        along = min(missing, CORE_WIDTH - lane_end[node])
+        f.rect("met1", lane_end[node], lanes[node] - 0.07, lane_end[node] + along, lanes[node] + 0.07, node)
+        missing -= along
+        jog, foot = jog_foot[node]
+        if missing >= 0.005:
+            assert foot is not None
+            f.rect("met2", jog - GAP - 0.07, foot - missing, jog - GAP + 0.07, foot, node)
 
 
-ring(left, ptap_bottom, right, ptap_top + TAP, "psdm")
-ring(left, ntap_bottom, right, ntap_top + TAP, "nsdm")
-rect("nsdm", left + TAP + 0.4, ptap_bottom + TAP + 0.4, right - TAP - 0.4, ptap_top - 0.4)
-rect("psdm", left + TAP + 0.4, ntap_bottom + TAP + 0.4, right - TAP - 0.4, ntap_top - 0.4)
-rect("nwell", left - 0.4, nwell_bottom, right + 0.4, nwell_top)
+# ---------------------------------------------------------------- rings
+def rings(f, labelled):
+    for net, r in RINGS.items():
+        # one side of each square; the turned copies close it
+        f.rect("met3", -r - 2 * GAP - RING_WIDTH / 2, r - RING_WIDTH / 2,
+               r + RING_WIDTH / 2, r + RING_WIDTH / 2)
+        if labelled and net != "en_n":
+            f.label("met3", 5.0, r, net)
 
-# ---------------------------------------------------------------- metal 3 lines
-for net, y in globals_y.items():
-    size = TAP if net in ("vss", "vdd_dco") else BUS
-    rect("met3", left, y - size / 2, right, y + size / 2)
-    if net != "en_n":
-        label("met3", left + 0.3, y, net, min(size, 0.3))
-for y in bus_y[0], bus_y[-1]:
-    rect("met3", left, y - BUS / 2, right, y + BUS / 2)
-for node in NODES:
-    y = bus_y[1 + row_of[node]]
-    rect("met3", extent[node][0], y - BUS / 2, extent[node][1], y + BUS / 2)
 
-rect("bound", left - 0.4, ptap_bottom - 0.2, right + 0.4, nwell_top)
+# ---------------------------------------------------------------- build
+for stage in range(4):
+    frame = Frame(stage)
+    risers = core(frame, stage)
+    starve_row(frame, risers["rp"], "p")
+    starve_row(frame, risers["rn"], "n")
+    buffer_row(frame, risers["m"], risers["feeds"])
+    periphery(frame)
+    links(frame, stage)
+    rings(frame, stage == 0)
+    if stage == 0:
+        enable(frame)
+
+longest = max(tally[node] for node in NODES)
+for stage in range(4):
+    stubs(Frame(stage), stage, longest)
+
+extent = top.bbox()
+top.shapes(layer_index["bound"]).insert(extent)
 
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/helvo_ring.gds"
 layout.write(output)
-print("helvo_ring: %.2f x %.2f um -> %s" % (right - left + 0.8, nwell_top - ptap_bottom + 0.2, output))
+print("helvo_ring: %.2f x %.2f um -> %s" % (extent.width() / 1000, extent.height() / 1000, output))
 for node in NODES:
-    print("  %s line %.1f um, row %d" % (node, extent[node][1] - extent[node][0], row_of[node]))
+    print("  %s  %.2f um routed, %.2f um of li on its drains" % (node, tally.get(node, 0.0), tally.get(node + ":drain", 0.0)))
