@@ -8,7 +8,7 @@
 * The cascode keeps the base drain still when isum moves with the code.
 * Without it the base's gate-drain capacitance kicked nbase on every coarse
 * step, and the base current took 5 ns to recover at band 0.
-XMbc    isum     vdd      xb       vss      sky130_fd_pr__nfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=29  $ 25 mV at the top code
+XMbc    isum     vdd      xb       vss      sky130_fd_pr__nfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   m=29  $ 50 mV at 1.8 mA
 XMbase  xb       nbase    vss      vss      sky130_fd_pr__nfet_01v8      w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=29 mult=29  $ 3712 fine units
 
 * bit inverters
@@ -27,7 +27,9 @@ XMi5n   c5_n     c5       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 
 
 * binary bits, 16 fine units per LSB
 * Each bit is steered between isum and idump, so its drain never collapses
-* and the long unit devices kick no charge into the gate line.
+* and the long unit devices kick no charge into the gate line. Every switch
+* is 0.42 um wide per unit, so all bits drop the same voltage and keep their
+* weights when isum is low at the top of band 7.
 XMs0    isum     c0       x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMd0    idump    c0_n     x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMu0    x0       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=1 mult=1  $ L = 8 keeps the unit in strong inversion; 1 % a unit
@@ -43,7 +45,7 @@ XMu3    x3       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5  
 XMs4    isum     c4       x4       vss      sky130_fd_pr__nfet_01v8      w=6.72  l=0.15 ad=1.9488 as=1.9488 pd=14.02  ps=14.02  m=1
 XMd4    idump    c4_n     x4       vss      sky130_fd_pr__nfet_01v8      w=6.72  l=0.15 ad=1.9488 as=1.9488 pd=14.02  ps=14.02  m=1
 XMu4    x4       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=16 mult=16
-XMs5    isum     c5       x5       vss      sky130_fd_pr__nfet_01v8      w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46  ps=27.46  m=1
+XMs5    isum     c5       x5       vss      sky130_fd_pr__nfet_01v8      w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46  ps=27.46  m=1  $ 50 mV at 1.8 mA
 XMd5    idump    c5_n     x5       vss      sky130_fd_pr__nfet_01v8      w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46  ps=27.46  m=1
 XMu5    x5       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=32 mult=32
 .ends helvo_cdac
