@@ -32,8 +32,11 @@ const char* const usage =
     "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  settle    FILE --sig NAME --from T0 --to T1 --tol X\n"
     "  reach     FILE --sig NAME --from T0 --to T1 --frac X\n"
+    "  settleworst FILE --sig NAME --edges T0,T1,.. --span T --tol X\n"
+    "  drift     FILE --base FILE --sig NAME --level V --from T0 --to T1 [--max-step T]\n"
     "  dacplan   OUT  (writes the sparse DC sweep's code source)\n"
     "  dacsteps  TABLE --sig NAME  (the full table only)\n"
+    "  dactop    TABLE --sig NAME  (the full table only)\n"
     "  dacunit   TABLE --sig NAME [--code NAME] --band B --coarse C [--frac X]\n"
     "  dcopoints TABLE --sig NAME [--code NAME] --count N --gain-low G --gain-high G\n"
     "  dcofreq   TABLE --sig NAME [--code NAME] --points PFILE --lock-min F --lock-max F\n"
@@ -132,7 +135,8 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "decision", "delay", "exponent",
                                         "kicked", "kick", "node", "edges", "bias", "bias-out",
                                         "noise", "nodes", "flicker-at",
-                                        "start",  "at",    "raw",   "fine", "trace", "code"};
+                                        "start",  "at",    "raw",   "fine", "trace", "code",
+                                        "span",   "base"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -620,6 +624,34 @@ void dispatch(const std::string& command, const Table& table,
                                     window, options.real("frac"));
         out << number(t * 1e9) << "\n";
 
+    } else if (command == "settleworst") {
+        std::vector<double> edges;
+        for (const auto& text : name_list(options.text("edges")))
+            edges.push_back(to_double(text, "--edges"));
+        const double t = worst_settle_time(table.time(), table.column(options.text("sig")),
+                                           edges, options.real("span"), options.real("tol"));
+        out << number(t * 1e9) << "\n";
+
+    } else if (command == "drift") {
+        const Window window = options.window(true);
+        const Table base = read_table(options.text("base"));
+        double f_hz[2];
+        const Table* runs[2] = {&table, &base};
+        for (int k = 0; k < 2; ++k) {
+            f_hz[k] = mean_frequency_hz(rising_edges(runs[k]->time(),
+                                                     runs[k]->column(options.text("sig")),
+                                                     options.real("level"), window));
+            if (options.has("max-step") && f_hz[k] * options.real("max-step") > 1.0 / 50)
+                throw MeasError(runs[k]->source + ": fewer than 50 time steps a period at " +
+                                number(f_hz[k] / 1e6) + " MHz");
+        }
+        out << number(drift_pct(f_hz[0], f_hz[1])) << "\n";
+
+    } else if (command == "dactop") {
+        if (options.has("code"))
+            throw MeasError("the sparse sweep gives no top codes; use the full table");
+        out << number(top_code_least(table, options.text("sig"))) << "\n";
+
     } else if (command == "dacsteps") {
         if (options.has("code"))
             throw MeasError("the sparse sweep gives no coarse steps; use the full table");
@@ -652,7 +684,9 @@ void dispatch(const std::string& command, const Table& table,
             << "coarse_step_max_fine = " << number(figures.coarse_step_max_fine) << "\n"
             << "coarse_step_min_fine = " << number(figures.coarse_step_min_fine) << "\n"
             << "fine_step_max_ppm = " << number(figures.fine_ppm_lock) << "\n"
-            << "fine_step_max_ppm_all = " << number(figures.fine_ppm_all) << "\n";
+            << "fine_step_max_ppm_all = " << number(figures.fine_ppm_all) << "\n"
+            << "fmax_margin_pct = " << number(figures.fmax_margin_pct) << "\n"
+            << "fmin_margin_pct = " << number(figures.fmin_margin_pct) << "\n";
 
     } else if (command == "dcotable") {
         const DacTable dac = load_dac(table, options);
@@ -823,7 +857,7 @@ bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
                              "power", "minperiod", "edges", "errors", "settle",
-                             "reach", "dacplan", "dacsteps", "dacunit", "dcopoints", "dcofreq", "dcotable", "dcotune",
+                             "reach", "settleworst", "drift", "dacplan", "dacsteps", "dactop", "dacunit", "dcopoints", "dcofreq", "dcotable", "dcotune",
                              "spacing", "swing", "interpolate", "nearest",
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",

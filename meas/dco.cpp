@@ -29,28 +29,49 @@ double DacTable::at(int band, int coarse, int fine) const
     return low + (high - low) * fine / fine_units;
 }
 
-DacTable dac_table(const Table& table, const std::string& column)
+namespace {
+
+// The full table holds every code once, in the order of the sweep.
+void check_code_rows(const Table& table)
 {
     const auto& code = table.time();
-    const auto& current = table.column(column);
     if (code.size() != DacTable::codes)
         throw MeasError(table.source + ": " + std::to_string(code.size()) +
                         " rows, expected " +
                         std::to_string(DacTable::codes));
-
-    DacTable result;
-    result.isum.assign(DacTable::codes, 0.0);
-    for (size_t i = 0; i < code.size(); ++i) {
+    for (size_t i = 0; i < code.size(); ++i)
         if (std::fabs(code[i] - static_cast<double>(i)) > 1e-6)
             throw MeasError(table.source + ": row " + std::to_string(i + 1) +
                             " holds code " + std::to_string(code[i]) +
                             ", expected " + std::to_string(i));
+}
+
+}  // namespace
+
+DacTable dac_table(const Table& table, const std::string& column)
+{
+    const auto& current = table.column(column);
+    check_code_rows(table);
+
+    DacTable result;
+    result.isum.assign(DacTable::codes, 0.0);
+    for (size_t i = 0; i < current.size(); ++i) {
         if (!(current[i] > 0))
             throw MeasError(table.source + ": DAC sum at code " +
                             std::to_string(i) + " is not positive");
         result.isum[i] = current[i];
     }
     return result;
+}
+
+double top_code_least(const Table& table, const std::string& column)
+{
+    const auto& value = table.column(column);
+    check_code_rows(table);
+    double least = 1e300;
+    for (int band = 0; band < DacTable::bands; ++band)
+        least = std::min(least, value[DacTable::index(band, DacTable::coarse_codes - 1, 1)]);
+    return least;
 }
 
 // ---------------------------------------------------------------- coarse steps
@@ -269,6 +290,9 @@ DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,
         return curve(table.at(band, coarse, units));
     };
 
+    if (!(lock_min_mhz > 0) || !(lock_max_mhz > lock_min_mhz))
+        throw MeasError("the lock range must be positive and ordered");
+
     DcoFigures figures{};
     figures.fmin_mhz = 1e300;
     figures.fmax_mhz = -1e300;
@@ -311,6 +335,8 @@ DcoFigures dco_figures(const DacTable& table, const MonotoneCurve& curve,
             figures.overlap_min_pct =
                 std::min(figures.overlap_min_pct, (high - next) / step * 100);
         }
+    figures.fmax_margin_pct = (figures.fmax_mhz / lock_max_mhz - 1) * 100;
+    figures.fmin_margin_pct = (1 - figures.fmin_mhz / lock_min_mhz) * 100;
     return figures;
 }
 
@@ -470,6 +496,21 @@ double reach_time(const std::vector<double>& time,
         }
     }
     throw MeasError("the signal never reaches its final value");
+}
+
+double worst_settle_time(const std::vector<double>& time,
+                         const std::vector<double>& value,
+                         const std::vector<double>& edges, double span,
+                         double tolerance)
+{
+    if (edges.empty())
+        throw MeasError("no edges to settle from");
+    if (!(span > 0))
+        throw MeasError("the settling span must be positive");
+    double worst = -1;
+    for (double edge : edges)
+        worst = std::max(worst, settle_time(time, value, Window{edge, edge + span}, tolerance));
+    return worst;
 }
 
 // ---------------------------------------------------------------- points file

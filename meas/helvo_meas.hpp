@@ -81,6 +81,8 @@ DutyRange duty_range(const std::vector<double>& rising,
                      const std::vector<double>& falling);
 TimeError time_error(const std::vector<double>& rising, double period);
 double frequency_error_ppm(double measured_hz, double target_hz);
+// (f / f_base - 1) * 100, positive when f is the higher
+double drift_pct(double measured_hz, double base_hz);
 double mean_value(const std::vector<double>& time,
                   const std::vector<double>& value, const Window& window);
 double mean_power_mw(const std::vector<double>& time,
@@ -180,6 +182,8 @@ struct DcoFigures {
     double coarse_step_min_fine;
     double fine_ppm_lock;
     double fine_ppm_all;
+    double fmax_margin_pct;  // (fmax / lock_max - 1) * 100
+    double fmin_margin_pct;  // (1 - fmin / lock_min) * 100
 };
 
 MonotoneCurve power_curve(const DacTable& table, const std::vector<CurvePoint>& points,
@@ -215,6 +219,14 @@ double settle_time(const std::vector<double>& time,
 double reach_time(const std::vector<double>& time,
                   const std::vector<double>& value, const Window& window,
                   double fraction);
+// the longest settle_time over windows of SPAN from each edge
+double worst_settle_time(const std::vector<double>& time,
+                         const std::vector<double>& value,
+                         const std::vector<double>& edges, double span,
+                         double tolerance);
+
+// least value of a DC table's column at coarse 63, fine 32 of any band
+double top_code_least(const Table& table, const std::string& column);
 // ---------------------------------------------------------------- multiphase clocks
 
 struct Spacing {

@@ -112,6 +112,13 @@ double frequency_error_ppm(double measured_hz, double target_hz)
     return (measured_hz - target_hz) / target_hz * 1e6;
 }
 
+double drift_pct(double measured_hz, double base_hz)
+{
+    if (!(base_hz > 0))
+        throw MeasError("base frequency must be positive");
+    return (measured_hz / base_hz - 1) * 100;
+}
+
 long shortest_period_eighths(const std::vector<double>& rising, double unit)
 {
     if (unit <= 0)

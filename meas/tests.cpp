@@ -1186,6 +1186,16 @@ void test_dco_figures()
     near(figures.overlap_min_pct, 100, 1e-6, "least overlap, fine range of two steps");
     near(figures.fine_ppm_all, 1e6 / 4000, 1e-6, "largest fine step, every code");
     near(figures.coarse_step_max_fine, 16, 1e-9, "coarse step in the figures");
+    near(figures.fmax_margin_pct, (200 * std::pow(1.25, 7) * 5040 / 4000 / 720 - 1) * 100, 1e-6,
+         "fmax margin over 720 MHz");
+    near(figures.fmin_margin_pct, (1 - 200.0 / 480) * 100, 1e-6, "fmin margin under 480 MHz");
+
+    // A lock range the DCO misses at both ends gives negative margins.
+    const auto missed = dco_figures(table, linear, 150, 2000);
+    near(missed.fmin_margin_pct, (1 - 200.0 / 150) * 100, 1e-6, "fmin above the range is negative");
+    near(missed.fmax_margin_pct, (200 * std::pow(1.25, 7) * 5040 / 4000 / 2000 - 1) * 100, 1e-6,
+         "fmax below the range is negative");
+    expect_error([&] { dco_figures(table, linear, 720, 480); }, "ordered", "lock range reversed");
 
     // Bands of 1.3 leave a gap at each band edge, which reads negative.
     const auto gapped = dco_figures(dac_table(make_dac(4000, 1.3), "vsense"), linear, 480, 720);
@@ -1272,6 +1282,104 @@ void test_settling()
                  "settling past the window");
     expect_error([&] { settle_time(time, value, Window{10e-9, 40e-9}, 0); }, "positive",
                  "zero tolerance");
+}
+
+// A first-order step from each edge, with its own time constant.
+std::string steps_file(const std::vector<double>& edges, const std::vector<double>& taus)
+{
+    std::ostringstream text;
+    text << "time v(vsense)\n";
+    for (int i = 0; i <= 16000; ++i) {
+        const double t = i * 10e-12;
+        double value = 0;
+        for (size_t k = 0; k < edges.size(); ++k)
+            if (t >= edges[k])
+                value = (k % 2 == 0 ? 1 : 0) + (k % 2 == 0 ? -1 : 1) * std::exp(-(t - edges[k]) / taus[k]);
+        text << t << " " << value << "\n";
+    }
+    return text.str();
+}
+
+void test_dco_extras()
+{
+    // settling to 1 %, 1 ns and 3 ns time constants in both orders
+    const std::string slow_last = temporary_file(steps_file({10e-9, 50e-9}, {1e-9, 3e-9}));
+    const std::string slow_first = temporary_file(steps_file({10e-9, 50e-9}, {3e-9, 1e-9}));
+    for (const auto& file : {slow_last, slow_first}) {
+        const auto worst = cli({"settleworst", file, "--sig", "vsense", "--edges", "10e-9,50e-9",
+                                "--span", "40e-9", "--tol", "0.01"});
+        const double ns = worst.status == 0 ? std::stod(worst.out) : -1;
+        near(ns, 3 * std::log(100), 0.02, "settleworst: slower step, " +
+             std::string(file == slow_last ? "last" : "first"));
+    }
+    const auto one = cli({"settleworst", slow_last, "--sig", "vsense", "--edges", "10e-9",
+                          "--span", "40e-9", "--tol", "0.01"});
+    near(one.status == 0 ? std::stod(one.out) : -1, std::log(100), 0.02, "settleworst: one edge");
+    const auto short_span = cli({"settleworst", slow_last, "--sig", "vsense", "--edges",
+                                 "10e-9,50e-9", "--span", "10e-9", "--tol", "0.001"});
+    check(short_span.status != 0 && short_span.out.empty(), "settleworst: unsettled span fails",
+          short_span.out);
+    const auto garbled = cli({"settleworst", slow_last, "--sig", "vsense", "--edges", "10e-9,5x",
+                              "--span", "40e-9", "--tol", "0.01"});
+    check(garbled.status != 0 && garbled.err.find("not a number") != std::string::npos,
+          "settleworst: garbled edge list fails", garbled.err);
+    std::remove(slow_last.c_str());
+    std::remove(slow_first.c_str());
+
+    // drift of a 1 GHz clock against 1.02 GHz, and the reverse
+    const std::string fast = temporary_file(phase_table(1.0e-9 / 1.02, 12));
+    const std::string slow = temporary_file(phase_table(1.0e-9, 12));
+    const std::vector<std::string> window = {"--sig", "p0", "--level", "0.9", "--from", "0.7e-9",
+                                             "--to", "10.3e-9"};
+    auto drift = [&](const std::string& run, const std::string& base) {
+        std::vector<std::string> args = {"drift", run, "--base", base};
+        args.insert(args.end(), window.begin(), window.end());
+        return cli(args);
+    };
+    const auto colder = drift(slow, fast);
+    const auto hotter = drift(fast, slow);
+    near(colder.status == 0 ? std::stod(colder.out) : 0, (1 / 1.02 - 1) * 100, 1e-6,
+         "drift: slower than the base is negative");
+    near(hotter.status == 0 ? std::stod(hotter.out) : 0, 2, 1e-6, "drift: faster than the base");
+    const auto no_base = drift(slow, cases + "/none.txt");
+    check(no_base.status != 0 && no_base.out.empty(), "drift: missing base run fails", no_base.err);
+    const auto bad_base = drift(slow, cases + "/garbled.txt");
+    check(bad_base.status != 0 && bad_base.err.find("not a number") != std::string::npos,
+          "drift: garbled base run fails", bad_base.err);
+    std::vector<std::string> coarse = {"drift", slow, "--base", fast, "--max-step", "50e-12"};
+    coarse.insert(coarse.end(), window.begin(), window.end());
+    const auto too_coarse = cli(coarse);
+    check(too_coarse.status != 0 && too_coarse.err.find("50 time steps") != std::string::npos,
+          "drift: fewer than 50 steps a period fails", too_coarse.err);
+    std::remove(fast.c_str());
+    std::remove(slow.c_str());
+    expect_error([] { drift_pct(1e9, 0); }, "positive", "drift: zero base");
+
+    // least isum at the top code of any band, lowest in band 2 or in band 6
+    for (int low_band : {2, 6}) {
+        Table table = make_dac(4000, 1.25);
+        table.names.push_back("v(isum)");
+        table.columns.push_back({});
+        for (int code = 0; code < DacTable::codes; ++code)
+            table.columns[2].push_back(code == 0 ? 0.1 : 0.9 - 0.01 * (code / 128));
+        const int other = low_band == 2 ? 6 : 2;
+        table.columns[2][DacTable::index(low_band, 63, 1)] = 0.52;
+        table.columns[2][DacTable::index(other, 63, 1)] = 0.6;
+        near(top_code_least(table, "isum"), 0.52, 1e-12,
+             "dactop: least in band " + std::to_string(low_band));
+    }
+    Table short_table = make_dac(4000, 1.25);
+    short_table.columns[0].pop_back();
+    short_table.columns[1].pop_back();
+    expect_error([&] { top_code_least(short_table, "vsense"); }, "rows, expected 1024",
+                 "dactop: a row missing");
+    expect_error([&] { top_code_least(make_dac(4000, 1.25), "isum"); }, "no column 'isum'",
+                 "dactop: no isum column");
+    const std::string sparse_file = temporary_file("v-sweep v(code) v(isum)\n0 0 0.7\n");
+    const auto sparse = cli({"dactop", sparse_file, "--sig", "isum", "--code", "code"});
+    check(sparse.status != 0 && sparse.err.find("full table") != std::string::npos,
+          "dactop: a sparse sweep is refused", sparse.err);
+    std::remove(sparse_file.c_str());
 }
 
 // ---------------------------------------------------------------- ring noise
@@ -1629,7 +1737,7 @@ int main(int argc, char** argv)
         {"DAC table", test_dac_table},   {"sparse DAC", test_sparse_dac},
         {"curve", test_curve},
         {"DCO figures", test_dco_figures}, {"points and tune", test_points_and_tune},
-        {"settling", test_settling},
+        {"settling", test_settling},     {"DCO extras", test_dco_extras},
         {"ratio words", test_ratio_words},   {"divider plan", test_divider_plan},
         {"divider checks", test_divider_checks}, {"divider cli", test_divider_cli},
         {"skew", test_skew},           {"lag", test_lag},

@@ -2,6 +2,7 @@
 .include header.spice
 .include netlist.spice
 .include kit_cells.spice
+.include tune_load.spice
 
 .param vdd_v  = 1.8
 .param vdco_v = 1.8
@@ -59,8 +60,8 @@ Xd_fine  r_fine   0 0 vdd vdd fine   sky130_fd_sc_hd__buf_4
 * ============================================================================
 * bias, DACs and tune path
 * ============================================================================
-* Vsense is the ammeter of the DAC sum. The ring is held, its eight half
-* stages static, so that the tune lines carry its gate load.
+* Vsense is the ammeter of the DAC sum. The tune lines carry the ring's
+* starve devices as a held ring presents them.
 Xbias    lo lo lo en nbias nfine nbase vdd 0 helvo_bias
 Xcdac    c0 c1 c2 c3 c4 c5 nbias nbase isum idump vdd 0 helvo_cdac
 Xfdac    hi hi hi hi hi hi hi hi hi hi hi hi hi hi fine fine
@@ -70,14 +71,7 @@ Vsense   isum_t   isum     0
 Xtune    isum_t idump en tunep tunen vdd_dco 0 helvo_tune
 Cw_isum  isum     0        20f  $ wire load, estimate
 Cw_idump idump    0        20f  $ wire load, estimate
-Xhalf0   0 0 held0 tunep tunen vdd_dco 0 helvo_ring_half
-Xhalf1   0 0 held1 tunep tunen vdd_dco 0 helvo_ring_half
-Xhalf2   0 0 held2 tunep tunen vdd_dco 0 helvo_ring_half
-Xhalf3   0 0 held3 tunep tunen vdd_dco 0 helvo_ring_half
-Xhalf4   0 0 held4 tunep tunen vdd_dco 0 helvo_ring_half
-Xhalf5   0 0 held5 tunep tunen vdd_dco 0 helvo_ring_half
-Xhalf6   0 0 held6 tunep tunen vdd_dco 0 helvo_ring_half
-Xhalf7   0 0 held7 tunep tunen vdd_dco 0 helvo_ring_half
+Xload    tunep tunen vdd_dco 0 dco_tune_load
 Cw_tunep tunep    0        10f  $ wire load, estimate
 Cw_tunen tunen    0        10f  $ wire load, estimate
 

@@ -40,8 +40,11 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `correction` | `--sig NAME --clock NAME --decision NAME --level V --delay T [--from T0 --to T1]` | `late_mhz early_mhz late early` |
 | `code` | `--target-mhz F` on a gain table | `coarse fine fine_exact` nearest the target |
 | `settle` | `--sig NAME --from T0 --to T1 --tol X` | settling time in ns after T0 |
+| `settleworst` | `--sig NAME --edges T0,T1,.. --span T --tol X` | the longest settling time in ns, each taken as `settle` over the span from its edge |
+| `drift` | `--base FILE --sig NAME --level V --from T0 --to T1 [--max-step T]` | (f / f_base − 1) × 100, the frequency of FILE against that of the base run over the same window, in % |
 | `reach` | `--sig NAME --from T0 --to T1 --frac X` | time in ns after T0 at which the signal first covers the fraction X of its change |
 | `dacsteps` | `TABLE --sig NAME` | `coarse_step_min_fine = N` and `coarse_step_max_fine = N` |
+| `dactop` | `TABLE --sig NAME` | least value of the column at coarse 63 and fine 32 of any band |
 | `dacunit` | `TABLE --sig NAME --band B --coarse C [--frac X]` | X times the fine unit current at that code, in A |
 | `dcopoints` | `TABLE --sig NAME --count N --gain-low G --gain-high G` | one transient point a line, `point band coarse fine isum from stop step` |
 | `dcofreq` | `TABLE --sig NAME --points PFILE --lock-min F --lock-max F` | the DCO figures as `name = number` lines |
@@ -116,14 +119,18 @@ A points file holds lines `isum_a f_mhz` from the transients. The frequency of a
 cubic (Fritsch and Carlson) through these points in log-log coordinates, so the points must rise in both columns, and
 a code whose sum lies outside them fails. The overlap of a code is (f(c, 32) − f(c + 1, 0)) / (f(c + 1, 0) − f(c, 0))
 in percent, and at a band edge it is taken against the first coarse step of the band above. `fine_step_max_ppm`
-counts the codes whose fine range meets the lock range, and `fine_step_max_ppm_all` every code.
+counts the codes whose fine range meets the lock range, and `fine_step_max_ppm_all` every code. The margins are
+`fmax_margin_pct` = (fmax / lock-max − 1) × 100 and `fmin_margin_pct` = (1 − fmin / lock-min) × 100, so both are
+positive when the range covers the lock range with room to spare.
 
 `dcopoints` spreads its points evenly in log(DAC sum) from the lowest to the highest sum. Its time step gives 55 steps
 a period at gain-high × isum, and its window runs from max(2 ns, 1.5 periods) for four periods, both at gain-low ×
 isum. `dcotune` takes, among the codes whose fine range holds the target, the one whose fine count lies nearest 16.
 
 `settle` takes the final value as the mean of the last tenth of the window and reports the last time the signal lies
-farther than the tolerance from it. It fails when that time falls inside the last tenth. `reach` interpolates the
+farther than the tolerance from it. It fails when that time falls inside the last tenth. `settleworst` applies
+`settle` from each edge and fails when any one of them fails. `drift` takes each run's mean frequency over the
+same window as `freq` does, and with `--max-step` it fails when either run had fewer than 50 time steps a period. `reach` interpolates the
 crossing and starts from the value at T0.
 
 ## 6. Errors
