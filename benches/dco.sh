@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# dco.sh : DCO range, coarse overlap, steps, bias start and settling
+# dco.sh : DCO range, overlap, drift, headroom and settling
 # ============================================================================
 set -euo pipefail
 
@@ -20,12 +20,30 @@ gain_low=1.0e12       # least f over DAC sum, Hz/A, sizes the windows
 gain_high=1.6e12      # most f over DAC sum, Hz/A, sizes the time steps
 lock_min=480          # lock range, MHz
 lock_max=720
+drift_code=(4 32 16)  # band, coarse and fine of the drift against 27 C
 t_en=2.05e-9          # settle.cir: dco_en edge at its driver
 t_codes=800e-9        # settle.cir: first code change
+level=$(echo "$SIGNOFF_VDD_DCO" | sed 's/$/ \/ 2/' | bc -l)
 
-# ---------------------------------------------------------------- f against the DAC sum
-dco_measure "$run" "$points" "$gain_low" "$gain_high" ||
-    { echo "dco: the DC table or the curve transients failed" >&2; exit 1; }
+# ---------------------------------------------------------------- DC table
+dco_folder "$run"
+dco_deck dc_table.cir "$run"
+dco_run "$run" dc_table.cir || { echo "dco: the DC table failed" >&2; exit 1; }
+
+# ---------------------------------------------------------------- transients
+# The curve points and the drift code at this temperature and at 27 C run in
+# one process, the 27 C run last.
+"$meas" dcopoints "$run/dc_table.txt" --sig vsense --count "$points" \
+    --gain-low "$gain_low" --gain-high "$gain_high" >"$run/points.txt"
+"$meas" driftpoints "$run/dc_table.txt" --sig vsense --band "${drift_code[0]}" \
+    --coarse "${drift_code[1]}" --fine "${drift_code[2]}" \
+    --gain-low "$gain_low" --gain-high "$gain_high" >"$run/drift.txt"
+cat "$run/points.txt" "$run/drift.txt" >"$run/runs.txt"
+dco_deck tran.cir "$run"
+dco_points "$run" "$run/runs.txt"
+dco_run "$run" tran.cir || { echo "dco: the transients failed" >&2; exit 1; }
+dco_curve "$run" "$run/points.txt" "$run/curve.txt" ||
+    { echo "dco: the curve transients failed" >&2; exit 1; }
 
 # ---------------------------------------------------------------- settling
 dco_deck settle.cir "$run"
@@ -37,6 +55,11 @@ dco_run "$run" settle.cir
 "$meas" dcofreq "$run/dc_table.txt" --sig vsense --points "$run/curve.txt" \
     --lock-min "$lock_min" --lock-max "$lock_max"
 "$meas" dcotable "$run/dc_table.txt" --sig vsense --points "$run/curve.txt" >"$run/dco_table.txt"
+echo "isum_top_v = $("$meas" dactop "$run/dc_table.txt" --sig isum)"
+
+{ read -r here _ _ _ _ from stop step; read -r room _; } <"$run/drift.txt"
+echo "drift_pct = $("$meas" drift "$run/wave_$here" --base "$run/wave_$room" --sig p0 \
+    --level "$level" --from "$from" --to "$stop" --max-step "$step")"
 
 # Bias start is the latest of the three gate lines to reach 90 % of its value
 # at the first code change.
@@ -50,11 +73,9 @@ echo "bias_start_ns = $start_ns"
 # is the time from the source edge to the last excursion of the DAC sum
 # beyond half a fine unit from its mean 36 to 40 ns after the edge.
 tolerance=$("$meas" dacunit "$run/dc_table.txt" --sig vsense --band 0 --coarse 31 --frac 0.5)
-settle_ns=$(for edge in 800e-9 840e-9 880e-9 920e-9; do
-    stop=$(echo "$edge" | sed 's/e-9$//')
-    "$meas" settle "$run/settle.txt" --sig vsense --from "$edge" --to "$((stop + 40))e-9" \
-        --tol "$tolerance" || exit 1
-done | sort -g | tail -n 1)
-echo "dac_settle_ns = $settle_ns"
+echo "dac_settle_ns = $("$meas" settleworst "$run/settle.txt" --sig vsense \
+    --edges 800e-9,840e-9,880e-9,920e-9 --span 40e-9 --tol "$tolerance")"
+echo "fine_settle_ns = $("$meas" settleworst "$run/settle.txt" --sig vsense \
+    --edges 880e-9,920e-9 --span 40e-9 --tol "$tolerance")"
 
 echo "run_s = $(( $(date +%s) - start_s ))"

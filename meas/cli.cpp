@@ -39,6 +39,8 @@ const char* const usage =
     "  dactop    TABLE --sig NAME  (the full table only)\n"
     "  dacunit   TABLE --sig NAME [--code NAME] --band B --coarse C [--frac X]\n"
     "  dcopoints TABLE --sig NAME [--code NAME] --count N --gain-low G --gain-high G\n"
+    "  driftpoints TABLE --sig NAME [--code NAME] --band B --coarse C --fine F --gain-low G\n"
+    "            --gain-high G  (the code at the run's temperature and at 27 C)\n"
     "  dcofreq   TABLE --sig NAME [--code NAME] --points PFILE --lock-min F --lock-max F\n"
     "  dcotable  TABLE --sig NAME [--code NAME] --points PFILE\n"
     "  dcotune   TABLE --sig NAME [--code NAME] --points PFILE --target-mhz F --gain-low G\n"
@@ -226,11 +228,14 @@ std::vector<Window> read_windows(const std::string& path)
 // ---------------------------------------------------------------- transient points
 
 // One line "point band coarse fine isum from stop step" for the transient
-// deck, the point coded band * 4096 + fine * 64 + coarse. The step gives 55
-// points a period at the fastest frequency that the gain range allows, and
-// the window four periods at the slowest.
+// deck, the point coded band * 4096 + fine * 64 + coarse, plus 32768 for a
+// run at 27 C. The step gives 55 points a period at the fastest frequency
+// that the gain range allows, and the window three periods at the slowest
+// after one period of start, since the ring settles within its first period.
+constexpr int room_offset = 32768;
+
 std::string point_line(int band, int coarse, int fine, double isum,
-                       const Options& options)
+                       const Options& options, int offset = 0)
 {
     const double gain_low = options.real("gain-low");
     const double gain_high = options.real("gain-high");
@@ -238,11 +243,11 @@ std::string point_line(int band, int coarse, int fine, double isum,
         throw MeasError("--gain-low and --gain-high must be positive and ordered");
     const double f_low = gain_low * isum;
     const double f_high = gain_high * isum;
-    const double from = std::max(2e-9, 1.5 / f_low);
+    const double from = std::max(2e-9, 1 / f_low);
     std::ostringstream line;
-    line << band * 4096 + fine * 64 + coarse << " " << band << " " << coarse << " "
+    line << offset + band * 4096 + fine * 64 + coarse << " " << band << " " << coarse << " "
          << fine << " " << number(isum) << " " << number(from) << " "
-         << number(from + 4 / f_low) << " " << number(1 / (55 * f_high)) << "\n";
+         << number(from + 3 / f_low) << " " << number(1 / (55 * f_high)) << "\n";
     return line.str();
 }
 
@@ -673,6 +678,15 @@ void dispatch(const std::string& command, const Table& table,
             const int fine = (code / 64) % 2 * DacTable::fine_units;
             out << point_line(code / 128, code % 64, fine, dac.isum[code], options);
         }
+    } else if (command == "driftpoints") {
+        const DacTable dac = load_dac(table, options);
+        const int band = static_cast<int>(whole_number(options, "band", 0));
+        const int coarse = static_cast<int>(whole_number(options, "coarse", 0));
+        const int fine = static_cast<int>(whole_number(options, "fine", 0));
+        const double isum = dac.at(band, coarse, fine);
+        out << point_line(band, coarse, fine, isum, options)
+            << point_line(band, coarse, fine, isum, options, room_offset);
+
     } else if (command == "dcofreq") {
         const DacTable dac = load_dac(table, options);
         const MonotoneCurve curve(read_points(options.text("points")));
@@ -857,7 +871,7 @@ bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
                              "power", "minperiod", "edges", "errors", "settle",
-                             "reach", "settleworst", "drift", "dacplan", "dacsteps", "dactop", "dacunit", "dcopoints", "dcofreq", "dcotable", "dcotune",
+                             "reach", "settleworst", "drift", "dacplan", "dacsteps", "dactop", "dacunit", "dcopoints", "driftpoints", "dcofreq", "dcotable", "dcotune",
                              "spacing", "swing", "interpolate", "nearest",
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",

@@ -1375,6 +1375,50 @@ void test_dco_extras()
                  "dactop: a row missing");
     expect_error([&] { top_code_least(make_dac(4000, 1.25), "isum"); }, "no column 'isum'",
                  "dactop: no isum column");
+    // the drift code at the run's temperature, then at 27 C with the same windows
+    std::ostringstream dac_text;
+    const Table dac = make_dac(4000, 1.25);
+    dac_text.precision(12);
+    dac_text << "v-sweep i(vsense)\n";
+    for (int code = 0; code < DacTable::codes; ++code)
+        dac_text << dac.columns[0][code] << " " << dac.columns[1][code] << "\n";
+    const std::string dac_file = temporary_file(dac_text.str());
+    const std::vector<std::string> drift_code = {"driftpoints", dac_file, "--sig", "vsense",
+                                                 "--band", "4", "--coarse", "32", "--gain-low",
+                                                 "1e12", "--gain-high", "1.6e12"};
+    auto with_fine = [&](const std::string& fine) {
+        auto args = drift_code;
+        args.insert(args.end(), {"--fine", fine});
+        return cli(args);
+    };
+    const auto pair = with_fine("16");
+    std::istringstream lines(pair.out);
+    std::string run_line, room_line;
+    std::getline(lines, run_line);
+    std::getline(lines, room_line);
+    double run_point = 0, room_point = 0, code_band = 0, code_coarse = 0, code_fine = 0, isum = 0;
+    std::istringstream run_fields(run_line), room_fields(room_line);
+    run_fields >> run_point >> code_band >> code_coarse >> code_fine >> isum;
+    room_fields >> room_point;
+    check(pair.status == 0 && run_point == 4 * 4096 + 16 * 64 + 32 && room_point == run_point + 32768 &&
+              code_band == 4 && code_coarse == 32 && code_fine == 16,
+          "driftpoints: the code, then the same code at 27 C", pair.out + pair.err);
+    near(isum, 200e-6 * std::pow(1.25, 4) * (4000 + 16 * 32 + 16) / 4000, 1e-15, "driftpoints: DAC sum");
+    double from = 0, stop = 0, step = 0;
+    run_fields >> from >> stop >> step;
+    near(from, std::max(2e-9, 1 / (1e12 * isum)), 1e-16, "driftpoints: one slow period of start");
+    near(stop - from, 3 / (1e12 * isum), 1e-16, "driftpoints: three slow periods measured");
+    near(step, 1 / (55 * 1.6e12 * isum), 1e-18, "driftpoints: 55 steps a fast period");
+    check(run_line.substr(run_line.find(' ')) == room_line.substr(room_line.find(' ')),
+          "driftpoints: the same windows at both temperatures", pair.out);
+    const auto beyond = with_fine("33");
+    check(beyond.status != 0 && beyond.out.empty(), "driftpoints: fine count out of range fails",
+          beyond.err);
+    const auto no_fine = cli(drift_code);
+    check(no_fine.status != 0 && no_fine.err.find("--fine") != std::string::npos,
+          "driftpoints: missing fine count fails", no_fine.err);
+    std::remove(dac_file.c_str());
+
     const std::string sparse_file = temporary_file("v-sweep v(code) v(isum)\n0 0 0.7\n");
     const auto sparse = cli({"dactop", sparse_file, "--sig", "isum", "--code", "code"});
     check(sparse.status != 0 && sparse.err.find("full table") != std::string::npos,

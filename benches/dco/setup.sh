@@ -17,6 +17,7 @@ dco_folder() {
     ln -sf "$SIGNOFF_NETLIST" "$dir/netlist.spice"
     ln -sf "$dco_root/spice/helvo_dco.spice" "$dir/helvo_dco.spice"
     ln -sf "$dco_root/benches/lib/phase_load.spice" "$dir/phase_load.spice"
+    ln -sf "$dco_root/benches/phases/pdiv_load.spice" "$dir/pdiv_load.spice"
     ln -sf "$dco_root/benches/dco/tune_load.spice" "$dir/tune_load.spice"
 
     # The sign-off netlist carries the kit cells only when it found them in

@@ -47,6 +47,7 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `dactop` | `TABLE --sig NAME` | least value of the column at coarse 63 and fine 32 of any band |
 | `dacunit` | `TABLE --sig NAME --band B --coarse C [--frac X]` | X times the fine unit current at that code, in A |
 | `dcopoints` | `TABLE --sig NAME --count N --gain-low G --gain-high G` | one transient point a line, `point band coarse fine isum from stop step` |
+| `driftpoints` | `TABLE --sig NAME --band B --coarse C --fine F --gain-low G --gain-high G` | two point lines for that code, the second run at 27 °C, both with the same window and step |
 | `dcofreq` | `TABLE --sig NAME --points PFILE --lock-min F --lock-max F` | the DCO figures as `name = number` lines |
 | `dcotable` | `TABLE --sig NAME --points PFILE` | `band coarse fine f_mhz` for every band, coarse and fine end code, after a header line |
 | `dcotune` | `TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G` | the point line of the code nearest F |
@@ -123,8 +124,8 @@ counts the codes whose fine range meets the lock range, and `fine_step_max_ppm_a
 `fmax_margin_pct` = (fmax / lock-max − 1) × 100 and `fmin_margin_pct` = (1 − fmin / lock-min) × 100, so both are
 positive when the range covers the lock range with room to spare.
 
-`dcopoints` spreads its points evenly in log(DAC sum) from the lowest to the highest sum. Its time step gives 55 steps
-a period at gain-high × isum, and its window runs from max(2 ns, 1.5 periods) for four periods, both at gain-low ×
+A point above 32767 runs at 27 °C, at its code less 32768. `dcopoints` spreads its points evenly in log(DAC sum) from the lowest to the highest sum. Its time step gives 55 steps
+a period at gain-high × isum, and its window runs from max(2 ns, 1 period) for three periods, both at gain-low ×
 isum. `dcotune` takes, among the codes whose fine range holds the target, the one whose fine count lies nearest 16.
 
 `settle` takes the final value as the mean of the last tenth of the window and reports the last time the signal lies
