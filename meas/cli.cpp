@@ -32,10 +32,15 @@ const char* const usage =
     "  errors    FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  settle    FILE --sig NAME --from T0 --to T1 --tol X\n"
     "  reach     FILE --sig NAME --from T0 --to T1 --frac X\n"
+    "  settleworst FILE --sig NAME --edges T0,T1,.. --span T --tol X\n"
+    "  drift     FILE --base FILE --sig NAME --level V --from T0 --to T1 [--max-step T]\n"
     "  dacplan   OUT  (writes the sparse DC sweep's code source)\n"
     "  dacsteps  TABLE --sig NAME  (the full table only)\n"
+    "  dactop    TABLE --sig NAME  (the full table only)\n"
     "  dacunit   TABLE --sig NAME [--code NAME] --band B --coarse C [--frac X]\n"
     "  dcopoints TABLE --sig NAME [--code NAME] --count N --gain-low G --gain-high G\n"
+    "  driftpoints TABLE --sig NAME [--code NAME] --band B --coarse C --fine F --gain-low G\n"
+    "            --gain-high G  (the code at the run's temperature and at 27 C)\n"
     "  dcofreq   TABLE --sig NAME [--code NAME] --points PFILE --lock-min F --lock-max F\n"
     "  dcotable  TABLE --sig NAME [--code NAME] --points PFILE\n"
     "  dcotune   TABLE --sig NAME [--code NAME] --points PFILE --target-mhz F --gain-low G\n"
@@ -132,7 +137,8 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "decision", "delay", "exponent",
                                         "kicked", "kick", "node", "edges", "bias", "bias-out",
                                         "noise", "nodes", "flicker-at",
-                                        "start",  "at",    "raw",   "fine", "trace", "code"};
+                                        "start",  "at",    "raw",   "fine", "trace", "code",
+                                        "span",   "base"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -222,11 +228,14 @@ std::vector<Window> read_windows(const std::string& path)
 // ---------------------------------------------------------------- transient points
 
 // One line "point band coarse fine isum from stop step" for the transient
-// deck, the point coded band * 4096 + fine * 64 + coarse. The step gives 55
-// points a period at the fastest frequency that the gain range allows, and
-// the window four periods at the slowest.
+// deck, the point coded band * 4096 + fine * 64 + coarse, plus 32768 for a
+// run at 27 C. The step gives 55 points a period at the fastest frequency
+// that the gain range allows, and the window three periods at the slowest
+// after one period of start, since the ring settles within its first period.
+constexpr int room_offset = 32768;
+
 std::string point_line(int band, int coarse, int fine, double isum,
-                       const Options& options)
+                       const Options& options, int offset = 0)
 {
     const double gain_low = options.real("gain-low");
     const double gain_high = options.real("gain-high");
@@ -234,11 +243,11 @@ std::string point_line(int band, int coarse, int fine, double isum,
         throw MeasError("--gain-low and --gain-high must be positive and ordered");
     const double f_low = gain_low * isum;
     const double f_high = gain_high * isum;
-    const double from = std::max(2e-9, 1.5 / f_low);
+    const double from = std::max(2e-9, 1 / f_low);
     std::ostringstream line;
-    line << band * 4096 + fine * 64 + coarse << " " << band << " " << coarse << " "
+    line << offset + band * 4096 + fine * 64 + coarse << " " << band << " " << coarse << " "
          << fine << " " << number(isum) << " " << number(from) << " "
-         << number(from + 4 / f_low) << " " << number(1 / (55 * f_high)) << "\n";
+         << number(from + 3 / f_low) << " " << number(1 / (55 * f_high)) << "\n";
     return line.str();
 }
 
@@ -620,6 +629,34 @@ void dispatch(const std::string& command, const Table& table,
                                     window, options.real("frac"));
         out << number(t * 1e9) << "\n";
 
+    } else if (command == "settleworst") {
+        std::vector<double> edges;
+        for (const auto& text : name_list(options.text("edges")))
+            edges.push_back(to_double(text, "--edges"));
+        const double t = worst_settle_time(table.time(), table.column(options.text("sig")),
+                                           edges, options.real("span"), options.real("tol"));
+        out << number(t * 1e9) << "\n";
+
+    } else if (command == "drift") {
+        const Window window = options.window(true);
+        const Table base = read_table(options.text("base"));
+        double f_hz[2];
+        const Table* runs[2] = {&table, &base};
+        for (int k = 0; k < 2; ++k) {
+            f_hz[k] = mean_frequency_hz(rising_edges(runs[k]->time(),
+                                                     runs[k]->column(options.text("sig")),
+                                                     options.real("level"), window));
+            if (options.has("max-step") && f_hz[k] * options.real("max-step") > 1.0 / 50)
+                throw MeasError(runs[k]->source + ": fewer than 50 time steps a period at " +
+                                number(f_hz[k] / 1e6) + " MHz");
+        }
+        out << number(drift_pct(f_hz[0], f_hz[1])) << "\n";
+
+    } else if (command == "dactop") {
+        if (options.has("code"))
+            throw MeasError("the sparse sweep gives no top codes; use the full table");
+        out << number(top_code_least(table, options.text("sig"))) << "\n";
+
     } else if (command == "dacsteps") {
         if (options.has("code"))
             throw MeasError("the sparse sweep gives no coarse steps; use the full table");
@@ -641,6 +678,15 @@ void dispatch(const std::string& command, const Table& table,
             const int fine = (code / 64) % 2 * DacTable::fine_units;
             out << point_line(code / 128, code % 64, fine, dac.isum[code], options);
         }
+    } else if (command == "driftpoints") {
+        const DacTable dac = load_dac(table, options);
+        const int band = static_cast<int>(whole_number(options, "band", 0));
+        const int coarse = static_cast<int>(whole_number(options, "coarse", 0));
+        const int fine = static_cast<int>(whole_number(options, "fine", 0));
+        const double isum = dac.at(band, coarse, fine);
+        out << point_line(band, coarse, fine, isum, options)
+            << point_line(band, coarse, fine, isum, options, room_offset);
+
     } else if (command == "dcofreq") {
         const DacTable dac = load_dac(table, options);
         const MonotoneCurve curve(read_points(options.text("points")));
@@ -652,7 +698,9 @@ void dispatch(const std::string& command, const Table& table,
             << "coarse_step_max_fine = " << number(figures.coarse_step_max_fine) << "\n"
             << "coarse_step_min_fine = " << number(figures.coarse_step_min_fine) << "\n"
             << "fine_step_max_ppm = " << number(figures.fine_ppm_lock) << "\n"
-            << "fine_step_max_ppm_all = " << number(figures.fine_ppm_all) << "\n";
+            << "fine_step_max_ppm_all = " << number(figures.fine_ppm_all) << "\n"
+            << "fmax_margin_pct = " << number(figures.fmax_margin_pct) << "\n"
+            << "fmin_margin_pct = " << number(figures.fmin_margin_pct) << "\n";
 
     } else if (command == "dcotable") {
         const DacTable dac = load_dac(table, options);
@@ -823,7 +871,7 @@ bool known_command(const std::string& command)
 {
     for (const char* name : {"freq", "windows", "periods", "duty", "tie", "ppm",
                              "power", "minperiod", "edges", "errors", "settle",
-                             "reach", "dacplan", "dacsteps", "dacunit", "dcopoints", "dcofreq", "dcotable", "dcotune",
+                             "reach", "settleworst", "drift", "dacplan", "dacsteps", "dactop", "dacunit", "dcopoints", "driftpoints", "dcofreq", "dcotable", "dcotune",
                              "spacing", "swing", "interpolate", "nearest",
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",
