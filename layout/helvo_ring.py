@@ -32,50 +32,61 @@ PINS   = {"met2": (69, 16), "met3": (70, 16)}
 # Core coordinates start at the south-west corner of one stage's core, which
 # sits GAP from both axes of its quadrant. The four stages are copies turned
 # by 90 degrees about the centre.
-GAP         = 0.60
+GAP         = 0.75
 SD          = 0.29
 PITCH_P     = 0.64           # main island pitch under 0.35 um gates
 CORE_WIDTH  = 10.29
 MAIN_LEFT   = 1.44
-N_TOP       = 1.70
-P_BOTTOM    = 3.60
-BAR         = (1.84, 2.17)   # input bars across the gap
-BAR_Y       = 2.005
-LANE_A      = 2.45           # node a line in the gap
-LANE_B      = 3.20           # node b line in the gap
-SHIELD      = 2.825          # vss track between the two lanes
-BUFFER_TAP  = 0.30           # buffer output via, below the N row
+
+# Core rows, bottom to top. The input bars run under the rn rails, below
+# the NMOS row. Node a's lane runs on metal 2 over the NMOS row and node b's
+# over the PMOS row, so that the gap between the rows holds only the
+# cross-coupled gate contacts.
 PTAP        = (-0.55, -0.14)
-NTAP        = (5.90, 6.31)
-RN_RAIL     = 0.30
-RP_RAIL     = 5.40
-INPUT_A     = 2.70           # input contacts on the bars
-INPUT_B     = 7.125
+BAR         = (0.015, 0.345) # input bar contacts
+BAR_RAIL    = (0.175, 0.345) # input bars between them
+BAR_Y       = 0.18
+RN_RAIL     = 0.64
+N_BOTTOM    = 0.74
+KD_Y        = 0.795          # clamp gate contacts under and over the rows
+LANE_A      = 1.28
+N_TOP       = 1.49
+PX_Y        = 1.765          # cross-coupled gate contacts
+NWELL       = 2.08
+P_BOTTOM    = 2.27
+LANE_B      = 2.48
+KU_Y        = 3.01
+RN_HOP      = 3.10           # rn riser back on metal 2 after crossing the lanes
+RP_RAIL     = 4.07
+BUFFER_TAP  = 4.46           # buffer output via, over the buffer's PMOS
+NTAP        = (4.75, 5.16)
+INPUT_A     = 2.225          # input contacts on the bars
+INPUT_B     = 6.90
 JOG         = 0.25           # link jogs, either side of the axis
 
 # Periphery rows, north of the core.
-ROW1        = (7.00, 11.20)  # starve PMOS
-ROW1_RAIL   = 6.70
-ROW1_NTAP   = (12.10, 12.51)
-ROW2        = (13.30, 15.40) # starve NMOS
-ROW2_RAIL   = 15.60
-ROW2_PTAP   = (16.05, 16.46)
-ROW3_N_TOP  = 18.50          # buffers and loads
-ROW3_P_BOT  = 20.40
-ROW3_NTAP   = (22.80, 23.21)
-ROW3_BAR    = (18.64, 18.97)
-ROW3_TAP_Y  = 19.45
+ROW1        = (5.85, 10.05)  # starve PMOS
+ROW1_RAIL   = 5.55
+ROW1_NTAP   = (10.95, 11.36)
+ROW2        = (12.15, 14.25) # starve NMOS
+ROW2_RAIL   = 14.45
+ROW2_PTAP   = (14.90, 15.31)
+ROW3_N_TOP  = 17.35          # buffers and loads
+ROW3_P_BOT  = 19.25
+ROW3_NTAP   = (21.65, 22.06)
+ROW3_BAR    = (17.49, 17.82)
+ROW3_TAP_Y  = 18.30
 
 # Global rings on metal 3, each at its distance from the centre in core
 # coordinates, over the row that it feeds.
 RING_WIDTH  = 0.40
 RINGS = {
-    "tunep":   11.525,
-    "vdd_dco": 12.305,
-    "tunen":   13.005,
-    "vss":     16.255,
-    "en":      16.955,
-    "en_n":    17.655,
+    "tunep":   10.375,
+    "vdd_dco": 11.155,
+    "tunen":   11.855,
+    "vss":     15.105,
+    "en":      15.805,
+    "en_n":    16.505,
 }
 STRAP_VDD   = 10.45
 STRAP_VSS   = 10.95
@@ -241,21 +252,22 @@ def main_half(f, flip, out):
         left = c - 0.145 if k == 0 else gates[k - 1] + 0.075
         right = c + 0.145 if k == 4 else gates[k] - 0.075
         n_regions.append(tuple(sorted((place(left), place(right)))))
-    diffusion(f, sorted(n_regions), 0.95, N_TOP, [place(c) for c in centres])
-    for g in gates:
+    diffusion(f, sorted(n_regions), N_BOTTOM, N_TOP, [place(c) for c in centres])
+    for k, g in enumerate(gates):
         x = place(g)
+        bottom = BAR_RAIL[0] if k < 3 else N_BOTTOM - 0.13
         f.rect("poly", x - 0.175, P_BOTTOM - 0.13, x + 0.175, P_BOTTOM + 1.5 + 0.13)
-        f.rect("poly", x - 0.075, 0.95 - 0.13, x + 0.075, P_BOTTOM - 0.13)
+        f.rect("poly", x - 0.075, bottom, x + 0.075, P_BOTTOM - 0.13)
 
     # sources to their rails, drains joined across the gap
     p_low, p_high = contacted(P_BOTTOM, P_BOTTOM + 1.5)
-    n_low, n_high = contacted(0.95, N_TOP)
+    n_low, n_high = contacted(N_BOTTOM, N_TOP)
     for k, c in enumerate(centres):
         x = place(c)
         if k % 2 == 0:
             strip(f, x, p_low, RP_RAIL + 0.1)
             f.mcon(x, RP_RAIL)
-            strip(f, x, RN_RAIL - 0.1, n_high)
+            strip(f, x, RN_RAIL - 0.085, n_high)
             f.mcon(x, RN_RAIL)
         else:
             strip(f, x, n_low, N_TOP, out + ":drain")
@@ -267,7 +279,7 @@ def main_half(f, flip, out):
 
     left, right = sorted((place(MAIN_LEFT - 0.18), place(MAIN_LEFT + 2.85 + 0.18)))
     f.rect("lvtn", left, P_BOTTOM - 0.18, right, P_BOTTOM + 1.5 + 0.18)
-    f.rect("lvtn", left, 0.95 - 0.18, right, N_TOP + 0.18)
+    f.rect("lvtn", left, N_BOTTOM - 0.18, right, N_TOP + 0.18)
     return [place(c) for c in centres], [place(g) for g in gates]
 
 
@@ -277,15 +289,15 @@ def main_half(f, flip, out):
 def buffer_first(f, flip):
     regions, gates = fingers(0.0, 2, 0.15, flip)
     diffusion(f, regions, P_BOTTOM, P_BOTTOM + 2.0)
-    diffusion(f, regions, 0.70, N_TOP)
+    diffusion(f, regions, N_BOTTOM, N_BOTTOM + 1.0)
     for left, right in gates:
-        f.rect("poly", left, 0.70 - 0.13, right, P_BOTTOM + 2.0 + 0.13)
+        f.rect("poly", left, BAR_RAIL[0], right, P_BOTTOM + 2.0 + 0.13)
     p_low, p_high = contacted(P_BOTTOM, P_BOTTOM + 2.0)
-    n_low, n_high = contacted(0.70, N_TOP)
+    n_low, n_high = contacted(N_BOTTOM, N_BOTTOM + 1.0)
     for k, (left, right) in enumerate(regions):
         x = (left + right) / 2
         if k == 1:
-            strip(f, x, BUFFER_TAP - 0.1, p_high)
+            strip(f, x, n_low, BUFFER_TAP + 0.085)
         else:
             strip(f, x, p_low, NTAP[1] - 0.12)
             strip(f, x, PTAP[0] + 0.12, n_high)
@@ -310,27 +322,26 @@ def clamps(f, a, b):
         strip(f, drain, N_TOP, P_BOTTOM, node)
         strip(f, drain, P_BOTTOM, p_high, node + ":drain")
         lead = (contact - 0.15, gr) if contact < gl else (gl, contact + 0.15)
-        f.rect("poly", gl, P_BOTTOM - 0.13, gr, 4.63)
-        f.poly_contact(contact, 4.465, *lead)
-        f.rect("poly", gl, 0.60, gr, N_TOP + 0.13)
-        f.poly_contact(contact, 0.765, *lead)
+        f.rect("poly", gl, P_BOTTOM - 0.13, gr, KU_Y + 0.165)
+        f.poly_contact(contact, KU_Y, *lead)
+        f.rect("poly", gl, KD_Y - 0.165, gr, N_TOP + 0.13)
+        f.poly_contact(contact, KD_Y, *lead, flat=True)
         if node in CLAMP_ON:
-            f.via(contact, 4.465)
-            f.rect("met2", contact - 0.07, 4.465, contact + 0.07, RINGS["en"])
+            f.via(contact, KU_Y)
+            f.rect("met2", contact - 0.07, KU_Y, contact + 0.07, RINGS["en"])
             f.via2(contact, RINGS["en"])
-            strip(f, contact, PTAP[0] + 0.12, 0.93)
+            strip(f, contact, PTAP[0] + 0.12, KD_Y)
         else:
             # en_n climbs past the clamp drain on metal 3, well clear of it
-            strip(f, contact, 4.30, NTAP[1] - 0.12)
-            f.via(contact, 0.765)
-            f.via2(contact, 0.765)
-            f.rect("met3", contact - 0.20, 0.765, contact + 0.20, 4.90)
-            f.via2(contact, 4.90)
-            f.rect("met2", contact - 0.07, 4.90, contact + 0.07, RINGS["en_n"])
+            strip(f, contact, KU_Y - 0.165, NTAP[1] - 0.12)
+            f.via(contact, KD_Y)
+            f.via2(contact, KD_Y)
+            f.rect("met3", contact - 0.20, KD_Y, contact + 0.20, RP_RAIL)
+            f.via2(contact, RP_RAIL)
+            f.rect("met2", contact - 0.07, RP_RAIL, contact + 0.07, RINGS["en_n"])
             f.via2(contact, RINGS["en_n"])
     strip(f, 5.145, p_low, NTAP[1] - 0.12)
-    strip(f, 5.145, PTAP[0] + 0.12, SHIELD + 0.1)
-    f.mcon(5.145, SHIELD)
+    strip(f, 5.145, PTAP[0] + 0.12, n_high)
 
 
 # ---------------------------------------------------------------- stage core
@@ -343,32 +354,39 @@ def core(f, stage):
     clamps(f, a, b)
 
     # input bars, each joining a half's main gates and its buffer's gates
-    f.rect("poly", 0.29, BAR[0], gate_a[2] + 0.075, BAR[1])
-    f.rect("poly", gate_b[2] - 0.075, BAR[0], mirror(0.29), BAR[1])
+    f.rect("poly", 0.29, BAR_RAIL[0], gate_a[2] + 0.075, BAR_RAIL[1])
+    f.rect("poly", INPUT_B - 0.135, BAR_RAIL[0], mirror(0.29), BAR_RAIL[1])
     for x in INPUT_A, INPUT_B:
-        f.poly_contact(x, BAR_Y)
+        f.poly_contact(x, BAR_Y, flat=True)
         f.via(x, BAR_Y)
 
-    # each node's contact on its partner's cross-coupled gate
+    # each node's contact on its partner's cross-coupled gate, in the gap
     px_b = gate_b[3] - 0.05
     px_a = gate_a[3] + 0.05
-    f.poly_contact(px_b, LANE_A)
-    f.poly_contact(px_a, LANE_B)
-    f.rect("poly", px_a - 0.135, LANE_B, px_a + 0.135, P_BOTTOM - 0.10)
+    for x in px_a, px_b:
+        f.poly_contact(x, PX_Y)
+        f.rect("poly", x - 0.135, PX_Y, x + 0.135, P_BOTTOM - 0.10)
+        f.via(x, PX_Y)
+    f.rect("met2", px_b - 0.07, LANE_A, px_b + 0.07, PX_Y, a)
+    f.rect("met2", px_a - 0.07, PX_Y, px_a + 0.07, LANE_B, b)
 
-    # node lines: a low in the gap from the west edge to hb's px, b high from
-    # its outer drain over ha's px to the west edge
+    # node lanes on metal 2: a over the NMOS row from the west edge to hb's
+    # px, b over the PMOS row from its outer drain to the west edge
     for x in centre_a[1], centre_a[3], 4.705:
         f.mcon(x, LANE_A)
+        f.via(x, LANE_A)
     for x in centre_b[1], centre_b[3], 5.585:
         f.mcon(x, LANE_B)
-    f.rect("met1", 0.0, LANE_A - 0.07, px_b + 0.145, LANE_A + 0.07, a)
-    f.rect("met1", 0.0, LANE_B - 0.07, centre_b[1] + 0.145, LANE_B + 0.07, b)
-    f.rect("met1", -GAP, SHIELD - 0.07, CORE_WIDTH, SHIELD + 0.07)
+        f.via(x, LANE_B)
+    f.rect("met2", 0.0, LANE_A - 0.07, px_b + 0.07, LANE_A + 0.07, a)
+    f.rect("met2", 0.0, LANE_B - 0.07, centre_b[1] + 0.07, LANE_B + 0.07, b)
 
-    # vias for the starve and buffer risers
-    f.via(centre_a[0], RN_RAIL)
-    f.via(centre_b[0], RN_RAIL)
+    # rn climbs over both lanes on metal 3, rp leaves above them
+    for x in centre_a[0], centre_b[0]:
+        f.via(x, RN_RAIL)
+        f.via2(x, RN_RAIL)
+        f.rect("met3", x - 0.20, RN_RAIL, x + 0.20, RN_HOP)
+        f.via2(x, RN_HOP)
     f.via(centre_a[2], RP_RAIL)
     f.via(centre_b[2], RP_RAIL)
 
@@ -378,9 +396,9 @@ def core(f, stage):
     f.mcon(STRAP_VSS, -0.345)
     f.via(STRAP_VSS, -0.345)
     f.tap(-0.10, 10.39, NTAP[0], NTAP[1], "nsdm")
-    f.rect("nsdm", -0.125, 0.575, CORE_WIDTH + 0.125, N_TOP + 0.125)
+    f.rect("nsdm", -0.125, N_BOTTOM - 0.125, CORE_WIDTH + 0.125, N_BOTTOM + 1.0 + 0.125)
     f.rect("psdm", -0.125, P_BOTTOM - 0.125, CORE_WIDTH + 0.125, NTAP[0] - 0.125)
-    f.rect("nwell", -0.30, 3.00, CORE_WIDTH + 0.30, ROW1_NTAP[1] + 0.19)
+    f.rect("nwell", -0.30, NWELL, CORE_WIDTH + 0.30, ROW1_NTAP[1] + 0.19)
     return {"rn": (centre_a[0], centre_b[0]), "rp": (centre_a[2], centre_b[2]),
             "m": (m_a, m_b), "feeds": (feed_a, feed_b)}
 
@@ -409,7 +427,7 @@ def starve_row(f, risers, kind):
                 strip(f, x, low, rail + 0.10)
                 f.mcon(x, rail)
         f.rect("met1", regions[0][0], rail - 0.16, regions[-1][1], rail + 0.16)
-        core_rail = RP_RAIL if kind == "p" else RN_RAIL
+        core_rail = RP_RAIL if kind == "p" else RN_HOP
         f.rect("met2", riser - 0.07, core_rail, riser + 0.07, rail)
         f.via(riser, rail)
         if kind == "p":
@@ -519,130 +537,142 @@ def periphery(f):
 
 
 # ---------------------------------------------------------------- enable
-# The enable inverter and the tune line clamps, once, east of stage 0's
-# buffer row. Its drops to the rings run south past the straps.
+# The enable inverter and the tune line clamps, once, west of stage 0's
+# rows. Each net drops straight to its ring on metal 2; the tunep drop keeps
+# east of stage 1's vss strap.
 def enable(f):
-    x0 = 11.30
-    n_a, g_a = fingers(x0, 1, 0.15)
-    n_b, g_b = fingers(x0 + 1.00, 2, 0.15)
+    x0 = -6.60
+    ptap = (12.4, 12.81)
+    n_top, p_bottom = 13.85, 15.25
+    ntap = (16.37, 16.78)
+    col_a, gate_a = fingers(x0, 1, 0.15)
+    col_b, gate_b = fingers(x0 + 1.00, 2, 0.15)
+    mid_b = (col_b[1][0] + col_b[1][1]) / 2
+    en_n_x = (col_a[0][0] + col_a[0][1]) / 2
 
     # N: en_n | en | vss    vss | en_n | tunen | en_n | vss
-    diffusion(f, n_a, ROW3_N_TOP - 0.42, ROW3_N_TOP)
-    diffusion(f, n_b, ROW3_N_TOP - 0.50, ROW3_N_TOP)
     # P: en_n | en | vdd    vdd | en | tunep | en | vdd
-    diffusion(f, n_a, ROW3_P_BOT, ROW3_P_BOT + 0.84)
-    diffusion(f, n_b, ROW3_P_BOT, ROW3_P_BOT + 0.50)
-    f.rect("nsdm", x0 - 0.125, ROW3_N_TOP - 0.50 - 0.125, x0 + 2.295, ROW3_N_TOP + 0.125)
-    f.rect("psdm", x0 - 0.125, ROW3_P_BOT - 0.125, x0 + 2.295, ROW3_P_BOT + 0.84 + 0.125)
-    f.tap(10.39, x0 + 2.30, ROW3_NTAP[0], ROW3_NTAP[1], "nsdm")
-    f.rect("nwell", CORE_WIDTH, ROW3_P_BOT - 0.60, x0 + 2.60, ROW3_NTAP[1] + 0.19)
-    tap_y = (17.20, 17.61)
-    f.tap(x0 - 0.10, 14.0, tap_y[0], tap_y[1], "psdm")
+    diffusion(f, col_a, n_top - 0.42, n_top)
+    diffusion(f, col_b, n_top - 0.50, n_top)
+    diffusion(f, col_a, p_bottom, p_bottom + 0.84)
+    diffusion(f, col_b, p_bottom, p_bottom + 0.50)
+    f.rect("nsdm", x0 - 0.125, n_top - 0.50 - 0.125, x0 + 2.295, n_top + 0.125)
+    f.rect("psdm", x0 - 0.125, p_bottom - 0.125, x0 + 2.295, p_bottom + 0.84 + 0.125)
+    f.rect("nwell", x0 - 0.30, p_bottom - 0.50, x0 + 2.47, ntap[1] + 0.19)
+    f.tap(x0 - 0.10, x0 + 2.27, ptap[0], ptap[1], "psdm")
+    f.tap(x0 - 0.10, x0 + 2.27, ntap[0], ntap[1], "nsdm")
 
-    # gates: en through the inverter, en_n under the pull-down, en over the pull-up
-    f.rect("poly", g_a[0][0], ROW3_N_TOP - 0.42 - 0.13, g_a[0][1], ROW3_P_BOT + 0.84 + 0.13)
-    f.rect("poly", g_a[0][0], 19.535, x0 + 0.75, 19.865)
-    f.poly_contact(x0 + 0.60, 19.70, g_a[0][0], x0 + 0.75)
-    for left, right in g_b:
-        f.rect("poly", left, ROW3_N_TOP - 0.50 - 0.13, right, 18.94)
-        f.rect("poly", left, 19.915, right, ROW3_P_BOT + 0.50 + 0.13)
-    f.rect("poly", g_b[0][0], 18.61, g_b[1][1], 18.94)
-    f.rect("poly", g_b[0][0], 19.915, g_b[1][1], 20.245)
-    mid_b = (n_b[1][0] + n_b[1][1]) / 2
-    f.poly_contact(mid_b, 18.775, flat=True)
-    f.poly_contact(mid_b, 20.08, flat=True)
+    # gates: en through the inverter and over the pull-up, en_n under the pull-down
+    f.rect("poly", gate_a[0][0], n_top - 0.42 - 0.13, gate_a[0][1], p_bottom + 0.84 + 0.13)
+    f.poly_contact(x0 + 0.60, 14.635, gate_a[0][0], x0 + 0.75)
+    for left, right in gate_b:
+        f.rect("poly", left, n_top - 0.50 - 0.13, right, 14.3)
+        f.rect("poly", left, 14.765, right, p_bottom + 0.50 + 0.13)
+    f.rect("poly", gate_b[0][0], 13.97, gate_b[1][1], 14.3)
+    f.rect("poly", gate_b[0][0], 14.765, gate_b[1][1], 15.095)
+    f.poly_contact(mid_b, 14.135, flat=True)
+    f.poly_contact(mid_b, 14.93, flat=True)
 
     # drains and supplies
-    en_n_x = (n_a[0][0] + n_a[0][1]) / 2
-    lo, hi = contacted(ROW3_N_TOP - 0.42, ROW3_N_TOP)
-    plo, phi = contacted(ROW3_P_BOT, ROW3_P_BOT + 0.84)
+    lo, hi = contacted(n_top - 0.42, n_top)
+    plo, phi = contacted(p_bottom, p_bottom + 0.84)
     strip(f, en_n_x, lo, phi)
-    x = (n_a[1][0] + n_a[1][1]) / 2
-    strip(f, x, tap_y[0] + 0.12, hi)
-    strip(f, x, plo, ROW3_NTAP[1] - 0.12)
-    lo, hi = contacted(ROW3_N_TOP - 0.50, ROW3_N_TOP)
-    plo, phi = contacted(ROW3_P_BOT, ROW3_P_BOT + 0.50)
-    for left, right in n_b[0], n_b[2]:
-        strip(f, (left + right) / 2, tap_y[0] + 0.12, hi)
-        strip(f, (left + right) / 2, plo, ROW3_NTAP[1] - 0.12)
-    strip(f, mid_b, 17.82, hi)
-    strip(f, mid_b, plo, 21.25)
+    x = (col_a[1][0] + col_a[1][1]) / 2
+    strip(f, x, ptap[0] + 0.12, hi)
+    strip(f, x, plo, ntap[1] - 0.12)
+    lo, hi = contacted(n_top - 0.50, n_top)
+    plo, phi = contacted(p_bottom, p_bottom + 0.50)
+    for left, right in col_b[0], col_b[2]:
+        strip(f, (left + right) / 2, ptap[0] + 0.12, hi)
+        strip(f, (left + right) / 2, plo, ntap[1] - 0.12)
+    strip(f, mid_b, 13.015, hi)
+    strip(f, mid_b, plo, 16.235)
 
     # en_n to the pull-down gates, en to the pull-up gates
-    f.mcon(en_n_x, 18.775)
-    f.rect("met1", en_n_x, 18.705, mid_b, 18.845)
-    f.mcon(x0 + 0.60, 19.70)
-    f.rect("met1", x0 + 0.53, 19.70, x0 + 0.67, 20.08)
-    f.rect("met1", x0 + 0.53, 20.01, mid_b, 20.15)
+    f.mcon(en_n_x, 14.135)
+    f.rect("met1", en_n_x, 14.065, mid_b, 14.205)
+    f.mcon(x0 + 0.60, 14.635)
+    f.rect("met1", x0 + 0.455, 14.49, x0 + 0.745, 15.00)
+    f.rect("met1", x0 + 0.455, 14.86, mid_b, 15.00)
 
-    # drops to the rings
-    drops = {
-        "tunep":   (11.40, (mid_b, 21.10)),
-        "tunen":   (12.85, (mid_b, 17.92)),
-        "vss":     (13.60, (13.60, sum(tap_y) / 2)),
-        "en":      (14.20, (mid_b, 20.08)),
-        "en_n":    (14.80, (mid_b, 18.775)),
-    }
-    f.mcon(mid_b, 21.10)
-    f.mcon(mid_b, 17.92)
-    f.mcon(13.60, sum(tap_y) / 2)
-    for net, (x, (sx, sy)) in drops.items():
-        if net == "tunep":
-            f.rect("met1", x, sy - 0.07, sx, sy + 0.07)
-        elif net in ("en", "en_n", "tunen"):
-            f.rect("met1", sx, sy - 0.07, x, sy + 0.07)
-        f.via(x, sy)
-        f.rect("met2", x - 0.07, RINGS[net], x + 0.07, sy)
+    # drops to the rings, west to east
+    ptap_y, ntap_y = sum(ptap) / 2, sum(ntap) / 2
+    drops = [
+        ("en_n",    -3.60, (mid_b, 14.135)),
+        ("en",      -3.00, (mid_b, 14.93)),
+        ("vss",     -2.40, None),
+        ("tunen",   -1.80, (mid_b, 13.1)),
+        ("vdd_dco", -0.25, None),
+        ("tunep",   -0.75, (mid_b, 16.15)),
+    ]
+    f.mcon(mid_b, 13.1)
+    f.mcon(mid_b, 16.15)
+    for net, x, source in drops:
+        if source is None:
+            y = ptap_y if net == "vss" else ntap_y
+            f.rect("li", x0 + 2.20, y - 0.085, x + 0.085, y + 0.085)
+            f.mcon(x, y)
+        else:
+            y = source[1]
+            f.rect("met1", source[0], y - 0.07, x, y + 0.07)
+        f.via(x, y)
+        f.rect("met2", x - 0.07, min(y, RINGS[net]), x + 0.07, max(y, RINGS[net]))
         f.via2(x, RINGS[net])
 
 
 # ---------------------------------------------------------------- links
-# Each node leaves its core westward on metal 1, jogs on metal 2 in the
-# channel along the axis and runs into the next core to its input bar.
-# Stage 3 feeds stage 0 crossed: a3 to hb0 and b3 to ha0.
+# Each lane runs on west out of its core, jogs in the channel along the axis
+# and runs into the next core to its input bar, all on metal 2. Stage 3
+# feeds stage 0 crossed, a3 to hb0 and b3 to ha0, so there a3's jog passes
+# under b3 on metal 1.
 def links(f, stage):
     a, b, _, _ = stage_nets(stage)
     crossed = (stage == 3)
     routes = {
-        a: (LANE_A, INPUT_B if crossed else INPUT_A, JOG if crossed else -JOG),
-        b: (LANE_B, INPUT_A if crossed else INPUT_B, -JOG if crossed else JOG),
+        a: (LANE_A, INPUT_B if crossed else INPUT_A, -JOG - GAP),
+        b: (LANE_B, INPUT_A if crossed else INPUT_B, JOG - GAP),
     }
     end_x = -(2 * GAP + BAR_Y)
-    for node, (lane, target, jog) in routes.items():
-        x_jog = jog - GAP
-        f.rect("met1", x_jog, lane - 0.07, 0.0, lane + 0.07, node)
-        f.via(x_jog, lane)
+    for node, (lane, target, x_jog) in routes.items():
+        f.rect("met2", x_jog - 0.07, lane - 0.07, 0.0, lane + 0.07, node)
         half = 0.16 if abs(target - lane) < 0.6 else 0.07
-        f.rect("met2", x_jog - half, min(lane, target), x_jog + half, max(lane, target), node)
+        if crossed and node == a:
+            under = routes[b][1]
+            low, high = under - 0.37, under + 0.37
+            f.rect("met2", x_jog - half, lane, x_jog + half, low, node)
+            f.via(x_jog, low)
+            f.rect("met1", x_jog - 0.07, low, x_jog + 0.07, high, node)
+            f.via(x_jog, high)
+            f.rect("met2", x_jog - half, high, x_jog + half, target, node)
+        else:
+            f.rect("met2", x_jog - half, min(lane, target), x_jog + half, max(lane, target), node)
         f.rect("met2", end_x, target - 0.07, x_jog + 0.07, target + 0.07, node)
 
 
 # ---------------------------------------------------------------- matching stubs
 # The b nodes reach their next stage through a longer jog, and the crossed
 # feedback changes both lengths in stage 3. Every shorter node gets a dead
-# end on its own lane, and then down its jog, so that all eight carry the
-# same length of wire.
+# end on its own lane, and then down its jog into the channel, so that all
+# eight carry the same length of wire.
 def stubs(f, stage, target):
     a, b, _, _ = stage_nets(stage)
-    crossed = (stage == 3)
-    lane_end = {a: mirror(MAIN_LEFT + 2.385) - 0.05 + 0.145, b: mirror(MAIN_LEFT + 0.785) + 0.145}
-    # each jog's lower end, where a stub can continue down the channel
-    jog_foot = {
-        a: (JOG if crossed else -JOG, LANE_A - 0.16),
-        b: (-JOG if crossed else JOG, INPUT_A if crossed else None),
-    }
-    lanes = {a: LANE_A, b: LANE_B}
-    for node in a, b:
+    edge = CORE_WIDTH + 0.21
+    for node, lane, start in ((a, LANE_A, mirror(MAIN_LEFT + 2.385) - 0.05 + 0.07),
+                              (b, LANE_B, mirror(MAIN_LEFT + 0.785) + 0.07)):
         missing = target - tally[node]
         if missing < 0.005:
             continue
-        along = min(missing, CORE_WIDTH - lane_end[node])
-        f.rect("met1", lane_end[node], lanes[node] - 0.07, lane_end[node] + along, lanes[node] + 0.07, node)
+        along = min(missing, edge - start)
+        f.rect("met2", start, lane - 0.07, start + along, lane + 0.07, node)
         missing -= along
-        jog, foot = jog_foot[node]
-        if missing >= 0.005:
-            assert foot is not None
-            f.rect("met2", jog - GAP - 0.07, foot - missing, jog - GAP + 0.07, foot, node)
+        if missing < 0.005:
+            continue
+        # a continues down its jog into the channel, b up the core's east edge
+        if node == a:
+            x = -JOG - GAP
+            f.rect("met2", x - 0.07, lane - 0.07 - missing, x + 0.07, lane - 0.07, node)
+        else:
+            f.rect("met2", edge - 0.07, lane - 0.07, edge + 0.07, lane - 0.07 + missing, node)
 
 
 # ---------------------------------------------------------------- rings
