@@ -142,10 +142,7 @@ class Frame:
 
     # contacts and via stacks
     def licons(self, cx, y0, y1):
-        height = y1 - y0
-        count = int((height - 0.12 - 0.17) / 0.34 + 1e-6) + 1
-        span = count * 0.34 - 0.17
-        low = snap(y0 + (height - span) / 2)
+        low, count = licon_column(y0, y1)
         for k in range(count):
             self.rect("licon", cx - 0.085, low + k * 0.34, cx + 0.085, low + k * 0.34 + 0.17)
 
@@ -187,13 +184,17 @@ class Frame:
         self.rect("li", x0 + 0.04, cy - 0.085, x1 - 0.04, cy + 0.085)
 
 
-def contacted(y0, y1):
-    # li extent over a diffusion's licon column
+def licon_column(y0, y1):
+    # lowest licon and count of a column centred on a diffusion
     height = y1 - y0
     count = int((height - 0.12 - 0.17) / 0.34 + 1e-6) + 1
-    span = count * 0.34 - 0.17
-    low = snap(y0 + (height - span) / 2)
-    return low - 0.08, low + span + 0.08
+    return snap(y0 + (height - count * 0.34 + 0.17) / 2), count
+
+
+def contacted(y0, y1):
+    # li extent over a diffusion's licon column
+    low, count = licon_column(y0, y1)
+    return low - 0.08, low + count * 0.34 - 0.17 + 0.08
 
 
 # ---------------------------------------------------------------- devices
@@ -341,7 +342,7 @@ def clamps(f, a, b):
             f.rect("met2", contact - 0.07, RP_RAIL, contact + 0.07, RINGS["en_n"])
             f.via2(contact, RINGS["en_n"])
     strip(f, 5.145, p_low, NTAP[1] - 0.12)
-    strip(f, 5.145, PTAP[0] + 0.12, n_high)
+    strip(f, 5.145, PTAP[0] + 0.12, P_BOTTOM - 0.20)
 
 
 # ---------------------------------------------------------------- stage core
