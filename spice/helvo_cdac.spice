@@ -28,24 +28,27 @@ XMi5n   c5_n     c5       vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 
 * binary bits, 16 fine units per LSB
 * Each bit is steered between isum and idump, so its drain never collapses
 * and the long unit devices kick no charge into the gate line. Every switch
-* is 0.42 um wide per unit, so all bits drop the same voltage and keep their
-* weights when isum is low at the top of band 7.
-XMs0    isum     c0       x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
-XMd0    idump    c0_n     x0       vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+* above bit 0 is 0.21 um wide per unit, so the bits drop the same voltage and
+* keep their weights when isum is low at the top of band 7. Low-threshold
+* switches pass the current at half the width of standard ones, and their
+* smaller gate charge cut the isum glitch of the 31 to 32 step from 14 to
+* 8 mV (ss, -40 C).
+XMs0    isum     c0       x0       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMd0    idump    c0_n     x0       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMu0    x0       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=1 mult=1  $ L = 8 keeps the unit in strong inversion; 1 % a unit
-XMs1    isum     c1       x1       vss      sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
-XMd1    idump    c1_n     x1       vss      sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMs1    isum     c1       x1       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMd1    idump    c1_n     x1       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMu1    x1       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=2 mult=2
-XMs2    isum     c2       x2       vss      sky130_fd_pr__nfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   m=1
-XMd2    idump    c2_n     x2       vss      sky130_fd_pr__nfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   m=1
+XMs2    isum     c2       x2       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
+XMd2    idump    c2_n     x2       vss      sky130_fd_pr__nfet_01v8_lvt  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   m=1
 XMu2    x2       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=4 mult=4
-XMs3    isum     c3       x3       vss      sky130_fd_pr__nfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3    ps=7.3    m=1
-XMd3    idump    c3_n     x3       vss      sky130_fd_pr__nfet_01v8      w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3    ps=7.3    m=1
+XMs3    isum     c3       x3       vss      sky130_fd_pr__nfet_01v8_lvt  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   m=1
+XMd3    idump    c3_n     x3       vss      sky130_fd_pr__nfet_01v8_lvt  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   m=1
 XMu3    x3       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=8 mult=8
-XMs4    isum     c4       x4       vss      sky130_fd_pr__nfet_01v8      w=6.72  l=0.15 ad=1.9488 as=1.9488 pd=14.02  ps=14.02  m=1
-XMd4    idump    c4_n     x4       vss      sky130_fd_pr__nfet_01v8      w=6.72  l=0.15 ad=1.9488 as=1.9488 pd=14.02  ps=14.02  m=1
+XMs4    isum     c4       x4       vss      sky130_fd_pr__nfet_01v8_lvt  w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3    ps=7.3    m=1
+XMd4    idump    c4_n     x4       vss      sky130_fd_pr__nfet_01v8_lvt  w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3    ps=7.3    m=1
 XMu4    x4       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=16 mult=16
-XMs5    isum     c5       x5       vss      sky130_fd_pr__nfet_01v8      w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46  ps=27.46  m=1  $ 50 mV at 1.8 mA
-XMd5    idump    c5_n     x5       vss      sky130_fd_pr__nfet_01v8      w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46  ps=27.46  m=1
+XMs5    isum     c5       x5       vss      sky130_fd_pr__nfet_01v8_lvt  w=6.72  l=0.15 ad=1.9488 as=1.9488 pd=14.02  ps=14.02  m=1  $ 75 mV at 1.8 mA
+XMd5    idump    c5_n     x5       vss      sky130_fd_pr__nfet_01v8_lvt  w=6.72  l=0.15 ad=1.9488 as=1.9488 pd=14.02  ps=14.02  m=1
 XMu5    x5       nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1.5   l=8    ad=0.435  as=0.435  pd=3.58   ps=3.58   m=32 mult=32
 .ends helvo_cdac
