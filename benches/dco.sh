@@ -55,11 +55,13 @@ dco_run "$run" settle.cir
 "$meas" dcofreq "$run/dc_table.txt" --sig vsense --points "$run/curve.txt" \
     --lock-min "$lock_min" --lock-max "$lock_max"
 "$meas" dcotable "$run/dc_table.txt" --sig vsense --points "$run/curve.txt" >"$run/dco_table.txt"
-echo "isum_top_v = $("$meas" dactop "$run/dc_table.txt" --sig isum)"
+isum_top=$("$meas" dactop "$run/dc_table.txt" --sig isum)
+echo "isum_top_v = $isum_top"
 
 { read -r here _ _ _ _ from stop step; read -r room _; } <"$run/drift.txt"
-echo "drift_pct = $("$meas" drift "$run/wave_$here" --base "$run/wave_$room" --sig p0 \
-    --level "$level" --from "$from" --to "$stop" --max-step "$step")"
+drift=$("$meas" drift "$run/wave_$here" --base "$run/wave_$room" --sig p0 --level "$level" \
+    --from "$from" --to "$stop" --max-step "$step")
+echo "drift_pct = $drift"
 
 # Bias start is the latest of the three gate lines to reach 90 % of its value
 # at the first code change.
@@ -73,9 +75,11 @@ echo "bias_start_ns = $start_ns"
 # is the time from the source edge to the last excursion of the DAC sum
 # beyond half a fine unit from its mean 36 to 40 ns after the edge.
 tolerance=$("$meas" dacunit "$run/dc_table.txt" --sig vsense --band 0 --coarse 31 --frac 0.5)
-echo "dac_settle_ns = $("$meas" settleworst "$run/settle.txt" --sig vsense \
-    --edges 800e-9,840e-9,880e-9,920e-9 --span 40e-9 --tol "$tolerance")"
-echo "fine_settle_ns = $("$meas" settleworst "$run/settle.txt" --sig vsense \
-    --edges 880e-9,920e-9 --span 40e-9 --tol "$tolerance")"
+dac_settle=$("$meas" settleworst "$run/settle.txt" --sig vsense \
+    --edges 800e-9,840e-9,880e-9,920e-9 --span 40e-9 --tol "$tolerance")
+fine_settle=$("$meas" settleworst "$run/settle.txt" --sig vsense \
+    --edges 880e-9,920e-9 --span 40e-9 --tol "$tolerance")
+echo "dac_settle_ns = $dac_settle"
+echo "fine_settle_ns = $fine_settle"
 
 echo "run_s = $(( $(date +%s) - start_s ))"

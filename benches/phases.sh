@@ -16,21 +16,22 @@ deck=$root/benches/phases/phases.cir
 [[ -x $meas ]] || { echo "phases: $meas is missing, run 'make meas'" >&2; exit 1; }
 command -v ngspice >/dev/null || { echo "phases: ngspice is not on the path" >&2; exit 1; }
 [[ -f $root/benches/dco/steps.sh ]] || { echo "phases: benches/dco/steps.sh is missing" >&2; exit 1; }
-# shellcheck source=benches/dco/setup.sh
-source "$root/benches/dco/setup.sh"
 
 # ---------------------------------------------------------------- settings
 target=720                  # MHz
-guess="7e-4 720"            # A and MHz, the middle of the mismatch samples at tt
-exponent=0.7                # of the frequency against the DAC sum, near 720 MHz
-pilots=4                    # most pilot runs
-near_enough=10000           # ppm of the target at which a pilot's code is taken
+gain_low=1.0e12             # least and most f over DAC sum, Hz/A
+gain_high=1.6e12
+guess="5.69e-4 720"         # A and MHz, 720 MHz at the middle of that gain range
+exponent=0.85               # of the frequency against the DAC sum near 720 MHz, 0.75 to 0.99 at tt
+pilots=4                    # most search runs
+near_enough=10000           # ppm of the target at which a run's code is taken
+close=100000                # ppm of the target after which the search runs spacing runs
 tolerance=30000             # ppm of the target the run may end at
 pilot_from=1.5e-9
 pilot_stop=5e-9
 pilot_step=20e-12
-settle=1.5e-9               # ring start from its power-down state
-stop=7e-9                   # 4 periods at 720 MHz after the settling
+settle=1.2e-9               # ring start from its power-down state
+stop=5.4e-9                 # 3 periods at 720 MHz after the settling
 step=6.5e-12                # 200 steps a period up to 769 MHz
 level=$(awk -v v="$SIGNOFF_VDD_DCO" 'BEGIN { print v / 2 }')
 phases=p0,p1,p2,p3,p4,p5,p6,p7
@@ -53,12 +54,16 @@ for dir in "$work" "$work/dac"; do
 done
 
 # The sign-off netlist holds the kit cells only when it found them in use.
+# The driver is copied out of the kit's library, since reading the whole
+# library cost every run about 0.4 s.
 kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 if grep -qi '^\.subckt sky130_fd_sc_hd__buf_1 ' "$SIGNOFF_NETLIST"; then
     echo "* kit cells are in the netlist" >"$work/kit_cells.spice"
 else
     [[ -r $kit ]] || { echo "phases: kit cell library $kit is missing" >&2; exit 1; }
-    echo ".include $kit" >"$work/kit_cells.spice"
+    sed -n '/^\.subckt sky130_fd_sc_hd__buf_1 /,/^\.ends/p' "$kit" >"$work/kit_cells.spice"
+    grep -q '^\.ends' "$work/kit_cells.spice" ||
+        { echo "phases: no sky130_fd_sc_hd__buf_1 in $kit" >&2; exit 1; }
 fi
 
 # ---------------------------------------------------------------- helpers
@@ -83,7 +88,7 @@ run_deck() {
 }
 
 # ---------------------------------------------------------------- DAC sweep
-# The sparse sweep of this sample's DAC aims the pilots. Its coarse steps
+# The sparse sweep of this sample's DAC aims the search. Its coarse steps
 # need the full table's sweep through every code, which costs twice the
 # rest of the bench, so they are printed only with PHASES_STEPS=full
 # (make phases-steps), outside CI.
@@ -92,36 +97,56 @@ if [[ ${PHASES_STEPS:-} == full ]]; then
         { echo "phases: benches/dco/steps.sh failed" >&2; exit 1; }
     table=("$work/dac/dc_table.txt" --sig vsense)
 else
-    dco_sparse "$work/dac" || { echo "phases: the sparse DAC sweep failed" >&2; exit 1; }
+    for file in header.spice cells.spice kit_cells.spice; do
+        ln -sf "$work/$file" "$work/dac/$file"
+    done
+    cp "$root/benches/phases/phases_dac.cir" "$work/dac/phases_dac.cir"
+    "$meas" dacplan "$work/dac/codes.spice" >/dev/null
+    if ! (cd "$work/dac" && ngspice -b phases_dac.cir >phases_dac.log 2>&1) ||
+        grep -qiE "^(error|.*fatal)" "$work/dac/phases_dac.log"; then
+        echo "phases: the sparse DAC sweep failed, see $work/dac/phases_dac.log" >&2
+        exit 1
+    fi
     table=("$work/dac/dc_points.txt" --sig vsense --code code)
 fi
 
 # ---------------------------------------------------------------- code search
-# Each pilot runs the code that the DAC table gives for the target, on a
+# Each run takes the code that the DAC table gives for the target, on a
 # power law of the DAC sum. The law goes through the guess for the first
-# pilot, through the measured point with the usual exponent for the second,
+# run, through the measured point with the usual exponent for the second,
 # and then through the two measured points that bracket the target, or the
 # two nearest it. The frequency at one DAC sum differs between bands, so a
-# law through the last two points can miss. The list's word is the pilot.
+# law through the last two points can miss. Runs are short pilots until one
+# lands within the close range, and spacing runs after that, so the run that
+# ends the search is mostly the spacing run itself. The list's word is the
+# run.
 echo "$guess" >"$work/curve.txt"
 : >"$work/measured.txt"
 echo "n band word f_mhz" >"$work/tried.txt"
-for pilot in $(seq 1 "$pilots"); do
+kind=pilot
+declare -A kinds
+for n in $(seq 1 "$pilots"); do
     "$meas" dcotune "${table[@]}" --points "$work/curve.txt" --target-mhz "$target" \
-        --exponent "$exponent" --gain-low 1e12 --gain-high 1.6e12 >"$work/code$pilot.txt"
-    if (( pilot > 1 )) && cmp -s "$work/code$pilot.txt" "$work/code$(( pilot - 1 )).txt"; then
-        rm "$work/code$pilot.txt"
+        --exponent "$exponent" --gain-low "$gain_low" --gain-high "$gain_high" >"$work/code$n.txt"
+    if (( n > 1 )) && cmp -s "$work/code$n.txt" "$work/code$(( n - 1 )).txt"; then
+        rm "$work/code$n.txt"
         break
     fi
-    read -r _ band coarse fine isum _ <"$work/code$pilot.txt"
-    run_deck "pilot$pilot" band="$band" coarse="$coarse" fine="$fine" coarse_next="$coarse" \
-        fine_next="$fine" t_stop="$pilot_stop" t_step="$pilot_step"
-    f=$("$meas" freq "$work/pilot$pilot.txt" --sig p0 --level "$level" --from "$pilot_from" \
-        --to "$pilot_stop")
-    ppm=$("$meas" ppm "$work/pilot$pilot.txt" --sig p0 --level "$level" --target-mhz "$target" \
-        --from "$pilot_from" --to "$pilot_stop")
-    echo "phases: band $band coarse $coarse fine $fine at $isum A: $f MHz" >&2
-    echo "$pilot $band $pilot $f" >>"$work/tried.txt"
+    read -r _ band coarse fine isum _ <"$work/code$n.txt"
+    if [[ $kind == pilot ]]; then
+        run_deck "run$n" band="$band" coarse="$coarse" fine="$fine" t_stop="$pilot_stop" \
+            t_step="$pilot_step"
+        window=(--from "$pilot_from" --to "$pilot_stop")
+    else
+        run_deck "run$n" band="$band" coarse="$coarse" fine="$fine" t_stop="$stop" t_step="$step"
+        window=(--from "$settle" --to "$stop")
+    fi
+    kinds[$n]=$kind
+    f=$("$meas" freq "$work/run$n.txt" --sig p0 --level "$level" "${window[@]}")
+    ppm=$("$meas" ppm "$work/run$n.txt" --sig p0 --level "$level" --target-mhz "$target" \
+        "${window[@]}")
+    echo "phases: $kind run, band $band coarse $coarse fine $fine at $isum A: $f MHz" >&2
+    echo "$n $band $n $f" >>"$work/tried.txt"
     echo "$isum $f" >>"$work/measured.txt"
     sort -g -k2 "$work/measured.txt" | awk -v t="$target" '
         { line[NR] = $0; if ($2 < t) below = NR }
@@ -131,15 +156,18 @@ for pilot in $(seq 1 "$pilots"); do
             print line[first]; print line[first + 1]
         }' >"$work/curve.txt"
     awk -v p="$ppm" -v t="$near_enough" 'BEGIN { exit !(p < t && -p < t) }' && break
+    awk -v p="$ppm" -v t="$close" 'BEGIN { exit !(p < t && -p < t) }' && kind=spacing
 done
-read -r _ pilot _ < <("$meas" nearest "$work/tried.txt" --target-mhz "$target")
-read -r _ band coarse fine _ <"$work/code$pilot.txt"
+read -r _ n _ < <("$meas" nearest "$work/tried.txt" --target-mhz "$target")
+read -r _ band coarse fine _ <"$work/code$n.txt"
 echo "phases: band $band coarse $coarse fine $fine" >&2
 
 # ---------------------------------------------------------------- spacing run
-run_deck main band="$band" coarse="$coarse" fine="$fine" coarse_next="$coarse" \
-    fine_next="$fine" t_stop="$stop" t_step="$step"
-wave=$work/main.txt
+wave=$work/run$n.txt
+if [[ ${kinds[$n]} != spacing ]]; then
+    run_deck main band="$band" coarse="$coarse" fine="$fine" t_stop="$stop" t_step="$step"
+    wave=$work/main.txt
+fi
 f_mhz=$("$meas" freq "$wave" --sig p0 --level "$level" --from "$settle" --to "$stop")
 ppm=$("$meas" ppm "$wave" --sig p0 --level "$level" --target-mhz "$target" --from "$settle" --to "$stop")
 read -r rms max < <("$meas" spacing "$wave" --sig "$phases" --level "$level" --from "$settle" --to "$stop")

@@ -78,6 +78,12 @@ Cw_idump idump    0        20f  $ wire load, estimate
 * sweep
 * ============================================================================
 .csparam last_index = {last_index}
+
+* The bridge, which loads nothing, makes the sweep start each point from the
+* last one under sign-off's ngbehavior=hsa, as in dc_table.cir.
+Aevent   [hi]     [hi_event]  dco_event
+.model dco_event adc_bridge(in_low=0.6 in_high=1.2)
+
 .option klu
 .control
 set num_threads=1

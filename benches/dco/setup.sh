@@ -21,14 +21,16 @@ dco_folder() {
     ln -sf "$dco_root/benches/dco/tune_load.spice" "$dir/tune_load.spice"
 
     # The sign-off netlist carries the kit cells only when it found them in
-    # use, so the library is read when any of the drivers is missing.
+    # use, so each missing driver is copied out of the kit's library, which
+    # costs less than reading the whole library in every deck.
     echo "* kit cells" >"$dir/kit_cells.spice"
+    lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     for cell in "${dco_cells[@]}"; do
         if ! grep -qi "^\.subckt $cell " "$SIGNOFF_NETLIST"; then
-            lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
             [[ -r $lib ]] || { echo "dco: kit cell library $lib is missing" >&2; return 1; }
-            echo ".include $lib" >>"$dir/kit_cells.spice"
-            break
+            sed -n "/^\.subckt $cell /,/^\.ends/p" "$lib" >>"$dir/kit_cells.spice"
+            grep -qi "^\.subckt $cell " "$dir/kit_cells.spice" ||
+                { echo "dco: no $cell in $lib" >&2; return 1; }
         fi
     done
 }

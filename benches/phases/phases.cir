@@ -10,15 +10,11 @@
 .include pdiv_load.spice
 
 * ---------------------------------------------------------------- run
-* The code runs from the start to t_next, then the next code to the stop.
-.param band        = 4
-.param coarse      = 63
-.param fine        = 32
-.param coarse_next = 0
-.param fine_next   = 0
-.param t_next      = 1
-.param t_stop      = 20n
-.param t_step      = 20p
+.param band   = 4
+.param coarse = 63
+.param fine   = 32
+.param t_stop = 20n
+.param t_step = 20p
 .csparam t_stop = {t_stop}
 .csparam t_step = {t_step}
 
@@ -27,58 +23,60 @@ Vdd      vdd      0  {vdd}
 Vdco     vdd_dco  0  {vdd_dco}
 
 * ---------------------------------------------------------------- code drivers
-* Each line has its source, 1k and a kit buffer, with a 100 ps edge at t_next.
+* Each line has its source, 1k and a kit buffer. The kit buffers draw their
+* mismatch ahead of the DCO, so they stay one a line: with fewer of them every
+* sample draws another DCO.
 .func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
 .func unit(count, index) {count > index ? 1 : 0}
-.subckt phases_driver y vdd level=0 level_next=0
-Vs       s        0  pwl(0 {level} {t_next} {level} {t_next + 100p} {level_next})
+.subckt phases_driver y vdd level=0
+Vs       s        0  {level}
 Rs       s        r  1k
 Xd       r        0 0 vdd vdd y  sky130_fd_sc_hd__buf_1
 .ends phases_driver
 
-Xd_en    en    vdd phases_driver level={vdd}                  level_next={vdd}
-Xd_prop  prop  vdd phases_driver level=0                      level_next=0
-Xd_b0    b0    vdd phases_driver level={vdd * bit(band, 1)}     level_next={vdd * bit(band, 1)}
-Xd_b1    b1    vdd phases_driver level={vdd * bit(band, 2)}     level_next={vdd * bit(band, 2)}
-Xd_b2    b2    vdd phases_driver level={vdd * bit(band, 4)}     level_next={vdd * bit(band, 4)}
-Xd_c0    c0    vdd phases_driver level={vdd * bit(coarse, 1)}   level_next={vdd * bit(coarse_next, 1)}
-Xd_c1    c1    vdd phases_driver level={vdd * bit(coarse, 2)}   level_next={vdd * bit(coarse_next, 2)}
-Xd_c2    c2    vdd phases_driver level={vdd * bit(coarse, 4)}   level_next={vdd * bit(coarse_next, 4)}
-Xd_c3    c3    vdd phases_driver level={vdd * bit(coarse, 8)}   level_next={vdd * bit(coarse_next, 8)}
-Xd_c4    c4    vdd phases_driver level={vdd * bit(coarse, 16)}  level_next={vdd * bit(coarse_next, 16)}
-Xd_c5    c5    vdd phases_driver level={vdd * bit(coarse, 32)}  level_next={vdd * bit(coarse_next, 32)}
-Xd_f0    f0    vdd phases_driver level={vdd * unit(fine, 0)}    level_next={vdd * unit(fine_next, 0)}
-Xd_f1    f1    vdd phases_driver level={vdd * unit(fine, 1)}    level_next={vdd * unit(fine_next, 1)}
-Xd_f2    f2    vdd phases_driver level={vdd * unit(fine, 2)}    level_next={vdd * unit(fine_next, 2)}
-Xd_f3    f3    vdd phases_driver level={vdd * unit(fine, 3)}    level_next={vdd * unit(fine_next, 3)}
-Xd_f4    f4    vdd phases_driver level={vdd * unit(fine, 4)}    level_next={vdd * unit(fine_next, 4)}
-Xd_f5    f5    vdd phases_driver level={vdd * unit(fine, 5)}    level_next={vdd * unit(fine_next, 5)}
-Xd_f6    f6    vdd phases_driver level={vdd * unit(fine, 6)}    level_next={vdd * unit(fine_next, 6)}
-Xd_f7    f7    vdd phases_driver level={vdd * unit(fine, 7)}    level_next={vdd * unit(fine_next, 7)}
-Xd_f8    f8    vdd phases_driver level={vdd * unit(fine, 8)}    level_next={vdd * unit(fine_next, 8)}
-Xd_f9    f9    vdd phases_driver level={vdd * unit(fine, 9)}    level_next={vdd * unit(fine_next, 9)}
-Xd_f10   f10   vdd phases_driver level={vdd * unit(fine, 10)}   level_next={vdd * unit(fine_next, 10)}
-Xd_f11   f11   vdd phases_driver level={vdd * unit(fine, 11)}   level_next={vdd * unit(fine_next, 11)}
-Xd_f12   f12   vdd phases_driver level={vdd * unit(fine, 12)}   level_next={vdd * unit(fine_next, 12)}
-Xd_f13   f13   vdd phases_driver level={vdd * unit(fine, 13)}   level_next={vdd * unit(fine_next, 13)}
-Xd_f14   f14   vdd phases_driver level={vdd * unit(fine, 14)}   level_next={vdd * unit(fine_next, 14)}
-Xd_f15   f15   vdd phases_driver level={vdd * unit(fine, 15)}   level_next={vdd * unit(fine_next, 15)}
-Xd_f16   f16   vdd phases_driver level={vdd * unit(fine, 16)}   level_next={vdd * unit(fine_next, 16)}
-Xd_f17   f17   vdd phases_driver level={vdd * unit(fine, 17)}   level_next={vdd * unit(fine_next, 17)}
-Xd_f18   f18   vdd phases_driver level={vdd * unit(fine, 18)}   level_next={vdd * unit(fine_next, 18)}
-Xd_f19   f19   vdd phases_driver level={vdd * unit(fine, 19)}   level_next={vdd * unit(fine_next, 19)}
-Xd_f20   f20   vdd phases_driver level={vdd * unit(fine, 20)}   level_next={vdd * unit(fine_next, 20)}
-Xd_f21   f21   vdd phases_driver level={vdd * unit(fine, 21)}   level_next={vdd * unit(fine_next, 21)}
-Xd_f22   f22   vdd phases_driver level={vdd * unit(fine, 22)}   level_next={vdd * unit(fine_next, 22)}
-Xd_f23   f23   vdd phases_driver level={vdd * unit(fine, 23)}   level_next={vdd * unit(fine_next, 23)}
-Xd_f24   f24   vdd phases_driver level={vdd * unit(fine, 24)}   level_next={vdd * unit(fine_next, 24)}
-Xd_f25   f25   vdd phases_driver level={vdd * unit(fine, 25)}   level_next={vdd * unit(fine_next, 25)}
-Xd_f26   f26   vdd phases_driver level={vdd * unit(fine, 26)}   level_next={vdd * unit(fine_next, 26)}
-Xd_f27   f27   vdd phases_driver level={vdd * unit(fine, 27)}   level_next={vdd * unit(fine_next, 27)}
-Xd_f28   f28   vdd phases_driver level={vdd * unit(fine, 28)}   level_next={vdd * unit(fine_next, 28)}
-Xd_f29   f29   vdd phases_driver level={vdd * unit(fine, 29)}   level_next={vdd * unit(fine_next, 29)}
-Xd_f30   f30   vdd phases_driver level={vdd * unit(fine, 30)}   level_next={vdd * unit(fine_next, 30)}
-Xd_f31   f31   vdd phases_driver level={vdd * unit(fine, 31)}   level_next={vdd * unit(fine_next, 31)}
+Xd_en    en    vdd phases_driver level={vdd}
+Xd_prop  prop  vdd phases_driver level=0
+Xd_b0    b0    vdd phases_driver level={vdd * bit(band, 1)}
+Xd_b1    b1    vdd phases_driver level={vdd * bit(band, 2)}
+Xd_b2    b2    vdd phases_driver level={vdd * bit(band, 4)}
+Xd_c0    c0    vdd phases_driver level={vdd * bit(coarse, 1)}
+Xd_c1    c1    vdd phases_driver level={vdd * bit(coarse, 2)}
+Xd_c2    c2    vdd phases_driver level={vdd * bit(coarse, 4)}
+Xd_c3    c3    vdd phases_driver level={vdd * bit(coarse, 8)}
+Xd_c4    c4    vdd phases_driver level={vdd * bit(coarse, 16)}
+Xd_c5    c5    vdd phases_driver level={vdd * bit(coarse, 32)}
+Xd_f0    f0    vdd phases_driver level={vdd * unit(fine, 0)}
+Xd_f1    f1    vdd phases_driver level={vdd * unit(fine, 1)}
+Xd_f2    f2    vdd phases_driver level={vdd * unit(fine, 2)}
+Xd_f3    f3    vdd phases_driver level={vdd * unit(fine, 3)}
+Xd_f4    f4    vdd phases_driver level={vdd * unit(fine, 4)}
+Xd_f5    f5    vdd phases_driver level={vdd * unit(fine, 5)}
+Xd_f6    f6    vdd phases_driver level={vdd * unit(fine, 6)}
+Xd_f7    f7    vdd phases_driver level={vdd * unit(fine, 7)}
+Xd_f8    f8    vdd phases_driver level={vdd * unit(fine, 8)}
+Xd_f9    f9    vdd phases_driver level={vdd * unit(fine, 9)}
+Xd_f10   f10   vdd phases_driver level={vdd * unit(fine, 10)}
+Xd_f11   f11   vdd phases_driver level={vdd * unit(fine, 11)}
+Xd_f12   f12   vdd phases_driver level={vdd * unit(fine, 12)}
+Xd_f13   f13   vdd phases_driver level={vdd * unit(fine, 13)}
+Xd_f14   f14   vdd phases_driver level={vdd * unit(fine, 14)}
+Xd_f15   f15   vdd phases_driver level={vdd * unit(fine, 15)}
+Xd_f16   f16   vdd phases_driver level={vdd * unit(fine, 16)}
+Xd_f17   f17   vdd phases_driver level={vdd * unit(fine, 17)}
+Xd_f18   f18   vdd phases_driver level={vdd * unit(fine, 18)}
+Xd_f19   f19   vdd phases_driver level={vdd * unit(fine, 19)}
+Xd_f20   f20   vdd phases_driver level={vdd * unit(fine, 20)}
+Xd_f21   f21   vdd phases_driver level={vdd * unit(fine, 21)}
+Xd_f22   f22   vdd phases_driver level={vdd * unit(fine, 22)}
+Xd_f23   f23   vdd phases_driver level={vdd * unit(fine, 23)}
+Xd_f24   f24   vdd phases_driver level={vdd * unit(fine, 24)}
+Xd_f25   f25   vdd phases_driver level={vdd * unit(fine, 25)}
+Xd_f26   f26   vdd phases_driver level={vdd * unit(fine, 26)}
+Xd_f27   f27   vdd phases_driver level={vdd * unit(fine, 27)}
+Xd_f28   f28   vdd phases_driver level={vdd * unit(fine, 28)}
+Xd_f29   f29   vdd phases_driver level={vdd * unit(fine, 29)}
+Xd_f30   f30   vdd phases_driver level={vdd * unit(fine, 30)}
+Xd_f31   f31   vdd phases_driver level={vdd * unit(fine, 31)}
 
 * ---------------------------------------------------------------- DCO and its next stages
 Xdco     b0 b1 b2 c0 c1 c2 c3 c4 c5

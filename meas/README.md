@@ -124,15 +124,17 @@ counts the codes whose fine range meets the lock range, and `fine_step_max_ppm_a
 `fmax_margin_pct` = (fmax / lock-max − 1) × 100 and `fmin_margin_pct` = (1 − fmin / lock-min) × 100, so both are
 positive when the range covers the lock range with room to spare.
 
-A point above 32767 runs at 27 °C, at its code less 32768. `dcopoints` spreads its points evenly in log(DAC sum) from the lowest to the highest sum. Its time step gives 55 steps
+`dcopoints` spreads its points evenly in log(DAC sum) from the lowest to the highest sum. Its time step gives 55 steps
 a period at gain-high × isum, and its window runs from max(2 ns, 1 period) for three periods, both at gain-low ×
 isum. `dcotune` takes, among the codes whose fine range holds the target, the one whose fine count lies nearest 16.
+`driftpoints` prints its code twice with one window and step, and the second point, numbered 32768 higher,
+runs at 27 °C.
 
 `settle` takes the final value as the mean of the last tenth of the window and reports the last time the signal lies
 farther than the tolerance from it. It fails when that time falls inside the last tenth. `settleworst` applies
-`settle` from each edge and fails when any one of them fails. `drift` takes each run's mean frequency over the
-same window as `freq` does, and with `--max-step` it fails when either run had fewer than 50 time steps a period. `reach` interpolates the
-crossing and starts from the value at T0.
+`settle` from each edge and fails when any one of them fails. `reach` interpolates the crossing and starts from the
+value at T0. `drift` takes each run's mean frequency over the same window as `freq` does, and with `--max-step` it
+fails when either run had fewer than 50 time steps a period.
 
 ## 6. Errors
 The divider bench decodes each ratio into its word as in the table below, with n = 4R and d = n − 8·D·M. The fallback
