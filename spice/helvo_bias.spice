@@ -1,5 +1,5 @@
 * ============================================================================
-* helvo_bias.spice : beta multiplier and band-scaled DAC gate lines
+* helvo_bias.spice : temperature-flat reference and band-scaled DAC gate lines
 * ============================================================================
 
 .subckt helvo_bias band0 band1 band2 en nbias nfine nbase vdd vss
@@ -13,12 +13,29 @@ XMib2p  b2_n     band2    vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.84 
 XMib2n  b2_n     band2    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 
 * ------------------------------------------------------------ beta multiplier
+* The multiplier's current rises with temperature and the threshold loop's
+* falls, so their sum into n1 stays nearly flat. With n+ diffusion alone in
+* the multiplier the sum still peaked near 27 C and the DCO came out about 5 %
+* slow at 125 C, and with poly alone the bottom code at ff and 125 C ran
+* above 436 MHz, so the resistor is a mix of the two.
 XMp1    ng       pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1
 XMp2    pg       pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=1
 XMn1    ng       ng       vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
 XMn2    pg       ng       rs       vss      sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=4  $ K = 4
-XR1     rs       vss      vss      sky130_fd_pr__res_high_po_0p35 l=16 mult=1
+XR1     rs       rm       vss      sky130_fd_pr__res_generic_nd w=0.5 l=28.6 mult=1  $ narrow, so the corner's active width offsets its sheet resistance
+XR2     rm       vss      vss      sky130_fd_pr__res_high_po_0p35 l=7.9 mult=1
 XMcpg   vdd      pg       vdd      vdd      sky130_fd_pr__pfet_01v8      w=20    l=20   ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1  $ loop compensation, the bias rings at -40 C with less
+
+* threshold loop
+* XMv1 holds vx at its gate-source voltage, so XRv carries a current that
+* falls with temperature. Both devices are lvt because two standard
+* thresholds stacked at ss, -40 C and 1.71 V pushed vy into the rail.
+XMv1    vy       vx       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  m=1  $ near threshold at the loop current
+XMv2    pv       vy       vx       vss      sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  m=1  $ wide, keeps vy low
+XRv     vx       vss      vss      sky130_fd_pr__res_generic_nd w=0.5 l=104 mult=1
+XMpv1   vy       pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8
+XMpv2   pv       pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8  $ 32 um, headroom for XMpv1 at ss, -40 C
+XMcpv   vdd      pv       vdd      vdd      sky130_fd_pr__pfet_01v8      w=20    l=20   ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1  $ loop compensation
 
 * start-up
 * The weak pull-up holds st high while ng is low, so XMst pulls pg down and
@@ -26,10 +43,13 @@ XMcpg   vdd      pg       vdd      vdd      sky130_fd_pr__pfet_01v8      w=20   
 * The pull-up is long because XMsd is weakest at the lowest bias current
 * (ff, high resistance, -40 C). With L = 1 it left st at mid-rail there,
 * XMst fed pg, the reference ran up to 70 % high and the bias oscillated.
+* The threshold loop starts from the multiplier through XMvs, whose small
+* feed into vy stays on.
 XMsu    st       en_n     vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1  $ weak pull-up, loses to XMsd at every corner
 XMsd    st       ng       vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
 XMsc    st       en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMst    pg       st       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+XMvs    vy       pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1  $ an eighth of the reference
 
 * start kick
 * For about 25 ns after en rises, XMka and XMkb pull p2 down, so every
@@ -43,6 +63,8 @@ XMkb    ka       kd       vss      vss      sky130_fd_pr__nfet_01v8      w=1    
 * power-down clamps
 XMcp    pg       en       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMcn    ng       en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMcv    pv       en       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
+XMcy    vy       en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMcc    nbias    en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMcf    nfine    en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
 XMcb    nbase    en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
@@ -58,11 +80,15 @@ XMcb    nbase    en_n     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 
 * and low resistance, so the legs left saturation and the band 3 to 4
 * step opened a gap of twelve coarse steps.
 
-* x1.25 on band0
+* x1.25 on band0, beta multiplier and threshold loop summed
 XMa0    ya0      pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
 XMa0s   n1       en_n     ya0      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
 XMa1    ya1      pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
 XMa1s   n1       b0_n     ya1      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
+XMav0   yv0      pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.15  l=2    ad=0.3335 as=0.3335 pd=2.88   ps=2.88   m=4  $ threshold loop's share of n1
+XMav0s  n1       en_n     yv0      vdd      sky130_fd_pr__pfet_01v8      w=1.15  l=0.35 ad=0.3335 as=0.3335 pd=2.88   ps=2.88   m=4
+XMav1   yv1      pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.15  l=2    ad=0.3335 as=0.3335 pd=2.88   ps=2.88   m=1
+XMav1s  n1       b0_n     yv1      vdd      sky130_fd_pr__pfet_01v8      w=1.15  l=0.35 ad=0.3335 as=0.3335 pd=2.88   ps=2.88   m=1
 XMn1d   n1       n1       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=16  $ same device as the band legs
 
 * x1.5625 on band1
