@@ -35,7 +35,7 @@ XMv2    pv       vy       vx       vss      sky130_fd_pr__nfet_01v8_lvt  w=16   
 XRv     vx       vss      vss      sky130_fd_pr__res_generic_nd w=0.5 l=104 mult=1
 XMpv1   vy       pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8
 XMpv2   pv       pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8  $ 32 um, headroom for XMpv1 at ss, -40 C
-XMcpv   vdd      pv       vdd      vdd      sky130_fd_pr__pfet_01v8      w=20    l=20   ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1  $ loop compensation
+XMcpv   vdd      pv       vdd      vdd      sky130_fd_pr__pfet_01v8      w=10    l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=1  $ loop compensation
 
 * start-up
 * The weak pull-up holds st high while ng is low, so XMst pulls pg down and
@@ -54,11 +54,15 @@ XMvs    vy       pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    
 * start kick
 * For about 25 ns after en rises, XMka and XMkb pull p2 down, so every
 * output leg runs several times its current and the DAC gate lines slew
-* quickly. The kick fades as kd discharges through XRk.
+* quickly. The kick fades as kd discharges through XRk. XMkva and XMkvb
+* pull pv down in the same window, because the threshold loop waited
+* 35 ns for XMvs alone and the coarse line then took 114 ns at ss, 125 C.
 XRk     en_n     kd       vss      sky130_fd_pr__res_high_po_0p35 l=100 mult=1
 XMkc    vss      kd       vss      vss      sky130_fd_pr__nfet_01v8      w=5     l=5    ad=1.45   as=1.45   pd=10.58  ps=10.58  m=1  $ kick timing capacitor
 XMka    p2       en       ka       vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
 XMkb    ka       kd       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1  $ sets the kick current
+XMkva   pv       en       kva      vss      sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
+XMkvb   kva      kd       vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
 
 * power-down clamps
 XMcp    pg       en       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
