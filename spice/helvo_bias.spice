@@ -23,7 +23,7 @@ XMp2    pg       pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4    
 XMn1    ng       ng       vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
 XMn2    pg       ng       rs       vss      sky130_fd_pr__nfet_01v8      w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=4  $ K = 4
 XR1     rs       rm       vss      sky130_fd_pr__res_generic_nd w=0.5 l=28.6 mult=1  $ narrow, so the corner's active width offsets its sheet resistance
-XR2     rm       vss      vss      sky130_fd_pr__res_high_po_0p35 l=7.9 mult=1
+XR2     rm       vss      vss      sky130_fd_pr__res_high_po_0p35 l=7.9 mult=1  $ with XR1 sets the current and its slope
 XMcpg   vdd      pg       vdd      vdd      sky130_fd_pr__pfet_01v8      w=20    l=20   ad=5.8    as=5.8    pd=40.58  ps=40.58  m=1  $ loop compensation, the bias rings at -40 C with less
 
 * threshold loop
@@ -32,7 +32,7 @@ XMcpg   vdd      pg       vdd      vdd      sky130_fd_pr__pfet_01v8      w=20   
 * thresholds stacked at ss, -40 C and 1.71 V pushed vy into the rail.
 XMv1    vy       vx       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  m=1  $ near threshold at the loop current
 XMv2    pv       vy       vx       vss      sky130_fd_pr__nfet_01v8_lvt  w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  m=1  $ wide, keeps vy low
-XRv     vx       vss      vss      sky130_fd_pr__res_generic_nd w=0.5 l=104 mult=1
+XRv     vx       vss      vss      sky130_fd_pr__res_generic_nd w=0.5 l=104 mult=1  $ sets the loop current with XMv1's threshold
 XMpv1   vy       pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8
 XMpv2   pv       pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   m=8  $ 32 um, headroom for XMpv1 at ss, -40 C
 XMcpv   vdd      pv       vdd      vdd      sky130_fd_pr__pfet_01v8      w=10    l=10   ad=2.9    as=2.9    pd=20.58  ps=20.58  m=1  $ loop compensation
@@ -62,7 +62,7 @@ XMkc    vss      kd       vss      vss      sky130_fd_pr__nfet_01v8      w=5    
 XMka    p2       en       ka       vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
 XMkb    ka       kd       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1  $ sets the kick current
 XMkva   pv       en       kva      vss      sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
-XMkvb   kva      kd       vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1
+XMkvb   kva      kd       vss      vss      sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1  $ pulls pv past its working point within 10 ns
 
 * power-down clamps
 XMcp    pg       en       vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   m=1
@@ -89,7 +89,7 @@ XMa0    ya0      pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    
 XMa0s   n1       en_n     ya0      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4
 XMa1    ya1      pg       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
 XMa1s   n1       b0_n     ya1      vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=1
-XMav0   yv0      pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.15  l=2    ad=0.3335 as=0.3335 pd=2.88   ps=2.88   m=4  $ threshold loop's share of n1
+XMav0   yv0      pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.15  l=2    ad=0.3335 as=0.3335 pd=2.88   ps=2.88   m=4  $ a seventh of the loop current
 XMav0s  n1       en_n     yv0      vdd      sky130_fd_pr__pfet_01v8      w=1.15  l=0.35 ad=0.3335 as=0.3335 pd=2.88   ps=2.88   m=4
 XMav1   yv1      pv       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.15  l=2    ad=0.3335 as=0.3335 pd=2.88   ps=2.88   m=1
 XMav1s  n1       b0_n     yv1      vdd      sky130_fd_pr__pfet_01v8      w=1.15  l=0.35 ad=0.3335 as=0.3335 pd=2.88   ps=2.88   m=1
