@@ -16,13 +16,14 @@ source "$dco_root/benches/dco/setup.sh"
 
 # ---------------------------------------------------------------- settings
 points=4              # transients, spread evenly in log(DAC sum)
-gain_low=1.0e12       # least f over DAC sum, Hz/A, sizes the windows
+gain_low=0.9e12       # least f over DAC sum, Hz/A, sizes the windows
 gain_high=1.6e12      # most f over DAC sum, Hz/A, sizes the time steps
+knee=0.45e-3          # A, above which f a unit of current falls below gain_low
 lock_min=480          # lock range, MHz
 lock_max=720
 drift_code=(4 32 16)  # band, coarse and fine of the drift against 27 C
 t_en=2.05e-9          # settle.cir: dco_en edge at its driver
-t_codes=800e-9        # settle.cir: first code change
+t_codes=1600e-9       # settle.cir: first code change
 level=$(echo "$SIGNOFF_VDD_DCO" | sed 's/$/ \/ 2/' | bc -l)
 
 # ---------------------------------------------------------------- DC table
@@ -34,10 +35,10 @@ dco_run "$run" dc_table.cir || { echo "dco: the DC table failed" >&2; exit 1; }
 # The curve points and the drift code at this temperature and at 27 C run in
 # one process, the 27 C run last.
 "$meas" dcopoints "$run/dc_table.txt" --sig vsense --count "$points" \
-    --gain-low "$gain_low" --gain-high "$gain_high" >"$run/points.txt"
+    --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee" >"$run/points.txt"
 "$meas" driftpoints "$run/dc_table.txt" --sig vsense --band "${drift_code[0]}" \
     --coarse "${drift_code[1]}" --fine "${drift_code[2]}" \
-    --gain-low "$gain_low" --gain-high "$gain_high" >"$run/drift.txt"
+    --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee" >"$run/drift.txt"
 cat "$run/points.txt" "$run/drift.txt" >"$run/runs.txt"
 dco_deck tran.cir "$run"
 dco_points "$run" "$run/runs.txt"
@@ -71,14 +72,14 @@ done | sort -g | tail -n 1)
 echo "bias_start_ns = $start_ns"
 
 # DAC settling at band 0 is the worst of four steps, 40 ns apart once the bias
-# has run for 800 ns: coarse 31 to 32 and back, fine 14 to 18 and back. Each
+# has run for 1.6 us: coarse 31 to 32 and back, fine 14 to 18 and back. Each
 # is the time from the source edge to the last excursion of the DAC sum
 # beyond half a fine unit from its mean 36 to 40 ns after the edge.
 tolerance=$("$meas" dacunit "$run/dc_table.txt" --sig vsense --band 0 --coarse 31 --frac 0.5)
 dac_settle=$("$meas" settleworst "$run/settle.txt" --sig vsense \
-    --edges 800e-9,840e-9,880e-9,920e-9 --span 40e-9 --tol "$tolerance")
+    --edges 1600e-9,1640e-9,1680e-9,1720e-9 --span 40e-9 --tol "$tolerance")
 fine_settle=$("$meas" settleworst "$run/settle.txt" --sig vsense \
-    --edges 880e-9,920e-9 --span 40e-9 --tol "$tolerance")
+    --edges 1680e-9,1720e-9 --span 40e-9 --tol "$tolerance")
 echo "dac_settle_ns = $dac_settle"
 echo "fine_settle_ns = $fine_settle"
 

@@ -19,8 +19,9 @@ command -v ngspice >/dev/null || { echo "phases: ngspice is not on the path" >&2
 
 # ---------------------------------------------------------------- settings
 target=720                  # MHz
-gain_low=1.0e12             # least and most f over DAC sum, Hz/A
+gain_low=0.9e12             # least and most f over DAC sum, Hz/A
 gain_high=1.6e12
+knee=0.45e-3                # A, above which f a unit of current falls below gain_low
 guess="5.69e-4 720"         # A and MHz, 720 MHz at the middle of that gain range
 exponent=0.85               # of the frequency against the DAC sum near 720 MHz, 0.75 to 0.99 at tt
 pilots=4                    # most search runs
@@ -127,7 +128,7 @@ kind=pilot
 declare -A kinds
 for n in $(seq 1 "$pilots"); do
     "$meas" dcotune "${table[@]}" --points "$work/curve.txt" --target-mhz "$target" \
-        --exponent "$exponent" --gain-low "$gain_low" --gain-high "$gain_high" >"$work/code$n.txt"
+        --exponent "$exponent" --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee" >"$work/code$n.txt"
     if (( n > 1 )) && cmp -s "$work/code$n.txt" "$work/code$(( n - 1 )).txt"; then
         rm "$work/code$n.txt"
         break

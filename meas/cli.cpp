@@ -38,13 +38,13 @@ const char* const usage =
     "  dacsteps  TABLE --sig NAME  (the full table only)\n"
     "  dactop    TABLE --sig NAME  (the full table only)\n"
     "  dacunit   TABLE --sig NAME [--code NAME] --band B --coarse C [--frac X]\n"
-    "  dcopoints TABLE --sig NAME [--code NAME] --count N --gain-low G --gain-high G\n"
+    "  dcopoints TABLE --sig NAME [--code NAME] --count N --gain-low G --gain-high G [--knee A]\n"
     "  driftpoints TABLE --sig NAME [--code NAME] --band B --coarse C --fine F --gain-low G\n"
-    "            --gain-high G  (the code at the run's temperature and at 27 C)\n"
+    "            --gain-high G [--knee A]  (the code at the run's temperature and at 27 C)\n"
     "  dcofreq   TABLE --sig NAME [--code NAME] --points PFILE --lock-min F --lock-max F\n"
     "  dcotable  TABLE --sig NAME [--code NAME] --points PFILE\n"
     "  dcotune   TABLE --sig NAME [--code NAME] --points PFILE --target-mhz F --gain-low G\n"
-    "            --gain-high G\n"
+    "            --gain-high G [--knee A]\n"
     "            [--exponent E]  (one or two points give a power law, of exponent E for one)\n"
     "            (--code NAME: a sparse sweep, its column NAME holding each row's code)\n"
     "  spacing   FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
@@ -129,7 +129,7 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "windows", "period", "target-mhz",
                                         "cur",    "volts", "unit",       "ref",
                                         "tol",    "frac",  "count",      "gain-low",
-                                        "gain-high", "points", "lock-min", "lock-max",
+                                        "gain-high", "knee", "points", "lock-min", "lock-max",
                                         "max-step", "band", "coarse",
                                         "release", "workers", "vdd", "out",
                                         "schedule", "select",
@@ -232,6 +232,9 @@ std::vector<Window> read_windows(const std::string& path)
 // run at 27 C. The step gives 55 points a period at the fastest frequency
 // that the gain range allows, and the window three periods at the slowest
 // after one period of start, since the ring settles within its first period.
+// The ring's frequency a unit of current falls at high currents, so above
+// the knee current (--knee) the slowest frequency is taken at the knee: f
+// still rises with the current there.
 constexpr int room_offset = 32768;
 
 std::string point_line(int band, int coarse, int fine, double isum,
@@ -241,7 +244,10 @@ std::string point_line(int band, int coarse, int fine, double isum,
     const double gain_high = options.real("gain-high");
     if (!(gain_low > 0) || !(gain_high >= gain_low))
         throw MeasError("--gain-low and --gain-high must be positive and ordered");
-    const double f_low = gain_low * isum;
+    const double knee = options.has("knee") ? options.real("knee") : isum;
+    if (!(knee > 0))
+        throw MeasError("--knee must be positive");
+    const double f_low = gain_low * std::min(isum, knee);
     const double f_high = gain_high * isum;
     const double from = std::max(2e-9, 1 / f_low);
     std::ostringstream line;

@@ -1411,6 +1411,29 @@ void test_dco_extras()
     near(step, 1 / (55 * 1.6e12 * isum), 1e-18, "driftpoints: 55 steps a fast period");
     check(run_line.substr(run_line.find(' ')) == room_line.substr(room_line.find(' ')),
           "driftpoints: the same windows at both temperatures", pair.out);
+    // above the knee the window is sized at the knee's current
+    auto kneed = with_fine("16");
+    {
+        auto args = drift_code;
+        args.insert(args.end(), {"--fine", "16", "--knee", "100e-6"});
+        kneed = cli(args);
+    }
+    std::istringstream kneed_fields(kneed.out);
+    double kneed_point = 0, kneed_from = 0, kneed_stop = 0, skip = 0;
+    kneed_fields >> kneed_point >> skip >> skip >> skip >> skip >> kneed_from >> kneed_stop;
+    near(kneed_from, 1 / (1e12 * 100e-6), 1e-16, "driftpoints: start period at the knee");
+    near(kneed_stop - kneed_from, 3 / (1e12 * 100e-6), 1e-16, "driftpoints: window at the knee");
+    {
+        auto args = drift_code;
+        args.insert(args.end(), {"--fine", "16", "--knee", "1"});
+        const auto wide = cli(args);
+        check(wide.status == 0 && wide.out == pair.out, "driftpoints: a knee above the sum changes nothing",
+              wide.out + wide.err);
+        args.back() = "-1e-6";
+        const auto negative = cli(args);
+        check(negative.status != 0 && negative.out.empty(), "driftpoints: a negative knee fails",
+              negative.err);
+    }
     const auto beyond = with_fine("33");
     check(beyond.status != 0 && beyond.out.empty(), "driftpoints: fine count out of range fails",
           beyond.err);

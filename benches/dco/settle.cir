@@ -6,12 +6,14 @@
 
 .param vdd_v  = 1.8
 .param vdco_v = 1.8
+* The code steps follow the logic's 1 us power-up with room, because at
+* 125 C the bias still drifts by several fine units a frame at 800 ns.
 .param t_en   = 2n
-.param t_up   = 800n
-.param t_down = 840n
-.param t_fup  = 880n
-.param t_fdn  = 920n
-.param t_stop = 960n
+.param t_up   = 1600n
+.param t_down = 1640n
+.param t_fup  = 1680n
+.param t_fdn  = 1720n
+.param t_stop = 1760n
 .param t_edge = 100p
 .csparam t_stop = {t_stop}
 

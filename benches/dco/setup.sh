@@ -98,12 +98,12 @@ dco_sparse() {
     dco_run "$dir" dac_points.cir
 }
 
-# dco_measure DIR COUNT GAIN_LOW GAIN_HIGH [sparse]: the DC table of every
+# dco_measure DIR COUNT GAIN_LOW GAIN_HIGH KNEE [sparse]: the DC table of every
 # code, or the sparse sweep, then f at COUNT points by transient, giving
 # DIR/dc_table.txt or DIR/dc_points.txt, DIR/points.txt and DIR/curve.txt
 dco_measure() {
     local dir=$1 meas=$dco_root/build/bin/helvo_meas table=(dc_table.txt --sig vsense)
-    if [[ ${5:-} == sparse ]]; then
+    if [[ ${6:-} == sparse ]]; then
         table=(dc_points.txt --sig vsense --code code)
         dco_sparse "$dir" || return 1
     else
@@ -112,7 +112,7 @@ dco_measure() {
         dco_run "$dir" dc_table.cir || return 1
     fi
     "$meas" dcopoints "$dir/${table[0]}" "${table[@]:1}" --count "$2" \
-        --gain-low "$3" --gain-high "$4" >"$dir/points.txt" || return 1
+        --gain-low "$3" --gain-high "$4" --knee "$5" >"$dir/points.txt" || return 1
     dco_deck tran.cir "$dir"
     dco_points "$dir" "$dir/points.txt"
     dco_run "$dir" tran.cir || return 1
