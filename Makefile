@@ -16,7 +16,7 @@ CORNER   ?= tt
 # three ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
-.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep phases-steps divider-tt divider-sweep pfd-char fbdiv-sweep crossings ring-layout ring-png plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep phases-steps divider-tt divider-sweep pfd-char fbdiv-sweep crossings drawn ring-layout ring-png plots clean
 
 all: meas cosim model
 
@@ -117,6 +117,14 @@ crossings: all
 	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner || failed="$$failed $$item"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed runs:$$failed"; exit 1; fi
+
+# Any bench on the drawn ring's extracted netlist, at any corner of the main
+# or crossing configurations, for example make drawn BENCH=phases CORNER=tt.
+DRAWN := benches/drawn.toml
+BENCH ?= dco
+
+drawn: all ring-layout
+	$(SIGNOFF) sim $(DRAWN) $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- layout
 PYTHON_EXE ?= python3

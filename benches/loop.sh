@@ -190,6 +190,14 @@ gain_runs $(( coarse - 1 )) "$coarse" $(( coarse + 1 ))
 read -r preset_coarse preset_fine fine_exact < <("$meas" code "$gain_table" --target-mhz "$target_mhz") ||
     fail "no preset code for $target_mhz MHz in the gain table"
 
+# The preset can land on the last measured code, whose carry would then
+# meet an unmeasured neighbour, so that neighbour is measured too.
+for next in $(( preset_coarse - 1 )) $(( preset_coarse + 1 )); do
+    if (( next >= 0 && next <= 63 )) && ! grep -q "^$next " "$gain_table"; then
+        gain_runs "$next"
+    fi
+done
+
 gain_s=$(( $(date +%s) - gain_start ))
 cat "$gain_table" >&2
 

@@ -127,8 +127,14 @@ echo "n band word f_mhz" >"$work/tried.txt"
 kind=pilot
 declare -A kinds
 for n in $(seq 1 "$pilots"); do
-    "$meas" dcotune "${table[@]}" --points "$work/curve.txt" --target-mhz "$target" \
-        --exponent "$exponent" --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee" >"$work/code$n.txt"
+    # A sample whose bands leave a gap at the target runs at the nearest end
+    # of a fine range instead, and says so.
+    tune=("$meas" dcotune "${table[@]}" --points "$work/curve.txt" --target-mhz "$target"
+          --exponent "$exponent" --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee")
+    if ! "${tune[@]}" >"$work/code$n.txt" 2>/dev/null; then
+        "${tune[@]}" --miss nearest >"$work/code$n.txt"
+        echo "phases: no fine range holds $target MHz on run $n's curve, so the nearest end is taken" >&2
+    fi
     if (( n > 1 )) && cmp -s "$work/code$n.txt" "$work/code$(( n - 1 )).txt"; then
         rm "$work/code$n.txt"
         break

@@ -44,7 +44,7 @@ const char* const usage =
     "  dcofreq   TABLE --sig NAME [--code NAME] --points PFILE --lock-min F --lock-max F\n"
     "  dcotable  TABLE --sig NAME [--code NAME] --points PFILE\n"
     "  dcotune   TABLE --sig NAME [--code NAME] --points PFILE --target-mhz F --gain-low G\n"
-    "            --gain-high G [--knee A]\n"
+    "            --gain-high G [--knee A] [--miss fail|nearest]\n"
     "            [--exponent E]  (one or two points give a power law, of exponent E for one)\n"
     "            (--code NAME: a sparse sweep, its column NAME holding each row's code)\n"
     "  spacing   FILE --sig P0,P1,.. --level V [--from T0 --to T1]\n"
@@ -138,7 +138,7 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "kicked", "kick", "node", "edges", "bias", "bias-out",
                                         "noise", "nodes", "flicker-at",
                                         "start",  "at",    "raw",   "fine", "trace", "code",
-                                        "span",   "base"};
+                                        "span",   "base",  "miss"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -722,7 +722,10 @@ void dispatch(const std::string& command, const Table& table,
         const double exponent = options.has("exponent") ? options.real("exponent") : 1.0;
         const MonotoneCurve curve = points.size() <= 2 ? power_curve(dac, points, exponent)
                                                        : MonotoneCurve(points);
-        const auto choice = tune_code(dac, curve, options.real("target-mhz"));
+        const std::string miss = options.has("miss") ? options.text("miss") : "fail";
+        if (miss != "fail" && miss != "nearest")
+            throw MeasError("--miss takes fail or nearest");
+        const auto choice = tune_code(dac, curve, options.real("target-mhz"), miss == "nearest");
         out << point_line(choice.band, choice.coarse, choice.fine,
                           dac.at(choice.band, choice.coarse, choice.fine), options);
     } else if (command == "dcogain") {

@@ -380,7 +380,7 @@ std::vector<int> spread_codes(const DacTable& table, int count)
 }
 
 TuneChoice tune_code(const DacTable& table, const MonotoneCurve& curve,
-                     double target_mhz)
+                     double target_mhz, bool nearest)
 {
     const int fine = DacTable::fine_units;
     TuneChoice best{-1, 0, 0, 0};
@@ -410,8 +410,23 @@ TuneChoice tune_code(const DacTable& table, const MonotoneCurve& curve,
                 best = {band, coarse, count, curve(table.at(band, coarse, count))};
             }
         }
-    if (best.band < 0)
+    if (best.band >= 0)
+        return best;
+    if (!nearest)
         throw MeasError("no code reaches " + std::to_string(target_mhz) + " MHz");
+
+    // The target lies in a gap or beyond the range, so the end of a fine
+    // range nearest it is taken.
+    double best_miss = 1e300;
+    for (int band = 0; band < DacTable::bands; ++band)
+        for (int coarse = 0; coarse < DacTable::coarse_codes; ++coarse)
+            for (int count : {0, fine}) {
+                const double f = curve(table.at(band, coarse, count));
+                if (std::abs(f - target_mhz) < best_miss) {
+                    best_miss = std::abs(f - target_mhz);
+                    best = {band, coarse, count, f};
+                }
+            }
     return best;
 }
 

@@ -210,7 +210,7 @@ struct TuneChoice {
 };
 
 TuneChoice tune_code(const DacTable& table, const MonotoneCurve& curve,
-                     double target_mhz);
+                     double target_mhz, bool nearest = false);
 std::vector<CurvePoint> read_points(const std::string& path);
 
 double settle_time(const std::vector<double>& time,

@@ -1233,6 +1233,13 @@ void test_points_and_tune()
     check(choice.fine >= 8 && choice.fine <= 24, "tuned fine count near mid-range",
           std::to_string(choice.fine));
     expect_error([&] { tune_code(table, linear, 5000); }, "no code", "target out of reach");
+    const auto above = tune_code(table, linear, 5000, true);
+    check(above.band == 7 && above.coarse == 63 && above.fine == 32, "nearest code above the range",
+          std::to_string(above.band) + " " + std::to_string(above.coarse) + " " + std::to_string(above.fine));
+    const auto below = tune_code(table, linear, 1, true);
+    check(below.band == 0 && below.coarse == 0 && below.fine == 0, "nearest code below the range",
+          std::to_string(below.band) + " " + std::to_string(below.coarse) + " " + std::to_string(below.fine));
+    near(below.f_mhz, linear(table.at(0, 0, 0)), 1e-9, "nearest code's own frequency");
 
     // One point at 500 uA and 750 MHz, 1.5e12 Hz/A, puts 720 MHz at 480 uA.
     const MonotoneCurve through = power_curve(table, {{500e-6, 750}}, 1.0);

@@ -213,14 +213,14 @@ Xb7  s5 s6 s7 s0 s1  hold hold_b f1 f1_b f2 f2_b r1 r1_b r2 r2_b ck ns7 vdd vss 
 * the multiplexer that clocks it. Each force outdrives its flip-flop's
 * output stage only until the second edge in reset, from which the
 * flip-flops hold the forced values.
-XMr0  ns0   run_b vss   vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26  m=1  $ outdrives the 1.26 um pull-up
-XMr1  ns1   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
-XMr2  ns2   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
-XMr3  ns3   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
-XMr4  ns4   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
-XMr5  ns5   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
-XMr6  ns6   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
-XMr7  ns7   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives two 0.84 um NMOS in series
+XMr0  ns0   run_b vss   vss  sky130_fd_pr__nfet_01v8      w=1.68  l=0.15  ad=0.4872  as=0.4872  pd=3.94  ps=3.94  m=1  $ outdrives the 1.26 um pull-up at ff and -40 C
+XMr1  ns1   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3   m=1  $ outdrives two 0.84 um NMOS in series at ff and -40 C
+XMr2  ns2   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3   m=1  $ outdrives two 0.84 um NMOS in series at ff and -40 C
+XMr3  ns3   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3   m=1  $ outdrives two 0.84 um NMOS in series at ff and -40 C
+XMr4  ns4   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3   m=1  $ outdrives two 0.84 um NMOS in series at ff and -40 C
+XMr5  ns5   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3   m=1  $ outdrives two 0.84 um NMOS in series at ff and -40 C
+XMr6  ns6   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3   m=1  $ outdrives two 0.84 um NMOS in series at ff and -40 C
+XMr7  ns7   run   vdd   vdd  sky130_fd_pr__pfet_01v8      w=3.36  l=0.15  ad=0.9744  as=0.9744  pd=7.3   ps=7.3   m=1  $ outdrives two 0.84 um NMOS in series at ff and -40 C
 
 Cw_ck  ck vss 6f  $ wire load, estimate
 Cw_hd  hold vss 2f  $ wire load, estimate

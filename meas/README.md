@@ -50,7 +50,7 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `driftpoints` | `TABLE --sig NAME --band B --coarse C --fine F --gain-low G --gain-high G [--knee A]` | two point lines for that code, the second run at 27 °C, both with the same window and step |
 | `dcofreq` | `TABLE --sig NAME --points PFILE --lock-min F --lock-max F` | the DCO figures as `name = number` lines |
 | `dcotable` | `TABLE --sig NAME --points PFILE` | `band coarse fine f_mhz` for every band, coarse and fine end code, after a header line |
-| `dcotune` | `TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G [--knee A]` | the point line of the code nearest F |
+| `dcotune` | `TABLE --sig NAME --points PFILE --target-mhz F --gain-low G --gain-high G [--knee A] [--miss fail\|nearest]` | the point line of the code nearest F |
 | `spacing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | `rms_ps max_ps` of the phase spacing errors against T / phases |
 | `swing` | `--sig P0,P1,.. --level V [--from T0 --to T1]` | smallest swing in V of any period of any phase |
 | `interpolate` | `--target-mhz F` | `side word`, the word for F from a file of `word f_mhz` rows |
@@ -127,7 +127,8 @@ positive when the range covers the lock range with room to spare.
 `dcopoints` spreads its points evenly in log(DAC sum) from the lowest to the highest sum. Its time step gives 55 steps
 a period at gain-high × isum, and its window runs from max(2 ns, 1 period) for three periods, both at gain-low ×
 min(isum, knee), where `--knee` (optional) is the current above which the frequency a unit of current falls below
-gain-low: f still rises with the current there, so the knee's frequency bounds it from below. `dcotune` takes, among the codes whose fine range holds the target, the one whose fine count lies nearest 16.
+gain-low: f still rises with the current there, so the knee's frequency bounds it from below. `dcotune` takes, among the codes whose fine range holds the target, the one whose fine count lies nearest 16. When no
+fine range holds it, it fails, or with `--miss nearest` takes the end of a fine range nearest the target.
 `driftpoints` prints its code twice with one window and step, and the second point, numbered 32768 higher,
 runs at 27 °C.
 
