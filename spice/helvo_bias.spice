@@ -100,7 +100,7 @@ XMb0    yb0      n1       vss      vss      sky130_fd_pr__nfet_01v8      w=1    
 XMb0s   p2       en       yb0      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=16
 XMb1    yb1      n1       vss      vss      sky130_fd_pr__nfet_01v8      w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=9
 XMb1s   p2       band1    yb1      vss      sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=9
-XMp2d   p2       p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=9
+XMp2d   p2       p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=10  $ sets the level of every DAC line
 
 * output legs, x2.44 on band2
 * The band2 legs are 1.44 times wider, so the three lines keep their
@@ -110,9 +110,9 @@ XMoc0s  nbias    en_n     yoc0     vdd      sky130_fd_pr__pfet_01v8      w=1    
 XMoc1   yoc1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=32 mult=32
 XMoc1s  nbias    b2_n     yoc1     vdd      sky130_fd_pr__pfet_01v8      w=1.44  l=0.35 ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=32
 XMof0   yof0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=4 mult=4
-XMof0s  nfine    en_n     yof0     vdd      sky130_fd_pr__pfet_01v8      w=0.5   l=0.35 ad=0.145  as=0.145  pd=1.58   ps=1.58   m=1
+XMof0s  nfine    en_n     yof0     vdd      sky130_fd_pr__pfet_01v8      w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58   m=1  $ wide, the tall fine diode leaves the leg little room
 XMof1   yof1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=4 mult=4
-XMof1s  nfine    b2_n     yof1     vdd      sky130_fd_pr__pfet_01v8      w=0.72  l=0.35 ad=0.2088 as=0.2088 pd=2.02   ps=2.02   m=1
+XMof1s  nfine    b2_n     yof1     vdd      sky130_fd_pr__pfet_01v8      w=2.88  l=0.35 ad=0.8352 as=0.8352 pd=6.34   ps=6.34   m=1  $ as XMof0s
 XMob0   yob0     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   m=32 mult=32
 XMob0s  nbase    en_n     yob0     vdd      sky130_fd_pr__pfet_01v8      w=1     l=0.35 ad=0.29   as=0.29   pd=2.58   ps=2.58   m=32
 XMob1   yob1     p2       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1.44  l=2    ad=0.4176 as=0.4176 pd=3.46   ps=3.46   m=32 mult=32
