@@ -223,3 +223,100 @@ Each is listed with what the design does about it now and the test or run that c
      - ``dco`` bench, figures ``dco.coarse_step_max_fine`` and ``dco.coarse_step_min_fine``; ``phases`` bench,
        figures ``phases.coarse_step_max_fine`` and ``phases.coarse_step_min_fine``. The model case is pending
        under ``model``.
+
+4. Review of the second landing
+===============================
+
+The second landing and the first drawing of the ring were reviewed by reading the netlists, the layout script, the
+logic, the model and the benches, with short runs of the ring start deck, DC operating points of the bias, DACs and
+tune path, and the model with the ring's noise and temperature ramps. The findings are listed below with the fix taken
+and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - R18
+     - serious
+     - The first drawing's ring ran at 0.42 to 0.46 of its schematic, with 33 to 34 fF of wire on every node and
+       antiphase partners on adjacent metal-3 rows, and the top code could not reach 720 MHz once extracted.
+     - The ring is redrawn as four identical stage cores turned about a centre, with 17.4 µm of routed wire and 5.3 to
+       5.6 fF a node, partners 1.2 µm apart, 2,116 µm² in all (design notes 1.97 to 1.99). The top code's current is
+       raised by the new bias, and the ring's starve devices and the tune diodes are twice as wide.
+     - ``benches/drawn.toml`` (``make drawn``) runs every bench on the extracted ring. Its ``dco`` bench reads
+       ``fmax_margin_pct`` of 13.0 % at ss, 125 °C and 35.3 % at −40 °C. ``signoff/helvo.toml`` still simulates the
+       ring's schematic, because one sample of the ``phases`` bench reads 9.11 ps rms on the extracted ring (design
+       notes 1.115, open as ``dco_ring_layout``). ``ring`` bench of ``signoff/dco_ring.toml``: the extracted ring
+       runs at 0.79 and 0.81 of the schematic's frequency at tt, −40 and 125 °C (600 µA).
+   * - R19
+     - serious
+     - The beta multiplier's current rose 1.50 to 1.55 times from −40 to 125 °C, more than one band.
+     - A threshold-referenced current, which falls as the chip warms, is summed with the multiplier's, whose resistor
+       is n+ diffusion and poly in series (design notes 1.100 to 1.104). Band moves in the logic are not built yet.
+     - ``dco`` bench, figure ``drift_pct`` at band 4, coarse 32, fine 16: −1.0 to −3.5 % against 27 °C at tt, ss
+       and ff, both temperatures (extracted ring, ``make drawn``), and the CI run's figure on the schematic ring.
+       The logic bench's ramps across band edges are pending (``carry_ratio``).
+   * - R20
+     - serious
+     - The tune block's enable switch dropped 0.31 V at the top code, so the DAC units left saturation and the coarse
+       step fell to 6.8 fine units in band 7 at ss, 125 °C with low resistance.
+     - The switch is gone, the coarse switches carry one unit a 0.21 µm, and the base has a cascode (design notes
+       1.105 to 1.107).
+     - ``dco`` bench, figure ``isum_top_v`` (0.682 V or more on the extracted ring), and the crossing runs of the
+       ``dco`` bench on the extracted ring (design notes, section 6).
+   * - R21
+     - serious
+     - With the ring's noise the lock rule of runs no longer than 6 asserted after a median of 317 µs.
+     - Not built yet (pending ``lock_under_noise``).
+     - Not built yet.
+   * - R22
+     - serious
+     - A tracking step of half a fine unit lets the ring's random walk outrun the loop.
+     - Not built yet (pending ``jitter_ring``).
+     - Not built yet.
+   * - R23
+     - serious
+     - ``limit_cycle``, ``power`` and ``model_agreement`` have no CI figure.
+     - Not built yet (pending rows).
+     - Not built yet.
+   * - R24
+     - moderate
+     - The model takes only the fine gain and coarse step from its corner, and N above 18 is not refused.
+     - Not built yet (pending ``model``).
+     - Not built yet.
+   * - R25
+     - serious
+     - The limit cycle depends on the integral's fraction when the delta-sigma dithers whole steps, and on 25 to 33 ns
+       of DAC settling at 125 °C.
+     - The fine code settles in 0.6 to 1.0 ns and the coarse step in 1.6 to 2.9 ns at both temperatures at every
+       corner, 1.6 µs after ``dco_en`` (design notes 1.107 and 1.108). The half-step dither is not built yet.
+     - ``dco`` bench, figures ``fine_settle_ns`` and ``dac_settle_ns`` (CI run and extracted ring). The model's
+       limit cycle over the integral's fractions is pending (``model``).
+   * - R26
+     - serious
+     - A band move at a band ratio 1 % off gives a run of 1,198 equal decisions and sets ``lost``.
+     - Not built yet (pending ``carry_ratio``).
+     - Not built yet.
+   * - R27
+     - serious
+     - The acquisition gains are too weak at ss, where a fine step is 125 ppm.
+     - Not built yet (pending ``lock_under_noise``).
+     - Not built yet.
+   * - R28
+     - serious
+     - A top code sized for 792 MHz at ss and −40 °C reaches only 716.6 MHz at 125 °C with a bias lawfully 5 % off
+       each way.
+     - The top code reaches 792 MHz at ss and 1.71 V at both temperatures, and the bottom code 436 MHz at ff and
+       1.89 V at both, on the extracted ring.
+     - ``dco`` bench, figures ``fmax_margin_pct`` (13.0 % at ss, 125 °C: 813.8 MHz) and ``fmin_margin_pct``
+       (11.9 % at ff, 125 °C: 422.7 MHz), extracted ring (``make drawn``).
+   * - R29
+     - serious
+     - A slew-time comparison needs far more than ten transistor cycles.
+     - Not built yet (pending ``model_agreement``).
+     - Not built yet.

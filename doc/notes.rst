@@ -743,6 +743,216 @@ every transistor loop deck, which CI's loop bench cannot carry as it stands, so 
 (``loop_dco_offset``). The other benches' transients run at about 50 steps a period as well and read the ring slow by
 a similar share.
 
+1.97 Node wires of the first compact ring
+-----------------------------------------
+
+The first compact drawing of the ring put both node lanes on metal 1 in a 1.9 µm gap between the NMOS and PMOS rows,
+together with the input bars, with a vss track between the lanes. Each node carried 21.1 µm of routed wire and 6.6 to
+6.9 fF, and the extracted ring ran at 0.76 of the schematic's frequency at tt and −40 °C (600 µA, ``ring`` bench).
+Without the shield the partners' coupling doubled to 0.89 fF and the ring got slightly slower, so the shield was not
+the cause. The input bars now run under the NMOS rows and the lanes on metal 2 over the rows, which leaves a 0.78 µm
+gap with no shield. Each node then carries 17.4 µm of routed wire and 5.3 to 5.6 fF, and the ratio is 0.79 at
+−40 °C and 0.81 at 125 °C.
+
+1.98 Unequal input bars
+-----------------------
+
+Extending the input bar of each hb half under the cross-coupled gates shortened the b nodes' links by 3.3 µm, but put
+0.27 fF more poly on the four nodes that drive those bars, so the node wires spread from 5.0 to 5.8 fF. Both bars are
+now the same length, and the nodes carry 5.26 to 5.57 fF.
+
+1.99 Slips in the compact drawing
+---------------------------------
+
+The first DRC pass of the compact drawing failed on contacts off the li strips in the NMOS rows' end regions (Magic
+licon.1), via2 pads with 0.06 µm of metal-2 enclosure, an n-tap 0.25 µm from the buffer PMOS, bar contacts 0.16 to
+0.21 µm from diffusion (licon.14, licon.9), input contacts 0.195 µm from the substrate tap, and gate-contact li pads
+0.15 µm from the drain strips (li.3). Later, after the periphery rows moved down, the enable block's metal-2 drop
+landed on stage 1's vss strap and LVS found ``vdd_dco`` shorted to ``vss``, and in the crossed link from stage 3 to
+stage 0 a via of b3 sat 0.09 µm from a via of ha0's input contact (via.2). Each was moved or resized until Magic and
+KLayout reported no error and LVS matched.
+
+1.100 Beta multiplier on n+ diffusion alone
+-------------------------------------------
+
+With the beta multiplier's resistor on n+ diffusion (1.42e-3/K) in place of ``res_high_po``, the DAC sum at band 4,
+coarse 32, fine 16 still rose 1.25 to 1.31 times from −40 to 125 °C (scratch DC sweep of bias, DACs and tune path,
+schematic, tt, ss and ff), against 1.55 to 1.60 before. About 2000 ppm/K is needed to cancel the mobility, and no kit
+resistor that ngspice can instantiate has it. A current referenced to a threshold voltage, which falls as the chip
+warms, is now summed with the multiplier's.
+
+1.101 Isolated p-well resistor in series
+----------------------------------------
+
+n+ diffusion with an isolated p-well resistor in series made the reference current flat to within 1.11 to 1.14, but
+it peaked near 27 °C, and the p-well's ±27 % corner spread widened the ratio of ff to ss current so that the top code
+at ss and the bottom code at ff, both at 125 °C, could not both be met (estimate from DC sweeps and ring-alone curves).
+It was not taken.
+
+1.102 Threshold loop out of regulation
+--------------------------------------
+
+With standard-threshold devices in the threshold loop, ``vy`` sat at 1.70 V at ss, −40 °C and 1.71 V, the loop's
+PMOS mirror was in triode and the loop did not regulate (scratch operating point). The loop's NMOS are low-threshold
+devices and its mirror is 32 µm wide, and ``vy`` reads 1.42 V there.
+
+1.103 Slow start of the threshold loop
+--------------------------------------
+
+The threshold loop started only from its small feed from the multiplier, which held it off for about 35 ns, and the
+coarse gate line then reached 90 % in 113.8 ns at ss and 125 °C (``dco`` bench on the schematic ring with 8 fF a
+node). The start kick now also pulls the loop's PMOS gate down, and its compensation device is half as large. The same
+bench read 85.5 ns, and the extracted ring's bench 85.4 ns.
+
+1.104 Resistor of the multiplier beside the threshold loop
+----------------------------------------------------------
+
+With poly alone in the multiplier the bottom code at ff and 125 °C was estimated at 441 MHz, above the 436 MHz the
+range needs, and with n+ diffusion alone the DCO was estimated 5.5 to 5.7 % slow at 125 °C (tt, ss). The multiplier's
+resistor is therefore 28.6 µm of narrow n+ diffusion in series with 7.9 µm of ``res_high_po``.
+
+1.105 Enable switch in the summed path
+--------------------------------------
+
+The tune block's 8/0.15 µm enable switch carried the whole DAC sum and dropped 0.31 V at the top code at ss, 125 °C
+with low resistance, so ``isum`` sat at 0.31 V and the DAC units left saturation. The switch did no work, because the
+bias holds every DAC gate line low while ``en`` is low, and the ring's clamp holds ``tunep``. It is gone, and a metal
+strap joins ``isum`` to the diode. ``isum`` read 0.624 V or more at 1.8 mA at every corner, crossing and temperature
+(scratch DC, schematic), and 0.682 V or more at the top code in the ``dco`` bench on the extracted ring.
+
+1.106 Coarse bits in triode at 1.8 mA
+-------------------------------------
+
+Without the enable switch, the bit 5 switch (3.36 µm for 32 units) still dropped 0.17 V at ss, 125 °C with low
+resistance and 1.8 mA, the coarse units (0.60 V of saturation voltage) left saturation, and band 7's coarse steps read
+13.3 to 22.7 fine units. Every switch above bit 0 is now a low-threshold device of 0.21 µm a unit, so every bit drops
+the same voltage, and band 7 reads 17.06 to 17.76 fine units there (scratch DC, schematic).
+
+1.107 Base line kicked by the summing node
+------------------------------------------
+
+The base DAC's drain sat on ``isum``, so each coarse step moved ``nbase`` through the base devices' gate-drain
+capacitance, and ``nbase`` recovered with a time constant of about 4 ns: the coarse up-step took 6.9 ns at ss,
+125 °C with a settled bias. A cascode with its gate on ``vdd`` now holds the base drain, and the step takes 2.9 ns
+(scratch, schematic).
+
+1.108 Settling read during the bias start
+-----------------------------------------
+
+At 125 °C the DCO bench read 25 to 34 ns of DAC settling (18 to 24 ns for the fine steps alone), while the same steps
+settled in 1.6 to 2.9 ns in scratch runs started from the operating point. The bench stepped the codes 800 ns after
+``dco_en``, when the bias was still settling with a time constant of about 130 ns and the DAC sum drifted by about
+7.5 nA/ns, several times half a fine unit over the 40 ns of each step. The logic holds the codes through its 1 µs
+power-up, so the settling deck now steps them 1.6 µs after ``dco_en``, and the bench reads 1.6 to 2.9 ns at both
+temperatures and every corner (``dco`` bench, extracted ring). The bias's own tail is left as it is.
+
+1.109 Bit inverters sized to their switches
+-------------------------------------------
+
+Sizing the inverters of coarse bits 3 to 5 to their switch loads loaded the code lines unevenly and made the coarse
+step at ss, −40 °C read 5.6 ns instead of 3.8 ns. It was reverted. Low-threshold steering switches at half the width
+cut the glitch on ``isum`` from 14 to 8 mV and brought that step to 3.6 ns (scratch, schematic).
+
+1.110 Quarter mirror compressed at the top code
+-----------------------------------------------
+
+At 1.8 mA and ss, 125 °C with low resistance, the quarter mirror ``XMpm`` of the tune block sits at 0.589 V across
+against a saturation voltage of 0.600 V, so the NMOS side receives 0.157 of each increment of the sum at the top of
+band 7 instead of 0.25 (scratch DC, schematic). Doubling ``XMnd`` and the ring's ``XMns`` would raise it to 0.193. The
+coarse steps there stay within 12 to 20 fine units, so nothing was changed.
+
+1.111 DC sweep solved afresh at every point
+-------------------------------------------
+
+Under sign-off's HSPICE compatibility mode ngspice solved every point of the DCO bench's DC sweep from scratch, and
+647 of the 1024 points fell back to gmin stepping at tt and −40 °C, so the table took 238 s. One event-driven bridge
+that loads nothing makes each point start from the last, and the table takes 38 to 53 s and agrees with the old one
+within 3.7e-7. Note 1.89's statement that the full table reached each code from its neighbour was untrue before this
+change.
+
+1.112 Scratch decks without sign-off's start-up file
+----------------------------------------------------
+
+Scratch DCO decks run without sign-off's ``.spiceinit`` (``ngbehavior=hsa``) read bands 4 to 7 at −40 °C 5.5e-4 to
+6.3e-4 lower, whatever the ``reltol``. Every scratch DCO deck now runs with that file, as note 1.66 found for the
+phases bench.
+
+1.113 Phases DAC sweep on another mismatch draw
+-----------------------------------------------
+
+Mismatch is drawn device by device in netlist order, and the phases bench's sparse DAC sweep placed 11 kit buffers
+ahead of the bias where its transient deck has 47, so the sweep measured another sample: for sample 1 at band 4,
+``nbias`` read 0.83386 V in the sweep and 0.83747 V in the transient deck, and the DAC sum was about 2 % off, which
+needed two to four pilot runs a sample. The sweep's deck now lists its devices in the transient deck's order and
+matches its gate lines exactly, and every sample needs one pilot. Driving the phases deck's code lines from two
+buffers instead of one each moved sample 1 from 721.8 to 569.5 MHz for the same reason, so each line keeps its own
+buffer.
+
+1.114 Transient windows at the top code
+---------------------------------------
+
+With the new bias the DCO bench failed at ss and at ff, 125 °C, with one edge in the window of the top code. The
+windows were sized for 1.0e12 Hz/A, but the ring's frequency a unit of current falls as the current rises (1.15e12 at
+0.29 mA and 0.49e12 at 1.64 mA at ss, 125 °C, extracted ring). Above a knee current of 0.45 mA the window is now
+sized for the knee's frequency at 0.9e12 Hz/A (``helvo_meas --knee``), since the frequency still rises with the
+current there.
+
+1.115 Phase spacing on the extracted ring
+-----------------------------------------
+
+On the extracted ring the ``phases`` bench read 1.64 to 6.69 ps rms over 19 of its 20 mismatch samples at tt, but
+9.11 ps in sample 3, over the 8 ps row. In that sample the ring nodes themselves are spaced within 1.53 ps rms, the
+first stages of the phase buffers within 4.14 ps on their rising edges, and the outputs within 9.11 ps (scratch rerun
+of the sample's deck to 14 ns, the same figure in every 4.2 ns window). The error is the first stage's threshold
+mismatch against the ring node's slow rising edge, which takes 210 ps from 20 to 80 % against 142 ps for the falling
+edge. Three attempts were made (section 4, attempts 6 to 8), and none brought the sample under 8 ps without costing the
+range, so ``signoff/helvo.toml`` still simulates the ring's schematic, on which the same bench reads 1.21 to 7.03 ps,
+and the drawn ring's benches run through ``benches/drawn.toml`` (``make drawn``).
+
+1.116 Rotator reset lost at ff and −40 °C
+-----------------------------------------
+
+With the new bias the divider bench at ff read no output period: the operating point left the multiplexer's output
+high, so every select flip-flop's output stage stayed enabled, and the reset's force devices (a 1.68 µm PMOS against
+two 0.84 µm NMOS in series, and a 0.84 µm NMOS against a 1.26 µm PMOS) lost to them at ff and −40 °C. All eight selects
+went high within 2 ns and stopped the multiplexer for good. The force devices are now twice as wide, and the same run
+read 24 eighths and no ratio error.
+
+1.117 Preset on the last measured code
+--------------------------------------
+
+At ss the loop bench's search ended at coarse 53 and its gain runs covered coarse 52 to 54, but the preset for 720 MHz
+fell on coarse 54 at fine 29. The behavioural DCO took the unmeasured coarse 55 as a copy of 54, so every carry upward
+lowered the frequency by 16 fine steps, and the divided clock slid 4 ns late in 400 cycles with no lock. The bench now
+measures a preset's missing neighbour too, and the same corner locked in 208 cycles at 0.051 ppm.
+
+1.118 Band gap in one mismatch sample
+-------------------------------------
+
+In sample 19 of the ``phases`` bench (tt, extracted ring) the top of band 3 gave 742.6 µA and the bottom of band 4
+757.7 µA in the sample's DAC sweep, a gap of about 2 % around 720 MHz (716 to 727 MHz on the sample's curve), so no
+code reached 720 MHz and the code search failed. The nominal overlap of adjacent bands is about 2.4 % of the DAC sum,
+and the mismatch of the band legs can exceed it. The phases bench now takes the end of a fine range nearest the target
+in such a sample and says so in its log, and its ``f_mhz`` shows the frequency it ran at. The gap itself is open
+(``band_overlap``).
+
+1.119 Fine legs out of saturation at the raised current
+-------------------------------------------------------
+
+With the raised bias current the fine legs' series switches (0.5 and 0.72 µm) dropped up to 0.74 V at ss, −40 °C with
+low resistance, because the fine DAC's long diode stands higher than the coarse one, and the fine leg left
+saturation. The fine current fell against the coarse one, and the widest coarse step read 20.71 fine units on the
+extracted ring in the crossing run ``ss_low_rc`` at −40 °C, over the plan's 20. The switches are four times wider, and
+the same run reads 16.06 to 17.25 fine units.
+
+1.120 Bottom code on the schematic ring
+---------------------------------------
+
+The bias's level was first set on the extracted ring, whose bottom code at ff and 125 °C ran at 422.7 MHz. The CI
+configuration simulates the ring's schematic, which has no node wire and ran that code at 517.9 MHz, over the 480 MHz
+of ``dco_fmin``. The diode of the second band stage now has ten units instead of nine, which sets every DAC line 10 %
+lower, and the schematic ring's bottom code reads 469.4 MHz there (``dco`` bench, CI configuration).
+
 2. Closed-loop attempts
 =======================
 
@@ -948,6 +1158,26 @@ The ``phases`` bench (schematic, 20 mismatch samples at tt, 720 MHz, each phase 
    * - 5
      - the code search of note 1.65 (CI run on a clean clone)
      - 6.29
+     - 20 of 20
+   * - 6
+     - compact ring drawing, extracted, with the temperature-flat bias and the new tune path (``make drawn
+       BENCH=phases``)
+     - 9.11 (sample 3)
+     - 19 of 20 (sample 19 found no code for 720 MHz, note 1.118)
+   * - 7
+     - as 6, with the PMOS starve devices mirroring 5.33 times the DAC sum instead of 4, so the ring nodes rise
+       faster
+     - 8.67 (sample 3)
+     - 20 of 20 (sample 19 at the nearest code, 713.9 MHz)
+   * - 8
+     - sample 3 alone, its extracted netlist edited: the buffers' first stages at L = 0.3 µm and half the width,
+       then at twice the width
+     - 10.09, then 6.78 with the ring 17 % slower at the same code (597 against 720 MHz)
+     - 1 of 1
+   * - 9
+     - schematic ring with the temperature-flat bias and the new tune path (``signoff sim`` at tt, the CI
+       configuration)
+     - 7.03
      - 20 of 20
 
 The coarse steps printed by the CI run (``benches/dco/steps.sh`` on each sample's DAC) lay between 13.35 and
