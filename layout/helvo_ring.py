@@ -224,6 +224,19 @@ def strip(f, cx, y0, y1, net=None):
     f.rect("li", cx - 0.085, y0, cx + 0.085, y1, net)
 
 
+def buffer_island(f, x0, n_height, p_height, flip):
+    # Four fingers with their gates joined on the row's bar. The li extents
+    # of the NMOS and PMOS contacts are returned with the regions.
+    regions, gates = fingers(x0, 4, 0.15, flip)
+    diffusion(f, regions, ROW3_N_TOP - n_height, ROW3_N_TOP)
+    diffusion(f, regions, ROW3_P_BOT, ROW3_P_BOT + p_height)
+    for left, right in gates:
+        f.rect("poly", left, ROW3_N_TOP - n_height - 0.13, right, ROW3_P_BOT + p_height + 0.13)
+    f.rect("poly", gates[0][0], ROW3_BAR[0], gates[-1][1], ROW3_BAR[1])
+    return (regions, contacted(ROW3_N_TOP - n_height, ROW3_N_TOP),
+            contacted(ROW3_P_BOT, ROW3_P_BOT + p_height))
+
+
 # ---------------------------------------------------------------- netlist
 NODES = ["a0", "b0", "a1", "b1", "a2", "b2", "a3", "b3"]
 BUFFER = {"b0": 0, "a1": 1, "b2": 2, "a3": 3, "a0": 4, "b1": 5, "a2": 6, "b3": 7}
@@ -454,14 +467,7 @@ def buffer_row(f, m_risers, feeds):
     bar_y = (ROW3_BAR[0] + ROW3_BAR[1]) / 2
     for flip, feed, m_x in zip((False, True), feeds, m_risers):
         k = BUFFER[feed]
-        regions, gates = fingers(0.30, 4, 0.15, flip)
-        diffusion(f, regions, ROW3_N_TOP - 0.60, ROW3_N_TOP)
-        diffusion(f, regions, ROW3_P_BOT, ROW3_P_BOT + 1.20)
-        for left, right in gates:
-            f.rect("poly", left, ROW3_N_TOP - 0.60 - 0.13, right, ROW3_P_BOT + 1.20 + 0.13)
-        f.rect("poly", gates[0][0], ROW3_BAR[0], gates[-1][1], ROW3_BAR[1])
-        n_low, n_high = contacted(ROW3_N_TOP - 0.60, ROW3_N_TOP)
-        p_low, p_high = contacted(ROW3_P_BOT, ROW3_P_BOT + 1.20)
+        regions, (n_low, n_high), (p_low, p_high) = buffer_island(f, 0.30, 0.60, 1.20, flip)
         order = regions if not flip else regions[::-1]
         centres = [(l + r) / 2 for l, r in order]
         for index, x in enumerate(centres):
@@ -487,14 +493,7 @@ def buffer_row(f, m_risers, feeds):
             f.via(centres[3], ROW3_TAP_Y)
             f.label("met2", centres[3], ROW3_TAP_Y, "pdiv")
             continue
-        regions, gates = fingers(0.30 + 2.32, 4, 0.15, flip)
-        diffusion(f, regions, ROW3_N_TOP - 1.365, ROW3_N_TOP)
-        diffusion(f, regions, ROW3_P_BOT, ROW3_P_BOT + 2.10)
-        for left, right in gates:
-            f.rect("poly", left, ROW3_N_TOP - 1.365 - 0.13, right, ROW3_P_BOT + 2.10 + 0.13)
-        f.rect("poly", gates[0][0], ROW3_BAR[0], gates[-1][1], ROW3_BAR[1])
-        n_low, n_high = contacted(ROW3_N_TOP - 1.365, ROW3_N_TOP)
-        p_low, p_high = contacted(ROW3_P_BOT, ROW3_P_BOT + 2.10)
+        regions, (n_low, n_high), (p_low, p_high) = buffer_island(f, 0.30 + 2.32, 1.365, 2.10, flip)
         for left, right in regions:
             strip(f, (left + right) / 2, ROW2_PTAP[0] + 0.12, n_high)
             strip(f, (left + right) / 2, p_low, ROW3_NTAP[1] - 0.12)
