@@ -906,7 +906,7 @@ first stages of the phase buffers within 4.14 ps on their rising edges, and the 
 of the sample's deck to 14 ns, the same figure in every 4.2 ns window). The error is the first stage's threshold
 mismatch against the ring node's slow rising edge, which takes 210 ps from 20 to 80 % against 142 ps for the falling
 edge. Three attempts were made (section 4, attempts 6 to 8), and none brought the sample under 8 ps without costing the
-range, so ``signoff/helvo.toml`` still simulates the ring's schematic, on which the same bench reads 1.21 to 7.03 ps,
+range, so ``signoff/helvo.toml`` still simulates the ring's schematic, on which the same bench reads 1.20 to 7.03 ps,
 and the drawn ring's benches run through ``benches/drawn.toml`` (``make drawn``).
 
 1.116 Rotator reset lost at ff and −40 °C
@@ -933,8 +933,8 @@ In sample 19 of the ``phases`` bench (tt, extracted ring) the top of band 3 gave
 757.7 µA in the sample's DAC sweep, a gap of about 2 % around 720 MHz (716 to 727 MHz on the sample's curve), so no
 code reached 720 MHz and the code search failed. The nominal overlap of adjacent bands is about 2.4 % of the DAC sum,
 and the mismatch of the band legs can exceed it. The phases bench now takes the end of a fine range nearest the target
-in such a sample and says so in its log, and its ``f_mhz`` shows the frequency it ran at. The gap itself is open
-(``band_overlap``).
+in such a sample and says so in its log, and its ``f_mhz`` shows the frequency it ran at. At the final DAC level of
+note 1.120 every sample reached 720 MHz. The gap itself is open (``band_overlap``).
 
 1.119 Fine legs out of saturation at the raised current
 -------------------------------------------------------
@@ -1162,8 +1162,8 @@ The ``phases`` bench (schematic, 20 mismatch samples at tt, 720 MHz, each phase 
    * - 6
      - compact ring drawing, extracted, with the temperature-flat bias and the new tune path (``make drawn
        BENCH=phases``)
-     - 9.11 (sample 3)
-     - 19 of 20 (sample 19 found no code for 720 MHz, note 1.118)
+     - 9.11 (sample 3), and 9.11 again at the final DAC level of note 1.120
+     - 19 of 20 (sample 19 found no code for 720 MHz, note 1.118), 20 of 20 at the final DAC level
    * - 7
      - as 6, with the PMOS starve devices mirroring 5.33 times the DAC sum instead of 4, so the ring nodes rise
        faster
@@ -1271,6 +1271,49 @@ because ``tunep`` drops to 0.57 V at 1.28 mA and squeezes the DAC units; a large
 mirror ratio and is not made (``coarse_step_crossing``). The feedback divider's bench (18.6 CPU-minutes at tt, 3.2 GHz
 without error) was not run at the crossings, and the crossings were not rerun through ``signoff sim`` after the
 fixes.
+
+With the temperature-flat bias, the new tune path and the compact ring, the DCO bench was run once more at the
+crossings on the extracted ring (``make drawn BENCH=dco CORNER=...``, final DAC level). Slow and cold is the ss
+corner's −40 °C run. The results are listed below (extracted ring, −40 / 125 °C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin, fmax (MHz)
+     - Coarse step (fine units)
+     - Drift (%)
+     - Least ``isum`` (V)
+     - Bias start (ns)
+   * - ss (−40 °C is ``ss_cold``)
+     - 228.9 / 297.2, 939.9 / 796.2
+     - 15.57 to 16.78
+     - −3.48 / −2.00
+     - 0.706
+     - 47.8 / 86.7
+   * - ``ff_hot``
+     - 312.9 / 396.6, 1247.7 / 1026.3
+     - 15.53 to 16.52
+     - −1.23 / −2.24
+     - 0.817
+     - 40.6 / 70.0
+   * - ``ss_low_rc``
+     - 319.2 / 407.6, 1033.6 / 851.9
+     - 14.63 to 17.09
+     - −0.86 / −5.41
+     - 0.633
+     - 59.1 / 101.3
+   * - ``ff_high_rc``
+     - 216.2 / 273.8, 1161.5 / 1013.8
+     - 15.03 to 15.99
+     - −3.67 / +3.60
+     - 1.050
+     - 20.7 / 39.1
+
+Every crossing covers 480 to 720 MHz with overlapping codes, and the coarse steps stay within 12 to 20 fine units, so
+the band 7 collapse of ``coarse_step_crossing`` is gone (design notes 1.105, 1.106 and 1.119). The bias start at
+``ss_low_rc`` and 125 °C is 1.3 ns over the plan's 100 ns, and the drift there is −5.4 % (``bias_start``). The
+fine step of codes outside the lock range reaches 317.8 ppm at ``ff_high_rc`` −40 °C, within the lock range 282.8 ppm.
 
 7. Logic bench attempts
 =======================
