@@ -112,10 +112,9 @@ The project's folders are listed below.
 | `meas/` | the C++17 measurement tool `helvo_meas` and its tests |
 | `model/` | the event-driven C++17 loop model around the Verilated logic (preset and cold-start forms, ring noise), and its tests |
 | `signoff/` | the sign-off configurations (`helvo.toml`, and `dco_ring.toml` for the drawn ring), the locked limits and the pending list |
-| `tests/faults/` | the planted layout fault, a patch that `signoff/dco_ring.toml` applies to a copy |
 | `layout/` | the DCO ring's layout script (`klayout.db`) and its picture script |
 | `doc/` | design notes, the design review record and plots |
-| `tests/cases/` | test inputs written for the project |
+| `tests/cases/` | test inputs written for the project, among them the planted layout fault (`faults/`), a patch that `signoff/dco_ring.toml` applies to a copy |
 
 ## Set-up and use
 
