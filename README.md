@@ -35,10 +35,9 @@ co-simulated in ngspice through d_cosim. The DCO ring is drawn compactly and sig
 (`signoff/dco_ring.toml`), and every bench can run on its extracted netlist through `benches/drawn.toml`
 (`make drawn BENCH=dco CORNER=ss`). `signoff/helvo.toml` still simulates the ring's schematic, because one of the 20
 mismatch samples of the phases bench misses its row on the extracted ring (design notes 1.115). The figures come from
-one run of `.ci/run` on a clean clone of commit 8e4ac2e (`signoff run` on `signoff/helvo.toml` and
-`signoff/dco_ring.toml`), unless the run named beside them says otherwise. The commits after it change only
-documents, plots and the layout script's form (the GDS it draws is unchanged). Rows still open are listed in
-`signoff/pending` with their reasons.
+one run of `.ci/run` on a clean clone of commit c3107f1 (`signoff run` on `signoff/helvo.toml` and
+`signoff/dco_ring.toml`), unless the run named beside them says otherwise. An earlier run on commit 8e4ac2e gave the
+same figures, and the plots come from it. Rows still open are listed in `signoff/pending` with their reasons.
 
 The figures are summarised in the table below.
 
@@ -79,13 +78,13 @@ The decks with the logic on transistors ran the DCO 530 to 900 ppm faster than t
 start, so neither started in the state it was meant to (design notes 1.96). Random jitter is an estimate from the
 schematic's device noise.
 
-The CI run (commit 8e4ac2e on a clean clone, with an empty home folder) took 16 min 42 s of wall time and 79 min
-53 s of CPU time on eight cores with six sign-off jobs, within the 150 CPU-minutes that CI may use. The phases bench
-took 27 to 39 s a sample, dco 77 to 156 s a run, divider 258 to 395 s, loop 326 to 496 s and model 71 s at ss and
-314 s at tt.
+The CI run (commit c3107f1 on a clean clone, with an empty home folder) took 18 min 32 s of wall time and 84 min
+59 s of CPU time on eight cores with six sign-off jobs, within the 150 CPU-minutes that CI may use. The phases bench
+took 28 to 39 s a sample, dco 75 to 173 s a run, divider 271 to 429 s, loop 345 to 547 s and model 79 s at ss and
+388 s at tt.
 
 The tuning curves at the three corners (fine 0, every band and coarse code, −40 and 125 °C) and the settling run at
-tt, all from the CI run named above, are plotted below.
+tt, from the run on commit 8e4ac2e, are plotted below.
 
 ![DCO tuning at tt](doc/img/tuning_tt.png)
 
