@@ -16,9 +16,6 @@ source "$dco_root/benches/dco/setup.sh"
 
 # ---------------------------------------------------------------- settings
 points=4              # transients, spread evenly in log(DAC sum)
-gain_low=0.9e12       # least f over DAC sum, Hz/A, sizes the windows
-gain_high=1.6e12      # most f over DAC sum, Hz/A, sizes the time steps
-knee=0.45e-3          # A, above which f a unit of current falls below gain_low
 lock_min=480          # lock range, MHz
 lock_max=720
 drift_code=(4 32 16)  # band, coarse and fine of the drift against 27 C
@@ -35,10 +32,10 @@ dco_run "$run" dc_table.cir || { echo "dco: the DC table failed" >&2; exit 1; }
 # The curve points and the drift code at this temperature and at 27 C run in
 # one process, the 27 C run last.
 "$meas" dcopoints "$run/dc_table.txt" --sig vsense --count "$points" \
-    --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee" >"$run/points.txt"
+    --gain-low "$dco_gain_low" --gain-high "$dco_gain_high" --knee "$dco_knee" >"$run/points.txt"
 "$meas" driftpoints "$run/dc_table.txt" --sig vsense --band "${drift_code[0]}" \
     --coarse "${drift_code[1]}" --fine "${drift_code[2]}" \
-    --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee" >"$run/drift.txt"
+    --gain-low "$dco_gain_low" --gain-high "$dco_gain_high" --knee "$dco_knee" >"$run/drift.txt"
 cat "$run/points.txt" "$run/drift.txt" >"$run/runs.txt"
 dco_deck tran.cir "$run"
 dco_points "$run" "$run/runs.txt"

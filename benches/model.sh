@@ -25,15 +25,12 @@ source "$root/benches/dco/setup.sh"
 # ---------------------------------------------------------------- settings
 target_mhz=720
 points=4                  # transients on the f curve, as the dco bench
-gain_low=0.9e12           # least f over DAC sum, Hz/A
-gain_high=1.6e12          # most f over DAC sum, Hz/A
-knee=0.45e-3              # A, above which f a unit of current falls below gain_low
 typical=$root/tests/cases/model/tt.params
 
 # ================================================================ DCO
 # ---------------------------------------------------------------- f of every code
 dco=$run/dco
-dco_measure "$dco" "$points" "$gain_low" "$gain_high" "$knee" || fail "the DCO curve runs failed"
+dco_measure "$dco" "$points" "$dco_gain_low" "$dco_gain_high" "$dco_knee" || fail "the DCO curve runs failed"
 "$meas" dcotable "$dco/dc_table.txt" --sig vsense --points "$dco/curve.txt" >"$dco/dco_table.txt"
 
 # ---------------------------------------------------------------- gain at the target

@@ -16,13 +16,12 @@ deck=$root/benches/phases/phases.cir
 [[ -x $meas ]] || { echo "phases: $meas is missing, run 'make meas'" >&2; exit 1; }
 command -v ngspice >/dev/null || { echo "phases: ngspice is not on the path" >&2; exit 1; }
 [[ -f $root/benches/dco/steps.sh ]] || { echo "phases: benches/dco/steps.sh is missing" >&2; exit 1; }
+# shellcheck source=benches/dco/setup.sh
+source "$root/benches/dco/setup.sh"
 
 # ---------------------------------------------------------------- settings
 target=720                  # MHz
-gain_low=0.9e12             # least and most f over DAC sum, Hz/A
-gain_high=1.6e12
-knee=0.45e-3                # A, above which f a unit of current falls below gain_low
-guess="5.69e-4 720"         # A and MHz, 720 MHz at the middle of that gain range
+guess="5.69e-4 720"         # A and MHz, 720 MHz at the middle of the DCO gain range
 exponent=0.85               # of the frequency against the DAC sum near 720 MHz, 0.75 to 0.99 at tt
 pilots=4                    # most search runs
 near_enough=10000           # ppm of the target at which a run's code is taken
@@ -130,7 +129,7 @@ for n in $(seq 1 "$pilots"); do
     # A sample whose bands leave a gap at the target runs at the nearest end
     # of a fine range instead, and says so.
     tune=("$meas" dcotune "${table[@]}" --points "$work/curve.txt" --target-mhz "$target"
-          --exponent "$exponent" --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee")
+          --exponent "$exponent" --gain-low "$dco_gain_low" --gain-high "$dco_gain_high" --knee "$dco_knee")
     if ! "${tune[@]}" >"$work/code$n.txt" 2>/dev/null; then
         "${tune[@]}" --miss nearest >"$work/code$n.txt"
         echo "phases: no fine range holds $target MHz on run $n's curve, so the nearest end is taken" >&2

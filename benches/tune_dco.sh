@@ -19,12 +19,9 @@ source "$dco_root/benches/dco/setup.sh"
 
 # ---------------------------------------------------------------- settings
 points=4              # transients on the curve, spread in log(DAC sum)
-gain_low=0.9e12       # least f over DAC sum, Hz/A
-gain_high=1.6e12      # most f over DAC sum, Hz/A
-knee=0.45e-3          # A, above which f a unit of current falls below gain_low
 
 # ---------------------------------------------------------------- curve
-dco_measure "$work" "$points" "$gain_low" "$gain_high" "$knee" sparse
+dco_measure "$work" "$points" "$dco_gain_low" "$dco_gain_high" "$dco_knee" sparse
 
 # ---------------------------------------------------------------- code
 # The code nearest the target on the curve is run again in its own
@@ -35,7 +32,7 @@ confirm() {
     mkdir -p "$work/$name"
     dco_folder "$work/$name"
     "$meas" dcotune "$work/dc_points.txt" --sig vsense --code code --points "$work/curve.txt" \
-        --target-mhz "$target" --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee" \
+        --target-mhz "$target" --gain-low "$dco_gain_low" --gain-high "$dco_gain_high" --knee "$dco_knee" \
         >"$work/$name/points.txt"
     dco_deck tran.cir "$work/$name"
     dco_points "$work/$name" "$work/$name/points.txt"
@@ -47,7 +44,7 @@ confirm() {
 # curve unconfirmed. The frequency it prints is then the target.
 if [[ ${3:-} == curve ]]; then
     "$meas" dcotune "$work/dc_points.txt" --sig vsense --code code --points "$work/curve.txt" \
-        --target-mhz "$target" --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee" >"$work/code.txt"
+        --target-mhz "$target" --gain-low "$dco_gain_low" --gain-high "$dco_gain_high" --knee "$dco_knee" >"$work/code.txt"
     read -r _ band coarse fine _ <"$work/code.txt"
     echo "$band $coarse $fine $target"
     exit 0
@@ -60,7 +57,7 @@ read -r _ f_mhz <"$work/first/curve.txt"
 
 # A confirmed code that repeats a curve point leaves the curve unchanged.
 if "$meas" dcotune "$work/dc_points.txt" --sig vsense --code code --points "$work/curve.txt" \
-    --target-mhz "$target" --gain-low "$gain_low" --gain-high "$gain_high" --knee "$knee" >"$work/next.txt"; then
+    --target-mhz "$target" --gain-low "$dco_gain_low" --gain-high "$dco_gain_high" --knee "$dco_knee" >"$work/next.txt"; then
     read -r next _ <"$work/next.txt"
 else
     next=$point

@@ -6,6 +6,11 @@
 dco_root=${dco_root:-$PWD}
 dco_cells=(sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_4)
 
+# f over the DAC sum, which sizes every DCO transient's window and step
+dco_gain_low=0.9e12    # least, Hz/A
+dco_gain_high=1.6e12   # most, Hz/A
+dco_knee=0.45e-3       # A, above which f a unit of current falls below the least
+
 # dco_folder DIR: links the sign-off header, netlist and the DCO's own files
 # into DIR, where the decks include them by plain names
 dco_folder() {
