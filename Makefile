@@ -16,7 +16,7 @@ CORNER   ?= tt
 # three ngspice jobs of their own for part of their time.
 JOBS     ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
-.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep phases-steps divider-tt divider-sweep pfd-char fbdiv-sweep crossings drawn ring-layout ring-png plots clean
+.PHONY: all setup test check signoff pending loop-tt loop-top loop-slew loop-full dco-tt dco-sweep phases-steps divider-tt divider-sweep pfd-char fbdiv-sweep crossings sim ring-layout ring-png plots clean
 
 all: meas cosim model
 
@@ -47,26 +47,26 @@ check: all test ring-layout
 # ---------------------------------------------------------------- single benches at tt
 # signoff sim fails while any row of the bench is open, so these targets fail
 # only where a run of the bench stopped before its end.
-loop-tt: all
+loop-tt: all ring-layout
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt || bash scripts/bench_ran.sh loop
 
 # The default loop bench, then ten locked cycles of the whole top on
 # transistors. It stays out of CI because it takes 35 to 45 CPU-minutes.
-loop-top: all
+loop-top: all ring-layout
 	LOOP_TOP=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # The default loop bench, then the loop core on transistors from the 500 ps
 # error to its first changed decision against the model (model_agreement).
 # It stays out of CI because it takes about 35 CPU-minutes a corner.
-loop-slew: all
+loop-slew: all ring-layout
 	LOOP_SLEW=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # The whole loop core on transistors from the preset error to a settled lock,
 # outside CI because it takes 25 to 40 minutes a corner.
-loop-full: all
+loop-full: all ring-layout
 	LOOP_MODE=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-dco-tt: all
+dco-tt: all ring-layout
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt || bash scripts/bench_ran.sh dco
 
 # Transient of every band and coarse end code at tt and 125 C, on the header
@@ -77,16 +77,16 @@ dco-sweep: dco-tt
 # The phases bench over its 20 mismatch samples with the full DAC table of
 # each sample, which alone gives the coarse steps over the mismatch run. It
 # took 75 CPU-minutes on eight cores and stays out of CI.
-phases-steps: all
+phases-steps: all ring-layout
 	PHASES_STEPS=full $(SIGNOFF) sim $(CONFIG) phases --corner tt
 
-divider-tt: all
+divider-tt: all ring-layout
 	$(SIGNOFF) sim $(CONFIG) divider --corner tt
 
 # Every ratio and fallback ratio in one run, which alone gives the duty
 # figures. It takes about 25 minutes and 65 CPU-minutes a corner on three
 # cores, and stays out of CI.
-divider-sweep: all
+divider-sweep: all ring-layout
 	DIVIDER_SEQUENCE=benches/divider/sequence.txt $(SIGNOFF) sim $(CONFIG) divider --corner $(CORNER)
 
 # ---------------------------------------------------------------- sweeps outside CI
@@ -94,10 +94,10 @@ divider-sweep: all
 # results are recorded in the design notes.
 SWEEPS := benches/sweeps.toml
 
-pfd-char: all
+pfd-char: all ring-layout
 	for corner in tt ss ff; do $(SIGNOFF) sim $(SWEEPS) pfd --corner $$corner || exit 1; done
 
-fbdiv-sweep: all
+fbdiv-sweep: all ring-layout
 	for corner in tt ss ff; do $(SIGNOFF) sim $(SWEEPS) fbdiv --corner $$corner || exit 1; done
 
 # Each block's shortest bench at the crossed corners, cheapest first. The
@@ -110,7 +110,7 @@ CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),pfd:$(corner)) \
                     $(foreach corner,$(filter-out ss_cold,$(CROSSING_CORNERS)),dco:$(corner)) \
                     $(foreach corner,$(CROSSING_CORNERS),divider:$(corner) loop:$(corner))
 
-crossings: all
+crossings: all ring-layout
 	@failed=""; \
 	for item in $(CROSSING_RUNS); do \
 	    bench=$${item%%:*}; corner=$${item#*:}; \
@@ -118,13 +118,12 @@ crossings: all
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed runs:$$failed"; exit 1; fi
 
-# Any bench on the drawn ring's extracted netlist, at any corner of the main
-# or crossing configurations, for example make drawn BENCH=phases CORNER=tt.
-DRAWN := benches/drawn.toml
+# Any bench at any corner of the main or crossing configurations, for
+# example make sim BENCH=dco CORNER=ss_low_rc.
 BENCH ?= dco
 
-drawn: all ring-layout
-	$(SIGNOFF) sim $(DRAWN) $(BENCH) --corner $(CORNER)
+sim: all ring-layout
+	$(SIGNOFF) sim $(CROSSINGS) $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- layout
 PYTHON_EXE ?= python3

@@ -953,6 +953,22 @@ configuration simulates the ring's schematic, which has no node wire and ran tha
 of ``dco_fmin``. The diode of the second band stage now has ten units instead of nine, which sets every DAC line 10 %
 lower, and the schematic ring's bottom code reads 469.4 MHz there (``dco`` bench, CI configuration).
 
+1.121 First stages latched in antiphase pairs
+--------------------------------------------
+
+The spacing error of note 1.115 was traced on sample 3's deck (scratch runs, extracted ring, tt, 720 MHz): the ring
+nodes' rising crossings were spaced within 1.01 ps rms of their ideal phases, the first stages' falling outputs within
+4.16 ps, and the outputs' rising edges within 5.26 ps, so the first stage on the ring node's slow rising edge made most
+of the error, and each adjacent interval carried two such errors (9.13 ps rms). The two first stages of a stage core
+drive antiphase nodes, and a cross-coupled pair of a third of their size (1.3/0.65 µm, ``helvo_ring_latch``) now joins
+their outputs, so that each pair switches together at the mean of the two stages' thresholds, pulled by the partner's
+fast falling edge. In the same deck the pair brought the sample to 6.56 ps, and a second pair on the outputs only to
+5.78 ps, which was not worth its load on the multiplexer. The pairs are drawn in a fourth row at the outer end of each
+core (``latch_row`` in ``layout/helvo_ring.py``), which raises the ring's area from 2,116 to 2,923.6 µm² and leaves the
+ring nodes' wire as it was. On the drawn and extracted ring the ``phases`` bench reads 2.99 to 6.86 ps rms over its 20
+samples at tt (``signoff sim signoff/helvo.toml phases --corner tt``), and ``signoff/helvo.toml`` now simulates the
+extracted ring in every bench.
+
 2. Closed-loop attempts
 =======================
 
@@ -1178,6 +1194,11 @@ The ``phases`` bench (schematic, 20 mismatch samples at tt, 720 MHz, each phase 
      - schematic ring with the temperature-flat bias and the new tune path (``signoff sim`` at tt, the CI
        configuration)
      - 7.03
+     - 20 of 20
+   * - 10
+     - the two first stages of each core joined by a cross-coupled pair of a third of their size, drawn in a fourth
+       row (note 1.121); ``signoff/helvo.toml`` simulates the extracted ring (``signoff sim`` at tt)
+     - 6.86 (sample 10)
      - 20 of 20
 
 The coarse steps printed by the CI run (``benches/dco/steps.sh`` on each sample's DAC) lay between 13.35 and

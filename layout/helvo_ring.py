@@ -77,6 +77,16 @@ ROW3_NTAP   = (21.65, 22.06)
 ROW3_BAR    = (17.49, 17.82)
 ROW3_TAP_Y  = 18.30
 
+# Latch row, outside the buffer row: the first stages' cross-coupled pair.
+ROW4_P      = (22.55, 23.85) # latch PMOS, in the buffer row's well
+ROW4_N      = (24.40, 25.05) # latch NMOS
+ROW4_GATE_Y = 25.33          # gate contacts over the NMOS
+ROW4_PTAP   = (25.75, 26.16)
+ROW4_GAP_Y  = 24.125         # between the latch rows
+LATCH_A_Y   = 23.20          # m_a on metal 1 over the latch PMOS
+LATCH_VSS_X = 3.60           # vss climbs from its ring to the latch tap on metal 2
+LATCH_A_X   = 6.10           # m_a climbs to its gate contact
+
 # Global rings on metal 3, each at its distance from the centre in core
 # coordinates, over the row that it feeds.
 RING_WIDTH  = 0.40
@@ -483,6 +493,7 @@ def buffer_row(f, m_risers, feeds):
         f.rect("met2", min(m_x, centres[2]) - 0.07, bar_y - 0.07, max(m_x, centres[2]) + 0.07, bar_y + 0.07)
         f.poly_contact(centres[2], bar_y, flat=True)
         f.via(centres[2], bar_y)
+        f.via2(m_x, bar_y)
 
         # phase output
         f.via(centres[1], ROW3_TAP_Y)
@@ -503,6 +514,58 @@ def buffer_row(f, m_risers, feeds):
         f.rect("met1", min(centres[3], load) - 0.07, ROW3_TAP_Y - 0.07,
                max(centres[3], load) + 0.07, ROW3_TAP_Y + 0.07)
         f.rect("met1", load - 0.07, bar_y, load + 0.07, ROW3_TAP_Y)
+
+
+# ---------------------------------------------------------------- latch row
+# The two first stages of a core drive antiphase nodes, so a cross-coupled
+# pair of one third of their size joins their outputs. Left gate m_b drives
+# drain m_a, right gate m_a drives drain m_b. m_a comes from the west on
+# metal 3 and runs on metal 1; m_b comes from the east and stays on metal 3.
+def latch_row(f, m_risers):
+    m_a, m_b = m_risers
+    regions, gates = fingers(4.56, 2, 0.15)
+    diffusion(f, regions, *ROW4_P)
+    diffusion(f, regions, *ROW4_N)
+    for left, right in gates:
+        f.rect("poly", left, ROW4_P[0] - 0.13, right, ROW4_N[1] + 0.13)
+    f.poly_contact(4.70, ROW4_GATE_Y, 4.565, gates[0][1], flat=True)
+    f.poly_contact(5.59, ROW4_GATE_Y, gates[1][0], 5.725, flat=True)
+    p_low, p_high = contacted(*ROW4_P)
+    n_low, n_high = contacted(*ROW4_N)
+    drain_a, source, drain_b = [(l + r) / 2 for l, r in regions]
+    for x in drain_a, drain_b:
+        strip(f, x, p_low, n_high)
+    strip(f, source, ROW3_NTAP[1] - 0.12, p_high)
+    strip(f, source, n_low, ROW4_PTAP[0] + 0.12)
+
+    # m_a: up on metal 3, along on metal 1 to its drain and round to its gate
+    f.rect("met3", m_a - 0.15, ROW3_BAR[0], m_a + 0.15, LATCH_A_Y)
+    f.via2(m_a, LATCH_A_Y)
+    f.via(m_a, LATCH_A_Y)
+    f.rect("met1", m_a, LATCH_A_Y - 0.07, LATCH_A_X + 0.07, LATCH_A_Y + 0.07)
+    f.mcon(drain_a, LATCH_A_Y)
+    f.rect("met1", LATCH_A_X - 0.07, LATCH_A_Y, LATCH_A_X + 0.07, ROW4_GATE_Y + 0.07)
+    f.rect("met1", 5.59, ROW4_GATE_Y - 0.07, LATCH_A_X, ROW4_GATE_Y + 0.07)
+
+    # m_b: up on metal 3, along the gap to its drain and up to its gate
+    f.rect("met3", m_b - 0.15, ROW3_BAR[0], m_b + 0.15, ROW4_GAP_Y + 0.15)
+    f.rect("met3", 4.70 - 0.15, ROW4_GAP_Y - 0.15, m_b + 0.15, ROW4_GAP_Y + 0.15)
+    f.mcon(drain_b, ROW4_GAP_Y)
+    f.via(drain_b, ROW4_GAP_Y)
+    f.via2(drain_b, ROW4_GAP_Y)
+    f.rect("met3", 4.70 - 0.15, ROW4_GAP_Y, 4.70 + 0.15, ROW4_GATE_Y)
+    f.via2(4.70, ROW4_GATE_Y)
+    f.via(4.70, ROW4_GATE_Y)
+
+    # implants, well and the outer tap
+    f.rect("psdm", 4.435, ROW4_P[0] - 0.125, 5.855, ROW4_P[1] + 0.125)
+    f.rect("nsdm", 4.435, ROW4_N[0] - 0.125, 5.855, ROW4_N[1] + 0.125)
+    f.rect("nwell", 4.20, ROW3_NTAP[1], 6.09, ROW4_P[1] + 0.18)
+    f.tap(LATCH_VSS_X - 0.30, 6.09, ROW4_PTAP[0], ROW4_PTAP[1], "psdm")
+    tap_y = sum(ROW4_PTAP) / 2
+    f.rect("met2", LATCH_VSS_X - 0.07, sum(ROW2_PTAP) / 2, LATCH_VSS_X + 0.07, tap_y)
+    f.mcon(LATCH_VSS_X, tap_y)
+    f.via(LATCH_VSS_X, tap_y)
 
 
 # ---------------------------------------------------------------- periphery body
@@ -692,6 +755,7 @@ for stage in range(4):
     starve_row(frame, risers["rp"], "p")
     starve_row(frame, risers["rn"], "n")
     buffer_row(frame, risers["m"], risers["feeds"])
+    latch_row(frame, risers["m"])
     periphery(frame)
     links(frame, stage)
     rings(frame, stage == 0)

@@ -25,6 +25,19 @@ XMp2    y        m        vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=2.4  
 XMn2    y        m        vss      vss      sky130_fd_pr__nfet_01v8      w=1.2   l=0.15 ad=0.348  as=0.348  pd=2.98   ps=2.98   m=1
 .ends helvo_ring_buf
 
+* ---------------------------------------------------------------- first-stage latch
+* The ring node's rising edge is slower than its falling edge, so a phase
+* buffer alone turns its first stage's threshold mismatch into spacing
+* error. The pair joins the two first stages of antiphase nodes, and each
+* output then switches with the faster of the two edges, at the mean of the
+* two stages' thresholds.
+.subckt helvo_ring_latch ma mb vdd_dco vss
+XMpa    ma       mb       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18   ps=3.18   m=1  $ a third of the first stage
+XMna    ma       mb       vss      vss      sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88   ps=1.88   m=1
+XMpb    mb       ma       vdd_dco  vdd_dco  sky130_fd_pr__pfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18   ps=3.18   m=1
+XMnb    mb       ma       vss      vss      sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88   ps=1.88   m=1
+.ends helvo_ring_latch
+
 * ------------------------------------------------------------- divider buffer
 * It hangs on the phase buffer's first stage rather than on the ring node,
 * which keeps a second gate load off every ring node.
@@ -105,6 +118,12 @@ Xdum4   m4   d4   vdd_dco vss helvo_ring_divbuf
 Xdum5   m5   d5   vdd_dco vss helvo_ring_divbuf
 Xdum6   m6   d6   vdd_dco vss helvo_ring_divbuf
 Xdum7   m7   d7   vdd_dco vss helvo_ring_divbuf
+
+* first-stage latches, one for each core's antiphase pair
+Xlat0   m0   m4   vdd_dco vss helvo_ring_latch
+Xlat1   m1   m5   vdd_dco vss helvo_ring_latch
+Xlat2   m2   m6   vdd_dco vss helvo_ring_latch
+Xlat3   m3   m7   vdd_dco vss helvo_ring_latch
 Xld1    d1   vdd_dco vss helvo_ring_dload
 Xld2    d2   vdd_dco vss helvo_ring_dload
 Xld3    d3   vdd_dco vss helvo_ring_dload
