@@ -21,17 +21,17 @@ source "$root/benches/dco/setup.sh"
 
 # ---------------------------------------------------------------- settings
 target=720                  # MHz
-guess="5.69e-4 720"         # A and MHz, 720 MHz at the middle of the DCO gain range
+guess="7.2e-4 720"          # A and MHz, the extracted ring at tt without mismatch
 exponent=0.85               # of the frequency against the DAC sum near 720 MHz, 0.75 to 0.99 at tt
 pilots=4                    # most search runs
 near_enough=10000           # ppm of the target at which a run's code is taken
 close=100000                # ppm of the target after which the search runs spacing runs
 tolerance=30000             # ppm of the target the run may end at
 pilot_from=1.5e-9
-pilot_stop=5e-9
+pilot_stop=4e-9
 pilot_step=20e-12
 settle=1.2e-9               # ring start from its power-down state
-stop=5.4e-9                 # 3 periods at 720 MHz after the settling
+stop=4e-9                   # 2 periods at 720 MHz after the settling
 step=6.5e-12                # 200 steps a period up to 769 MHz
 level=$(awk -v v="$SIGNOFF_VDD_DCO" 'BEGIN { print v / 2 }')
 phases=p0,p1,p2,p3,p4,p5,p6,p7

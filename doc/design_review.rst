@@ -248,19 +248,18 @@ and the test or run that covers it now.
      - The ring is redrawn as four identical stage cores turned about a centre, with 17.4 µm of routed wire and 5.3 to
        5.6 fF a node, partners 1.2 µm apart, 2,116 µm² in all (design notes 1.97 to 1.99). The top code's current is
        raised by the new bias, and the ring's starve devices and the tune diodes are twice as wide.
-     - ``benches/drawn.toml`` (``make drawn``) runs every bench on the extracted ring. Its ``dco`` bench reads
-       ``fmax_margin_pct`` of 10.6 % at ss, 125 °C and 30.5 % at −40 °C. ``signoff/helvo.toml`` still simulates the
-       ring's schematic, because one sample of the ``phases`` bench reads 9.11 ps rms on the extracted ring (design
-       notes 1.115, open as ``dco_ring_layout``). ``ring`` bench of ``signoff/dco_ring.toml``: the extracted ring
-       runs at 0.79 and 0.81 of the schematic's frequency at tt, −40 and 125 °C (600 µA).
+     - ``signoff/helvo.toml`` simulates the extracted ring in every bench (CI run of 0d822d9). Its ``dco`` bench
+       reads ``fmax_margin_pct`` of 11.0 % at ss, 125 °C, and its ``phases`` bench 2.99 to 6.86 ps rms over the 20
+       mismatch samples, with each core's first stages joined by a latch pair (design notes 1.115 and 1.121).
+       ``ring`` bench of ``signoff/dco_ring.toml``: the extracted ring runs at 0.79 and 0.81 of the schematic's
+       frequency at tt, −40 and 125 °C (600 µA).
    * - R19
      - serious
      - The beta multiplier's current rose 1.50 to 1.55 times from −40 to 125 °C, more than one band.
      - A threshold-referenced current, which falls as the chip warms, is summed with the multiplier's, whose resistor
        is n+ diffusion and poly in series (design notes 1.100 to 1.104). Band moves in the logic are not built yet.
-     - ``dco`` bench, figure ``drift_pct`` at band 4, coarse 32, fine 16: −0.3 to −3.5 % against 27 °C at tt, ss
-       and ff, both temperatures (extracted ring, ``make drawn``), and −1.5 to −4.1 % on the schematic ring of the CI
-       configuration.
+     - ``dco`` bench, figure ``drift_pct`` at band 4, coarse 32, fine 16: −0.3 to −3.6 % against 27 °C at tt, ss
+       and ff, both temperatures (extracted ring, CI run of 0d822d9).
        The logic bench's ramps across band edges are pending (``carry_ratio``).
    * - R20
      - serious
@@ -268,7 +267,7 @@ and the test or run that covers it now.
        step fell to 6.8 fine units in band 7 at ss, 125 °C with low resistance.
      - The switch is gone, the coarse switches carry one unit a 0.21 µm, and the base has a cascode (design notes
        1.105 to 1.107).
-     - ``dco`` bench, figure ``isum_top_v`` (0.706 V or more on the extracted ring, 0.633 V at the ``ss_low_rc`` crossing), and the crossing runs of the
+     - ``dco`` bench, figure ``isum_top_v`` (0.706 V or more on the extracted ring in the CI run, 0.633 V at the ``ss_low_rc`` crossing), and the crossing runs of the
        ``dco`` bench on the extracted ring (design notes, section 6).
    * - R21
      - serious
@@ -314,8 +313,8 @@ and the test or run that covers it now.
        each way.
      - The top code reaches 792 MHz at ss and 1.71 V at both temperatures, and the bottom code 436 MHz at ff and
        1.89 V at both, on the extracted ring.
-     - ``dco`` bench, figures ``fmax_margin_pct`` (10.6 % at ss, 125 °C: 796.2 MHz) and ``fmin_margin_pct``
-       (20.2 % at ff, 125 °C: 383.0 MHz), extracted ring (``make drawn``).
+     - ``dco`` bench, figures ``fmax_margin_pct`` (11.0 % at ss, 125 °C: 799.2 MHz) and ``fmin_margin_pct``
+       (19.7 % at ff, 125 °C: 385.3 MHz), extracted ring (CI run of 0d822d9).
    * - R29
      - serious
      - A slew-time comparison needs far more than ten transistor cycles.

@@ -967,7 +967,8 @@ fast falling edge. In the same deck the pair brought the sample to 6.56 ps, and 
 core (``latch_row`` in ``layout/helvo_ring.py``), which raises the ring's area from 2,116 to 2,923.6 µm² and leaves the
 ring nodes' wire as it was. On the drawn and extracted ring the ``phases`` bench reads 2.99 to 6.86 ps rms over its 20
 samples at tt (``signoff sim signoff/helvo.toml phases --corner tt``), and ``signoff/helvo.toml`` now simulates the
-extracted ring in every bench.
+extracted ring in every bench. The configuration ``benches/drawn.toml`` and its make target are gone, so the runs
+named ``make drawn`` in these notes are now made by ``make crossings`` and ``make sim``.
 
 2. Closed-loop attempts
 =======================

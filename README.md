@@ -31,43 +31,39 @@ in quarter-period steps, changeable at any output cycle. A plain even divider on
 ## Results
 
 Every analog block is a hand-written SPICE subcircuit on the SKY130 PDK, and the loop logic is SystemVerilog,
-co-simulated in ngspice through d_cosim. The DCO ring is drawn compactly and signed on its own
-(`signoff/dco_ring.toml`), and every bench can run on its extracted netlist through `benches/drawn.toml`
-(`make drawn BENCH=dco CORNER=ss`). `signoff/helvo.toml` still simulates the ring's schematic, because one of the 20
-mismatch samples of the phases bench misses its row on the extracted ring (design notes 1.115). The figures come from
-one run of `.ci/run` on a clean clone of commit c3107f1 (`signoff run` on `signoff/helvo.toml` and
-`signoff/dco_ring.toml`), unless the run named beside them says otherwise. An earlier run on commit 8e4ac2e gave the
-same figures, and the plots come from it. Rows still open are listed in `signoff/pending` with their reasons.
+co-simulated in ngspice through d_cosim. The DCO ring is drawn (`layout/helvo_ring.py`), signed on its own
+(`signoff/dco_ring.toml`), and every bench of `signoff/helvo.toml` simulates its extracted netlist, with the other
+blocks from their schematics. The figures come from one run of `.ci/run` on a clean clone of commit 0d822d9
+(`signoff run` on `signoff/helvo.toml` and `signoff/dco_ring.toml`), unless the run named beside them says
+otherwise. Rows still open are listed in `signoff/pending` with their reasons.
 
 The figures are summarised in the table below.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| DCO, lowest frequency (every code at its minimum) | 306.3 to 469.4 MHz over tt, ss, ff at −40 and 125 °C | ≤ 480 MHz | `dco` bench (schematic) |
-| | 228.9 to 383.0 MHz, so 20.2 % under 480 MHz at ff, 125 °C | 436 MHz at ff (plan) | `make drawn BENCH=dco` at tt, ss, ff (extracted ring) |
-| DCO, highest frequency (every code at its maximum) | 1002.3 MHz at ss 125 °C, up to 1664.6 MHz at ff −40 °C | ≥ 720 MHz | `dco` bench (schematic) |
-| | 796.2 MHz at ss 125 °C, 939.9 MHz at ss −40 °C, up to 1347.2 MHz at ff −40 °C | 792 MHz at ss (plan) | `make drawn BENCH=dco` (extracted ring) |
-| DCO, least overlap of adjacent coarse codes | 90.7 % at ss −40 °C, up to 100.9 % | ≥ 0 % | `dco` bench (schematic) |
-| DCO, coarse step | 15.1 to 16.8 fine steps | 12 to 20 | `dco` bench (schematic) |
-| DCO, fine step in the lock range | at most 302.7 ppm of f (ff −40 °C), 294.5 ppm on the extracted ring | 300 ppm (plan) | `dco` bench (schematic), `make drawn` (extracted ring) |
-| DCO drift at band 4, coarse 32, fine 16, against 27 °C | −1.5 to −4.1 % on the schematic, −0.3 to −3.5 % on the extracted ring | ±5 % (plan) | `dco` bench (schematic), `make drawn` (extracted ring) |
-| Least `isum` at the top code of each band | 0.706 V at ss −40 °C | 0.55 V (plan) | `dco` bench (DC table, schematic) |
-| Bias start, gate lines at 90 % after `dco_en` | 26.1 to 86.7 ns | 100 ns (plan) | `dco` bench (schematic) |
-| DAC settling at band 0, coarse and fine steps 1.6 µs after `dco_en` | 1.6 to 2.9 ns, fine steps alone 0.6 to 1.0 ns | 5 ns (plan) | `dco` bench (schematic) |
-| Eight-phase spacing error at 720 MHz, 20 mismatch samples at tt | 1.20 to 7.03 ps rms | ≤ 8 ps every sample | `phases` bench (schematic, mismatch) |
-| | 1.64 to 9.11 ps rms, sample 3 over the limit | ≤ 8 ps every sample | `make drawn BENCH=phases` (extracted ring, mismatch) |
+| DCO, lowest frequency (every code at its minimum) | 230.1 to 385.3 MHz over tt, ss, ff at −40 and 125 °C | ≤ 480 MHz | `dco` bench (extracted ring) |
+| DCO, highest frequency (every code at its maximum) | 799.2 MHz at ss 125 °C, up to 1352.6 MHz at ff −40 °C | ≥ 720 MHz | `dco` bench (extracted ring) |
+| DCO range margins | top code 11.0 % over 720 MHz at ss 125 °C, bottom code 19.7 % under 480 MHz at ff 125 °C | 10 % (plan) | `dco` bench (extracted ring) |
+| DCO, least overlap of adjacent coarse codes | 90.7 % at ss −40 °C, up to 101.0 % | ≥ 0 % | `dco` bench (extracted ring) |
+| DCO, coarse step | 15.1 to 16.8 fine steps | 12 to 20 | `dco` bench (extracted ring) |
+| DCO, fine step in the lock range | 174.3 to 293.5 ppm of f (most at ff −40 °C) | 300 ppm (plan) | `dco` bench (extracted ring) |
+| DCO drift at band 4, coarse 32, fine 16, against 27 °C | −0.3 to −3.6 % | ±5 % (plan) | `dco` bench (extracted ring) |
+| Least `isum` at the top code of each band | 0.706 V at ss −40 °C | 0.55 V (plan) | `dco` bench (DC table) |
+| Bias start, gate lines at 90 % after `dco_en` | 26.1 to 86.7 ns | 100 ns (plan) | `dco` bench |
+| DAC settling at band 0, coarse and fine steps 1.6 µs after `dco_en` | 1.6 to 2.9 ns, fine steps alone 0.6 to 1.0 ns | 5 ns (plan) | `dco` bench (extracted ring) |
+| Eight-phase spacing error at 720 MHz, 20 mismatch samples at tt | 2.99 to 6.86 ps rms | ≤ 8 ps every sample | `phases` bench (extracted ring, mismatch) |
 | Coarse step over the same samples | 13.52 to 18.94 fine steps, before the bias and tune changes | 12 to 20 | `make phases-steps` (schematic, mismatch), not run since |
-| Shortest output period after changes between ratios 3 and 11 | 24 eighths at tt, ss and ff | ≥ 24 | `divider` bench, default run (schematic) |
+| Shortest output period after changes between ratios 3 and 11 | 24 eighths at tt, ss and ff | ≥ 24 | `divider` bench, default run (extracted ring) |
 | Output duty over all 33 ratios and the fallback ratios | 49.78 to 51.34 % at tt, 49.94 to 51.34 % at ss, every ratio right; ff not run | 47 to 53 % | `make divider-sweep` at tt and ss (schematic), before the bias and tune changes |
-| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 10.83, ss 4.80, ff 3.41 ppm, lock after 142, 154 and 134 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the DCO measured at the corner; detector on transistors; logic through d_cosim |
+| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 1.78, ss 2.93, ff 5.41 ppm, lock after 172, 191 and 165 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the extracted-ring DCO measured at the corner; detector on transistors; logic through d_cosim |
 | Bang-bang limit cycle in lock, whole top on transistors | not measured in lock: the last run slewed 218.85 ps in ten cycles, its DCO 900 ppm fast | ≤ 30 ps | `make loop-top CORNER=tt` (schematic, an earlier DCO) |
 | Power at ratio 3, whole top on transistors | 5.456 mW, 3.788 mW of it on `vdd_dco`, not in lock | ≤ 34 mW | the same run |
 | Model against transistors, slew from 500 ps to the first changed decision | 11.82 cycles on transistors, 17.00 in the model (43.9 %) | ≤ 20 % | `make loop-slew CORNER=tt` (schematic and model, an earlier DCO) |
-| Integrated jitter at 720 MHz, 10 kHz to 20 MHz, an estimate | 8.84 ps rms: ring 8.67 ps, limit cycle and delta-sigma 1.71 ps | ≤ 15 ps | `model` bench at tt: model with the ring's phase noise from its impulse sensitivity and `.noise` (schematic) |
-| Cold-start lock at N = 18, worst of 128 targets and start phases | 15.46 µs at ss, 18.36 µs at tt | ≤ 20 µs at ss | `model` bench: model on the DCO table measured at the corner (model) |
+| Integrated jitter at 720 MHz, 10 kHz to 20 MHz, an estimate | 8.52 ps rms: ring 8.37 ps, limit cycle and delta-sigma 1.59 ps | ≤ 15 ps | `model` bench at tt: model with the ring's phase noise from the extracted ring's impulse sensitivity and the half stage's `.noise` (schematic) |
+| Cold-start lock at N = 18, worst of 128 targets and start phases | 17.26 µs at ss, 14.41 µs at tt, without the ring's noise | ≤ 20 µs at ss | `model` bench: model on the extracted-ring DCO table measured at the corner (model) |
 | Logic bench | 12 cases, 0 failed checks | 0 failed, ≥ 6 cases | `logic` bench: logic in the loop model (model) |
 | Reset test of the logic | 0 unknown output bits | 0 | `logic` bench (Icarus) |
-| DCO ring layout, checks | no DRC error (Magic and KLayout), LVS match, 305.4 fF of wiring, 2,116 µm² | 0 errors, match | `signoff/dco_ring.toml` (extracted layout) |
+| DCO ring layout, checks | no DRC error (Magic and KLayout), LVS match, 2,923.6 µm² | 0 errors, match | `signoff/dco_ring.toml` (extracted layout) |
 | Ring node wire | 17.4 µm of routed wire and 5.3 to 5.6 fF a node | 8 fF (plan) | `signoff extract` of the drawn ring (extracted layout) |
 | Layout fault (one drain strip a core left off its node) | caught by LVS | caught | `signoff/dco_ring.toml`, faults check |
 | Ring start from power-down, ring alone | 3.90 to 4.74 ns at tt, ss, ff, −40 and 125 °C | ≤ 20 ns | `ring` bench of `signoff/dco_ring.toml` (extracted layout) |
@@ -78,13 +74,13 @@ The decks with the logic on transistors ran the DCO 530 to 900 ppm faster than t
 start, so neither started in the state it was meant to (design notes 1.96). Random jitter is an estimate from the
 schematic's device noise.
 
-The CI run (commit c3107f1 on a clean clone, with an empty home folder) took 18 min 32 s of wall time and 84 min
-59 s of CPU time on eight cores with six sign-off jobs, within the 150 CPU-minutes that CI may use. The phases bench
-took 28 to 39 s a sample, dco 75 to 173 s a run, divider 271 to 429 s, loop 345 to 547 s and model 79 s at ss and
-388 s at tt.
+The CI run (commit 0d822d9 on a clean clone, with an empty home folder) took 27 min 52 s of wall time and 120 min
+2 s of CPU time on eight cores with six sign-off jobs, within the 150 CPU-minutes that CI may use. The phases bench
+took 54 to 76 s a sample (1,285 s in all), dco 150 to 298 s a run (1,249 s), divider 438 to 660 s, loop 608 to 804 s
+and model 146 s at ss and 552 s at tt.
 
 The tuning curves at the three corners (fine 0, every band and coarse code, −40 and 125 °C) and the settling run at
-tt, from the run on commit 8e4ac2e, are plotted below.
+tt, from the run on commit 8e4ac2e (schematic ring, before the drawn ring joined the benches), are plotted below.
 
 ![DCO tuning at tt](doc/img/tuning_tt.png)
 
@@ -95,7 +91,8 @@ tt, from the run on commit 8e4ac2e, are plotted below.
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 The drawn ring (`make ring-layout`, `make ring-png`) is shown below: four stage cores turned about a centre, with
-the starve devices, buffer second stages and dummy loads in rows around them.
+the starve devices, buffer second stages and dummy loads in rows around them, and the first stages' latch pairs at
+the outer end of each core.
 
 ![DCO ring layout](doc/img/helvo_ring.png)
 
@@ -107,7 +104,7 @@ The project's folders are listed below.
 |---|---|
 | `spice/` | one block a file as a SPICE subcircuit, and the levels above (`helvo_dco`, `helvo_rdiv`, `helvo_top`) |
 | `rtl/` | `helvo_ctrl` in SystemVerilog, its d_cosim wrapper and build script |
-| `benches/` | the command benches that `signoff` runs (`dco`, `phases`, `divider`, `loop`, `model`, `logic`), the ring noise runs of the model bench (`benches/noise/`), the characterisation benches (`pfd`, `fbdiv`) on their own configuration `benches/sweeps.toml`, and the shared phase load and logic wrapper in `benches/lib/`, and `benches/drawn.toml`, which runs every bench on the drawn ring's extracted netlist |
+| `benches/` | the command benches that `signoff` runs (`dco`, `phases`, `divider`, `loop`, `model`, `logic`), the ring noise runs of the model bench (`benches/noise/`), the characterisation benches (`pfd`, `fbdiv`) on their own configuration `benches/sweeps.toml`, and the shared phase load and logic wrapper in `benches/lib/` |
 | `meas/` | the C++17 measurement tool `helvo_meas` and its tests |
 | `model/` | the event-driven C++17 loop model around the Verilated logic (preset and cold-start forms, ring noise), and its tests |
 | `signoff/` | the sign-off configurations (`helvo.toml`, and `dco_ring.toml` for the drawn ring), the locked limits and the pending list |
@@ -152,4 +149,4 @@ The runs below stay out of CI because of their cost, and their results are recor
 | `make phases-steps` | the phases bench with each mismatch sample's full DAC table, which prints the coarse steps over the mismatch run |
 | `make crossings` | the detector, DCO, divider and loop benches at the crossed corners of `benches/crossings.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make pfd-char`, `make fbdiv-sweep` | the detector's dead zone and offset, and the feedback divider up to 3.2 GHz, at every corner |
-| `make drawn BENCH=dco CORNER=ss` | any bench at any corner of the main and crossing configurations, on the drawn ring's extracted netlist |
+| `make sim BENCH=dco CORNER=ss_low_rc` | any bench at any corner of the main and crossing configurations |
