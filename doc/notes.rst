@@ -970,6 +970,17 @@ samples at tt (``signoff sim signoff/helvo.toml phases --corner tt``), and ``sig
 extracted ring in every bench. The configuration ``benches/drawn.toml`` and its make target are gone, so the runs
 named ``make drawn`` in these notes are now made by ``make crossings`` and ``make sim``.
 
+1.122 Phases bench on the extracted ring's cost
+----------------------------------------------
+
+On the extracted ring the ``phases`` bench took 54 to 76 s a sample in the CI run of 0d822d9 (1,285 s for 20), about
+11 s of DAC sweep, two pilots of 13 s and a spacing run of 29 s, because its first guess of the DAC sum for 720 MHz
+still held the schematic ring's 569 µA. The guess is now the extracted ring's 720 µA, the pilots end at 4 ns and the
+spacing run after two periods at 720 MHz instead of three, which the spacing of a noiseless run does not need. The
+same bench then read 3.01 to 6.83 ps rms over the 20 samples at 716 to 725 MHz, in 36 to 70 s a sample and 920 s in
+all with three sign-off jobs beside other work (``signoff sim signoff/helvo.toml phases --corner tt``), still over
+the plan's 30 s a sample (``phases_time``).
+
 2. Closed-loop attempts
 =======================
 
