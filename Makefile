@@ -122,15 +122,16 @@ pfd-char: all ring-layout
 	for corner in tt ss ff; do $(SIGNOFF) sim $(SWEEPS) pfd --corner $$corner || exit 1; done
 
 fbdiv-sweep: all ring-layout
-	for corner in tt ss ff; do $(SIGNOFF) sim $(SWEEPS) fbdiv --corner $$corner || exit 1; done
+	for corner in tt ss ff; do $(SIGNOFF) sim $(SWEEPS) fbdiv_sweep --corner $$corner || exit 1; done
 
 # Each block's shortest bench at the crossed corners, cheapest first. The
 # DCO bench skips ss_cold, which its -40 C run at the locked ss corner
-# already covers. The feedback divider's sweep is left out, because it takes
-# 18 CPU-minutes a corner. A failed run is reported and the others go on.
+# already covers. The feedback divider's first-edge bench runs, and its
+# sweep is left out, because it takes 18 CPU-minutes a corner. A failed run
+# is reported and the others go on.
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold ff_hot ss_low_rc ff_high_rc
-CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),pfd:$(corner)) \
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),pfd:$(corner) fbdiv:$(corner)) \
                     $(foreach corner,$(filter-out ss_cold,$(CROSSING_CORNERS)),dco:$(corner)) \
                     $(foreach corner,$(CROSSING_CORNERS),divider:$(corner) loop:$(corner))
 

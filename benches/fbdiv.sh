@@ -1,137 +1,63 @@
 #!/bin/bash
 # ============================================================================
-# fbdiv.sh : helvo_fbdiv count check and maximum clock frequency
+# fbdiv.sh : helvo_fbdiv first edge, count and highest clock
 # ============================================================================
 set -euo pipefail
 
 start=$(date +%s)
-run="$SIGNOFF_DIR"
-meas="$PWD/build/bin/helvo_meas"
-[ -x "$meas" ] || { echo "fbdiv: $meas missing, run make meas first" >&2; exit 1; }
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+meas=$PWD/build/bin/helvo_meas
+[[ -x $meas ]] || { echo "fbdiv: $meas missing, run make meas first" >&2; exit 1; }
+# shellcheck source=benches/fbdiv/setup.sh
+source benches/fbdiv/setup.sh
+export -f first_edge
+export fbdiv_root
 
-frequencies_mhz="1200 1600 2000 2400 2800 3200"
-run_at=2e-9
+# ---------------------------------------------------------------- settings
+# The release phases are swept at N = 18. The sync edge does not depend on
+# N, so the other N take two phases each.
+phases=8
+other_phases=2
+frequencies_mhz="720 1200 1600 2000 2400 2800 3200"
 
-# ---------------------------------------------------------------- one deck
-# Writes and runs the deck for one clock frequency and one n, then prints
-# "n good|bad latency_cycles".
-simulate() {
-    local mhz=$1 n=$2
-    local name="f${mhz}_n${n}"
-    local period stop tmax bits
-    period=$(awk -v f="$mhz" 'BEGIN { printf "%.6e", 1e-6 / f }')
-    stop=$(awk -v t="$period" -v n="$n" -v r="$run_at" 'BEGIN { printf "%.6e", r + (4 * (12 + n) + 8) * t }')
-    tmax=$(awk -v t="$period" 'BEGIN { printf "%.4e", t / 50 }')
-    bits=$(awk -v n="$n" 'BEGIN { for (i = 0; i < 3; i++) printf "%s ", (int(n / 2 ^ i) % 2) ? "{vdd}" : "0" }')
-    read -r b0 b1 b2 <<< "$bits"
-
-    cat > "$run/$name.cir" <<DECK
-* helvo_fbdiv count check, $mhz MHz, n = $n
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-
-Vdd     vdd     0  {vdd}
-Vss     vss     0  0
-
-* clock, codes and run through kit buffers
-Vclk    clk_src 0  PULSE(0 {vdd} 0.2n $(awk -v t="$period" 'BEGIN { printf "%.4e %.4e %.4e %.4e", t / 10, t / 10, t * 0.4, t }'))
-Rclk    clk_src clk_r 100
-Xbclk   clk_r vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-Vn0     n0_src  0  $b0
-Vn1     n1_src  0  $b1
-Vn2     n2_src  0  $b2
-Rn0     n0_src  n0_r 100
-Rn1     n1_src  n1_r 100
-Rn2     n2_src  n2_r 100
-Xbn0    n0_r vss vss vdd vdd n0 sky130_fd_sc_hd__buf_2
-Xbn1    n1_r vss vss vdd vdd n1 sky130_fd_sc_hd__buf_2
-Xbn2    n2_r vss vss vdd vdd n2 sky130_fd_sc_hd__buf_2
-Vrun    run_src 0  PWL(0 0 $run_at 0 $(awk -v r="$run_at" 'BEGIN { print r + 50e-12 }') {vdd})
-Rrun    run_src run_r 100
-Xbrun   run_r vss vss vdd vdd div_run sky130_fd_sc_hd__buf_2
-
-Xdut    clk n0 n1 n2 div_run div_out vdd vss helvo_fbdiv
-* detector input flop as load
-Xload   div_out vdd vdd vss vss vdd vdd unused sky130_fd_sc_hd__dfrtp_1
-
-.option method=trap
-.control
-set num_threads=1
-tran 1p $stop 0 $tmax
-set wr_singlescale
-set wr_vecnames
-wrdata $run/$name.txt v(clk) v(div_out) v(div_run)
-.endc
-.end
-DECK
-
-    (cd "$run" && ngspice -b "$name.cir" > "$name.log" 2>&1) || { echo "$n fail ngspice"; return; }
-
-    local half periods first latency
-    half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
-    if ! periods=$("$meas" periods "$run/$name.txt" --sig div_out --level "$half" 2>> "$run/$name.log"); then
-        echo "$n bad no_periods"
-        return
-    fi
-    latency=$(awk -v t="$period" -v r="$run_at" -v h="$half" -v f="$run/$name.txt" 'BEGIN {
-        getline header < f
-        while ((getline line < f) > 0) {
-            split(line, c, " ")
-            if (c[3] >= h && prev < h && c[1] > r) { printf "%.2f", (c[1] - r) / t; exit }
-            prev = c[3]
-        }
-        print "none"
-    }' 2>/dev/null || echo none)
-    echo "$periods" | awk -v t="$period" -v n="$n" -v lat="$latency" '
-        { count++; cycles = $1 / t; if (cycles < 11.5 + n || cycles > 12.5 + n) bad++ }
-        END { printf "%d %s %s\n", n, (count >= 3 && bad == 0) ? "good" : "bad", lat }'
-}
-export -f simulate
-export run run_at meas
-
-# ---------------------------------------------------------------- counts at 720 MHz
+# check NAME MHZ RELEASES HIGH N...: first-edge runs, two at a time, into
+# $run/NAME/nN
 check() {
-    local mhz=$1; shift
-    local results
-    results=$(printf '%s\n' "$@" | xargs -P 2 -I{} bash -c "simulate $mhz {}")
-    echo "$results" > "$run/results_$mhz.txt"
-    echo "$results" | sed "s/^/# $mhz MHz n=/" >&2
-    echo "$results" | grep -vc " good " || true
+    local name=$1 mhz=$2 releases=$3 high=$4
+    shift 4
+    printf '%s\n' "$@" | xargs -P 2 -I{} bash -c "first_edge '$run/$name/n{}' {} $mhz $releases $high"
 }
 
-errors=$(check 720 0 1 2 3 4 5 6)
+# ---------------------------------------------------------------- first edge at 720 MHz
+check first 720 "$phases" 1 18 && check first 720 "$other_phases" 1 12 13 14 15 16 17 ||
+    { echo "fbdiv: the first-edge runs failed" >&2; exit 1; }
+"$meas" firstworst "$run/first"/n*/releases.txt >"$run/first/figures.txt"
+grep -E '^first_edge_' "$run/first/figures.txt"
 
-# the TSPC nodes are dynamic, so a slow clock is checked as well
-errors_250=$(check 250 0 3 6)
-
-# ---------------------------------------------------------------- fmax search
-# Above 720 MHz only n = 0, 3 and 6 are run: all divide-by-2, mixed, and all
-# divide-by-3 cycles. The last step halves the interval past the grid.
-fmax=0
-failed=0
-if [ "$errors" -eq 0 ]; then
-    fmax=720
+# ---------------------------------------------------------------- count and fmax
+# The sweep (argument full) holds div_run high for two divided periods,
+# so that the steady period counts as well, at a slow clock, since the TSPC
+# nodes are dynamic, and up to the highest clock at which N = 12, 15 and 18
+# still count: all divide-by-2, mixed, and all divide-by-3 cycles. The last
+# step halves the interval past the grid.
+if [[ ${1:-} == full ]]; then
+    counts() {
+        check "$1" "$1" "$other_phases" 2 12 15 18 &&
+            "$meas" firstworst "$run/$1"/n*/releases.txt >"$run/$1/figures.txt" &&
+            awk '$1 == "period_errors" { exit $3 != 0 }' "$run/$1/figures.txt"
+    }
+    counts 250 && errors_250=0 || errors_250=1
+    echo "errors_250 = $errors_250"
+    fmax=0 failed=0
     for mhz in $frequencies_mhz; do
-        if [ "$(check "$mhz" 0 3 6)" -ne 0 ]; then failed=$mhz; break; fi
+        counts "$mhz" || { failed=$mhz; break; }
         fmax=$mhz
     done
-    if [ "$failed" -gt 0 ]; then
+    if (( failed && fmax )); then
         middle=$(( (fmax + failed) / 2 ))
-        [ "$(check "$middle" 0 3 6)" -ne 0 ] || fmax=$middle
+        ! counts "$middle" || fmax=$middle
     fi
-else
-    echo "fbdiv: wrong count at 720 MHz" >&2
+    echo "fmax_mhz = $fmax"
 fi
 
-echo "fmax_mhz = $fmax"
-echo "errors = $errors"
-echo "errors_250 = $errors_250"
-
-# clk periods from the div_run edge to the first div_out edge, n = 0
-latency=$(awk '$1 == 0 { print $3 }' "$run/results_720.txt")
-case "$latency" in
-    ""|none|*[!0-9.]*) echo "fbdiv: no div_out edge after div_run" >&2; fmax=0 ;;
-    *) echo "latency_cycles = $latency" ;;
-esac
 echo "run_s = $(( $(date +%s) - start ))"
-[ "$fmax" -gt 0 ] && [ "$errors_250" -eq 0 ]

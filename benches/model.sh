@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# model.sh : DCO, DACs and detector at the corner, and the loop model
+# model.sh : DCO, DACs, detector and divider at the corner, and the loop model
 # ============================================================================
 set -euo pipefail
 
@@ -21,6 +21,8 @@ fail() { echo "model: $*" >&2; exit 1; }
 command -v ngspice >/dev/null || fail "ngspice is not on the path"
 # shellcheck source=benches/dco/setup.sh
 source "$root/benches/dco/setup.sh"
+# shellcheck source=benches/fbdiv/setup.sh
+source "$root/benches/fbdiv/setup.sh"
 : "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
 
 # ---------------------------------------------------------------- settings
@@ -72,18 +74,31 @@ prop_weight=$("$meas" propweight "$dac/dc_table.txt" --table "$dco/dc_table.txt"
 read -r _ _ dead_zone offset < <(bash "$root/benches/model/detector.sh" "$run/detector") ||
     fail "the detector runs failed"
 
+# ================================================================ divider
+# The first divided edge after each of eight release phases at N = 18 and
+# 720 MHz, as the fbdiv bench runs it: the least lateness of a whole first
+# division, and the DCO periods missing from it.
+first_edge "$run/fbdiv" 18 "$target_mhz" 8 1 || fail "the divider's first-edge run failed"
+"$meas" firstworst "$run/fbdiv/releases.txt" >"$run/fbdiv/figures.txt" ||
+    fail "no first-edge figures, see $run/fbdiv/releases.txt"
+restart_ps=$(awk '$1 == "first_edge_restart_ps" { print $3 }' "$run/fbdiv/figures.txt")
+short_periods=$(awk '$1 == "first_edge_short_periods" { print $3 }' "$run/fbdiv/figures.txt")
+[[ -n $restart_ps && -n $short_periods ]] || fail "the first-edge figures lack a line"
+
 # ================================================================ parameters
-# Only the clocks and the start settings stay typical.
+# Only the clocks and the start phase error stay typical.
 params=$run/model.params
 {
-    echo "# loop model at $corner, DCO, DACs and detector measured at the corner"
-    grep -E '^(ref_mhz|n_div|dco_mhz|phase_error_ps|restart_delay_ps)[[:space:]]' "$typical"
-    echo "fine_gain_ppm      $fine_ppm"
-    echo "coarse_step_units  $coarse_units"
-    echo "prop_weight_units  $prop_weight"
-    echo "dac_delay_ns       $dac_delay"
-    echo "dead_zone_ps       $dead_zone"
-    echo "offset_ps          $offset"
+    echo "# loop model at $corner, DCO, DACs, detector and divider measured at the corner"
+    grep -E '^(ref_mhz|n_div|dco_mhz|phase_error_ps)[[:space:]]' "$typical"
+    echo "fine_gain_ppm       $fine_ppm"
+    echo "coarse_step_units   $coarse_units"
+    echo "prop_weight_units   $prop_weight"
+    echo "dac_delay_ns        $dac_delay"
+    echo "dead_zone_ps        $dead_zone"
+    echo "offset_ps           $offset"
+    echo "restart_delay_ps    $restart_ps"
+    echo "first_short_periods $short_periods"
 } >"$params"
 
 # ================================================================ DCO noise
@@ -119,6 +134,8 @@ echo "prop_weight_units = $prop_weight"
 echo "dac_delay_ns = $dac_delay"
 echo "dead_zone_ps = $dead_zone"
 echo "offset_ps = $offset"
+echo "restart_delay_ps = $restart_ps"
+echo "first_short_periods = $short_periods"
 figures "$run/cases.txt"
 cat "$run/lock.txt"
 if [[ $noise == "$typical_noise" ]]; then

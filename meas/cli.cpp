@@ -68,6 +68,9 @@ const char* const usage =
     "  mean      FILE --sig NAME [--from T0 --to T1]\n"
     "  count     FILE --sig NAME --ref NAME --level V [--from T0 --to T1]\n"
     "  edgecount FILE --sig NAME --start NAME --level V --at T\n"
+    "  firstedge FILE --sig NAME --clock NAME --ref NAME --release NAME --start NAME --level V\n"
+    "            --n N  (one line a release)\n"
+    "  firstworst RESULT...\n"
     "  nthedge   FILE --sig NAME --start NAME --level V --count K [--raw VECTOR]\n"
     "  codegain  GAIN_TABLE --coarse C --fine F\n"
     "  slewagree ERRORS --trace MODEL_TRACE\n"
@@ -457,6 +460,51 @@ void divider_check(const Table& table, const Options& options, std::ostream& out
             << number(result.duty_pct) << " " << (result.error ? 1 : 0) << "\n";
     }
     out << "shortest " << shortest_period_eighths(rising, period) << "\n";
+}
+
+// ---------------------------------------------------------------- feedback divider releases
+
+// Lines of firstedge: n clock_s reference_s periods delay_s late_s, then
+// the steady periods in clock periods.
+void first_edge_worst(const std::vector<std::string>& paths, std::ostream& out)
+{
+    if (paths.empty())
+        throw MeasError("no result files");
+    std::vector<Release> releases;
+    for (const auto& path : paths) {
+        const size_t before = releases.size();
+        for (const auto& row : data_rows(read_text(path), path)) {
+            if (row.fields.size() < 6)
+                throw MeasError(row.where + ": expected n clock_s reference_s periods delay_s late_s"
+                                " and the steady periods");
+            std::vector<double> values;
+            for (const auto& field : row.fields)
+                values.push_back(to_double(field, row.where));
+            Release one;
+            one.n_div = static_cast<int>(values[0]);
+            one.periods = static_cast<long>(values[3]);
+            if (one.n_div != values[0] || one.periods != values[3] || one.n_div < 1 || !(values[1] > 0))
+                throw MeasError(row.where + ": n and periods must be whole and n and the clock positive");
+            one.clock_s = values[1];
+            one.reference_s = values[2];
+            one.delay_s = values[4];
+            one.late_s = values[5];
+            one.steady.assign(values.begin() + 6, values.end());
+            releases.push_back(one);
+        }
+        if (releases.size() == before)
+            throw MeasError(path + ": no releases");
+    }
+    const auto figures = first_edge_figures(releases);
+    out << "first_edge_releases = " << figures.releases << "\n"
+        << "first_edge_count_error = " << figures.count_error << "\n"
+        << "first_edge_short_periods = " << figures.short_periods << "\n"
+        << "first_edge_late_min_ps = " << number(figures.late_min_s * 1e12) << "\n"
+        << "first_edge_late_max_ps = " << number(figures.late_max_s * 1e12) << "\n"
+        << "first_edge_delay_max_ps = " << number(figures.delay_max_s * 1e12) << "\n"
+        << "first_edge_restart_ps = " << number(figures.restart_s * 1e12) << "\n"
+        << "steady_periods = " << figures.steady_periods << "\n"
+        << "period_errors = " << figures.steady_errors << "\n";
 }
 
 void divider_worst(const std::vector<std::string>& paths, std::ostream& out)
@@ -1203,6 +1251,25 @@ void dispatch(const std::string& command, const Table& table,
         const auto range = edges_per_period(reference, rising_of(table, options, window));
         out << range.fewest << " " << range.most << "\n";
 
+    } else if (command == "firstedge") {
+        const double level = options.real("level");
+        const auto column = [&](const char* key) { return table.column(options.text(key)); };
+        const Window all;
+        ReleaseEdges edges;
+        edges.clock = rising_edges(table.time(), column("clock"), level, all);
+        edges.reference = rising_edges(table.time(), column("ref"), level, all);
+        edges.release_rise = rising_edges(table.time(), column("release"), level, all);
+        edges.release_fall = falling_edges(table.time(), column("release"), level, all);
+        edges.run = rising_edges(table.time(), column("start"), level, all);
+        edges.divided = rising_edges(table.time(), column("sig"), level, all);
+        for (const auto& one : first_edges(edges, static_cast<int>(whole_number(options, "n", 1)))) {
+            out << one.n_div << " " << number(one.clock_s) << " " << number(one.reference_s) << " "
+                << one.periods << " " << number(one.delay_s) << " " << number(one.late_s);
+            for (const double periods : one.steady)
+                out << " " << number(periods);
+            out << "\n";
+        }
+
     } else if (command == "edgecount" || command == "nthedge") {
         const double level = options.real("level");
         const auto start = rising_edges(table.time(), table.column(options.text("start")),
@@ -1265,7 +1332,7 @@ bool known_command(const std::string& command)
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",
                              "correction", "dcogain", "isf", "phasenoise", "tunenoise", "pnsum",
-                             "edgecount", "nthedge",
+                             "edgecount", "nthedge", "firstedge", "firstworst",
                              "codegain", "slewagree", "slewmodel", "unitsettle", "propweight",
                              "pfdplan", "pfdread", "pfdzone", "stepagree", "neighbours", "lockfreq",
                              "jitplan", "mismatch", "ripple", "bracket"})
@@ -1300,6 +1367,8 @@ int run(const std::vector<std::string>& args, std::ostream& out,
         std::ostringstream result;
         if (args[0] == "divworst") {
             divider_worst({args.begin() + 1, args.end()}, result);
+        } else if (args[0] == "firstworst") {
+            first_edge_worst({args.begin() + 1, args.end()}, result);
         } else if (args[0] == "pfdzone") {
             detector_zone_files({args.begin() + 1, args.end()}, result);
         } else if (args[0] == "pfdplan") {

@@ -123,6 +123,50 @@ std::vector<double> edges_after(const std::vector<double>& start,
 EdgeCount count_edges(const std::vector<double>& edges, double at);
 double nth_edge(const std::vector<double>& edges, size_t count);
 
+// ---------------------------------------------------------------- feedback divider release
+
+// Rising edges of the divider's clock, the reference, the divider's own run
+// line and its output, and both edges of div_run.
+struct ReleaseEdges {
+    std::vector<double> clock;
+    std::vector<double> reference;
+    std::vector<double> release_rise;
+    std::vector<double> release_fall;
+    std::vector<double> run;
+    std::vector<double> divided;
+};
+
+// The first divided edge after a release, against the clock edge on which
+// the run line rose (the first counted edge) and the reference edge that
+// released div_run. Divided edges count only while div_run is high.
+struct Release {
+    int    n_div = 0;
+    double clock_s = 0;            // mean clock period of the run
+    double reference_s = 0;
+    long   periods = 0;            // clock periods from the first counted edge to the first divided edge's
+    double delay_s = 0;            // first divided edge after its own clock edge
+    double late_s = 0;             // first divided edge less the reference edge and n_div clock periods
+    std::vector<double> steady;    // later divided periods, in clock periods
+};
+
+std::vector<Release> first_edges(const ReleaseEdges& edges, int n_div);
+
+// Worst over releases. The restart delay is the least lateness that a whole
+// first division would have given, as the loop model takes it.
+struct FirstEdgeFigures {
+    size_t releases = 0;
+    long   count_error = 0;        // largest |n_div - periods|
+    long   short_periods = 0;      // largest n_div - periods
+    double late_min_s = 0;
+    double late_max_s = 0;
+    double delay_max_s = 0;
+    double restart_s = 0;
+    size_t steady_periods = 0;
+    size_t steady_errors = 0;      // steady periods more than half a period off n_div
+};
+
+FirstEdgeFigures first_edge_figures(const std::vector<Release>& releases);
+
 // ---------------------------------------------------------------- DCO tables
 
 // DAC sum of every band and coarse code at fine 0 and at the full fine

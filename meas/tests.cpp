@@ -1063,6 +1063,103 @@ void test_divider_cli()
 }
 
 
+// ---------------------------------------------------------------- feedback divider release
+
+// A 1 ns clock rising at k + 0.5 ns, the reference edge at 2.2 ns, div_run
+// high from 2.4 to 40 ns, run up at 3.6 ns from the edge at 3.5 ns, and
+// divided edges `lead` ns after every fourth clock edge from that one.
+ReleaseEdges release_edges(double lead)
+{
+    ReleaseEdges edges;
+    for (int k = 0; k < 45; ++k)
+        edges.clock.push_back((k + 0.5) * 1e-9);
+    edges.reference = {2.2e-9, 27.2e-9};
+    edges.release_rise = {2.4e-9};
+    edges.release_fall = {40e-9};
+    edges.run = {3.6e-9};
+    for (double t = 7.5e-9 + lead; t < 40e-9; t += 4e-9)
+        edges.divided.push_back(t);
+    return edges;
+}
+
+void test_first_edge()
+{
+    // Whole division: 4 periods from the edge at 3.5 ns, 0.3 ns delay.
+    const auto whole = first_edges(release_edges(0.3e-9), 4);
+    check(whole.size() == 1, "first edge: one release");
+    check(!whole.empty() && whole[0].periods == 4, "first edge: whole division counted");
+    if (!whole.empty()) {
+        near(whole[0].clock_s, 1e-9, 1e-18, "first edge: clock period");
+        near(whole[0].reference_s, 2.2e-9, 1e-18, "first edge: reference edge before the release");
+        near(whole[0].delay_s, 0.3e-9, 1e-15, "first edge: output delay");
+        near(whole[0].late_s, 1.6e-9, 1e-15, "first edge: late by 7.8 - 2.2 - 4 ns");
+        check(whole[0].steady.size() == 8, "first edge: steady periods while div_run is high");
+    }
+
+    // One period short.
+    const auto short_one = first_edges(release_edges(-0.7e-9), 4);
+    check(!short_one.empty() && short_one[0].periods == 3, "first edge: one period short");
+    const FirstEdgeFigures worst = first_edge_figures({whole[0], short_one[0]});
+    check(worst.count_error == 1 && worst.short_periods == 1, "first edge: worst count of both");
+    near(worst.late_min_s, 0.6e-9, 1e-15, "first edge: earliest of both");
+    near(worst.restart_s, 1.6e-9, 1e-15, "first edge: restart of a whole division");
+    check(worst.steady_periods == 16 && worst.steady_errors == 0, "first edge: steady periods right");
+
+    // A run line from an edge long before the release, no divided edge
+    // before div_run falls, and a release with no reference edge before it.
+    ReleaseEdges early = release_edges(0.3e-9);
+    early.run = {2.45e-9};
+    expect_error([&] { first_edges(early, 4); }, "over half a period before", "first edge: run before release");
+    ReleaseEdges none = release_edges(0.3e-9);
+    none.divided.clear();
+    expect_error([&] { first_edges(none, 4); }, "no divided edge", "first edge: no divided edge");
+    ReleaseEdges orphan = release_edges(0.3e-9);
+    orphan.reference = {27.2e-9};
+    expect_error([&] { first_edges(orphan, 4); }, "follows no reference edge", "first edge: no reference");
+
+    // The command on a sampled file, and the worst over two files in either order.
+    const ReleaseEdges edges = release_edges(0.3e-9);
+    std::ostringstream wave;
+    wave << "time v(clk) v(ref) v(div_run) v(run) v(out)\n";
+    const auto high = [](const std::vector<double>& rises, double width, double t) {
+        for (const double rise : rises)
+            if (t >= rise && t < rise + width)
+                return true;
+        return false;
+    };
+    for (long n = 0; n <= 4200; ++n) {
+        const double t = n * 10e-12 + 3e-12;
+        wave << t << " " << (high(edges.clock, 0.5e-9, t) ? 1.8 : 0) << " "
+             << (high(edges.reference, 10e-9, t) ? 1.8 : 0) << " " << (t >= 2.4e-9 && t < 40e-9 ? 1.8 : 0)
+             << " " << (t >= 3.6e-9 ? 1.8 : 0) << " " << (high(edges.divided, 2e-9, t) ? 1.8 : 0) << "\n";
+    }
+    const std::string file = temporary_file(wave.str());
+    const auto line = cli({"firstedge", file, "--clock", "clk", "--ref", "ref", "--release", "div_run",
+                           "--start", "run", "--sig", "out", "--level", "0.9", "--n", "4"});
+    check(line.status == 0 && line.out.rfind("4 1e-09 ", 0) == 0 &&
+              line.out.find(" 4 3e-10 1.6e-09 4 4 4 4 4 4 4 4\n") != std::string::npos,
+          "cli firstedge: one line for the release", line.out + line.err);
+    const std::string short_file = temporary_file("4 1e-09 2.2e-09 3 3e-10 6e-10 4 4\n");
+    const std::string whole_file = temporary_file(line.out);
+    const auto both = cli({"firstworst", whole_file, short_file});
+    check(both.status == 0 && both.out.find("first_edge_count_error = 1\n") != std::string::npos &&
+              both.out.find("first_edge_late_min_ps = 600\n") != std::string::npos &&
+              both.out.find("first_edge_restart_ps = 1600\n") != std::string::npos,
+          "cli firstworst: worst of both", both.out + both.err);
+    const auto reversed = cli({"firstworst", short_file, whole_file});
+    check(reversed.status == 0 && reversed.out == both.out, "cli firstworst: same worst in either order",
+          reversed.out + reversed.err);
+    const auto missing = cli({"firstworst", whole_file, cases + "/absent.txt"});
+    check(missing.status != 0 && missing.out.empty(), "cli firstworst: missing file fails", missing.err);
+    const auto garbled = cli({"firstworst", temporary_file("4 1e-09 2.2e-09 3.5 3e-10 6e-10\n")});
+    check(garbled.status != 0 && garbled.err.find(":1") != std::string::npos,
+          "cli firstworst: a count that is not whole is named", garbled.err);
+    const auto empty = cli({"firstworst", temporary_file("# no release\n")});
+    check(empty.status != 0 && empty.err.find("no releases") != std::string::npos,
+          "cli firstworst: a file with no release fails", empty.err);
+}
+
+
 void test_duty_coverage()
 {
     std::set<int> ci;
@@ -3120,6 +3217,7 @@ int main(int argc, char** argv)
         {"settling", test_settling},     {"DCO extras", test_dco_extras},
         {"ratio words", test_ratio_words},   {"divider plan", test_divider_plan},
         {"divider checks", test_divider_checks}, {"divider cli", test_divider_cli},
+        {"first edge", test_first_edge},
         {"duty coverage", test_duty_coverage}, {"cycle holds", test_cycle_holds},
         {"cycle drive", test_cycle_drive},   {"cycle judge", test_cycle_judge},
         {"skew", test_skew},           {"lag", test_lag},

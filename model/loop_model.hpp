@@ -49,6 +49,7 @@ struct LoopParams {
     double offset_ps         = 0;   // time error at which the decision flips
     double phase_error_ps    = 0;   // divided clock late at the first comparison
     double restart_delay_ps  = 0;   // divider release to its first counted DCO edge
+    double first_short_periods = 0; // DCO periods missing from the first division after a release
 };
 
 LoopParams read_params(const std::string& path);

@@ -19,16 +19,17 @@ struct Field {
 };
 
 const Field fields[] = {
-    {"ref_mhz",           &LoopParams::ref_mhz},
-    {"dco_mhz",           &LoopParams::dco_mhz},
-    {"fine_gain_ppm",     &LoopParams::fine_gain_ppm},
-    {"coarse_step_units", &LoopParams::coarse_step_units},
-    {"prop_weight_units", &LoopParams::prop_weight_units},
-    {"dac_delay_ns",      &LoopParams::dac_delay_ns},
-    {"dead_zone_ps",      &LoopParams::dead_zone_ps},
-    {"offset_ps",         &LoopParams::offset_ps},
-    {"phase_error_ps",    &LoopParams::phase_error_ps},
-    {"restart_delay_ps",  &LoopParams::restart_delay_ps},
+    {"ref_mhz",             &LoopParams::ref_mhz},
+    {"dco_mhz",             &LoopParams::dco_mhz},
+    {"fine_gain_ppm",       &LoopParams::fine_gain_ppm},
+    {"coarse_step_units",   &LoopParams::coarse_step_units},
+    {"prop_weight_units",   &LoopParams::prop_weight_units},
+    {"dac_delay_ns",        &LoopParams::dac_delay_ns},
+    {"dead_zone_ps",        &LoopParams::dead_zone_ps},
+    {"offset_ps",           &LoopParams::offset_ps},
+    {"phase_error_ps",      &LoopParams::phase_error_ps},
+    {"restart_delay_ps",    &LoopParams::restart_delay_ps},
+    {"first_short_periods", &LoopParams::first_short_periods},
 };
 
 }  // namespace
@@ -138,6 +139,9 @@ LoopParams parse_params(const std::string& text, const std::string& source)
         throw ModelError(source + ": dead_zone_ps must not be negative");
     if (params.restart_delay_ps < 0)
         throw ModelError(source + ": restart_delay_ps must not be negative");
+    const double short_periods = params.first_short_periods;
+    if (short_periods != std::floor(short_periods) || short_periods < 0 || short_periods >= 12)
+        throw ModelError(source + ": first_short_periods must be a whole number from 0 to 11");
     return params;
 }
 

@@ -399,7 +399,7 @@ SystemResult run_system(const LoopParams& params, const DcoTable& table, const S
             advance(rise + restart_delay);
             n_div = 12 + top->n_div;
             counting = running;
-            next_edge = std::floor(phase) + 1 + n_div;
+            next_edge = std::floor(phase) + 1 + n_div - params.first_short_periods;
             pfd.clear();
             pfd_enabled = true;
             result.frames.push_back({k, code.band, code.coarse, code.fine, hz / 1e6});

@@ -64,7 +64,8 @@ const char* typical =
     "dead_zone_ps 0.5\n"
     "offset_ps -1\n"
     "phase_error_ps 500\n"
-    "restart_delay_ps 300\n";
+    "restart_delay_ps 300\n"
+    "first_short_periods 0\n";
 
 std::string replaced(const std::string& key, const std::string& line)
 {
@@ -105,6 +106,10 @@ void test_params()
          "params delay over half a period");
     expect_error([] { parse_params(replaced("dac_delay_ns", "dac_delay_ns 51"), "t"); },
                  "two reference periods", "params delay range");
+    expect_error([] { parse_params(replaced("first_short_periods", "first_short_periods 0.5"), "t"); },
+                 "whole number from 0 to 11", "params short periods whole");
+    expect_error([] { parse_params(replaced("first_short_periods", "first_short_periods 12"), "t"); },
+                 "whole number from 0 to 11", "params short periods range");
 }
 
 // ---------------------------------------------------------------- oscillator and divider
@@ -413,13 +418,32 @@ void test_search_frames()
     const double step = table.coarse_step(4, 0);
 
     // Far fast: four agreeing early samples end the frame, 4 settle, 1 skip.
+    // The first sample still reads the restart's 0.89 ns late, so 10 cycles.
     Scenario fast;
     fast.cycles = 120;
     fast.scale = 720 * std::pow(1 + step, 20) / table.mhz(4, 0, 16);
     const SystemResult f = run_system(params, table, fast);
     check(f.frames.size() >= 2 && f.frames[0].decided && !f.frames[0].slow, "far fast trial decided fast");
-    check(f.frames.size() >= 2 && f.frames[1].cycle - f.frames[0].cycle == 9, "far fast frame is 9 cycles",
+    check(f.frames.size() >= 2 && f.frames[1].cycle - f.frames[0].cycle == 10, "far fast frame is 10 cycles",
           f.frames.size() < 2 ? "" : std::to_string(f.frames[1].cycle - f.frames[0].cycle) + " cycles");
+
+    // A first division one DCO period short moves the first compared edge,
+    // and every one after it, one period earlier.
+    LoopParams short_params = params;
+    short_params.first_short_periods = 1;
+    const SystemResult g = run_system(short_params, table, fast);
+    int first = -1;
+    for (size_t k = 0; k < f.cycles.size() && first < 0; ++k)
+        first = f.cycles[k].compared ? static_cast<int>(k) : -1;
+    const double period_ps = first < 0 ? 0 : 1e6 / f.cycles[first].dco_mhz;
+    check(first >= 0 && g.cycles.size() > static_cast<size_t>(first) + 1 && g.cycles[first].compared,
+          "short first division compared in the same cycle");
+    if (first >= 0 && g.cycles.size() > static_cast<size_t>(first) + 1) {
+        near(f.cycles[first].error_ps - g.cycles[first].error_ps, period_ps, 1e-6,
+             "short first division is one DCO period early");
+        near(f.cycles[first + 1].error_ps - g.cycles[first + 1].error_ps, period_ps, 1e-6,
+             "the edges after it keep the shift");
+    }
 
     // Far slow: late through 28 samples, kept for now, proven by a later
     // frame that is late all through at a faster code.

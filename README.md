@@ -113,7 +113,7 @@ The project's folders are listed below.
 | `spice/` | one block a file as a SPICE subcircuit, and the levels above (`helvo_dco`, `helvo_rdiv`, `helvo_top`) |
 | `rtl/` | `helvo_ctrl` in SystemVerilog, its d_cosim wrapper and build script |
 | `flow/` | the logic's run through the stock OpenROAD flow (settings, constraints, timing and layout checks), the `flow` bench |
-| `benches/` | the command benches that `signoff` runs (`dco`, `phases`, `divider`, `loop`, `model`, `logic`, `ripple`), the DCO noise runs and the detector runs of the model bench (`benches/noise/`, `benches/model/`), the mismatch bench on its own configuration `benches/mismatch.toml`, the characterisation benches (`pfd`, `fbdiv`) on their own configuration `benches/sweeps.toml`, and the shared phase load and logic wrapper in `benches/lib/` |
+| `benches/` | the command benches that `signoff` runs (`dco`, `phases`, `divider`, `loop`, `model`, `logic`, `fbdiv`, `ripple`), the DCO noise runs and the detector runs of the model bench (`benches/noise/`, `benches/model/`), the feedback divider's first-edge deck of the fbdiv and model benches (`benches/fbdiv/`), the mismatch bench on its own configuration `benches/mismatch.toml`, the characterisation benches (`pfd`, `fbdiv_sweep`) on their own configuration `benches/sweeps.toml`, and the shared phase load and logic wrapper in `benches/lib/` |
 | `meas/` | the C++17 measurement tool `helvo_meas` and its tests |
 | `model/` | the event-driven C++17 loop model around the Verilated logic (preset and cold-start forms, ring noise), and its tests |
 | `signoff/` | the sign-off configurations (`helvo.toml`, and `dco_ring.toml` for the drawn ring), the locked limits and the pending list |

@@ -60,6 +60,8 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `divplan` | `SEQUENCE --period T --release T0 --workers N --vdd V --out DIR --save VECTORS [--drive schedule\|cycles]` | writes `DIR/wK/drive.spice` and `DIR/wK/control.spice` for each share, with `schedule.txt` or `cycles.txt`, and prints `wK t_stop` a share (and the number of states for cycles) |
 | `divcheck` | `--schedule SFILE --sig NAME --ref NAME --level V [--select S0,..,S7]`, or `--cycles CFILE --release T0 --sig NAME --ref NAME --level V`; both take `[--max-step T] [--min-steps N]` | one line a setting, change and change of mode (with the select of phases 0 to 7), then `shortest N` |
 | `divworst` | `RESULT...` (files written by `divcheck`) | `duty_min_pct`, `duty_max_pct`, `min_period_eighths`, `ratio_errors` and `settings` as `name = value` lines |
+| `firstedge` | `--sig NAME --clock NAME --ref NAME --release NAME --start NAME --level V --n N` | one line a rise of the release line: `n clock_s reference_s periods delay_s late_s`, then the later divided periods in clock periods. `periods` counts the clock edges after the one that raised the run line (`--start`) up to the one before the first divided edge, `delay_s` is that edge to the divided edge, and `late_s` is the divided edge less the last reference edge before the release and N clock periods |
+| `firstworst` | `RESULT...` (files written by `firstedge`) | `first_edge_releases`, `first_edge_count_error`, `first_edge_short_periods`, `first_edge_late_min_ps`, `first_edge_late_max_ps`, `first_edge_delay_max_ps`, `first_edge_restart_ps` (the least lateness a whole first division would have had), `steady_periods` and `period_errors` as `name = value` lines |
 | `dcogain` | `TABLE --sig NAME --points PFILE --target-mhz F` | `band coarse fine f_mhz fine_gain_ppm coarse_step_units hz_per_a` at the code `dcotune` picks |
 | `bracket` | `POINTS --target-mhz F` | the one or two `isum_a f_mhz` points of a search's next run |
 | `jitplan` | `SEQUENCE --period T --release T0 --vdd V --out DIR` | writes `DIR/schedule.txt` and `DIR/drive.spice` for the mismatch bench, and prints the stop time |

@@ -11,13 +11,13 @@ The preset form starts the logic in the fine loop from band 4, coarse 32 and fin
 
 where `u_preset` is the position of the preset code. The band must not move, because this form has no band ratio. It pairs divided and reference edges by count, so it holds no cycle slip, and a run whose divided edge never comes stops with a message.
 
-The table form runs the logic with its defaults, the cold start, and takes f from a DCO table (section 3) for every band, coarse and fine code. It reads the search frame's end, agreement, kept bit and proof inside the Verilated logic, to record which search frames decided their bit and how. A frame read late through 28 samples counts as decided slow once a later frame proves it, and as undecided when the logic tests its code again. The DCO starts when `dco_en` rises, at a given start phase, and runs on while the divider is held. The divider is released on the rising reference edge where `div_run` is first seen high: it counts from the first DCO edge after `restart_delay_ps`, so its first edge comes N DCO periods later, late by the release delay plus up to one DCO period. The detector is a tri-state phase-frequency detector with an output latch. A pair of edges sets the latch by their order, a pair still open at the sample gives the order of the edge that opened it, and `div_run` low clears it. A fast DCO therefore reads early however many cycles it has gained, as the search needs.
+The table form runs the logic with its defaults, the cold start, and takes f from a DCO table (section 3) for every band, coarse and fine code. It reads the search frame's end, agreement, kept bit and proof inside the Verilated logic, to record which search frames decided their bit and how. A frame read late through 28 samples counts as decided slow once a later frame proves it, and as undecided when the logic tests its code again. The DCO starts when `dco_en` rises, at a given start phase, and runs on while the divider is held. The divider is released on the rising reference edge where `div_run` is first seen high: it counts from the first DCO edge after `restart_delay_ps`, so its first edge comes N less `first_short_periods` DCO periods later, late by the release delay plus up to one DCO period when the first division is whole. The detector is a tri-state phase-frequency detector with an output latch. A pair of edges sets the latch by their order, a pair still open at the sample gives the order of the edge that opened it, and `div_run` low clears it. A fast DCO therefore reads early however many cycles it has gained, as the search needs.
 
 In both forms each reference cycle runs as follows. On the rising edge the logic is clocked. On the falling edge the detector's decision goes to `bb_late` and the logic is clocked again. A new code reaches the DCO `dac_delay_ns` after that edge. The detector flips at `offset_ps` and keeps its last decision inside a dead zone of `dead_zone_ps` around it. The DCO phase is advanced exactly between events. The ring's phase noise (section 6) enters the jitter runs, the cold starts of `lock` and of the logic bench's noise cases, and a `cold` run given a noise file.
 
 ## 2. Parameter file
 
-The parameter file holds one `name value` pair a line, and `#` starts a comment. Every parameter below must be given once, and the model takes every figure of the corner from it. A corner bench therefore writes its own measured `fine_gain_ppm`, `coarse_step_units`, `prop_weight_units`, `dac_delay_ns` (the fine code's settling at the locked band), `dead_zone_ps` and `offset_ps`, and passes its DCO table to the table form. A missing, repeated, unknown or garbled entry stops the model with a message that names the file, and the line where there is one.
+The parameter file holds one `name value` pair a line, and `#` starts a comment. Every parameter below must be given once, and the model takes every figure of the corner from it. A corner bench therefore writes its own measured `fine_gain_ppm`, `coarse_step_units`, `prop_weight_units`, `dac_delay_ns` (the fine code's settling at the locked band), `dead_zone_ps`, `offset_ps`, `restart_delay_ps` and `first_short_periods` (the divider's first edge after eight release phases at N = 18), and passes its DCO table to the table form. A missing, repeated, unknown or garbled entry stops the model with a message that names the file, and the line where there is one.
 
 | Parameter | Unit | Typical at tt | Meaning |
 |---|---|---|---|
@@ -31,7 +31,8 @@ The parameter file holds one `name value` pair a line, and `#` starts a comment.
 | dead_zone_ps | ps | 0.5 | detector dead zone |
 | offset_ps | ps | −1 | time error at which the decision flips |
 | phase_error_ps | ps | 500 | divided clock late at the first comparison, preset form |
-| restart_delay_ps | ps | 300 | divider release to the first DCO edge it counts, table form |
+| restart_delay_ps | ps | 890 | reference edge that releases the divider to the first DCO edge it counts, table form |
+| first_short_periods | DCO periods | 0 | periods missing from the divider's first division after a release, table form |
 
 The typical file is `tests/cases/model/tt.params`.
 
