@@ -117,8 +117,11 @@ while it waits through a long reference cycle.
 
 The feedback divider (``helvo_fbdiv``) is a pulse-swallow divider of TSPC flip-flops, a 2/3 prescaler on ``pdiv``
 followed by a Johnson counter by 6. The prescaler divides by 3 on ``n_div`` of every six counter states, so
-N = 12 + ``n_div``. ``div_run`` is synchronised to the DCO clock, and the first divided edge comes a whole division
-after the release, so the detector's first comparison is with the next reference edge.
+N = 12 + ``n_div``. ``div_run`` is taken by a TSPC flip-flop on ``pdiv``. While it is low, the counter, the prescaler
+and the swallow flip-flop rest in the state that follows a divided edge, so the first divided edge comes N DCO
+periods after the edge that takes the release, a whole division, and the detector's first comparison is with the
+next reference edge. That edge is late against the reference edge that raised ``div_run`` by 0.63 to 2.41 ns at
+720 MHz over every N, release phase and corner run (section 5.7).
 
 1.4 Start-up and coarse search
 ------------------------------
@@ -152,8 +155,8 @@ rules below ends the frame.
      - none of the above
      - the frame repeats, at most twice, then the latest decision stands
 
-The restart leaves the divided clock late by the release delay and up to one DCO period (0.3 to 1.7 ns at
-720 MHz), so an early decision proves the trial fast. A trial read late through 28 samples may still be fast by up
+The restart leaves the divided clock late by the release delay and up to one DCO period (0.89 to 2.15 ns at
+720 MHz at tt, 0.63 to 2.41 ns over the corners), so an early decision proves the trial fast. A trial read late through 28 samples may still be fast by up
 to about one coarse step. Its bit is kept without proof until a later trial of the same search, at least one code
 faster, also reads late. The last bit kept without proof belongs to the end code, which is tested again in a long
 frame of up to 64 samples. When the search ends within 8 codes of a band's end, the quarter of the adjacent band
@@ -909,9 +912,10 @@ on ``signoff/dco_ring.toml``, all in the CI run of 3bdac30.
    * - ``lock_time``
      - at most 20, at ss
      - µs
-     - 15.24
+     - 17.49
      - met
-     - ``model`` bench at ss, with the DCO noise estimate at ss (model)
+     - ``model`` bench at ss, with the DCO noise estimate at ss and the divider's measured first edge (model;
+       ``signoff sim`` run, section 5.7)
    * - ``jitter``
      - at most 15, at tt
      - ps rms
@@ -996,6 +1000,18 @@ on ``signoff/dco_ring.toml``, all in the CI run of 3bdac30.
      - 4.76
      - met
      - ``ring`` bench of ``signoff/dco_ring.toml``, ss −40 °C (extracted layout)
+   * - ``first_edge_count``
+     - at most 0
+     - periods
+     - 0
+     - met
+     - ``fbdiv`` bench at tt, ss and ff (schematic; ``signoff sim`` runs, section 5.7)
+   * - ``first_edge_late``
+     - at least 0
+     - ps
+     - 630.2
+     - met
+     - ``fbdiv`` bench at ff (schematic; ``signoff sim`` runs, section 5.7)
 
 5.2 DCO
 -------
@@ -1362,13 +1378,54 @@ started from the same codes, phase and delta-sigma state. The figures are listed
 
 At tt the bench also runs the whole top on transistors, whose power is given in section 7.
 
-5.7 Loop model and logic
-------------------------
+5.7 Feedback divider, loop model and logic
+------------------------------------------
 
-The ``model`` bench of the CI run of 3bdac30 measures at its corner the DCO on the extracted ring, the DAC delay, the
-proportional weight and the detector, and runs the loop model on them (model). Its figures are listed below. The cold
-start is the worst of 128 targets and start phases at N = 18, with the DCO noise estimate of the same corner
-(section 6).
+The ``fbdiv`` bench releases the feedback divider's schematic from a kit flip-flop on the reference edge, as the
+logic does, with ``pdiv`` at 720 MHz through a kit buffer and a kit flip-flop as the detector's load. It releases it at
+eight phases across a DCO period at N = 18 and at two phases at each N from 12 to 17. Its figures in ``signoff sim``
+runs at each corner, and at two crossed corners of ``benches/crossings.toml``, are listed
+below. The lateness is the first divided edge less the reference edge that raised ``div_run`` and N DCO periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, −40 °C
+     - ff, 1.71 V, 125 °C
+   * - DCO periods missing from or added to the first division
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - first divided edge late by, least (ps)
+     - 889.6
+     - 1,096.3
+     - 630.2
+     - 1,152.8
+     - 685.9
+   * - first divided edge late by, most (ps)
+     - 2,151.1
+     - 2,372.9
+     - 1,978.9
+     - 2,412.5
+     - 2,033.2
+   * - clock edge to divided edge, longest (ps)
+     - 572.1
+     - 780.3
+     - 444.6
+     - 808.1
+     - 493.3
+
+The ``model`` bench measures at its corner the DCO on the extracted ring, the DAC delay, the proportional weight, the
+detector and the divider's first edge (N = 18, eight release phases), and runs the loop model on them (model). Its
+figures are listed below, from the CI run of 3bdac30 but for the restart and the cold start, which come from
+``signoff sim`` runs at tt and ss. The cold start is the worst of 128 targets and start phases at N = 18,
+with the DCO noise estimate of the same corner (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -1401,9 +1458,17 @@ start is the worst of 128 targets and start phases at N = 18, with the DCO noise
      - −0.875
      - −1.125
      - none
+   * - divider restart, reference edge to the first counted DCO edge (ps)
+     - 889.6
+     - 1,096.3
+     - none
+   * - DCO periods missing from the first division
+     - 0
+     - 0
+     - none
    * - worst cold-start lock (µs)
-     - 13.69
-     - 15.24
+     - 15.14
+     - 17.49
      - at most 20 at ss
    * - cold starts that did not lock
      - 0 of 128
@@ -1424,8 +1489,9 @@ start is the worst of 128 targets and start phases at N = 18, with the DCO noise
 
 The detector showed no dead zone at the bench's 0.25 ps resolution at either corner.
 
-The ``logic`` bench of the same run closes the logic around the loop model on the typical DCO table (model), and
-runs the reset test in Icarus. Its figures are listed below.
+The ``logic`` bench closes the logic around the loop model on the typical DCO table and parameters (model), with the
+divider restart of the ``fbdiv`` bench at tt, and runs the reset test in Icarus. Its figures in a ``signoff sim`` run
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1443,31 +1509,31 @@ runs the reset test in Icarus. Its figures are listed below.
      - 0
      - reset test (Icarus)
    * - cold-start lock at N = 18 (µs)
-     - 15.36
+     - 16.09
      - ``cold_n18``
    * - cold-start lock at N = 12 (µs)
-     - 10.86
+     - 11.36
      - ``cold_n12``
    * - cold-start lock at N = 18 with the typical noise file (µs)
-     - 15.39
+     - 17.69
      - ``cold_noise_n18``
    * - cold-start lock at N = 12 with the typical noise file (µs)
-     - 11.16
+     - 13.84
      - ``cold_noise_n12``
    * - worst lock over every N, 16 targets and 8 phases (µs)
-     - 16.34
+     - 16.81
      - ``cold_sweep``, 896 runs
    * - wrongly decided frames half a coarse step or more off
-     - 0 of 812
+     - 0 of 830
      - ``search_trials``
    * - peak time error after a 500 ps reference step (ps)
-     - 506.7
+     - 501.9
      - ``phase_step``
    * - cycles to ``lost`` after the reference stops
-     - 144
+     - 142
      - ``stopped_reference``
    * - cycles to ``lost`` after a 1 % DCO jump
-     - 64
+     - 62
      - ``frequency_jump``
    * - band moves over a temperature ramp at the tt, ss and ff drift
      - 1 down each
@@ -1584,7 +1650,8 @@ bias and the new tune path, with the schematic ring.
      - the same run
    * - feedback divider, highest input counted right at tt (GHz)
      - 3.2
-     - ``make fbdiv-sweep`` (schematic)
+     - ``make fbdiv-sweep`` at tt (``fbdiv_sweep`` bench, schematic of the present divider), the top of its grid;
+       every period also right at 250 MHz
 
 The check of the loop core's limit cycle at a finer time step (``make loop-fine``) has not been run on the quiet DCO
 current path, and the mismatch comparison of the two divider modes (``make mismatch``) has not been run over its 20

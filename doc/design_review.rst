@@ -345,3 +345,8 @@ and the test or run that covers it now.
        cycle with the model started from the same codes, phase and delta-sigma state.
      - ``loop`` bench at tt, ss and ff: ``model_error_pct`` (``stepagree`` of the measurement tool), 5.32, 16.16
        and 17.54 % in the CI run of 3bdac30.
+   * - R30
+     - serious
+     - The divider's first edge after a release came one or two DCO periods early, so slow trials read fast.
+     - Reset state of a divided edge (design notes 1.135).
+     - ``fbdiv`` rows ``first_edge_count`` and ``first_edge_late``; ``model`` bench ``lock_time`` at ss.

@@ -1143,6 +1143,33 @@ the five flow rows, which stand in the pending list with the flow's figures. Wit
 5.40 ps at tt (9.44 and 19.43 ps at +3 and +6 dB), the DCO noise at 1 MHz at −94.2 dBc/Hz at tt and −100.7 at ss, and
 the cold start at ss at 15.61 µs (model bench, extracted ring, estimates).
 
+1.135 First divided edge one or two periods early
+-------------------------------------------------
+
+Note 1.15 set the Johnson counter's reset state but left the prescaler's. With ``run`` low, ``a`` was held high, so
+the first rise of ``clkq`` came one clock after ``run`` and the first prescaler cycle was cut to one clock; the
+swallow flip-flop was reset to 0, so for ``n_div`` ≥ 1 that cycle also stood in for a divide-by-3 one. Counted from
+the clock edge that takes ``div_run``, the first divided edge came after N − 2 DCO periods at N = 13 to 18 and N − 1
+at N = 12, from 1,888 ps early to 762 ps late against its reference edge at tt (``fbdiv`` bench, schematic, 720 MHz,
+20 releases). The loop model had assumed a whole first division from a typed restart of 300 ps, so no bench saw it.
+With the divider's first edge measured at ss (restart 1,096 ps, two periods short), the ``model`` bench read a cold
+start of 61.44 µs at ss against 20 µs: early first decisions cleared bits that should have been kept.
+
+The prescaler's next-state gate is now two NAND2s, ``held = NAND(a, swallowb)`` and ``f = NAND(run, held)``, so in
+reset ``f`` is high and ``a`` rests low as just after a rise of ``clkq``. The swallow flip-flop is a kit
+``dfbbp_1`` set in reset to the bit of the counter's state 000, 1 for every ``n_div`` but 0. The first division is
+then N periods at every N from 12 to 18, and the first divided edge is late by 889.6 to 2,151.1 ps at tt,
+1,096.3 to 2,372.9 ps at ss, 630.2 to 1,978.9 ps at ff, 1,152.8 to 2,412.5 ps at ss and −40 °C and 685.9 to
+2,033.2 ps at ff, 1.71 V and 125 °C (``fbdiv`` bench, ``signoff sim``, schematic), with every steady period whole.
+The model bench at ss then reads 17.49 µs (restart 1,096 ps) and at tt 15.14 µs (restart 890 ps), against 15.61
+and 13.24 µs with the typed 300 ps in the CI run of e0cba48. The later first edge makes a far fast trial's frame 10 cycles instead of 9 on
+the typical table, and the logic bench's cold starts 0.5 to 2.7 µs longer, with no wrong frame in 830.
+
+At the ss release phases the synchroniser takes ``div_run`` on a clock edge up to about 40 ps before ``div_run``
+crosses mid-level, because the TSPC flip-flop samples after the clock's own mid-level crossing, so the bench counts
+from the edge that raised ``run``. The bench's time step is T/20 (69 ps at 720 MHz); one run at T/50 on the old
+circuit at tt read the clock-to-output delay 22 ps shorter, against a least lateness of 630 ps.
+
 2. Closed-loop attempts
 =======================
 

@@ -600,13 +600,14 @@ module helvo_ctrl #(
         // before the first divided edge and takes decisions. Its answer is 1
         // when the DCO is slow.
         //
-        // The restart leaves the divided clock 0.3 ns to one DCO period late, so
+        // The restart leaves the divided clock 0.6 to 2.4 ns late at 720 MHz, so
         // an early decision proves the trial fast, and the frame ends as soon as
         // AGREE_SAMPLES agree early. A frame late all through FRAME_SAMPLES may
-        // still be up to a coarse step fast. Its bit is kept, and the next such
+        // still be over a coarse step fast. Its bit is kept, and the next such
         // frame of the same search, at least one code faster, proves it slow.
         // The last bit kept without proof is tested again in a frame of up to
-        // FRAME_LIMIT samples, which sees through the late start to half a step.
+        // FRAME_LIMIT samples, which sees through the late start to 0.6 of a
+        // step at tt and about one step at ss.
         logic       frame_agree;
         logic       frame_slow;
         logic       frame_done;

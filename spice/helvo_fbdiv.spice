@@ -24,20 +24,21 @@ Xrun    runb            vss vss vdd vdd run         sky130_fd_sc_hd__inv_2
 Cw_run  run vss 3f                                  $ wire load, estimate
 
 * ---------------------------------------------------------------- 2/3 prescaler
-* a and b are the inverted flop outputs. In reset a is held high, so the
-* first rise of q0 comes one clk cycle after run.
+* a and b are the inverted flop outputs. In reset f is forced high, so a
+* rests low as it does just after a rise of clkq, and the clock edge that
+* raises run starts the first prescaler cycle as a rise of clkq would.
 Xff1    f   clk a  vdd vss                          helvo_fbdiv_tspc
 Xff2    a   clk b  vdd vss                          helvo_fbdiv_tspc
 Xswal   b mc            vss vss vdd vdd swallowb    sky130_fd_sc_hd__nand2_1
-Xnext   a swallowb run  vss vss vdd vdd fb          sky130_fd_sc_hd__nand3_1
-Xnextb  fb              vss vss vdd vdd f           sky130_fd_sc_hd__inv_1
+Xloop   a swallowb      vss vss vdd vdd held        sky130_fd_sc_hd__nand2_1
+Xnext   run held        vss vss vdd vdd f           sky130_fd_sc_hd__nand2_1
 Xclkq   a               vss vss vdd vdd clkq        sky130_fd_sc_hd__inv_2
 Cw_clk  clk vss 3f                                  $ wire load, estimate
 
 * ---------------------------------------------------------------- program counter
-* Johnson counter by 6 on the prescaler output. It is held at 100 rather than
-* 000, so that the first rise of the output comes a whole division after run
-* and the detector's first comparison is with the next reference edge.
+* Johnson counter by 6 on the prescaler output, held at 100, the state that
+* follows a rise of the output. The first rise of the output therefore comes
+* N clock periods after the edge that raises run.
 Xj0     clkq q2b run    vss vss vdd vdd q0          sky130_fd_sc_hd__dfstp_1
 Xj1     clkq q0  run    vss vss vdd vdd q1          sky130_fd_sc_hd__dfrtp_1
 Xj2     clkq q1  run    vss vss vdd vdd q2          sky130_fd_sc_hd__dfrtp_1
@@ -53,7 +54,14 @@ Xt5     q0 q2           vss vss vdd vdd t5          sky130_fd_sc_hd__nand2_1
 Xlow    vss t1 t2 q2b n0 n1 vss vss vdd vdd low     sky130_fd_sc_hd__mux4_1
 Xhigh   t4 t5 vdd vdd n0 n1 vss vss vdd vdd high    sky130_fd_sc_hd__mux4_1
 Xsel    low high n2     vss vss vdd vdd mcd         sky130_fd_sc_hd__mux2_1
-Xmc     clkq mcd run    vss vss vdd vdd mc          sky130_fd_sc_hd__dfrtp_1
+
+* The first prescaler cycle stands in for the one of state 000, which
+* divides by 3 for every n other than 0, so mc rests at that cycle's bit.
+Xnone   n0 n1 n2        vss vss vdd vdd zero        sky130_fd_sc_hd__nor3_1
+Xsome   zero            vss vss vdd vdd some        sky130_fd_sc_hd__inv_1
+Xmcset  runb some       vss vss vdd vdd mcsetb      sky130_fd_sc_hd__nand2_1
+Xmcrst  runb zero       vss vss vdd vdd mcrstb      sky130_fd_sc_hd__nand2_1
+Xmc     clkq mcd mcrstb mcsetb vss vss vdd vdd mc mcb sky130_fd_sc_hd__dfbbp_1
 
 * ---------------------------------------------------------------- output
 Xout    q0              vss vss vdd vdd div_out     sky130_fd_sc_hd__buf_2

@@ -61,7 +61,8 @@ The figures are summarised in the table below.
 | Power at 720 MHz and ratio 3, whole top on transistors | 11.47 mW, 9.43 mW of it on `vdd_dco` | ≤ 34 mW | `loop` bench whole-top run at tt (extracted ring) |
 | DCO phase noise at 720 MHz, 1 MHz offset, an estimate | tt −94.2 dBc/Hz (ring −97.4, tune path −97.0), ss −100.7 dBc/Hz (ring −102.0, tune path −106.8) | — | `model` bench: the extracted ring's impulse sensitivity and the schematic's device noise |
 | Integrated jitter at 720 MHz, 10 kHz to 20 MHz, an estimate | 5.40 ps rms at tt (ring and tune path 4.78, limit cycle and delta-sigma 2.51); 9.44 and 19.43 ps with 3 and 6 dB more DCO noise | ≤ 15 ps | `model` bench at tt (model with the DCO's noise estimate) |
-| Cold-start lock at N = 18, worst of 128 targets and start phases, with the DCO's noise | 15.61 µs at ss, 13.24 µs at tt | ≤ 20 µs at ss | `model` bench: model on the DCO table, DAC, detector and noise figures measured at the corner (model) |
+| Feedback divider, first divided edge after a release at 720 MHz, N = 12 to 18, every release phase | a whole division at tt, ss and ff; late by 0.63 to 2.37 ns against its reference edge | 0 periods off, ≥ 0 ps | `fbdiv` bench, `signoff sim` runs at tt, ss and ff (schematic) |
+| Cold-start lock at N = 18, worst of 128 targets and start phases, with the DCO's noise | 17.49 µs at ss, 15.14 µs at tt | ≤ 20 µs at ss | `model` bench: model on the DCO table, DAC, detector, divider and noise figures measured at the corner, `signoff sim` runs at tt and ss (model) |
 | Logic bench | 22 cases, 0 failed checks | 0 failed, ≥ 6 cases | `logic` bench: logic in the loop model (model) |
 | Reset test of the logic | 0 unknown output bits | 0 | `logic` bench (Icarus) |
 | Logic through the stock OpenROAD flow | 0 violations, setup slack 0.849 ns at ss, hold slack 0.124 ns at ff, 5 % derate, 1.605 mW at tt, 9,382 cells | 0, ≥ 0, ≥ 0, ≥ 5 %, ≤ 2 mW | `flow` bench in a whole CI run of 3bdac30; it now runs by `make flow` outside CI |
@@ -163,6 +164,6 @@ The runs below stay out of CI because of their cost, and their results are recor
 | `make dco-sweep` | a transient of every band and coarse end code at tt and 125 °C |
 | `make ring-layout`, `make ring-png` | the DCO ring's GDS in `build/gds/`, and its picture |
 | `make phases-steps` | the phases bench with each mismatch sample's full DAC table, which prints the coarse steps over the mismatch run |
-| `make crossings` | the detector, DCO, divider and loop benches at the crossed corners of `benches/crossings.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) |
+| `make crossings` | the detector, feedback divider, DCO, divider and loop benches at the crossed corners of `benches/crossings.toml` (slow and cold, fast and hot at 1.71 V, passives against transistors) |
 | `make pfd-char`, `make fbdiv-sweep` | the detector's dead zone and offset, and the feedback divider up to 3.2 GHz, at every corner |
 | `make sim BENCH=dco CORNER=ss_low_rc` | any bench at any corner of the main and crossing configurations |

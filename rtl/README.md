@@ -64,7 +64,7 @@ The search is a successive approximation over the 9-bit word {band, coarse}, MSB
 | 64, long frame only | all late | slow, bit kept |
 | 67 | none of the above | the frame repeats, at most twice, then the latest decision stands |
 
-The restart leaves the divided clock late by the release delay and up to one DCO period, 0.3 to 1.7 ns at 720 MHz. An early decision therefore proves the trial fast, and a trial far off ends its frame after 9 cycles. A trial read late through 28 samples is slow, or fast by less than that offset over 28 cycles, which is up to 0.24 % of f at 720 MHz and about one coarse step at tt. Its bit is kept without proof. A later trial of the same search is at least one code faster, so when it also reads late through 28 samples the kept bit is proven slow. The last bit kept without proof belongs to the end code, which is then tested again in a long frame of up to 64 samples. That frame resolves 0.106 % of f from a start 1.7 ns late, which is 0.45 of the 0.235 % step near 720 MHz at tt and about 0.7 of the 0.15 % step in band 7 at ss and 125 °C. If the long frame reads fast, the end code moves one code down inside its band. At coarse 0 it stays, because the code below lies in the band below and is faster where the bands overlap, and the edge search then looks there. The frame at an end of the range that decides `cal_fail` is also long.
+The restart leaves the divided clock late by the release delay and up to one DCO period, 0.89 to 2.15 ns at 720 MHz at tt and 0.63 to 2.41 ns over the corners (the feedback divider's `fbdiv` bench, schematic). An early decision therefore proves the trial fast, and a trial far off ends its frame after 9 or 10 cycles, 10 where its first sample still reads the restart's lateness. A trial read late through 28 samples is slow, or fast by less than that offset over 28 cycles, which is up to 0.31 % of f at 720 MHz and about 1.3 coarse steps at tt. Its bit is kept without proof. A later trial of the same search is at least one code faster, so when it also reads late through 28 samples the kept bit is proven slow. The last bit kept without proof belongs to the end code, which is then tested again in a long frame of up to 64 samples. That frame resolves 0.134 % of f from a start 2.15 ns late, which is 0.57 of the 0.235 % step near 720 MHz at tt, and 0.148 % from 2.37 ns at ss and 125 °C, about one 0.15 % step in band 7 there. If the long frame reads fast, the end code moves one code down inside its band. At coarse 0 it stays, because the code below lies in the band below and is faster where the bands overlap, and the edge search then looks there. The frame at an end of the range that decides `cal_fail` is also long.
 
 A frame thus takes 9 to 72 reference cycles, and a search usually takes one long frame more than its bits, two where the edge search runs. The logic bench checks that every decided frame half a coarse step or more off its target decides right. Trials run at fine 16, the fine loop's start code, so the target lies within the fine range of the end code.
 
@@ -87,7 +87,7 @@ The integral holds 8 fractional bits. Its whole half steps set the fine code and
 
 The acquisition gear runs from the start of the fine loop until GEAR_CYCLES (48) decisions in a row have come with no run of more than 6 equal decisions. The count starts again after any longer run, because a long run means the phase is still slewing. At the hand-over the integral is set to its mean over the last 8 of those decisions, because the acquisition's half-step integral steps leave it up to a step off. In tracking, a run of more than 24 equal decisions starts the acquisition gear again, because the tracking gains slew a 500 ps phase step too slowly. The acquisition gains were raised from Kp 4 and Ki 1/4 so that the gear moves the time error about as fast at ss, where a fine step is about 112 to 125 ppm, as at tt.
 
-After the search the divided clock starts 0.3 ns to one DCO period late, and the acquisition gear slews that out with every decision late. The integral winds up during the slew and then overshoots. At the first change of decision after the search, and after a band move, the integral is therefore set to its midpoint between its start and that decision, with the carries of the slew taken out. A preset start does not do this.
+After the search the divided clock starts 0.6 to 2.4 ns late at 720 MHz, and the acquisition gear slews that out with every decision late. The integral winds up during the slew and then overshoots. At the first change of decision after the search, and after a band move, the integral is therefore set to its midpoint between its start and that decision, with the carries of the slew taken out. A preset start does not do this.
 
 A carry moves coarse by one and the integral by the carry ratio the other way, and starts the acquisition gear again. The ratio is 16 steps at reset. After a carry taken in the tracking gear, the next hand-over to tracking measures the step that the carry really made as the difference between the integral at the carry and the mean integral at the hand-over, and this becomes the ratio, limited to 8 to 24 steps. A carry taken in acquisition is not measured, because the integral is then still moving towards its target.
 
