@@ -40,8 +40,8 @@ Xfall     pdiv lo lo lo
 * feedback divider, held
 .nodeset v(xcore.xfbdiv.xsync.a)={vdd} v(xcore.xfbdiv.xsync.b)={vdd} v(xcore.xfbdiv.runb)={vdd}
 .nodeset v(xcore.xfbdiv.run)=0 v(xcore.xfbdiv.xff1.a)={vdd} v(xcore.xfbdiv.xff1.b)={vdd}
-.nodeset v(xcore.xfbdiv.a)={vdd} v(xcore.xfbdiv.xff2.a)=0 v(xcore.xfbdiv.xff2.b)={vdd} v(xcore.xfbdiv.b)={vdd}
-.nodeset v(xcore.xfbdiv.mc)=0 v(xcore.xfbdiv.q0)={vdd} v(xcore.xfbdiv.q1)=0 v(xcore.xfbdiv.q2)=0
+.nodeset v(xcore.xfbdiv.a)=0 v(xcore.xfbdiv.b)={vdd} v(xcore.xfbdiv.f)={vdd} v(xcore.xfbdiv.held)={vdd}
+.nodeset v(xcore.xfbdiv.mc)={vdd} v(xcore.xfbdiv.q0)={vdd} v(xcore.xfbdiv.q1)=0 v(xcore.xfbdiv.q2)=0
 * detector, cleared
 .nodeset v(xcore.xpfd.up)=0 v(xcore.xpfd.dn)=0 v(xcore.xpfd.xl)={vdd} v(xcore.xpfd.xr)={vdd}
 .nodeset v(xcore.xpfd.outl)={vdd} v(xcore.xpfd.outr)={vdd} v(xcore.xpfd.q)=0 v(xcore.xpfd.qb)={vdd}

@@ -8,9 +8,11 @@
 * and took 3,144 iterations (134 s) through true gmin stepping, with them
 * about 40.
 * feedback divider
-.nodeset v(xtop.xcore.xfbdiv.runb)={vdd} v(xtop.xcore.xfbdiv.run)=0 v(xtop.xcore.xfbdiv.f)=0
-.nodeset v(xtop.xcore.xfbdiv.a)={vdd} v(xtop.xcore.xfbdiv.b)={vdd} v(xtop.xcore.xfbdiv.swallowb)={vdd}
-.nodeset v(xtop.xcore.xfbdiv.mc)=0 v(xtop.xcore.xfbdiv.fb)={vdd} v(xtop.xcore.xfbdiv.clkq)=0
+.nodeset v(xtop.xcore.xfbdiv.runb)={vdd} v(xtop.xcore.xfbdiv.run)=0 v(xtop.xcore.xfbdiv.f)={vdd}
+.nodeset v(xtop.xcore.xfbdiv.a)=0 v(xtop.xcore.xfbdiv.b)={vdd} v(xtop.xcore.xfbdiv.swallowb)=0
+.nodeset v(xtop.xcore.xfbdiv.held)={vdd} v(xtop.xcore.xfbdiv.clkq)={vdd} v(xtop.xcore.xfbdiv.zero)=0
+.nodeset v(xtop.xcore.xfbdiv.some)={vdd} v(xtop.xcore.xfbdiv.mcsetb)=0 v(xtop.xcore.xfbdiv.mcrstb)={vdd}
+.nodeset v(xtop.xcore.xfbdiv.mc)={vdd} v(xtop.xcore.xfbdiv.mcb)=0
 .nodeset v(xtop.xcore.xfbdiv.q2b)={vdd} v(xtop.xcore.xfbdiv.q0)={vdd} v(xtop.xcore.xfbdiv.q1)=0
 .nodeset v(xtop.xcore.xfbdiv.q2)=0 v(xtop.xcore.xfbdiv.t1)=0 v(xtop.xcore.xfbdiv.t2)={vdd}
 .nodeset v(xtop.xcore.xfbdiv.t4)={vdd} v(xtop.xcore.xfbdiv.t5)={vdd} v(xtop.xcore.xfbdiv.low)={vdd}
