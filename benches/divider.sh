@@ -141,17 +141,22 @@ code_net() { if (( $1 )); then echo hi; else echo lo; fi; }
 } >"$run/setup.spice"
 
 # ---------------------------------------------------------------- runs
-# Each share runs in its own folder, a few at a time.
+# Each share runs in its own folder, a few at a time, beside the stop run,
+# which stops the router clock four times at ratio 3 and four times in the
+# fallback at ratio 4 (stop.cir).
 shares=()
 while read -r name _; do
     shares+=("$name")
     cp "$run/setup.spice" "$bench/divider.cir" "$run/$name/"
 done <"$run/shares.txt"
 (( ${#shares[@]} == workers )) || fail "expected $workers shares, got ${#shares[@]}"
+stop=$run/stop
+mkdir -p "$stop"
+cp "$run/setup.spice" "$stop/"
+sed -e "s/^\.param t_dco    = .*/.param t_dco    = $period/" "$bench/stop.cir" >"$stop/stop.cir"
 
-printf "%s\n" "${shares[@]}" |
-    xargs -P "$parallel" -I {} sh -c 'cd "$1/$2" && ngspice -b divider.cir >divider.log 2>&1' sh "$run" {} ||
-    true
+for name in "${shares[@]}"; do printf "%s divider\n" "$run/$name"; done | { cat; echo "$stop stop"; } |
+    xargs -P "$parallel" -n 2 sh -c 'cd "$1" && ngspice -b "$2.cir" >"$2.log" 2>&1' sh || true
 for name in "${shares[@]}"; do
     log=$run/$name/divider.log
     if grep -qiE "^(error|.*fatal)" "$log" || [[ ! -s $run/$name/divider.dat ]]; then
@@ -159,6 +164,14 @@ for name in "${shares[@]}"; do
         fail "share $name failed"
     fi
 done
+if grep -qiE "^(error|.*fatal)" "$stop/stop.log" || [[ ! -s $stop/stop.txt ]]; then
+    tail -n 20 "$stop/stop.log" >&2
+    fail "the stop run failed"
+fi
+"$meas" stopcheck "$stop/stop.txt" --sig "v(clk_out)" --run "v(out_run)" --ref "v(p0)" \
+    --level "$level" --ratios 3,3,3,3,4,4,4,4 >"$stop/result.txt" ||
+    fail "cannot judge the stop run"
+grep '^stop ' "$stop/result.txt" | sed "s/^/divider: /" >&2
 
 # ---------------------------------------------------------------- checks
 # Each share is judged against the DCO period of its own run, because the
@@ -186,6 +199,7 @@ fi
 
 # ---------------------------------------------------------------- figures
 grep -v '^settings' "$run/figures.txt"
+grep -E '^stop_[a-z_]+ = ' "$stop/result.txt"
 printf "run_s = %d\n" "$(( $(date +%s) - start_s ))"
 errors=$(awk '$1 == "ratio_errors" { print $3 }' "$run/figures.txt")
 (( errors == 0 )) || fail "$errors settings have the wrong ratio"

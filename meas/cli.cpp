@@ -71,6 +71,7 @@ const char* const usage =
     "  firstedge FILE --sig NAME --clock NAME --ref NAME --release NAME --start NAME --level V\n"
     "            --n N  (one line a release)\n"
     "  firstworst RESULT...\n"
+    "  stopcheck FILE --sig NAME --run NAME --ref NAME --level V --ratios R,R,..\n"
     "  nthedge   FILE --sig NAME --start NAME --level V --count K [--raw VECTOR]\n"
     "  codegain  GAIN_TABLE --coarse C --fine F\n"
     "  slewagree ERRORS --trace MODEL_TRACE\n"
@@ -165,7 +166,7 @@ Options parse_options(const std::vector<std::string>& args, size_t first)
                                         "codes",  "n",     "share", "gain-ppm", "cycles",
                                         "div",    "lag",
                                         "fallback", "phases", "rotating", "fallback-ratios",
-                                        "relation", "trough", "crest", "swing", "mux"};
+                                        "relation", "trough", "crest", "swing", "mux", "run", "ratios"};
     Options options;
     for (size_t i = first; i < args.size(); i += 2) {
         const std::string& flag = args[i];
@@ -1251,6 +1252,34 @@ void dispatch(const std::string& command, const Table& table,
         const auto range = edges_per_period(reference, rising_of(table, options, window));
         out << range.fewest << " " << range.most << "\n";
 
+    } else if (command == "stopcheck") {
+        const double level = options.real("level");
+        const Window all;
+        const auto reference = rising_edges(table.time(), table.column(options.text("ref")), level, all);
+        if (reference.size() < 2)
+            throw MeasError("too few reference edges for the DCO period");
+        const double dco_period = (reference.back() - reference.front()) /
+                                  static_cast<double>(reference.size() - 1);
+        StopEdges edges;
+        edges.rise = rising_of(table, options, all);
+        edges.fall = falling_edges(table.time(), table.column(options.text("sig")), level, all);
+        edges.run_rise = rising_edges(table.time(), table.column(options.text("run")), level, all);
+        edges.run_fall = falling_edges(table.time(), table.column(options.text("run")), level, all);
+        edges.end = table.time().back();
+        const auto all_stops = stops(edges, dco_period, number_list(options, "ratios"));
+        for (size_t k = 0; k < all_stops.size(); ++k) {
+            const auto& one = all_stops[k];
+            out << "stop " << k << " ratio " << number(one.ratio) << " at " << number(one.position)
+                << " high " << number(one.high_min_pct) << " low " << number(one.low_min_pct)
+                << " rises_after " << one.rises_after << " ends_high " << one.ends_high << "\n";
+        }
+        const auto figures = stop_figures(all_stops);
+        out << "stop_count = " << figures.stops << "\n"
+            << "stop_high_min_pct = " << number(figures.high_min_pct) << "\n"
+            << "stop_low_min_pct = " << number(figures.low_min_pct) << "\n"
+            << "stop_ends_high = " << figures.ends_high << "\n"
+            << "stop_rises_after_max = " << figures.rises_after_max << "\n";
+
     } else if (command == "firstedge") {
         const double level = options.real("level");
         const auto column = [&](const char* key) { return table.column(options.text(key)); };
@@ -1332,7 +1361,7 @@ bool known_command(const std::string& command)
                              "divplan", "divcheck", "divworst", "skew",
                              "lag", "sample", "code", "count", "settled", "mean",
                              "correction", "dcogain", "isf", "phasenoise", "tunenoise", "pnsum",
-                             "edgecount", "nthedge", "firstedge", "firstworst",
+                             "edgecount", "nthedge", "firstedge", "firstworst", "stopcheck",
                              "codegain", "slewagree", "slewmodel", "unitsettle", "propweight",
                              "pfdplan", "pfdread", "pfdzone", "stepagree", "neighbours", "lockfreq",
                              "jitplan", "mismatch", "ripple", "bracket"})

@@ -123,6 +123,42 @@ std::vector<double> edges_after(const std::vector<double>& start,
 EdgeCount count_edges(const std::vector<double>& edges, double at);
 double nth_edge(const std::vector<double>& edges, size_t count);
 
+// ---------------------------------------------------------------- router clock stops
+
+// Rising and falling edges of the router clock and of out_run, and the end
+// of the run.
+struct StopEdges {
+    std::vector<double> rise;
+    std::vector<double> fall;
+    std::vector<double> run_rise;
+    std::vector<double> run_fall;
+    double end = 0;
+};
+
+// The router clock from two output periods before a fall of out_run to its
+// next rise, in percent of the output period of that stop's ratio.
+struct Stop {
+    double ratio = 0;
+    double position = 0;           // fall of out_run after the last rise, in output periods
+    double high_min_pct = 0;       // shortest whole high time
+    double low_min_pct = 0;        // shortest low time between two rises
+    bool   has_low = false;
+    long   rises_after = 0;        // rises of the router clock after the fall
+    bool   ends_high = false;      // a high time still open at the next rise of out_run
+};
+
+std::vector<Stop> stops(const StopEdges& edges, double dco_period, const std::vector<double>& ratios);
+
+struct StopFigures {
+    size_t stops = 0;
+    double high_min_pct = 0;
+    double low_min_pct = 0;
+    long   ends_high = 0;
+    long   rises_after_max = 0;
+};
+
+StopFigures stop_figures(const std::vector<Stop>& all);
+
 // ---------------------------------------------------------------- feedback divider release
 
 // Rising edges of the divider's clock, the reference, the divider's own run

@@ -3,7 +3,7 @@
 # ============================================================================
 
 MEAS_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
-MEAS_LIB      := meas/wave.cpp meas/measure.cpp meas/dco.cpp meas/divider.cpp meas/noise.cpp meas/pfd.cpp meas/mismatch.cpp meas/fbdiv.cpp \
+MEAS_LIB      := meas/wave.cpp meas/measure.cpp meas/dco.cpp meas/divider.cpp meas/noise.cpp meas/pfd.cpp meas/mismatch.cpp meas/fbdiv.cpp meas/stop.cpp \
                  meas/cli.cpp
 MEAS_HEADERS  := meas/helvo_meas.hpp
 MEAS_CASES    := tests/cases/meas

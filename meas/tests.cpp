@@ -1160,6 +1160,83 @@ void test_first_edge()
 }
 
 
+// ---------------------------------------------------------------- router clock stops
+
+// A 1 ns DCO and ratio 3: the router clock rises every 3 ns from 1 ns, high
+// for 1.5 ns, out_run high from 0.5 to 8 ns and again from 20 ns.
+StopEdges stop_edges(double last_fall)
+{
+    StopEdges edges;
+    edges.rise = {1e-9, 4e-9, 7e-9, 10e-9, 22e-9, 25e-9};
+    edges.fall = {2.5e-9, 5.5e-9, 8.5e-9, last_fall, 23.5e-9, 26.5e-9};
+    edges.run_rise = {0.5e-9, 20e-9};
+    edges.run_fall = {8e-9, 27e-9};
+    edges.end = 30e-9;
+    return edges;
+}
+
+void test_stops()
+{
+    // A whole last high time after the fall, then low.
+    const auto whole = stops(stop_edges(11.5e-9), 1e-9, {3, 3});
+    check(whole.size() == 2, "stops: one a fall");
+    if (whole.size() == 2) {
+        near(whole[0].position, 1.0 / 3, 1e-9, "stops: fall a third into the output cycle");
+        near(whole[0].high_min_pct, 50, 1e-9, "stops: whole high times");
+        near(whole[0].low_min_pct, 50, 1e-9, "stops: whole low times");
+        check(whole[0].rises_after == 1 && !whole[0].ends_high, "stops: one whole pulse after the fall");
+        check(!whole[1].ends_high, "stops: the last stop ends low");
+    }
+
+    // A runt: the last pulse cut 0.3 ns after its rise.
+    const auto runt = stops(stop_edges(10.3e-9), 1e-9, {3, 3});
+    check(runt.size() == 2 && std::fabs(runt[0].high_min_pct - 10) < 1e-9, "stops: runt of a tenth read",
+          runt.empty() ? "" : std::to_string(runt[0].high_min_pct));
+    const StopFigures worst = stop_figures({whole[0], runt[0]});
+    near(worst.high_min_pct, 10, 1e-9, "stops: worst high time of both");
+    check(worst.stops == 2 && worst.ends_high == 0 && worst.rises_after_max == 1, "stops: worst counts");
+
+    // Left high: the router clock does not fall before out_run rises again.
+    StopEdges high = stop_edges(11.5e-9);
+    high.fall.erase(high.fall.begin() + 3);
+    const auto left = stops(high, 1e-9, {3, 3});
+    check(left.size() == 2 && left[0].ends_high, "stops: a clock left high is read");
+    check(stop_figures(left).ends_high == 1, "stops: left high counted");
+
+    // Missing ratios, and no rise of the router clock before a fall.
+    expect_error([] { stops(stop_edges(11.5e-9), 1e-9, {3}); }, "2 times, and 1 ratios",
+                 "stops: a ratio for every fall");
+    StopEdges quiet = stop_edges(11.5e-9);
+    quiet.run_fall = {0.7e-9, 27e-9};
+    expect_error([&] { stops(quiet, 1e-9, {3, 3}); }, "no rise of the router clock",
+                 "stops: a fall before the clock runs");
+
+    // The command on a sampled file.
+    const StopEdges edges = stop_edges(11.5e-9);
+    std::ostringstream wave;
+    wave << "time v(clk_out) v(out_run) v(p0)\n";
+    for (long n = 0; n <= 3000; ++n) {
+        const double t = n * 10e-12 + 1e-12;
+        bool clk = false;
+        for (size_t k = 0; k < edges.rise.size(); ++k)
+            clk = clk || (t >= edges.rise[k] && t < edges.fall[k]);
+        const bool run = (t >= 0.5e-9 && t < 8e-9) || (t >= 20e-9 && t < 27e-9);
+        const bool dco = std::fmod(t, 1e-9) < 0.5e-9;
+        wave << t << " " << (clk ? 1.8 : 0) << " " << (run ? 1.8 : 0) << " " << (dco ? 1.8 : 0) << "\n";
+    }
+    const std::string file = temporary_file(wave.str());
+    const auto line = cli({"stopcheck", file, "--sig", "v(clk_out)", "--run", "v(out_run)", "--ref", "v(p0)",
+                           "--level", "0.9", "--ratios", "3,3"});
+    check(line.status == 0 && line.out.find("stop 0 ratio 3 at ") == 0 &&
+              line.out.find("stop_high_min_pct = 50\n") != std::string::npos &&
+              line.out.find("stop_ends_high = 0\n") != std::string::npos,
+          "cli stopcheck: lines and figures", line.out + line.err);
+    const auto short_list = cli({"stopcheck", file, "--sig", "v(clk_out)", "--run", "v(out_run)", "--ref",
+                                 "v(p0)", "--level", "0.9", "--ratios", "3"});
+    check(short_list.status != 0 && short_list.out.empty(), "cli stopcheck: too few ratios fails", short_list.err);
+}
+
+
 void test_duty_coverage()
 {
     std::set<int> ci;
@@ -3217,7 +3294,7 @@ int main(int argc, char** argv)
         {"settling", test_settling},     {"DCO extras", test_dco_extras},
         {"ratio words", test_ratio_words},   {"divider plan", test_divider_plan},
         {"divider checks", test_divider_checks}, {"divider cli", test_divider_cli},
-        {"first edge", test_first_edge},
+        {"first edge", test_first_edge}, {"stops", test_stops},
         {"duty coverage", test_duty_coverage}, {"cycle holds", test_cycle_holds},
         {"cycle drive", test_cycle_drive},   {"cycle judge", test_cycle_judge},
         {"skew", test_skew},           {"lag", test_lag},

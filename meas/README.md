@@ -61,6 +61,7 @@ The subcommands below all take `FILE` as their first argument and print one resu
 | `divcheck` | `--schedule SFILE --sig NAME --ref NAME --level V [--select S0,..,S7]`, or `--cycles CFILE --release T0 --sig NAME --ref NAME --level V`; both take `[--max-step T] [--min-steps N]` | one line a setting, change and change of mode (with the select of phases 0 to 7), then `shortest N` |
 | `divworst` | `RESULT...` (files written by `divcheck`) | `duty_min_pct`, `duty_max_pct`, `min_period_eighths`, `ratio_errors` and `settings` as `name = value` lines |
 | `firstedge` | `--sig NAME --clock NAME --ref NAME --release NAME --start NAME --level V --n N` | one line a rise of the release line: `n clock_s reference_s periods delay_s late_s`, then the later divided periods in clock periods. `periods` counts the clock edges after the one that raised the run line (`--start`) up to the one before the first divided edge, `delay_s` is that edge to the divided edge, and `late_s` is the divided edge less the last reference edge before the release and N clock periods |
+| `stopcheck` | `--sig NAME --run NAME --ref NAME --level V --ratios R,R,..` (a ratio for each fall of `--run`) | one line a fall of `--run`: `stop k ratio R at P high H low L rises_after N ends_high B`, with P the fall after the last rise of the signal in output periods, H and L its shortest high time and shortest low time between two rises, in % of the output period, from two output periods before the fall to the next rise of `--run`; then `stop_count`, `stop_high_min_pct`, `stop_low_min_pct`, `stop_ends_high` and `stop_rises_after_max` as `name = value` lines. The DCO period is the mean period of `--ref` |
 | `firstworst` | `RESULT...` (files written by `firstedge`) | `first_edge_releases`, `first_edge_count_error`, `first_edge_short_periods`, `first_edge_late_min_ps`, `first_edge_late_max_ps`, `first_edge_delay_max_ps`, `first_edge_restart_ps` (the least lateness a whole first division would have had), `steady_periods` and `period_errors` as `name = value` lines |
 | `dcogain` | `TABLE --sig NAME --points PFILE --target-mhz F` | `band coarse fine f_mhz fine_gain_ppm coarse_step_units hz_per_a` at the code `dcotune` picks |
 | `bracket` | `POINTS --target-mhz F` | the one or two `isum_a f_mhz` points of a search's next run |
