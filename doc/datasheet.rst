@@ -304,8 +304,10 @@ buffer (``helvo_outbuf``) drives the router clock with edges of about 60 ps into
 A second ``helvo_evendiv`` divides ``pdiv`` (phase 0) by 2M with M = 2 to 5, which gives the ratios 4, 6, 8 and 10.
 The clock switch (``helvo_clksw``) selects the rotating path or the fallback from the mode bit of the word that
 each side has taken on its own clock. Each side is enabled on a falling edge of its own clock, and only once the
-other side is disabled, so a change of mode waits for both clocks to be low. While ``out_run`` is low the switch
-holds the router clock low.
+other side is disabled, so a change of mode waits for both clocks to be low. ``out_run`` is taken the same way: a
+side is disabled on the first falling edge of its clock after ``out_run`` falls, so the router clock stops low after
+a whole high time, and the dividers run on through the switch's ``path_run`` until both sides are disabled, and are
+then held. While ``dco_en`` is low, when the DCO and with it both clocks stop, the switch is cleared at once.
 
 2. Pins
 =======
@@ -346,7 +348,7 @@ little-endian, and every logic-level pin swings from ``vss`` to its domain's sup
      - in
      - 1
      - vdd
-     - 1 releases the rotating and fallback dividers, and 0 holds ``clk_router`` low
+     - 1 releases the rotating and fallback dividers, and 0 stops ``clk_router`` low after its current high time
    * - ``n_div0`` to ``n_div2``
      - in
      - 3
@@ -557,7 +559,7 @@ fallback divider through the clock switch.
 
 N is set by writing N − 12 (0 to 6) to register 4. A larger value is refused and flagged in the same way, and the
 loop runs on. A write that is taken restarts the search once the power-up has ended, with ``lock`` and ``out_run``
-cleared. The router clock therefore stops until lock is declared at the new N.
+cleared. The router clock therefore stops, low and after a whole high time, until lock is declared at the new N.
 
 3.3 Registers
 -------------
@@ -1000,6 +1002,24 @@ on ``signoff/dco_ring.toml``, all in the CI run of 3bdac30.
      - 4.76
      - met
      - ``ring`` bench of ``signoff/dco_ring.toml``, ss −40 °C (extracted layout)
+   * - ``stop_high``
+     - at least 47
+     - %
+     - 50.10
+     - met
+     - ``divider`` bench stop run at ff (schematic; ``signoff sim`` runs, section 5.5)
+   * - ``stop_low``
+     - at least 47
+     - %
+     - 48.67
+     - met
+     - ``divider`` bench stop run at ff (schematic; ``signoff sim`` runs, section 5.5)
+   * - ``stop_ends_high``
+     - at most 0
+     - stops
+     - 0
+     - met
+     - ``divider`` bench stop run at tt, ss and ff (schematic; ``signoff sim`` runs, section 5.5)
    * - ``first_edge_count``
      - at most 0
      - periods
@@ -1283,6 +1303,45 @@ and 4 fallback ratios, not over all 33. The figures are listed below.
 
 The lowest duty comes at ratio 3 at tt and the highest at ratio 5.25 at ss. The sweep over all 33 ratios
 (``make divider-sweep``) was last made on an earlier DCO, and its figures are in section 5.8.
+
+Beside those settings the bench's stop run raises ``out_run`` eight times and lowers it at several points of the
+output cycle, four times at ratio 3 and four times in the fallback at ratio 4, and reads the router clock from two
+output periods before each fall until ``out_run`` rises again. Its figures in ``signoff sim`` runs of the bench at
+each corner (schematic) are listed below, with the high and low times in percent of the output period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - falls of ``out_run``, in output periods after the last rise of the router clock
+     - 0.11 to 0.46 at ratio 3, 0.09 to 0.78 at 4
+     - 0.15 to 0.96 at ratio 3, 0.28 to 0.95 at 4
+     - 0.17 to 0.51 at ratio 3, 0.10 to 0.78 at 4
+     - none
+   * - shortest high time (%)
+     - 50.18
+     - 50.26
+     - 50.10
+     - at least 47
+   * - shortest low time between two rises (%)
+     - 48.73
+     - 48.80
+     - 48.67
+     - at least 47
+   * - stops that left the router clock high
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rises of the router clock after a fall, at most
+     - 1
+     - 1
+     - 1
+     - none
 
 5.6 Closed loop
 ---------------
@@ -1796,7 +1855,7 @@ items below that bear on the product.
   the crossed corners have not been run since (section 5.9).
 - The coarse steps over the mismatch run have not been measured since the temperature-flat bias and the new tune
   path.
-- The rotating divider has 884 transistors against a plan of about 400.
+- The rotating divider has 898 transistors against a plan of about 400.
 
 6. Jitter
 =========

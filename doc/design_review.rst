@@ -350,3 +350,8 @@ and the test or run that covers it now.
      - The divider's first edge after a release came one or two DCO periods early, so slow trials read fast.
      - Reset state of a divided edge (design notes 1.135).
      - ``fbdiv`` rows ``first_edge_count`` and ``first_edge_late``; ``model`` bench ``lock_time`` at ss.
+   * - R31
+     - moderate
+     - A fall of ``out_run`` while the router clock was high cut that high time to 2.0 eighths.
+     - The switch takes ``out_run`` on its clocks' falling edges (design notes 1.136).
+     - ``divider`` bench stop run: rows ``stop_high``, ``stop_low`` and ``stop_ends_high``.

@@ -1170,6 +1170,28 @@ crosses mid-level, because the TSPC flip-flop samples after the clock's own mid-
 from the edge that raised ``run``. The bench's time step is T/20 (69 ps at 720 MHz); one run at T/50 on the old
 circuit at tt read the clock-to-output delay 22 ps shorter, against a least lateness of 630 ps.
 
+1.136 Router clock cut when out_run falls
+-----------------------------------------
+
+``nrun`` reset both enable flip-flops of ``helvo_clksw`` directly, so a fall of ``out_run`` while the router clock
+was high closed the output gate in the middle of that high time, and one more edge of the rotating path could pass
+before the reset landed. The ``divider`` bench's stop run (``benches/divider/stop.cir``: four falls of ``out_run`` at
+ratio 3 and four in the fallback at ratio 4) read at tt a last high time of 8.2 % of the output period (2.0 eighths)
+for a fall 0.97 of the way through the output cycle, 15.1 % at 0.04, and 20.2 % and 42.9 % in the fallback
+(schematic). Every low time was whole (48.7 % at least) and no stop left the clock high.
+
+The enable flip-flops now take ``nrun`` as a third input of their NOR stage, so a side is disabled only on a falling
+edge of its own clock, as a change of mode already was. The dividers' run lines come from the switch's ``path_run``,
+``out_run`` or either enable, so the dividers run on until the gate has closed after a whole high time, and then
+stop and are held low. The asynchronous clear is kept for ``dco_en`` low, when the DCO and both clocks stop, so
+``helvo_rdiv`` takes ``dco_en``. The stop run then reads the shortest high time at 50.18 % at tt, 50.26 % at ss and
+50.10 % at ff, the shortest low time at 48.73, 48.80 and 48.67 %, and no stop left high, with the falls at 0.09 to
+0.96 of the output cycle over the three corners (``signoff sim``, schematic). The 14 ratio settings of the bench
+still read a shortest period of 24 eighths and no ratio error; the duty moved from 49.81 to 50.77 % to 50.11 to
+50.81 % at tt, from 50.03 to 50.99 % to 49.91 to 51.24 % at ss and from 50.07 to 50.75 % to 50.12 to 51.07 % at ff.
+The switch grew by 14 transistors, from 46 to 60. The stop run adds about 230 CPU-s a corner to the bench; it runs beside the
+bench's share, so the bench's wall time did not grow. The crossed corners were not run with it.
+
 2. Closed-loop attempts
 =======================
 

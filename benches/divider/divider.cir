@@ -46,7 +46,7 @@ Cw_p6    p6       0  5f    $ wire load, estimate
 Cw_p7    p7       0  5f    $ wire load, estimate
 
 * ---------------------------------------------------------------- divider
-Xrdiv p0 p1 p2 p3 p4 p5 p6 p7 pdiv out_run level0 level1
+Xrdiv p0 p1 p2 p3 p4 p5 p6 p7 pdiv out_run hi level0 level1
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31
 + clk_out vdd_div 0 helvo_rdiv

@@ -76,7 +76,8 @@
 * clock switch
 .nodeset v(xtop.xrdiv.xsw.nrun)={vdd} v(xtop.xrdiv.xsw.nsel_b)={vdd} v(xtop.xrdiv.xsw.na)={vdd}
 .nodeset v(xtop.xrdiv.xsw.nb)={vdd} v(xtop.xrdiv.xsw.en_b)=0 v(xtop.xrdiv.xsw.en_a)=0
-.nodeset v(xtop.xrdiv.xsw.ga_b)={vdd} v(xtop.xrdiv.xsw.gb_b)={vdd}
+.nodeset v(xtop.xrdiv.xsw.ga_b)={vdd} v(xtop.xrdiv.xsw.gb_b)={vdd} v(xtop.xrdiv.xsw.off)=0
+.nodeset v(xtop.xrdiv.xsw.still)={vdd} v(xtop.xrdiv.path_run)=0
 * output buffer
 .nodeset v(xtop.xrdiv.xbuf.ab)={vdd}
 * rotating divider nets

@@ -55,6 +55,7 @@ The figures are summarised in the table below.
 | Eight-phase spacing error at 720 MHz, 20 mismatch samples at tt | 1.50 to 5.72 ps rms | ≤ 8 ps every sample | `phases` bench (extracted ring, mismatch) |
 | Shortest output period after changes between ratios 3 and 11 | 24 eighths at tt, ss and ff | ≥ 24 | `divider` bench (extracted ring) |
 | Output duty over the ratios of every decode row and step pattern and the fallback ratios | 49.81 to 50.77 % at tt, 50.03 to 50.99 % at ss, 50.07 to 50.75 % at ff, every ratio right | 47 to 53 % | `divider` bench (extracted ring) |
+| Router clock around a fall of `out_run`, four falls at ratio 3 and four in the fallback at ratio 4 | shortest high time 50.10 %, shortest low time 48.67 % of the period, never left high, at tt, ss and ff | ≥ 47 %, 0 left high | `divider` bench stop run, `signoff sim` runs at tt, ss and ff (schematic) |
 | Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 9.14, ss 60.66, ff 2.31 ppm, lock after 131, 185 and 122 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the loop core deck at the corner; detector on transistors; logic through d_cosim |
 | Bang-bang limit cycle, first eight locked cycles of the loop core on transistors | tt 14.02, ss 10.96, ff 4.71 ps pp | ≤ 30 ps | `loop` bench core run (extracted ring, logic through d_cosim) |
 | Model against transistors, six cycles after a 100 ps reference step | tt 5.32, ss 16.16, ff 17.54 % | ≤ 20 % | `loop` bench core run and the model from the same state (extracted ring and model) |
