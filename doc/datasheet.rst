@@ -826,7 +826,10 @@ from the CI run of 3bdac30, and so do the noise, jitter and lock-time figures, w
 
 The state of each of the specification's rows is listed below, with the worst figure and the run that gave it.
 Sign-off gave SIGNOFF PASS on ``signoff/helvo.toml`` (22 of 22 specification items, faults 2 of 2) and SIGNOFF PASS
-on ``signoff/dco_ring.toml``, all in the CI run of 3bdac30.
+on ``signoff/dco_ring.toml``, all in the CI run of 3bdac30. The CI run of 387638b, with the divider's first-edge and
+stop rows and without the flow, gave SIGNOFF OPEN on ``signoff/helvo.toml`` (22 of 27 specification items, the five
+flow rows pending; faults 2 of 2) and SIGNOFF PASS on ``signoff/dco_ring.toml``. The rows whose design has changed
+since 3bdac30 take that run's figures and name it.
 
 .. list-table::
    :header-rows: 1
@@ -871,53 +874,53 @@ on ``signoff/dco_ring.toml``, all in the CI run of 3bdac30.
    * - ``duty_low``
      - at least 47
      - %
-     - 49.81
+     - 49.90
      - met
-     - ``divider`` bench, ratio 3 at tt, over the bench's 14 settings (extracted ring)
+     - ``divider`` bench, ratio 4.5 at ss, over the bench's 14 settings (extracted ring; CI run of 387638b)
    * - ``duty_high``
      - at most 53
      - %
-     - 50.99
+     - 51.24
      - met
-     - ``divider`` bench, ratio 5.25 at ss, as ``duty_low`` (extracted ring)
+     - ``divider`` bench, ratio 3 at ss, as ``duty_low`` (extracted ring; CI run of 387638b)
    * - ``lock_typical``
      - at most 200, at tt
      - ppm
-     - 9.14
+     - 3.17
      - met
      - ``loop`` bench settling run at tt (behavioural DCO and divider fitted to the extracted ring, detector on
-       transistors)
+       transistors; CI run of 387638b)
    * - ``lock_corners``
      - at most 200
      - ppm
-     - 60.66
+     - 24.58
      - met
-     - ``loop`` bench settling run, ss (as ``lock_typical``)
+     - ``loop`` bench settling run, ff (as ``lock_typical``)
    * - ``limit_cycle``
      - at most 30
      - ps pp
-     - 14.02
+     - 18.86
      - met
-     - ``loop`` bench, loop core on transistors at tt, first 8 locked cycles (extracted ring)
+     - ``loop`` bench, loop core on transistors at ff, first 8 locked cycles (extracted ring; CI run of 387638b)
    * - ``power``
      - at most 34, at tt
      - mW
-     - 11.468
+     - 11.471
      - met
      - ``loop`` bench, whole top on transistors at the 720 MHz code, ratio 3, tt (extracted ring)
    * - ``model_agreement``
      - at most 20
      - %
-     - 17.54
+     - 12.47
      - met
-     - ``loop`` bench at ff, six cycles after a 100 ps reference step (extracted ring and model)
+     - ``loop`` bench at tt, six cycles after a 100 ps reference step (extracted ring and model; CI run of 387638b)
    * - ``lock_time``
      - at most 20, at ss
      - µs
      - 17.49
      - met
      - ``model`` bench at ss, with the DCO noise estimate at ss and the divider's measured first edge (model;
-       ``signoff sim`` run, section 5.7)
+       CI run of 387638b, section 5.7)
    * - ``jitter``
      - at most 15, at tt
      - ps rms
@@ -1007,31 +1010,31 @@ on ``signoff/dco_ring.toml``, all in the CI run of 3bdac30.
      - %
      - 50.10
      - met
-     - ``divider`` bench stop run at ff (schematic; ``signoff sim`` runs, section 5.5)
+     - ``divider`` bench stop run at ff (extracted ring; CI run of 387638b, section 5.5)
    * - ``stop_low``
      - at least 47
      - %
      - 48.67
      - met
-     - ``divider`` bench stop run at ff (schematic; ``signoff sim`` runs, section 5.5)
+     - ``divider`` bench stop run at ff (extracted ring; CI run of 387638b, section 5.5)
    * - ``stop_ends_high``
      - at most 0
      - stops
      - 0
      - met
-     - ``divider`` bench stop run at tt, ss and ff (schematic; ``signoff sim`` runs, section 5.5)
+     - ``divider`` bench stop run at tt, ss and ff (extracted ring; CI run of 387638b, section 5.5)
    * - ``first_edge_count``
      - at most 0
      - periods
      - 0
      - met
-     - ``fbdiv`` bench at tt, ss and ff (schematic; ``signoff sim`` runs, section 5.7)
+     - ``fbdiv`` bench at tt, ss and ff (schematic; CI run of 387638b, section 5.7)
    * - ``first_edge_late``
      - at least 0
      - ps
      - 630.2
      - met
-     - ``fbdiv`` bench at ff (schematic; ``signoff sim`` runs, section 5.7)
+     - ``fbdiv`` bench at ff (schematic; CI run of 387638b, section 5.7)
 
 5.2 DCO
 -------
@@ -1260,7 +1263,7 @@ run of 3bdac30 (extracted ring, untrimmed). Each sample runs at its own code nea
 5.5 Rotating divider
 --------------------
 
-The ``divider`` bench of the CI run of 3bdac30 runs the DCO, the rotating and fallback dividers, the clock switch
+The ``divider`` bench of the CI run of 387638b runs the DCO, the rotating and fallback dividers, the clock switch
 and the output buffer into a clkbuf_16 load, at the corner's code nearest 720 MHz (extracted ring). The router's
 level moves through 14 settings in order, each held for whole output cycles: ratio 3, 11 and 3 again, then 4, 7.75,
 7, 4.5 and 4.25, which make every step pattern of the decode rows with D = 2, then 5.25, 11, 10.25 and 6.75 for the
@@ -1291,23 +1294,23 @@ and 4 fallback ratios, not over all 33. The figures are listed below.
      - 0
      - 0
    * - lowest duty (%)
-     - 49.81
-     - 50.03
-     - 50.07
+     - 50.11
+     - 49.90
+     - 50.12
      - at least 47
    * - highest duty (%)
-     - 50.77
-     - 50.99
-     - 50.75
+     - 50.81
+     - 51.24
+     - 51.07
      - at most 53
 
-The lowest duty comes at ratio 3 at tt and the highest at ratio 5.25 at ss. The sweep over all 33 ratios
+The lowest duty comes at ratio 4.5 at ss and the highest at ratio 3 at ss. The sweep over all 33 ratios
 (``make divider-sweep``) was last made on an earlier DCO, and its figures are in section 5.8.
 
 Beside those settings the bench's stop run raises ``out_run`` eight times and lowers it at several points of the
 output cycle, four times at ratio 3 and four times in the fallback at ratio 4, and reads the router clock from two
-output periods before each fall until ``out_run`` rises again. Its figures in ``signoff sim`` runs of the bench at
-each corner (schematic) are listed below, with the high and low times in percent of the output period.
+output periods before each fall until ``out_run`` rises again. Its figures in the CI run of 387638b (extracted ring)
+are listed below, with the high and low times in percent of the output period.
 
 .. list-table::
    :header-rows: 1
@@ -1346,7 +1349,7 @@ each corner (schematic) are listed below, with the high and low times in percent
 5.6 Closed loop
 ---------------
 
-The ``loop`` bench of the CI run of 3bdac30 runs three decks at each corner. The settling run holds a behavioural
+The ``loop`` bench of the CI run of 387638b runs three decks at each corner. The settling run holds a behavioural
 DCO and feedback divider, fitted to gain runs of the loop core deck at the corner, with the detector on transistors
 and the logic through d_cosim. It starts from a 500 ps error at ``clk_ref`` and runs until 20 cycles after the logic
 asserts lock, and its frequency error is taken over those 20 cycles. The loop core then runs on transistors (the DCO
@@ -1365,39 +1368,39 @@ started from the same codes, phase and delta-sigma state. The figures are listed
      - ff
      - Limit
    * - settling run, error at the first comparison (ps)
-     - 521.9
-     - 514.6
-     - 492.2
+     - 496.9
+     - 514.7
+     - 492.9
      - none
    * - settling run, lock declared after (reference cycles)
-     - 131
-     - 185
+     - 124
+     - 177
      - 122
      - none
    * - settling run, frequency error over 20 cycles after lock (ppm)
-     - 9.14
-     - 60.66
-     - 2.31
+     - 3.17
+     - 22.65
+     - 24.58
      - at most 200
    * - settling run, time error at the divided clock over the same cycles (ps pp)
-     - 15.85
-     - 33.28
-     - 12.49
+     - 7.76
+     - 28.66
+     - 24.68
      - none
    * - DCO at the lock code, fine 0 (MHz)
      - 717.43
      - 719.64
-     - 717.86
+     - 717.78
      - none
    * - DCO at the lock code, fine 32 (MHz)
      - 721.50
      - 721.60
-     - 722.62
+     - 722.67
      - none
    * - feedback divider delay, ``pdiv`` to ``div`` (ps)
-     - 580.4
-     - 808.6
-     - 445.2
+     - 574.8
+     - 808.3
+     - 444.3
      - none
    * - loop core, DCO periods in every divided period
      - 18
@@ -1405,34 +1408,34 @@ started from the same codes, phase and delta-sigma state. The figures are listed
      - 18
      - 18
    * - loop core, limit cycle at phase 0 over 8 locked cycles (ps pp)
-     - 14.02
-     - 10.96
-     - 4.71
+     - 15.13
+     - 7.72
+     - 18.86
      - at most 30
    * - loop core, the same at the divided clock (ps pp)
-     - 20.68
-     - 10.55
-     - 4.79
+     - 18.98
+     - 6.87
+     - 22.55
      - none
    * - loop core, time error moved by the step (ps)
-     - −104.6
-     - −103.1
-     - −104.7
+     - −102.9
+     - −100.6
+     - −111.6
      - none
    * - loop core, correction over six cycles (ps)
-     - 22.1
-     - 8.1
-     - 21.6
+     - 20.2
+     - 8.9
+     - 24.3
      - none
    * - model, correction over the same cycles (ps)
-     - 21.2
-     - 8.1
-     - 19.8
+     - 22.2
+     - 8.7
+     - 23.5
      - none
    * - model error over the six cycles (%)
-     - 5.32
-     - 16.16
-     - 17.54
+     - 12.47
+     - 9.69
+     - 11.83
      - at most 20
 
 At tt the bench also runs the whole top on transistors, whose power is given in section 7.
@@ -1442,8 +1445,8 @@ At tt the bench also runs the whole top on transistors, whose power is given in 
 
 The ``fbdiv`` bench releases the feedback divider's schematic from a kit flip-flop on the reference edge, as the
 logic does, with ``pdiv`` at 720 MHz through a kit buffer and a kit flip-flop as the detector's load. It releases it at
-eight phases across a DCO period at N = 18 and at two phases at each N from 12 to 17. Its figures in ``signoff sim``
-runs at each corner, and at two crossed corners of ``benches/crossings.toml``, are listed
+eight phases across a DCO period at N = 18 and at two phases at each N from 12 to 17. Its figures in the CI run
+of 387638b, and in ``signoff sim`` runs at two crossed corners of ``benches/crossings.toml``, are listed
 below. The lateness is the first divided edge less the reference edge that raised ``div_run`` and N DCO periods.
 
 .. list-table::
@@ -1483,7 +1486,7 @@ below. The lateness is the first divided edge less the reference edge that raise
 The ``model`` bench measures at its corner the DCO on the extracted ring, the DAC delay, the proportional weight, the
 detector and the divider's first edge (N = 18, eight release phases), and runs the loop model on them (model). Its
 figures are listed below, from the CI run of 3bdac30 but for the restart and the cold start, which come from
-``signoff sim`` runs at tt and ss. The cold start is the worst of 128 targets and start phases at N = 18,
+the CI run of 387638b. The cold start is the worst of 128 targets and start phases at N = 18,
 with the DCO noise estimate of the same corner (section 6).
 
 .. list-table::
@@ -1549,7 +1552,7 @@ with the DCO noise estimate of the same corner (section 6).
 The detector showed no dead zone at the bench's 0.25 ps resolution at either corner.
 
 The ``logic`` bench closes the logic around the loop model on the typical DCO table and parameters (model), with the
-divider restart of the ``fbdiv`` bench at tt, and runs the reset test in Icarus. Its figures in a ``signoff sim`` run
+divider restart of the ``fbdiv`` bench at tt, and runs the reset test in Icarus. Its figures in the CI run of 387638b
 are listed below.
 
 .. list-table::

@@ -1192,6 +1192,17 @@ still read a shortest period of 24 eighths and no ratio error; the duty moved fr
 The switch grew by 14 transistors, from 46 to 60. The stop run adds about 230 CPU-s a corner to the bench; it runs beside the
 bench's share, so the bench's wall time did not grow. The crossed corners were not run with it.
 
+1.137 CI cost with the divider's new rows
+-----------------------------------------
+
+The CI run of 387638b on a clean clone, with the ``fbdiv`` bench at three corners, its first-edge run in the model
+bench and the divider bench's stop run, took 78 min 54 s of CPU time and 22 min 53 s of wall time on eight cores,
+against 131 min 8 s and 43 min 23 s for e0cba48. Its loop bench took 555, 467 and 678 CPU-s at tt, ss and ff
+against 1,207, 988 and 1,417, and its dco bench 353 CPU-s for six runs against 941 with decks unchanged, so most of
+the difference lies in the machine. The dco bench's cost and CI's wall time are now within the plan's 12
+CPU-minutes and 30 minutes, and leave the pending list; the divider bench, at about 20 CPU-minutes with its stop
+run, stays on it.
+
 2. Closed-loop attempts
 =======================
 

@@ -33,7 +33,7 @@ in quarter-period steps, changeable at any output cycle. A plain even divider on
 Every analog block is a hand-written SPICE subcircuit on the SKY130 PDK, and the loop logic is SystemVerilog,
 co-simulated in ngspice through d_cosim. The DCO ring is drawn (`layout/helvo_ring.py`), signed on its own
 (`signoff/dco_ring.toml`), and every bench of `signoff/helvo.toml` simulates its extracted netlist, with the other
-blocks from their schematics. The figures come from one run of `.ci/run` on a clean clone of commit e0cba48
+blocks from their schematics. The figures come from one run of `.ci/run` on a clean clone of commit 387638b
 (`signoff run` on `signoff/helvo.toml` and `signoff/dco_ring.toml`), unless the run named beside them says
 otherwise. Sign-off gave SIGNOFF OPEN on `signoff/helvo.toml`, because the logic's flow runs outside CI, and SIGNOFF
 PASS on `signoff/dco_ring.toml`. Items still open are listed in `signoff/pending` with their reasons.
@@ -54,16 +54,16 @@ The figures are summarised in the table below.
 | DAC settling at band 0, coarse and fine steps 1.6 µs after `dco_en` | 1.57 to 2.90 ns, fine steps alone 0.69 to 1.09 ns | 5 ns (plan) | `dco` bench (extracted ring) |
 | Eight-phase spacing error at 720 MHz, 20 mismatch samples at tt | 1.50 to 5.72 ps rms | ≤ 8 ps every sample | `phases` bench (extracted ring, mismatch) |
 | Shortest output period after changes between ratios 3 and 11 | 24 eighths at tt, ss and ff | ≥ 24 | `divider` bench (extracted ring) |
-| Output duty over the ratios of every decode row and step pattern and the fallback ratios | 49.81 to 50.77 % at tt, 50.03 to 50.99 % at ss, 50.07 to 50.75 % at ff, every ratio right | 47 to 53 % | `divider` bench (extracted ring) |
-| Router clock around a fall of `out_run`, four falls at ratio 3 and four in the fallback at ratio 4 | shortest high time 50.10 %, shortest low time 48.67 % of the period, never left high, at tt, ss and ff | ≥ 47 %, 0 left high | `divider` bench stop run, `signoff sim` runs at tt, ss and ff (schematic) |
-| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 9.14, ss 60.66, ff 2.31 ppm, lock after 131, 185 and 122 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the loop core deck at the corner; detector on transistors; logic through d_cosim |
-| Bang-bang limit cycle, first eight locked cycles of the loop core on transistors | tt 14.02, ss 10.96, ff 4.71 ps pp | ≤ 30 ps | `loop` bench core run (extracted ring, logic through d_cosim) |
-| Model against transistors, six cycles after a 100 ps reference step | tt 5.32, ss 16.16, ff 17.54 % | ≤ 20 % | `loop` bench core run and the model from the same state (extracted ring and model) |
+| Output duty over the ratios of every decode row and step pattern and the fallback ratios | 50.11 to 50.81 % at tt, 49.90 to 51.24 % at ss, 50.12 to 51.07 % at ff, every ratio right | 47 to 53 % | `divider` bench (extracted ring) |
+| Router clock around a fall of `out_run`, four falls at ratio 3 and four in the fallback at ratio 4 | shortest high time 50.10 %, shortest low time 48.67 % of the period, never left high, at tt, ss and ff | ≥ 47 %, 0 left high | `divider` bench stop run (extracted ring; the switch and dividers from their schematics) |
+| Closed loop, frequency error over 20 cycles after lock, from 500 ps at `clk_ref` | tt 3.17, ss 22.65, ff 24.58 ppm, lock after 124, 177 and 122 cycles | ≤ 200 ppm | `loop` bench settling run: DCO and feedback divider behavioural, fitted to the loop core deck at the corner; detector on transistors; logic through d_cosim |
+| Bang-bang limit cycle, first eight locked cycles of the loop core on transistors | tt 15.13, ss 7.72, ff 18.86 ps pp | ≤ 30 ps | `loop` bench core run (extracted ring, logic through d_cosim) |
+| Model against transistors, six cycles after a 100 ps reference step | tt 12.47, ss 9.69, ff 11.83 % | ≤ 20 % | `loop` bench core run and the model from the same state (extracted ring and model) |
 | Power at 720 MHz and ratio 3, whole top on transistors | 11.47 mW, 9.43 mW of it on `vdd_dco` | ≤ 34 mW | `loop` bench whole-top run at tt (extracted ring) |
 | DCO phase noise at 720 MHz, 1 MHz offset, an estimate | tt −94.2 dBc/Hz (ring −97.4, tune path −97.0), ss −100.7 dBc/Hz (ring −102.0, tune path −106.8) | — | `model` bench: the extracted ring's impulse sensitivity and the schematic's device noise |
 | Integrated jitter at 720 MHz, 10 kHz to 20 MHz, an estimate | 5.40 ps rms at tt (ring and tune path 4.78, limit cycle and delta-sigma 2.51); 9.44 and 19.43 ps with 3 and 6 dB more DCO noise | ≤ 15 ps | `model` bench at tt (model with the DCO's noise estimate) |
-| Feedback divider, first divided edge after a release at 720 MHz, N = 12 to 18, every release phase | a whole division at tt, ss and ff; late by 0.63 to 2.37 ns against its reference edge | 0 periods off, ≥ 0 ps | `fbdiv` bench, `signoff sim` runs at tt, ss and ff (schematic) |
-| Cold-start lock at N = 18, worst of 128 targets and start phases, with the DCO's noise | 17.49 µs at ss, 15.14 µs at tt | ≤ 20 µs at ss | `model` bench: model on the DCO table, DAC, detector, divider and noise figures measured at the corner, `signoff sim` runs at tt and ss (model) |
+| Feedback divider, first divided edge after a release at 720 MHz, N = 12 to 18, every release phase | a whole division at tt, ss and ff; late by 0.63 to 2.37 ns against its reference edge | 0 periods off, ≥ 0 ps | `fbdiv` bench (schematic) |
+| Cold-start lock at N = 18, worst of 128 targets and start phases, with the DCO's noise | 17.49 µs at ss, 15.14 µs at tt | ≤ 20 µs at ss | `model` bench: model on the DCO table, DAC, detector, divider and noise figures measured at the corner (model) |
 | Logic bench | 22 cases, 0 failed checks | 0 failed, ≥ 6 cases | `logic` bench: logic in the loop model (model) |
 | Reset test of the logic | 0 unknown output bits | 0 | `logic` bench (Icarus) |
 | Logic through the stock OpenROAD flow | 0 violations, setup slack 0.849 ns at ss, hold slack 0.124 ns at ff, 5 % derate, 1.605 mW at tt, 9,382 cells | 0, ≥ 0, ≥ 0, ≥ 5 %, ≤ 2 mW | `flow` bench in a whole CI run of 3bdac30; it now runs by `make flow` outside CI |
@@ -77,12 +77,14 @@ Random jitter and phase noise are estimates from the schematic's device noise an
 sensitivity function. The rotating divider against the fallback over the mismatch run (`make mismatch`) has not been
 run over its 20 samples.
 
-The CI run (commit e0cba48 on a clean clone, with an empty home folder, four sign-off jobs on eight cores) took
-131 min 8 s of CPU time, within the 150 CPU-minutes that CI may use, and 43 min 23 s of wall time, against the plan's
-30 minutes (pending `ci_wall`). Its benches took, in CPU-s or, where a bench prints no CPU figure, in wall seconds:
-loop 1,207, 988 and 1,417 at tt, ss and ff; dco 941 for its six runs; divider 377, 324 and 484 s; model 508 s at tt
-and 325 s at ss; phases 489 s for 20 samples. An earlier CI run of the same design with the flow and ripple benches
-in CI (commit 3bdac30, six jobs) took 188 min 45 s, and gave the flow and ripple figures of the table.
+The CI run (commit 387638b on a clean clone, with an empty home folder, four sign-off jobs on eight cores) took
+78 min 54 s of CPU time, within the 150 CPU-minutes that CI may use, and 22 min 53 s of wall time. Its benches took,
+in CPU-s or, where a bench prints no CPU figure, in wall seconds: loop 555, 467 and 678 at tt, ss and ff; dco 353 for
+its six runs; divider 175, 151 and 236 s, each with its stop run beside its share; model 229 s at tt and 201 s at ss;
+fbdiv 89, 78 and 132 s; phases 206 s for 20 samples. The CI run of e0cba48, with the same benches but the fbdiv
+bench and the stop run, took 131 min 8 s of CPU time and 43 min 23 s of wall time; its loop bench, the same deck
+but for the divider's first edge, took 1,207, 988 and 1,417 CPU-s, so most of the difference lies in the machine. An earlier CI run with the flow and ripple benches in CI
+(commit 3bdac30, six jobs) took 188 min 45 s, and gave the flow and ripple figures of the table.
 
 The tuning curves at the three corners (fine 0, every band and coarse code, −40 and 125 °C) and the settling run at
 tt, from the run on commit 8e4ac2e (schematic ring, before the drawn ring joined the benches), are plotted below,
