@@ -86,9 +86,10 @@ bench and the stop run, took 131 min 8 s of CPU time and 43 min 23 s of wall tim
 but for the divider's first edge, took 1,207, 988 and 1,417 CPU-s, so most of the difference lies in the machine. An earlier CI run with the flow and ripple benches in CI
 (commit 3bdac30, six jobs) took 188 min 45 s, and gave the flow and ripple figures of the table.
 
-The tuning curves at the three corners (fine 0, every band and coarse code, −40 and 125 °C) and the settling run at
-tt, from the run on commit 8e4ac2e (schematic ring, before the drawn ring joined the benches), are plotted below,
-and then the DCO's phase noise at tt by source, the fits of the `model` bench's estimate (extracted ring's impulse
+The tuning curves at the three corners (fine 0, every band and coarse code, −40 and 125 °C), from the run on commit
+8e4ac2e (schematic ring, before the drawn ring joined the benches), are plotted below, then the settling run at tt
+from the main job (`make setup loop-tt dco-tt plots`) on a clean clone of commit 6540dfe (behavioural DCO and divider
+fitted to the extracted ring, detector on transistors), and then the DCO's phase noise at tt by source, the fits of the `model` bench's estimate (extracted ring's impulse
 sensitivity, schematic device noise) in a run on the integrated branch before e0cba48 (20 kicks of the ISF; its CI run read 0.5 dB more ring noise with
 12).
 
