@@ -1255,11 +1255,8 @@ void dispatch(const std::string& command, const Table& table,
     } else if (command == "stopcheck") {
         const double level = options.real("level");
         const Window all;
-        const auto reference = rising_edges(table.time(), table.column(options.text("ref")), level, all);
-        if (reference.size() < 2)
-            throw MeasError("too few reference edges for the DCO period");
-        const double dco_period = (reference.back() - reference.front()) /
-                                  static_cast<double>(reference.size() - 1);
+        const double dco_period =
+            1 / mean_frequency_hz(rising_edges(table.time(), table.column(options.text("ref")), level, all));
         StopEdges edges;
         edges.rise = rising_of(table, options, all);
         edges.fall = falling_edges(table.time(), table.column(options.text("sig")), level, all);

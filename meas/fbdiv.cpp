@@ -32,12 +32,9 @@ std::vector<Release> first_edges(const ReleaseEdges& edges, int n_div)
 {
     if (n_div < 1)
         throw MeasError("the division must be positive");
-    if (edges.clock.size() < 2)
-        throw MeasError("too few clock edges for a period");
     if (edges.release_rise.empty())
         throw MeasError("no release: div_run never rises");
-    const double clock = (edges.clock.back() - edges.clock.front()) /
-                         static_cast<double>(edges.clock.size() - 1);
+    const double clock = 1 / mean_frequency_hz(edges.clock);
 
     std::vector<Release> releases;
     for (const double release : edges.release_rise) {
@@ -87,26 +84,23 @@ FirstEdgeFigures first_edge_figures(const std::vector<Release>& releases)
 {
     if (releases.empty())
         throw MeasError("no releases");
+    const auto restart = [](const Release& one) {
+        return one.late_s + (one.n_div - one.periods) * one.clock_s;
+    };
     FirstEdgeFigures figures;
     figures.releases = releases.size();
-    bool first = true;
+    figures.short_periods = releases.front().n_div - releases.front().periods;
+    figures.late_min_s = figures.late_max_s = releases.front().late_s;
+    figures.delay_max_s = releases.front().delay_s;
+    figures.restart_s = restart(releases.front());
     for (const auto& one : releases) {
         const long short_periods = one.n_div - one.periods;
-        const double restart = one.late_s + short_periods * one.clock_s;
-        if (first) {
-            figures.count_error = std::labs(short_periods);
-            figures.short_periods = short_periods;
-            figures.late_min_s = figures.late_max_s = one.late_s;
-            figures.delay_max_s = one.delay_s;
-            figures.restart_s = restart;
-            first = false;
-        }
         figures.count_error = std::max(figures.count_error, std::labs(short_periods));
         figures.short_periods = std::max(figures.short_periods, short_periods);
         figures.late_min_s = std::min(figures.late_min_s, one.late_s);
         figures.late_max_s = std::max(figures.late_max_s, one.late_s);
         figures.delay_max_s = std::max(figures.delay_max_s, one.delay_s);
-        figures.restart_s = std::min(figures.restart_s, restart);
+        figures.restart_s = std::min(figures.restart_s, restart(one));
         for (const double periods : one.steady) {
             ++figures.steady_periods;
             if (std::fabs(periods - one.n_div) > 0.5)

@@ -4,7 +4,6 @@
 #include "helvo_meas.hpp"
 
 #include <algorithm>
-#include <cmath>
 
 namespace helvo {
 
