@@ -1170,6 +1170,10 @@ crosses mid-level, because the TSPC flip-flop samples after the clock's own mid-
 from the edge that raised ``run``. The bench's time step is T/20 (69 ps at 720 MHz); one run at T/50 on the old
 circuit at tt read the clock-to-output delay 22 ps shorter, against a least lateness of 630 ps.
 
+The loop bench's whole-top deck guessed its operating point with a ``.nodeset`` on the removed node ``fb``, which
+ngspice refused as a syntax error, so that deck did not run in the CI run of 6492bd4. The core and top guesses now
+give the divider's new reset state (5826396).
+
 1.136 Router clock cut when out_run falls
 -----------------------------------------
 
